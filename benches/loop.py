@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""The whole-loop bench: the analog core (spice/mdll_top.spice) with the logic (rtl/mdll_ctrl.sv)
+co-simulated in ngspice's d_cosim, from reset, scrambling on, for a fixed number of reference cycles.
+
+Prints, as `name = number`:
+  locked        1 when the logic's lock flag rises and stays high through the measured window
+  lock_cycles   reference cycles from reset release to the lock flag
+  spe_ps        |mean of t(PH1 of cycle n+1) - t(PH9 of cycle n)| over the window (detector inputs)
+  duty_min_pct, duty_max_pct   least and largest high time / period of any CLKOUT cycle in the window
+  power_mw      mean supply power of the analog core over the window (250 fF on CLKOUT)
+  window_cycles the reference cycles in the window (64)
+Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
+
+Under signoff this runs once per corner, with SIGNOFF_HEADER (models, temperature, seed),
+SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_IBIAS_UA.
+The SPICE blocks above the leaves come from spice/. `--beh rotor,matrix,...` swaps blocks for their
+behavioural views (spice/beh/) for bring-up; the signoff bench uses none.
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import edges  # noqa: E402
+
+BLOCKS = ["idac", "inj_latch", "rotor", "matrix", "retimer", "bbpd", "combiner"]
+WINDOW = 64          # locked cycles measured (architecture, section 6)
+T_REF = 16e-9        # 62.5 MHz
+RESET_CYCLES = 2     # rst_n low for the first two reference cycles
+COSIM_OUT = (["integ%d" % i for i in range(11, -1, -1)] + ["gear%d" % i for i in range(3, -1, -1)]
+             + ["lol", "lock", "clr"] + ["sel_nxt%d" % i for i in range(9, -1, -1)] + ["dith"]
+             + ["fine%d" % i for i in range(3, -1, -1)] + ["band%d" % i for i in range(14, -1, -1)])
+
+
+def deck(args, header, netlist, vdd, ibias_ua, cosim):
+    """The ngspice deck: models and leaf cells from signoff, blocks from spice/, the top, the logic."""
+    beh = set(args.beh)
+    top = open(os.path.join(ROOT, "spice", "mdll_top.spice")).read()
+    for b in beh:
+        top = top.replace(" %s\n" % b, " %s_beh\n" % b)
+    inc = [".include %s" % header, ".include %s" % netlist]
+    for b in ["idac", "retimer", "rotor", "matrix", "combiner"]:
+        path = os.path.join(ROOT, "spice", b + ".spice")
+        if b not in beh and os.path.exists(path):
+            inc.append(".include %s" % path)
+    if beh:
+        for f in ["cells_beh", "idac_beh", "logic_beh", "rotor_beh", "matrix_beh"]:
+            inc.append(".include %s" % os.path.join(ROOT, "spice", "beh", f + ".spice"))
+    open("mdll_top_run.spice", "w").write(top)
+    band = ["BAND%d" % i for i in range(15)]
+    fine = ["FINE%d" % i for i in range(4)]
+    sel = ["SEL_NXT%d" % i for i in range(10)]
+    n = args.cycles
+    tstop = (n + 0.5) * T_REF
+    # The digital outputs that the analog core reads go through dac bridges with 50 ps edges; the
+    # rest (lock, integrator, gear) are brought out the same way so that wrdata can record them.
+    dac_nodes = " ".join("d_%s" % s for s in COSIM_OUT)
+    ana_nodes = " ".join(s.upper() if s.startswith(("band", "fine", "sel_nxt", "dith", "clr")) else "a_%s" % s
+                         for s in COSIM_OUT)
+    lines = ["* loop: the whole MDLL loop from reset, logic in d_cosim (benches/loop.py)"] + inc + [
+        ".include mdll_top_run.spice",
+        ".param vdd=%s" % vdd if vdd else "",
+        "Vdd VDDA 0 {vdd}",
+        "Ib VDDA IBIAS {ibias_ua*1u}",
+        "Vref REF 0 pulse(0 {vdd} %g 50p 50p %g %g)" % (T_REF / 2, T_REF / 2 - 50e-12, T_REF),
+        # rst_n starts high for 1 ns: the co-simulated flip-flops reset on its falling edge.
+        "Vrst RSTN_A 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 %g 0 %g {vdd})" % (RESET_CYCLES * T_REF + 2e-9, RESET_CYCLES * T_REF + 2.05e-9),
+        "Vscr SCR_A 0 {vdd}",
+        "Vpdn PDN 0 0",
+        "Cload CLKOUT 0 250f",
+        "X1 REF IBIAS %s %s DITH PDN %s CLR CLKOUT EARLY SLIP VDDA 0 mdll_top" % (" ".join(band), " ".join(fine), " ".join(sel)),
+        ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=50p t_fall=50p)",
+        "Ain [SCR_A SLIP EARLY RSTN_A REF] [d_scr d_slip d_early d_rstn d_ref] lg_adc",
+        "Actl [d_scr d_slip d_early d_rstn d_ref] [%s] lg_ctl" % dac_nodes,
+        ".model lg_ctl d_cosim simulation=\"%s\" delay=100p" % cosim,
+        "Aout [%s] [%s] lg_dac" % (dac_nodes, ana_nodes),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "tran 50p %g" % tstop,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop.txt v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) i(Vdd) "
+        + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_gear%d)" % i for i in range(4)),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(l for l in lines if l) + "\n"
+
+
+def code_at(d, prefix, nbits, idx, vdd):
+    return sum((1 << b) for b in range(nbits) if d["v(a_%s%d)" % (prefix, b)][idx] > vdd / 2)
+
+
+def measure(d, vdd, plot=None):
+    t = d["time"]
+    ref = edges.rising_edges(t, d["v(ref)"], vdd)
+    lock_v = d["v(a_lock)"]
+    rst_release = RESET_CYCLES * T_REF + 2e-9
+    lock_on = edges.crossings(t, lock_v, vdd / 2, "rise", required=False)
+    out = {}
+    # cycle index of each REF edge after reset release
+    ref_run = ref[ref > rst_release]
+    if len(lock_on) == 0:
+        out["locked"] = 0
+        return out, ref_run
+    t_lock = lock_on[0]
+    out["lock_cycles"] = int((ref_run < t_lock).sum())
+    win = ref_run[ref_run >= t_lock][: WINDOW + 2]
+    lock_off = edges.crossings(t, lock_v, vdd / 2, "fall", required=False)
+    held = len(win) == WINDOW + 2 and not any((lock_off > t_lock) & (lock_off < win[-1]))
+    out["locked"] = 1 if held else 0
+    if not held:
+        return out, ref_run
+    t0, t1 = win[0], win[-1]
+    ph1 = edges.rising_edges(t, d["v(x1.ph1)"], vdd)
+    ph9 = edges.rising_edges(t, d["v(x1.ph9)"], vdd)
+    err = edges.phase_errors(win, ph1, ph9)
+    out["spe_ps"] = abs(err.mean()) * 1e12
+    out["err_rms_ps"] = err.std() * 1e12
+    m = (t >= t0) & (t <= t1)
+    duty = edges.duty_cycles(t[m], d["v(clkout)"][m], vdd)
+    out["duty_min_pct"] = duty.min()
+    out["duty_max_pct"] = duty.max()
+    out["power_mw"] = edges.mean_power(t, -d["i(vdd)"], vdd, t0, t1) * 1e3
+    out["window_cycles"] = len(win) - 2
+    return out, ref_run
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--cycles", type=int, default=320, help="reference cycles simulated (at most 500)")
+    ap.add_argument("--beh", default="", help="blocks to simulate in their behavioural view, comma separated")
+    ap.add_argument("--plot", default="", help="write the lock transient PNG here")
+    args = ap.parse_args()
+    args.beh = [b for b in args.beh.split(",") if b]
+    bad = set(args.beh) - set(BLOCKS)
+    if bad or args.cycles > 500:
+        sys.exit("loop: unknown block %s or more than 500 cycles" % sorted(bad))
+    run = os.environ.get("SIGNOFF_DIR") or sys.exit("loop: SIGNOFF_DIR is not set")
+    header = os.environ.get("SIGNOFF_HEADER") or sys.exit("loop: SIGNOFF_HEADER is not set")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("loop: SIGNOFF_NETLIST is not set")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    cosim = os.path.join(ROOT, "build", "cosim", "mdll_cosim.so")
+    if not os.path.exists(cosim):
+        sys.exit("loop: %s is missing (make cosim)" % cosim)
+    os.chdir(run)
+    open("loop.sp", "w").write(deck(args, header, netlist, None, None, cosim))
+    t_start = time.process_time()
+    r = subprocess.run(["ngspice", "-b", "loop.sp"], stdout=open("loop.log", "w"), stderr=subprocess.STDOUT)
+    cpu = time.process_time() - t_start
+    if r.returncode != 0 or not os.path.exists("loop.txt"):
+        sys.exit("loop: ngspice failed (see %s/loop.log)" % run)
+    d = {k.lower(): v for k, v in edges.load_wrdata("loop.txt", repeated_time="keep_last").items()}
+    out, _ = measure(d, vdd)
+    for k, v in out.items():
+        print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
+    print("sim_cycles = %d" % args.cycles)
+    if args.plot:
+        plot_lock(d, vdd, args.plot)
+
+
+def plot_lock(d, vdd, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = d["time"]
+    ref = edges.rising_edges(t, d["v(ref)"], vdd)
+    idx = [min(max(0, int(t.searchsorted(r)) - 2), len(t) - 1) for r in ref]
+    integ = [sum((1 << b) for b in range(12) if d["v(a_integ%d)" % b][i] > vdd / 2) / 256 for i in idx]
+    ph1 = edges.rising_edges(t, d["v(x1.ph1)"], vdd)
+    ph9 = edges.rising_edges(t, d["v(x1.ph9)"], vdd)
+    errs = []
+    for n in range(len(ref) - 2):
+        a = ph9[(ph9 >= ref[n + 1]) & (ph9 < ref[n + 2])]
+        b = ph1[(ph1 >= ref[n + 1]) & (ph1 < ref[n + 2])]
+        errs.append((b[0] - a[0]) * 1e12 if len(a) == 1 and len(b) == 1 else float("nan"))
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    ax[0].plot(integ, lw=1)
+    ax[0].set_ylabel("fine code F\n(integrator/256)")
+    ax[1].plot(errs, ".", ms=2)
+    ax[1].set_ylabel("PH1(n+1) - PH9(n)\n[ps]")
+    ax[1].set_xlabel("reference cycle")
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+
+
+if __name__ == "__main__":
+    main()
