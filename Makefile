@@ -21,6 +21,22 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# ---- Generated sources ------------------------------------------------------------------------
+# Files written by scripts, each saying so in its first lines ("Written by ...; edit that, not this."):
+# the leaf cells of xschem/gen/, the rotor block, two benches and the behavioural views. `make generate`
+# reruns every writer; tests/test_generated.py checks that the committed files equal their output.
+GENERATORS := xschem/gen/rotor_cells.py xschem/gen/bbpd_cells.py xschem/gen/combiner_cells.py \
+              xschem/gen/retimer_cells.py xschem/gen/idac_cells.py spice/gen_rotor.py \
+              benches/gen_rotor_bench.py benches/gen_retimer_bench.py
+.PHONY: generate help-gen
+help: help-gen
+help-gen:
+	@echo "make generate  rerun every generator (xschem/gen, spice/gen_rotor.py, benches/gen_*.py, spice/beh)"
+
+generate:
+	for g in $(GENERATORS); do python3 $$g || exit 1; done
+	cd spice/beh && python3 gen_beh.py
+
 # ---- Logic: RTL bench and the ngspice d_cosim object ------------------------------------------
 # The d_cosim object is built by the steps of ngspice's own vlnggen script (Verilator to C++, the
 # port tables, Verilator's build, a shared object), with one change: the stock shim shifts a plain
@@ -73,3 +89,25 @@ rtl-lint:
 
 rtl-test: rtl-lint build/rtl/tb_mdll_ctrl.vvp
 	vvp -n build/rtl/tb_mdll_ctrl.vvp
+
+# ---- Main job and tests -------------------------------------------------------------------------
+# The loop holds the coarse band at LOOP_BAND until the band search is built (the logic's BAND).
+LOOP_BAND  ?= 8
+LOOP_RUN   := build/loop_tt
+.PHONY: loop test pytest signoff
+# The whole loop at tt (every block in transistors, logic in d_cosim, scrambling on); writes the
+# lock plot docs/lock_tt.png. The models come from the same header signoff writes for tt.
+loop: netlist
+	$(MAKE) -s cosim COSIM_BAND=$(LOOP_BAND)
+	signoff sim signoff/mdll.toml loop --corner tt
+	cp build/signoff/mdll.sim.loop/spec/loop/tt/lock.png docs/lock_tt.png
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	$(MAKE) -s cosim COSIM_BAND=$(LOOP_BAND)
+	signoff run signoff/mdll.toml
+
+# The README's test command: the Python tests, the RTL bench, then the sign-off run.
+test: pytest rtl-test signoff

@@ -30,6 +30,7 @@ BLOCKS = ["idac", "inj_latch", "rotor", "matrix", "retimer", "bbpd", "combiner"]
 WINDOW = 64          # locked cycles measured (architecture, section 6)
 T_REF = 16e-9        # 62.5 MHz
 RESET_CYCLES = 2     # rst_n low for the first two reference cycles
+SAT_STOP = 32        # cycles with the integrator at a rail after which the run stops (cannot lock)
 COSIM_OUT = (["integ%d" % i for i in range(11, -1, -1)] + ["gear%d" % i for i in range(3, -1, -1)]
              + ["lol", "lock", "clr"] + ["sel_nxt%d" % i for i in range(9, -1, -1)] + ["dith"]
              + ["fine%d" % i for i in range(3, -1, -1)] + ["band%d" % i for i in range(14, -1, -1)])
@@ -78,9 +79,23 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "Actl [d_scr d_slip d_early d_rstn d_ref] [%s] lg_ctl" % dac_nodes,
         ".model lg_ctl d_cosim simulation=\"%s\" delay=100p" % cosim,
         "Aout [%s] [%s] lg_dac" % (dac_nodes, ana_nodes),
-        ".options method=trap",
+        # With the band held, an integrator that sits at a rail for SAT_STOP cycles in a row cannot
+        # lock: cnt counts those cycles (1 V a cycle, cleared at once when the integrator leaves
+        # the rail) and the run stops there (locked = 0).
+        "Bsat sat 0 V = (%s) > %d ? 1 : ((%s) < 0.5 ? 1 : 0)" % (
+            " + ".join("(v(a_integ%d) > {vdd/2})" % i for i in range(12)), 11,
+            " + ".join("(v(a_integ%d) > {vdd/2})" % i for i in range(12))),
+        "Ccnt cnt 0 1p",
+        "Rcnt cnt 0 1e12",
+        ".ic v(cnt)=0",
+        # DR-9: the run starts from an operating point with both select banks at zero (no
+        # injection cell, no branch); only reset (clr) can bring the ring up.
+        "" if "retimer" in beh else ".ic " + " ".join("v(x1.A%d)=0 v(x1.BB%d)=0" % (i, i) for i in range(10)),
+        "Bcnt 0 cnt I = v(sat) > 0.5 ? 1p/%g : -v(cnt)*1m" % T_REF,
+        ".options method=trap klu bypass=1",
         ".control",
         "set num_threads=1",
+        "stop when v(cnt) > %d" % SAT_STOP,
         "tran 50p %g" % tstop,
         "set wr_singlescale",
         "set wr_vecnames",
@@ -133,9 +148,10 @@ def measure(d, vdd, plot=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cycles", type=int, default=320, help="reference cycles simulated (at most 500)")
+    ap.add_argument("--cycles", type=int, default=210, help="reference cycles simulated (at most 500)")
     ap.add_argument("--beh", default="", help="blocks to simulate in their behavioural view, comma separated")
-    ap.add_argument("--plot", default="", help="write the lock transient PNG here")
+    ap.add_argument("--band", type=int, default=8, help="coarse band held by the logic (no band search yet)")
+    ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
     args = ap.parse_args()
     args.beh = [b for b in args.beh.split(",") if b]
     bad = set(args.beh) - set(BLOCKS)
@@ -145,26 +161,30 @@ def main():
     header = os.environ.get("SIGNOFF_HEADER") or sys.exit("loop: SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("loop: SIGNOFF_NETLIST is not set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    cosim = os.path.join(ROOT, "build", "cosim", "mdll_cosim.so")
+    name = "mdll_cosim.so" if args.band == 7 else "mdll_cosim_band%d.so" % args.band
+    cosim = os.path.join(ROOT, "build", "cosim", name)
     if not os.path.exists(cosim):
-        sys.exit("loop: %s is missing (make cosim)" % cosim)
+        sys.exit("loop: %s is missing (make cosim COSIM_BAND=%d)" % (cosim, args.band))
     os.chdir(run)
     open("loop.sp", "w").write(deck(args, header, netlist, None, None, cosim))
-    t_start = time.process_time()
+    t0 = os.times()
     r = subprocess.run(["ngspice", "-b", "loop.sp"], stdout=open("loop.log", "w"), stderr=subprocess.STDOUT)
-    cpu = time.process_time() - t_start
+    t1 = os.times()
+    cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
     if r.returncode != 0 or not os.path.exists("loop.txt"):
         sys.exit("loop: ngspice failed (see %s/loop.log)" % run)
     d = {k.lower(): v for k, v in edges.load_wrdata("loop.txt", repeated_time="keep_last").items()}
     out, _ = measure(d, vdd)
     for k, v in out.items():
         print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
-    print("sim_cycles = %d" % args.cycles)
+    print("sim_cycles = %d" % int(round((d["time"][-1] - T_REF / 2) / T_REF)))
+    print("cpu_min_per_100_cycles = %.4g" % (cpu / 60 / max(1e-9, (d["time"][-1] / T_REF)) * 100))
     if args.plot:
-        plot_lock(d, vdd, args.plot)
+        plot_lock(d, vdd, args.plot, "loop bench (benches/loop.py), corner %s, run %s"
+                  % (os.environ.get("SIGNOFF_CORNER", "?"), os.path.relpath(run, ROOT)))
 
 
-def plot_lock(d, vdd, path):
+def plot_lock(d, vdd, path, title=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -180,6 +200,8 @@ def plot_lock(d, vdd, path):
         b = ph1[(ph1 >= ref[n + 1]) & (ph1 < ref[n + 2])]
         errs.append((b[0] - a[0]) * 1e12 if len(a) == 1 and len(b) == 1 else float("nan"))
     fig, ax = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    if title:
+        ax[0].set_title(title, fontsize=8)
     ax[0].plot(integ, lw=1)
     ax[0].set_ylabel("fine code F\n(integrator/256)")
     ax[1].plot(errs, ".", ms=2)

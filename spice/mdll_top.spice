@@ -10,7 +10,7 @@ Cvbn VBN VSS 45f                ; bias wire, 300 um
 Cvbp VBP VSS 45f                ; bias wire, 300 um
 Xinj REF RST_RING CLR INJ SLIP VDD VSS inj_latch
 Cinj INJ VSS 30f                ; INJ wire, 200 um
-Xrot INJ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 RST_RING RST_RINGB BRST BRSTB VBN VBP
+Xrot INJ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 RST_RING RST_RINGB BRST BRSTB VBN
 + R0 R1 R2 R3 R4 R5 R6 R7 R8 R9
 + B0_1 B0_2 B0_3 B1_1 B1_2 B1_3 B2_1 B2_2 B2_3 B3_1 B3_2 B3_3 B4_1 B4_2 B4_3 B5_1 B5_2 B5_3 B6_1 B6_2 B6_3 B7_1 B7_2 B7_3 B8_1 B8_2 B8_3 B9_1 B9_2 B9_3 VDD VSS rotor
 Xmat R0 R1 R2 R3 R4 R5 R6 R7 R8 R9

@@ -16,11 +16,11 @@ PH = [f"PH{j}" for j in range(1, 10)]
 
 
 def rotor():
-    ports = ["INJ"] + A + AB + ["RST", "RSTB", "BRST", "BRSTB", "VBN", "VBP"] + R + B + ["VDD", "VSS"]
+    ports = ["INJ"] + A + AB + ["RST", "RSTB", "BRST", "BRSTB", "VBN"] + R + B + ["VDD", "VSS"]
     out = ["* Written by spice/beh/gen_beh.py; edit that, not this.",
            "* rotor_beh: behavioural view of the rotor (same ports as spice/rotor.spice): ten one-shot ring",
            "* cells and ten three-cell branches (cell_beh of cells_beh.spice); inj_mux and br_steer are sums",
-           "* weighted by the select bits. RSTB, BRSTB, AB and VBP are used by the transistor view only.",
+           "* weighted by the select bits. RSTB, BRSTB and AB are used by the transistor view only.",
            ".subckt rotor_beh " + " ".join(ports)]
     for i in range(10):
         out.append(f"Bin{i} in{i} VSS V = sel(v(A{i})) * v(INJ) + (1 - sel(v(A{i}))) * v(R{(i - 1) % 10})"

@@ -1,8 +1,8 @@
 * Written by spice/beh/gen_beh.py; edit that, not this.
 * rotor_beh: behavioural view of the rotor (same ports as spice/rotor.spice): ten one-shot ring
 * cells and ten three-cell branches (cell_beh of cells_beh.spice); inj_mux and br_steer are sums
-* weighted by the select bits. RSTB, BRSTB, AB and VBP are used by the transistor view only.
-.subckt rotor_beh INJ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 RST RSTB BRST BRSTB VBN VBP R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 B0_1 B0_2 B0_3 B1_1 B1_2 B1_3 B2_1 B2_2 B2_3 B3_1 B3_2 B3_3 B4_1 B4_2 B4_3 B5_1 B5_2 B5_3 B6_1 B6_2 B6_3 B7_1 B7_2 B7_3 B8_1 B8_2 B8_3 B9_1 B9_2 B9_3 VDD VSS
+* weighted by the select bits. RSTB, BRSTB and AB are used by the transistor view only.
+.subckt rotor_beh INJ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 RST RSTB BRST BRSTB VBN R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 B0_1 B0_2 B0_3 B1_1 B1_2 B1_3 B2_1 B2_2 B2_3 B3_1 B3_2 B3_3 B4_1 B4_2 B4_3 B5_1 B5_2 B5_3 B6_1 B6_2 B6_3 B7_1 B7_2 B7_3 B8_1 B8_2 B8_3 B9_1 B9_2 B9_3 VDD VSS
 Bin0 in0 VSS V = sel(v(A0)) * v(INJ) + (1 - sel(v(A0))) * v(R9)   ; inj_mux 0
 Xr0 in0 R0 RST VBN VDD VSS cell_beh
 Bin1 in1 VSS V = sel(v(A1)) * v(INJ) + (1 - sel(v(A1))) * v(R0)   ; inj_mux 1

@@ -1,0 +1,241 @@
+* idac bench: the current DAC with its rotor load (benches/idac.sp; run folder /work/runs/idac).
+* Measures: static transfer (every band at F = 0 and F = 15, fine DNL), band-step settling, the dither
+* unit's filtered step and its mean at 50 % duty (DR-14), wake from standby, power. Used by: the lead's
+* idac rows and the model (bias time constant, fine LSB). No models, temperature or seed here.
+* Prints (name = number): i_min_ua i_max_ua span i_n<k>_f0_ua i_n<k>_f15_ua band_step_err_pct
+* fine_span_units fine_lsb_ua fine_lsb_per_iu12 fine_dnl_lsb power_uw vbp_copy_pct tau_ns settle_ns
+* settle_dn_ns tau_dith_ns dith_step_lsb dith_mean_err_pct dith_ripple_lsb wake_ns standby_uw
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IBIAS {ibias_ua*1u}
+* digital inputs: level = vdd * (static code + transient steps); statics are altered in .control
+Bb0 BAND0 0 V=v(VDD)*(v(cb0))
+Bb1 BAND1 0 V=v(VDD)*(v(cb1))
+Bb2 BAND2 0 V=v(VDD)*(v(cb2))
+Bb3 BAND3 0 V=v(VDD)*(v(cb3))
+Bb4 BAND4 0 V=v(VDD)*(v(cb4))
+Bb5 BAND5 0 V=v(VDD)*(v(cb5))
+Bb6 BAND6 0 V=v(VDD)*(v(cb6))
+Bb7 BAND7 0 V=v(VDD)*(v(cb7)+v(tb7))
+Bb8 BAND8 0 V=v(VDD)*(v(cb8))
+Bb9 BAND9 0 V=v(VDD)*(v(cb9))
+Bb10 BAND10 0 V=v(VDD)*(v(cb10))
+Bb11 BAND11 0 V=v(VDD)*(v(cb11))
+Bb12 BAND12 0 V=v(VDD)*(v(cb12))
+Bb13 BAND13 0 V=v(VDD)*(v(cb13))
+Bb14 BAND14 0 V=v(VDD)*(v(cb14))
+Bf0 FINE0 0 V=v(VDD)*(v(cf0))
+Bf1 FINE1 0 V=v(VDD)*(v(cf1))
+Bf2 FINE2 0 V=v(VDD)*(v(cf2))
+Bf3 FINE3 0 V=v(VDD)*(v(cf3))
+Bd DITH 0 V=v(VDD)*(v(cd)+v(td)+v(tdt))
+Bp PDN 0 V=v(VDD)*(v(cp)+v(tp))
+Vcb0 cb0 0 0
+Vcb1 cb1 0 0
+Vcb2 cb2 0 0
+Vcb3 cb3 0 0
+Vcb4 cb4 0 0
+Vcb5 cb5 0 0
+Vcb6 cb6 0 0
+Vcb7 cb7 0 0
+Vcb8 cb8 0 0
+Vcb9 cb9 0 0
+Vcb10 cb10 0 0
+Vcb11 cb11 0 0
+Vcb12 cb12 0 0
+Vcb13 cb13 0 0
+Vcb14 cb14 0 0
+Vcf0 cf0 0 0
+Vcf1 cf1 0 0
+Vcf2 cf2 0 0
+Vcf3 cf3 0 0
+Vcd cd 0 0
+Vcp cp 0 0
+* transient steps (all 0 at t = 0, so the operating points are not touched):
+* band 7 on at 100 ns, off at 600 ns; DITH on at 1100 ns; DITH 0101.. at 62.5 MHz from 2600 ns to
+* 6000 ns; PDN high 6200..6700 ns, wake at 6700 ns.
+Vtb7 tb7 0 PWL(0 0 100n 0 100.1n 1 600n 1 600.1n 0)
+Vtd td 0 PWL(0 0 1100n 0 1100.1n 1 2600n 1 2600.1n 0)
+Vtdt tdt 0 PULSE(0 1 2616n 0.1n 0.1n 15.9n 32n 105)
+Vtp tp 0 PWL(0 0 6200n 0 6200.1n 1 6700n 1 6700.1n 0)
+Xidac IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12
++ BAND13 BAND14 FINE0 FINE1 FINE2 FINE3 DITH PDN VBN VBP VDD VSS idac
+* load: 52 starve nfets (40 rotor cells + 12 half cells) W=4 L=2, drains idle at VSS; 12 starve
+* pfets W=8 L=2, drains idle at VDD; 45 fF of wire on each bias net (300 um at 0.15 fF/um)
+XLN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 mult=52 m=52
+XLP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 mult=12 m=12
+Cwn VBN 0 45f
+Cwp VBP 0 45f
+
+.options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7
+.control
+set num_threads=1
+* vectors that live across analyses are made first, in the const plot
+let ifv = vector(16)
+let jf = 0
+let dnl = 0
+let lsb = 0
+let iu = 0
+let pw = 0
+let vbpcopy = 0
+let ivbp = 0
+let k = 0
+let e = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let berr = 0
+let a = 0
+let b = 0
+* ---- static transfer: every band at F = 0 and F = 15 ----
+let ib = vector(16)
+let it = vector(16)
+let n = 0
+while n < 16
+  if n > 0
+    let k = n - 1
+    alter vcb{$&k} dc = 1
+  end
+  alter vcf0 dc = 0
+  alter vcf1 dc = 0
+  alter vcf2 dc = 0
+  alter vcf3 dc = 0
+  op
+  let ib[n] = i(v.xidac.vmeas_i)
+  alter vcf0 dc = 1
+  alter vcf1 dc = 1
+  alter vcf2 dc = 1
+  alter vcf3 dc = 1
+  op
+  let it[n] = i(v.xidac.vmeas_i)
+  if n eq 15
+    let pw = -i(vdd) * v(vdd) * 1e6
+    let ivbp = @m.xidac.xout.xm4.msky130_fd_pr__pfet_01v8[id]
+    let vbpcopy = 100 * abs(ivbp) / it[n]
+  end
+  let n = n + 1
+end
+let imin = ib[0] * 1e6
+let imax = it[15] * 1e6
+let span = it[15] / ib[0]
+echo "i_min_ua = $&imin"
+echo "i_max_ua = $&imax"
+echo "span = $&span"
+let n = 0
+let berr = 0
+while n < 16
+  let a = ib[n] * 1e6
+  let b = it[n] * 1e6
+  set kk = "$&n"
+  echo "i_n{$kk}_f0_ua = $&a"
+  echo "i_n{$kk}_f15_ua = $&b"
+  let n = n + 1
+end
+let iu = (ib[15] - ib[0]) / 15
+let n = 1
+while n < 16
+  let e = abs(ib[n] - ib[n - 1] - iu) / iu * 100
+  if e > berr
+    let berr = e
+  end
+  let n = n + 1
+end
+echo "band_step_err_pct = $&berr"
+let fspan = (it[7] - ib[7]) / iu
+echo "fine_span_units = $&fspan"
+* ---- fine steps at band 7: DNL in LSB (LSB = mean step of F = 0..15) ----
+let n = 0
+while n < 15
+  alter vcb{$&n} dc = 0
+  let n = n + 1
+end
+let n = 0
+while n < 7
+  alter vcb{$&n} dc = 1
+  let n = n + 1
+end
+let jf = 0
+while jf < 16
+  let b0 = jf % 2
+  let b1 = floor(jf / 2) % 2
+  let b2 = floor(jf / 4) % 2
+  let b3 = floor(jf / 8) % 2
+  alter vcf0 dc = $&b0
+  alter vcf1 dc = $&b1
+  alter vcf2 dc = $&b2
+  alter vcf3 dc = $&b3
+  op
+  let ifv[jf] = i(v.xidac.vmeas_i)
+  let jf = jf + 1
+end
+let lsb = (ifv[15] - ifv[0]) / 15
+let dnl = 0
+let jf = 1
+while jf < 16
+  let e = abs((ifv[jf] - ifv[jf - 1]) / lsb - 1)
+  if e > dnl
+    let dnl = e
+  end
+  let jf = jf + 1
+end
+let lsb_ua = lsb * 1e6
+let lsb_iu = lsb / iu * 12
+echo "fine_lsb_ua = $&lsb_ua"
+echo "fine_lsb_per_iu12 = $&lsb_iu"
+echo "fine_dnl_lsb = $&dnl"
+echo "power_uw = $&pw"
+echo "vbp_copy_pct = $&vbpcopy"
+* ---- transient at band 7 (band 7 steps on and off), F = 8 ----
+alter vcf0 dc = 0
+alter vcf1 dc = 0
+alter vcf2 dc = 0
+alter vcf3 dc = 1
+tran 0.1n 8000n 0 0.5n
+let ii = i(v.xidac.vmeas_i)
+meas tran i0 avg ii from=60n to=100n
+meas tran i1 avg ii from=550n to=600n
+let di = i1 - i0
+let l63 = i0 + 0.632 * di
+meas tran t63 when ii = l63 cross=1 from=100n
+let tau = (t63 - 100n) * 1e9
+let tol = 0.0025 * abs(di)
+let w = (time gt 100.5n) * (time lt 600n)
+let bad = w * (abs(ii - i1) gt tol) * time
+let tset = (vecmax(bad) - 100n) * 1e9
+meas tran i2 avg ii from=1050n to=1100n
+let w = (time gt 600.5n) * (time lt 1100n)
+let bad = w * (abs(ii - i2) gt (0.0025 * abs(i1 - i2))) * time
+let tsetd = (vecmax(bad) - 600n) * 1e9
+echo "tau_ns = $&tau"
+echo "settle_ns = $&tset"
+echo "settle_dn_ns = $&tsetd"
+* dither step at 1100 ns: the filtered LSB
+meas tran i3 avg ii from=2500n to=2600n
+let dd = i3 - i2
+let l63 = i2 + 0.632 * dd
+meas tran t63d when ii = l63 cross=1 from=1100n
+let taud = (t63d - 1100n) * 1e9
+let dd_lsb = dd / lsb
+echo "tau_dith_ns = $&taud"
+echo "dith_step_lsb = $&dd_lsb"
+* dither at 50 % duty (0101.. at 62.5 MHz), mean over 50 periods after 1.6 us
+meas tran i4 avg ii from=4360n to=5960n
+meas tran i4max max ii from=4360n to=5960n
+meas tran i4min min ii from=4360n to=5960n
+let dmerr = ((i4 - i2) / dd - 0.5) * 100
+let drip = (i4max - i4min) / lsb
+echo "dith_mean_err_pct = $&dmerr"
+echo "dith_ripple_lsb = $&drip"
+* wake at 6700 ns (DITH = 0): time to 0.25 % of the final current
+meas tran i5 avg ii from=7900n to=8000n
+let w = (time gt 6700.5n)
+let bad = w * (abs(ii - i5) gt (0.0025 * i5)) * time
+let twake = (vecmax(bad) - 6700n) * 1e9
+echo "wake_ns = $&twake"
+meas tran ipdn avg ii from=6600n to=6700n
+meas tran ivdd avg i(vdd) from=6600n to=6700n
+let psb = -ivdd * v(vdd)[0] * 1e6
+echo "standby_uw = $&psb"
+wrdata wave.txt ii v(vbn) v(vbp) v(dith) v(xidac.xd.x) v(xidac.xd.dump) v(xidac.vrefp) v(xidac.vreff) v(xidac.xd.g)
+.endc

@@ -1,0 +1,395 @@
+"""line: the delay line's tuning range, band overlap, tap slew and PH intervals (rotor + matrix + idac).
+
+A command bench. signoff runs `python3 benches/line.py` from the project root with SIGNOFF_DIR,
+SIGNOFF_HEADER (models, temperature, .param vdd and ibias_ua), SIGNOFF_NETLIST (the leaf cells) and
+SIGNOFF_VDD set. It writes one ngspice deck into SIGNOFF_DIR (the SPICE blocks idac, rotor and matrix
+are included from the project), runs it (one thread), reads the edges with model/edges.py and prints:
+
+  f_low_mhz, f_high_mhz  f = 8 / (t(PH9) - t(PH1)) = 1/td, the output frequency the loop locks to,
+                         least and most over the 32 operating points (band n = 0..15, F = 0 and 15);
+                         rows range_low / range_high. (The rows' text says "1/(8 cell delays)", the
+                         reference frequency; their bounds, 400 and 600 MHz, are the output's, 8 times
+                         that, so f here is the output frequency.)
+  overlap_min_pct        least over n = 0..14 of [f(n,15) - f(n+1,0)] / [f(n,15) - f(n,0)] * 100
+                         (negative when two bands leave a gap); row band_overlap.
+  f_n{n}_F{F}_mhz, overlap_n{n}_pct   every operating point and every band pair.
+  slew_min_mv_ps         the slowest rising tap (the R and B nodes that fire), mean slope from 40 to
+                         60 % of vdd, over every operating point (DR-12: >= 10 mV/ps).
+  ph_slew_min_mv_ps      the same at PH1..PH9, behind the matrix (what the receivers see).
+  interval_k{k}_j{j}_ps  at the operating point nearest 500 MHz: PH(j+1) - PH(j) for injection cell
+                         k = 0..9, j = 1..8 (DR-3).
+  interval_err_max_pct   max over k, j of |interval - td| / td * 100, td = the mean interval (DR-3
+                         budget 0.1 %); interval_pos_err_max_pct: the same for the mean over k at each
+                         position j (the part that scrambling cannot spread); interval_k_spread_max_ps.
+
+Stimulus, all ideal (the retimer and inj_latch are not in this bench):
+  - INJ, the REF edge: 100 ps rise, 5 ns wide (longer than any td, shorter than 7 td).
+  - RST (RST_RING) = PH7 rising -> a 1.0 ns pulse; BRST = PH4 rising -> a 1.0 ns pulse; both also
+    high for the first 1.5 ns (the DC start: every cell reset).
+  - Bank A tracks SEL_NXT while RST is high and holds it otherwise; bank B tracks bank A rotated by 5
+    while BRST is high (ideal switches and hold capacitors: the retimer's function, DR-1, DR-2).
+Tuning: each operating point is its own transient from the DC solution of its code (the idac's bias
+is settled: no waiting on its tau of one T_ref), k = 0, one injection at 3 ns, stopped once PH9 is high.
+Intervals: ngspice picks the point nearest 500 MHz from its own measurements, then runs eleven
+reference cycles of 16 ns (k = 0, then 0..9; REF every 16 ns, SEL_NXT changes 1 ns after each REF)
+with the same ideal retimer; the last ten are measured.
+Accuracy: trapezoidal, step bounded by the truncation error (trtol = 1) and by TMAX_*: 8 td within
+about 1 ps for the sweep, interval deviations within about 0.4 ps (see TMAX_TUNE); KLU.
+
+Exits non-zero when a simulation fails or a figure cannot be measured; never prints a stand-in.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import edges  # noqa: E402
+
+BLOCKS = ["spice/idac.spice", "spice/rotor.spice", "spice/matrix.spice"]
+
+T_INJ = 3e-9            # first REF edge (INJ rising)
+W_INJ = 5e-9            # INJ width
+TSTOP_TUNE = 48e-9      # a tuning run ends here at the latest (td up to 5 ns); normally at PH9
+T_SEQ = 16e-9           # reference period of the interval run (500 MHz out)
+K_SEQ = [0] + list(range(10))   # injection cell of each cycle of the interval run
+F_TARGET = 500e6
+# Step bounds, from a convergence check against tmax = 2 ps, reltol = 1e-5 (run folder
+# /work/runs/matrix/acc): 50 ps at reltol 1e-3 puts 8 td within 1 ps (0.01 %); 100 ps at reltol 1e-4
+# shifts every interval alike by about 1 ps and each interval's deviation from their mean by < 0.4 ps.
+TMAX_TUNE = "50p"
+TMAX_SEQ = "100p"
+
+POINTS = [(n, f) for n in range(16) for f in (0, 15)]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+
+
+def pulses(starts, width, rise=100e-12):
+    """0/1 PWL points of pulses that start at `starts`."""
+    p = [(0.0, 0)]
+    for t in starts:
+        p += [(t, 0), (t + rise, 1), (t + width, 1), (t + width + rise, 0)]
+    return p
+
+
+def subckt_ports(path, name):
+    """Port names of `.subckt name` in a SPICE file (continuation lines joined)."""
+    text = Path(path).read_text().splitlines()
+    for i, ln in enumerate(text):
+        w = ln.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1].lower() == name:
+            for nxt in text[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                w += nxt[1:].split()
+            return [x for x in w[2:] if "=" not in x]
+    raise ValueError(f"{path}: no .subckt {name}")
+
+
+def instance(ref, name, path, nets, rename=None):
+    """`ref <ports> name`, each port wired to the bench net of the same name (or rename[port]);
+    every net must be one the bench knows."""
+    rename = rename or {}
+    wired = [rename.get(p.upper(), p) for p in subckt_ports(path, name)]
+    unknown = [w for w in wired if w.upper() not in nets]
+    if unknown:
+        raise ValueError(f"{name}: ports {unknown} are not nets of the bench")
+    return f"{ref} " + " ".join(wired) + f" {name}"
+
+
+def circuit(header, netlist):
+    """The bench circuit: idac + rotor + matrix, ideal REF, ideal retimer, codes set from .control."""
+    R = [f"R{i}" for i in range(10)]
+    B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
+    nets = set(R + B + [f"{p}{i}" for p in ("A", "AB", "BB", "BBB") for i in range(10)]
+               + [f"PH{j}" for j in range(1, 10)] + [f"BAND{i}" for i in range(15)]
+               + [f"FINE{i}" for i in range(4)]
+               + "IBIAS DITH PDN VBN VBP INJ RST RSTB BRST BRSTB VDD VSS".split())
+    s = ["* line bench (written by benches/line.py): idac + rotor + matrix, ideal REF and retimer",
+         f".include {header}",
+         f".include {netlist}"]
+    s += [f".include {ROOT / blk}" for blk in BLOCKS]
+    s += ["",
+          "Vdd VDD 0 {vdd}",
+          "Vss VSS 0 0",
+          "Ibias VDD IBIAS {ibias_ua*1u}                 ; the host's reference current",
+          instance("Xidac", "idac", ROOT / BLOCKS[0], nets),
+          "Cvbn VBN VSS 45f                               ; bias wires, 300 um (undrawn)",
+          "Cvbp VBP VSS 45f",
+          instance("Xrot", "rotor", ROOT / BLOCKS[1], nets),
+          "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
+          instance("Xmat", "matrix", ROOT / BLOCKS[2], nets),
+          "VDITH DITH 0 0",
+          "VPDN PDN 0 0",
+          "* codes: BAND thermometer, FINE binary; vdd * (0 or 1), the 0/1 set by alter"]
+    s += [f"EBAND{i} BAND{i} 0 band{i}_l 0 {{vdd}}\nVBAND{i}_l band{i}_l 0 DC 0" for i in range(15)]
+    s += [f"EFINE{i} FINE{i} 0 fine{i}_l 0 {{vdd}}\nVFINE{i}_l fine{i}_l 0 DC 0" for i in range(4)]
+
+    # mode 0: tuning (one injection, k = 0); mode 1: the interval run (REF every T_SEQ, k = K_SEQ)
+    ref_seq = [T_INJ + c * T_SEQ for c in range(len(K_SEQ))]
+    s += ["",
+          "* ideal REF -> INJ: one edge (mode 0) or one every T_SEQ (mode 1)",
+          "Vmode mode 0 DC 0",
+          f"Vinj1 inj1 0 {pwl(pulses([T_INJ], W_INJ))}",
+          f"Vinjs injs 0 {pwl(pulses(ref_seq, W_INJ))}",
+          "Binj INJ 0 V = {vdd} * ((1 - v(mode)) * v(inj1) + v(mode) * v(injs))",
+          "* ideal retimer: RST_RING = PH7 rising -> 1.0 ns, BRST = PH4 rising -> 1.0 ns (RC delay of",
+          "* 1.44 ns to half swing = 1.0 ns), both also high for the first 1.5 ns",
+          ".func lvl(x) = 1/(1+exp(-(x-vdd/2)*40))",
+          f"Vrst0 rst0 0 {pwl([(0, 1), (1.5e-9, 1), (1.55e-9, 0)])}",
+          "Bp7 p7 0 V = {vdd} * lvl(v(PH7))",
+          "Rp7 p7 p7d 1k",
+          "Cp7 p7d 0 1.44p",
+          "Bp4 p4 0 V = {vdd} * lvl(v(PH4))",
+          "Rp4 p4 p4d 1k",
+          "Cp4 p4d 0 1.44p",
+          "Brst RST 0 V = {vdd} * max(v(rst0), lvl(v(p7)) * (1 - lvl(v(p7d))))",
+          "Brstb RSTB 0 V = {vdd} - v(RST)",
+          "Bbrst BRST 0 V = {vdd} * max(v(rst0), lvl(v(p4)) * (1 - lvl(v(p4d))))",
+          "Bbrstb BRSTB 0 V = {vdd} - v(BRST)",
+          ".model track sw vt={vdd/2} vh=0.05 ron=100 roff=1e12",
+          "* SEL_NXT (0/1): k = 0 (mode 0) or K_SEQ, changing 1 ns after each REF edge (mode 1)"]
+    for i in range(10):
+        seq = [(0.0, int(K_SEQ[0] == i))]
+        for c in range(1, len(K_SEQ)):
+            t = ref_seq[c - 1] + 1e-9
+            seq += [(t, int(K_SEQ[c - 1] == i)), (t + 50e-12, int(K_SEQ[c] == i))]
+        s += [f"Vsels{i} sels{i} 0 {pwl(seq)}",
+              f"Bsel{i} sel{i} 0 V = (1 - v(mode)) * {int(i == 0)} + v(mode) * v(sels{i})",
+              f"SA{i} sel{i} ah{i} RST 0 track               ; bank A bit {i}: tracks in RST_RING",
+              f"Cah{i} ah{i} 0 1p",
+              f"EA{i} A{i} 0 ah{i} 0 {{vdd}}",
+              f"BAB{i} AB{i} 0 V = {{vdd}} * (1 - v(ah{i}))"]
+    for b in range(10):
+        a = (b - 5) % 10
+        # from the buffered A (never from bank A's hold node: the two hold capacitors would share charge)
+        s += [f"SB{b} A{a} bh{b} BRST 0 track                ; bank B bit {b} = A{a}: tracks in BRST",
+              f"Cbh{b} bh{b} 0 1p",
+              f"EBB{b} BB{b} 0 bh{b} 0 1",
+              f"BBBB{b} BBB{b} 0 V = {{vdd}} - v(bh{b})"]
+    s += ["", ".options method=trap trtol=1 klu"]
+    return s
+
+
+def saved_vectors():
+    R = [f"R{i}" for i in range(10)]
+    B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
+    return [f"v(PH{j})" for j in range(1, 10)] + [f"v({x})" for x in R + B]
+
+
+def set_code(n, f):
+    return ([f"alter VBAND{i}_l dc={int(i < n)}" for i in range(15)] +
+            [f"alter VFINE{i}_l dc={(f >> i) & 1}" for i in range(4)])
+
+
+def control(rundir, vdd):
+    """Sweep the 32 points, pick the one nearest 500 MHz, run the interval sequence there."""
+    vh = vdd / 2
+    c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+         "option numdgt=12", "option reltol=1e-3",
+         "set best_err = 1e12", "set best_n = -1", "set best_f = -1",
+         f"stop when v(PH9) > {0.85 * vdd:.4g}"]
+    for n, f in POINTS:
+        c += [f"* band {n}, F = {f}"] + set_code(n, f)
+        c += [f"tran {TMAX_TUNE} {TSTOP_TUNE:.4g}",
+              f"wrdata {rundir / f'line_tune_n{n}_F{f}.txt'} " + " ".join(saved_vectors()),
+              f"meas tran t1 when v(PH1)={vh:.4g} rise=1",
+              f"meas tran t9 when v(PH9)={vh:.4g} rise=1",
+              f"let err = abs(8 / (t9 - t1) - {F_TARGET:g})",
+              "if err lt $best_err",
+              "set best_err = \"$&err\"",
+              f"set best_n = {n}",
+              f"set best_f = {f}",
+              "end",
+              "destroy all"]
+    c += ["delete all", "echo interval_point $best_n $best_f"]
+    for i in range(15):
+        c += [f"let x = $best_n gt {i}", f"alter VBAND{i}_l dc=$&x"]
+    for i in range(4):
+        c += ["let x = $best_f / 15", f"alter VFINE{i}_l dc=$&x"]
+    tstop = T_INJ + (len(K_SEQ) + 0.25) * T_SEQ + 2e-9
+    c += ["alter Vmode dc=1", "option reltol=1e-4",
+          f"tran {TMAX_SEQ} {tstop:.4g}",
+          f"wrdata {rundir / 'line_intervals.txt'} " + " ".join(saved_vectors()),
+          "quit", ".endc", ".end"]
+    return c
+
+
+def run(deck_path):
+    """ngspice -b, one thread; raise on a failed run."""
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=fh, stderr=subprocess.STDOUT,
+                           cwd=deck_path.parent)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if any(w in ln.lower() for w in ("timestep too small", "simulation(s) aborted",
+                                              "no such vector", "could not find", "unknown subckt",
+                                              "fatal", "error"))]
+    if p.returncode != 0 or bad:
+        raise RuntimeError(f"{deck_path.name}: ngspice failed (exit {p.returncode}); see {log}: "
+                           + "; ".join(bad[:3]))
+    return text
+
+
+def vec(data, name):
+    for key in (name, name.lower(), name.upper()):
+        if key in data:
+            return data[key]
+    raise ValueError(f"vector {name} missing from the wrdata file")
+
+
+def first_rise(t, v, level, after=0.0):
+    e = edges.crossings(t, v, level, "rise")
+    e = e[e > after]
+    if not e.size:
+        raise ValueError(f"no rising crossing of {level:.3g} V after {after:.4g} s")
+    return e[0]
+
+
+def slew(t, v, vdd, after=0.0):
+    """Mean slope (V/s) of the first rising edge after `after`, between 40 % and 60 % of vdd."""
+    a = first_rise(t, v, 0.4 * vdd, after)
+    b = first_rise(t, v, 0.6 * vdd, a)
+    return 0.2 * vdd / (b - a)
+
+
+def tune_point(path, vdd):
+    """PH1..PH9 rising times of the one injection (k = 0), and the slowest tap and PH slews."""
+    d = edges.load_wrdata(path)
+    t = d["time"]
+    ph = np.array([first_rise(t, vec(d, f"v(PH{j})"), vdd / 2) for j in range(1, 10)])
+    if np.any(np.diff(ph) <= 0):
+        raise ValueError(f"{path}: PH1..PH9 out of order: {ph}")
+    taps = [f"R{j}" for j in range(6)] + [f"B5_{m}" for m in (1, 2, 3)]
+    s_tap = min(slew(t, vec(d, f"v({x})"), vdd) for x in taps)
+    s_ph = min(slew(t, vec(d, f"v(PH{j})"), vdd) for j in range(1, 10))
+    return ph, s_tap, s_ph
+
+
+def interval_run(path, vdd):
+    """PH(j+1) - PH(j) of cycles 1..10 (k = 0..9): array [k, j-1]."""
+    d = edges.load_wrdata(path)
+    t = d["time"]
+    ncyc = len(K_SEQ)
+    ph = []
+    for j in range(1, 10):
+        e = edges.crossings(t, vec(d, f"v(PH{j})"), vdd / 2, "rise")
+        # window of cycle c for PHj: centred on REF_c + j T/8, half a period either side
+        w = T_INJ + np.arange(ncyc + 1) * T_SEQ + (j - 4) * T_SEQ / 8
+        ph.append(edges.cycle_edges(w, e, f"PH{j}"))
+    ph = np.array(ph)                                   # ph[j-1, cycle]
+    return np.diff(ph[:, 1:], axis=0).T                 # [k, j-1] for cycles 1..10 = k 0..9
+
+
+def main():
+    env = os.environ
+    try:
+        rundir = Path(env["SIGNOFF_DIR"]).resolve()
+        header = Path(env["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(env["SIGNOFF_VDD"])
+    except KeyError as e:
+        print(f"line.py: environment variable {e} is not set", file=sys.stderr)
+        return 2
+    rundir.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+
+    deck = rundir / "line.sp"
+    try:
+        deck.write_text("\n".join(circuit(header, netlist) + control(rundir, vdd)) + "\n")
+        log = run(deck)
+    except (ValueError, RuntimeError) as e:
+        print(f"line.py: {e}", file=sys.stderr)
+        return 1
+    print(f"line.py: ngspice {time.time() - start:.0f} s", file=sys.stderr)
+
+    # 1. Tuning: f of each point, overlap, slews.
+    fmhz, slews, ph_slews, failed = {}, [], [], False
+    for n, f in POINTS:
+        try:
+            ph, s_tap, s_ph = tune_point(rundir / f"line_tune_n{n}_F{f}.txt", vdd)
+        except ValueError as e:
+            print(f"line.py: band {n}, F = {f}: {e}", file=sys.stderr)
+            failed = True
+            continue
+        fmhz[(n, f)] = 8.0 / (ph[8] - ph[0]) / 1e6
+        slews.append(s_tap)
+        ph_slews.append(s_ph)
+    if failed:
+        return 1
+    overlap = [(fmhz[(n, 15)] - fmhz[(n + 1, 0)]) / (fmhz[(n, 15)] - fmhz[(n, 0)]) * 100
+               for n in range(15)]
+    print(f"f_low_mhz = {min(fmhz.values()):.3f}")
+    print(f"f_high_mhz = {max(fmhz.values()):.3f}")
+    print(f"overlap_min_pct = {min(overlap):.3f}")
+    for n, f in POINTS:
+        print(f"f_n{n}_F{f}_mhz = {fmhz[(n, f)]:.3f}")
+    for n in range(15):
+        print(f"overlap_n{n}_pct = {overlap[n]:.3f}")
+    print(f"slew_min_mv_ps = {min(slews) * 1e-9:.3f}")      # V/s -> mV/ps
+    print(f"ph_slew_min_mv_ps = {min(ph_slews) * 1e-9:.3f}")
+    sys.stdout.flush()
+
+    # 2. Intervals at the point ngspice picked; it must be the nearest to 500 MHz by these figures.
+    m = re.search(r"^interval_point (-?\d+) (-?\d+)", log, re.M)
+    nearest = min(POINTS, key=lambda p: abs(fmhz[p] - F_TARGET / 1e6))
+    if not m or (int(m.group(1)), int(m.group(2))) != nearest:
+        print(f"line.py: the interval run's point {m and m.groups()} is not the nearest to 500 MHz "
+              f"{nearest}", file=sys.stderr)
+        return 1
+    try:
+        iv = interval_run(rundir / "line_intervals.txt", vdd)
+    except ValueError as e:
+        print(f"line.py: intervals: {e}", file=sys.stderr)
+        return 1
+    td = iv.mean()
+    print(f"interval_band = {nearest[0]}")
+    print(f"interval_fine = {nearest[1]}")
+    print(f"interval_f_mhz = {1e-6 / td:.3f}")
+    for k in range(10):
+        for j in range(1, 9):
+            print(f"interval_k{k}_j{j}_ps = {iv[k, j - 1] * 1e12:.3f}")
+    print(f"interval_err_max_pct = {np.abs(iv - td).max() / td * 100:.4f}")
+    print(f"interval_pos_err_max_pct = {np.abs(iv.mean(axis=0) - td).max() / td * 100:.4f}")
+    print(f"interval_k_spread_max_ps = {(iv.max(axis=0) - iv.min(axis=0)).max() * 1e12:.3f}")
+    print(f"line.py: done in {time.time() - start:.0f} s", file=sys.stderr)
+
+    if "--plot" in sys.argv:
+        plot(fmhz, Path(sys.argv[sys.argv.index("--plot") + 1]), rundir)
+    return 0
+
+
+def plot(fmhz, png, rundir):
+    """f vs band at F = 0 and F = 15 (docs/tuning_*.png); matplotlib is needed only here."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    n = np.arange(16)
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for i in n:
+        ax.plot([i, i], [fmhz[(i, 0)], fmhz[(i, 15)]], color="0.75", lw=5, solid_capstyle="butt")
+    ax.plot(n, [fmhz[(i, 0)] for i in n], "o-", ms=4, label="F = 0")
+    ax.plot(n, [fmhz[(i, 15)] for i in n], "s-", ms=4, label="F = 15")
+    ax.axhline(400, color="g", lw=0.8, ls="--")
+    ax.axhline(600, color="g", lw=0.8, ls="--", label="400 / 600 MHz")
+    ax.set_xlabel("band n")
+    ax.set_ylabel("f = 1/td (MHz)")
+    ax.set_title(f"line tuning, run {rundir}", fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

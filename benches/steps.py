@@ -1,0 +1,251 @@
+"""steps: rotor-level design-review tests with the real retimer and inj_latch (DR-1, DR-2, DR-4, DR-5).
+
+Run from the project root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD set, as the
+line bench (`python3 benches/steps.py`). Not a signoff row: the lead's review table cites it.
+Circuit: idac + rotor + matrix + retimer + inj_latch, the code fixed at band N_BAND, F = 0; ideal REF
+(100 ps edges) and SEL_NXT (one-hot, changing 1 ns after each REF edge, as the logic's flip-flops do);
+CLR high for the first 2 ns (banks transparent, ring and INJ clear).
+
+Stage 1 (the line bench's circuit, ideal retimer): 8 td at band N_BAND and N_BAND+1, F = 0; the band
+step is d = 8td(N)/8td(N+1) - 1.
+Stage 2, one transient:
+  A. T_ref = 8 td(N) (the line locked), 11 cycles: k steps through every k'-k = 0..9 once.
+  B. the line too slow by x of a band step, T_ref = 8 td / (1 + x d), x = 0.1, 0.5, 0.9,
+     each (three cycles), k pseudo-random. At x = 0.9 REF lands inside RST_RING (7 td .. 7.5 td).
+Figures (`name = number`; a test passes at 0 bad cycles):
+  dr1_bad_cycles   cycles in which the branch that fires is not b = k+5, or PH7 does not follow
+                   B[b][1] (through its matrix gate) within 0.3 ns (DR-1)
+  dr2_bad_cycles   cycles without exactly one INJ, one PH1, one PH7 and one RST_RING (DR-2)
+  dr4_inj_ph1_spread_ps   max - min of INJ -> PH1 over part A, one value per k'-k (DR-4, <= 2 ps)
+  dr4_inj_ph1_d{d}_ps     INJ -> PH1 for each k'-k = d
+  dr5_cycles, dr5_slips, dr5_bad_cycles   part B: decisions; a decision is late when the next REF was
+                   held (SLIP, sampled at the REF edge after it) or PH1 of n+1 comes after PH9 of n;
+                   bad = a decision that reads early (DR-5)
+  dr5_lost_ref     REF edges without an INJ edge
+Exits non-zero when a simulation fails or an edge is missing.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402  (the line bench: circuit pieces, runner and edge helpers)
+from line import ROOT, edges, pwl, instance  # noqa: E402
+
+N_BAND = 8                       # band of the test, F = 0 (about 480 MHz at tt)
+T_FIRST = 4e-9                   # first REF edge
+DIFFS_A = [1, 0, 2, 9, 3, 8, 4, 7, 5, 6]      # k'-k of part A, every value once
+X_B = [0.1, 0.5, 0.9]
+CYC_B = 3
+K_B = [3, 8, 1, 6, 2, 9, 4, 0, 7, 5, 3, 1, 8, 6, 2, 0]   # pseudo-random k in part B
+TMAX = "100p"                    # reltol 1e-4: INJ -> PH1 deviations within about 0.4 ps (line.py)
+BLOCKS = ["spice/idac.spice", "spice/rotor.spice", "spice/matrix.spice", "spice/retimer.spice"]
+
+
+def stage1(header, netlist, rundir, vdd):
+    """8 td at (N_BAND, 0) and (N_BAND+1, 0) with the line bench's circuit."""
+    pts = [(N_BAND, 0), (N_BAND + 1, 0)]
+    c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+         "option numdgt=12", "option reltol=1e-3", f"stop when v(PH9) > {0.85 * vdd:.4g}"]
+    for n, f in pts:
+        c += line.set_code(n, f)
+        c += [f"tran {line.TMAX_TUNE} {line.TSTOP_TUNE:.4g}",
+              f"wrdata {rundir / f'steps_td_n{n}.txt'} " + " ".join(line.saved_vectors()),
+              "destroy all"]
+    c += ["quit", ".endc", ".end"]
+    deck = rundir / "steps_td.sp"
+    deck.write_text("\n".join(line.circuit(header, netlist) + c) + "\n")
+    line.run(deck)
+    t8 = [line.tune_point(rundir / f"steps_td_n{n}.txt", vdd)[0] for n, _ in pts]
+    return t8[0][8] - t8[0][0], t8[1][8] - t8[1][0]
+
+
+def schedule(t8, step):
+    """REF edges, k of each cycle, and the part (A or x) of each cycle."""
+    ks = [0]
+    for d in DIFFS_A:
+        ks.append((ks[-1] + d) % 10)
+    periods = [t8] * len(ks)
+    part = ["A"] * len(ks)
+    kb = iter(K_B)
+    for x in X_B:
+        for _ in range(CYC_B):
+            ks.append(next(kb))
+            periods.append(t8 / (1 + x * step))
+            part.append(x)
+    refs = T_FIRST + np.concatenate(([0.0], np.cumsum(periods[:-1])))
+    return refs, ks, part
+
+
+def circuit(header, netlist, refs, ks):
+    R = [f"R{i}" for i in range(10)]
+    B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
+    nets = set(R + B + [f"{p}{i}" for p in ("A", "AB", "BB", "BBB", "SEL_NXT") for i in range(10)]
+               + [f"PH{j}" for j in range(1, 10)] + [f"BAND{i}" for i in range(15)]
+               + [f"FINE{i}" for i in range(4)]
+               + ("IBIAS DITH PDN VBN VBP INJ REF SLIP CLR RST_RING RST_RINGB BRST BRSTB "
+                  "VDD VSS").split())
+    s = ["* steps bench (written by benches/steps.py): idac + rotor + matrix + retimer + inj_latch",
+         f".include {header}", f".include {netlist}"]
+    s += [f".include {ROOT / b}" for b in BLOCKS]
+    s += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0",
+          "Ibias VDD IBIAS {ibias_ua*1u}",
+          instance("Xidac", "idac", ROOT / BLOCKS[0], nets),
+          "Cvbn VBN VSS 45f                               ; bias wires, 300 um (undrawn)",
+          "Cvbp VBP VSS 45f",
+          instance("Xrot", "rotor", ROOT / BLOCKS[1], nets, {"RST": "RST_RING", "RSTB": "RST_RINGB"}),
+          instance("Xmat", "matrix", ROOT / BLOCKS[2], nets),
+          instance("Xret", "retimer", ROOT / BLOCKS[3], nets),
+          "Xinj REF RST_RING CLR INJ SLIP VDD VSS inj_latch",
+          "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
+          "VDITH DITH 0 0", "VPDN PDN 0 0"]
+    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < N_BAND else "0") for i in range(15)]
+    s += [f"VFINE{i} FINE{i} 0 0" for i in range(4)]
+    ref = [(0.0, 0)]
+    for t in refs:
+        ref += [(t, 0), (t + 100e-12, 1), (t + 2e-9, 1), (t + 2.1e-9, 0)]
+    s += [f"Vrefl refl 0 {pwl(ref)}", "EREF REF 0 refl 0 {vdd}",
+          f"Vclrl clrl 0 {pwl([(0, 1), (2e-9, 1), (2.05e-9, 0)])}", "ECLR CLR 0 clrl 0 {vdd}"]
+    for i in range(10):
+        # SEL_NXT = k_0 while CLR; from REF edge n + 1 ns it shows k_{n+1}
+        seq = [(0.0, int(ks[0] == i))]
+        for n in range(len(ks) - 1):
+            t = refs[n] + 1e-9
+            seq += [(t, int(ks[n] == i)), (t + 50e-12, int(ks[n + 1] == i))]
+        s += [f"Vsel{i} sell{i} 0 {pwl(seq)}", f"ESEL{i} SEL_NXT{i} 0 sell{i} 0 {{vdd}}"]
+    s += [".options method=trap trtol=1 klu"]
+    return s
+
+
+def main():
+    env = os.environ
+    try:
+        rundir = Path(env["SIGNOFF_DIR"]).resolve()
+        header = Path(env["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(env["SIGNOFF_VDD"])
+    except KeyError as e:
+        print(f"steps.py: environment variable {e} is not set", file=sys.stderr)
+        return 2
+    rundir.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    try:
+        t8, t8n = stage1(header, netlist, rundir, vdd)
+    except (RuntimeError, ValueError) as e:
+        print(f"steps.py: stage 1: {e}", file=sys.stderr)
+        return 1
+    step = t8 / t8n - 1
+    print(f"t8td_ns = {t8 * 1e9:.4f}")
+    print(f"band_step_pct = {step * 100:.3f}")
+    refs, ks, part = schedule(t8, step)
+    tstop = refs[-1] + 1.3 * t8 + 2e-9
+    vecs = (["v(REF)", "v(INJ)", "v(SLIP)", "v(RST_RING)"] + [f"v(PH{j})" for j in range(1, 10)]
+            + [f"v(B{b}_1)" for b in range(10)])
+    c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+         "option numdgt=12", "option reltol=1e-4", f"tran {TMAX} {tstop:.6g}",
+         f"wrdata {rundir / 'steps.txt'} " + " ".join(vecs), "quit", ".endc", ".end"]
+    deck = rundir / "steps.sp"
+    try:
+        deck.write_text("\n".join(circuit(header, netlist, refs, ks) + c) + "\n")
+        line.run(deck)
+        d = edges.load_wrdata(rundir / "steps.txt")
+    except (RuntimeError, ValueError) as e:
+        print(f"steps.py: stage 2: {e}", file=sys.stderr)
+        return 1
+    print(f"steps.py: ngspice {time.time() - start:.0f} s", file=sys.stderr)
+
+    t = d["time"]
+    v = {k.lower(): x for k, x in d.items()}
+    rise = {}
+    for name in ["ref", "inj", "rst_ring"] + [f"ph{j}" for j in range(1, 10)] + \
+            [f"b{b}_1" for b in range(10)]:
+        try:
+            rise[name] = edges.crossings(t, v[f"v({name})"], vdd / 2, "rise")
+        except ValueError:
+            rise[name] = np.array([])
+    ref = rise["ref"]
+    inj = rise["inj"]
+    ncyc = len(ks)
+    if len(ref) != ncyc:
+        print(f"steps.py: {len(ref)} REF edges, {ncyc} expected", file=sys.stderr)
+        return 1
+    print(f"dr5_lost_ref = {ncyc - len(inj)}")
+    if len(inj) != ncyc:
+        print("steps.py: INJ edges missing: cycles cannot be told apart", file=sys.stderr)
+        return 1
+    # cycle n = [INJ_n, INJ_{n+1}); the last one runs to the end of the run
+    bounds = np.append(inj, t[-1])
+
+    def in_cycle(name, n):
+        e = rise[name]
+        return e[(e >= bounds[n]) & (e < bounds[n + 1])]
+
+    bad1 = bad2 = 0
+    ph1 = np.full(ncyc, np.nan)
+    ph9 = np.full(ncyc, np.nan)
+    for n in range(ncyc):
+        b = (ks[n] + 5) % 10
+        counts = [len(in_cycle(x, n)) for x in ("ph1", "ph7", "rst_ring")]
+        if counts != [1, 1, 1]:
+            bad2 += 1
+            print(f"steps.py: cycle {n} (k = {ks[n]}): PH1, PH7, RST_RING edges {counts}",
+                  file=sys.stderr)
+        fired = [x for x in range(10) if len(in_cycle(f"b{x}_1", n))]
+        p7 = in_cycle("ph7", n)
+        ok = fired == [b] and len(p7) == 1 and 0 < p7[0] - in_cycle(f"b{b}_1", n)[0] < 0.3e-9
+        if not ok:
+            bad1 += 1
+            print(f"steps.py: cycle {n} (k = {ks[n]}): branches fired {fired}, b = {b}",
+                  file=sys.stderr)
+        if counts[0] == 1:
+            ph1[n] = in_cycle("ph1", n)[0]
+        if len(p7) == 1:                    # PH9 of cycle n: the first after its PH7
+            p9 = rise["ph9"][rise["ph9"] > p7[0]]
+            if p9.size:
+                ph9[n] = p9[0]
+    print(f"dr1_bad_cycles = {bad1}")
+    print(f"dr2_bad_cycles = {bad2}")
+
+    # DR-4: INJ -> PH1 in part A, by k'-k (cycle 0 follows CLR and is left out)
+    delay = {}
+    for n in range(1, ncyc):
+        if part[n] == "A":
+            delay[(ks[n] - ks[n - 1]) % 10] = ph1[n] - inj[n]
+    dl = np.array(list(delay.values()))
+    if np.any(np.isnan(dl)) or len(delay) != 10:
+        print("steps.py: DR-4 delays missing", file=sys.stderr)
+        return 1
+    print(f"dr4_inj_ph1_spread_ps = {(dl.max() - dl.min()) * 1e12:.3f}")
+    for dd in sorted(delay):
+        print(f"dr4_inj_ph1_d{dd}_ps = {delay[dd] * 1e12:.3f}")
+
+    # DR-5: decisions of part B (cycle n compares PH9 of n with PH1 of n+1)
+    slip = v["v(slip)"]
+    cycles = slips = bad5 = 0
+    for n in range(ncyc - 2):
+        if part[n] == "A":
+            continue
+        held = np.interp(ref[n + 2] - 50e-12, t, slip) > vdd / 2
+        if np.isnan(ph1[n + 1]) or np.isnan(ph9[n]):
+            print(f"steps.py: DR-5 cycle {n}: PH1 or PH9 missing", file=sys.stderr)
+            return 1
+        late = held or ph1[n + 1] < ph9[n]
+        cycles += 1
+        slips += int(held)
+        bad5 += int(not late)
+        print(f"steps.py: cycle {n} x = {part[n]}: PH9 - PH1(n+1) = "
+              f"{(ph9[n] - ph1[n + 1]) * 1e12:.0f} ps, slip {int(held)}, "
+              f"INJ - REF = {(inj[n + 1] - ref[n + 1]) * 1e12:.0f} ps", file=sys.stderr)
+    print(f"dr5_cycles = {cycles}")
+    print(f"dr5_slips = {slips}")
+    print(f"dr5_bad_cycles = {bad5}")
+    print(f"steps.py: done in {time.time() - start:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

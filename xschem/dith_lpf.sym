@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {Written by xschem/gen/idac_cells.py; edit that, not this.} -60 -120 0 0 0.15 0.15 {hide=instance}
+L 4 -60 -70 60 -70 {}
+L 4 60 -70 60 70 {}
+L 4 60 70 -60 70 {}
+L 4 -60 70 -60 -70 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=DITH dir=in}
+L 4 -80 -50 -60 -50 {}
+T {DITH} -55 -56 0 0 0.15 0.15 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=PDN dir=in}
+L 4 -80 -30 -60 -30 {}
+T {PDN} -55 -36 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VREFF dir=in}
+L 4 -80 -10 -60 -10 {}
+T {VREFF} -55 -16 0 0 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=OUT dir=out}
+L 4 60 10 80 10 {}
+T {OUT} 55 4 0 1 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=VDD dir=inout}
+L 4 60 30 80 30 {}
+T {VDD} 55 24 0 1 0.15 0.15 {}
+B 5 77.5 47.5 82.5 52.5 {name=VSS dir=inout}
+L 4 60 50 80 50 {}
+T {VSS} 55 44 0 1 0.15 0.15 {}
+T {@symname} -40 -90 0 0 0.2 0.2 {}
+T {@name} -40 75 0 0 0.2 0.2 {}

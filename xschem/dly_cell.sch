@@ -1,0 +1,87 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dly_cell: one-shot starved rotor cell. RSTB precharges X; A discharges X at the starve current I; three inverters restore the edge (Y rises td after A). Y rises only; RST clears it.} 0 -400 0 0 0.3 0.3 {}
+T {Written by xschem/gen/rotor_cells.py; edit that, not this.} 0 -440 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
+C {opin.sym} -300 -280 0 0 {name=p2 lab=Y}
+C {ipin.sym} -300 -260 0 0 {name=p3 lab=RST}
+C {ipin.sym} -300 -240 0 0 {name=p4 lab=RSTB}
+C {ipin.sym} -300 -220 0 0 {name=p5 lab=VBN}
+C {iopin.sym} -300 -200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 -180 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RSTB}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=X}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {reset: W=4 (W=2 left X 110 mV low against a still-high input at 61 uA); X >= 95 % VDD in 0.46 ns < td/2} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=X}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=A}
+C {lab_pin.sym} 20 230 0 1 {name=l7 lab=N}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
+T {input switch: triode (~20 mV drop at 61 uA); 0.15 um2 Vt spread ~13 mV on a 10 mV/ps input = 1.3 ps (0.07 % td)} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l9 lab=N}
+C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VBN}
+C {lab_pin.sym} 20 430 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
+T {starve: the idac diode's exact size, so it carries I; L=2 for sigma(td)/td (DR-10)} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 L=2 W=1.79 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} -20 600 0 0 {name=l14 lab=X}
+C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
+T {X capacitor: nfet gate, inverted over the whole 1.8->0.9 V swing (flat C, Vt spread off the path); 3.6 um2 sets td=2.00 ns at 40 uA} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l17 lab=X}
+C {lab_pin.sym} -20 800 0 0 {name=l18 lab=Y}
+C {lab_pin.sym} 20 830 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
+T {keeper: weak (L=1), finishes X to 0 after Y rises, so a falling input keeps the edge; reset pfet wins} 60 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=XB}
+C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=VDD}
+T {restore 1 p: 4 um2 input area (DR-12); L=1 limits the crowbar current on the slow X ramp} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M7 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=XB}
+C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=VSS}
+T {restore 1 n: 1 um2 input area (DR-12); p/n 4:1 puts the trip point near VDD/2} 60 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=XB}
+C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=YB}
+C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=VDD}
+T {restore 2 p: small, drives only stage 3} 60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l33 lab=YB}
+C {lab_pin.sym} -20 1600 0 0 {name=l34 lab=XB}
+C {lab_pin.sym} 20 1630 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 1600 0 1 {name=l36 lab=VSS}
+T {restore 2 n: small, drives only stage 3} 60 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} -20 1800 0 0 {name=l38 lab=YB}
+C {lab_pin.sym} 20 1830 0 1 {name=l39 lab=Y}
+C {lab_pin.sym} 20 1800 0 1 {name=l40 lab=VDD}
+T {output p: ~1 mA into ~45 fF tap load, Y slews >= 10 mV/ps (DR-12); one stage alone gave 3 mV/ps} 60 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l41 lab=Y}
+C {lab_pin.sym} -20 2000 0 0 {name=l42 lab=YB}
+C {lab_pin.sym} 20 2030 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 20 2000 0 1 {name=l44 lab=VSS}
+T {output n: pulls Y low at reset as X recovers} 60 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l45 lab=Y}
+C {lab_pin.sym} -20 2200 0 0 {name=l46 lab=RST}
+C {lab_pin.sym} 20 2230 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=l48 lab=VSS}
+T {reset of Y: holds Y low and turns the keeper off at once, before X has rippled through} 60 2190 0 0 0.2 0.2 {}

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {Written by xschem/gen/idac_cells.py; edit that, not this.} -60 -130 0 0 0.15 0.15 {hide=instance}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -80 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=IBIAS dir=inout}
+L 4 60 -60 80 -60 {}
+T {IBIAS} 55 -66 0 1 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=PDN dir=in}
+L 4 -80 -40 -60 -40 {}
+T {PDN} -55 -46 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=PDNB dir=out}
+L 4 60 -20 80 -20 {}
+T {PDNB} 55 -26 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VREFP dir=out}
+L 4 60 0 80 0 {}
+T {VREFP} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=VREFF dir=out}
+L 4 60 20 80 20 {}
+T {VREFF} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
+L 4 60 40 80 40 {}
+T {VDD} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+L 4 60 60 80 60 {}
+T {VSS} 55 54 0 1 0.15 0.15 {}
+T {@symname} -40 -100 0 0 0.2 0.2 {}
+T {@name} -40 85 0 0 0.2 0.2 {}

@@ -12,9 +12,10 @@ What the blocks are and how they meet. The plan they follow is the project's arc
   `A0..A9`/`AB0..AB9` (bank A, true and complement), `BB0..BB9`/`BBB0..BBB9` (bank B),
   `SEL_NXT0..9`, `BAND0..BAND14`, `FINE0..FINE3`.
 - Bias: `VBN` is the gate voltage of a diode-connected `nfet_01v8 W=4 L=2`, `VBP` that of a
-  diode-connected `pfet_01v8 W=8 L=2` carrying I/4 (the kit's pfet needs 1.72 V of VSG for 61 uA at that
-  size: measured, lead's run /work/runs/lead/fit.sp). Starve devices in the cells are those sizes, so a
-  starve nfet carries about I and a starve pfet about I/4 (only half_cell's re-arm uses it). `IBIAS` is a 10 uA current that flows into the idac's
+  diode-connected `pfet_01v8 W=8 L=2` fed by a copy of I. That pfet needs about 1.6 V of VSG at 40 uA,
+  so the copy runs in triode and VBP carries 64 to 78 % of I (idac bench, three corners). A starve nfet
+  carries about I; a starve pfet (only half_cell's re-arm uses one) about 0.7 I. With a quarter of I
+  on VBP the half_cell did not re-arm within PH1's low time (combiner bench: 39 % duty). `IBIAS` is a 10 uA current that flows into the idac's
   `IBIAS` pin from the host (in benches: `Ibias VDD IBIAS {ibias_ua*1u}`).
 - Wire loads of undrawn nets (0.15 fF/um): taps R and B 7.5 fF (in rotor), PH nets 22.5 fF (in
   matrix), INJ 30 fF and the bias nets 45 fF (in the top level).

@@ -1,0 +1,123 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, why, and what changed. Newest blocks last.
+
+## Logic and co-simulation
+- **A 49-bit output vector through d_cosim.** Icarus's shim (ivlng) hung ngspice, and the stock
+  Verilator shim of vlnggen corrupted bits 31 and up: both work in 32 bits (the Verilator one shifts a
+  plain int, `1 << i`), and it also freed its context at the end of set-up. Fix: `make cosim` follows
+  vlnggen's steps with a copy of the shim made 64-bit and keeping its context (never committed; the
+  build stops if ngspice's shim text changes).
+- **Reset at t = 0 in Verilator and Icarus.** Flip-flops with an asynchronous reset act on its falling
+  edge; a reset low from t = 0 never falls, so every output read 0 (Verilator) or X (Icarus) until the
+  first REF edge. Fix: benches start rst_n high for 1 ns, then pull it low.
+- **RTL bench timing.** Releasing rst_n at a falling clock edge let one extra decision count before
+  each test (29 checks failed). Fix: rst_n and scramble_en change 1 ns after a rising edge; early and
+  slip change only at falling edges.
+- **vlnggen naming.** It takes the object's name from a `.v` argument, so with `.sv` sources it wrote
+  `_obj_dir` and `.so`. Fix: the Makefile drives Verilator itself.
+- **A comment read as a directive.** Verilator read a comment starting with its own name as a
+  directive (BADVLTPRAGMA). Fix: reworded.
+
+## Edge measurement
+- **Window numbering.** The first `phase_errors` counted windows from the second REF edge, so
+  "window 3" was window 4. The tests caught it; windows now count from `ref[0]`.
+- **Slow and misnumbered wrdata reading.** A pure-Python parse took 3.4 s for 64 MB and gave wrong
+  line numbers where a file had blank lines. Fix: `np.loadtxt`, and a line-by-line diagnosis only on
+  failure, with the file's own line numbers.
+- **Repeated time points.** ngspice writes a time point twice where a d_cosim or XSPICE event lands on
+  an analog step; the strict reader refused the loop's file. Fix: `load_wrdata(...,
+  repeated_time="keep_last")` keeps the state after the event (a time that goes backwards is still
+  refused); a test covers both.
+
+## Behavioural views
+- **A latch that never loaded.** In `latch_beh` the internal node `q` was the port `Q` (SPICE names are
+  not case-sensitive), so the output source drove the storage node. Fix: the node is `st`.
+- **Loop run time.** The first behavioural loop took 9 min for 200 cycles: about 1 ms a Newton
+  iteration, 0.2 ms of it in the sparse solver. Fix: `.options klu` in the loop deck (factor time 2.6 s
+  to 0.3 s on a 30-cycle run); the rest is B-source evaluation.
+
+## idac
+- **An L-scaled LSB device on the coarse reference.** The W=0.42 L=9 device against the W=2 L=2 unit
+  moved its ratio from 1/10.7 to 1/15.9 over the corners, so at ss_hot the fine span fell below one
+  band step. Fix: a separate fine diode of 48 identical fingers, so the LSB is Iu/12 by count.
+- **Dither RC from X to VSS with R into VBN.** Every VBN step recharged C through R, a tail of
+  1/(gm R), about 3.5 % of the step, decaying with the dither time constant. Fix: X feeds VBN through a
+  common-gate pfet, so VBN steps do not reach X.
+- **Steering the dither LSB into a dump node at another voltage.** The steering node's capacitance
+  moved charge on every toggle, about one LSB. Fix: the dump node is held at X's voltage by a replica
+  standing current and a replica common-gate pfet.
+- **X drained into VBN at wake.** The common-gate pfet turned on before the fine reference recovered,
+  and X took the dither time constant to refill (wake 337 ns). Fix: its gate is RC-delayed (100 kohm,
+  about 130 fF).
+- **`mult=` alone does not multiply SKY130 devices.** It is a statistics parameter; `m=` multiplies.
+  The xschem symbols write both; bench loads give both.
+
+## Rotor cells and the rotor
+- **One output inverter slewed only 2.7 to 3.6 mV/ps.** The starved node ramps at 0.44 mV/ps and one
+  inverter's gain is too low; a stronger keeper did not help. Fix: three restoring stages, 14.9 mV/ps.
+- **A reset pfet of W = 2 left the internal node at 1.69 V** against a still-high input at 61 uA.
+  Fix: W = 4 (1.74 V).
+- **The netlisted cell ran 5 % slower than the hand deck**, because xschem adds junction areas
+  (ad/as). Fix: the X capacitor was sized on the netlisted cell (W 2.13 to 1.79).
+- **half_cell tracks td/2 within 4 % only from 30 to 50 uA** (7 % at 20 and 61 uA): a fixed part of
+  the delay, about 0.4 ns, does not halve. Mitigation: the same restore chain plus a trim capacitor,
+  set at 40 uA. Open at the band ends.
+- **Branch cell 1 ran 0.21 % fast**: its input (the br_steer output) lacked the second off TG end
+  that a ring cell's input has. Fix: the same off TG on every steer output.
+- **A 50 ps maximum step gave +-3 ps interval errors** that repeat at the same position each cycle
+  (the time grid lines up with REF). Fix: interval and DR-4 measurements use a 5 ps step.
+- **Start-up drift of the bias stand-in moved INJ -> R[k] by 10 ps over 10 cycles.** Fix: the DR-4
+  measurement holds VBN with a source (or waits out the drift).
+- **The rotor was 1210 devices and 69 CPU s per 100 ns.** 430 devices were dummy loads. Fix: dummy
+  loads that carry no signal are capacitors sized by matched delay (own cell plus next cell); the on
+  TGs stay real. 730 devices, 49 CPU s per 100 ns; edges within 0.25 ps of the old rotor.
+- **Capacitors sized by Q/VDD overstated gate loads** by about 3 ps a node (the inversion charge of a
+  gate arrives after the vdd/2 crossing). Fix: size by matched delay; Q/VDD stays in the comment.
+- **A lumped capacitor in place of a load behind an on TG** moved about 0.7 ps from the next cell's
+  delay into the node's own (the TG's resistance shields the load). Fix: keep the on TG real.
+
+## Detector
+- **StrongARM clocked too late (-24.7 ps systematic).** Its clock was the PH1 latch's heavily loaded
+  output. Fix: the clock comes from the latch's set node through a sized inverter, with a dummy on the
+  PH9 side, and the inverter's pfet trims the offset (W = 4.7: +0.09 ps).
+- **5.4 ps of hysteresis.** The StrongARM outputs drove a NAND latch whose input load depends on the
+  held decision. Fix: an inverter on each output into a NOR latch (0 ps).
+- **Bench: PH5 tied to PH1** kept the clear high when a PH9 3.3 ns early arrived at td = 1.67 ns.
+  Fix: PH5 comes from the same line pass as the PH9 it precedes.
+- **"timestep too small" at some spacings**: a PWL breakpoint landing just after a step. Fix: the
+  stimulus edges are clamped ramps in B-sources, which set no breakpoints.
+- **Edge times written inside B-source expressions evaluated wrongly.** Fix: `.param` values used
+  through a `.func`.
+
+## Combiner
+- **The bias stand-in gave VBP only about I/5**, so the half_cells did not re-arm within PH1's low
+  time: 39 % duty at td = 2 ns, and a CLKOUT edge 180 ps late at 20 uA. Fix: the stand-in copies I
+  into the pfet diode as the idac does (about 0.7 I); with VBP carrying I the duty is 49 to 53 %.
+- **The first topology had a +118 ps width offset (about 6 % duty)**: a NAND/NOR tree with weak
+  pfets and one extra inverter on the delayed path. Fix: a NOR pulse gate on (inverted PH, delayed
+  PH), symmetric two-input gates, each stage sized for equal rise and fall.
+- **Minimum-size tree gates gave 9 to 24 ps of period spread under mismatch**, repeating every
+  cycle. Fix: the timed parallel devices use L = 0.3 with four times the area (7.5 to 11 ps). Open:
+  about 2.5 ps sigma an edge.
+- **Bench measured outside the simulated window** (two edges missing); caught by its count of failed
+  measures. Fix: measure in the third cycle.
+
+## Retimer and injection latch
+- **REF -> INJ alternated between 415 and 486 ps.** Two toggle flops counted requests and injections
+  with an XNOR between them, so the path's polarity followed the count's parity: a 70 ps pattern every
+  two reference cycles. Fix: a request flop that every REF edge sets, cleared by an acknowledge pulse
+  (246 ps every cycle).
+- **A flop clear could leak a stale state** (found by reading the circuit): a NOR clear in master and
+  slave would let the master's next state through when CLR is released with the clock high. Fix: a
+  NAND clear in the master, a NOR clear in the slave.
+- **RST_RING cut short when the half_cell had not re-armed** (PH7 is low only 3 td - 0.3 ns; the
+  half_cell's fall takes 2.8 to 3.4 ns): 0.77 ns at ff_cold. Fix: rst_pulse drives the half_cell's
+  input itself and drops it once the delayed edge arrives.
+- **That fix at first widened the pulse to 1.16 half_cell delays**, since it ended through a latch.
+  Fix: the pulse ends directly on the delayed edge (1.07 to 1.09).
+- **False SLIP at ss_hot, td = 1.67 ns**, with REF 0.3 ns after RST_RING fell: busy fell too late for
+  the SLIP flop's setup. Fix: stronger busy gate and RST_RING inverter.
+- **Bench expectation wrong**: it expected bank A to take SEL_NXT from before REF in late cycles; the
+  circuit was right (SEL_NXT moves inside RST_RING there). Fix: the bench follows SEL_NXT as it stands
+  when RST_RING falls.
