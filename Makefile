@@ -26,12 +26,12 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # the leaf cells of xschem/gen/, the rotor block, two benches and the behavioural views. `make generate`
 # reruns every writer; tests/test_generated.py checks that the committed files equal their output.
 GENERATORS := xschem/gen/rotor_cells.py xschem/gen/bbpd_cells.py xschem/gen/combiner_cells.py \
-              xschem/gen/retimer_cells.py xschem/gen/idac_cells.py spice/gen_rotor.py \
+              xschem/gen/retimer_cells.py xschem/gen/idac_cells.py spice/gen_rotor.py spice/gen_matrix.py \
               benches/gen_rotor_bench.py benches/gen_retimer_bench.py
 .PHONY: generate help-gen
 help: help-gen
 help-gen:
-	@echo "make generate  rerun every generator (xschem/gen, spice/gen_rotor.py, benches/gen_*.py, spice/beh)"
+	@echo "make generate  rerun every generator (xschem/gen, spice/gen_*.py, benches/gen_*.py, spice/beh)"
 
 generate:
 	for g in $(GENERATORS); do python3 $$g || exit 1; done

@@ -13,8 +13,8 @@
 *   meas_failures                measurements that found no edge (must be 0)
 * Used by: the combiner's datasheet rows (duty, power); the loop run measures duty in the whole loop.
 * Models, temperature and seed come from the caller.
-.include ../spice/combiner.spice
-.include fixtures/bias_ideal.spice
+.include $ROOT/spice/combiner.spice
+.include $ROOT/benches/fixtures/bias_ideal.spice
 .param td=2n ibias=40u tr=180p tfd=200p
 .param T={8*td} tfr={7*td+tfd} tfb={12*td+tfd}
 .csparam td_c={td}

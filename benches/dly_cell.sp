@@ -5,7 +5,7 @@ dly_cell bench: delay, output slew, reset and energy of one rotor cell in its ri
 * Used by: the model's td(code) fit, DR-10 (mismatch samples), DR-12 (slew). Bias: bias_ideal.
 * Load on Y, as a ring node in the rotor: inj_mux (ring leg on) into the next cell, br_steer (branch
 * leg on) into a cell, its dummy leg into a gate load, six matrix tg (off) and the 7.5 fF tap wire.
-.include benches/fixtures/bias_ideal.spice
+.include $ROOT/benches/fixtures/bias_ideal.spice
 .param ib=40u
 .param tw=0.83n
 Vdd VDD 0 {vdd}

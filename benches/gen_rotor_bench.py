@@ -52,7 +52,7 @@ w(f"""* Ideal sources: REF every 8 td (td = 2 ns), INJ = REF rising .. 7 td, RST
 * Runs from the project root under signoff (models and leaf cells prepended): a tt bench (VBN is a fixed
 * voltage and the edge slots are fixed).""")
 w("* Used by: DR-4 (INJ -> PH1 spread over k'-k), the ring/branch interval match (0.1 %), review case 2.")
-w(".include spice/rotor.spice")
+w(".include $ROOT/spice/rotor.spice")
 w("Vdd VDD 0 {vdd}")
 if VBN == "ideal":
     w("Vbn VBN 0 0.9659   ; the bias diode's gate voltage at 40 uA, tt (nfet_01v8 W=4 L=2)")

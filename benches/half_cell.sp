@@ -4,7 +4,7 @@ half_cell bench: rising delay (against td/2) and re-arm of the half cell
 * Compare th with td/2 of benches/dly_cell.sp at the same current (within 5 %). Bias: bias_ideal.
 * A is driven as in the rotor: a dly_cell through an inj_mux ring leg. Load on Y: 10 fF (a gate and
 * its wire in the retimer or a pulse generator).
-.include benches/fixtures/bias_ideal.spice
+.include $ROOT/benches/fixtures/bias_ideal.spice
 .param ib=40u
 Vdd VDD 0 {vdd}
 Xb VBN VBP VDD 0 bias_ideal i={ib}

@@ -92,11 +92,24 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # injection cell, no branch); only reset (clr) can bring the ring up.
         "" if "retimer" in beh else ".ic " + " ".join("v(x1.A%d)=0 v(x1.BB%d)=0" % (i, i) for i in range(10)),
         "Bcnt 0 cnt I = v(sat) > 0.5 ? 1p/%g : -v(cnt)*1m" % T_REF,
-        ".options method=trap klu bypass=1",
+        # held counts the cycles since the lock flag rose (cleared if it falls); the run stops once
+        # the measured window and two more cycles are in.
+        "Cheld held 0 1p",
+        "Rheld held 0 1e12",
+        ".ic v(held)=0",
+        "Bheld 0 held I = v(a_lock) > {vdd/2} ? 1p/%g : -v(held)*1m" % T_REF,
+        # XSPICE devices make ngspice cut trtol to 1 (7x tighter truncation error, 2.5x the run
+        # time); xtrtol=7 restores the analog default for the transistor loop. The behavioural
+        # views' steep B-source edges stopped a run at 7 ("timestep too small"), so they keep 1.
+        # Steps are bounded at 100 ps.
+        # reltol 2e-3 (twice the default) took a further 31 % off (runs opt_d against opt_e, lead's
+        # folders): the run must fit CI's time at three corners.
+        ".options method=trap klu bypass=1 xtrtol=%d reltol=2e-3" % (1 if beh else 7),
         ".control",
         "set num_threads=1",
         "stop when v(cnt) > %d" % SAT_STOP,
-        "tran 50p %g" % tstop,
+        "stop when v(held) > %d" % (WINDOW + 3),
+        "tran 100p %g" % tstop,
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) i(Vdd) "
@@ -128,12 +141,21 @@ def measure(d, vdd, plot=None):
     win = ref_run[ref_run >= t_lock][: WINDOW + 2]
     lock_off = edges.crossings(t, lock_v, vdd / 2, "fall", required=False)
     held = len(win) == WINDOW + 2 and not any((lock_off > t_lock) & (lock_off < win[-1]))
+    ph1 = edges.rising_edges(t, d["v(x1.ph1)"], vdd)
+    ph9 = edges.rising_edges(t, d["v(x1.ph9)"], vdd)
+    if held:
+        # A locked clock drops no cycle: every window cycle has one PH1 and one PH9 (PH9 of
+        # cycle n falls in window n+1). A cycle without them (a lost or cleared injection) means
+        # the loop did not hold lock, whatever the flag says.
+        miss = sum(1 for n in range(len(win) - 1)
+                   if ((ph1 >= win[n]) & (ph1 < win[n + 1])).sum() != 1
+                   or ((ph9 >= win[n]) & (ph9 < win[n + 1])).sum() != 1)
+        out["window_missing_cycles"] = miss
+        held = miss == 0
     out["locked"] = 1 if held else 0
     if not held:
         return out, ref_run
     t0, t1 = win[0], win[-1]
-    ph1 = edges.rising_edges(t, d["v(x1.ph1)"], vdd)
-    ph9 = edges.rising_edges(t, d["v(x1.ph9)"], vdd)
     err = edges.phase_errors(win, ph1, ph9)
     out["spe_ps"] = abs(err.mean()) * 1e12
     out["err_rms_ps"] = err.std() * 1e12
@@ -148,7 +170,9 @@ def measure(d, vdd, plot=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cycles", type=int, default=210, help="reference cycles simulated (at most 500)")
+    ap.add_argument("--cycles", type=int, default=280,
+                    help="most reference cycles simulated (at most 500); the run stops earlier once the "
+                         "locked window is in, or when the integrator has sat at a rail for %d cycles" % SAT_STOP)
     ap.add_argument("--beh", default="", help="blocks to simulate in their behavioural view, comma separated")
     ap.add_argument("--band", type=int, default=8, help="coarse band held by the logic (no band search yet)")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")

@@ -31,6 +31,7 @@ GENERATORS = [
     ("xschem/gen/idac_cells.py", ".", [f"xschem/{c}.{e}" for c in ("idac_ref", "idac_unit", "idac_lsb", "dith_lpf", "idac_out")
                                        for e in ("sch", "sym")]),
     ("spice/gen_rotor.py", ".", ["spice/rotor.spice"]),
+    ("spice/gen_matrix.py", ".", ["spice/matrix.spice"]),
     ("benches/gen_rotor_bench.py", ".", ["benches/rotor.sp"]),
     ("benches/gen_retimer_bench.py", ".", ["benches/retimer.sp"]),
     ("spice/beh/gen_beh.py", "spice/beh", ["spice/beh/rotor_beh.spice", "spice/beh/matrix_beh.spice"]),

@@ -121,3 +121,22 @@ Each entry: what failed, why, and what changed. Newest blocks last.
 - **Bench expectation wrong**: it expected bank A to take SEL_NXT from before REF in late cycles; the
   circuit was right (SEL_NXT moves inside RST_RING there). Fix: the bench follows SEL_NXT as it stands
   when RST_RING falls.
+
+## Matrix and line bench
+- **The ideal bank B of the line bench sampled bank A's hold capacitor**: the two 1 pF capacitors
+  shared charge at BRST, leaving two A bits at half rail; the ring ran past k+5 and PH1 was lost.
+  Fix: bank B samples the buffered A output.
+- **`let y = 7 > 5` in an ngspice control block wrote a file named "5"** (`>` is redirection there).
+  Fix: `gt` and `lt`.
+- **`tran 20p` also capped the time step** (ngspice's maximum step is the smaller of the print step
+  and a fiftieth of the span), so one operating point took 6 minutes. Fix: step bounds from a
+  convergence check, KLU, one deck, and `stop when` PH9 is high.
+
+## Loop bench
+- **The loop ran 2.5 times slower than its blocks suggested.** ngspice cuts trtol to 1 whenever XSPICE
+  devices are present (the d_cosim logic and its bridges), so the whole transistor circuit ran with a
+  seven times tighter truncation error. Fix: `.options xtrtol=7` (the analog default) and a 100 ps step
+  bound: 10 cycles of the whole transistor loop went from about 270 s to 107 s of transient analysis
+  (runs in the lead's folders dr9 and opt_d).
+- **An integrator node with only a current source and a capacitor** (the count of cycles at a rail)
+  left the operating point singular. Fix: 1 Tohm to ground and `.ic` 0.
