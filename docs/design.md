@@ -40,3 +40,21 @@ What the blocks are and how they meet. The plan they follow is the project's arc
   cycle, with bank B loaded in the same pulse. The rising output edge is the only one that carries
   timing, so the starve pfet of the plan has no job in dly_cell: dly_cell has no VBP port. half_cell
   keeps both edges starved, since it must re-arm between edges.
+- **The band is a parameter of the logic** (`BAND`, the loop bench's `--band`, 8 at tt) until the
+  band search is built.
+- **Watchdog and frozen select in the logic** (second review, case 1): `sel_nxt` does not move while
+  `slip` is high, and four slips in a row raise `clr` for one cycle.
+
+## Logic to analog: the d_cosim vectors
+`rtl/mdll_cosim.sv` has one input vector `din[4:0] = {scramble_en, slip, early, rst_n, clk}` and one
+output vector `dout[48:0] = {integ[11:0], gear[3:0], lol, lock, clr, sel_nxt[9:0], dith, fine[3:0],
+band[14:0]}`; in the d_cosim instance line each vector's nodes are listed from its most significant
+bit. Bridges: inputs at vdd/2 with 1 ps delays, outputs with 50 ps edges, d_cosim delay 100 ps.
+
+## Known timing problem (open)
+At lock, RST_RING (PH7 + 0.22 ns, 1.06 ns wide) ends about 0.2 ns before the next REF at 500 MHz and
+tt, and about at it at 600 MHz and ss_hot (retimer bench). The injection latch's SLIP flop samples
+"busy" at REF, so a REF edge that comes within about 0.15 ns of RST_RING's fall reads SLIP = 1 without
+being held. In the whole loop this biases the decisions and, four times in a row, fires the watchdog
+(docs/bringup.md, run F1). SLIP should flag only a REF edge that is really held, and RST_RING needs
+margin (narrower, or started earlier than PH7 + 0.22 ns).

@@ -1,0 +1,60 @@
+# Bring-up of the whole loop at tt
+
+The loop was first closed with every analog block in its behavioural view (`spice/beh/`, the IP's
+fast view), then the blocks were swapped for their transistor designs. Every run is
+`benches/loop.py` at tt (the header signoff writes for tt: SKY130 tt, 25 C, 1.8 V, IBIAS 10 uA), from
+reset, the logic (`rtl/mdll_ctrl.sv`) in ngspice's d_cosim through Verilator, scrambling on, one
+ngspice thread. "Lock" is the logic's flag (gear 0 and |sum of 32 decisions| <= 6); the measured
+window is the 64 reference cycles after it, and from run F1 on the bench also checks that no cycle
+of the window lost its PH1 or PH9. Runs in `/work/runs/lead/...` are the lead's working folders (not
+in the repository); the last two are signoff runs.
+
+| run | blocks in transistors | band | cycles run | lock at cycle | window | spe_ps | duty % | CPU time | folder |
+|---|---|---|---|---|---|---|---|---|---|
+| B0 | none (all behavioural) | 7 | 200 | 131 | held 64 | 4.7 | 49.2-50.5 | 9 min (no KLU) | lead/beh |
+| S1a | idac | 7 | 200 | none: integrator at its top rail, the line still slow | - | - | - | 15 min | lead/s1 (first run) |
+| S1 | idac | 8 | 230 | 227 | too short for 64 cycles | - | - | 15 min | lead/s1 |
+| S2 | idac, bbpd | 8 | 320 | 131 | held 64 | 14.6 | 48.7-51.7 | 29 min | lead/s2 |
+| S3 | idac, bbpd, combiner | 8 | stopped at 52 cycles: "timestep too small" with xtrtol = 7 and behavioural rotor; the rerun with trtol = 1 was stopped for time | - | - | - | - | - | lead/s3 |
+| S4 | idac, bbpd, combiner, inj_latch, retimer | 8 | 210 | 179 | too short for 64 cycles | - | - | 37 min | lead/s4 |
+| F1 | all | 8 | 210 | 107 | **9 cycles lost** (below) | - | - | 59 min | `signoff sim ... loop --corner tt` |
+| F2 | all | 8 | CI_CYCLES | CI_LOCK | CI_WINDOW | - | - | CI_CPU | `.ci/run` on a clean clone, `build/signoff/mdll/spec/loop/tt` |
+
+Settings: B0, S1 and S2 ran with ngspice's trtol cut to 1 (which XSPICE devices force) and a 50 ps
+step bound; S3 onwards with `xtrtol=7` and 100 ps; F2 also with `reltol=2e-3` (the bench as
+committed). Band 8 holds the tt lock point near F = 6 (band 7's top code is 39.75 uA in the idac
+bench, just short of the 40 uA that gives td = 2 ns).
+
+## What the runs showed
+- **Behavioural loop (B0).** Locks in 131 cycles from mid-code: gear 8 to 0 in 16-decision windows,
+  then the 32-decision lock window, as the second review's case 3 counts. The phase error scatters by
+  13 ps rms cycle to cycle in the window even with ideal cells; where it comes from is not traced yet
+  (candidates: the dither unit's filtered current, the 50 ps time grid).
+- **The transistor idac (S1, S2)**: the scatter in S2's window is 26 ps rms; in S1 the loop reached
+  gear 0 near cycle 85, geared up on a one-sided window near cycle 120 and locked only at cycle 227.
+  The cause of the one-sided window (the idac's settling tail is a candidate: 113 ns to 0.25 % in its
+  bench) is not traced yet.
+- **The transistor loop (F1) locks, but does not hold a clean window.** Near lock RST_RING (PH7 plus
+  0.22 ns, one half_cell wide) ends only about 0.2 ns before the next REF. The injection latch's SLIP
+  flop samples "busy" at that REF edge while busy is still falling, so it reads SLIP = 1 although no
+  edge was held (the retimer bench had flagged REF edges within 0.1 ns of RST_RING's fall). SLIP counts
+  as late, and four in a row fire the logic's watchdog (`clr` for one cycle), which clears the ring:
+  two cycles without PH1 or PH9, 14 times in 210 cycles (cycles 20 to 23 read SLIP = 1 while EARLY
+  was 1). The fix belongs to the injection latch (SLIP only for an edge really held, e.g. "request
+  still pending" sampled a little after REF) and to the ring reset's margin, which is gone at 600 MHz.
+  The false slips also bias the loop: they count as late, so it settles where enough decisions read
+  early to balance them, and PH1(n+1) - PH9(n) sits near +150 ps instead of 0 (`docs/lock_tt.png`,
+  from F1's waveforms). It is on `signoff/pending` (`slip_margin`, `loop_locks_tt`).
+
+## Simulation time
+The whole transistor loop is about 2,000 kit transistors (rotor 730 after its dummy loads became
+capacitors, matrix 180, combiner 184, retimer 242, inj_latch 92, bbpd 65, idac about 100), plus the
+logic in d_cosim. Each kit transistor is a heavy subcircuit: parsing and expansion take 1 to 2
+minutes. At tt the transient took 28 CPU minutes per 100 reference cycles in F1 (xtrtol = 7,
+100 ps); F2, with reltol = 2e-3, took CI_MIN100 CPU minutes per 100 cycles (the bench's own
+`cpu_min_per_100_cycles`). That is over the architecture's budget of 45 minutes for 500 cycles. The
+10-cycle runs that set the options (lead's folders dr9, opt_c to opt_f): trtol 1 and 50 ps, 270 s of
+transient; xtrtol 7 and 50 ps, 144 s; xtrtol 7 and 100 ps, 107 s; with reltol 2e-3, 74 s (100 ps) and
+61 s (200 ps). The bench stops as soon as its window is in (lock + 67 cycles), or when the integrator
+has sat at a rail for 32 cycles (with the band held the loop cannot lock then), and at 200 cycles at
+the most.
