@@ -73,7 +73,7 @@ only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells (schematic + symbol), the reason for each size beside the device |
+| `xschem/` | leaf cells (schematic + symbol), the reason for each size beside the device; `xschem/gen/` the scripts that wrote them |
 | `spice/` | blocks above the leaves: rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
 | `rtl/` | mdll_ctrl (logic) and mdll_cosim (its d_cosim top) |
 | `benches/` | ngspice decks and the bench scripts (line, loop, pd, cell benches) |
