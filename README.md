@@ -39,7 +39,7 @@ unmet row is on `signoff/pending` with its reason. Corners other than tt are not
 | range_low: lowest output frequency | <= 400 MHz | 277 MHz (tt); 233 to 332 MHz at eleven of the twelve corner points; no figures at ss_hot, -40 C, 1.71 V (the bench failed there; pending) | sim line; corners: CI |
 | range_high: highest output frequency | >= 600 MHz | 642 MHz (tt); 605 to 682 MHz at -40/105 C, 1.71/1.89 V; **571 MHz at ss_hot, 105 C, 1.71 V** (not met; the line is designed at tt only) | sim line; ss_hot: CI |
 | band_overlap | >= 10 % | 20.3 % (tt); 19.3 to 20.7 % at eleven of the twelve corner points (none at ss_hot, -40 C, 1.71 V) | sim line; corners: CI |
-| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **0**: lock flag at cycle 107, but 9 of the 64 window cycles lost PH1/PH9 (false SLIP near lock fires the watchdog) | F1 in docs/bringup.md (sim loop); CI: CI_LOOP |
+| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **0**: lock flag at cycle 107, but 9 of the 64 window cycles lost PH1/PH9 (false SLIP near lock fires the watchdog) | F1 in docs/bringup.md (sim loop); CI: no lock flag within 200 cycles |
 | spe_loop, duty_low/high, active_power | 40 ps; 45-55 %; 15 mW | not measured: no clean locked window | sim loop |
 | pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.16 ps (offsets -2.3 to +2.8 ps) | sim pd |
 | settle_agreement, spur, random_jitter, cold_lock, relock | see the specification | not built (model, settling test) | - |

@@ -18,7 +18,7 @@ in the repository); the last two are signoff runs.
 | S3 | idac, bbpd, combiner | 8 | stopped at 52 cycles: "timestep too small" with xtrtol = 7 and behavioural rotor; the rerun with trtol = 1 was stopped for time | - | - | - | - | - | lead/s3 |
 | S4 | idac, bbpd, combiner, inj_latch, retimer | 8 | 210 | 179 | too short for 64 cycles | - | - | 37 min | lead/s4 |
 | F1 | all | 8 | 210 | 107 | **9 cycles lost** (below) | - | - | 59 min | `signoff sim ... loop --corner tt` |
-| F2 | all | 8 | CI_CYCLES | CI_LOCK | CI_WINDOW | - | - | CI_CPU | `.ci/run` on a clean clone, `build/signoff/mdll/spec/loop/tt` |
+| F2 | all | 8 | 200 | none within 200 (fine code near 12.5, PH9 about 150 ps early, two gear-ups) | - | - | - | 41 min | `.ci/run` on a clean clone, `build/signoff/mdll/spec/loop/tt` |
 
 Settings: B0, S1 and S2 ran with ngspice's trtol cut to 1 (which XSPICE devices force) and a 50 ps
 step bound; S3 onwards with `xtrtol=7` and 100 ps; F2 also with `reltol=2e-3` (the bench as
@@ -51,7 +51,7 @@ The whole transistor loop is about 2,000 kit transistors (rotor 730 after its du
 capacitors, matrix 180, combiner 184, retimer 242, inj_latch 92, bbpd 65, idac about 100), plus the
 logic in d_cosim. Each kit transistor is a heavy subcircuit: parsing and expansion take 1 to 2
 minutes. At tt the transient took 28 CPU minutes per 100 reference cycles in F1 (xtrtol = 7,
-100 ps); F2, with reltol = 2e-3, took CI_MIN100 CPU minutes per 100 cycles (the bench's own
+100 ps); F2, with reltol = 2e-3, took 20.4 CPU minutes per 100 cycles (the bench's own
 `cpu_min_per_100_cycles`). That is over the architecture's budget of 45 minutes for 500 cycles. The
 10-cycle runs that set the options (lead's folders dr9, opt_c to opt_f): trtol 1 and 50 ps, 270 s of
 transient; xtrtol 7 and 50 ps, 144 s; xtrtol 7 and 100 ps, 107 s; with reltol 2e-3, 74 s (100 ps) and
