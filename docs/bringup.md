@@ -46,6 +46,9 @@ bench, just short of the 40 uA that gives td = 2 ns).
   early to balance them, and PH1(n+1) - PH9(n) sits near +150 ps instead of 0 (`docs/lock_tt.png`,
   from F1's waveforms). It is on `signoff/pending` (`slip_margin`, `loop_locks_tt`).
 
+In the same CI run the loop at ss_hot stopped after 45 cycles with its integrator at the top rail
+(band 8 too slow there); ff_cold ran to its 200-cycle bound.
+
 ## Simulation time
 The whole transistor loop is about 2,000 kit transistors (rotor 730 after its dummy loads became
 capacitors, matrix 180, combiner 184, retimer 242, inj_latch 92, bbpd 65, idac about 100), plus the
