@@ -21,22 +21,6 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# ---- Generated sources ------------------------------------------------------------------------
-# Files written by scripts, each saying so in its first lines ("Written by ...; edit that, not this."):
-# the leaf cells of xschem/gen/, the rotor block, two benches and the behavioural views. `make generate`
-# reruns every writer; tests/test_generated.py checks that the committed files equal their output.
-GENERATORS := xschem/gen/rotor_cells.py xschem/gen/bbpd_cells.py xschem/gen/combiner_cells.py \
-              xschem/gen/retimer_cells.py xschem/gen/idac_cells.py spice/gen_rotor.py spice/gen_matrix.py \
-              benches/gen_rotor_bench.py benches/gen_retimer_bench.py
-.PHONY: generate help-gen
-help: help-gen
-help-gen:
-	@echo "make generate  rerun every generator (xschem/gen, spice/gen_*.py, benches/gen_*.py, spice/beh)"
-
-generate:
-	for g in $(GENERATORS); do python3 $$g || exit 1; done
-	cd spice/beh && python3 gen_beh.py
-
 # ---- Logic: RTL bench and the ngspice d_cosim object ------------------------------------------
 # The d_cosim object is built by the steps of ngspice's own vlnggen script (Verilator to C++, the
 # port tables, Verilator's build, a shared object), with one change: the stock shim shifts a plain

@@ -1,4 +1,3 @@
-* Written by spice/gen_matrix.py; edit that, not this.
 * matrix: the PH matrix of speck-rotor. Nine 10:1 multiplexers of transmission gates (tg leaf cell:
 * nfet_01v8_lvt + pfet_01v8, ports A Y EN ENB VDD VSS) pick the nine phases of one reference cycle
 * out of the ring taps R0..R9 and the branch taps B0_1..B9_3.

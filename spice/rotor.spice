@@ -1,4 +1,3 @@
-* Written by spice/gen_rotor.py; edit that, not this.
 * rotor: the rotational delay line. Ten one-shot ring cells (dly_cell) with an inj_mux at each input,
 * ten three-cell branches, each entered from tap b = k+5 through br_steer b. Every cell input is one
 * TG away from the node that drives it, and every node R[i], B[b][m] carries the same load: one

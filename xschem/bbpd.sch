@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {bbpd: bang-bang phase detector. PH9 rising sets latch A (edge: arm node YA recharges only while PH9 is low), PH5 or CLR clears it. PH1 sets latch B, an identical copy (the matched delay, same load on PH1 and PH9), whose Q clocks a StrongARM reading latch A's Q/QB. An SR latch holds the decision: EARLY = 1 when PH9 came before PH1. CLR clears both latches and holds EARLY at 0.} -400 -500 0 0 0.3 0.3 {}
-T {Written by xschem/gen/bbpd_cells.py; edit that, not this.} -400 -540 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=PH9}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=PH1}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=PH5}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {br_steer: a ring tap A goes to the branch input Y (EN=1) or to a dummy input DUM (EN=0); the idle output is shunted to VSS. A always drives one on TG into one cell input, whatever EN.} 0 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/rotor_cells.py; edit that, not this.} 0 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=EN}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=ENB}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {comb_buf: inverting output buffer, three inverters tapered about x4 a stage, driving CLKOUT (250 fF) at 15 mV/ps (20-80 %) so supply and threshold noise turn into little jitter.} 0 -300 0 0 0.3 0.3 {}
-T {Written by xschem/gen/combiner_cells.py; edit that, not this.} 0 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}

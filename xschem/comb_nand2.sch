@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {comb_nand2: 2-input NAND of the combiner tree, drawn symmetric: two nfet stacks in opposite order, so both inputs see the same stack position.} 0 -300 0 0 0.3 0.3 {}
-T {Written by xschem/gen/combiner_cells.py; edit that, not this.} 0 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA L=0.3 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {comb_nor2: 2-input NOR of the combiner tree, drawn symmetric: two pfet stacks in opposite order, so each input sees the same stack position and every pulse reaches CLKOUT with the same delay (period spread < 1 ps).} 0 -300 0 0 0.3 0.3 {}
-T {Written by xschem/gen/combiner_cells.py; edit that, not this.} 0 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA L=0.3 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {dith_lpf: the delta-sigma bit steers one LSB into X or into a matched dump; X is a capacitor fed into OUT through a common-gate pfet, so the LSB reaches VBN low-pass filtered (tau = C/gm, about 170 ns at tt) and VBN steps do not load X. X also carries 12 LSB = Iu of the base current.} 0 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/idac_cells.py; edit that, not this.} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DITH}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {dly_cell: one-shot starved rotor cell. RSTB precharges X; A discharges X at the starve current I; three inverters restore the edge (Y rises td after A). Y rises only; RST clears it.} 0 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/rotor_cells.py; edit that, not this.} 0 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -280 0 0 {name=p2 lab=Y}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=RST}

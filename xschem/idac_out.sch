@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {idac_out: the output diodes. The DAC current I enters VBND, the drain of a diode nfet W=4 L=2 (the rotor starve nfet); an nfet copy of it pulls I from a diode pfet W=8 L=2 (the half cell starve pfet) to make VBP.} 0 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/idac_cells.py; edit that, not this.} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBND}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}

@@ -7,7 +7,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Written by xschem/gen/idac_cells.py; edit that, not this.} -60 -130 0 0 0.15 0.15 {hide=instance}
 L 4 -60 -80 60 -80 {}
 L 4 60 -80 60 80 {}
 L 4 60 80 -60 80 {}

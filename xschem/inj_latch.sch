@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {inj_latch: INJ rises on REF rising unless INJ or RST_RING is high; such an edge is held (pending, request flop set) and INJ rises when RST_RING falls (DR-5). RST_RING clears INJ, CLR clears all. SLIP = busy sampled on REF rising. A request flop is set by every REF rising edge and cleared by a short ack pulse once the INJ latch has set.} -400 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/retimer_cells.py; edit that, not this.} -400 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=REF}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=RST_RING}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=CLR}

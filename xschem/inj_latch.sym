@@ -7,7 +7,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Written by xschem/gen/retimer_cells.py; edit that, not this.} -80 -90 0 0 0.15 0.15 {hide=instance}
 L 4 -80 -40 80 -40 {}
 L 4 80 -40 80 40 {}
 L 4 80 40 -80 40 {}

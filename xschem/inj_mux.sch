@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {inj_mux: ring cell input. Y = SEL ? INJ : R_PREV. The INJ leg is a T: two TGs with the middle node shunted to VSS while off, so INJ edges barely reach Y when this cell is not the injection cell.} 0 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/rotor_cells.py; edit that, not this.} 0 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=R_PREV}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=INJ}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=SEL}

@@ -7,7 +7,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Written by xschem/gen/rotor_cells.py; edit that, not this.} -60 -70 0 0 0.15 0.15 {hide=instance}
 L 4 -60 -20 60 -20 {}
 L 4 60 -20 60 160 {}
 L 4 60 160 -60 160 {}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {pulse_gen: P = PH AND NOT D, one pulse per PH rising edge. D is the output of this PH's replica half_cell, so P lasts one half_cell delay (td/2); a falling PH makes no pulse (D is still high when PH falls). Sizes: see the notes beside each device.} 0 -300 0 0 0.3 0.3 {}
-T {Written by xschem/gen/combiner_cells.py; edit that, not this.} 0 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=PHB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PH}

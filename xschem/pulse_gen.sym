@@ -7,7 +7,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Written by xschem/gen/combiner_cells.py; edit that, not this.} -50 -80 0 0 0.15 0.15 {hide=instance}
 L 4 -50 -30 50 -30 {}
 L 4 50 -30 50 30 {}
 L 4 50 30 -50 30 {}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {rst_pulse: x = NAND3(PH, doneb, not PHD) is low for one half_cell delay from PH rising: HC = not x feeds the half_cell, PHD (its output) ends the pulse, and done holds x high until PH falls, so the half_cell re-arms at once. P = not x or CLR in two gates from PH; PB its complement.} -400 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/retimer_cells.py; edit that, not this.} -400 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=PH}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=PHD}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=CLR}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {sel_latch: one select bit. Transparent while EN (ENB low): Q = D, QB = not D; holds while EN is low. Feedback from Q through a TG, so the two output drivers are the storage loop (8 devices).} -400 -400 0 0 0.3 0.3 {}
-T {Written by xschem/gen/retimer_cells.py; edit that, not this.} -400 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=EN}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=ENB}

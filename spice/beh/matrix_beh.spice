@@ -1,4 +1,3 @@
-* Written by spice/beh/gen_beh.py; edit that, not this.
 * matrix_beh: behavioural view of the PH matrix (same ports as spice/matrix.spice). PHj = R[k+j-1]
 * for j = 1..6 (bank A one-hot k), PH7..9 = B[b][1..3] (bank B one-hot b), as sums weighted by the
 * select bits; each output keeps its 22.5 fF of PH wire behind 100 ohm.

@@ -1,4 +1,3 @@
-* Written by spice/beh/gen_beh.py; edit that, not this.
 * rotor_beh: behavioural view of the rotor (same ports as spice/rotor.spice): ten one-shot ring
 * cells and ten three-cell branches (cell_beh of cells_beh.spice); inj_mux and br_steer are sums
 * weighted by the select bits. RSTB, BRSTB and AB are used by the transistor view only.
