@@ -140,3 +140,21 @@ Each entry: what failed, why, and what changed. Newest blocks last.
   (runs in the lead's folders dr9 and opt_d).
 - **An integrator node with only a current source and a capacitor** (the count of cycles at a rail)
   left the operating point singular. Fix: 1 Tohm to ground and `.ic` 0.
+
+## pd bench (second build)
+- **One pd sample took about 98 CPU s** (30 mismatch samples: about 50 CPU minutes of a 200-minute CI
+  budget): 30 trans of 22 ns, each at a 5 ps step bound, since ngspice has one tmax a tran. Fix: a
+  50 ps bound, with a PULSE source on a node of its own setting a breakpoint every 7.2 ps over the
+  0.95 ns where cycle 1 is decided (ngspice starts each step after a breakpoint at 0.1 of the spacing
+  and at most doubles it, so no step there exceeds 4.8 ps; the bench checks it after every tran), and
+  bisections over +/-20.48 ps in 10 steps (0.04 ps) that stop with an error if an end never moves.
+  About 25 CPU s a sample (signoff sim ... pd --corner tt --samples 3 -j 2, before and after).
+- **A bound of 100 ps broke the offset after an early decision** (1.18 to -0.42 ps on sample 1), and a
+  step guard from a sine on a capacitor did nothing (the 50 ps steps aliased with it). 50 ps and
+  25 ps give the same offsets on 3 samples.
+- **The uniform 5 ps step was itself off by 0.11 to 0.14 ps.** Near the offset the sense amplifier
+  settles slowly (OP and ON hang near 1.3 and 0.8 V for about 2 ns) and EARLY is read at 21.5 ns during
+  that settle, so where the read flips depends on the integration. At a 1 ps bound the late-side offset
+  of samples 1 to 3 is about 1.225, -2.165 and 0.46 ps; the 5 ps bench gave 1.111, -2.307, 0.354 and
+  the new one 1.18, -2.14, 0.42. The new offsets therefore differ from the old by up to 0.17 ps
+  (sample 2), more than the 0.1 ps asked, and all in the direction of the 1 ps result.
