@@ -158,3 +158,39 @@ Each entry: what failed, why, and what changed. Newest blocks last.
   of samples 1 to 3 is about 1.225, -2.165 and 0.46 ps; the 5 ps bench gave 1.111, -2.307, 0.354 and
   the new one 1.18, -2.14, 0.42. The new offsets therefore differ from the old by up to 0.17 ps
   (sample 2), more than the 0.1 ps asked, and all in the direction of the 1 ps result.
+
+## dly_cell reset (second build)
+The reset rebuilt for the fixed-width RST_RING (architecture section 2): the input path off in reset,
+Y forced low at once, X back within 2 mV inside w. Figures from the dly_cell bench (runs h1/try1 to
+h1/vf, tt and ss_hot).
+- **A cut below the input switch alone moved VBN** (run h1/try1): with the cut between the input
+  switch and the starve drain, its own RSTB edges put -38 mV on the starve drain, whose channel (in
+  triode at rest) couples it to VBN, and the node above the cut charged to 0.37 V from X while the
+  input was still high and was dumped into the starve drain when the reset ended: VBN moved -1.4 and
+  +1.9 mV in the bench (six cells on 5 pF). Fix: below.
+- **A cut above the input switch alone moved VBN too** (run h1/try2): X was clean, but the input
+  falling in reset put the input switch's gate charge on the starve drain (-43 mV; VBN -1 mV). Fix:
+  cuts on both sides of the input switch (RSTB), the two nodes between held at VSS in reset (RST), so
+  neither A nor the reset reaches the starve drain and every cell, fired or not, leaves the reset in
+  the same state; a dummy on the starve drain for the lower cut's own edges.
+- **X's last millivolts came late** (runs h1/try2, h1/try3): with the input path cut and a W=12 reset
+  pfet, X still took 0.33 ns (tt) and 0.41 ns (ss_hot) to come within 2 mV. The first inverter's L=1
+  nfet pulled XB down late, and XB's fall pulled X 4 mV down through the inverter's gate-drain
+  capacitance near the end of the reset. Fix: an nfet clears XB at RST; then 0.16 ns at W=12, and the
+  reset pfet went back to W=8 (0.215 ns at tt, 0.247 ns at ss_hot).
+- **Y's reset nfet fought the on output pfet** (first cell: Y cleared only as X rippled through). A
+  NAND in stage 2 with a W=1 pull-up on YB still left Y above 10 % for 0.107 ns (run h1/try1). Fix:
+  pull-up W=2 and Y's reset nfet W=3: 0.072 ns at tt.
+- **The half-width dummy did not cancel the lower cut's charge** (runs h1/dbg3, h1/dbg4): the rule
+  assumes the channel charge splits evenly, but one side is held by the clear and the other is the
+  starve drain in triode; the drain sat 6 mV low after RST rose and 12 mV high after it fell. Fix:
+  dummy W=0.64 from the bench (+4 and +2.5 mV).
+- **Bench: `meas ... max_abs` is not in ngspice 45** (an error, and the preset was printed), and a
+  `save` of a device current made before `alterparam` and `reset` is dropped (the current read 0).
+  Fix: `max` and `min`; the `save` after each `reset`.
+- **Open: the three-device discharge stack starves the cell at ss_hot and high current** (runs
+  h1/fin_ss, h1/old_ss, h1/dbg5): at 61 uA the starve nfet carries only 47 uA, its drain 0.32 V
+  (triode), since the upper cut (gate at VDD) limits its source like a follower and the two cuts add
+  their triode drops near the trip point (X about 0.3 V at ss_hot). td at 61 uA: 1.848 ns against the
+  first cell's 1.550 ns. Upper cut W=4 and lower cut W=2 (dummy 1.52) gave 1.688 ns, with VBN's edge
+  kick doubled (run h1/vf); not adopted in this build.
