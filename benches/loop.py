@@ -9,6 +9,10 @@ Prints, as `name = number`:
   duty_min_pct, duty_max_pct   least and largest high time / period of any CLKOUT cycle in the window
   power_mw      mean supply power of the analog core over the window (250 fF on CLKOUT)
   window_cycles the reference cycles in the window (64)
+  slips, window_slips   REF edges that inj_latch held (SLIP read by the logic at the next REF edge),
+                in the whole run and in the window (a line on time holds none)
+  reset_margin_latch_min_ns   least time in the window from RST_RING rising (where the latch stops
+                holding a REF edge) to the next REF rising (architecture section 2, DR-22)
 Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
 
 Under signoff this runs once per corner, with SIGNOFF_HEADER (models, temperature, seed),
@@ -21,6 +25,8 @@ import os
 import subprocess
 import sys
 import time
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -88,9 +94,10 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "Ccnt cnt 0 1p",
         "Rcnt cnt 0 1e12",
         ".ic v(cnt)=0",
-        # DR-9: the run starts from an operating point with both select banks at zero (no
-        # injection cell, no branch); only reset (clr) can bring the ring up.
-        "" if "retimer" in beh else ".ic " + " ".join("v(x1.A%d)=0 v(x1.BB%d)=0" % (i, i) for i in range(10)),
+        # DR-9: the run starts from an operating point with the pre-bank register and both select
+        # banks at zero (no injection cell, no branch); only reset (clr) can bring the ring up.
+        "" if "retimer" in beh else ".ic " + " ".join("v(x1.xret.PQ%d)=0 v(x1.A%d)=0 v(x1.BB%d)=0" % (i, i, i)
+                                                     for i in range(10)),
         "Bcnt 0 cnt I = v(sat) > 0.5 ? 1p/%g : -v(cnt)*1m" % T_REF,
         # held counts the cycles since the lock flag rose (cleared if it falls); the run stops once
         # the measured window and two more cycles are in.
@@ -112,7 +119,7 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "tran 100p %g" % tstop,
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) i(Vdd) "
+        "wrdata loop.txt v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
         + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_gear%d)" % i for i in range(4)),
         ".endc",
         ".end",
@@ -133,6 +140,9 @@ def measure(d, vdd, plot=None):
     out = {}
     # cycle index of each REF edge after reset release
     ref_run = ref[ref > rst_release]
+    # SLIP as the logic reads it: its level just before each REF edge (the flag of the edge before)
+    slip_at = np.interp(ref_run - 20e-12, t, d["v(slip)"]) > vdd / 2
+    out["slips"] = int(slip_at.sum())
     if len(lock_on) == 0:
         out["locked"] = 0
         return out, ref_run
@@ -156,6 +166,13 @@ def measure(d, vdd, plot=None):
     if not held:
         return out, ref_run
     t0, t1 = win[0], win[-1]
+    in_win = (ref_run > t0) & (ref_run <= t1)
+    out["window_slips"] = int(slip_at[in_win].sum())
+    rr = edges.rising_edges(t, d["v(x1.rst_ring)"], vdd)
+    margins = [(r - rr[rr < r][-1]) * 1e9 for r in win[1:] if (rr < r).any()]
+    if len(margins) != len(win) - 1:
+        raise SystemExit("loop: a window cycle has no RST_RING edge before its REF edge")
+    out["reset_margin_latch_min_ns"] = min(margins)
     err = edges.phase_errors(win, ph1, ph9)
     out["spe_ps"] = abs(err.mean()) * 1e12
     out["err_rms_ps"] = err.std() * 1e12

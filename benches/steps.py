@@ -1,4 +1,5 @@
-"""steps: rotor-level design-review tests with the real retimer and inj_latch (DR-1, DR-2, DR-4, DR-5).
+"""steps: rotor-level design-review tests with the real retimer and inj_latch (DR-1, DR-2, DR-4, DR-5,
+DR-15, DR-16, DR-22, DR-23).
 
 Run from the project root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD set, as the
 line bench (`python3 benches/steps.py`). Not a signoff row: the lead's review table cites it.
@@ -6,12 +7,16 @@ Circuit: idac + rotor + matrix + retimer + inj_latch, the code fixed at band N_B
 (100 ps edges) and SEL_NXT (one-hot, changing 1 ns after each REF edge, as the logic's flip-flops do);
 CLR high for the first 2 ns (banks transparent, ring and INJ clear).
 
-Stage 1 (the line bench's circuit, ideal retimer): 8 td at band N_BAND and N_BAND+1, F = 0; the band
-step is d = 8td(N)/8td(N+1) - 1.
-Stage 2, one transient:
+Stage 1 (the line bench's circuit, ideal retimer): 8 td at band N_BAND and N_BAND+1, F = 0 (the band
+step is d = 8td(N)/8td(N+1) - 1), and at bands BAND_400 and BAND_600, F = 0 (about 400 and 600 MHz).
+Stage 2, one transient at band N_BAND:
   A. T_ref = 8 td(N) (the line locked), 11 cycles: k steps through every k'-k = 0..9 once.
+  S. an isolated slip: one REF comes 1.5 td early (the line 1.5 td late for that one edge), so it lands
+     in the busy ring and is held; the REFs around it stay on the 8 td grid (CYC_S cycles after it).
   B. the line too slow by x of a band step, T_ref = 8 td / (1 + x d), x = 0.1, 0.5, 0.9,
-     each (three cycles), k pseudo-random. At x = 0.9 REF lands inside RST_RING (7 td .. 7.5 td).
+     each (three cycles), k pseudo-random. At x = 0.9 REF lands close to the ring reset.
+Stage 3, two transients: the line locked (T_ref = 8 td) at BAND_600 and at BAND_400, CYC_M cycles each,
+k pseudo-random; the first two cycles after the start (the bias settling) are left out of the margins.
 Figures (`name = number`; a test passes at 0 bad cycles):
   dr1_bad_cycles   cycles in which the branch that fires is not b = k+5, or PH7 does not follow
                    B[b][1] (through its matrix gate) within 0.3 ns (DR-1)
@@ -22,6 +27,18 @@ Figures (`name = number`; a test passes at 0 bad cycles):
                    held (SLIP, sampled at the REF edge after it) or PH1 of n+1 comes after PH9 of n;
                    bad = a decision that reads early (DR-5)
   dr5_lost_ref     REF edges without an INJ edge
+  reset_margin_cell_{600,400}_ns    least over the locked cycles of stage 3: the injected edge at ring
+                   cell k' (its inj_mux output rising through vdd/2) minus RST_RING falling through vdd/2
+                   before it (DR-15)
+  reset_margin_latch_{600,400}_ns   least over the same cycles of REF rising minus RST_RING rising before
+                   it: the end of the latch's blocking (DR-22)
+  f_{600,400}_mhz  the output frequency of those runs, 1/td
+  inj_high_at_reset   RST_RING rising edges (every run) at which INJ is at or above 0.1 V (DR-23)
+  slips_on_time    SLIP flags for REF edges on time (part A, part S but its early edge, stage 3)
+  isolated_slip_seen  1 when SLIP flags the early REF of part S
+  bank_a_bad_after_slip   cycles from the held injection on (part S) in which bank A is not one-hot of
+                   that cycle's k when INJ rises (DR-16)
+A figure is printed only from edges found; a missing edge exits non-zero, never prints a zero.
 Exits non-zero when a simulation fails or an edge is missing.
 """
 
@@ -42,35 +59,47 @@ DIFFS_A = [1, 0, 2, 9, 3, 8, 4, 7, 5, 6]      # k'-k of part A, every value once
 X_B = [0.1, 0.5, 0.9]
 CYC_B = 3
 K_B = [3, 8, 1, 6, 2, 9, 4, 0, 7, 5, 3, 1, 8, 6, 2, 0]   # pseudo-random k in part B
+K_S = [7, 2, 9, 4]               # k of part S: the early (held) edge, then CYC_S on time
+EARLY_S = 1.5                    # part S: the early REF comes this many td before its grid time
+BAND_600 = 13                    # F = 0: about 600 MHz at tt (line bench: band 15 = 642, band 8 = 480)
+BAND_400 = 5                     # F = 0: about 400 MHz at tt
+CYC_M = 7                        # stage 3: cycles a run; margins over cycles 2..CYC_M-1
+K_M = [4, 1, 8, 5, 0, 6, 3, 9, 2, 7]                     # pseudo-random k in stage 3
+INJ_LOW = 0.1                    # V: INJ must be below this when RST_RING rises (DR-23)
 TMAX = "100p"                    # reltol 1e-4: INJ -> PH1 deviations within about 0.4 ps (line.py)
 BLOCKS = ["spice/idac.spice", "spice/rotor.spice", "spice/matrix.spice", "spice/retimer.spice"]
 
 
 def stage1(header, netlist, rundir, vdd):
-    """8 td at (N_BAND, 0) and (N_BAND+1, 0) with the line bench's circuit."""
-    pts = [(N_BAND, 0), (N_BAND + 1, 0)]
+    """8 td at (N_BAND, 0), (N_BAND+1, 0), (BAND_400, 0) and (BAND_600, 0) with the line bench's circuit."""
+    pts = [(N_BAND, 0), (N_BAND + 1, 0), (BAND_400, 0), (BAND_600, 0)]
     c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          "option numdgt=12", "option reltol=1e-3", f"stop when v(PH9) > {0.85 * vdd:.4g}"]
     for n, f in pts:
         c += line.set_code(n, f)
         c += [f"tran {line.TMAX_TUNE} {line.TSTOP_TUNE:.4g}",
-              f"wrdata {rundir / f'steps_td_n{n}.txt'} " + " ".join(line.saved_vectors()),
+              f"wrdata {rundir / f'steps_td_n{n}.txt'} " + " ".join(line.saved_vectors(False)),
               "destroy all"]
     c += ["quit", ".endc", ".end"]
     deck = rundir / "steps_td.sp"
     deck.write_text("\n".join(line.circuit(header, netlist) + c) + "\n")
     line.run(deck)
-    t8 = [line.tune_point(rundir / f"steps_td_n{n}.txt", vdd)[0] for n, _ in pts]
-    return t8[0][8] - t8[0][0], t8[1][8] - t8[1][0]
+    t8 = [line.tune_point(rundir / f"steps_td_n{n}.txt", vdd, False)[0] for n, _ in pts]
+    return [x[8] - x[0] for x in t8]
 
 
 def schedule(t8, step):
-    """REF edges, k of each cycle, and the part (A or x) of each cycle."""
+    """REF edges, k of each cycle, and the part (A, S, S0 for the early edge, or x) of each cycle."""
     ks = [0]
     for d in DIFFS_A:
         ks.append((ks[-1] + d) % 10)
     periods = [t8] * len(ks)
     part = ["A"] * len(ks)
+    # part S: one edge EARLY_S td early, the next back on the grid
+    ks += K_S
+    periods[-1] = t8 * (1 - EARLY_S / 8)
+    periods += [t8 * (1 + EARLY_S / 8)] + [t8] * (len(K_S) - 1)
+    part += ["S0"] + ["S"] * (len(K_S) - 1)
     kb = iter(K_B)
     for x in X_B:
         for _ in range(CYC_B):
@@ -81,7 +110,7 @@ def schedule(t8, step):
     return refs, ks, part
 
 
-def circuit(header, netlist, refs, ks):
+def circuit(header, netlist, refs, ks, band):
     R = [f"R{i}" for i in range(10)]
     B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
     nets = set(R + B + [f"{p}{i}" for p in ("A", "AB", "BB", "BBB", "SEL_NXT") for i in range(10)]
@@ -100,10 +129,10 @@ def circuit(header, netlist, refs, ks):
           instance("Xrot", "rotor", ROOT / BLOCKS[1], nets, {"RST": "RST_RING", "RSTB": "RST_RINGB"}),
           instance("Xmat", "matrix", ROOT / BLOCKS[2], nets),
           instance("Xret", "retimer", ROOT / BLOCKS[3], nets),
-          "Xinj REF RST_RING CLR INJ SLIP VDD VSS inj_latch",
+          "Xinj REF PH2 RST_RING CLR INJ SLIP VDD VSS inj_latch",
           "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
           "VDITH DITH 0 0", "VPDN PDN 0 0"]
-    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < N_BAND else "0") for i in range(15)]
+    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < band else "0") for i in range(15)]
     s += [f"VFINE{i} FINE{i} 0 0" for i in range(4)]
     ref = [(0.0, 0)]
     for t in refs:
@@ -121,6 +150,74 @@ def circuit(header, netlist, refs, ks):
     return s
 
 
+VECS = (["v(REF)", "v(INJ)", "v(SLIP)", "v(RST_RING)"] + [f"v(PH{j})" for j in range(1, 10)]
+        + [f"v(B{b}_1)" for b in range(10)] + [f"v(A{i})" for i in range(10)]
+        + [f"v(xrot.ri{i})" for i in range(10)])
+
+
+def transient(name, header, netlist, rundir, refs, ks, band, t8):
+    """One transient of the full circuit; the wrdata columns as a dict of lower-case names."""
+    tstop = refs[-1] + 1.3 * t8 + 2e-9
+    c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+         "option numdgt=12", "option reltol=1e-4", f"tran {TMAX} {tstop:.6g}",
+         f"wrdata {rundir / (name + '.txt')} " + " ".join(VECS), "quit", ".endc", ".end"]
+    deck = rundir / (name + ".sp")
+    deck.write_text("\n".join(circuit(header, netlist, refs, ks, band) + c) + "\n")
+    line.run(deck)
+    d = edges.load_wrdata(rundir / (name + ".txt"))
+    return d["time"], {k.lower(): x for k, x in d.items()}
+
+
+def crossings(t, v, name, vdd, edge):
+    try:
+        return edges.crossings(t, v[f"v({name})"], vdd / 2, edge)
+    except ValueError:
+        return np.array([])
+
+
+def last_before(e, t):
+    e = e[e < t]
+    if not e.size:
+        raise ValueError(f"no edge before {t * 1e9:.3f} ns")
+    return e[-1]
+
+
+def first_after(e, t):
+    e = e[e > t]
+    if not e.size:
+        raise ValueError(f"no edge after {t * 1e9:.3f} ns")
+    return e[0]
+
+
+def slip_flag(t, v, ref_n, vdd):
+    """SLIP for the REF edge at ref_n: the flop's output 1 ns after that edge."""
+    return int(np.interp(ref_n + 1e-9, t, v["v(slip)"]) > vdd / 2)
+
+
+def inj_high_at_reset(t, v, vdd):
+    rr = crossings(t, v, "rst_ring", vdd, "rise")
+    if not rr.size:
+        raise ValueError("no RST_RING edge")
+    return int(np.sum(np.interp(rr, t, v["v(inj)"]) >= INJ_LOW)), len(rr)
+
+
+def margins(t, v, refs, ks, vdd):
+    """Least cell and latch reset margins (s) over cycles 2.. of a locked run, and its SLIP flags."""
+    inj = crossings(t, v, "inj", vdd, "rise")
+    rr = crossings(t, v, "rst_ring", vdd, "rise")
+    rf = crossings(t, v, "rst_ring", vdd, "fall")
+    if len(inj) != len(refs):
+        raise ValueError(f"{len(inj)} INJ edges for {len(refs)} REF edges")
+    cell, latch, slips = [], [], 0
+    for n in range(2, len(refs)):
+        ri = crossings(t, v, f"xrot.ri{ks[n]}", vdd, "rise")
+        edge = first_after(ri, inj[n] - 50e-12)
+        cell.append(edge - last_before(rf, edge))
+        latch.append(refs[n] - last_before(rr, refs[n]))
+        slips += slip_flag(t, v, refs[n], vdd)
+    return min(cell), min(latch), slips
+
+
 def main():
     env = os.environ
     try:
@@ -134,7 +231,7 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     start = time.time()
     try:
-        t8, t8n = stage1(header, netlist, rundir, vdd)
+        t8, t8n, t8_400, t8_600 = stage1(header, netlist, rundir, vdd)
     except (RuntimeError, ValueError) as e:
         print(f"steps.py: stage 1: {e}", file=sys.stderr)
         return 1
@@ -142,31 +239,17 @@ def main():
     print(f"t8td_ns = {t8 * 1e9:.4f}")
     print(f"band_step_pct = {step * 100:.3f}")
     refs, ks, part = schedule(t8, step)
-    tstop = refs[-1] + 1.3 * t8 + 2e-9
-    vecs = (["v(REF)", "v(INJ)", "v(SLIP)", "v(RST_RING)"] + [f"v(PH{j})" for j in range(1, 10)]
-            + [f"v(B{b}_1)" for b in range(10)])
-    c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-         "option numdgt=12", "option reltol=1e-4", f"tran {TMAX} {tstop:.6g}",
-         f"wrdata {rundir / 'steps.txt'} " + " ".join(vecs), "quit", ".endc", ".end"]
-    deck = rundir / "steps.sp"
     try:
-        deck.write_text("\n".join(circuit(header, netlist, refs, ks) + c) + "\n")
-        line.run(deck)
-        d = edges.load_wrdata(rundir / "steps.txt")
+        t, v = transient("steps", header, netlist, rundir, refs, ks, N_BAND, t8)
     except (RuntimeError, ValueError) as e:
         print(f"steps.py: stage 2: {e}", file=sys.stderr)
         return 1
-    print(f"steps.py: ngspice {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"steps.py: stage 2 done at {time.time() - start:.0f} s", file=sys.stderr)
 
-    t = d["time"]
-    v = {k.lower(): x for k, x in d.items()}
     rise = {}
     for name in ["ref", "inj", "rst_ring"] + [f"ph{j}" for j in range(1, 10)] + \
             [f"b{b}_1" for b in range(10)]:
-        try:
-            rise[name] = edges.crossings(t, v[f"v({name})"], vdd / 2, "rise")
-        except ValueError:
-            rise[name] = np.array([])
+        rise[name] = crossings(t, v, name, vdd, "rise")
     ref = rise["ref"]
     inj = rise["inj"]
     ncyc = len(ks)
@@ -227,7 +310,7 @@ def main():
     slip = v["v(slip)"]
     cycles = slips = bad5 = 0
     for n in range(ncyc - 2):
-        if part[n] == "A":
+        if part[n] in ("A", "S0", "S"):
             continue
         held = np.interp(ref[n + 2] - 50e-12, t, slip) > vdd / 2
         if np.isnan(ph1[n + 1]) or np.isnan(ph9[n]):
@@ -243,6 +326,52 @@ def main():
     print(f"dr5_cycles = {cycles}")
     print(f"dr5_slips = {slips}")
     print(f"dr5_bad_cycles = {bad5}")
+
+    # DR-16: the isolated slip (part S) and the on-time edges of stage 2
+    s0 = part.index("S0")
+    iso_seen = slip_flag(t, v, ref[s0], vdd)
+    print(f"steps.py: isolated slip: REF {ref[s0] * 1e9:.3f} ns, INJ - REF = "
+          f"{(inj[s0] - ref[s0]) * 1e12:.0f} ps, SLIP {iso_seen}", file=sys.stderr)
+    bad_a = 0
+    for n in range(s0, ncyc):
+        if part[n] not in ("S0", "S"):
+            break
+        a = [np.interp(inj[n], t, v[f"v(a{i})"]) > vdd / 2 for i in range(10)]
+        if sum(a) != 1 or not a[ks[n]]:
+            bad_a += 1
+            print(f"steps.py: cycle {n}: bank A at INJ {[int(x) for x in a]}, k = {ks[n]}",
+                  file=sys.stderr)
+    on_time = [n for n in range(1, ncyc) if part[n] in ("A", "S")]
+    slips_on_time = sum(slip_flag(t, v, ref[n], vdd) for n in on_time)
+    try:
+        inj_hi, nrst = inj_high_at_reset(t, v, vdd)
+    except ValueError as e:
+        print(f"steps.py: stage 2: {e}", file=sys.stderr)
+        return 1
+
+    # DR-15, DR-22: reset margins at lock, about 600 and 400 MHz
+    for tag, band, t8m in (("600", BAND_600, t8_600), ("400", BAND_400, t8_400)):
+        km = [K_M[n % len(K_M)] for n in range(CYC_M)]
+        rm = T_FIRST + t8m * np.arange(CYC_M)
+        try:
+            tm, vm = transient(f"steps_m{tag}", header, netlist, rundir, rm, km, band, t8m)
+            cell, latch, sl = margins(tm, vm, rm, km, vdd)
+            hi, nr = inj_high_at_reset(tm, vm, vdd)
+        except (RuntimeError, ValueError) as e:
+            print(f"steps.py: stage 3 ({tag} MHz): {e}", file=sys.stderr)
+            return 1
+        print(f"f_{tag}_mhz = {8 / t8m / 1e6:.1f}")
+        print(f"reset_margin_cell_{tag}_ns = {cell * 1e9:.4f}")
+        print(f"reset_margin_latch_{tag}_ns = {latch * 1e9:.4f}")
+        slips_on_time += sl
+        inj_hi += hi
+        nrst += nr
+        print(f"steps.py: stage 3 ({tag} MHz) done at {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"inj_high_at_reset = {inj_hi}")
+    print(f"reset_edges = {nrst}")
+    print(f"slips_on_time = {slips_on_time}")
+    print(f"isolated_slip_seen = {iso_seen}")
+    print(f"bank_a_bad_after_slip = {bad_a}")
     print(f"steps.py: done in {time.time() - start:.0f} s", file=sys.stderr)
     return 0
 

@@ -1,31 +1,51 @@
-* retimer: the ring reset and the select banks (architecture section 2; docs/design.md cycle table).
-* RST_RING = PH7 rising -> one half_cell wide (7 td .. 7.5 td), BRST = PH4 rising -> one half_cell wide
-* (12 td .. 12.5 td, PH4 of the next cycle); CLR forces both high. Bank A (A/AB, one-hot k) is transparent
-* to SEL_NXT while RST_RING is high, when every ring node is low; bank B (BB/BBB, one-hot b = k+5) is
-* transparent to bank A rotated by 5 while BRST is high, when every branch node is low (DR-1, DR-2, DR-9).
-* Leaves: half_cell (the pulse width, the rotor's replica of the starved stage), rst_pulse, sel_latch.
-.subckt retimer PH4 PH7 SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
-+ CLR VBN VBP RST_RING RST_RINGB BRST BRSTB
+* retimer: the ring reset, the branch reset and the select banks (architecture section 2, DR-15, DR-16).
+* Three rst_pulse cells, each a fixed-width pulse (a gate-delay chain, w = 0.30 ns at tt) started a
+* gate or two after its PH rises; CLR forces all three high, so every latch is transparent in reset:
+*   RST_RING from PH7 (7 td + d_rs): ring cells cleared; bank A (A/AB, one-hot k') transparent to the
+*     pre-bank register while every ring node is low.
+*   BRST from PH4 of the next cycle (12 td): branch cells cleared; bank B (BB/BBB, one-hot b = k'+5)
+*     transparent to bank A rotated by 5 while every branch node is low (DR-1, DR-2, DR-9).
+*   LD3 from PH3 (3 td): the pre-bank register (PQ) takes SEL_NXT; it holds one value from PH3 to the
+*     next PH3, so bank A never sees a moving select, even when REF (and the logic's sel_nxt update)
+*     lands inside the ring reset (DR-16).
+* No bias ports: the pulse widths are gate delays, not half_cells.
+* Leaves: rst_pulse, sel_latch (capture on two small internal nodes, outputs settle after the pulse).
+.subckt retimer PH3 PH4 PH7 SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
++ CLR RST_RING RST_RINGB BRST BRSTB
 + A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9
 + BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BBB0 BBB1 BBB2 BBB3 BBB4 BBB5 BBB6 BBB7 BBB8 BBB9 VDD VSS
-* ring reset: PH7 starts the pulse, its half_cell copy (hc7 -> ph7d) ends it and re-arms at once;
-* the drivers carry 10 ring cells' reset gates
-Xhc7  hc7 ph7d VBN VBP VDD VSS half_cell
-Xrp7  PH7 ph7d CLR hc7 RST_RING RST_RINGB VDD VSS rst_pulse
-* branch reset and bank B load: the same from PH4; the drivers carry 30 branch cells' reset gates
-Xhc4  hc4 ph4d VBN VBP VDD VSS half_cell
-Xrp4  PH4 ph4d CLR hc4 BRST BRSTB VDD VSS rst_pulse
-* bank A: bit i takes SEL_NXT i (k') while RST_RING
-XA0 SEL_NXT0 RST_RING RST_RINGB A0 AB0 VDD VSS sel_latch
-XA1 SEL_NXT1 RST_RING RST_RINGB A1 AB1 VDD VSS sel_latch
-XA2 SEL_NXT2 RST_RING RST_RINGB A2 AB2 VDD VSS sel_latch
-XA3 SEL_NXT3 RST_RING RST_RINGB A3 AB3 VDD VSS sel_latch
-XA4 SEL_NXT4 RST_RING RST_RINGB A4 AB4 VDD VSS sel_latch
-XA5 SEL_NXT5 RST_RING RST_RINGB A5 AB5 VDD VSS sel_latch
-XA6 SEL_NXT6 RST_RING RST_RINGB A6 AB6 VDD VSS sel_latch
-XA7 SEL_NXT7 RST_RING RST_RINGB A7 AB7 VDD VSS sel_latch
-XA8 SEL_NXT8 RST_RING RST_RINGB A8 AB8 VDD VSS sel_latch
-XA9 SEL_NXT9 RST_RING RST_RINGB A9 AB9 VDD VSS sel_latch
+* ring reset: drives 10 ring cells' reset gates and bank A's enables
+Xrp7 PH7 CLR RST_RING RST_RINGB VDD VSS rst_pulse
+Crr  RST_RING  VSS 30f          ; reset wire along the ring, 200 um at 0.15 fF/um (undrawn)
+Crrb RST_RINGB VSS 30f          ; its complement, the same run
+* branch reset and bank B load: drives 30 branch cells' reset gates and bank B's enables
+Xrp4 PH4 CLR BRST BRSTB VDD VSS rst_pulse
+Cbr  BRST  VSS 30f              ; reset wire along the branches, 200 um (undrawn)
+Cbrb BRSTB VSS 30f
+* pre-bank register load: drives 10 latch enables only
+Xrp3 PH3 CLR LD3 LD3B VDD VSS rst_pulse
+* pre-bank register: bit i takes SEL_NXT i while LD3 (PH3 + w)
+XP0 SEL_NXT0 LD3 LD3B PQ0 PQB0 VDD VSS sel_latch
+XP1 SEL_NXT1 LD3 LD3B PQ1 PQB1 VDD VSS sel_latch
+XP2 SEL_NXT2 LD3 LD3B PQ2 PQB2 VDD VSS sel_latch
+XP3 SEL_NXT3 LD3 LD3B PQ3 PQB3 VDD VSS sel_latch
+XP4 SEL_NXT4 LD3 LD3B PQ4 PQB4 VDD VSS sel_latch
+XP5 SEL_NXT5 LD3 LD3B PQ5 PQB5 VDD VSS sel_latch
+XP6 SEL_NXT6 LD3 LD3B PQ6 PQB6 VDD VSS sel_latch
+XP7 SEL_NXT7 LD3 LD3B PQ7 PQB7 VDD VSS sel_latch
+XP8 SEL_NXT8 LD3 LD3B PQ8 PQB8 VDD VSS sel_latch
+XP9 SEL_NXT9 LD3 LD3B PQ9 PQB9 VDD VSS sel_latch
+* bank A: bit i takes the pre-bank register's bit i (k') while RST_RING
+XA0 PQ0 RST_RING RST_RINGB A0 AB0 VDD VSS sel_latch
+XA1 PQ1 RST_RING RST_RINGB A1 AB1 VDD VSS sel_latch
+XA2 PQ2 RST_RING RST_RINGB A2 AB2 VDD VSS sel_latch
+XA3 PQ3 RST_RING RST_RINGB A3 AB3 VDD VSS sel_latch
+XA4 PQ4 RST_RING RST_RINGB A4 AB4 VDD VSS sel_latch
+XA5 PQ5 RST_RING RST_RINGB A5 AB5 VDD VSS sel_latch
+XA6 PQ6 RST_RING RST_RINGB A6 AB6 VDD VSS sel_latch
+XA7 PQ7 RST_RING RST_RINGB A7 AB7 VDD VSS sel_latch
+XA8 PQ8 RST_RING RST_RINGB A8 AB8 VDD VSS sel_latch
+XA9 PQ9 RST_RING RST_RINGB A9 AB9 VDD VSS sel_latch
 * bank B: bit b takes A[(b-5) mod 10] while BRST, so BB is one-hot of b = k+5
 XB0 A5 BRST BRSTB BB0 BBB0 VDD VSS sel_latch
 XB1 A6 BRST BRSTB BB1 BBB1 VDD VSS sel_latch

@@ -11,15 +11,18 @@ L 4 -80 -40 80 -40 {}
 L 4 80 -40 80 40 {}
 L 4 80 40 -80 40 {}
 L 4 -80 40 -80 -40 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=REF dir=in}
-L 4 -100 -20 -80 -20 {}
-T {REF} -75 -26 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=RST_RING dir=in}
-L 4 -100 0 -80 0 {}
-T {RST_RING} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=CLR dir=in}
-L 4 -100 20 -80 20 {}
-T {CLR} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=REF dir=in}
+L 4 -100 -30 -80 -30 {}
+T {REF} -75 -36 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=PH2 dir=in}
+L 4 -100 -10 -80 -10 {}
+T {PH2} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=RST_RING dir=in}
+L 4 -100 10 -80 10 {}
+T {RST_RING} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=CLR dir=in}
+L 4 -100 30 -80 30 {}
+T {CLR} -75 24 0 0 0.15 0.15 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=INJ dir=out}
 L 4 80 -20 100 -20 {}
 T {INJ} 75 -26 0 1 0.15 0.15 {}

@@ -21,20 +21,31 @@ What the blocks are and how they meet. The plan they follow is the project's arc
   matrix), INJ 30 fF and the bias nets 45 fF (in the top level).
 
 ## One reference cycle (td = T_ref/8; t = 0 at REF rising, injection cell k, branch b = k+5 mod 10)
+The revised plan (architecture section 2, after the first build's review, DR-15 to DR-26). d_inj is
+REF to the edge at ring cell k's input (inj_latch, INJ wire, inj_mux), d_m a rotor node to its PH net.
+
 | t | event |
 |---|---|
-| 0 | INJ rises into ring cell k through inj_mux k (bank A holds k) |
-| j td | PHj = R[k+j-1], j = 1..6 |
+| 0 | REF rising sets inj_latch's request; the ring is not busy, so INJ rises and runs into ring cell k through inj_mux k (bank A holds k); the latch marks the ring busy |
+| d_inj + j td + d_m | PHj = R[k+j-1], j = 1..6 |
+| PH2 rising | INJ falls (cell k has fired; a one-shot cell keeps its edge), long before the ring reset (DR-23) |
+| PH3 rising | a fixed-width pulse loads the pre-bank register from SEL_NXT (k', set by the logic at REF); it holds k' until the next PH3 (DR-16) |
 | 6 td | R[b] enters branch b through br_steer b (bank A) |
 | 7, 8, 9 td | PH7..PH9 = B[b][1..3] (bank B holds b) |
-| 7 td | RST_RING: PH7 rising, one half_cell wide: ring cells' internal nodes high, outputs low, INJ cleared; bank A transparent to SEL_NXT (k') |
-| 8 td | REF rising of the next cycle enters ring cell k' |
+| PH7 + d_rs | RST_RING: a fixed-width pulse from a gate-delay chain (w = 0.3 ns at tt), not tied to td: every ring cell's input path is cut (no current through the starve device, DR-17), its output forced low and its internal node pulled high; bank A takes the pre-bank register's k' while every ring node is low. RST_RING rising also ends the ring's busy time in inj_latch (the latch's blocking window, a copy of RST_RING ending earlier by the INJ path's delay, which w matches, DR-22) |
+| 8 td | REF rising of the next cycle; the reset margin is REF rising minus RST_RING rising at the latch, and the injected edge's arrival minus RST_RING falling at the cell |
 | 9 td | PH1 of the next cycle clocks bbpd against PH9 of this one |
-| 12 td | BRST: PH4 of the next cycle rising, one half_cell wide: all branch cells reset, bank B loads b' from bank A |
+| 12 td | BRST: PH4 of the next cycle rising, the same fixed-width pulse: all branch cells reset, bank B loads b' from bank A |
+
+A REF rising edge that finds the ring busy (the line more than about td - d_m - d_rs slow) is held,
+injected when RST_RING rises (and PH2 is low), and flagged on SLIP, a flop on REF: the logic reads it
+at the next REF edge, with EARLY of the same comparison, and counts it as late.
 
 ## Differences from the plan, with reasons
 - **dly_cell is one-shot.** Its internal node is pulled high only by reset, and discharged by the
-  input through the starve nfet; a weak keeper from the output completes the discharge. A branch
+  input through the starve nfet; a weak keeper from the output completes the discharge. In reset two
+  cut devices gated by RSTB open the discharge path above and below the input switch, so no reset
+  draws current through the starve device (DR-17). A branch
   cell whose input falls (the ring reset at 7 td pulls R[b] low) therefore keeps its edge, and
   PH8, PH9 still rise (second review, case 2). The branch has its own reset, BRST, at PH4 of the next
   cycle, with bank B loaded in the same pulse. The rising output edge is the only one that carries
@@ -51,10 +62,9 @@ output vector `dout[48:0] = {integ[11:0], gear[3:0], lol, lock, clr, sel_nxt[9:0
 band[14:0]}`; in the d_cosim instance line each vector's nodes are listed from its most significant
 bit. Bridges: inputs at vdd/2 with 1 ps delays, outputs with 50 ps edges, d_cosim delay 100 ps.
 
-## Known timing problem (open)
-At lock, RST_RING (PH7 + 0.22 ns, 1.06 ns wide) ends about 0.2 ns before the next REF at 500 MHz and
-tt, and about at it at 600 MHz and ss_hot (retimer bench). The injection latch's SLIP flop samples
-"busy" at REF, so a REF edge that comes within about 0.15 ns of RST_RING's fall reads SLIP = 1 without
-being held. In the whole loop this biases the decisions and, four times in a row, fires the watchdog
-(docs/bringup.md, run F1). SLIP should flag only a REF edge that is really held, and RST_RING needs
-margin (narrower, or started earlier than PH7 + 0.22 ns).
+## The first build's timing problem (fixed in the second build)
+At lock, the first build's RST_RING (PH7 + 0.22 ns, one half_cell wide) ended about 0.2 ns before
+the next REF at 500 MHz and tt, and the injection latch's SLIP flop sampled "busy" as it fell: false
+slips, a loop biased 150 ps early, and the watchdog clearing the ring (docs/bringup.md, run F1). The
+second build follows the revised section 2 above: a 0.3 ns reset from PH7, a latch that is busy only
+from its injection to RST_RING rising, and SLIP for an edge that was really held.

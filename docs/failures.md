@@ -194,3 +194,38 @@ h1/vf, tt and ss_hot).
   their triode drops near the trip point (X about 0.3 V at ss_hot). td at 61 uA: 1.848 ns against the
   first cell's 1.550 ns. Upper cut W=4 and lower cut W=2 (dummy 1.52) gave 1.688 ns, with VBN's edge
   kick doubled (run h1/vf); not adopted in this build.
+
+## Line bench (second build)
+- **Twelve corner points spent 190 CPU minutes, and one gave no figures.** Every point of the range
+  rows also ran the 180 ns interval run (about a quarter of a point's CPU), though only the tt rows
+  dr3_intervals and dr12_tap_slew read its figures; at ss_hot, -40 C, 1.71 V its PH9 measure found
+  no edge and voided the point's range figures with it. Fix: one script, two benches: `line` (the
+  32-point sweep alone, PH1..PH9 saved) at the range rows' points, `line_taps` (sweep with slews,
+  then the interval run) at tt. At tt, 105 C, 1.71 V a point went from 16.6 to 12.1 CPU minutes
+  (runs h3/before_tt105 and h3/after_tt105).
+- **A looser step does not hold f to 0.1 %.** 200 ps instead of 50 ps moved f by 0.12 % (band 0,
+  F = 0) and 0.25 % (band 15, F = 15); trtol = 7 by 0.10 % and 0.11 %; reltol = 2e-3 by up to
+  0.06 % for only 9 to 15 % fewer time points (tt, runs h3/exp/tt and h3/exp/var). The sweep keeps
+  50 ps, trtol = 1, reltol = 1e-3.
+- **With the 0.3 ns ideal RST_RING the committed dly_cell is not re-armed.** After the reset ends, a
+  fired ring cell's internal node X sits at 1.59 V against 1.80 V at rest (architecture: within
+  2 mV; run h3/exp/xt, band 9, tt), so the next cycle's ring cells fire about 0.5 ns early:
+  interval_err_max_pct 22.5 % at tt (run h3/after_taps_tt; 1.75 % with the 1.0 ns reset, run
+  h3/before_tt). Not fixed here: the cell's reset path is being redrawn.
+
+## Retimer and injection latch (second build)
+- **A five-inverter width chain came out 20 % wide once netlisted.** Sized in a hand deck without
+  diffusion areas, the chain gave w = 0.30 ns at tt; the xschem netlist (with ad/as/pd/ps) gave 0.37
+  ns and 0.49 ns at ss_hot, at the 0.5 ns limit. Fix: three inverters, the first two at L = 0.2:
+  w = 0.31 ns tt, 0.41 ns ss_hot, 0.23 ns ff_cold into the ring load (cell deck of the second
+  build, rst_pulse with 10 dly_cell, 10 latches, 10 extra W = 1 gates on PB, 30 fF wire).
+- **A 4 um pulse driver could not lift 30 branch resets within w at ff_cold.** The P node of 30
+  fired cells took about 1.6 mA for 0.2 ns (about 300 fF effective, not the 130 fF of gate area),
+  so P peaked at 1.0 V before the chain ended the pulse (w = 0.10 ns). Fix: x drives P through one
+  inverter (p W = 16, n W = 8) and CLR acts on x (an AOI21), so no series stack sits at the output.
+  Still open: into 30 branch cells w is 0.25 ns at tt (the heavier load slows P's rise more than
+  its fall).
+- **The select latch waited on its loaded output.** Feedback from Q made capture wait for Q (0.31 ns
+  into the first build's 0.96 ns window). Fix: X and XB, two small internal nodes with a clocked
+  feedback inverter, hold the bit; Q and QB are drivers outside the loop. Capture (EN rising through
+  vdd/2 to XB through vdd/2) 0.15 ns tt, 0.19 ns ss_hot; Q settles 0.36 ns tt, 0.44 ns ss_hot after EN.
