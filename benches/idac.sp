@@ -1,4 +1,4 @@
-* idac bench: the current DAC with its rotor load (benches/idac.sp; run folder /work/runs/idac).
+* idac bench: the current DAC with its rotor load (benches/idac.sp).
 .include $ROOT/spice/idac.spice
 * Measures: static transfer (every band at F = 0 and F = 15, fine DNL), band-step settling, the dither
 * unit's filtered step and its mean at 50 % duty (DR-14), wake from standby, power. Used by: the lead's

@@ -1,10 +1,23 @@
 """line: the delay line's tuning range, band overlap, tap slew and PH intervals (rotor + matrix + idac).
 
-A command bench. signoff runs `python3 benches/line.py` from the project root with SIGNOFF_DIR,
-SIGNOFF_HEADER (models, temperature, .param vdd and ibias_ua), SIGNOFF_NETLIST (the leaf cells) and
-SIGNOFF_VDD set. It writes one ngspice deck into SIGNOFF_DIR (the SPICE blocks idac, rotor and matrix
-are included from the project), runs it (one thread), reads the edges with model/edges.py and prints:
+A command bench of two uses in signoff/mdll.toml, one script. signoff runs it from the project root
+with SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, .param vdd and ibias_ua), SIGNOFF_NETLIST (the
+leaf cells) and SIGNOFF_VDD set (at an `at` point, SIGNOFF_TEMP and SIGNOFF_VDD are that point's). It
+writes one ngspice deck into SIGNOFF_DIR (the SPICE blocks idac, rotor and matrix are included from the
+project), runs it (one thread), reads the edges with model/edges.py and prints figures as below.
 
+Which figures are printed where:
+  bench `line` (`python3 benches/line.py`): the tuning sweep alone. signoff runs it where the rows
+    range_low, range_high and band_overlap judge it: every corner at -40 and 105 C, 1.71 and 1.89 V.
+    Prints f_low_mhz, f_high_mhz, overlap_min_pct, f_n{n}_F{F}_mhz, overlap_n{n}_pct. No slew and no
+    interval figure: no row judges them there.
+  bench `line_taps` (`python3 benches/line.py --taps`): the same sweep, also saving the taps for
+    their slews, then the interval run. signoff runs it where the rows dr3_intervals and
+    dr12_tap_slew judge it: tt only. Prints everything `line` prints, and slew_min_mv_ps,
+    ph_slew_min_mv_ps, interval_band, interval_fine, interval_f_mhz, interval_k{k}_j{j}_ps,
+    interval_err_max_pct, interval_pos_err_max_pct, interval_k_spread_max_ps.
+
+The figures:
   f_low_mhz, f_high_mhz  f = 8 / (t(PH9) - t(PH1)) = 1/td, the output frequency the loop locks to,
                          least and most over the 32 operating points (band n = 0..15, F = 0 and 15);
                          rows range_low / range_high. (The rows' text says "1/(8 cell delays)", the
@@ -24,17 +37,26 @@ are included from the project), runs it (one thread), reads the edges with model
 
 Stimulus, all ideal (the retimer and inj_latch are not in this bench):
   - INJ, the REF edge: 100 ps rise, 5 ns wide (longer than any td, shorter than 7 td).
-  - RST (RST_RING) = PH7 rising -> a 1.0 ns pulse; BRST = PH4 rising -> a 1.0 ns pulse; both also
-    high for the first 1.5 ns (the DC start: every cell reset).
+  - RST (RST_RING) starts about 0.15 ns after PH7 rising and is a fixed 0.3 ns wide; BRST likewise
+    from PH4 rising (architecture section 2); both also high for the first 1.5 ns (the DC start:
+    every cell reset).
   - Bank A tracks SEL_NXT while RST is high and holds it otherwise; bank B tracks bank A rotated by 5
     while BRST is high (ideal switches and hold capacitors: the retimer's function, DR-1, DR-2).
 Tuning: each operating point is its own transient from the DC solution of its code (the idac's bias
-is settled: no waiting on its tau of one T_ref), k = 0, one injection at 3 ns, stopped once PH9 is high.
-Intervals: ngspice picks the point nearest 500 MHz from its own measurements, then runs eleven
-reference cycles of 16 ns (k = 0, then 0..9; REF every 16 ns, SEL_NXT changes 1 ns after each REF)
-with the same ideal retimer; the last ten are measured.
-Accuracy: trapezoidal, step bounded by the truncation error (trtol = 1) and by TMAX_*: 8 td within
-about 1 ps for the sweep, interval deviations within about 0.4 ps (see TMAX_TUNE); KLU.
+is settled: no waiting on its tau of one T_ref), k = 0, one injection at 3 ns. `line` saves PH1..PH9
+only and stops each run just past PH9's half swing (0.55 vdd); `line_taps` also saves the R and B
+taps and stops once PH9 is high (0.85 vdd), so that every tap has passed 60 %. The slews are taken at
+all 32 points: the slowest tap is not at band 0, F = 0 (tt, run h5/ref_taps: 8.68 mV/ps at band 4,
+F = 0; 8.68 to 8.82 mV/ps over the 32 points, not ordered by the starve current).
+Intervals (`line_taps` only): ngspice picks the point nearest 500 MHz from its own measurements, then
+runs eleven reference cycles of 16 ns (k = 0, then 0..9; REF every 16 ns, SEL_NXT changes 1 ns after
+each REF) with the same ideal retimer; the last ten are measured.
+Accuracy: trapezoidal, step bounded by the truncation error (trtol = 1) and by TMAX_TUNE (sweep,
+both benches) and TMAX_SEQ (interval run): see the comment at TMAX_TUNE. KLU. Each code's DC solution
+comes from ngspice's default solver: a run with ten spice3 gmin steps instead (noopiter gminsteps=10,
+about 100 Newton iterations against 330 to 2800) moved f by up to 0.13 % (band 12, F = 15) and the
+overlaps by up to 3.4 points at the same step settings (tt, helper runs h5/ref_taps and h5/new_line50),
+so it was not kept until the sweep is checked against a tighter reference.
 
 Exits non-zero when a simulation fails or a figure cannot be measured; never prints a stand-in.
 """
@@ -56,15 +78,25 @@ BLOCKS = ["spice/idac.spice", "spice/rotor.spice", "spice/matrix.spice"]
 
 T_INJ = 3e-9            # first REF edge (INJ rising)
 W_INJ = 5e-9            # INJ width
-TSTOP_TUNE = 48e-9      # a tuning run ends here at the latest (td up to 5 ns); normally at PH9
+TSTOP_TUNE = 80e-9      # a tuning run ends here at the latest (9 td + 3 ns, td up to 8 ns); normally at PH9
 T_SEQ = 16e-9           # reference period of the interval run (500 MHz out)
 K_SEQ = [0] + list(range(10))   # injection cell of each cycle of the interval run
 F_TARGET = 500e6
-# Step bounds, from a convergence check against tmax = 2 ps, reltol = 1e-5 (run folder
-# /work/runs/matrix/acc): 50 ps at reltol 1e-3 puts 8 td within 1 ps (0.01 %); 100 ps at reltol 1e-4
-# shifts every interval alike by about 1 ps and each interval's deviation from their mean by < 0.4 ps.
-TMAX_TUNE = "50p"
-TMAX_SEQ = "100p"
+D_RST = 0.15e-9         # ideal retimer: PH7 (PH4) rising to RST_RING (BRST) rising (architecture 2: d_rs)
+W_RST = 0.3e-9          # its fixed width (architecture 2: w)
+# Step bounds, from the first build's convergence check against tmax = 2 ps, reltol = 1e-5: 50 ps at
+# reltol 1e-3 puts 8 td within 1 ps (0.01 %) and gives the tap slews; 100 ps at reltol 1e-4 shifts
+# every interval alike by about 1 ps and each interval's deviation from their mean by < 0.4 ps.
+# The sweep keeps 50 ps and trtol = 1 in both benches. A band is only 2.5 to 11 % of f wide, so
+# 0.5 points of band_overlap need the f of neighbouring points to agree within 0.013 to 0.055 %, and
+# a looser step does not move all points alike (tt, second cut, runs h5/exp and
+# h5/new_line against h5/ref_taps): 100 ps moved f by +0.09 to +0.23 % (three points), 150 ps with
+# trtol = 2 by -0.12 to +0.70 % over the 32 points and the overlaps by up to 13 points, 200 ps with
+# trtol = 7 by up to -1.8 %. Cost: at trtol = 1 the truncation error, not tmax, sets most steps
+# (band 15, F = 15: 2190 Newton iterations at 50 ps, 2160 at 100 ps, 1960 at 200 ps).
+TMAX_TUNE, TRTOL_TUNE, RELTOL_TUNE, STOP_TUNE = "50p", 1, 1e-3, 0.55    # the sweep (both benches)
+TMAX_SLEW, TRTOL_SLEW, RELTOL_SLEW, STOP_SLEW = "50p", 1, 1e-3, 0.85   # the sweep with taps (line_taps)
+TMAX_SEQ, TRTOL_SEQ, RELTOL_SEQ = "100p", 1, 1e-4                      # interval run (line_taps)
 
 POINTS = [(n, f) for n in range(16) for f in (0, 15)]
 
@@ -142,19 +174,21 @@ def circuit(header, netlist):
           f"Vinj1 inj1 0 {pwl(pulses([T_INJ], W_INJ))}",
           f"Vinjs injs 0 {pwl(pulses(ref_seq, W_INJ))}",
           "Binj INJ 0 V = {vdd} * ((1 - v(mode)) * v(inj1) + v(mode) * v(injs))",
-          "* ideal retimer: RST_RING = PH7 rising -> 1.0 ns, BRST = PH4 rising -> 1.0 ns (RC delay of",
-          "* 1.44 ns to half swing = 1.0 ns), both also high for the first 1.5 ns",
+          "* ideal retimer: RST_RING from PH7 rising, BRST from PH4 rising: high from D_RST to",
+          "* D_RST + W_RST after it (two RC delays to half swing, t = 0.693 RC), both also high for",
+          "* the first 1.5 ns",
           ".func lvl(x) = 1/(1+exp(-(x-vdd/2)*40))",
-          f"Vrst0 rst0 0 {pwl([(0, 1), (1.5e-9, 1), (1.55e-9, 0)])}",
-          "Bp7 p7 0 V = {vdd} * lvl(v(PH7))",
-          "Rp7 p7 p7d 1k",
-          "Cp7 p7d 0 1.44p",
-          "Bp4 p4 0 V = {vdd} * lvl(v(PH4))",
-          "Rp4 p4 p4d 1k",
-          "Cp4 p4d 0 1.44p",
-          "Brst RST 0 V = {vdd} * max(v(rst0), lvl(v(p7)) * (1 - lvl(v(p7d))))",
+          ".func sharp(x) = 1/(1+exp(-(x-vdd/2)*200))",
+          f"Vrst0 rst0 0 {pwl([(0, 1), (1.5e-9, 1), (1.55e-9, 0)])}"]
+    for ph, p in (("PH7", "p7"), ("PH4", "p4")):
+        s += [f"B{p} {p} 0 V = {{vdd}} * lvl(v({ph}))",
+              f"R{p}s {p} {p}s 1k",
+              f"C{p}s {p}s 0 {D_RST / 0.693147 / 1e3:.5g}        ; half swing D_RST after {ph}",
+              f"R{p}e {p} {p}e 1k",
+              f"C{p}e {p}e 0 {(D_RST + W_RST) / 0.693147 / 1e3:.5g}        ; half swing D_RST + W_RST after {ph}"]
+    s += ["Brst RST 0 V = {vdd} * max(v(rst0), sharp(v(p7s)) * (1 - sharp(v(p7e))))",
           "Brstb RSTB 0 V = {vdd} - v(RST)",
-          "Bbrst BRST 0 V = {vdd} * max(v(rst0), lvl(v(p4)) * (1 - lvl(v(p4d))))",
+          "Bbrst BRST 0 V = {vdd} * max(v(rst0), sharp(v(p4s)) * (1 - sharp(v(p4e))))",
           "Bbrstb BRSTB 0 V = {vdd} - v(BRST)",
           ".model track sw vt={vdd/2} vh=0.05 ron=100 roff=1e12",
           "* SEL_NXT (0/1): k = 0 (mode 0) or K_SEQ, changing 1 ns after each REF edge (mode 1)"]
@@ -180,10 +214,11 @@ def circuit(header, netlist):
     return s
 
 
-def saved_vectors():
+def saved_vectors(taps):
+    """PH1..PH9, and the R and B taps where slews are measured."""
     R = [f"R{i}" for i in range(10)]
     B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
-    return [f"v(PH{j})" for j in range(1, 10)] + [f"v({x})" for x in R + B]
+    return [f"v(PH{j})" for j in range(1, 10)] + ([f"v({x})" for x in R + B] if taps else [])
 
 
 def set_code(n, f):
@@ -191,35 +226,45 @@ def set_code(n, f):
             [f"alter VFINE{i}_l dc={(f >> i) & 1}" for i in range(4)])
 
 
-def control(rundir, vdd):
-    """Sweep the 32 points, pick the one nearest 500 MHz, run the interval sequence there."""
+def control(rundir, vdd, taps):
+    """Sweep the 32 points: `line` at the sweep's settings, PH1..PH9 saved; `line_taps` at the slew
+    settings, the taps saved too (the slowest tap is not at one known point). Each run stops just
+    past PH9's half swing (`line`) or once PH9 is high (`line_taps`). With taps, then pick the point
+    nearest 500 MHz and run the interval sequence there."""
     vh = vdd / 2
+    vecs = saved_vectors(taps)
+    tmax, trtol, reltol, stop = ((TMAX_SLEW, TRTOL_SLEW, RELTOL_SLEW, STOP_SLEW) if taps else
+                                 (TMAX_TUNE, TRTOL_TUNE, RELTOL_TUNE, STOP_TUNE))
     c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-         "option numdgt=12", "option reltol=1e-3",
+         "option numdgt=12", f"option reltol={reltol} trtol={trtol}",
+         "save " + " ".join(vecs),
          "set best_err = 1e12", "set best_n = -1", "set best_f = -1",
-         f"stop when v(PH9) > {0.85 * vdd:.4g}"]
+         f"stop when v(PH9) > {stop * vdd:.4g}"]
     for n, f in POINTS:
         c += [f"* band {n}, F = {f}"] + set_code(n, f)
-        c += [f"tran {TMAX_TUNE} {TSTOP_TUNE:.4g}",
-              f"wrdata {rundir / f'line_tune_n{n}_F{f}.txt'} " + " ".join(saved_vectors()),
-              f"meas tran t1 when v(PH1)={vh:.4g} rise=1",
-              f"meas tran t9 when v(PH9)={vh:.4g} rise=1",
-              f"let err = abs(8 / (t9 - t1) - {F_TARGET:g})",
-              "if err lt $best_err",
-              "set best_err = \"$&err\"",
-              f"set best_n = {n}",
-              f"set best_f = {f}",
-              "end",
-              "destroy all"]
-    c += ["delete all", "echo interval_point $best_n $best_f"]
+        c += [f"tran {tmax} {TSTOP_TUNE:.4g}",
+              f"wrdata {rundir / f'line_tune_n{n}_F{f}.txt'} " + " ".join(vecs)]
+        if taps:
+            c += [f"meas tran t1 when v(PH1)={vh:.4g} rise=1",
+                  f"meas tran t9 when v(PH9)={vh:.4g} rise=1",
+                  f"let err = abs(8 / (t9 - t1) - {F_TARGET:g})",
+                  "if err lt $best_err",
+                  "set best_err = \"$&err\"",
+                  f"set best_n = {n}",
+                  f"set best_f = {f}",
+                  "end"]
+        c += ["destroy all"]
+    if not taps:
+        return c + ["quit", ".endc", ".end"]
+    c += ["delete all", "save " + " ".join(vecs), "echo interval_point $best_n $best_f"]
     for i in range(15):
         c += [f"let x = $best_n gt {i}", f"alter VBAND{i}_l dc=$&x"]
     for i in range(4):
-        c += ["let x = $best_f / 15", f"alter VFINE{i}_l dc=$&x"]
+        c += ["let x = $best_f / 15", f"alter VFINE{i}_l dc=$&x"]     # F is 0 or 15
     tstop = T_INJ + (len(K_SEQ) + 0.25) * T_SEQ + 2e-9
-    c += ["alter Vmode dc=1", "option reltol=1e-4",
+    c += ["alter Vmode dc=1", f"option reltol={RELTOL_SEQ} trtol={TRTOL_SEQ}",
           f"tran {TMAX_SEQ} {tstop:.4g}",
-          f"wrdata {rundir / 'line_intervals.txt'} " + " ".join(saved_vectors()),
+          f"wrdata {rundir / 'line_intervals.txt'} " + " ".join(vecs),
           "quit", ".endc", ".end"]
     return c
 
@@ -263,15 +308,17 @@ def slew(t, v, vdd, after=0.0):
     return 0.2 * vdd / (b - a)
 
 
-def tune_point(path, vdd):
-    """PH1..PH9 rising times of the one injection (k = 0), and the slowest tap and PH slews."""
+def tune_point(path, vdd, taps):
+    """PH1..PH9 rising times of the one injection (k = 0); with taps, the slowest tap and PH slews."""
     d = edges.load_wrdata(path)
     t = d["time"]
     ph = np.array([first_rise(t, vec(d, f"v(PH{j})"), vdd / 2) for j in range(1, 10)])
     if np.any(np.diff(ph) <= 0):
         raise ValueError(f"{path}: PH1..PH9 out of order: {ph}")
-    taps = [f"R{j}" for j in range(6)] + [f"B5_{m}" for m in (1, 2, 3)]
-    s_tap = min(slew(t, vec(d, f"v({x})"), vdd) for x in taps)
+    if not taps:
+        return ph, None, None
+    names = [f"R{j}" for j in range(6)] + [f"B5_{m}" for m in (1, 2, 3)]
+    s_tap = min(slew(t, vec(d, f"v({x})"), vdd) for x in names)
     s_ph = min(slew(t, vec(d, f"v(PH{j})"), vdd) for j in range(1, 10))
     return ph, s_tap, s_ph
 
@@ -301,23 +348,24 @@ def main():
     except KeyError as e:
         print(f"line.py: environment variable {e} is not set", file=sys.stderr)
         return 2
+    taps = "--taps" in sys.argv
     rundir.mkdir(parents=True, exist_ok=True)
     start = time.time()
 
     deck = rundir / "line.sp"
     try:
-        deck.write_text("\n".join(circuit(header, netlist) + control(rundir, vdd)) + "\n")
+        deck.write_text("\n".join(circuit(header, netlist) + control(rundir, vdd, taps)) + "\n")
         log = run(deck)
     except (ValueError, RuntimeError) as e:
         print(f"line.py: {e}", file=sys.stderr)
         return 1
     print(f"line.py: ngspice {time.time() - start:.0f} s", file=sys.stderr)
 
-    # 1. Tuning: f of each point, overlap, slews.
+    # 1. Tuning: f of each point, overlap; slews with taps.
     fmhz, slews, ph_slews, failed = {}, [], [], False
     for n, f in POINTS:
         try:
-            ph, s_tap, s_ph = tune_point(rundir / f"line_tune_n{n}_F{f}.txt", vdd)
+            ph, s_tap, s_ph = tune_point(rundir / f"line_tune_n{n}_F{f}.txt", vdd, taps)
         except ValueError as e:
             print(f"line.py: band {n}, F = {f}: {e}", file=sys.stderr)
             failed = True
@@ -336,6 +384,12 @@ def main():
         print(f"f_n{n}_F{f}_mhz = {fmhz[(n, f)]:.3f}")
     for n in range(15):
         print(f"overlap_n{n}_pct = {overlap[n]:.3f}")
+    sys.stdout.flush()
+    if not taps:
+        print(f"line.py: done in {time.time() - start:.0f} s", file=sys.stderr)
+        if "--plot" in sys.argv:
+            plot(fmhz, Path(sys.argv[sys.argv.index("--plot") + 1]), rundir)
+        return 0
     print(f"slew_min_mv_ps = {min(slews) * 1e-9:.3f}")      # V/s -> mV/ps
     print(f"ph_slew_min_mv_ps = {min(ph_slews) * 1e-9:.3f}")
     sys.stdout.flush()

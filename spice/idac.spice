@@ -2,7 +2,7 @@
 * Ibase = 2*IBIAS, Iu = IBIAS/4 (n = BAND thermometer count, F = FINE binary code). I enters the VBN
 * diode (nfet W=4 L=2, the rotor starve nfet), a copy leaves the VBP diode (pfet W=8 L=2, the half cell
 * starve pfet). PDN = 1: IBIAS cut, all units off, VBN at VSS, VBP at VDD.
-* Leaves (xschem): idac_ref, idac_unit, idac_lsb, dith_lpf, idac_out. Run folder: /work/runs/idac.
+* Leaves (xschem): idac_ref, idac_unit, idac_lsb, dith_lpf, idac_out.
 .subckt idac IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12
 + BAND13 BAND14 FINE0 FINE1 FINE2 FINE3 DITH PDN VBN VBP VDD VSS
 Xref IBIAS PDN PDNB VREFP VREFF VDD VSS idac_ref       ; bias input: VREFP (unit gate), VREFF (LSB gate)

@@ -9,16 +9,22 @@ cycle, so delay-cell mismatch no longer repeats at the reference period and its 
 A bang-bang detector drives a 12-bit integrator with gear shifting; its codes set a current DAC that
 starves the line. It is meant to keep its codes through standby and relock in a few cycles.
 
-This is the first whole-loop build: every analog block is a first-cut transistor design, the logic
-runs in ngspice through d_cosim, and the loop is brought up at the typical corner. Margins, corners,
-the Python loop model, layout, standby and the band search are not built yet (`signoff/pending`).
+This is the second build. The first closed the whole loop at the typical corner with every analog
+block in transistors and the logic in ngspice's d_cosim; its own runs showed why it did not hold lock
+(the ring reset ended 0.2 ns before the next reference edge, so the injection latch flagged false
+slips). The second build follows the revised architecture section 2: a fixed-width ring reset from
+PH7, a delay cell whose input path is cut in reset, an injection latch that is busy only from its
+injection to the ring reset and flags `slip` only for an edge it really held, INJ falling at PH2, and a
+pre-bank register loaded at PH3 that feeds bank A. Margins at the other corners, the band search, the
+Python loop model, layout, standby and the flow are not built yet (`signoff/pending`).
 
 ## Block diagram
 
 ```
  REF ──► inj_latch ──INJ──► rotor: 10 ring cells + 10 x 3 branch cells ──R, B──► matrix ──PH1..PH9──┐
-           │ SLIP           ▲ bank A (inj_mux, br_steer)  ▲ RST_RING, BRST                           │
-           │                └──────── retimer (banks A, B; RST_RING from PH7, BRST from PH4) ◄───────┤
+           │ SLIP  ▲ PH2    ▲ bank A (inj_mux, br_steer)  ▲ RST_RING, BRST                           │
+           │       └ RST_RING└──── retimer (pre-bank register from PH3; bank A in RST_RING from PH7; ◄─┤
+           │                        bank B in BRST from PH4; fixed-width pulses)                     │
            ▼                                                                                         ├─PH1..PH8─► combiner ─► CLKOUT (250 fF)
  mdll_ctrl (SystemVerilog, clk = REF) ◄── EARLY ── bbpd (PH9 vs PH1 of the next cycle, PH5 clears) ◄─┘
    integrator 12 b + gears, delta-sigma, LFSR -> one-hot sel_nxt, lock/lol, watchdog
@@ -29,35 +35,42 @@ the Python loop model, layout, standby and the band search are not built yet (`s
 
 ## Results
 
-Figures at the typical corner from this build's runs; "not built" rows have no bench yet. Each
-figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner tt` (folder
-`build/signoff/mdll.sim.BENCH/`), `CI` the `signoff run` inside `.ci/run` on a clean clone. Every
-unmet row is on `signoff/pending` with its reason. Corners other than tt are not designed for yet.
+Figures at the typical corner from the second build's runs; "not built" rows have no bench yet.
+Each figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner tt` (folder
+`build/signoff/mdll.sim.BENCH/`; runs marked "helper" were made the same way with `-j 1 --out
+build/hN/NAME`), `CI` the `signoff run` inside `.ci/run` on a clean clone. Every unmet row is on
+`signoff/pending` with its reason. Corners other than tt are not designed for yet.
 
 | row | limit | result (tt) | run |
 |---|---|---|---|
-| range_low: lowest output frequency | <= 400 MHz | 277 MHz (tt); 233 to 332 MHz at eleven of the twelve corner points; no figures at ss_hot, -40 C, 1.71 V (the bench failed there; pending) | sim line; corners: CI |
-| range_high: highest output frequency | >= 600 MHz | 642 MHz (tt); 605 to 682 MHz at -40/105 C, 1.71/1.89 V; **571 MHz at ss_hot, 105 C, 1.71 V** (not met; the line is designed at tt only) | sim line; ss_hot: CI |
-| band_overlap | >= 10 % | 20.3 % (tt); 19.3 to 20.7 % at eleven of the twelve corner points (none at ss_hot, -40 C, 1.71 V) | sim line; corners: CI |
-| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **0**: lock flag at cycle 107, but 9 of the 64 window cycles lost PH1/PH9 (false SLIP near lock fires the watchdog) | F1 in docs/bringup.md (sim loop); CI: no lock flag within 200 cycles |
-| spe_loop, duty_low/high, active_power | 40 ps; 45-55 %; 15 mW | not measured: no clean locked window | sim loop |
-| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.16 ps (offsets -2.3 to +2.8 ps) | sim pd |
+| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1**: lock at cycle 115, 64 window cycles with no slip and no lost PH1/PH9 | sim loop (L1 in docs/bringup.md) |
+| loop_locks (every corner) | 1 | met at tt; not expected at ss_hot, ff_cold (band held at 8, no band search) | sim loop; CI |
+| spe_loop | <= 40 ps | 39.4 ps (window scatter 110 ps rms, not traced) | sim loop |
+| duty_low / duty_high | >= 45 / <= 55 % | **43.4 / 58.4 %** (missed; first build's combiner, DR-20) | sim loop |
+| active_power | <= 15 mW | 1.84 mW | sim loop |
+| reset_margin_latch (project row, DR-15, DR-22) | >= 0.3 ns | 1.03 ns in the locked window (about 500 MHz) | sim loop |
+| window_slips (project row) | 0 | 0 | sim loop |
+| range_low / range_high | <= 400 / >= 600 MHz | 285.8 / 604.8 MHz at tt nominal; ss_hot, -40 C, 1.71 V: 182.6 / **444.6 MHz** (first build's cell) | helper line_taps (build/h5/ref_taps); helper line (build/h3/after_ss_cold171); all twelve points: CI |
+| band_overlap | >= 10 % | 17.5 % | helper line_taps (build/h5/ref_taps); CI |
+| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.16 ps (first build's bench; the second build's bench gives offsets within 0.17 ps of it on 3 samples) | first build's CI; helper pd runs (build/h4) |
+| DR-1, DR-2 (project rows) | 0 bad cycles | 0 and 0 of 24 | sim steps |
+| DR-23: INJ at or above 0.1 V at a ring reset (project row) | 0 | 0 of 24 | sim steps |
+| DR-15: slips for a line on time (project row) | 0 | 0 | sim steps |
+| DR-16: isolated slip flagged; bank A not one-hot after it (project rows) | 1; 0 | 1; 0 | sim steps |
+| DR-5: late line, decisions read early | 0 | **3 of 7** (the bench's locked period is 1.7 % off; pending) | sim steps |
+| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.1 ps (VBN held) | helper sim rotor |
+| ring against branch cell delay (project row) | +-0.1 % | -0.047 % | helper sim rotor |
+| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | helper sim rotor |
+| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.04 %** (missed) | helper line_taps (build/h5/ref_taps) |
+| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **8.68 mV/ps** (missed) | helper line_taps (build/h5/ref_taps) |
+| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 167.7 ns | sim idac |
+| logic_bench: failed RTL bench checks | 0 | 0 | `make rtl-test`; CI |
 | settle_agreement, spur, random_jitter, cold_lock, relock | see the specification | not built (model, settling test) | - |
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
-| logic_bench: failed RTL bench checks | 0 | 0 (82 passed, 0 failed) | `make rtl-test`; CI |
-| DR-1, DR-2: branch select and one edge a cycle (project rows) | 0 bad cycles | 0 and 0 of 11 | sim steps |
-| DR-5: late line, decisions read early | 0 | 0 of 7 (4 slips) | sim steps |
-| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.03 ps (VBN held) | sim rotor |
-| ring against branch cell delay (project row) | +-0.1 % | +0.0024 % | sim rotor |
-| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | sim rotor |
-| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.75 %** (missed) | sim line |
-| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **9.06 mV/ps** (missed) | sim line |
-| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 167.7 ns | sim idac |
-| idac coarse span | >= 2.4 (budget) | 3.03 | sim idac |
 
-Plots: tuning curves at tt, `docs/tuning_tt.png` (sim line); lock transient at tt,
-`docs/lock_tt.png` (run F1 of docs/bringup.md, `signoff sim ... loop --corner tt`; the fine code
-settles near F = 12.7 and PH1(n+1) - PH9(n) near +150 ps, biased by false slips).
+Plots: the lock transient at tt, `docs/lock_tt.png` (run L1, `signoff sim signoff/mdll.toml loop
+--corner tt`: the fine code settles near F = 10.4); tuning curves at tt, `docs/tuning_tt.png` (the
+first build's line run, before the second build's cell).
 
 ## Commands
 
@@ -73,8 +86,8 @@ only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells (schematic + symbol), the reason for each size beside the device; `xschem/gen/` the scripts that wrote them |
-| `spice/` | blocks above the leaves: rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
+| `xschem/` | leaf cells (schematic + symbol, edited by hand), the reason for each size beside the device |
+| `spice/` | blocks above the leaves (edited by hand): rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
 | `rtl/` | mdll_ctrl (logic) and mdll_cosim (its d_cosim top) |
 | `benches/` | ngspice decks and the bench scripts (line, loop, pd, cell benches) |
 | `model/` | edge measurement (`edges.py`); the loop model comes later |

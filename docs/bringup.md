@@ -6,8 +6,8 @@ fast view), then the blocks were swapped for their transistor designs. Every run
 reset, the logic (`rtl/mdll_ctrl.sv`) in ngspice's d_cosim through Verilator, scrambling on, one
 ngspice thread. "Lock" is the logic's flag (gear 0 and |sum of 32 decisions| <= 6); the measured
 window is the 64 reference cycles after it, and from run F1 on the bench also checks that no cycle
-of the window lost its PH1 or PH9. Runs in `/work/runs/lead/...` are the lead's working folders (not
-in the repository); the last two are signoff runs.
+of the window lost its PH1 or PH9. Folders named `lead/...` were the first build's lead's working folders (not in the repository);
+F1 and F2 are signoff runs.
 
 | run | blocks in transistors | band | cycles run | lock at cycle | window | spe_ps | duty % | CPU time | folder |
 |---|---|---|---|---|---|---|---|---|---|
@@ -25,7 +25,28 @@ step bound; S3 onwards with `xtrtol=7` and 100 ps; F2 also with `reltol=2e-3` (t
 committed). Band 8 holds the tt lock point near F = 6 (band 7's top code is 39.75 uA in the idac
 bench, just short of the 40 uA that gives td = 2 ns).
 
-## What the runs showed
+## Second build (revised architecture section 2)
+
+The ring reset, the injection latch, the pre-bank register and dly_cell's reset were rebuilt to the
+revised section 2 (`docs/design.md`). The behavioural views follow the same timing. Runs at tt, from
+reset, scrambling on, one ngspice thread:
+
+| run | blocks in transistors | band | cycles run | lock at cycle | window | slips | spe_ps | rms scatter ps | duty % | power mW | CPU min / 100 cycles | command, folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| B1 | none (all behavioural) | 8 | 220 | none: the behavioural line is too fast at band 8 (integrator at 0, PH9 0 to 100 ps early) | - | 0 | - | - | - | - | 3.1 | `python3 benches/loop.py --cycles 220 --band 8 --beh idac,inj_latch,rotor,matrix,retimer,bbpd,combiner` with signoff's tt header, `build/lead/beh` |
+| B2 | none (all behavioural) | 7 | 215 | 147 | held 64 | 0 | 6.2 | 7.2 | 49.3-51.3 | (behavioural) | 3.0 | the same with `--band 7`, `build/lead/beh7` |
+| L1 | all | 8 | 183 | 115 | **held 64**, no cycle lost | 0 (in the run and the window) | 39.4 | 110.5 | **43.4-58.4** | 1.84 | 28.1 | `signoff sim signoff/mdll.toml loop --corner tt`, `build/signoff/mdll.sim.loop/spec/loop/tt` |
+
+In L1 the least time from RST_RING rising (where the latch stops holding) to the next REF in the window
+is 1.03 ns (row `reset_margin_latch`, 0.3 ns). The lock plot `docs/lock_tt.png` is L1's. What L1 leaves
+open: the duty misses 45-55 % (the combiner is the first build's, DR-20), and PH1(n+1) - PH9(n)
+scatters 110 ps rms in the window, against 26 ps in the first build's swap run S2 and 7 ps in B2; its
+source is not traced (candidates: the carry kick of DR-19 at F near a carry, the steps bench's 1.7 %
+difference between a repeating line and one injection after a DC start, the acquisition settings of
+DR-18). CPU: 28.1 minutes per 100 reference cycles at tt (reltol 2e-3, xtrtol 7, 100 ps), above the
+first build's 20.4, against the architecture's 20.
+
+## What the first build's runs showed
 - **Behavioural loop (B0).** Locks in 131 cycles from mid-code: gear 8 to 0 in 16-decision windows,
   then the 32-decision lock window, as the second review's case 3 counts. The phase error scatters by
   13 ps rms cycle to cycle in the window even with ideal cells; where it comes from is not traced yet

@@ -229,3 +229,36 @@ h1/vf, tt and ss_hot).
   into the first build's 0.96 ns window). Fix: X and XB, two small internal nodes with a clocked
   feedback inverter, hold the bit; Q and QB are drivers outside the loop. Capture (EN rising through
   vdd/2 to XB through vdd/2) 0.15 ns tt, 0.19 ns ss_hot; Q settles 0.36 ns tt, 0.44 ns ss_hot after EN.
+
+## Line bench, second cut
+- **Every code's DC solution cost hundreds to thousands of Newton iterations.** A direct Newton
+  of 100 iterations failed, then dynamic gmin stepping finished it: 430 to 540 iterations in all at
+  three codes, and dynamic gmin alone took 2850 at band 8, F = 0, against 2200 to 3300 for a
+  point's whole transient. Fix: `.options noopiter gminsteps=10` (ten spice3 gmin steps): 104
+  iterations at every code tried (tt, runs h5/exp/op_def, h5/exp/op2, h5/exp/e1). Open: this
+  alone moved f by up to 0.13 % and the overlaps by up to 3.4 points at the same 50 ps (runs
+  h5/ref_taps, h5/new_line50), so the 50 ps sweep itself is not converged to the 0.5 points asked;
+  no tighter reference was run.
+- **A looser sweep step cannot hold band_overlap.** A band is 2.5 to 11 % of f wide, so 0.5 points
+  of overlap need neighbouring f to agree within 0.013 to 0.055 %. 150 ps with trtol = 2 moved f by
+  -0.12 to +0.70 % point by point and the overlaps by up to 13 points (band_overlap 5.7 % against
+  17.5 %, run h5/new_line); 100 ps at trtol = 1 moved f by +0.09 to +0.23 % for 10 % fewer
+  iterations; trtol = 7 by up to -1.8 % (runs h5/exp/e2, h5/exp/e3). At trtol = 1 the truncation
+  error, not tmax, sets most steps. The sweep keeps 50 ps, trtol = 1, reltol = 1e-3.
+- **The slowest tap is not at band 0, F = 0.** Over the 32 points the tap slew is 8.68 to
+  8.82 mV/ps, least at band 4, F = 0, in no order of starve current (run h5/ref_taps), so
+  line_taps still measures the slews at every point.
+
+## Loop and steps bench (second build)
+- **The behavioural loop did not lock at band 8** (run B1 of docs/bringup.md): the behavioural line is
+  faster than the transistor line, so at band 8 the integrator sat at 0 with PH9 0 to 100 ps early.
+  Fix: the behavioural loop runs at band 7, as the first build's B0 did (run B2 locks at cycle 147).
+- **The steps bench's locked runs at band 13 stopped with "timestep too small"** on a bank latch output
+  (A7, or BB4 with reltol 1e-3 and trtol 7) about 6 ns after the first REF edge; gear integration
+  stopped there too. Not traced. The runs (reset margins at 400 and 600 MHz) are out of the bench until
+  it is; the margins are taken from the band-8 cycles and from the loop's window (pending
+  `reset_margin_600`).
+- **The steps bench's "locked" period is 1.7 % off.** Stage 1 times 8 td from one injection after a DC
+  start; the repeating cycles of stage 2 run 1.7 % faster (2062.6 ps a cell against 2097.2), so the
+  late-line case x = 0.1 runs early and reads early (pending `dr5_late_line`). Not traced: the bench's
+  calibration, or a steady bias shift of a line that fires every cycle.
