@@ -116,6 +116,9 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "set num_threads=1",
         "stop when v(cnt) > %d" % SAT_STOP,
         "stop when v(held) > %d" % (WINDOW + 3),
+        # A lock flag that has not risen (or has fallen) by this time leaves no room for a whole
+        # window within the run: stop there (locked = 0).
+        "stop when time > %g when v(held) < 0.5" % (tstop - (WINDOW + 3) * T_REF),
         "tran 100p %g" % tstop,
         "set wr_singlescale",
         "set wr_vecnames",
@@ -189,7 +192,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cycles", type=int, default=280,
                     help="most reference cycles simulated (at most 500); the run stops earlier once the "
-                         "locked window is in, or when the integrator has sat at a rail for %d cycles" % SAT_STOP)
+                         "locked window is in, when the integrator has sat at a rail for %d cycles, or when "
+                         "the lock flag is down so late that no whole window fits" % SAT_STOP)
     ap.add_argument("--beh", default="", help="blocks to simulate in their behavioural view, comma separated")
     ap.add_argument("--band", type=int, default=8, help="coarse band held by the logic (no band search yet)")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
