@@ -38,7 +38,7 @@ Python loop model, layout, standby and the flow are not built yet (`signoff/pend
 Figures at the typical corner from the second build's runs; "not built" rows have no bench yet.
 Each figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner tt` (folder
 `build/signoff/mdll.sim.BENCH/`; runs marked "helper" were made the same way with `-j 1 --out
-build/hN/NAME`), `CI` the `signoff run` inside `.ci/run` on a clean clone. Every unmet row is on
+build/hN/NAME`), `CI` the `signoff run` inside `.ci/run` on a clean clone (the one run of this build, at commit 50743ba, went past CI's 120 minutes: see `signoff/pending`, row ci_time). Every unmet row is on
 `signoff/pending` with its reason. Corners other than tt are not designed for yet.
 
 | row | limit | result (tt) | run |
@@ -50,8 +50,8 @@ build/hN/NAME`), `CI` the `signoff run` inside `.ci/run` on a clean clone. Every
 | active_power | <= 15 mW | 1.84 mW | sim loop |
 | reset_margin_latch (project row, DR-15, DR-22) | >= 0.3 ns | 1.03 ns in the locked window (about 500 MHz) | sim loop |
 | window_slips (project row) | 0 | 0 | sim loop |
-| range_low / range_high | <= 400 / >= 600 MHz | 285.8 / 604.8 MHz at tt nominal; ss_hot, -40 C, 1.71 V: 182.6 / **444.6 MHz** (first build's cell) | helper line_taps (build/h5/ref_taps); helper line (build/h3/after_ss_cold171); all twelve points: CI |
-| band_overlap | >= 10 % | 17.5 % | helper line_taps (build/h5/ref_taps); CI |
+| range_low / range_high | <= 400 / >= 600 MHz | 285.8 / 604.8 MHz at tt nominal; at the eleven corner points that finished in CI, f_low 189.5 to 339.5 MHz, f_high **433.7 MHz** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, **560.1 MHz** at tt, 105 C, 1.71 V; tt, -40 C, 1.71 V timed out at the bench's 40-minute bound (now 90) | helper line_taps (build/h5/ref_taps); CI at commit 50743ba |
+| band_overlap | >= 10 % | 17.5 % at tt nominal; 15.5 to 19.6 % at the eleven corner points that finished in CI | helper line_taps (build/h5/ref_taps); CI at commit 50743ba |
 | pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.16 ps (first build's bench; the second build's bench gives offsets within 0.17 ps of it on 3 samples) | first build's CI; helper pd runs (build/h4) |
 | DR-1, DR-2 (project rows) | 0 bad cycles | 0 and 0 of 24 | sim steps |
 | DR-23: INJ at or above 0.1 V at a ring reset (project row) | 0 | 0 of 24 | sim steps |
