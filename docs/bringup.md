@@ -82,3 +82,12 @@ transient; xtrtol 7 and 50 ps, 144 s; xtrtol 7 and 100 ps, 107 s; with reltol 2e
 61 s (200 ps). The bench stops as soon as its window is in (lock + 67 cycles), or when the integrator
 has sat at a rail for 32 cycles (with the band held the loop cannot lock then), and at 200 cycles at
 the most.
+
+## CI on a clean clone (second build)
+`.ci/run` ran once on a clean clone at commit 50743ba, with HOME empty and CI=true, on 8 cores. It
+reproduced L1 at tt exactly (lock at cycle 115, the same window figures; 33.3 CPU minutes per 100
+cycles under the load of the other runs). ss_hot stopped at its integrator's rail after 45 cycles (24
+slips: the line too slow at band 8, each held edge flagged). It did not finish within CI's 120
+minutes: ff_cold ran on toward its 200-cycle bound, past 85 minutes, and the line bench's point at tt,
+-40 C, 1.71 V hit its 40-minute bound. The loop bench now stops once no whole window can fit, and the
+line bench's bound is 90 minutes; no whole CI run has been made with them.
