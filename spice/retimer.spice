@@ -21,7 +21,7 @@ Crrb RST_RINGB VSS 30f          ; its complement, the same run
 * branch reset and bank B load: drives 30 branch cells' reset gates and bank B's enables
 Xrp4 PH4 CLR BRST BRSTB VDD VSS rst_pulse
 Cbr  BRST  VSS 30f              ; reset wire along the branches, 200 um (undrawn)
-Cbrb BRSTB VSS 30f
+Cbrb BRSTB VSS 30f              ; its complement, the same run
 * pre-bank register load: drives 10 latch enables only
 Xrp3 PH3 CLR LD3 LD3B VDD VSS rst_pulse
 * pre-bank register: bit i takes SEL_NXT i while LD3 (PH3 + w)
