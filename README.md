@@ -52,7 +52,7 @@ build/hN/NAME`), `CI` the `signoff run` inside `.ci/run` on a clean clone (the o
 | window_slips (project row) | 0 | 0 | sim loop |
 | range_low / range_high | <= 400 / >= 600 MHz | 285.8 / 604.8 MHz at tt nominal; at the eleven corner points that finished in CI, f_low 189.5 to 339.5 MHz, f_high **433.7 MHz** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, **560.1 MHz** at tt, 105 C, 1.71 V; tt, -40 C, 1.71 V timed out at the bench's 40-minute bound (now 90) | helper line_taps (build/h5/ref_taps); CI at commit 50743ba |
 | band_overlap | >= 10 % | 17.5 % at tt nominal; 15.5 to 19.6 % at the eleven corner points that finished in CI | helper line_taps (build/h5/ref_taps); CI at commit 50743ba |
-| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.16 ps (first build's bench; the second build's bench gives offsets within 0.17 ps of it on 3 samples) | first build's CI; helper pd runs (build/h4) |
+| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.12 ps (offsets -2.14 to +2.86 ps) | CI at commit 50743ba |
 | DR-1, DR-2 (project rows) | 0 bad cycles | 0 and 0 of 24 | sim steps |
 | DR-23: INJ at or above 0.1 V at a ring reset (project row) | 0 | 0 of 24 | sim steps |
 | DR-15: slips for a line on time (project row) | 0 | 0 | sim steps |
