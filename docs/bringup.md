@@ -87,7 +87,8 @@ the most.
 `.ci/run` ran once on a clean clone at commit 50743ba, with HOME empty and CI=true, on 8 cores. It
 reproduced L1 at tt exactly (lock at cycle 115, the same window figures; 33.3 CPU minutes per 100
 cycles under the load of the other runs). ss_hot stopped at its integrator's rail after 45 cycles (24
-slips: the line too slow at band 8, each held edge flagged). It did not finish within CI's 120
-minutes: ff_cold ran on toward its 200-cycle bound, past 85 minutes, and the line bench's point at tt,
--40 C, 1.71 V hit its 40-minute bound. The loop bench now stops once no whole window can fit, and the
+slips: the line too slow at band 8, each held edge flagged). It took 7893 s, past CI's 120
+minutes, and ended SIGNOFF FAIL: ff_cold ran all 200 cycles without lock (60 slips, 48.2 CPU minutes
+per 100 cycles), and the line bench's point at tt, -40 C, 1.71 V hit its 40-minute bound, so range_low
+and band_overlap had no value there (every other failing item was under a pending row). The loop bench now stops once no whole window can fit, and the
 line bench's bound is 90 minutes; no whole CI run has been made with them.
