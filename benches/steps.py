@@ -2,7 +2,7 @@
 DR-15, DR-16, DR-22, DR-23).
 
 Run from the project root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD set, as the
-line bench (`python3 benches/steps.py`). Not a signoff row: the lead's review table cites it.
+line bench (`python3 benches/steps.py`). Its figures feed the project rows of signoff/mdll.toml.
 Circuit: idac + rotor + matrix + retimer + inj_latch, the code fixed at band N_BAND, F = 0; ideal REF
 (100 ps edges) and SEL_NXT (one-hot, changing 1 ns after each REF edge, as the logic's flip-flops do);
 CLR high for the first 2 ns (banks transparent, ring and INJ clear).
@@ -110,7 +110,7 @@ def schedule(t8, step):
     return refs, ks, part
 
 
-def circuit(header, netlist, refs, ks, band):
+def circuit(header, netlist, refs, ks):
     R = [f"R{i}" for i in range(10)]
     B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
     nets = set(R + B + [f"{p}{i}" for p in ("A", "AB", "BB", "BBB", "SEL_NXT") for i in range(10)]
@@ -132,7 +132,7 @@ def circuit(header, netlist, refs, ks, band):
           "Xinj REF PH2 RST_RING CLR INJ SLIP VDD VSS inj_latch",
           "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
           "VDITH DITH 0 0", "VPDN PDN 0 0"]
-    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < band else "0") for i in range(15)]
+    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < N_BAND else "0") for i in range(15)]
     s += [f"VFINE{i} FINE{i} 0 0" for i in range(4)]
     ref = [(0.0, 0)]
     for t in refs:
@@ -155,14 +155,14 @@ VECS = (["v(REF)", "v(INJ)", "v(SLIP)", "v(RST_RING)"] + [f"v(PH{j})" for j in r
         + [f"v(xrot.ri{i})" for i in range(10)])
 
 
-def transient(name, header, netlist, rundir, refs, ks, band, t8):
+def transient(name, header, netlist, rundir, refs, ks, t8):
     """One transient of the full circuit; the wrdata columns as a dict of lower-case names."""
     tstop = refs[-1] + 1.3 * t8 + 2e-9
     c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          "option numdgt=12", "option reltol=1e-4", f"tran {TMAX} {tstop:.6g}",
          f"wrdata {rundir / (name + '.txt')} " + " ".join(VECS), "quit", ".endc", ".end"]
     deck = rundir / (name + ".sp")
-    deck.write_text("\n".join(circuit(header, netlist, refs, ks, band) + c) + "\n")
+    deck.write_text("\n".join(circuit(header, netlist, refs, ks) + c) + "\n")
     line.run(deck)
     d = edges.load_wrdata(rundir / (name + ".txt"))
     return d["time"], {k.lower(): x for k, x in d.items()}
@@ -236,7 +236,7 @@ def main():
     print(f"band_step_pct = {step * 100:.3f}")
     refs, ks, part = schedule(t8, step)
     try:
-        t, v = transient("steps", header, netlist, rundir, refs, ks, N_BAND, t8)
+        t, v = transient("steps", header, netlist, rundir, refs, ks, t8)
     except (RuntimeError, ValueError) as e:
         print(f"steps.py: stage 2: {e}", file=sys.stderr)
         return 1
