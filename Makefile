@@ -24,23 +24,23 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # ---- Logic: RTL bench and the ngspice d_cosim object ------------------------------------------
 # The d_cosim object is built by the steps of ngspice's own vlnggen script (Verilator to C++, the
 # port tables, Verilator's build, a shared object), with one change: the stock shim shifts a plain
-# int (`1 << i`), so bits 31 and up of a port are wrong, and dout is 49 bits wide. The build copies
+# int (`1 << i`), so bits 31 and up of a port are wrong, and dout is 61 bits wide. The build copies
 # the shim into build/cosim and makes the shifts 64-bit; it also keeps the Verilator context alive
-# (the stock shim frees it at the end of set-up). The copy is never committed.
-# Another band: `make cosim COSIM_BAND=N` builds build/cosim/mdll_cosim_bandN.so.
-RTL        := rtl/mdll_ctrl.sv rtl/mdll_cosim.sv
+# (the stock shim frees it at the end of set-up). The copy is never committed. The object is linked
+# under a temporary name and renamed, so a running loop keeps the object it loaded.
+# The band is no longer a build parameter: the logic searches for it from its start-band register.
+RTL        := rtl/mdll_cg.sv rtl/mdll_ctrl.sv rtl/mdll_cosim.sv
 COSIM_DIR  := build/cosim
-COSIM_BAND ?= 7
-COSIM_NAME := $(if $(filter 7,$(COSIM_BAND)),mdll_cosim,mdll_cosim_band$(COSIM_BAND))
+COSIM_NAME := mdll_cosim
 COSIM_OBJ  := $(COSIM_DIR)/$(COSIM_NAME)_obj
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 VERILATE   := verilator --cc --prefix Vlng --Mdir $(COSIM_OBJ) --top-module mdll_cosim -Wall \
-              -GBAND=$(COSIM_BAND) -CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC) --build-jobs 1
+              -CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC) --build-jobs 1
 
 .PHONY: cosim rtl-test rtl-lint help-rtl
 help: help-rtl
 help-rtl:
-	@echo "make cosim     d_cosim object $(COSIM_DIR)/mdll_cosim.so (COSIM_BAND=N: another band)"
+	@echo "make cosim     d_cosim object $(COSIM_DIR)/mdll_cosim.so"
 	@echo "make rtl-test  lint the RTL and run the self-checking bench tests/rtl/tb_mdll_ctrl.sv"
 
 cosim: $(COSIM_DIR)/$(COSIM_NAME).so
@@ -61,12 +61,13 @@ $(COSIM_DIR)/$(COSIM_NAME).so: $(RTL)
 	$(VERILATE) --build --exe $(abspath $(COSIM_OBJ))/cosim_shim.cpp \
 	  $(NGSPICE_SRC)/verilator_main.cpp $(RTL) >/dev/null
 	g++ -shared $(COSIM_OBJ)/cosim_shim.o $(COSIM_OBJ)/verilated.o $(COSIM_OBJ)/verilated_threads.o \
-	  $(COSIM_OBJ)/Vlng__ALL.a -pthread -latomic -o $@
+	  $(COSIM_OBJ)/Vlng__ALL.a -pthread -latomic -o $@.tmp
+	mv $@.tmp $@
 
 # The self-checking bench under Icarus; it prints `failures = N` and `N passed, N failed`.
 build/rtl/tb_mdll_ctrl.vvp: $(RTL) tests/rtl/tb_mdll_ctrl.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ rtl/mdll_ctrl.sv tests/rtl/tb_mdll_ctrl.sv
+	iverilog -g2012 -Wall -o $@ rtl/mdll_cg.sv rtl/mdll_ctrl.sv tests/rtl/tb_mdll_ctrl.sv
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module mdll_cosim $(RTL)
@@ -75,14 +76,12 @@ rtl-test: rtl-lint build/rtl/tb_mdll_ctrl.vvp
 	vvp -n build/rtl/tb_mdll_ctrl.vvp
 
 # ---- Main job and tests -------------------------------------------------------------------------
-# The loop holds the coarse band at LOOP_BAND until the band search is built (the logic's BAND).
-LOOP_BAND  ?= 8
 LOOP_RUN   := build/loop_tt
 .PHONY: loop test pytest signoff
 # The whole loop at tt (every block in transistors, logic in d_cosim, scrambling on); writes the
 # lock plot docs/lock_tt.png. The models come from the same header signoff writes for tt.
 loop: netlist
-	$(MAKE) -s cosim COSIM_BAND=$(LOOP_BAND)
+	$(MAKE) -s cosim
 	signoff sim signoff/mdll.toml loop --corner tt
 	cp build/signoff/mdll.sim.loop/spec/loop/tt/lock.png docs/lock_tt.png
 
@@ -90,7 +89,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: netlist
-	$(MAKE) -s cosim COSIM_BAND=$(LOOP_BAND)
+	$(MAKE) -s cosim
 	signoff run signoff/mdll.toml
 
 # The README's test command: the Python tests, the RTL bench, then the sign-off run.

@@ -13,12 +13,19 @@ Prints, as `name = number`:
                 in the whole run and in the window (a line on time holds none)
   reset_margin_latch_min_ns   least time in the window from RST_RING rising (where the latch stops
                 holding a REF edge) to the next REF rising (architecture section 2, DR-22)
+  band          the band number at the lock flag (the band search's result, after any hop)
+  start_band    the start-band register the bench wrote (the search starts there)
 Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
 
 Under signoff this runs once per corner, with SIGNOFF_HEADER (models, temperature, seed),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_IBIAS_UA.
 The SPICE blocks above the leaves come from spice/. `--beh rotor,matrix,...` swaps blocks for their
 behavioural views (spice/beh/) for bring-up; the signoff bench uses none.
+
+The band search starts at the logic's start-band register, which the bench writes in the
+start-up cycles after reset (architecture, section 5: the full search from band 15 where CI's time
+allows, two bands above the predicted band elsewhere, DR-26). `--start-band` takes one band for every
+corner or a list `corner=band,...` read with SIGNOFF_CORNER (a corner not listed starts at 15).
 """
 import argparse
 import os
@@ -36,10 +43,16 @@ BLOCKS = ["idac", "inj_latch", "rotor", "matrix", "retimer", "bbpd", "combiner"]
 WINDOW = 64          # locked cycles measured (architecture, section 6)
 T_REF = 16e-9        # 62.5 MHz
 RESET_CYCLES = 2     # rst_n low for the first two reference cycles
-SAT_STOP = 32        # cycles with the integrator at a rail after which the run stops (cannot lock)
-COSIM_OUT = (["integ%d" % i for i in range(11, -1, -1)] + ["gear%d" % i for i in range(3, -1, -1)]
+SAT_STOP = 32        # cycles tracking with the integrator at a rail after which the run stops
+# The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
+COSIM_IN = (["wd%d" % i for i in range(3, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
+            + ["we", "slip", "early", "rstn", "ref"])
+COSIM_OUT = (["rdata%d" % i for i in range(11, -1, -1)] + ["state%d" % i for i in range(2, -1, -1)]
+             + ["pdn"] + ["integ%d" % i for i in range(11, -1, -1)]
              + ["lol", "lock", "clr"] + ["sel_nxt%d" % i for i in range(9, -1, -1)] + ["dith"]
              + ["fine%d" % i for i in range(3, -1, -1)] + ["band%d" % i for i in range(14, -1, -1)])
+S_TRACK = 3          # the logic's state code for tracking (after the band search)
+A_START = 1          # the start-band register's address
 
 
 def deck(args, header, netlist, vdd, ibias_ua, cosim):
@@ -63,10 +76,20 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     n = args.cycles
     tstop = (n + 0.5) * T_REF
     # The digital outputs that the analog core reads go through dac bridges with 50 ps edges; the
-    # rest (lock, integrator, gear) are brought out the same way so that wrdata can record them.
+    # rest (lock, integrator, state, register readback) are brought out the same way so that wrdata
+    # can record them.
     dac_nodes = " ".join("d_%s" % s for s in COSIM_OUT)
-    ana_nodes = " ".join(s.upper() if s.startswith(("band", "fine", "sel_nxt", "dith", "clr")) else "a_%s" % s
+    ana_nodes = " ".join(s.upper() if s.startswith(("band", "fine", "sel_nxt", "dith", "clr", "pdn")) else "a_%s" % s
                          for s in COSIM_OUT)
+    # The register port: one write of the start-band register at the second REF edge after reset
+    # release, inside the start-up clear (the search starts at the third): we, address and data
+    # held from 4 ns before that edge to 4 ns after it; every other input bit of the port is 0.
+    t_wr = (RESET_CYCLES + 1.5) * T_REF
+    wr_pwl = "pwl(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (t_wr - 4e-9, t_wr - 3.95e-9, t_wr + 4e-9, t_wr + 4.05e-9)
+    wr_bits = {"we": 1}
+    wr_bits.update({"ad%d" % i: (A_START >> i) & 1 for i in range(3)})
+    wr_bits.update({"wd%d" % i: (args.start_band >> i) & 1 for i in range(4)})
+    port = ["V%s %s_A 0 %s" % (b, b.upper(), wr_pwl if v else "0") for b, v in sorted(wr_bits.items())]
     lines = ["* loop: the whole MDLL loop from reset, logic in d_cosim (benches/loop.py)"] + inc + [
         ".include mdll_top_run.spice",
         ".param vdd=%s" % vdd if vdd else "",
@@ -75,20 +98,22 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "Vref REF 0 pulse(0 {vdd} %g 50p 50p %g %g)" % (T_REF / 2, T_REF / 2 - 50e-12, T_REF),
         # rst_n starts high for 1 ns: the co-simulated flip-flops reset on its falling edge.
         "Vrst RSTN_A 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 %g 0 %g {vdd})" % (RESET_CYCLES * T_REF + 2e-9, RESET_CYCLES * T_REF + 2.05e-9),
-        "Vscr SCR_A 0 {vdd}",
-        "Vpdn PDN 0 0",
+        ] + port + [
         "Cload CLKOUT 0 250f",
         "X1 REF IBIAS %s %s DITH PDN %s CLR CLKOUT EARLY SLIP VDDA 0 mdll_top" % (" ".join(band), " ".join(fine), " ".join(sel)),
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=50p t_fall=50p)",
-        "Ain [SCR_A SLIP EARLY RSTN_A REF] [d_scr d_slip d_early d_rstn d_ref] lg_adc",
-        "Actl [d_scr d_slip d_early d_rstn d_ref] [%s] lg_ctl" % dac_nodes,
+        "Ain [%s] [%s] lg_adc" % (" ".join(b.upper() + "_A" if b not in ("slip", "early", "ref") else b.upper()
+                                           for b in COSIM_IN), " ".join("d_" + b for b in COSIM_IN)),
+        "Actl [%s] [%s] lg_ctl" % (" ".join("d_" + b for b in COSIM_IN), dac_nodes),
         ".model lg_ctl d_cosim simulation=\"%s\" delay=100p" % cosim,
         "Aout [%s] [%s] lg_dac" % (dac_nodes, ana_nodes),
-        # With the band held, an integrator that sits at a rail for SAT_STOP cycles in a row cannot
-        # lock: cnt counts those cycles (1 V a cycle, cleared at once when the integrator leaves
-        # the rail) and the run stops there (locked = 0).
-        "Bsat sat 0 V = (%s) > %d ? 1 : ((%s) < 0.5 ? 1 : 0)" % (
+        # Tracking (after the band search; the search itself holds the integrator at 0), an
+        # integrator that sits at a rail for SAT_STOP cycles in a row has no band left to hop to and
+        # cannot lock: cnt counts those cycles (1 V a cycle, cleared at once when the integrator
+        # leaves the rail or the logic leaves tracking) and the run stops there (locked = 0).
+        "Bsat sat 0 V = (%s) ? ((%s) > %d ? 1 : ((%s) < 0.5 ? 1 : 0)) : 0" % (
+            " && ".join("v(a_state%d) %s {vdd/2}" % (i, ">" if (S_TRACK >> i) & 1 else "<") for i in range(3)),
             " + ".join("(v(a_integ%d) > {vdd/2})" % i for i in range(12)), 11,
             " + ".join("(v(a_integ%d) > {vdd/2})" % i for i in range(12))),
         "Ccnt cnt 0 1p",
@@ -123,11 +148,35 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
-        + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_gear%d)" % i for i in range(4)),
+        + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_state%d)" % i for i in range(3))
+        + " " + " ".join("v(band%d)" % i for i in range(15)),
         ".endc",
         ".end",
     ]
     return "\n".join(l for l in lines if l) + "\n"
+
+
+def per_corner(spec, corner, default, name):
+    """`N`, or `corner=N,...` read for this corner (the default for a corner not listed)."""
+    try:
+        if "=" not in spec:
+            return int(spec)
+        pairs = dict(p.split("=") for p in spec.split(",") if p)
+        return int(pairs.get(corner, default))
+    except ValueError:
+        sys.exit("loop: cannot read --%s %r" % (name, spec))
+
+
+def start_band(spec, corner):
+    """The start band from --start-band: `N`, or `corner=N,...` (15 for a corner not listed)."""
+    if "=" not in spec:
+        band = int(spec)
+    else:
+        pairs = dict(p.split("=") for p in spec.split(",") if p)
+        band = int(pairs.get(corner, "15"))
+    if not 0 <= band <= 15:
+        sys.exit("loop: start band %d is not 0..15" % band)
+    return band
 
 
 def code_at(d, prefix, nbits, idx, vdd):
@@ -151,6 +200,7 @@ def measure(d, vdd, plot=None):
         return out, ref_run
     t_lock = lock_on[0]
     out["lock_cycles"] = int((ref_run < t_lock).sum())
+    out["band"] = int(sum(np.interp(t_lock, t, d["v(band%d)" % i]) > vdd / 2 for i in range(15)))
     win = ref_run[ref_run >= t_lock][: WINDOW + 2]
     lock_off = edges.crossings(t, lock_v, vdd / 2, "fall", required=False)
     held = len(win) == WINDOW + 2 and not any((lock_off > t_lock) & (lock_off < win[-1]))
@@ -190,26 +240,30 @@ def measure(d, vdd, plot=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cycles", type=int, default=280,
-                    help="most reference cycles simulated (at most 500); the run stops earlier once the "
+    ap.add_argument("--cycles", default="280",
+                    help="most reference cycles simulated (at most 500), one number or corner=N,... "
+                         "(SIGNOFF_CORNER picks; a corner not listed gets 280); the run stops earlier once the "
                          "locked window is in, when the integrator has sat at a rail for %d cycles, or when "
                          "the lock flag is down so late that no whole window fits" % SAT_STOP)
     ap.add_argument("--beh", default="", help="blocks to simulate in their behavioural view, comma separated")
-    ap.add_argument("--band", type=int, default=8, help="coarse band held by the logic (no band search yet)")
+    ap.add_argument("--start-band", default="15",
+                    help="the band search's start band: one band for every corner, or corner=band,... "
+                         "(SIGNOFF_CORNER picks; a corner not listed starts at 15)")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
     args = ap.parse_args()
     args.beh = [b for b in args.beh.split(",") if b]
     bad = set(args.beh) - set(BLOCKS)
+    args.cycles = per_corner(args.cycles, os.environ.get("SIGNOFF_CORNER", ""), "280", "cycles")
     if bad or args.cycles > 500:
         sys.exit("loop: unknown block %s or more than 500 cycles" % sorted(bad))
     run = os.environ.get("SIGNOFF_DIR") or sys.exit("loop: SIGNOFF_DIR is not set")
     header = os.environ.get("SIGNOFF_HEADER") or sys.exit("loop: SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("loop: SIGNOFF_NETLIST is not set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    name = "mdll_cosim.so" if args.band == 7 else "mdll_cosim_band%d.so" % args.band
-    cosim = os.path.join(ROOT, "build", "cosim", name)
+    args.start_band = start_band(args.start_band, os.environ.get("SIGNOFF_CORNER", ""))
+    cosim = os.path.join(ROOT, "build", "cosim", "mdll_cosim.so")
     if not os.path.exists(cosim):
-        sys.exit("loop: %s is missing (make cosim COSIM_BAND=%d)" % (cosim, args.band))
+        sys.exit("loop: %s is missing (make cosim)" % cosim)
     os.chdir(run)
     open("loop.sp", "w").write(deck(args, header, netlist, None, None, cosim))
     t0 = os.times()
@@ -220,6 +274,7 @@ def main():
         sys.exit("loop: ngspice failed (see %s/loop.log)" % run)
     d = {k.lower(): v for k, v in edges.load_wrdata("loop.txt", repeated_time="keep_last").items()}
     out, _ = measure(d, vdd)
+    out["start_band"] = args.start_band
     for k, v in out.items():
         print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
     print("sim_cycles = %d" % int(round((d["time"][-1] - T_REF / 2) / T_REF)))

@@ -1,23 +1,29 @@
 // mdll_cosim: mdll_ctrl as the top of an ngspice d_cosim instance (architecture, section 4,
 // co-simulation). d_cosim's shims take ports in their own order, so the top has exactly one input
-// vector and one output vector.
+// vector and one output vector (at most 64 bits each: the build's shim shifts 64-bit words).
 //
-//   din[0]  clk (REF)        dout[14:0]  band[14:0]
-//   din[1]  rst_n            dout[18:15] fine[3:0]
-//   din[2]  early            dout[19]    dith
-//   din[3]  slip             dout[29:20] sel_nxt[9:0]
-//   din[4]  scramble_en      dout[30]    clr
-//                            dout[31]    lock
-//                            dout[32]    lol
-//                            dout[36:33] gear[3:0]
-//                            dout[48:37] integ[11:0]
+//   din[0]    clk (REF)        dout[14:0]  band[14:0]
+//   din[1]    rst_n            dout[18:15] fine[3:0]
+//   din[2]    early            dout[19]    dith
+//   din[3]    slip             dout[29:20] sel_nxt[9:0]
+//   din[4]    we               dout[30]    clr
+//   din[7:5]  addr[2:0]        dout[31]    lock
+//   din[11:8] wdata[3:0]       dout[32]    lol
+//                              dout[44:33] integ[11:0]
+//                              dout[45]    pdn
+//                              dout[48:46] state[2:0]
+//                              dout[60:49] rdata[11:0]
+//
+// The gear is read through the register port (addr 6); the register map is in mdll_ctrl's header.
 //
 // In the d_cosim instance line the nodes of a vector are listed from its MOST significant bit:
-//   a1 [scramble_en slip early rst_n ref] [integ11 .. integ0 gear3 .. band0] mdll_cosim
+//   a1 [wd3 wd2 wd1 wd0 a2 a1 a0 we slip early rst_n ref]
+//   +  [rdata11 .. rdata0 state2 state1 state0 pdn integ11 .. integ0 lol lock clr sel_nxt9 .. band0]
+//   +  mdll_cosim
 //
-// The object is built with Verilator (`make cosim`, build/cosim/mdll_cosim.so, BAND = 7). BAND and
-// SEED are parameters of this top: `make cosim COSIM_BAND=N` builds build/cosim/mdll_cosim_bandN.so
-// (verilator -GBAND=N), and a bench that needs another band names that object in its d_cosim model.
+// The object is built with Verilator (`make cosim`, build/cosim/mdll_cosim.so). The band is no longer
+// a parameter: the logic searches for it from its start-band register (default 15), which a bench
+// writes in the two start-up cycles after reset (we = 1, addr = 1, wdata = band).
 //
 // Under Verilator the flip-flops start at 0 and an asynchronous reset acts only on a falling edge
 // of rst_n, so a bench starts rst_n high for a moment and then pulls it low (otherwise the reset
@@ -26,28 +32,36 @@
 `timescale 1ns / 1ps
 
 module mdll_cosim #(
-    parameter int unsigned BAND = 7,
-    parameter logic [7:0]  SEED = 8'h5A
+    parameter logic [7:0] SEED = 8'h5A
 ) (
-    input  logic [4:0]  din,
-    output logic [48:0] dout
+    input  logic [11:0] din,
+    output logic [60:0] dout
 );
 
-    mdll_ctrl #(.BAND(BAND), .SEED(SEED)) u_ctrl (
-        .clk         (din[0]),
-        .rst_n       (din[1]),
-        .early       (din[2]),
-        .slip        (din[3]),
-        .scramble_en (din[4]),
-        .band        (dout[14:0]),
-        .fine        (dout[18:15]),
-        .dith        (dout[19]),
-        .sel_nxt     (dout[29:20]),
-        .clr         (dout[30]),
-        .lock        (dout[31]),
-        .lol         (dout[32]),
-        .gear        (dout[36:33]),
-        .integ       (dout[48:37])
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [3:0] gear;   // read through the register port, not brought out
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    mdll_ctrl #(.SEED(SEED)) u_ctrl (
+        .clk     (din[0]),
+        .rst_n   (din[1]),
+        .early   (din[2]),
+        .slip    (din[3]),
+        .we      (din[4]),
+        .addr    (din[7:5]),
+        .wdata   (din[11:8]),
+        .band    (dout[14:0]),
+        .fine    (dout[18:15]),
+        .dith    (dout[19]),
+        .sel_nxt (dout[29:20]),
+        .clr     (dout[30]),
+        .lock    (dout[31]),
+        .lol     (dout[32]),
+        .integ   (dout[44:33]),
+        .pdn     (dout[45]),
+        .state   (dout[48:46]),
+        .rdata   (dout[60:49]),
+        .gear    (gear)
     );
 
 endmodule

@@ -1,183 +1,468 @@
-// mdll_ctrl: the loop logic of the rotational MDLL, first cut (architecture, section 4).
+// mdll_ctrl: the loop logic of the rotational MDLL (architecture, section 4).
 //
-// One decision each reference cycle, clocked by REF:
+// One decision each reference cycle, clocked by REF. Two clock domains on the same clock:
+//   the register block on REF itself (never gated), and the loop logic on REF gated off in standby
+//   (mdll_cg, rtl/mdll_cg.sv: a latch and an AND; the flow maps it to the library's gating cell).
+//
+// Loop logic
+//   sequencer   START (reset clear) -> band search (SETTLE, VOTE) -> TRACK; WAKE after standby
+//   band search start at the start-band register (default 15, shortest delay) with F = 0 (longest
+//               delay of the band); wait SETTLE_CYC cycles for the bias, then vote up to 8
+//               decisions: 8 early -> next longer band; any late or slip -> lock lies in this band,
+//               fine search from mid-code at gear 8. Band 0 with 8 early ends the search in band 0.
+//               Starting from the shortest delay, the first band that reads late is the fundamental
+//               (8 td = T_ref), never a harmonic (8 td = 2 T_ref).
 //   integrator  12-bit saturating: +2^gear on a late decision, -2^gear on an early one;
 //               fine = integ[11:8]
+//   band hop    in TRACK, the integrator at a rail and two more decisions pushing past it: next band
+//               (shorter delay at 0xFFF, longer at 0x000), F recentred by 12 LSB (one band unit)
 //   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations)
-//   lock / lol  sums of 32-decision windows
+//   lock / lol  sums of 32-decision windows; lol for 64 cycles, or 512 cycles without lock after
+//               any start (search, restart, wake) or loss -> new band search from the start band
 //   delta-sigma first order on integ[7:4] at the reference rate; dith drives the one-LSB
 //               dither unit
 //   PRNG        8-bit maximal LFSR, quantised to k = 0..9; sel_nxt = one-hot of k
 //   clr         ring, INJ and detector held clear, select banks transparent: in reset, for two
-//               cycles after it, and for one cycle as a watchdog after four slips in a row
+//               cycles after it, for one cycle as a watchdog after four slips in a row, in standby
+//               and while the bias settles after it
 //
-// Not built yet (later issues; architecture, section 4): the start-up band search (band is the
-// parameter BAND for now), the 64-cycle lol restart and the 512-cycle no-lock restart of the band
-// search, band hops at a saturated integrator, the register block (scramble_en is a plain input
-// here; a write to it will drop lock and re-enter at gear 4), standby and pdn.
+// Register block (writes on REF rising with we = 1; reads are combinational from addr):
+//   addr 0 CTRL   rw  [0] scramble_en (reset 1)  [1] standby (reset 0)  [2] restart (write 1;
+//                     reads 1 while the restart is pending)
+//   addr 1 START  rw  [3:0] start band of every band search (reset 15; DR-26)
+//   addr 2 STATUS r   [0] lock  [1] lol  [4:2] state  [5] werr  [11:6] slip count (saturating);
+//                     a write (any data) clears werr and the slip count (a slip at the
+//                     write's edge counts after the clear)
+//   addr 3 BAND   r   [3:0] band (0..15)
+//   addr 4 FINE   r   [3:0] fine
+//   addr 5 INTEG  r   [11:0] integrator
+//   addr 6 GEAR   r   [3:0] gear
+//   addr 7            reads 0
+//   state: 0 START, 1 SETTLE, 2 VOTE, 3 TRACK, 4 WAKE, 5 STBY (standby)
+//
+// Register writes and their results
+//   scramble_en  a change drops lock and re-enters the gear descent at gear 4 (DR-7): in TRACK,
+//                lock := 0, gear := 4 if it was below 4, both windows restart, the no-lock count
+//                restarts. In standby the change waits for the wake (which starts at gear 8).
+//   standby 1    pdn := 1 at this edge; the loop logic's clock stops from the next edge, so codes,
+//                gear, delta-sigma and PRNG state are kept. Refused while the band search runs
+//                (START, SETTLE, VOTE) or a restart is pending: pdn stays 0 and werr := 1.
+//   standby 0    pdn := 0 at this edge (wake): the loop logic runs again from the next edge, holds
+//                clr for WAKE_WAIT cycles from pdn falling (the bias settles, INJ gated), then
+//                tracks at gear 8 with the short wake windows; hops work as always (two
+//                saturated decisions). A wake whose logic stopped inside a band search, or with a
+//                restart pending, starts the band search anew after the wait.
+//   restart 1    new band search from the start band (after the wake wait if in standby: the
+//                write ends standby). A standby bit of 1 in the same write is ignored, werr := 1.
+//   START        takes effect at the next band search (reset's start-up, restart, lol or no-lock
+//                restart): a bench writes it in the two start-up cycles after reset.
+//   STATUS       clears werr and the slip count.
+//   addr 3..7    a write changes nothing and sets werr.
+//
+// Wake windows: the model that sets them (DR-6) is not built. Chosen from architecture section 4:
+// the bias settles in 6 time constants (WAKE_WAIT = 6 cycles at tau <= 1 T_ref), then gear windows
+// of 4 decisions (down at |sum4| <= 2, that is unless one-sided; no gear-up, the wake starts at
+// gear 8) and a lock window of 8 (lock at |sum8| <= 2): 6 + 4 x 4 + 8 = 30 cycles against the
+// 36-cycle relock budget, with room for one hop. Once locked the cold-start windows apply again.
 
 `timescale 1ns / 1ps
 
 module mdll_ctrl #(
-    parameter int unsigned BAND     = 7,      // coarse band, 0..15: thermometer units on
-    parameter logic [7:0]  SEED     = 8'h5A,  // LFSR seed, non-zero (zero is replaced by 1)
-    parameter int unsigned DOWN_MAX = 4,      // |sum16| <= DOWN_MAX: one gear down
-    parameter int unsigned UP_MIN   = 12,     // |sum16| >= UP_MIN: one gear up (toward 8)
-    parameter int unsigned LOCK_MAX = 6,      // at gear 0, |sum32| <= LOCK_MAX: lock
-    parameter int unsigned LOL_MIN  = 28      // while locked, |sum32| >= LOL_MIN: loss of lock
+    parameter logic [7:0]  SEED          = 8'h5A,  // LFSR seed, non-zero (zero is replaced by 1)
+    parameter int unsigned DOWN_MAX      = 4,      // |sum16| <= DOWN_MAX: one gear down
+    parameter int unsigned UP_MIN        = 12,     // |sum16| >= UP_MIN: one gear up (toward 8)
+    parameter int unsigned LOCK_MAX      = 6,      // at gear 0, |sum32| <= LOCK_MAX: lock
+    parameter int unsigned LOL_MIN       = 28,     // while locked, |sum32| >= LOL_MIN: loss of lock
+    parameter int unsigned SETTLE_CYC    = 6,      // band search: cycles for the bias (6 tau, DR-25)
+    parameter int unsigned VOTE_N        = 8,      // band search: decisions in a band's vote
+    parameter int unsigned LOL_RESTART   = 64,     // cycles of lol before a new band search
+    parameter int unsigned NOLOCK_CYC    = 512,    // cycles without lock before a new band search
+    parameter int unsigned WAKE_WAIT     = 6,      // cycles of clr from pdn falling (>= 2)
+    parameter int unsigned WAKE_W        = 4,      // wake: gear window (decisions, <= 16)
+    parameter int unsigned WAKE_DOWN_MAX = 2,      // wake: |sum| <= this steps one gear down
+    parameter int unsigned WAKE_L        = 8,      // wake: lock window (decisions, <= 32)
+    parameter int unsigned WAKE_LOCK_MAX = 2       // wake: at gear 0, |sum| <= this: lock
 ) (
     input  logic        clk,          // REF
     input  logic        rst_n,        // asynchronous reset, active low
     input  logic        early,        // detector: line early (PH9 before PH1 of the next cycle)
     input  logic        slip,         // inj_latch held a REF edge pending: counted as late
-    input  logic        scramble_en,  // 0: k (the injection cell) is held
-    output logic [14:0] band,         // thermometer: band[i] = (i < BAND)
+    input  logic        we,           // register port: write at REF rising
+    input  logic [2:0]  addr,
+    input  logic [3:0]  wdata,
+    output logic [11:0] rdata,        // combinational from addr
+    output logic [14:0] band,         // thermometer: band[i] = (i < band number)
     output logic [3:0]  fine,         // binary DAC units = integ[11:8]
     output logic        dith,         // delta-sigma bit for the one-LSB dither unit
     output logic [9:0]  sel_nxt,      // one-hot injection cell for the next cycle
     output logic        clr,          // ring, INJ and detector clear; select banks transparent
+    output logic        pdn,          // standby: idac off, ring in reset, INJ gated, CLKOUT low
     output logic        lock,
     output logic        lol,
-    output logic [3:0]  gear,         // readback: 8, 6, 4, 2 or 0
-    output logic [11:0] integ         // readback: the integrator
+    output logic [2:0]  state,        // status: sequencer state (5 = standby)
+    output logic [3:0]  gear,         // 8, 6, 4, 2 or 0
+    output logic [11:0] integ         // the integrator
 );
 
-    // ---- Coarse band: held at BAND until the band search is built.
-    assign band = 15'((16'd1 << BAND) - 16'd1);
+    localparam logic [2:0] S_START = 3'd0, S_SETTLE = 3'd1, S_VOTE = 3'd2, S_TRACK = 3'd3,
+                           S_WAKE = 3'd4, S_STBY = 3'd5;
+    localparam logic [2:0] A_CTRL = 3'd0, A_START = 3'd1, A_STATUS = 3'd2, A_BAND = 3'd3,
+                           A_FINE = 3'd4, A_INTEG = 3'd5, A_GEAR = 3'd6;
 
-    // ---- Start-up and watchdog clear.
-    // clr is 1 in reset and falls at the third REF edge after rst_n rises, so the ring stays clear
-    // for the first two reference cycles while the banks take the seed's one-hot. It is also 1 for
-    // one cycle after the fourth slip in a row: a REF edge lost during a ring reset can leave no
-    // injection cell selected, and a ring reset with transparent banks restores one.
-    logic [1:0] start_cnt;   // REF edges seen since reset, saturating at 3
-    logic [1:0] slip_run;    // slips in a row, 0..3
+    // ============================================================================================
+    // Register block (clock REF, never gated).
+    // ============================================================================================
+    logic       scramble_en;     // CTRL[0]
+    logic [3:0] start_band;      // START
+    logic       rst_req;         // restart written, not yet taken by the loop logic
+    logic       scr_req;         // scramble_en changed, not yet taken by the loop logic
+    logic       wake_req;        // standby ended, not yet taken by the loop logic
+    logic       werr;            // a refused or misaddressed write since the last STATUS write
+    logic [5:0] slip_cnt;        // slips counted as decisions, saturating
+
+    // From the loop logic.
+    logic [2:0] seq;             // sequencer state
+    logic       clr_q;           // the logic's own clear (start-up, watchdog, wake)
+    logic       lock_q;
+    logic [3:0] band_n;          // band number 0..15
+    logic       search_go;       // this enabled edge starts a band search
+    logic       searching;
+    assign searching = seq == S_START || seq == S_SETTLE || seq == S_VOTE;
+
+    // The loop logic's clock runs at an edge when pdn was 0 before it (run), as the gate's latch
+    // captured in the low phase before that edge.
+    logic run;
+    assign run = ~pdn;
+
+    logic wr_ctrl, wr_start, wr_status, wr_bad;
+    assign wr_ctrl   = we && addr == A_CTRL;
+    assign wr_start  = we && addr == A_START;
+    assign wr_status = we && addr == A_STATUS;
+    assign wr_bad    = we && addr != A_CTRL && addr != A_START && addr != A_STATUS;
+
+    // The standby bit of a CTRL write: 1 is refused while searching, with a restart pending or
+    // written in the same write; refused and ignored writes set werr.
+    logic stby_refused;
+    assign stby_refused = wr_ctrl && wdata[1] && (wdata[2] || (!pdn && (searching || rst_req)));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            scramble_en <= 1'b1;
+            pdn         <= 1'b0;
+            start_band  <= 4'd15;
+            rst_req     <= 1'b0;
+            scr_req     <= 1'b0;
+            wake_req    <= 1'b0;
+            werr        <= 1'b0;
+            slip_cnt    <= 6'd0;
+        end else begin
+            // Requests that the loop logic takes at this edge (it runs at this edge).
+            if (run && search_go) rst_req <= 1'b0;
+            if (run) begin
+                scr_req  <= 1'b0;
+                wake_req <= 1'b0;
+            end
+            // Slips that the loop logic counts at this edge.
+            if (run && !clr_q && slip && slip_cnt != 6'd63) slip_cnt <= slip_cnt + 6'd1;
+            // Writes.
+            if (wr_ctrl) begin
+                if (wdata[0] != scramble_en) scr_req <= 1'b1;
+                scramble_en <= wdata[0];
+                if (wdata[2]) rst_req <= 1'b1;
+                if (pdn && (wdata[2] || !wdata[1])) begin
+                    pdn      <= 1'b0;               // wake (a restart also ends standby)
+                    wake_req <= 1'b1;
+                end else if (!pdn && wdata[1] && !stby_refused) begin
+                    pdn      <= 1'b1;               // standby
+                end
+                if (stby_refused) werr <= 1'b1;
+            end
+            if (wr_start) start_band <= wdata;
+            if (wr_status) begin
+                werr     <= 1'b0;
+                slip_cnt <= {5'd0, run && !clr_q && slip};   // a slip at this edge still counts
+            end
+            if (wr_bad) werr <= 1'b1;
+        end
+    end
+
+    assign state = pdn ? S_STBY : seq;
+    assign lock  = lock_q & ~pdn;
+    assign clr   = clr_q | pdn | wake_req;
+
+    always_comb begin
+        case (addr)
+            A_CTRL:   rdata = {9'd0, rst_req, pdn, scramble_en};
+            A_START:  rdata = {8'd0, start_band};
+            A_STATUS: rdata = {slip_cnt, werr, state, lol, lock};
+            A_BAND:   rdata = {8'd0, band_n};
+            A_FINE:   rdata = {8'd0, fine};
+            A_INTEG:  rdata = integ;
+            A_GEAR:   rdata = {8'd0, gear};
+            default:  rdata = 12'd0;
+        endcase
+    end
+
+    // ============================================================================================
+    // Loop logic (clock REF gated by run).
+    // ============================================================================================
+    logic gclk;
+    mdll_cg u_cg (.clk, .en(run), .gclk);
+
+    assign band = 15'((16'd1 << band_n) - 16'd1);
+    assign fine = integ[11:8];
 
     // A cycle in which clr was high carries no decision: the detector and inj_latch were held.
     logic decide;
-    assign decide = ~clr;
+    assign decide = ~clr_q;
 
     // slip counts as late and wins over early.
     logic late;
     assign late = slip | ~early;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_cnt <= 2'd0;
-            slip_run  <= 2'd0;
-            clr       <= 1'b1;
-        end else begin
-            if (start_cnt != 2'd3) start_cnt <= start_cnt + 2'd1;
-            if (start_cnt < 2'd2) begin
-                clr      <= 1'b1;                  // start-up: edges 1 and 2 after reset
-            end else if (decide && slip && slip_run == 2'd3) begin
-                clr      <= 1'b1;                  // watchdog: fourth slip in a row
-                slip_run <= 2'd0;
-            end else begin
-                clr      <= 1'b0;
-                if (decide) slip_run <= slip ? slip_run + 2'd1 : 2'd0;
-            end
-        end
-    end
+    logic [1:0] start_cnt;     // start-up: REF edges since reset, 0..2
+    logic [1:0] slip_run;      // slips in a row, 0..3
+    logic [3:0] cnt;           // SETTLE and WAKE: cycles left; VOTE: decisions taken
+    logic [5:0] lol_cnt;       // cycles with lol, 0..63
+    logic [8:0] nolock_cnt;    // cycles without lock since the last start or loss, 0..511
+    logic       hop_cnt;       // one decision past a rail already seen
+    logic       wake_win;      // the short wake windows apply (until lock)
+    logic       wake_search;   // the wake ends in a new band search
 
-    // ---- Integrator: 12-bit saturating, step 2^gear, reset to mid-code.
-    logic signed [13:0] inc, sum;
-    assign inc  = late ? (14'sd1 <<< gear) : -(14'sd1 <<< gear);
-    assign sum  = $signed({2'b00, integ}) + inc;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)      integ <= 12'h800;
-        else if (decide) integ <= (sum < 0) ? 12'h000 : (sum > 14'sd4095) ? 12'hFFF : sum[11:0];
-    end
-
-    assign fine = integ[11:8];
-
-    // ---- Gear shifting and lock detection: sums of decisions (+1 late, -1 early).
-    // Gear windows are 16 decisions and restart at each gear change. The lock window is 32
-    // decisions; it restarts when the gear steps down (so a lock window at gear 0 holds only gear-0
-    // decisions) and at loss of lock, but not when the gear steps up, so a one-sided run that
-    // raises the gear still completes a lock window and is seen as a loss of lock.
-    logic [3:0]        n16;    // decisions in the gear window, 0..15
-    logic [4:0]        n32;    // decisions in the lock window, 0..31
+    // ---- Windows: sums of decisions (+1 late, -1 early).
+    // Gear windows restart at each gear change. The lock window restarts when the gear steps down
+    // (so a lock window at gear 0 holds only gear-0 decisions) and at loss of lock, but not when
+    // the gear steps up, so a one-sided run that raises the gear still completes a lock window and
+    // is seen as a loss of lock.
+    logic [3:0]        n16;    // decisions in the gear window
+    logic [4:0]        n32;    // decisions in the lock window
     logic signed [5:0] s16;    // sum over the gear window, -16..16
     logic signed [6:0] s32;    // sum over the lock window, -32..32
 
     logic signed [5:0] s16_new;
     logic signed [6:0] s32_new;
-    logic [5:0]        a16;    // |s16_new|
-    logic [6:0]        a32;    // |s32_new|
-    logic              end16, end32, gear_dn, gear_up, lock_set, lol_set;
+    logic [5:0]        a16;
+    logic [6:0]        a32;
+    logic              tdec, end16, end32, gear_dn, gear_up, lock_set, lol_set;
 
+    assign tdec     = seq == S_TRACK && decide;
     assign s16_new  = s16 + (late ? 6'sd1 : -6'sd1);
     assign s32_new  = s32 + (late ? 7'sd1 : -7'sd1);
     assign a16      = s16_new < 0 ? 6'(-s16_new) : 6'(s16_new);
     assign a32      = s32_new < 0 ? 7'(-s32_new) : 7'(s32_new);
-    assign end16    = decide && n16 == 4'd15;
-    assign end32    = decide && n32 == 5'd31;
-    assign lol_set  = end32 && lock && a32 >= 7'(LOL_MIN);
-    assign lock_set = end32 && gear == 4'd0 && a32 <= 7'(LOCK_MAX);
-    assign gear_dn  = end16 && gear != 4'd0 && a16 <= 6'(DOWN_MAX);
-    assign gear_up  = end16 && gear != 4'd8 && a16 >= 6'(UP_MIN);
+    assign end16    = tdec && n16 == (wake_win ? 4'(WAKE_W - 1) : 4'd15);
+    assign end32    = tdec && n32 == (wake_win ? 5'(WAKE_L - 1) : 5'd31);
+    assign lol_set  = end32 && lock_q && a32 >= 7'(LOL_MIN);
+    assign lock_set = end32 && gear == 4'd0 && a32 <= (wake_win ? 7'(WAKE_LOCK_MAX) : 7'(LOCK_MAX));
+    assign gear_dn  = end16 && gear != 4'd0 && a16 <= (wake_win ? 6'(WAKE_DOWN_MAX) : 6'(DOWN_MAX));
+    assign gear_up  = end16 && gear != 4'd8 && !wake_win && a16 >= 6'(UP_MIN);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // ---- Integrator step, rails and hops.
+    logic signed [13:0] inc, sum;
+    logic               at_top, at_bot, push_out, hop_up, hop_dn;
+    assign inc      = late ? (14'sd1 <<< gear) : -(14'sd1 <<< gear);
+    assign sum      = $signed({2'b00, integ}) + inc;
+    assign at_top   = integ == 12'hFFF;
+    assign at_bot   = integ == 12'h000;
+    assign push_out = (at_top && late) || (at_bot && !late);
+    assign hop_up   = tdec && at_top && late && hop_cnt && band_n != 4'd15;
+    assign hop_dn   = tdec && at_bot && !late && hop_cnt && band_n != 4'd0;
+
+    // ---- Events that start a band search (from the start band).
+    logic lol_expire, nolock_expire, wake_end;
+    assign lol_expire    = seq == S_TRACK && lol && lol_cnt == 6'(LOL_RESTART - 1);
+    assign nolock_expire = (seq == S_SETTLE || seq == S_VOTE || seq == S_TRACK) && !lock_q
+                           && nolock_cnt == 9'(NOLOCK_CYC - 1);
+    assign wake_end      = seq == S_WAKE && cnt == 4'd0;
+    assign search_go     = !wake_req && ((seq == S_START && start_cnt == 2'd2)
+                                         || (rst_req && seq != S_WAKE && seq != S_START)
+                                         || lol_expire || nolock_expire
+                                         || (wake_end && (wake_search || rst_req)));
+
+    logic vote_late, vote_end;
+    assign vote_late = seq == S_VOTE && decide && late;
+    assign vote_end  = seq == S_VOTE && decide && !late && cnt == 4'(VOTE_N - 1);
+
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
-            gear <= 4'd8;
-            n16  <= 4'd0;
-            s16  <= 6'sd0;
-            n32  <= 5'd0;
-            s32  <= 7'sd0;
-            lock <= 1'b0;
-            lol  <= 1'b0;
-        end else if (decide) begin
-            // Gear window: restart at its end and at any gear change.
-            if (end16 || lol_set) begin
-                n16 <= 4'd0;
-                s16 <= 6'sd0;
-            end else begin
-                n16 <= n16 + 4'd1;
-                s16 <= s16_new;
+            seq         <= S_START;
+            start_cnt   <= 2'd0;
+            slip_run    <= 2'd0;
+            clr_q       <= 1'b1;
+            cnt         <= 4'd0;
+            band_n      <= 4'd15;
+            integ       <= 12'h000;
+            gear        <= 4'd8;
+            n16         <= 4'd0;
+            s16         <= 6'sd0;
+            n32         <= 5'd0;
+            s32         <= 7'sd0;
+            lock_q      <= 1'b0;
+            lol         <= 1'b0;
+            lol_cnt     <= 6'd0;
+            nolock_cnt  <= 9'd0;
+            hop_cnt     <= 1'b0;
+            wake_win    <= 1'b0;
+            wake_search <= 1'b0;
+        end else if (wake_req) begin
+            // Wake: clr while the bias settles (WAKE_WAIT edges from pdn falling, one is gone).
+            seq         <= S_WAKE;
+            clr_q       <= 1'b1;
+            cnt         <= 4'(WAKE_WAIT - 2);
+            wake_search <= searching;
+            lock_q      <= 1'b0;
+            lol         <= 1'b0;
+            slip_run    <= 2'd0;
+        end else if (search_go) begin
+            seq        <= S_SETTLE;
+            clr_q      <= 1'b0;
+            cnt        <= 4'(SETTLE_CYC - 1);
+            band_n     <= start_band;
+            integ      <= 12'h000;
+            gear       <= 4'd8;
+            {n16, s16, n32, s32} <= '0;
+            lock_q     <= 1'b0;
+            lol        <= 1'b0;
+            lol_cnt    <= 6'd0;
+            nolock_cnt <= 9'd0;
+            hop_cnt    <= 1'b0;
+            wake_win   <= 1'b0;
+            slip_run   <= 2'd0;
+        end else begin
+            // ---- Start-up clear: edges 1 and 2 after reset (edge 3 starts the search).
+            if (seq == S_START) start_cnt <= start_cnt + 2'd1;
+
+            // ---- Watchdog: clr for one cycle after the fourth slip in a row (a REF edge lost in
+            // a ring reset can leave no injection cell selected; a reset with transparent banks
+            // restores one).
+            if (seq != S_START && seq != S_WAKE) begin
+                if (decide && slip && slip_run == 2'd3) begin
+                    clr_q    <= 1'b1;
+                    slip_run <= 2'd0;
+                end else begin
+                    clr_q    <= 1'b0;
+                    if (decide) slip_run <= slip ? slip_run + 2'd1 : 2'd0;
+                end
             end
-            // Lock window: restart at its end, at a gear step down and at loss of lock.
-            if (end32 || gear_dn || lol_set) begin
-                n32 <= 5'd0;
-                s32 <= 7'sd0;
-            end else begin
-                n32 <= n32 + 5'd1;
-                s32 <= s32_new;
-            end
-            // Gear: loss of lock returns to gear 8 and wins over the window rules.
-            if (lol_set)      gear <= 4'd8;
-            else if (gear_dn) gear <= gear - 4'd2;
-            else if (gear_up) gear <= gear + 4'd2;
-            // Lock and loss of lock: lol stays until the next lock.
-            if (lol_set) begin
-                lock <= 1'b0;
-                lol  <= 1'b1;
-            end else if (lock_set) begin
-                lock <= 1'b1;
-                lol  <= 1'b0;
-            end
+
+            // ---- No-lock count (every running state but START and WAKE).
+            if (lock_q || seq == S_START || seq == S_WAKE) nolock_cnt <= 9'd0;
+            else                                          nolock_cnt <= nolock_cnt + 9'd1;
+
+            case (seq)
+                S_SETTLE: begin
+                    if (cnt == 4'd0) begin
+                        seq <= S_VOTE;
+                        cnt <= 4'd0;
+                    end else cnt <= cnt - 4'd1;
+                end
+                S_VOTE: begin
+                    if (vote_late || (vote_end && band_n == 4'd0)) begin
+                        // Lock lies in this band: fine search from mid-code at gear 8.
+                        seq     <= S_TRACK;
+                        integ   <= 12'h800;
+                        gear    <= 4'd8;
+                        {n16, s16, n32, s32} <= '0;
+                        hop_cnt <= 1'b0;
+                    end else if (vote_end) begin
+                        seq    <= S_SETTLE;
+                        band_n <= band_n - 4'd1;
+                        cnt    <= 4'(SETTLE_CYC - 1);
+                    end else if (decide) cnt <= cnt + 4'd1;
+                end
+                S_WAKE: begin
+                    if (cnt == 4'd0) begin
+                        // Wake ends in tracking (a search would have been search_go above).
+                        seq      <= S_TRACK;
+                        clr_q    <= 1'b0;
+                        gear     <= 4'd8;
+                        {n16, s16, n32, s32} <= '0;
+                        hop_cnt  <= 1'b0;
+                        wake_win <= 1'b1;
+                    end else cnt <= cnt - 4'd1;
+                end
+                S_TRACK: begin
+                    if (tdec) begin
+                        // Integrator and band hops.
+                        if (hop_up) begin
+                            band_n  <= band_n + 4'd1;
+                            integ   <= integ - 12'hC00;
+                            hop_cnt <= 1'b0;
+                        end else if (hop_dn) begin
+                            band_n  <= band_n - 4'd1;
+                            integ   <= integ + 12'hC00;
+                            hop_cnt <= 1'b0;
+                        end else begin
+                            integ   <= (sum < 0) ? 12'h000 : (sum > 14'sd4095) ? 12'hFFF : sum[11:0];
+                            hop_cnt <= push_out;
+                        end
+                        // Gear window: restart at its end and at loss of lock.
+                        if (end16 || lol_set) begin
+                            n16 <= 4'd0;
+                            s16 <= 6'sd0;
+                        end else begin
+                            n16 <= n16 + 4'd1;
+                            s16 <= s16_new;
+                        end
+                        // Lock window: restart at its end, at a gear step down, at loss of lock.
+                        if (end32 || gear_dn || lol_set) begin
+                            n32 <= 5'd0;
+                            s32 <= 7'sd0;
+                        end else begin
+                            n32 <= n32 + 5'd1;
+                            s32 <= s32_new;
+                        end
+                        // Gear: loss of lock returns to gear 8 and wins over the window rules.
+                        if (lol_set)      gear <= 4'd8;
+                        else if (gear_dn) gear <= gear - 4'd2;
+                        else if (gear_up) gear <= gear + 4'd2;
+                        // Lock and loss of lock: lol stays until the next lock or search.
+                        if (lol_set) begin
+                            lock_q     <= 1'b0;
+                            lol        <= 1'b1;
+                            nolock_cnt <= 9'd0;
+                        end else if (lock_set) begin
+                            lock_q <= 1'b1;
+                            lol    <= 1'b0;
+                            if (wake_win) begin
+                                // Locked after a wake: the cold-start windows apply again.
+                                wake_win <= 1'b0;
+                                {n16, s16, n32, s32} <= '0;
+                            end
+                        end
+                    end
+                    // A change of scramble_en drops lock and re-enters at gear 4 (DR-7).
+                    if (scr_req) begin
+                        lock_q     <= 1'b0;
+                        nolock_cnt <= 9'd0;
+                        if (gear < 4'd4) gear <= 4'd4;
+                        {n16, s16, n32, s32} <= '0;
+                    end
+                    lol_cnt <= lol ? lol_cnt + 6'd1 : 6'd0;
+                end
+                default: ;
+            endcase
         end
     end
 
     // ---- First-order delta-sigma on integ[7:4] at the reference rate: acc += integ[7:4] and
     // dith is the carry, so over 16 cycles of a steady input dith is 1 for integ[7:4] of them.
     logic [3:0] acc;
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) {dith, acc} <= 5'd0;
         else        {dith, acc} <= {1'b0, acc} + {1'b0, integ[7:4]};
     end
 
     // ---- PRNG: 8-bit maximal LFSR, x^8 + x^6 + x^5 + x^4 + 1 (Fibonacci form, period 255).
     // It advances once a cycle, and holds while scramble_en is 0 (k held), while slip is 1 (the
-    // select is frozen until the ring runs normally) and while clr is 1 (the banks keep the seed's
-    // one-hot through start-up). A zero state, which the LFSR never reaches from a non-zero one,
-    // reloads the seed, so no state is dead.
+    // select is frozen until the ring runs normally) and while clr is 1 (the banks keep their
+    // one-hot through start-up, the watchdog and the wake). A zero state, which the LFSR never
+    // reaches from a non-zero one, reloads the seed, so no state is dead.
     localparam logic [7:0] SEED_NZ = (SEED == 8'h00) ? 8'h01 : SEED;
 
     logic [7:0] lfsr, lfsr_nxt;
     logic       advance;
-    assign advance  = scramble_en && !slip && !clr;
+    assign advance  = scramble_en && !slip && !clr_q && !wake_req;
     assign lfsr_nxt = (lfsr == 8'h00) ? SEED_NZ
                     : advance ? {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]} : lfsr;
 
@@ -193,7 +478,7 @@ module mdll_ctrl #(
 
     // sel_nxt is a register (no decoder glitches reach the select banks); in reset it holds the
     // seed's one-hot.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr    <= SEED_NZ;
             sel_nxt <= onehot10(quant10(SEED_NZ));

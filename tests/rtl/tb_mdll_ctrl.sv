@@ -7,6 +7,14 @@
 // Decisions are written as strings, one character a REF cycle:
 //   L  late  (early = 0, slip = 0)      E  early (early = 1, slip = 0)
 //   S  slip  (early = 1, slip = 1: slip wins and counts as late)
+// A decision belongs to the REF edge before it and is sampled at the next one: the bench changes
+// early and slip 1 ns AFTER a REF rising edge (as inj_latch raises slip after the edge it held and
+// keeps it until the logic has sampled it at the next edge, DR-16), never before it.
+//
+// The band-search cases drive a line model: I = 24 + 12 band + integ/256 in fine LSB (one band unit
+// is 12 fine LSB, the base current two units), 8 td proportional to 1/I, lock at I = istar. The
+// detector reads early when the line is fast (any amount) and late within half a period of slow;
+// further out its sign wraps, so 8 td = 2 T_ref (I = istar/2) is a harmonic the loop could hold.
 
 `timescale 1ns / 1ps
 
@@ -14,34 +22,40 @@ module tb_mdll_ctrl;
 
     localparam real        T_REF = 16.0;     // 62.5 MHz
     localparam logic [7:0] SEED  = 8'h5A;
-    localparam int         MAX_CYCLES = 20000;
+    localparam int         MAX_CYCLES = 60000;
+    localparam logic [2:0] A_CTRL = 3'd0, A_START = 3'd1, A_STATUS = 3'd2, A_BAND = 3'd3,
+                           A_FINE = 3'd4, A_INTEG = 3'd5, A_GEAR = 3'd6;
+    localparam logic [2:0] S_START = 3'd0, S_SETTLE = 3'd1, S_VOTE = 3'd2, S_TRACK = 3'd3,
+                           S_WAKE = 3'd4, S_STBY = 3'd5;
 
-    logic clk = 1'b0, rst_n = 1'b1, early = 1'b0, slip = 1'b0, scramble_en = 1'b1;
+    logic clk = 1'b0, rst_n = 1'b1, early = 1'b0, slip = 1'b0, we = 1'b0;
+    logic [2:0]  addr = 3'd0;
+    logic [3:0]  wdata = 4'd0;
+    logic [11:0] rdata;
 
     logic [14:0] band;
     logic [3:0]  fine, gear;
-    logic        dith, clr, lock, lol;
+    logic        dith, clr, pdn, lock, lol;
+    logic [2:0]  state;
     logic [9:0]  sel_nxt;
     logic [11:0] integ;
 
-    mdll_ctrl #(.BAND(7), .SEED(SEED)) dut (
-        .clk, .rst_n, .early, .slip, .scramble_en,
-        .band, .fine, .dith, .sel_nxt, .clr, .lock, .lol, .gear, .integ
+    mdll_ctrl #(.SEED(SEED)) dut (
+        .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
+        .band, .fine, .dith, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
     );
 
-    // Two more instances only for the band thermometer and a zero seed.
-    logic [14:0] band0, band15;
-    logic [9:0]  sel_z;
-    mdll_ctrl #(.BAND(0), .SEED(8'h00)) dut_b0 (
-        .clk, .rst_n, .early, .slip, .scramble_en,
-        .band(band0), .fine(), .dith(), .sel_nxt(sel_z), .clr(), .lock(), .lol(), .gear(), .integ()
-    );
-    mdll_ctrl #(.BAND(15), .SEED(SEED)) dut_b15 (
-        .clk, .rst_n, .early, .slip, .scramble_en,
-        .band(band15), .fine(), .dith(), .sel_nxt(), .clr(), .lock(), .lol(), .gear(), .integ()
+    // A second instance only for a zero seed.
+    logic [9:0] sel_z;
+    mdll_ctrl #(.SEED(8'h00)) dut_z (
+        .clk, .rst_n, .early, .slip, .we(1'b0), .addr(3'd0), .wdata(4'd0), .rdata(),
+        .band(), .fine(), .dith(), .sel_nxt(sel_z), .clr(), .pdn(), .lock(), .lol(), .state(),
+        .gear(), .integ()
     );
 
-    always #(T_REF / 2) clk = ~clk;
+    // REF; clk_run = 0 stops it (low) for the disappearing-reference case.
+    bit clk_run = 1'b1;
+    always #(T_REF / 2) if (clk_run || clk) clk = ~clk;
 
     // ---- Bookkeeping.
     int passed = 0, failed = 0, cycles = 0;
@@ -50,12 +64,11 @@ module tb_mdll_ctrl;
         if (ok) passed++;
         else begin
             failed++;
-            $display("FAIL: %s (t = %0t, integ = %h, gear = %0d, lock = %b, lol = %b, clr = %b, sel_nxt = %b)",
-                     what, $time, integ, gear, lock, lol, clr, sel_nxt);
+            $display("FAIL: %s (t = %0t, state = %0d, band = %0d, integ = %h, gear = %0d, lock = %b, lol = %b, clr = %b, pdn = %b)",
+                     what, $time, state, $countones(band), integ, gear, lock, lol, clr, pdn);
         end
     endtask
 
-    // The bench's own model of the quantiser: k = (lfsr * 10) >> 8.
     function automatic int k_of(input logic [7:0] v);
         return (int'(v) * 10) >> 8;
     endfunction
@@ -65,10 +78,13 @@ module tb_mdll_ctrl;
         return -1;
     endfunction
 
-    // One REF cycle: inputs change at the falling edge, outputs are read 1 ns after the rising one.
-    // Every other input change (rst_n, scramble_en) is made between cycles, 1 ns after a rising edge.
+    function automatic int bandn();
+        return $countones(band);
+    endfunction
+
+    // One REF cycle. Called 1 ns after a rising edge (or at time 0): the decision of the edge just
+    // passed is presented now and sampled at the next edge; outputs are read 1 ns after it.
     task automatic cycle(input bit e, input bit s);
-        @(negedge clk);
         early = e;
         slip  = s;
         @(posedge clk);
@@ -87,21 +103,81 @@ module tb_mdll_ctrl;
             endcase
     endtask
 
+    // A register write at the next REF edge, with one decision for that cycle.
+    task automatic wr(input logic [2:0] a, input logic [3:0] d, input string dec = "E");
+        we = 1'b1;
+        addr = a;
+        wdata = d;
+        run(dec);
+        we = 1'b0;
+        addr = A_STATUS;
+        wdata = 4'd0;
+    endtask
+
+    // Combinational reads (no clock): rdt(a) reads one address into rv, rdall() every address
+    // into r[].
+    logic [11:0] rv;
+    logic [11:0] r [8];
+    task automatic rdall();
+        for (int a = 0; a < 8; a++) begin
+            addr = 3'(a);
+            #0.1;
+            r[a] = rdata;
+        end
+        addr = A_STATUS;
+    endtask
+    task automatic rdt(input logic [2:0] a);
+        addr = a;
+        #0.1;
+        rv = rdata;
+    endtask
+
     function automatic string rep(input string s, input int n);
         string r = "";
         for (int i = 0; i < n; i++) r = {r, s};
         return r;
     endfunction
 
-    // Balanced 16-decision window: sum 0, integrator back where it started.
     string BAL16;
 
-    // Reset, then release and run the two start-up cycles in which clr holds (decisions ignored).
-    task automatic reset_and_start();
+    // ---- The line model (header).
+    real istar = 100.0;
+    function automatic bit plant_late();
+        real i_now, x, xw;
+        i_now = 24.0 + 12.0 * bandn() + real'(integ) / 256.0;
+        x = istar / i_now - 1.0;
+        if (x <= 0.0) return 1'b0;
+        xw = x - $floor(x + 0.5);
+        return xw > 0.0;
+    endfunction
+
+    // Run the line model for up to n cycles; stops at the lock flag when stop_at_lock. Returns the
+    // cycles run in ncyc.
+    int ncyc;
+    task automatic plant(input int n, input bit stop_at_lock);
+        ncyc = 0;
+        for (int i = 0; i < n; i++) begin
+            if (plant_late()) run("L"); else run("E");
+            ncyc++;
+            if (stop_at_lock && lock) break;
+        end
+    endtask
+
+    // Reset and release; edges 1 and 2 after release hold clr, edge 3 starts the band search. With
+    // sb >= 0 the start-band register is written at edge 1.
+    task automatic reset_release(input int sb = -1);
         rst_n = 1'b0;
         #1;
         rst_n = 1'b1;
-        run("LLL");   // REF edges 1..3 after release: clr falls at the third
+        if (sb >= 0) wr(A_START, 4'(sb), "L"); else run("L");
+        run("LL");
+    endtask
+
+    // Reset, start-up, the bias wait at band 15 and one late vote: tracking at integ 0x800, gear 8.
+    task automatic reset_and_start();
+        reset_release();
+        run(rep("L", 6));
+        run("L");
     endtask
 
     // From reset to gear 0 with integ = 0x9A0 (integ[7:4] = 10).
@@ -114,44 +190,128 @@ module tb_mdll_ctrl;
         run(BAL16);                                   // gear 2, sum 0   -> gear 0
     endtask
 
-    int   ones;
+    // From reset to lock at gear 0, integ 0x800 (alternating decisions).
+    task automatic to_lock();
+        reset_and_start();
+        run({BAL16, BAL16, BAL16, BAL16, BAL16, BAL16});
+    endtask
+
+    int   ones, lock_cyc, n, m;
     logic [7:0] l0;
     logic [9:0] s0;
+    logic [11:0] i0;
+    logic [3:0] g0;
+    int   b0;
+    logic d0;
+    logic [3:0] a0;
     int   counts [10];
-    bit   all_onehot, never_zero, one_sided_ok;
+    bit   ok, all_onehot, never_zero, one_sided_ok;
     int   period;
 
     initial begin
         BAL16 = rep("LE", 8);
-        scramble_en = 1'b1;
 
-        // ==== Reset values and the start-up clear.
+        // ==== Reset values, register defaults and the start-up clear.
         #1;
         rst_n = 1'b0;                                 // a falling edge: the asynchronous reset acts
         #2;
         check(clr == 1'b1, "clr is 1 in reset (before any REF edge)");
-        check(integ == 12'h800, "integ resets to mid-code 0x800");
-        check(fine == 4'h8, "fine = integ[11:8] in reset");
+        check(integ == 12'h000 && fine == 4'h0, "integ resets to 0 (F = 0, the band search's start)");
+        check(band == 15'h7FFF, "band resets to 15 (all units on)");
         check(gear == 4'd8, "gear resets to 8");
-        check(!lock && !lol && !dith, "lock, lol and dith reset to 0");
+        check(!lock && !lol && !dith && !pdn, "lock, lol, dith and pdn reset to 0");
+        check(state == S_START, "state resets to START");
         check(sel_nxt == 10'(1) << k_of(SEED), "sel_nxt holds the seed's one-hot in reset");
-        check(band == 15'h007F, "BAND = 7: band[6:0] on, band[14:7] off");
-        check(band0 == 15'h0000, "BAND = 0: no band unit on");
-        check(band15 == 15'h7FFF, "BAND = 15: all band units on");
         check(sel_z == 10'(1) << k_of(8'h01), "SEED = 0 is replaced by 1");
+        rdall();
+        check(r[A_CTRL] == 12'h001, "CTRL resets to scramble_en = 1, standby = 0, restart = 0");
+        rdall();
+        check(r[A_START] == 12'd15, "START resets to 15");
+        rdall();
+        check(r[A_STATUS] == 12'd0, "STATUS resets to 0 (state START, no werr, no slips)");
+        rdall();
+        check(r[A_BAND] == 12'd15 && r[A_FINE] == 12'd0 && r[A_INTEG] == 12'd0 && r[A_GEAR] == 12'd8,
+              "readback of band, fine, integ and gear in reset");
+        rdall();
+        check(r[7] == 12'd0, "an unknown address reads 0");
         run("LL");                                    // REF edges in reset
-        check(clr && integ == 12'h800 && sel_nxt == 10'(1) << k_of(SEED), "reset holds through REF edges");
+        check(clr && integ == 12'h000 && state == S_START, "reset holds through REF edges");
         rst_n = 1'b1;
         run("L");
         check(clr == 1'b1, "clr is 1 after the first REF edge after reset");
         run("L");
-        check(clr == 1'b1, "clr is 1 after the second REF edge after reset");
+        check(clr == 1'b1 && state == S_START, "clr is 1 after the second REF edge after reset");
         check(sel_nxt == 10'(1) << k_of(SEED), "sel_nxt keeps the seed's one-hot while clr holds");
         run("L");
         check(clr == 1'b0, "clr falls at the third REF edge after reset");
-        check(integ == 12'h800, "decisions in clr cycles are ignored");
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000, "the band search starts at band 15, F = 0");
+
+        // ==== Band search: the bias wait ignores decisions, 8 early votes step one band longer.
+        run(rep("L", 5));
+        check(state == S_SETTLE && integ == 12'h000, "decisions in the bias wait are ignored (5 of 6)");
         run("L");
-        check(integ == 12'h900, "first decision after clr: late adds 2^8");
+        check(state == S_VOTE && bandn() == 15, "the vote starts after 6 cycles of bias wait");
+        run(rep("E", 7));
+        check(state == S_VOTE && bandn() == 15, "7 early votes: still voting at band 15");
+        run("E");
+        check(state == S_SETTLE && bandn() == 14 && integ == 12'h000, "8 early votes: band 14, bias wait again");
+        run(rep("E", 6));
+        check(state == S_VOTE && bandn() == 14, "band 14: voting after 6 cycles");
+        run("EEE");
+        run("L");
+        check(state == S_TRACK && bandn() == 14 && integ == 12'h800 && gear == 4'd8,
+              "a late vote: lock lies in band 14, fine search from mid-code at gear 8");
+        reset_release();
+        run(rep("E", 6));
+        run("EES");
+        check(state == S_TRACK && bandn() == 15 && integ == 12'h800, "a slip in the vote counts as late");
+
+        // ==== Start-band register (DR-26): written in the start-up cycles, used at the search.
+        reset_release(10);
+        rdall();
+        check(r[A_START] == 12'd10 && state == S_SETTLE && bandn() == 10,
+              "start band 10 written at the first start-up edge: the search starts at band 10");
+        wr(A_START, 4'd3);
+        check(bandn() == 10, "a start-band write during a search leaves the search's band");
+        reset_release(0);
+        run(rep("E", 6));
+        run(rep("E", 8));
+        check(state == S_TRACK && bandn() == 0 && integ == 12'h800,
+              "band 0 with 8 early votes ends the search in band 0 (fine search)");
+
+        // ==== A start at every possible lock band, full search from 15; the harmonic is never taken.
+        for (int lb = 0; lb <= 15; lb++) begin
+            istar = 24.0 + 12.0 * lb + 6.5;
+            reset_release();
+            plant(600, 1'b1);
+            lock_cyc = ncyc + 3;
+            check(lock && bandn() == lb,
+                  $sformatf("lock band %0d: found band %0d, lock = %b", lb, bandn(), lock));
+            check(lock_cyc <= 400, $sformatf("lock band %0d: cold lock in %0d cycles from reset (limit 400)", lb, lock_cyc));
+            $display("note: lock band %2d (istar %.1f LSB): locked in band %0d at F = %0.2f, %0d cycles from reset release",
+                     lb, istar, bandn(), real'(integ) / 256.0, lock_cyc);
+        end
+        // The same with a start two bands above the lock band (DR-26).
+        istar = 24.0 + 12.0 * 8 + 6.5;
+        reset_release(10);
+        plant(600, 1'b1);
+        check(lock && bandn() == 8, "start band 10, lock band 8: locks in band 8");
+        $display("note: start band 10, lock band 8: %0d cycles from reset release", ncyc + 3);
+        // Near the band edges: lock at F = 0.5 and F = 11.5 of its band.
+        istar = 24.0 + 12.0 * 5 + 0.5;
+        reset_release(7);
+        plant(600, 1'b1);
+        check(lock && bandn() == 5 && integ < 12'h100, "lock at F = 0.5 of band 5");
+        istar = 24.0 + 12.0 * 5 + 11.5;
+        reset_release(7);
+        plant(600, 1'b1);
+        check(lock && bandn() == 5 && integ > 12'hB00, "lock at F = 11.5 of band 5");
+        // Started below the lock band, the search would take the harmonic (8 td = 2 T_ref): the line
+        // model does hold one there, so the start band must lie above the lock band.
+        istar = 24.0 + 12.0 * 15 + 6.5;
+        reset_release(7);
+        plant(600, 1'b1);
+        check(lock && bandn() <= 7, "the line model holds a harmonic below the lock band (a start below it locks there)");
 
         // ==== Gear: down on balanced windows, never on one-sided ones; thresholds at their edges.
         reset_and_start();
@@ -190,7 +350,7 @@ module tb_mdll_ctrl;
         run({"LE", rep("L", 14)});                    // +14
         check(gear == 4'd6, "one-sided window at gear 4 raises to 6");
 
-        // ==== Lock at gear 0 and loss of lock on a one-sided run.
+        // ==== Lock at gear 0, loss of lock, and the 64-cycle loss-of-lock restart.
         reset_and_start();
         run(rep("L", 40));
         check(!lol && !lock, "no lol from a one-sided run before any lock");
@@ -202,6 +362,8 @@ module tb_mdll_ctrl;
         check(!lock, "no lock before 32 decisions at gear 0");
         run("E");
         check(lock && !lol, "lock after a 32-decision window at gear 0 with |sum| = 0");
+        rdt(A_STATUS);
+        check(rv[0] == 1'b1 && rv[4:2] == S_TRACK, "STATUS reads lock = 1, state TRACK");
         run(rep("LE", 16));
         check(lock, "lock holds through a balanced window");
         one_sided_ok = 1'b1;
@@ -214,6 +376,13 @@ module tb_mdll_ctrl;
         run("L");
         check(lol && !lock, "32 one-sided decisions while locked: lol set, lock cleared");
         check(gear == 4'd8, "loss of lock returns to gear 8");
+        rdt(A_STATUS);
+        check(rv[1:0] == 2'b10, "STATUS reads lol = 1, lock = 0");
+        run(rep("L", 63));
+        check(lol && state == S_TRACK, "63 cycles of lol: still tracking");
+        run("L");
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && !lol && !lock && gear == 4'd8,
+              "64 cycles of lol: a new band search from the start band (lol cleared)");
         reset_and_start();
         run({BAL16, BAL16, BAL16, BAL16});
         run({rep("LE", 13), rep("L", 6)});            // 32 decisions, sum +6 (= LOCK_MAX)
@@ -223,34 +392,78 @@ module tb_mdll_ctrl;
         run({rep("LE", 12), rep("L", 8)});            // 32 decisions, sum +8
         check(!lock, "no lock at |sum32| = 8");
 
-        // ==== Saturation at both ends.
+        // ==== The 512-cycle no-lock restart: saturated at band 15 (no band to hop to) from a start.
+        reset_release();                              // the search starts at this edge
+        run(rep("L", 511));
+        check(state == S_TRACK && bandn() == 15 && integ == 12'hFFF, "511 cycles without lock: still tracking at the rail");
+        run("L");
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000, "512 cycles without lock: a new band search");
+        run(rep("L", 7));
+        run(rep("L", 504));
+        check(state == S_TRACK, "the no-lock count restarts at the new search (511 cycles later: tracking)");
+        run("L");
+        check(state == S_SETTLE, "and 512 cycles after it, the next search");
+
+        // ==== Saturation at the top rail of band 15 (no hop) and band hops.
         reset_and_start();
         run(rep("L", 7));
         check(integ == 12'hF00, "seven lates at gear 8: 0xF00");
         run("L");
         check(integ == 12'hFFF, "eighth late saturates at 0xFFF");
         run(rep("L", 8));
-        check(integ == 12'hFFF && fine == 4'hF, "integrator stays at 0xFFF, fine = 15");
+        check(integ == 12'hFFF && fine == 4'hF && bandn() == 15, "band 15: the integrator stays at 0xFFF, no hop");
         ones = 0;
         for (int i = 0; i < 16; i++) begin run("L"); ones += dith; end
         check(ones == 15, $sformatf("delta-sigma duty at integ[7:4] = 15: %0d/16", ones));
         run(rep("E", 15));
         check(integ == 12'h0FF, "fifteen earlies from 0xFFF: 0x0FF");
         run("E");
-        check(integ == 12'h000, "sixteenth early saturates at 0x000");
-        run(rep("E", 8));
-        check(integ == 12'h000 && fine == 4'h0, "integrator stays at 0x000, fine = 0");
+        check(integ == 12'h000 && bandn() == 15, "sixteenth early saturates at 0x000");
+        run("E");
+        check(integ == 12'h000 && bandn() == 15, "one more early at the rail: no hop yet");
+        run("E");
+        check(integ == 12'hC00 && bandn() == 14, "two more earlies at the rail: hop to band 14, F recentred by +12");
+        run(rep("L", 4));                             // 0xC00 + 4 x 0x100 -> 0xFFF (saturated at the 4th)
+        check(integ == 12'hFFF && bandn() == 14, "back to the top rail in band 14");
+        run("L");
+        check(bandn() == 14, "one late at the top rail: no hop yet");
+        run("L");
+        check(integ == 12'h3FF && bandn() == 15, "two lates at the top rail: hop to band 15, F recentred by -12");
+        reset_release(0);                             // band 0: no band below
+        run(rep("E", 6));
+        run("L");
+        run(rep("E", 12));
+        check(integ == 12'h000 && fine == 4'h0 && bandn() == 0, "band 0: the integrator stays at 0x000, no hop");
         ones = 0;
         for (int i = 0; i < 16; i++) begin run("E"); ones += dith; end
         check(ones == 0, $sformatf("delta-sigma duty at integ[7:4] = 0: %0d/16", ones));
+        // A forced hop at gear 0 (DR-24): locked just above F = 0 of band 9, a drift of 0.1 LSB
+        // walks the integrator to the rail at gear 0; the hop keeps the gear and the lock flag.
+        istar = 24.0 + 12.0 * 9 + 0.03;
+        reset_release(11);
+        plant(600, 1'b1);
+        plant(20, 1'b0);
+        check(lock && gear == 4'd0 && bandn() == 9 && integ < 12'h020, "set-up: locked at gear 0 in band 9 just above F = 0");
+        istar = istar - 0.1;
+        n = 0;
+        while (bandn() == 9 && n < 100) begin plant(1, 1'b0); n++; end
+        check(bandn() == 8 && integ == 12'hC00 && gear == 4'd0 && lock,
+              $sformatf("hop at gear 0 after %0d cycles: band 8, F recentred to 12, gear 0 and lock kept", n));
+        plant(200, 1'b0);
+        check(bandn() == 8 && lock, "still locked in band 8 after the hop");
 
-        // ==== Slip counts as late, and wins over early.
+        // ==== Slip counts as late, and wins over early; the slip count.
         reset_and_start();
-        run("S");
+        wr(A_STATUS, 4'd0, "S");                      // clears the slip count; this cycle's slip counts
         check(integ == 12'h900, "slip with early = 1 counts as late (+2^gear)");
         run("E");
         run(rep("SE", 7));
         check(gear == 4'd6 && integ == 12'h800, "slips count as late in the gear window sums");
+        rdt(A_STATUS);
+        check(rv[11:6] == 6'd8, $sformatf("STATUS slip count = 8, the slip at the clearing write's edge included (read %0d)", rv[11:6]));
+        wr(A_STATUS, 4'd0);
+        rdt(A_STATUS);
+        check(rv[11:6] == 6'd0, "a STATUS write clears the slip count");
 
         // ==== Delta-sigma duty = integ[7:4] / 16 over 16 cycles.
         to_gear0_at_9a0();
@@ -286,21 +499,53 @@ module tb_mdll_ctrl;
             check(counts[k] == 25 || counts[k] == 26,
                   $sformatf("quantiser: k = %0d comes %0d times in a period (25 or 26)", k, counts[k]));
 
-        // ==== scramble_en = 0 holds k.
+        // ==== scramble_en (CTRL[0]): 0 holds k; a change drops lock and re-enters at gear 4.
+        check(lock && gear == 4'd0, "set-up: locked at gear 0");
+        wr(A_CTRL, 4'b0001, "L");
+        check(lock && gear == 4'd0, "a CTRL write that keeps scramble_en leaves lock and gear");
+        wr(A_CTRL, 4'b0000, "L");
+        rdall();
+        check(r[A_CTRL] == 12'h000, "CTRL reads scramble_en = 0");
         s0 = sel_nxt;
         l0 = dut.lfsr;
-        scramble_en = 1'b0;
+        run("L");
+        check(!lock && gear == 4'd4, "scramble_en 1 -> 0 while locked: lock dropped, gear 4");
         all_onehot = 1'b1;
         for (int i = 0; i < 20; i++) begin
             run((i % 2) ? "L" : "E");
             if (sel_nxt != s0 || dut.lfsr != l0) all_onehot = 1'b0;
         end
         check(all_onehot, "scramble_en = 0 holds k for 20 cycles");
-        scramble_en = 1'b1;
+        run({BAL16, BAL16, BAL16, BAL16});
+        check(lock && gear == 4'd0, "relocked with scrambling off");
+        wr(A_CTRL, 4'b0001, "L");
         run("L");
+        check(!lock && gear == 4'd4, "scramble_en 0 -> 1 while locked: lock dropped, gear 4");
         check(sel_nxt == 10'(1) << k_of(dut.lfsr) && dut.lfsr != l0, "scramble_en = 1 advances again");
+        reset_and_start();
+        wr(A_CTRL, 4'b0000, "L");
+        run("L");
+        check(gear == 4'd8, "a scramble_en change above gear 4 leaves the gear");
+        wr(A_CTRL, 4'b0001, "L");
 
-        // ==== sel_nxt frozen while slip; watchdog clr after four slips in a row.
+        // ==== DR-16: slip is presented after the REF edge it belongs to and held until sampled.
+        reset_and_start();
+        run("LE");
+        l0 = dut.lfsr;
+        s0 = sel_nxt;
+        slip = 1'b1;                                  // inj_latch held the REF edge just passed
+        early = 1'b1;
+        #2;
+        check(sel_nxt == s0 && dut.lfsr == l0, "slip raised after its edge: sel_nxt keeps the value of that edge");
+        @(posedge clk);
+        #1;
+        cycles++;
+        check(sel_nxt == s0 && dut.lfsr == l0, "sampled at the next edge: sel_nxt frozen, the LFSR held");
+        check(integ == 12'h900, "the slip counted as late at the next edge");
+        run("E");
+        check(dut.lfsr != l0 && sel_nxt == 10'(1) << k_of(dut.lfsr), "slip dropped: sel_nxt moves again");
+
+        // ==== Watchdog clr after four slips in a row.
         reset_and_start();
         run("LE");
         s0 = sel_nxt;
@@ -323,6 +568,148 @@ module tb_mdll_ctrl;
         check(clr == 1'b0, "slip run restarts after the watchdog: no clr after three more");
         run("S");
         check(clr == 1'b1, "four more slips: watchdog clr again");
+
+        // ==== Restart (CTRL[2]).
+        to_lock();
+        check(lock, "set-up: locked");
+        wr(A_START, 4'd9);
+        wr(A_CTRL, 4'b0101);
+        rdall();
+        check(r[A_CTRL] == 12'h005 && lock, "restart written: CTRL reads it pending for one cycle");
+        run("E");
+        check(state == S_SETTLE && bandn() == 9 && integ == 12'h000 && !lock && gear == 4'd8,
+              "restart: a new band search from the start band (9)");
+        rdall();
+        check(r[A_CTRL] == 12'h001, "the restart bit clears when the logic takes it");
+
+        // ==== Bad writes: unknown or read-only address, standby while searching.
+        rdall();
+        rv = r[A_START];
+        wr(3'd7, 4'hF);
+        rdall();
+        check(r[A_STATUS] >> 5 & 1, "a write to address 7 sets werr");
+        rdall();
+        check(r[A_START] == rv && r[A_CTRL] == 12'h001 && state == S_SETTLE, "a write to address 7 changes nothing");
+        wr(A_STATUS, 4'd0);
+        rdall();
+        check(!(r[A_STATUS] >> 5 & 1), "a STATUS write clears werr");
+        i0 = integ;
+        wr(A_INTEG, 4'hF);
+        rdall();
+        check((r[A_STATUS] >> 5 & 1) && integ == i0, "a write to the read-only INTEG sets werr, changes nothing");
+        wr(A_STATUS, 4'd0);
+        wr(A_CTRL, 4'b0011);
+        rdall();
+        check(!pdn && (r[A_STATUS] >> 5 & 1) && r[A_CTRL] == 12'h001,
+              "standby while searching: refused (pdn stays 0, werr set, CTRL standby reads 0)");
+        run(rep("E", 20));
+        check(!pdn && state != S_STBY, "the refused standby stays refused");
+        wr(A_STATUS, 4'd0);
+
+        // ==== Standby: pdn, codes, gear, delta-sigma and PRNG state kept; logic clock gated.
+        istar = 24.0 + 12.0 * 8 + 6.5;
+        reset_release(10);
+        plant(600, 1'b1);
+        plant(20, 1'b0);
+        check(lock && bandn() == 8, "set-up: locked in band 8");
+        wr(A_CTRL, 4'b0011);
+        check(pdn && clr && state == S_STBY && !lock, "standby: pdn = 1 at the write's edge, clr, state STBY, lock reads 0");
+        rdt(A_STATUS);
+        check(rv[4:2] == S_STBY, "STATUS reads state STBY");
+        i0 = integ; g0 = gear; b0 = bandn(); l0 = dut.lfsr; s0 = sel_nxt; d0 = dith; a0 = dut.acc;
+        ok = 1'b1;
+        for (int i = 0; i < 50; i++) begin
+            run((i % 3) ? "L" : "S");
+            if (integ != i0 || gear != g0 || bandn() != b0 || dut.lfsr != l0 || sel_nxt != s0
+                || dith != d0 || dut.acc != a0 || !pdn) ok = 1'b0;
+        end
+        check(ok, "50 cycles of standby: band, integ, gear, delta-sigma, LFSR and sel_nxt kept");
+        rdall();
+        check(r[A_INTEG] == i0 && r[A_BAND] == b0 && r[A_GEAR] == g0, "the register block reads the kept codes in standby");
+        wr(A_START, 4'd12);
+        rdall();
+        check(r[A_START] == 12'd12 && pdn, "the register block takes writes in standby (its clock runs)");
+        wr(A_START, 4'd10);
+        // Wake with a drift of 5 fine LSB (DR-6).
+        istar = istar + 5.0;
+        wr(A_CTRL, 4'b0001);                          // standby 0: pdn falls at this edge
+        check(!pdn && clr, "wake: pdn falls at the write's edge, clr holds");
+        n = 0;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(n == 6, $sformatf("wake: clr holds for %0d cycles from pdn falling (WAKE_WAIT = 6)", n));
+        check(state == S_TRACK && gear == 4'd8 && integ == i0 && bandn() == b0,
+              "wake: tracking at gear 8 from the kept codes");
+        plant(200, 1'b1);
+        check(lock && bandn() == 8, $sformatf("relock after a 5-LSB drift in %0d cycles after the wake wait (%0d from pdn falling; budget 36)",
+                                                ncyc, ncyc + 6));
+        $display("note: wake with a 5-LSB drift: lock %0d cycles from pdn falling", ncyc + 6);
+        check(ncyc + 6 <= 48, "relock within the 48-cycle limit");
+        // Restart written in standby: the wake wait, then a band search from the start band.
+        wr(A_CTRL, 4'b0011);
+        check(pdn, "set-up: standby again");
+        wr(A_CTRL, 4'b0111);
+        rdall();
+        check(!pdn && clr && (r[A_STATUS] >> 5 & 1), "restart with standby = 1 in standby: wakes, the standby bit ignored, werr");
+        run(rep("E", 4));
+        check(clr && state == S_WAKE, "restart from standby: clr through the wake wait");
+        run("EE");
+        check(!clr && state == S_SETTLE && bandn() == 10 && integ == 12'h000,
+              "restart from standby: the band search from the start band after the wake wait");
+        wr(A_STATUS, 4'd0);
+
+        // ==== The reference disappears for 100 cycles.
+        istar = 24.0 + 12.0 * 8 + 6.5;
+        reset_release(10);
+        plant(600, 1'b1);
+        plant(20, 1'b0);
+        check(lock, "set-up: locked");
+        i0 = integ; g0 = gear; b0 = bandn(); l0 = dut.lfsr;
+        clk_run = 1'b0;
+        #(100 * T_REF);
+        check(integ == i0 && gear == g0 && bandn() == b0 && dut.lfsr == l0 && lock,
+              "no REF for 100 cycles: every state held (the logic runs on REF)");
+        clk_run = 1'b1;
+        @(posedge clk);
+        #1;
+        plant(100, 1'b0);
+        check(lock && bandn() == 8, "REF back, same line: lock holds");
+        // Back at another frequency: the detector reads late for good (a slower reference's line is
+        // 30 % fast); loss of lock, 64 cycles of lol, a new search finds the new band.
+        clk_run = 1'b0;
+        #(100 * T_REF);
+        clk_run = 1'b1;
+        @(posedge clk);
+        #1;
+        istar = 24.0 + 12.0 * 12 + 6.5;
+        n = 0;
+        while (!lol && n < 100) begin plant(1, 1'b0); n++; end
+        check(lol && !lock, $sformatf("REF back at another frequency: lol after %0d cycles", n));
+        n = 0;
+        while (state != S_SETTLE && n < 100) begin plant(1, 1'b0); n++; end
+        check(n == 64, $sformatf("lol for 64 cycles restarts the band search (after %0d)", n));
+        plant(600, 1'b1);
+        check(lock && bandn() == 12, $sformatf("relocked in band %0d (lock band 12) %0d cycles after the restart",
+                                                bandn(), ncyc));
+
+        // ==== Reference steps (DR-8): 75 -> 50 MHz and back, as a step of the line model's lock point
+        // (lock band 12 -> 4 -> 12) with REF running; start band 15.
+        wr(A_START, 4'd15);
+        foreach (counts[i]) counts[i] = 0;
+        for (int k = 0; k < 2; k++) begin
+            istar = 24.0 + 12.0 * (k == 0 ? 4 : 12) + 6.5;
+            n = 0;
+            while (!lol && n < 200) begin plant(1, 1'b0); n++; end
+            m = 0;
+            while (state != S_SETTLE && m < 200) begin plant(1, 1'b0); m++; end
+            n = n + m;
+            plant(600, 1'b1);
+            check(lock && bandn() == (k == 0 ? 4 : 12),
+                  $sformatf("reference step to lock band %0d: relocked in band %0d", k == 0 ? 4 : 12, bandn()));
+            check(ncyc <= 400, $sformatf("reference step: lock %0d cycles after the new search (cold-lock limit 400)", ncyc));
+            $display("note: reference step to lock band %0d: lol and restart after %0d cycles, lock %0d cycles after the restart",
+                     k == 0 ? 4 : 12, n, ncyc);
+            plant(40, 1'b0);
+        end
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
