@@ -5,10 +5,19 @@
 * idac rows and the model (bias time constant, fine LSB). No models, temperature or seed here.
 * Prints (name = number): i_min_ua i_max_ua span i_n<k>_f0_ua i_n<k>_f15_ua band_step_err_pct
 * fine_span_units fine_lsb_ua fine_lsb_per_iu12 fine_dnl_lsb power_uw vbp_copy_pct tau_ns settle_ns
-* settle_dn_ns tau_dith_ns dith_step_lsb dith_mean_err_pct dith_ripple_lsb wake_ns standby_uw
+* settle_dn_ns tau_dith_ns dith_step_lsb dith_mean_err_pct dith_ripple_lsb wake_ns standby_uw;
+* at band 8, F = 8 (the loop near 500 MHz at tt): i_b8_f8_ua vbn_b8_f8_v vbp_b8_f8_v vbp_copy_b8_pct
+* copy_headroom_b8_v dith_headroom_b8_v ibias_pin_v iref_pct; at band 15, F = 15: vbn_top_v
+* vsg_vbp_top_v vx_dith_top_v copy_headroom_top_v dith_headroom_top_v. A headroom is V_DS - V_DSAT
+* of the VBP copy nfet (drain VBP) or of the dither filter's output pfet (X to VBN); below 0 the
+* device is in triode. iref_pct: the reference diode's current as % of IBIAS.
+* tau_ns: the bias settling time constant (63 % of the current step) after band 7 -> 8 at F = 8,
+* with the load below; tau_dith_ns: the dither unit's filtered step. Both at every corner (DR-14,
+* DR-25: tau <= 1 T_ref at 75 MHz, 13.3 ns).
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS {ibias_ua*1u}
+.csparam ibc={ibias_ua*1u}
 * digital inputs: level = vdd * (static code + transient steps); statics are altered in .control
 Bb0 BAND0 0 V=v(VDD)*(v(cb0))
 Bb1 BAND1 0 V=v(VDD)*(v(cb1))
@@ -114,6 +123,45 @@ while n < 16
     let pw = -i(vdd) * v(vdd) * 1e6
     let ivbp = @m.xidac.xout.xm4.msky130_fd_pr__pfet_01v8[id]
     let vbpcopy = 100 * abs(ivbp) / it[n]
+    * headroom at the top code: the VBP copy nfet (drain VBP) and the dither filter's output
+    * pfet (source X, drain VBN), each as V_DS minus its own V_DSAT (negative: triode)
+    let hcp = v(vbp) - @m.xidac.xout.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+    let hdf = v(xidac.xd.x) - v(vbn) - abs(@m.xidac.xd.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+    let vbnt = v(vbn)
+    let vsgt = v(vdd) - v(vbp)
+    let vxt = v(xidac.xd.x)
+    echo "vbn_top_v = $&vbnt"
+    echo "vsg_vbp_top_v = $&vsgt"
+    echo "vx_dith_top_v = $&vxt"
+    echo "copy_headroom_top_v = $&hcp"
+    echo "dith_headroom_top_v = $&hdf"
+  end
+  if n eq 8
+    * the loop's operating point near 500 MHz: band 8, mid fine code (F = 8); the cell bench holds
+    * VBN at this value
+    alter vcf0 dc = 0
+    alter vcf1 dc = 0
+    alter vcf2 dc = 0
+    op
+    let i8 = i(v.xidac.vmeas_i) * 1e6
+    let vbn8 = v(vbn)
+    let vbp8 = v(vbp)
+    let ivbp8 = abs(@m.xidac.xout.xm4.msky130_fd_pr__pfet_01v8[id]) * 1e6
+    let cp8 = 100 * ivbp8 / i8
+    let hcp8 = v(vbp) - @m.xidac.xout.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+    let hdf8 = v(xidac.xd.x) - v(vbn) - abs(@m.xidac.xd.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+    echo "i_b8_f8_ua = $&i8"
+    echo "vbn_b8_f8_v = $&vbn8"
+    echo "vbp_b8_f8_v = $&vbp8"
+    echo "vbp_copy_b8_pct = $&cp8"
+    echo "copy_headroom_b8_v = $&hcp8"
+    echo "dith_headroom_b8_v = $&hdf8"
+    * the reference input: the IBIAS pin's voltage and the share of IBIAS that reaches the
+    * reference diode (the rest is lost where the pin's switch runs out of gate drive)
+    let vpin = v(ibias)
+    let iref = 100 * @m.xidac.xref.xm6.msky130_fd_pr__nfet_01v8[id] / ibc
+    echo "ibias_pin_v = $&vpin"
+    echo "iref_pct = $&iref"
   end
   let n = n + 1
 end

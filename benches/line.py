@@ -51,12 +51,15 @@ F = 0; 8.68 to 8.82 mV/ps over the 32 points, not ordered by the starve current)
 Intervals (`line_taps` only): ngspice picks the point nearest 500 MHz from its own measurements, then
 runs eleven reference cycles of 16 ns (k = 0, then 0..9; REF every 16 ns, SEL_NXT changes 1 ns after
 each REF) with the same ideal retimer; the last ten are measured.
-Accuracy: trapezoidal, step bounded by the truncation error (trtol = 1) and by TMAX_TUNE (sweep,
-both benches) and TMAX_SEQ (interval run): see the comment at TMAX_TUNE. KLU. Each code's DC solution
-comes from ngspice's default solver: a run with ten spice3 gmin steps instead (noopiter gminsteps=10,
-about 100 Newton iterations against 330 to 2800) moved f by up to 0.13 % (band 12, F = 15) and the
-overlaps by up to 3.4 points at the same step settings (tt, helper runs h5/ref_taps and h5/new_line50),
-so it was not kept until the sweep is checked against a tighter reference.
+Accuracy: trapezoidal, step bounded by the truncation error (trtol = 1) and by TMAX_TUNE (`line`)
+or TMAX_SLEW and TMAX_SEQ (`line_taps`): see the comment at TMAX_TUNE. KLU. `line` starts each
+code's DC solution with ngspice's direct Newton, then ten spice3 gmin steps (gminsteps=10) where it
+fails, then source stepping where those fail. ngspice's default (dynamic, then true gmin stepping)
+failed at tt, -40 C, 1.71 V for every code tried and fell to source stepping: 3500 to 6000 Newton
+iterations a code against 160 to 175 (helper runs h_line/exp/op1 and op2). The two end at points
+that differ within the Newton tolerance (IBIAS, 0.22 V above vdd there, by up to 1 mV): against a
+reltol = 1e-6 solution, source stepping left VBN up to 7e-5 V off, ten gmin steps 6e-7 V.
+`line_taps` (tt only) keeps the default DC start and reltol 1e-3: not re-checked with these.
 
 Exits non-zero when a simulation fails or a figure cannot be measured; never prints a stand-in.
 """
@@ -84,17 +87,25 @@ K_SEQ = [0] + list(range(10))   # injection cell of each cycle of the interval r
 F_TARGET = 500e6
 D_RST = 0.15e-9         # ideal retimer: PH7 (PH4) rising to RST_RING (BRST) rising (architecture 2: d_rs)
 W_RST = 0.3e-9          # its fixed width (architecture 2: w)
-# Step bounds, from the first build's convergence check against tmax = 2 ps, reltol = 1e-5: 50 ps at
-# reltol 1e-3 puts 8 td within 1 ps (0.01 %) and gives the tap slews; 100 ps at reltol 1e-4 shifts
-# every interval alike by about 1 ps and each interval's deviation from their mean by < 0.4 ps.
-# The sweep keeps 50 ps and trtol = 1 in both benches. A band is only 2.5 to 11 % of f wide, so
-# 0.5 points of band_overlap need the f of neighbouring points to agree within 0.013 to 0.055 %, and
-# a looser step does not move all points alike (tt, second cut, runs h5/exp and
-# h5/new_line against h5/ref_taps): 100 ps moved f by +0.09 to +0.23 % (three points), 150 ps with
-# trtol = 2 by -0.12 to +0.70 % over the 32 points and the overlaps by up to 13 points, 200 ps with
-# trtol = 7 by up to -1.8 %. Cost: at trtol = 1 the truncation error, not tmax, sets most steps
-# (band 15, F = 15: 2190 Newton iterations at 50 ps, 2160 at 100 ps, 1960 at 200 ps).
-TMAX_TUNE, TRTOL_TUNE, RELTOL_TUNE, STOP_TUNE = "50p", 1, 1e-3, 0.55    # the sweep (both benches)
+# Step bounds. The first build's check against tmax = 2 ps, reltol = 1e-5 set 50 ps for the tap slews
+# and 100 ps at reltol 1e-4 for the interval run (every interval shifted alike by about 1 ps, each
+# one's deviation from their mean by < 0.4 ps). A band is only 1.7 to 11 % of f wide, so 0.5 points
+# of band_overlap need the f of neighbouring points to agree within 0.01 to 0.05 %: what counts is
+# the error that differs from point to point. At reltol 1e-3 the Newton tolerance scatters f: the
+# old sweep (50 ps, reltol 1e-3, default DC start) put f -0.05 to +0.10 % off a 10 ps, reltol 1e-4
+# reference over bands 0 to 5 and the overlaps -0.8 to +0.6 points (tt, -40 C, 1.71 V, helper runs
+# h_line/base_tt_m40 against h_line/ref_tt_m40), and 100 ps moved f by up to +0.25 % against 50 ps
+# (h_line/exp/t1; earlier, h5/new_line: the overlaps by up to 13 points). At reltol 1e-4 the step
+# error moves neighbouring points alike: 100 ps put f +0.004 to +0.036 % off that reference over
+# the 32 points and the overlaps within 0.12 points (h_line/new_tt_m40); at ss_hot, 105 C, 1.71 V,
+# bands 5 and 6, against 25 ps, 100 ps +0.015 to +0.022 % and 50 ps +0.001 to +0.005 %
+# (h_line/new100_ss_105, h_line/new_ss_105, h_line/refh_ss_105_b5). But reltol 1e-4 costs 24 to
+# 25 CPU minutes a point under load (those two runs), about 300 for the twelve points, more than the
+# whole CI run's budget; so the sweep keeps reltol 1e-3 for now, with the gmin-step DC start (about
+# half the Newton iterations of the default at -40 C), and its figures carry that scatter: f about
+# +-0.1 %, the overlaps about +-0.8 points (the rows' margins: band_overlap 15.5 % and more against
+# 10, f_high at tt nominal 0.8 % above 600 MHz).
+TMAX_TUNE, TRTOL_TUNE, RELTOL_TUNE, STOP_TUNE = "50p", 1, 1e-3, 0.55    # the sweep (`line`)
 TMAX_SLEW, TRTOL_SLEW, RELTOL_SLEW, STOP_SLEW = "50p", 1, 1e-3, 0.85   # the sweep with taps (line_taps)
 TMAX_SEQ, TRTOL_SEQ, RELTOL_SEQ = "100p", 1, 1e-4                      # interval run (line_taps)
 
@@ -235,8 +246,9 @@ def control(rundir, vdd, taps):
     vecs = saved_vectors(taps)
     tmax, trtol, reltol, stop = ((TMAX_SLEW, TRTOL_SLEW, RELTOL_SLEW, STOP_SLEW) if taps else
                                  (TMAX_TUNE, TRTOL_TUNE, RELTOL_TUNE, STOP_TUNE))
+    dc = "" if taps else " gminsteps=10"      # DC start: see Accuracy in the docstring
     c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-         "option numdgt=12", f"option reltol={reltol} trtol={trtol}",
+         "option numdgt=12", f"option reltol={reltol} trtol={trtol}{dc}",
          "save " + " ".join(vecs),
          "set best_err = 1e12", "set best_n = -1", "set best_f = -1",
          f"stop when v(PH9) > {stop * vdd:.4g}"]

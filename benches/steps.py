@@ -7,20 +7,30 @@ Circuit: idac + rotor + matrix + retimer + inj_latch, the code fixed at band N_B
 (100 ps edges) and SEL_NXT (one-hot, changing 1 ns after each REF edge, as the logic's flip-flops do);
 CLR high for the first 2 ns (banks transparent, ring and INJ clear).
 
-Stage 1 (the line bench's circuit, ideal retimer): 8 td at band N_BAND and N_BAND+1, F = 0 (the band
-step is d = 8td(N)/8td(N+1) - 1). This 8 td comes from one injection after a DC start; the repeating
-cycles of stage 2 run about 1.7 % faster at tt (stage 2's PH9 - PH1(n+1) of part A is about -277 ps),
-so the "locked" period of parts A and S is that much long, and part B's x = 0.1 is not late.
+Stage 1 (the line bench's circuit, ideal retimer): 8 td of one injection after a DC start at band
+N_BAND and N_BAND+1, F = 0 (the band step is d = 8td(N)/8td(N+1) - 1). The repeating line runs faster
+than one injection after a DC start (about 1.7 % at tt, band 8), so the locked period comes from a
+calibration run: CYC_CAL cycles of the full circuit at the one-shot period; the lock offset of cycle n
+is PH1(n) - PH9(n-1) (REF comes that much late; the ring starts again at each injection, so REF that
+much earlier moves INJ, the injected edge and PH1 with it), and T_lock = the one-shot period less the
+mean offset of cycles 2.. (the first two carry the bias settling after the DC start).
 Stage 2, one transient at band N_BAND:
-  A. T_ref = 8 td(N) (the line locked), 11 cycles: k steps through every k'-k = 0..9 once.
+  A. T_ref = T_lock (the line locked), 11 cycles: k steps through every k'-k = 0..9 once.
   S. an isolated slip: one REF comes 1.5 td early (the line 1.5 td late for that one edge), so it lands
      in the busy ring and is held; the REFs around it stay on the 8 td grid (CYC_S cycles after it).
   B. the line too slow by x of a band step, T_ref = 8 td / (1 + x d), x = 0.1, 0.5, 0.9,
      each (three cycles), k pseudo-random. At x = 0.9 REF lands close to the ring reset.
-The reset margins at lock at 400 and 600 MHz (a third stage, one short locked run at each) are not
-measured: that run stopped with "timestep too small" on a bank latch output at band 13 at tt (with
-reltol 1e-3 and trtol 7, and with gear integration, alike); it is on the pending list.
-Figures (`name = number`; a test passes at 0 bad cycles):
+
+`--margins` (bench `margins`, every corner): the reset margins at lock (DR-15, DR-22) at the line's
+fastest point TOP (band 15, F = 15: 600 MHz or more where the line reaches it) and at LOW (band 4,
+F = 0, about 400 MHz at tt): per point a one-shot period (stage 1's circuit), then CYC_M cycles of the
+full circuit at that period, k pseudo-random; each margin of cycles 2.. less that cycle's lock offset.
+Prints f_{top,low}_mhz (at lock), lock_offset_{top,low}_ps, reset_margin_cell_{top,low}_ns,
+reset_margin_latch_{top,low}_ns, reset_margin_cell_min_ns, reset_margin_latch_min_ns, and over both
+runs inj_high_at_reset, reset_edges and slips_on_time (every REF there is on time).
+
+Figures of the default run (`name = number`; a test passes at 0 bad cycles):
+  t8td_oneshot_ns, t8td_ns   8 td of stage 1's one injection, and T_lock from the calibration run
   dr1_bad_cycles   cycles in which the branch that fires is not b = k+5, or PH7 does not follow
                    B[b][1] (through its matrix gate) within 0.3 ns (DR-1)
   dr2_bad_cycles   cycles without exactly one INJ, one PH1, one PH7 and one RST_RING (DR-2)
@@ -31,11 +41,11 @@ Figures (`name = number`; a test passes at 0 bad cycles):
                    bad = a decision that reads early (DR-5)
   dr5_lost_ref     REF edges without an INJ edge
   reset_margin_cell_ns    least over part A's cycles 2.. of: the injected edge at ring cell k' (its
-                   inj_mux output rising through vdd/2) minus RST_RING falling through vdd/2 before it
-                   (DR-15), at band N_BAND, F = 0 (about 480 MHz) and the period of stage 1 (see above:
-                   REF about 0.28 ns later than at true lock, so this margin reads that much high)
-  reset_margin_latch_ns   least over the same cycles of REF rising minus RST_RING rising before it: the
-                   end of the latch's blocking (DR-22); the loop bench measures it at true lock
+                   inj_mux output rising through vdd/2) minus RST_RING falling through vdd/2 before it,
+                   less the cycle's lock offset (DR-15), at band N_BAND, F = 0 (about 480 MHz at tt)
+  reset_margin_latch_ns   least over the same cycles of REF rising minus RST_RING rising before it, less
+                   the lock offset: the end of the latch's blocking (DR-22)
+  lock_offset_a_max_ps    the largest |lock offset| in those cycles (how far from lock part A ran)
   inj_high_at_reset   RST_RING rising edges at which INJ is at or above 0.1 V (DR-23)
   reset_edges      RST_RING rising edges checked for it
   slips_on_time    SLIP flags for REF edges on time (part A, part S but its early edge)
@@ -58,6 +68,12 @@ import line  # noqa: E402  (the line bench: circuit pieces, runner and edge help
 from line import ROOT, edges, pwl, instance  # noqa: E402
 
 N_BAND = 8                       # band of the test, F = 0 (about 480 MHz at tt)
+TOP = (15, 15)                   # `--margins`: the line's fastest point (600 MHz or more where the line reaches it)
+LOW = (4, 0)                     # `--margins`: about 400 MHz at tt
+CYC_CAL = 4                      # calibration run: cycles at the one-shot period; offsets of cycles 2..
+CYC_M = 6                        # `--margins`: cycles a run; margins over cycles 2..
+K_M = [4, 1, 8, 5, 0, 6, 3, 9, 2, 7]                     # pseudo-random k of those runs
+RELTOL_FAST = "1e-3"             # calibration and margins runs (ns-scale figures, 10 ps is ample)
 T_FIRST = 4e-9                   # first REF edge
 DIFFS_A = [1, 0, 2, 9, 3, 8, 4, 7, 5, 6]      # k'-k of part A, every value once
 X_B = [0.1, 0.5, 0.9]
@@ -70,9 +86,8 @@ TMAX = "100p"                    # reltol 1e-4: INJ -> PH1 deviations within abo
 BLOCKS = ["spice/idac.spice", "spice/rotor.spice", "spice/matrix.spice", "spice/retimer.spice"]
 
 
-def stage1(header, netlist, rundir, vdd):
-    """8 td at (N_BAND, 0) and (N_BAND+1, 0) with the line bench's circuit."""
-    pts = [(N_BAND, 0), (N_BAND + 1, 0)]
+def stage1(header, netlist, rundir, vdd, pts):
+    """8 td of one injection after a DC start at each (band, F), with the line bench's circuit."""
     c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          "option numdgt=12", "option reltol=1e-3", f"stop when v(PH9) > {0.85 * vdd:.4g}"]
     for n, f in pts:
@@ -110,7 +125,7 @@ def schedule(t8, step):
     return refs, ks, part
 
 
-def circuit(header, netlist, refs, ks):
+def circuit(header, netlist, refs, ks, band, fine):
     R = [f"R{i}" for i in range(10)]
     B = [f"B{i}_{m}" for i in range(10) for m in (1, 2, 3)]
     nets = set(R + B + [f"{p}{i}" for p in ("A", "AB", "BB", "BBB", "SEL_NXT") for i in range(10)]
@@ -132,8 +147,8 @@ def circuit(header, netlist, refs, ks):
           "Xinj REF PH2 RST_RING CLR INJ SLIP VDD VSS inj_latch",
           "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
           "VDITH DITH 0 0", "VPDN PDN 0 0"]
-    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < N_BAND else "0") for i in range(15)]
-    s += [f"VFINE{i} FINE{i} 0 0" for i in range(4)]
+    s += [f"VBAND{i} BAND{i} 0 " + ("{vdd}" if i < band else "0") for i in range(15)]
+    s += [f"VFINE{i} FINE{i} 0 " + ("{vdd}" if (fine >> i) & 1 else "0") for i in range(4)]
     ref = [(0.0, 0)]
     for t in refs:
         ref += [(t, 0), (t + 100e-12, 1), (t + 2e-9, 1), (t + 2.1e-9, 0)]
@@ -146,7 +161,10 @@ def circuit(header, netlist, refs, ks):
             t = refs[n] + 1e-9
             seq += [(t, int(ks[n] == i)), (t + 50e-12, int(ks[n + 1] == i))]
         s += [f"Vsel{i} sell{i} 0 {pwl(seq)}", f"ESEL{i} SEL_NXT{i} 0 sell{i} 0 {{vdd}}"]
-    s += [".options method=trap trtol=1 klu"]
+    # rshunt: 1 Tohm from every node to ground (at most 1.8 pA, against uA in every driven node).
+    # Without it the locked runs at band 13 stopped with "timestep too small" on a bank latch output
+    # (bb4, a7) while every node moved smoothly (lead's folder m600, runs a and b against e).
+    s += [".options method=trap trtol=1 klu rshunt=1e12"]
     return s
 
 
@@ -155,14 +173,14 @@ VECS = (["v(REF)", "v(INJ)", "v(SLIP)", "v(RST_RING)"] + [f"v(PH{j})" for j in r
         + [f"v(xrot.ri{i})" for i in range(10)])
 
 
-def transient(name, header, netlist, rundir, refs, ks, t8):
+def transient(name, header, netlist, rundir, refs, ks, t8, band=N_BAND, fine=0, reltol="1e-4"):
     """One transient of the full circuit; the wrdata columns as a dict of lower-case names."""
     tstop = refs[-1] + 1.3 * t8 + 2e-9
     c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-         "option numdgt=12", "option reltol=1e-4", f"tran {TMAX} {tstop:.6g}",
+         "option numdgt=12", f"option reltol={reltol}", f"tran {TMAX} {tstop:.6g}",
          f"wrdata {rundir / (name + '.txt')} " + " ".join(VECS), "quit", ".endc", ".end"]
     deck = rundir / (name + ".sp")
-    deck.write_text("\n".join(circuit(header, netlist, refs, ks) + c) + "\n")
+    deck.write_text("\n".join(circuit(header, netlist, refs, ks, band, fine) + c) + "\n")
     line.run(deck)
     d = edges.load_wrdata(rundir / (name + ".txt"))
     return d["time"], {k.lower(): x for k, x in d.items()}
@@ -201,17 +219,86 @@ def inj_high_at_reset(t, v, vdd):
     return int(np.sum(np.interp(rr, t, v["v(inj)"]) >= INJ_LOW)), len(rr)
 
 
-def margins(t, v, refs, injs, ks, vdd):
-    """Least cell and latch reset margins (s) over the given cycles (their REF and INJ edges, k)."""
+def lock_offsets(t, v, injs, vdd):
+    """PH1(n) - PH9(n-1) for n = 1.. (s): how much earlier REF n would come at lock. The ring starts
+    again at each injection, so REF that much earlier moves INJ, the injected edge and PH1 of cycle n
+    by the same amount and leaves the ring reset of cycle n-1 where it is."""
+    p1 = crossings(t, v, "ph1", vdd, "rise")
+    p9 = crossings(t, v, "ph9", vdd, "rise")
+    if not p9.size:
+        raise ValueError("no PH9 edge")
+    off = [np.nan]
+    for i in injs[1:]:
+        a = first_after(p1, i - 50e-12)
+        off.append(a - p9[np.argmin(np.abs(p9 - a))])
+    return np.array(off)
+
+
+def margins(t, v, refs, injs, ks, offs, vdd):
+    """Least cell and latch reset margins (s) over the given cycles (their REF and INJ edges, k),
+    each less its cycle's lock offset: the margins at lock (a REF that comes late by the offset
+    lengthens both by as much)."""
     rr = crossings(t, v, "rst_ring", vdd, "rise")
     rf = crossings(t, v, "rst_ring", vdd, "fall")
     cell, latch = [], []
-    for r, i, k in zip(refs, injs, ks):
+    for r, i, k, o in zip(refs, injs, ks, offs):
         ri = crossings(t, v, f"xrot.ri{k}", vdd, "rise")
         edge = first_after(ri, i - 50e-12)
-        cell.append(edge - last_before(rf, edge))
-        latch.append(r - last_before(rr, r))
+        cell.append(edge - last_before(rf, edge) - o)
+        latch.append(r - last_before(rr, r) - o)
     return min(cell), min(latch)
+
+
+def locked_run(name, header, netlist, rundir, vdd, t8, band, fine, ncyc):
+    """ncyc cycles at the period t8 (k pseudo-random) at (band, fine), reltol RELTOL_FAST; returns the
+    run, its REF and INJ edges, k of each cycle and the lock offsets."""
+    ks = [K_M[n % len(K_M)] for n in range(ncyc)]
+    refs = T_FIRST + t8 * np.arange(ncyc)
+    t, v = transient(name, header, netlist, rundir, refs, ks, t8, band, fine, RELTOL_FAST)
+    ref = crossings(t, v, "ref", vdd, "rise")
+    inj = crossings(t, v, "inj", vdd, "rise")
+    if len(ref) != ncyc or len(inj) != ncyc:
+        raise ValueError(f"{name}: {len(ref)} REF and {len(inj)} INJ edges for {ncyc} cycles")
+    return t, v, ref, inj, ks, lock_offsets(t, v, inj, vdd)
+
+
+def main_margins(header, netlist, rundir, vdd, start):
+    """`--margins`: the reset margins at lock at the line's fastest point and near 400 MHz."""
+    try:
+        t8s = stage1(header, netlist, rundir, vdd, [TOP, LOW])
+    except (RuntimeError, ValueError) as e:
+        print(f"steps.py: one-shot periods: {e}", file=sys.stderr)
+        return 1
+    cells, latches, inj_hi, nrst, slips = [], [], 0, 0, 0
+    for tag, (band, fine), t8 in (("top", TOP, t8s[0]), ("low", LOW, t8s[1])):
+        try:
+            t, v, ref, inj, ks, off = locked_run(f"steps_m_{tag}", header, netlist, rundir, vdd,
+                                                 t8, band, fine, CYC_M)
+            cyc = range(2, CYC_M)
+            cell, latch = margins(t, v, [ref[n] for n in cyc], [inj[n] for n in cyc],
+                                  [ks[n] for n in cyc], [off[n] for n in cyc], vdd)
+            hi, nr = inj_high_at_reset(t, v, vdd)
+        except (RuntimeError, ValueError) as e:
+            print(f"steps.py: margins run {tag}: {e}", file=sys.stderr)
+            return 1
+        o = np.mean(off[2:])
+        print(f"f_{tag}_mhz = {8 / (t8 - o) / 1e6:.2f}")
+        print(f"lock_offset_{tag}_ps = {o * 1e12:.1f}")
+        print(f"reset_margin_cell_{tag}_ns = {cell * 1e9:.4f}")
+        print(f"reset_margin_latch_{tag}_ns = {latch * 1e9:.4f}")
+        cells.append(cell)
+        latches.append(latch)
+        inj_hi += hi
+        nrst += nr
+        slips += sum(slip_flag(t, v, ref[n], vdd) for n in range(1, CYC_M))
+        print(f"steps.py: margins run {tag} (band {band}, F = {fine}) done at "
+              f"{time.time() - start:.0f} s", file=sys.stderr)
+    print(f"reset_margin_cell_min_ns = {min(cells) * 1e9:.4f}")
+    print(f"reset_margin_latch_min_ns = {min(latches) * 1e9:.4f}")
+    print(f"inj_high_at_reset = {inj_hi}")
+    print(f"reset_edges = {nrst}")
+    print(f"slips_on_time = {slips}")
+    return 0
 
 
 def main():
@@ -226,14 +313,24 @@ def main():
         return 2
     rundir.mkdir(parents=True, exist_ok=True)
     start = time.time()
+    if sys.argv[1:] == ["--margins"]:
+        return main_margins(header, netlist, rundir, vdd, start)
+    if sys.argv[1:]:
+        print(f"steps.py: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 2
     try:
-        t8, t8n = stage1(header, netlist, rundir, vdd)
+        t8_1, t8n = stage1(header, netlist, rundir, vdd, [(N_BAND, 0), (N_BAND + 1, 0)])
+        _, _, _, _, _, off = locked_run("steps_cal", header, netlist, rundir, vdd, t8_1, N_BAND, 0,
+                                        CYC_CAL)
     except (RuntimeError, ValueError) as e:
         print(f"steps.py: stage 1: {e}", file=sys.stderr)
         return 1
-    step = t8 / t8n - 1
+    step = t8_1 / t8n - 1
+    t8 = t8_1 - np.mean(off[2:])
+    print(f"t8td_oneshot_ns = {t8_1 * 1e9:.4f}")
     print(f"t8td_ns = {t8 * 1e9:.4f}")
     print(f"band_step_pct = {step * 100:.3f}")
+    print(f"steps.py: stage 1 done at {time.time() - start:.0f} s", file=sys.stderr)
     refs, ks, part = schedule(t8, step)
     try:
         t, v = transient("steps", header, netlist, rundir, refs, ks, t8)
@@ -348,11 +445,13 @@ def main():
     # DR-15, DR-22: reset margins in part A's cycles after the bias has settled (2..)
     part_a = [n for n in range(2, ncyc) if part[n] == "A"]
     try:
+        off = lock_offsets(t, v, inj, vdd)
         cell, latch = margins(t, v, [ref[n] for n in part_a], [inj[n] for n in part_a],
-                              [ks[n] for n in part_a], vdd)
+                              [ks[n] for n in part_a], [off[n] for n in part_a], vdd)
     except ValueError as e:
         print(f"steps.py: reset margins: {e}", file=sys.stderr)
         return 1
+    print(f"lock_offset_a_max_ps = {np.max(np.abs(off[part_a])) * 1e12:.1f}")
     print(f"reset_margin_cell_ns = {cell * 1e9:.4f}")
     print(f"reset_margin_latch_ns = {latch * 1e9:.4f}")
     print(f"inj_high_at_reset = {inj_hi}")
