@@ -91,4 +91,6 @@ slips: the line too slow at band 8, each held edge flagged). It took 7893 s, pas
 minutes, and ended SIGNOFF FAIL: ff_cold ran all 200 cycles without lock (60 slips, 48.2 CPU minutes
 per 100 cycles), and the line bench's point at tt, -40 C, 1.71 V hit its 40-minute bound, so range_low
 and band_overlap had no value there (every other failing item was under a pending row). The loop bench now stops once no whole window can fit, and the
-line bench's bound is 90 minutes; no whole CI run has been made with them.
+line bench's bound is 90 minutes. With them, the CI of the submission at commit 104bd03 passed in
+4947 s (82 minutes), as the project's issue tracker records; its log is not kept on this machine, so
+its per-bench CPU minutes are not known.

@@ -14,8 +14,8 @@ What the blocks are and how they meet. The plan they follow is the project's arc
 - Bias: `VBN` is the gate voltage of a diode-connected `nfet_01v8 W=4 L=2`, `VBP` that of a
   diode-connected `pfet_01v8 W=8 L=2` fed by a copy of I. That pfet needs about 1.6 V of VSG at 40 uA,
   so the copy runs in triode and VBP carries 64 to 78 % of I (idac bench, three corners). A starve nfet
-  carries about I; a starve pfet (only half_cell's re-arm uses one) about 0.7 I. With a quarter of I
-  on VBP the half_cell did not re-arm within PH1's low time (combiner bench: 39 % duty). `IBIAS` is a 10 uA current that flows into the idac's
+  carries about I. No block uses VBP now (the rotor's cells and the combiner's
+  half_cells are starved on VBN only); the idac still makes it. `IBIAS` is a 10 uA current that flows into the idac's
   `IBIAS` pin from the host (in benches: `Ibias VDD IBIAS {ibias_ua*1u}`).
 - Wire loads of undrawn nets (0.15 fF/um): taps R and B 7.5 fF (in rotor), PH nets 22.5 fF (in
   matrix), INJ 30 fF and the bias nets 45 fF (in the top level).
@@ -49,18 +49,27 @@ at the next REF edge, with EARLY of the same comparison, and counts it as late.
   cell whose input falls (the ring reset at 7 td pulls R[b] low) therefore keeps its edge, and
   PH8, PH9 still rise (second review, case 2). The branch has its own reset, BRST, at PH4 of the next
   cycle, with bank B loaded in the same pulse. The rising output edge is the only one that carries
-  timing, so the starve pfet of the plan has no job in dly_cell: dly_cell has no VBP port. half_cell
-  keeps both edges starved, since it must re-arm between edges.
-- **The band is a parameter of the logic** (`BAND`, the loop bench's `--band`, 8 at tt) until the
-  band search is built.
+  timing, so the starve pfet of the plan has no job in dly_cell: dly_cell has no VBP port.
+- **The combiner's half_cell is a one-shot replica of dly_cell** (DR-20): dly_cell's own circuit with
+  every discharge-path device doubled (2I from the same VBN, so it times half a td), reset by its
+  pulse_gen from its own output until its PH falls, so it re-arms within the pulse whatever PH's low
+  time. Both output edges pass the same kind of path (an edge pulse and an 8-input tree into the
+  output latch: PH sets it, the half_cell's output resets it), so the width follows the replica at
+  every corner.
+- **The loop bench starts the band search at band 10 at tt**, not 15 (architecture, section 5): the
+  full search from 15 adds about 5 x 14 cycles, which the CI run cannot hold at three corners yet.
+  The start-band register (default 15) takes it; ss_hot and ff_cold start at 15 and 8.
 - **Watchdog and frozen select in the logic** (second review, case 1): `sel_nxt` does not move while
   `slip` is high, and four slips in a row raise `clr` for one cycle.
 
 ## Logic to analog: the d_cosim vectors
-`rtl/mdll_cosim.sv` has one input vector `din[4:0] = {scramble_en, slip, early, rst_n, clk}` and one
-output vector `dout[48:0] = {integ[11:0], gear[3:0], lol, lock, clr, sel_nxt[9:0], dith, fine[3:0],
-band[14:0]}`; in the d_cosim instance line each vector's nodes are listed from its most significant
-bit. Bridges: inputs at vdd/2 with 1 ps delays, outputs with 50 ps edges, d_cosim delay 100 ps.
+`rtl/mdll_cosim.sv` has one input vector `din[11:0] = {wdata[3:0], addr[2:0], we, slip, early,
+rst_n, clk}` and one output vector `dout[60:0] = {rdata[11:0], state[2:0], pdn, integ[11:0], lol,
+lock, clr, sel_nxt[9:0], dith, fine[3:0], band[14:0]}`; in the d_cosim instance line each vector's
+nodes are listed from its most significant bit. Bridges: inputs at vdd/2 with 1 ps delays, outputs
+with 50 ps edges, d_cosim delay 100 ps. The register port writes on REF rising (`we`, `addr`,
+`wdata`); its map is in `rtl/mdll_ctrl.sv`'s header: ctrl (scramble_en, standby, restart), start
+band, status (lock, lol, state, write error, slip count), band, fine, integrator and gear readback.
 
 ## The first build's timing problem (fixed in the second build)
 At lock, the first build's RST_RING (PH7 + 0.22 ns, one half_cell wide) ended about 0.2 ns before

@@ -255,10 +255,57 @@ h1/vf, tt and ss_hot).
   Fix: the behavioural loop runs at band 7, as the first build's B0 did (run B2 locks at cycle 147).
 - **The steps bench's locked runs at band 13 stopped with "timestep too small"** on a bank latch output
   (A7, or BB4 with reltol 1e-3 and trtol 7) about 6 ns after the first REF edge; gear integration
-  stopped there too. Not traced. The runs (reset margins at 400 and 600 MHz) are out of the bench until
-  it is; the margins are taken from the band-8 cycles and from the loop's window (pending
-  `reset_margin_600`).
+  stopped there too. Cause: numerical, not the circuit: a run saving every node up to 11.70 ns showed
+  every node of that latch, its input and its enables moving smoothly at the failure time (lead's
+  folder m600, run c). Fix: `rshunt=1e12` (1 Tohm from every node to ground, at most 1.8 pA): the same
+  deck ran through all seven cycles (run e), and the margins runs (bench `margins`) use it at every
+  corner; so does the steps bench's main run.
 - **The steps bench's "locked" period is 1.7 % off.** Stage 1 times 8 td from one injection after a DC
   start; the repeating cycles of stage 2 run 1.7 % faster (2062.6 ps a cell against 2097.2), so the
-  late-line case x = 0.1 runs early and reads early (pending `dr5_late_line`). Not traced: the bench's
-  calibration, or a steady bias shift of a line that fires every cycle.
+  late-line case x = 0.1 runs early and reads early (pending `dr5_late_line`). Cause: the bench's
+  calibration: a line that fires every cycle is faster than one injection after a DC start. Fix: a
+  calibration run of four cycles of the full circuit at the one-shot period; the lock offset PH1(n) -
+  PH9(n-1) of cycles 2 and 3 gives the locked period (16.461 ns against the one-shot 16.778 at band 8,
+  tt: 1.9 %), and stage 2 runs at it. The reset margins are taken less each cycle's lock offset.
+
+## Combiner rebuild (DR-20)
+Runs: `signoff sim signoff/mdll.toml combiner --corner tt` (and ss_hot, ff_cold); trials in the
+helper folder build/h_comb.
+- **CLKOUT stuck high: end pulses died in the tree.** The half_cell's output stayed high only
+  0.16 ns, and each tree gate shortened the pulse (its timed edge is the slow one): the pulse reached
+  the last NOR 49 ps wide and the latch's reset never rose (trial dbg). Fix: the edge pulse's width
+  chain at L = 0.4 (about 0.4 ns), and the half_cell's reset delayed by two L = 0.5 inverters.
+- **Width too long with the replica alone.** +152 / +141 ps at tt (400 / 600 MHz), +176 / +189 ps at
+  ss_hot: duty 56 to 61 %. The half_cell's fixed delay beyond half a line cell's is 0.14 to 0.19 ns
+  (its restoring chain drives a light load, the line cell's a heavy one). Fix: an L = 0.32 inverter
+  pair in the start path takes the same fixed delay off: tt 50.1 to 50.5 %, ss_hot 50.0 to 51.0 %,
+  ff_cold 49.5 to 50.9 %.
+- **The replica drifted with bias.** With dly_cell's X capacitor (W = 1.37), half_cell delay - td/2
+  ran from -10 to +47 ps over 25 to 58 uA at tt: doubling the discharge path halves only the starved
+  ramp. Fix: the half_cell's X capacitor at W = 1.65 (83 to 93 ps over 25 to 70 uA at W = 1.6, flat at
+  1.7 at ss_hot and 1.6 at ff_cold).
+- **Bench windows wrong.** The last period's PH8 pulse fell outside the run, and the bench assumed a
+  latency under td/2 where it is 0.72 to 1.14 ns. Fix: the run goes 3 td past the last period, and
+  the pulses are found by the measured latency.
+
+## Line range at the corners (study on copies, not applied)
+- **The idac's reference collapses at ss, -40 C, 1.71 V.** The IBIAS series switch in idac_ref (an
+  nfet, W = 1, gate at VDD) has its source on the 0.79 V diode node and does not pass 9 uA with ss
+  cold thresholds: the IBIAS pin climbs to 2.50 V, above the 1.71 V supply, and every DAC current
+  runs 22 % low (13.4 to 40.6 uA against 17.1 to 52.0). This is most of range_high's 433.7 MHz there.
+  Fix found (not applied yet): a pfet (W = 2, L = 0.15, gate PDN) beside it keeps the pin at or
+  below 1.14 V with the currents right at every point (helper folder build/h_range, run r_idac_iref).
+
+## Cell mismatch and bias (DR-10, DR-25)
+Runs: `signoff sim signoff/mdll.toml cell --corner C` and `... idac --corner C`; studies on copies in
+the helper folder build/h_cell.
+- **The starve device was taken to set sigma(td).** DR-10's hand estimate and the architecture's
+  budget assume it; in the one-shot dly_cell the starve nfet carries about half of the variance at
+  tt and less at ss_hot (one-sigma Vt shifts device by device, checked against 60 Monte Carlo seeds:
+  0.52 % both ways). Cause: the kit's Vt mismatch at L = 0.15 is 2.4 to 2.6 times the area law, and
+  the input switch, both reset cuts and the second-stage nfet are in the timed path. A larger starve
+  alone does not reach 0.4 % and is worse at ss_hot (the switches then limit the discharge). Fix
+  proposed (copy v3b, 0.324 % at tt): a 6/3 starve with the switches and second-stage nfet doubled
+  and a longer first inverter; not applied (pending `cell_td_sigma`).
+- **The held-VBN bench reads td slower than a diode-fed bias at the same VBN:** +11 ps with the 4/2
+  starve, +49 ps with 8/4. Likely the firing cell's charge kicking VBN; not traced.

@@ -15,8 +15,8 @@ Results below come from `signoff sim signoff/mdll.toml BENCH --corner tt` runs o
 | DR-1 branch select one cycle ahead | bank B loads from bank A on the BRST pulse (PH4 of the next cycle), never from sel_nxt (`spice/retimer.spice`); bench `steps` (real retimer and injection latch, every k' - k), row `dr1_branch_select` | met: 0 bad cycles of 24 (`sim steps`, second build) |
 | DR-2 old branch gate open into the next cycle | br_steer switches from bank A inside RST_RING; bench `steps`, row `dr2_one_edge_per_cycle` (exactly one INJ, PH1, PH7, RST_RING a cycle) | met: 0 bad cycles of 24 (`sim steps`, second build) |
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy of the same size; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | **missed**: 1.04 % with the second build's cell and a 0.3 ns ideal reset (`signoff sim signoff/mdll.toml line_taps --corner tt`, helper folder build/h5/ref_taps); 1.75 % in the first build. Listed on `signoff/pending` |
-| DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `rotor` (VBN held), row `dr4_reset_history` (2 ps); `steps` prints INJ -> PH1 for every k' - k | `rotor`: met: 0.1 ps with the second build's cell (helper run of `signoff sim signoff/mdll.toml rotor --corner tt`; 0.03 ps in the first build); `steps` with the real idac: 8.0 ps, all of it in the first two cycles after the DC start while the bias settles (the other eight within 2.4 ps; pending `dr4_bias_settling`); the per-cycle duty of the loop run is in the loop row |
-| DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy (from its injection to RST_RING rising) and injects when RST_RING rises, flagging `slip`; the logic counts slip as late; bench `steps` (line 10-90 % of a band step slow), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | **missed** in the second build: 3 of 7 decisions read early, no REF lost (`sim steps`): the bench's "locked" period (one injection after a DC start) is 1.7 % longer than 8 td of the repeating cycles, so its x = 0.1 case is early, not late (pending `dr5_late_line`); first build: 0 of 7. The planted fault is a `[[fault]]` of signoff (`fails = "spec:logic_bench"`), caught by the logic bench in signoff's faults check |
+| DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `rotor` (VBN held), row `dr4_reset_history` (2 ps); `steps` prints INJ -> PH1 for every k' - k | `rotor`: met: 0.1 ps with the second build's cell (helper run of `signoff sim signoff/mdll.toml rotor --corner tt`; 0.03 ps in the first build); `steps` with the real idac: 9.2 ps, all of it in the first cycles after the DC start while the bias settles (2173.5 ps at cycle 1; the other nine within 3.2 ps, `signoff sim signoff/mdll.toml steps --corner tt`, lead's run steps_tt2; pending `dr4_bias_settling`) |
+| DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy (from its injection to RST_RING rising) and injects when RST_RING rises, flagging `slip`; the logic counts slip as late; bench `steps` (line 10-90 % of a band step slow), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met at tt: 0 of 7 decisions read early, no slip and no REF lost (`signoff sim signoff/mdll.toml steps --corner tt`, run steps_tt2): the bench's locked period now comes from a four-cycle calibration run of the full circuit (16.461 ns at band 8 against 16.778 for one injection after a DC start); before that fix 3 of 7 read early. The planted fault is a `[[fault]]` of signoff (`fails = "spec:logic_bench"`), caught by the logic bench in signoff's faults check |
 | DR-6 relock within 48 cycles | the model's relock row and the logic's wake sequence | pending: neither is built (`mdll:spec:relock`, `standby`) |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the model's true mean error at lock is not built | RTL bench: 82 passed, 0 failed (`make rtl-test`); model part pending (`model`) |
 | DR-8 no gear-up, loss of lock only at a rail | gear-up on a one-sided window (threshold a parameter, 12 of 16), lol on \|sum32\| >= 28 with a return to gear 8 (RTL bench); reference steps in the model are not built | RTL bench: 82 passed, 0 failed (`make rtl-test`); the 64- and 512-cycle restarts are not built (`lol_restart`) |
@@ -35,15 +35,15 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-15 ring reset ends too close to the next injection | RST_RING from PH7 through a fixed-width gate-delay pulse (`rst_pulse`: w 0.31 ns at tt, 0.41 at ss_hot, 0.23 at ff_cold into the ring's load, helper cell decks); dly_cell cleared within it (X within 2 mV in 0.22 ns at tt, 0.25 ns at ss_hot, `benches/dly_cell.sp`); bench `steps` prints the reset margins and counts slips for a line on time (row `slips_on_time`); the loop bench counts slips in its window (row `window_slips`) and the least margin at the latch (row `reset_margin_latch`, >= 0.3 ns at tt) | met at tt: no slip in the loop's 64-cycle window and 1.03 ns from RST_RING rising to the next REF there (`signoff sim signoff/mdll.toml loop --corner tt`, row `reset_margin_latch`); steps at band 8: margin 1.71 ns at the cell, 1.67 ns at the latch (REF about 0.28 ns later than at true lock, see `dr5_late_line`), 0 slips on time (`sim steps`). At 400 and 600 MHz: **not measured** (the locked run at band 13 stops with "timestep too small"; pending `reset_margin_600`) |
+| DR-15 ring reset ends too close to the next injection | RST_RING from PH7 through a fixed-width gate-delay pulse (`rst_pulse`: w 0.31 ns at tt, 0.41 at ss_hot, 0.23 at ff_cold into the ring's load, helper cell decks); dly_cell cleared within it (X within 2 mV in 0.22 ns at tt, 0.25 ns at ss_hot, `benches/dly_cell.sp`); bench `margins` (the steps circuit locked at band 15, F = 15 and at band 4, F = 0, margins less each cycle's lock offset) at every corner; bench `steps` counts slips for a line on time (row `slips_on_time`); the loop bench counts slips in its window (row `window_slips`) and the least margin at the latch (row `reset_margin_latch`) | met at every corner: the reset margin at lock at the line's fastest point is 1.02 ns at the cell and 0.97 ns at the latch at tt (615.0 MHz), 1.18 / 1.14 ns at ss_hot (503.6 MHz: the line's top there, 600 MHz not reached, pending `reset_margin_ss_600`), 0.95 / 0.91 ns at ff_cold (710.6 MHz); near 400 MHz 1.81 to 1.88 ns (`signoff sim signoff/mdll.toml margins --corner C`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock`); no slip on time; the loop's window at tt: no slip and 1.03 ns at the latch (row `reset_margin_latch`); steps at band 8: 1.34 / 1.29 ns at lock |
 | DR-16 the select moves while bank A is open | pre-bank register (10 latches) loaded by a fixed-width pulse from PH3, transparent in reset; bank A takes it in RST_RING (`spice/retimer.spice`); bench `steps` runs an isolated slip and counts cycles after it whose bank A is not one-hot, rows `isolated_slip_flagged` and `bank_a_after_slip`. The RTL bench presenting `slip` after its edge: pending (`rtl_slip_after_edge`) | met at tt: the early REF was held (INJ 2.1 ns after it) and flagged, and bank A was one-hot of the right k in every cycle after it (`sim steps`) |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut above and below the input switch in reset (two RSTB-gated devices, their middle nodes held at VSS, a dummy on the starve drain); `benches/dly_cell.sp` prints the starve current in reset and the VBN move of six cells | tt: starve current in reset 0.45 uA mean (40 uA before), VBN move -0.53 mV against +5.4 mV before; ss_hot -0.49 mV (`benches/dly_cell.sp`, helper runs in build/h1/fin_tt, fin_ss). The line bench with the real idac and every PH net's real load: pending (`dr17_line_real_loads`) |
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) | not compared yet |
 | DR-19 a carry kicks the delay | pending (`carry_kick`) | not built |
-| DR-20 combiner half_cells and width offset | pending (`combiner_duty`) | not rebuilt; the combiner is the first build's |
+| DR-20 combiner half_cells and width offset | the combiner rebuilt: each PH drives a one-shot half_cell (dly_cell's circuit with its discharge path doubled: half a td from the same VBN), reset by its pulse_gen from its own output until PH falls; the start (PH) and end (half_cell) edges each pass an edge pulse and an 8-input tree of the same kind into the output latch (`spice/combiner.spice`, `xschem/comb_edge`); bench `combiner` at 400 and 600 MHz, rows `combiner_duty_low`, `combiner_duty_high`, `combiner_rearm`, `combiner_power` | met on the combiner bench at every corner: duty 50.43 to 50.55 % (400 MHz) and 50.08 to 50.15 % (600 MHz) at tt, 50.05 to 50.97 % at ss_hot, 49.47 to 50.87 % at ff_cold; every pulse re-armed at least 2.27 ns before its PH rises again; at most 1.66 mW (`signoff sim signoff/mdll.toml combiner --corner C`, helper copies in build/h_comb). At ss_hot the 600 MHz point runs at 102 uA, beyond the idac (pending `combiner_600_ss`); the bias is a one-cell calibration (pending `combiner_line_gap`); the loop's duty with it: see `duty_low` |
 | DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
-| DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises (with w matched to the INJ path's delay, the copy of RST_RING ending earlier by that delay ends where RST_RING begins); `steps` prints `reset_margin_latch_*_ns`, the loop bench `reset_margin_latch_min_ns` | met at tt: 1.03 ns at the latch in the loop's window (limit 0.3 ns), 1.67 ns in the steps bench at band 8; not at 600 MHz (pending `reset_margin_600`) |
-| DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `steps` counts cycles with INJ at or above 0.1 V when RST_RING rises, row `inj_low_at_reset` (0) | met at tt: INJ below 0.1 V at all 24 ring resets of the steps run (`sim steps`) |
+| DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises (with w matched to the INJ path's delay, the copy of RST_RING ending earlier by that delay ends where RST_RING begins); `margins` prints `reset_margin_latch_{top,low}_ns`, the loop bench `reset_margin_latch_min_ns` | met at every corner: 0.97 ns (tt, 615.0 MHz), 1.14 ns (ss_hot, 503.6 MHz), 0.91 ns (ff_cold, 710.6 MHz) at the latch at lock (bench `margins`, row `reset_margin_latch_lock`, limit 0.3 ns); 1.03 ns in the loop's window at tt |
+| DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `steps` counts cycles with INJ at or above 0.1 V when RST_RING rises, row `inj_low_at_reset` (0) | met: INJ below 0.1 V at all 24 ring resets of the steps run at tt (`sim steps`, run steps_tt2) and at all 12 of the margins runs at each corner (row `inj_low_at_reset_corners`) |
 | DR-24 a band hop at a low gear passes the carry-kick filter | pending (`carry_kick`, `lol_restart`) | not built |
 | DR-25 bias time constant of one reference period | pending (`idac_tau_corners`): the idac bench prints tau at tt only | not built |
 | DR-26 the loop bench's band search does not fit CI | pending (`band_search`): the band is still held by a parameter; CI's time and the loop's minutes per 100 cycles are in `docs/bringup.md` | see `docs/bringup.md` |
