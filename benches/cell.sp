@@ -1,25 +1,20 @@
-cell: mismatch of one dly_cell and one half_cell in their real neighbours (one sample a run)
-* Measures (rows cell_td_sigma and half_td_sigma, statistic sigma/mean over 30 samples: sigma(td)/td
-* of one cell, for the model's per-cell draw; architecture section 5 budgets 0.4 % a cell, DR-10):
+cell: mismatch of one dly_cell in its real neighbours (one sample a run)
+* Measures (row cell_td_sigma, statistic sigma/mean over 30 samples: sigma(td)/td of one cell, for
+* the model's per-cell draw; architecture section 5 budgets 0.4 % a cell, DR-10):
 *   td_ns  dly_cell (the DUT): A rising through vdd/2 to Y rising through vdd/2.
-*   th_ns  half_cell: its input (a PH net) rising through vdd/2 to its output rising through vdd/2
-*          (the combiner's pulse width, which the rising edge through the starve nfet sets).
 * Bias: VBN held by an ideal source at the idac's value at band 8, F = 8 (the loop near 500 MHz at
 * tt), measured by the idac bench on the nominal schematic (vbn_b8_f8_v; `signoff sim
 * signoff/mdll.toml idac --corner CORNER`): tt 0.97085 V (40.75 uA), ss_hot 0.97897 V (36.72 uA),
 * ff_cold 0.95843 V (44.85 uA). A source has no mismatch, so a sample's spread is the cells' own, at
 * the fixed VBN that the loop sets for all of them alike; the bias diode's own spread moves every
 * cell together and the loop takes it out. The corner is told by its supply (1.71, 1.8, 1.89 V), as
-* in benches/dly_cell.sp; the values hold at the three corners only, not at other supplies. No cell
-* here uses VBP (the one-shot half_cell has no starve pfet).
+* in benches/dly_cell.sp; the values hold at the three corners only, not at other supplies.
 * Neighbours, as in the rotor (benches/dly_cell.sp): the DUT's input comes from a dly_cell through
 * an inj_mux ring leg, the driver carrying the DUT's own load; the DUT drives an inj_mux ring leg
 * into the next cell, a br_steer (branch leg into a cell, dummy leg into a gate), six matrix tg
-* (five off, one on into the PH net), the 7.5 fF tap wire and 22.5 fF of PH wire. The half_cell's
-* input is that PH net, as in the combiner, which also drives a pulse_gen PH input; its output
-* drives the pulse_gen and a comb_edge (the combiner of the DR-20 rebuild: half_cell ports A Y RST
-* RSTB VBN VDD VSS, pulse_gen PH HY PHD HRST HRSTB VDD VSS).
-* Both mismatch draws are in the same run, so td_ns and th_ns of a sample share the driver's draw.
+* (five off, one on into the PH net), the 7.5 fF tap wire and 22.5 fF of PH wire, and the
+* combiner's half_cell and pulse_gen inputs on that PH net. The half_cell's own spread is not
+* measured: the combiner in the product is the first build's (its half_cell starved on VBP too).
 * Step: 2 ps bound, reltol 1e-4 (a 0.4 % figure of 2 ns is 8 ps); one tran of 7.5 ns a sample.
 .param vbn_h={vdd < 1.75 ? 0.97897 : (vdd > 1.85 ? 0.95843 : 0.97085)}
 .csparam vh={vdd/2}
@@ -49,34 +44,22 @@ XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 Xt Y PH 0 VDD VDD 0 tg m=5
 Xton Y PH VDD 0 VDD 0 tg
 Cw Y 0 7.5f
-* PH net: the on tg's output, its wire, the combiner's half_cell and pulse_gen (its two PH gates);
-* the half_cell's HY drives the pulse_gen's HY input and a comb_edge input (3 fF stands in for it);
-* the pulse_gen resets the half_cell through HR/HRB after HY rises, as in the combiner
+* PH net: the on tg's output, its wire, and the combiner's half_cell and pulse_gen inputs (their gate
+* load; the half_cell's VBP at VDD, its starve pfet off: only the load counts here)
 Cph PH 0 22.5f
-Xh PH HY HR HRB VBN VDD 0 half_cell
-Xpg PH HY PGD HR HRB VDD 0 pulse_gen
-Chy HY 0 3f
-Cpd PGD 0 3f
-* the half_cell's X starts precharged, as after its last reset (pulse_gen releases it with PH low)
-.ic v(xh.x)={vdd}
+Xh PH HY VBN VDD VDD 0 half_cell
+Xpg PH HY PGP VDD 0 pulse_gen
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
 tran 2p 7.5n 0 2p
 let td = -1
-let th = -1
 meas tran td trig v(a) val=$&vh rise=1 targ v(y) val=$&vh rise=1
-meas tran th trig v(ph) val=$&vh rise=1 targ v(hy) val=$&vh rise=1
 if td le 0
   echo "cell: ERROR no dly_cell edge"
   quit 1
 end
-if th le 0
-  echo "cell: ERROR no half_cell edge"
-  quit 1
-end
 let td_ns = td * 1e9
-let th_ns = th * 1e9
-print td_ns th_ns
+print td_ns
 .endc
 .end

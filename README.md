@@ -9,14 +9,16 @@ cycle, so delay-cell mismatch no longer repeats at the reference period and its 
 A bang-bang detector drives a 12-bit integrator with gear shifting; its codes set a current DAC that
 starves the line. It is meant to keep its codes through standby and relock in a few cycles.
 
-This is the second build. The first closed the whole loop at the typical corner with every analog
-block in transistors and the logic in ngspice's d_cosim; its own runs showed why it did not hold lock
-(the ring reset ended 0.2 ns before the next reference edge, so the injection latch flagged false
-slips). The second build follows the revised architecture section 2: a fixed-width ring reset from
-PH7, a delay cell whose input path is cut in reset, an injection latch that is busy only from its
-injection to the ring reset and flags `slip` only for an edge it really held, INJ falling at PH2, and a
-pre-bank register loaded at PH3 that feeds bank A. Margins at the other corners, the band search, the
-Python loop model, layout, standby and the flow are not built yet (`signoff/pending`).
+The second build followed the revised architecture section 2: a fixed-width ring reset from PH7, a
+delay cell whose input path is cut in reset, an injection latch that is busy only from its injection
+to the ring reset and flags `slip` only for an edge it really held, INJ falling at PH2, and a pre-bank
+register loaded at PH3 that feeds bank A. Since then (the first repairs, logic and corner work): the
+logic has its band search from a start-band register, loss-of-lock and no-lock restarts, band hops,
+a register block and standby in the logic; the reset margins at lock are measured at every corner;
+the combiner's rebuild (DR-20) met its own bench but made the loop too slow for CI and was taken back
+out; and the cell mismatch, bias time constant and line range at the
+corners are measured, with their misses and the fixes studied on copies listed in `signoff/pending`.
+The Python loop model, layout, standby in transistors and the flow are not built yet.
 
 ## Block diagram
 
@@ -27,50 +29,53 @@ Python loop model, layout, standby and the flow are not built yet (`signoff/pend
            │                        bank B in BRST from PH4; fixed-width pulses)                     │
            ▼                                                                                         ├─PH1..PH8─► combiner ─► CLKOUT (250 fF)
  mdll_ctrl (SystemVerilog, clk = REF) ◄── EARLY ── bbpd (PH9 vs PH1 of the next cycle, PH5 clears) ◄─┘
-   integrator 12 b + gears, delta-sigma, LFSR -> one-hot sel_nxt, lock/lol, watchdog
-           │ band (15), fine (4), dith, sel_nxt (10), clr
+   band search, integrator 12 b + gears, band hops, delta-sigma, LFSR -> one-hot sel_nxt,
+   lock/lol and restarts, watchdog, registers (scramble, standby, restart, start band, status)
+           │ band (15), fine (4), dith, sel_nxt (10), clr, pdn
            ▼
  IBIAS 10 uA ─► idac ─► VBN, VBP (starve bias of every cell)
 ```
 
 ## Results
 
-Figures at the typical corner from the second build's runs; "not built" rows have no bench yet.
-Each figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner tt` (folder
-`build/signoff/mdll.sim.BENCH/`; runs marked "helper" were made the same way with `-j 1 --out
-build/hN/NAME`), `CI` the `signoff run` inside `.ci/run` on a clean clone (the one run of this build, at commit 50743ba, went past CI's 120 minutes: see `signoff/pending`, row ci_time). Every unmet row is on
-`signoff/pending` with its reason. Corners other than tt are not designed for yet.
+Each figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner C` (folder
+`build/signoff/mdll.sim.BENCH/`); "CI 465f289" is the `signoff run` inside `.ci/run` on a clean clone
+at commit 465f289, whose line, pd, steps, margins, rotor, line_taps, idac, cell and logic benches and
+cells are those of this commit (its loop ran with the rebuilt combiner since taken back out, so its
+loop figures are not used here); run L2 is in `docs/bringup.md`. Every unmet row is on
+`signoff/pending` with its reason.
 
-| row | limit | result (tt) | run |
+| row | limit | result | run |
 |---|---|---|---|
-| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1**: lock at cycle 115, 64 window cycles with no slip and no lost PH1/PH9 | sim loop (L1 in docs/bringup.md) |
-| loop_locks (every corner) | 1 | met at tt; not expected at ss_hot, ff_cold (band held at 8, no band search) | sim loop; CI |
-| spe_loop | <= 40 ps | 39.4 ps (window scatter 110 ps rms, not traced) | sim loop |
-| duty_low / duty_high | >= 45 / <= 55 % | **43.4 / 58.4 %** (missed; first build's combiner, DR-20) | sim loop |
-| active_power | <= 15 mW | 1.84 mW | sim loop |
-| reset_margin_latch (project row, DR-15, DR-22) | >= 0.3 ns | 1.03 ns in the locked window (about 500 MHz) | sim loop |
-| window_slips (project row) | 0 | 0 | sim loop |
-| range_low / range_high | <= 400 / >= 600 MHz | 285.8 / 604.8 MHz at tt nominal; at the eleven corner points that finished in CI, f_low 189.5 to 339.5 MHz, f_high **433.7 MHz** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, **560.1 MHz** at tt, 105 C, 1.71 V; tt, -40 C, 1.71 V timed out at the bench's 40-minute bound (now 90) | helper line_taps (build/h5/ref_taps); CI at commit 50743ba |
-| band_overlap | >= 10 % | 17.5 % at tt nominal; 15.5 to 19.6 % at the eleven corner points that finished in CI | helper line_taps (build/h5/ref_taps); CI at commit 50743ba |
-| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.12 ps (offsets -2.14 to +2.86 ps) | CI at commit 50743ba |
-| DR-1, DR-2 (project rows) | 0 bad cycles | 0 and 0 of 24 | sim steps |
-| DR-23: INJ at or above 0.1 V at a ring reset (project row) | 0 | 0 of 24 | sim steps |
-| DR-15: slips for a line on time (project row) | 0 | 0 | sim steps |
-| DR-16: isolated slip flagged; bank A not one-hot after it (project rows) | 1; 0 | 1; 0 | sim steps |
-| DR-5: late line, decisions read early | 0 | **3 of 7** (the bench's locked period is 1.7 % off; pending) | sim steps |
-| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.1 ps (VBN held) | helper sim rotor |
-| ring against branch cell delay (project row) | +-0.1 % | -0.047 % | helper sim rotor |
-| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | helper sim rotor |
-| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.04 %** (missed) | helper line_taps (build/h5/ref_taps) |
-| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **8.68 mV/ps** (missed) | helper line_taps (build/h5/ref_taps) |
-| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 167.7 ns | sim idac |
-| logic_bench: failed RTL bench checks | 0 | 0 | `make rtl-test`; CI |
+| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1** at tt: band search from band 10, lock at cycle 157 in band 8, 64 window cycles with no slip and no lost PH1/PH9 | L2 |
+| loop_locks (every corner) | 1 | met at tt; ss_hot and ff_cold capped at 130 cycles for CI's time (stop at cycle 63 unless locked): no lock | L2; CI |
+| spe_loop | <= 40 ps | 1.5 ps at tt (window scatter 61.6 ps rms, not traced) | L2 |
+| duty_low / duty_high | >= 45 / <= 55 % | 48.9 / **57.1 %** at tt (the first build's combiner; DR-20's rebuild taken back out) | L2 |
+| active_power | <= 15 mW | 1.84 mW at tt | L2 |
+| reset_margin_latch, window_slips (project rows) | >= 0.3 ns; 0 | 0.99 ns; 0 at tt | L2 |
+| range_low / range_high | <= 400 / >= 600 MHz | f_low 189.5 to 339.5 MHz (met); f_high **433.7** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, under 600 at 6 of the 12 points | CI 465f289 |
+| band_overlap | >= 10 % | 15.7 to 19.7 % at the 12 points | CI 465f289 |
+| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.14 ps | CI 465f289 |
+| reset margins at lock, line's fastest point and near 400 MHz (project rows, DR-15, DR-22) | >= 0.3 ns | cell 0.95 to 1.18 ns, latch 0.91 to 1.14 ns over the three corners (tt at 615 MHz, ss_hot at 504 MHz: the line's top there, ff_cold at 711 MHz) | CI 465f289; sim margins |
+| DR-23: INJ at or above 0.1 V at a ring reset (project rows) | 0 | 0 of 24 (steps, tt), 0 of 12 a corner (margins) | CI 465f289 |
+| DR-1, DR-2; slips for a line on time (project rows) | 0 | 0, 0 of 24; 0 | CI 465f289 |
+| DR-16: isolated slip flagged; bank A not one-hot after it (project rows) | 1; 0 | 1; 0 | CI 465f289 |
+| DR-5: late line, decisions read early (project row) | 0 | 0 of 7 (locked period from a calibration run) | CI 465f289 |
+| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.1 ps (VBN held) | CI 465f289 |
+| ring against branch cell delay (project row) | +-0.1 % | -0.047 % | CI 465f289 |
+| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | CI 465f289 |
+| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.04 %** | CI 465f289 |
+| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **8.68 mV/ps** | CI 465f289 |
+| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 138.9 to 203.1 ns over the corners | CI 465f289 |
+| DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI 465f289 |
+| DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI 465f289; sim cell |
+| logic_bench: failed RTL bench checks | 0 | 0 (194 passed) | `make rtl-test`; CI 465f289 |
 | settle_agreement, spur, random_jitter, cold_lock, relock | see the specification | not built (model, settling test) | - |
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
 
-Plots: the lock transient at tt, `docs/lock_tt.png` (run L1, `signoff sim signoff/mdll.toml loop
---corner tt`: the fine code settles near F = 10.4); tuning curves at tt, `docs/tuning_tt.png` (the
-first build's line run, before the second build's cell).
+Plots: the lock transient at tt, `docs/lock_tt.png` (run L1 of the second build, band held at 8:
+the fine code settles near F = 10.4; not yet redrawn from a run with the band search); tuning curves
+at tt, `docs/tuning_tt.png` (the first build's line run, before the second build's cell).
 
 ## Commands
 

@@ -46,6 +46,58 @@ difference between a repeating line and one injection after a DC start, the acqu
 DR-18). CPU: 28.1 minutes per 100 reference cycles at tt (reltol 2e-3, xtrtol 7, 100 ps), above the
 first build's 20.4, against the architecture's 20.
 
+## Band search, rebuilt combiner (issue 6, first part)
+
+The logic now searches for the band from its start-band register (architecture, section 4; the
+loop bench writes the register in the start-up cycles), and the combiner is rebuilt (DR-20). Runs at
+tt, from reset, scrambling on, one ngspice thread:
+
+| run | blocks in transistors | start band | cycles run | lock at cycle | band at lock | window | slips | spe_ps | rms scatter ps | duty % | power mW | CPU min / 100 cycles | command, folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| B3 | none (all behavioural) | 15 (the full search) | 320 | 252 | 7 | held 64 | 0 | 3.3 | 29.4 | 48.8-52.2 | (behavioural) | 2.46 | `python3 benches/loop.py --start-band 15 --beh idac,inj_latch,rotor,matrix,retimer,bbpd,combiner` with signoff's tt header, helper folder `build/h_logic/beh15` |
+| L2 | all, the first build's combiner | 10 | 225 | 157 | 8 (band 9 read late at its sixth vote; the integrator ran to its low rail and hopped to 8) | **held 64**, no cycle lost | 0 | 1.5 | 61.6 | 48.9-**57.1** | 1.84 | 27.3 | `signoff sim signoff/mdll.toml loop --corner tt` in a copy of the tree at commit 104bd03 with the new logic (helper folder `build/h_logic/tree`) |
+| L3 | all, the rebuilt combiner | 10 | 16 (a CPU check, stopped) | - | - | - | - | - | - | - | - | about 33 (DC 4 minutes: dynamic gmin stepping fails, true gmin stepping completes) | `python3 benches/loop.py --cycles 85 --start-band tt=10` with signoff's tt header and the leaf netlists, `build/lead/loopchk` |
+| L4 | all, the rebuilt combiner | 9 | 163 (the cap: no whole window could follow) | none: band 9 voted early, band 8 from cycle 20, the fine search from cycle 26, still at gear 2 at cycle 160 (integrator 0x920) | - | - | 0 | - | - | - | - | 40.7 under CI's load | `.ci/run` on a clean clone at commit 465f289, `build/signoff/mdll/spec/loop/tt` of that clone |
+
+In L2 the least time from RST_RING rising to the next REF in the window is 0.99 ns. With the band
+search the loop's window scatter fell from L1's 110 ps rms to 61.6 ps; not traced further. The full
+search from band 15 in transistors was started (helper folder `build/h_logic/tt15`) and stopped at
+cycle 21 for time: it needs about 300 cycles with the window, some 100 CPU minutes. L4 shows that the
+lock time is not fixed: the search and the gear descent depend on the decisions, and from band 9 the
+gears came down more slowly than in L2. With the rebuilt combiner the loop also ran about 20 % slower
+(and about 100 CPU minutes per 100 cycles at ff_cold in the same CI run), so the rebuilt combiner was
+taken back out and the loop bench runs as L2 at tt (start band 10, up to 250 cycles), with ss_hot
+and ff_cold capped at 130 cycles (the run stops at cycle 63 unless locked) to keep CI within its
+time (signoff/mdll.toml, the loop bench). In L4's CI run the ss_hot loop, searching from band 15,
+stayed in band 15 and tracked near F = 14 (integrator 0xDFF from cycle 40 to its stop at 63).
+
+Reset margins at lock (bench `margins`: the steps circuit at the line's fastest point, band 15,
+F = 15, and near 400 MHz, band 4, F = 0; six cycles at the one-shot period, each margin less its
+cycle's lock offset PH1(n) - PH9(n-1); `signoff sim signoff/mdll.toml margins --corner C`, folder
+`build/signoff/mdll.sim.margins/spec/margins/C`, one corner at a time since each run empties the
+bench's folder):
+
+| corner | f at lock, top / low MHz | cell margin top / low ns | latch margin top / low ns | lock offset top / low ps | INJ high at reset | wall time |
+|---|---|---|---|---|---|---|
+| tt | 615.0 / 397.4 | 1.020 / 1.874 | 0.971 / 1.825 | 219 / 384 | 0 of 12 | 448 s |
+| ss_hot | 503.6 / 366.9 | 1.178 / 1.876 | 1.143 / 1.842 | 289 / 473 | 0 of 12 | 540 s |
+| ff_cold | 710.6 / 427.8 | 0.953 / 1.854 | 0.909 / 1.810 | 142 / 280 | 0 of 12 | about 800 s |
+
+The lock offsets show that a line firing every cycle runs 1.6 to 2.2 % faster than one injection after
+a DC start at the same code (pending `line_oneshot_fast`). The steps bench now takes its locked period
+from a four-cycle calibration run of the full circuit (16.461 ns at band 8, tt, against the one-shot
+16.778 ns): with it, DR-5 reads 0 of 7 decisions early (was 3 of 7), DR-4's spread is 9.2 ps (all in
+the first cycles after the DC start), and the band-8 margins at lock are 1.34 ns at the cell and 1.29
+ns at the latch (`signoff sim signoff/mdll.toml steps --corner tt`, 2013 s under load; its output kept
+in `build/lead/steps_tt2.out`).
+
+Line bench CPU: with the gmin-step DC start no code needs source stepping at tt, -40 C, 1.71 V (each
+had needed 3500 to 6000 Newton iterations; now 160 to 175 for the DC). At reltol 1e-4 its f is within
+0.04 % of 10 to 25 ps references and its overlaps within 0.12 points (helper folders
+`build/h_line/new_tt_m40`, `new_ss_105` against `ref_tt_m40`, `refh_ss_105_b5`), but a point then
+takes 24 to 25 CPU minutes under load; the bench keeps reltol 1e-3 (f about +-0.1 %, overlaps about
++-0.8 points) for CI's time.
+
 ## What the first build's runs showed
 - **Behavioural loop (B0).** Locks in 131 cycles from mid-code: gear 8 to 0 in 16-decision windows,
   then the 32-decision lock window, as the second review's case 3 counts. The phase error scatters by

@@ -14,8 +14,8 @@ What the blocks are and how they meet. The plan they follow is the project's arc
 - Bias: `VBN` is the gate voltage of a diode-connected `nfet_01v8 W=4 L=2`, `VBP` that of a
   diode-connected `pfet_01v8 W=8 L=2` fed by a copy of I. That pfet needs about 1.6 V of VSG at 40 uA,
   so the copy runs in triode and VBP carries 64 to 78 % of I (idac bench, three corners). A starve nfet
-  carries about I. No block uses VBP now (the rotor's cells and the combiner's
-  half_cells are starved on VBN only); the idac still makes it. `IBIAS` is a 10 uA current that flows into the idac's
+  carries about I; a starve pfet (only the combiner's half_cell uses one) about 0.7 I. With a quarter
+  of I on VBP the half_cell did not re-arm within PH1's low time (combiner bench: 39 % duty). `IBIAS` is a 10 uA current that flows into the idac's
   `IBIAS` pin from the host (in benches: `Ibias VDD IBIAS {ibias_ua*1u}`).
 - Wire loads of undrawn nets (0.15 fF/um): taps R and B 7.5 fF (in rotor), PH nets 22.5 fF (in
   matrix), INJ 30 fF and the bias nets 45 fF (in the top level).
@@ -50,12 +50,11 @@ at the next REF edge, with EARLY of the same comparison, and counts it as late.
   PH8, PH9 still rise (second review, case 2). The branch has its own reset, BRST, at PH4 of the next
   cycle, with bank B loaded in the same pulse. The rising output edge is the only one that carries
   timing, so the starve pfet of the plan has no job in dly_cell: dly_cell has no VBP port.
-- **The combiner's half_cell is a one-shot replica of dly_cell** (DR-20): dly_cell's own circuit with
-  every discharge-path device doubled (2I from the same VBN, so it times half a td), reset by its
-  pulse_gen from its own output until its PH falls, so it re-arms within the pulse whatever PH's low
-  time. Both output edges pass the same kind of path (an edge pulse and an 8-input tree into the
-  output latch: PH sets it, the half_cell's output resets it), so the width follows the replica at
-  every corner.
+- **The combiner is still the first build's** (half_cell pulses starved on VBN and VBP; DR-20 open).
+  Its rebuild (commit 673f25a: one-shot half_cell replicas of dly_cell reset by their own pulse, both
+  output edges through edge pulses and trees of the same kind) met its duty budget on its own bench
+  at every corner but made the loop about 20 % slower, and was taken back out (`signoff/pending`,
+  combiner_duty).
 - **The loop bench starts the band search at band 10 at tt**, not 15 (architecture, section 5): the
   full search from 15 adds about 5 x 14 cycles, which the CI run cannot hold at three corners yet.
   The start-band register (default 15) takes it; ss_hot and ff_cold start at 15 and 8.

@@ -269,8 +269,13 @@ h1/vf, tt and ss_hot).
   tt: 1.9 %), and stage 2 runs at it. The reset margins are taken less each cycle's lock offset.
 
 ## Combiner rebuild (DR-20)
-Runs: `signoff sim signoff/mdll.toml combiner --corner tt` (and ss_hot, ff_cold); trials in the
-helper folder build/h_comb.
+Runs: `signoff sim signoff/mdll.toml combiner --corner tt` (and ss_hot, ff_cold) at commit 673f25a;
+trials in the helper folder build/h_comb.
+- **The rebuild made the loop too slow for CI.** It is about 660 devices against 180: the whole loop
+  ran at 40.7 CPU minutes per 100 cycles under CI's load (about 33 before) and about 100 at ff_cold,
+  and from start band 9 it had not locked by cycle 163, where the bench's cap stopped it (the CI run at
+  commit 465f289). Fix for now: the first build's combiner is back in the product, and the loop runs
+  as in run L2; the rebuild waits for a loop that can afford it.
 - **CLKOUT stuck high: end pulses died in the tree.** The half_cell's output stayed high only
   0.16 ns, and each tree gate shortened the pulse (its timed edge is the slow one): the pulse reached
   the last NOR 49 ps wide and the latch's reset never rose (trial dbg). Fix: the edge pulse's width
