@@ -93,8 +93,8 @@ only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 |---|---|
 | `xschem/` | leaf cells (schematic + symbol, edited by hand), the reason for each size beside the device |
 | `spice/` | blocks above the leaves (edited by hand): rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
-| `rtl/` | mdll_ctrl (logic) and mdll_cosim (its d_cosim top) |
-| `benches/` | ngspice decks and the bench scripts (line, loop, pd, cell benches) |
+| `rtl/` | mdll_ctrl (logic: band search, loop, registers, standby), mdll_cg (its clock gate) and mdll_cosim (its d_cosim top) |
+| `benches/` | ngspice decks and the bench scripts (loop, line, steps and margins, rotor, pd, cell, idac, dly_cell, combiner) |
 | `model/` | edge measurement (`edges.py`); the loop model comes later |
 | `tests/` | pytest tests, the RTL bench, planted faults |
 | `signoff/` | `mdll.toml` (benches, cells, project rows), the locked limits, `pending` |

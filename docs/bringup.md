@@ -65,11 +65,14 @@ search from band 15 in transistors was started (helper folder `build/h_logic/tt1
 cycle 21 for time: it needs about 300 cycles with the window, some 100 CPU minutes. L4 shows that the
 lock time is not fixed: the search and the gear descent depend on the decisions, and from band 9 the
 gears came down more slowly than in L2. With the rebuilt combiner the loop also ran about 20 % slower
-(and about 100 CPU minutes per 100 cycles at ff_cold in the same CI run), so the rebuilt combiner was
+(and 113.9 CPU minutes per 100 cycles at ff_cold in the same CI run, against 48 before), so the rebuilt combiner was
 taken back out and the loop bench runs as L2 at tt (start band 10, up to 250 cycles), with ss_hot
 and ff_cold capped at 130 cycles (the run stops at cycle 63 unless locked) to keep CI within its
 time (signoff/mdll.toml, the loop bench). In L4's CI run the ss_hot loop, searching from band 15,
-stayed in band 15 and tracked near F = 14 (integrator 0xDFF from cycle 40 to its stop at 63).
+stayed in band 15 and tracked near F = 14 (integrator 0xDFF from cycle 40 to its stop at 63); the
+ff_cold loop, from band 8, voted 8 and 7 early and started its fine search in band 6 at cycle 40, the
+band where the line bench puts 500 MHz. That CI run took 5464 s in all and ended SIGNOFF FAIL
+(loop_locks_tt, and the stale pending row dr5_late_line, since removed).
 
 Reset margins at lock (bench `margins`: the steps circuit at the line's fastest point, band 15,
 F = 15, and near 400 MHz, band 4, F = 0; six cycles at the one-shot period, each margin less its

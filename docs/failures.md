@@ -272,7 +272,7 @@ h1/vf, tt and ss_hot).
 Runs: `signoff sim signoff/mdll.toml combiner --corner tt` (and ss_hot, ff_cold) at commit 673f25a;
 trials in the helper folder build/h_comb.
 - **The rebuild made the loop too slow for CI.** It is about 660 devices against 180: the whole loop
-  ran at 40.7 CPU minutes per 100 cycles under CI's load (about 33 before) and about 100 at ff_cold,
+  ran at 40.7 CPU minutes per 100 cycles under CI's load (about 33 before) and 113.9 at ff_cold (48 before),
   and from start band 9 it had not locked by cycle 163, where the bench's cap stopped it (the CI run at
   commit 465f289). Fix for now: the first build's combiner is back in the product, and the loop runs
   as in run L2; the rebuild waits for a loop that can afford it.
