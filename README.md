@@ -47,7 +47,7 @@ loop figures are not used here); run L2 is in `docs/bringup.md`. Every unmet row
 
 | row | limit | result | run |
 |---|---|---|---|
-| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1** at tt: band search from band 10, lock at cycle 157 in band 8, 64 window cycles with no slip and no lost PH1/PH9 | L2 |
+| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1** at tt: band search from band 10, lock at cycle 157 in band 8, 64 window cycles with no slip and no lost PH1/PH9 | L2, repeated exactly at commit f3a72d6 (L5) |
 | loop_locks (every corner) | 1 | met at tt; ss_hot and ff_cold capped at 130 cycles for CI's time (stop at cycle 63 unless locked): no lock | L2; CI |
 | spe_loop | <= 40 ps | 1.5 ps at tt (window scatter 61.6 ps rms, not traced) | L2 |
 | duty_low / duty_high | >= 45 / <= 55 % | 48.9 / **57.1 %** at tt (the first build's combiner; DR-20's rebuild taken back out) | L2 |
@@ -73,8 +73,9 @@ loop figures are not used here); run L2 is in `docs/bringup.md`. Every unmet row
 | settle_agreement, spur, random_jitter, cold_lock, relock | see the specification | not built (model, settling test) | - |
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
 
-Plots: the lock transient at tt, `docs/lock_tt.png` (run L1 of the second build, band held at 8:
-the fine code settles near F = 10.4; not yet redrawn from a run with the band search); tuning curves
+Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py`: run L5, `signoff
+sim signoff/mdll.toml loop --corner tt` at commit f3a72d6, the band search from band 10, which
+repeated L2's figures exactly); tuning curves
 at tt, `docs/tuning_tt.png` (the first build's line run, before the second build's cell).
 
 ## Commands

@@ -58,6 +58,7 @@ tt, from reset, scrambling on, one ngspice thread:
 | L2 | all, the first build's combiner | 10 | 225 | 157 | 8 (band 9 read late at its sixth vote; the integrator ran to its low rail and hopped to 8) | **held 64**, no cycle lost | 0 | 1.5 | 61.6 | 48.9-**57.1** | 1.84 | 27.3 | `signoff sim signoff/mdll.toml loop --corner tt` in a copy of the tree at commit 104bd03 with the new logic (helper folder `build/h_logic/tree`) |
 | L3 | all, the rebuilt combiner | 10 | 16 (a CPU check, stopped) | - | - | - | - | - | - | - | - | about 33 (DC 4 minutes: dynamic gmin stepping fails, true gmin stepping completes) | `python3 benches/loop.py --cycles 85 --start-band tt=10` with signoff's tt header and the leaf netlists, `build/lead/loopchk` |
 | L4 | all, the rebuilt combiner | 9 | 163 (the cap: no whole window could follow) | none: band 9 voted early, band 8 from cycle 20, the fine search from cycle 26, still at gear 2 at cycle 160 (integrator 0x920) | - | - | 0 | - | - | - | - | 40.7 under CI's load | `.ci/run` on a clean clone at commit 465f289, `build/signoff/mdll/spec/loop/tt` of that clone |
+| L5 | all, the first build's combiner (L2 at the committed tree) | 10 | 225 | 157 | 8 | **held 64**, no cycle lost | 0 | 1.5 | 61.6 | 48.9-**57.1** | 1.84 | 29.9 | `signoff sim signoff/mdll.toml loop --corner tt` at commit f3a72d6, `build/signoff/mdll.sim.loop/spec/loop/tt`: every figure as in L2; its lock plot is `docs/lock_tt.png` |
 
 In L2 the least time from RST_RING rising to the next REF in the window is 0.99 ns. With the band
 search the loop's window scatter fell from L1's 110 ps rms to 61.6 ps; not traced further. The full
@@ -69,9 +70,15 @@ gears came down more slowly than in L2. With the rebuilt combiner the loop also 
 taken back out and the loop bench runs as L2 at tt (start band 10, up to 250 cycles), with ss_hot
 and ff_cold capped at 130 cycles (the run stops at cycle 63 unless locked) to keep CI within its
 time (signoff/mdll.toml, the loop bench). In L4's CI run the ss_hot loop, searching from band 15,
-stayed in band 15 and tracked near F = 14 (integrator 0xDFF from cycle 40 to its stop at 63); the
-ff_cold loop, from band 8, voted 8 and 7 early and started its fine search in band 6 at cycle 40, the
-band where the line bench puts 500 MHz. That CI run took 5464 s in all and ended SIGNOFF FAIL
+stayed in band 15 and tracked near F = 14 (integrator 0xDFF from cycle 40 to its stop at 63); with the
+first build's combiner (why the two differ is not traced) the same search sits at the top rail from cycle 20 and
+stops there after 51 cycles (`python3 benches/loop.py --cycles 250 --start-band 15` with signoff's
+ss_hot header, `build/lead/sschk`, 26.8 CPU minutes per 100 cycles). In the CI run the ff_cold
+loop, from band 8, voted 8 and 7 early and started its fine search in band 6 at cycle 40, the band where the line bench puts 500 MHz (1 slip); with the first build's combiner the ff_cold loop
+slipped 20 times in 63 cycles, band 8's vote read late and the fine search climbed the wrong way in
+band 8 (the bench's CI options with signoff's ff_cold header, `build/lead/ffchk2`, 36.7 CPU minutes
+per 100 cycles, against 113.9 with the rebuilt combiner); why the combiners differ there is not traced.
+The CI run at 465f289 took 5464 s in all and ended SIGNOFF FAIL
 (loop_locks_tt, and the stale pending row dr5_late_line, since removed).
 
 Reset margins at lock (bench `margins`: the steps circuit at the line's fastest point, band 15,
