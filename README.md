@@ -42,8 +42,8 @@ Each figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH -
 `build/signoff/mdll.sim.BENCH/`); "CI 465f289" is the `signoff run` inside `.ci/run` on a clean clone
 at commit 465f289, whose line, pd, steps, margins, rotor, line_taps, idac and logic benches and
 their cells are those of this commit (the cell bench's PH load changed since: its figure here is also
-from `sim cell` at this commit) (its loop ran with the rebuilt combiner since taken back out, so its
-loop figures are not used here); run L2 is in `docs/bringup.md`. Every unmet row is on
+from `sim cell` at this commit); its loop ran with the rebuilt combiner since taken back out, so its
+loop figures are not used here; run L2 is in `docs/bringup.md`. Every unmet row is on
 `signoff/pending` with its reason.
 
 | row | limit | result | run |
