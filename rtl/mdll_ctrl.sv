@@ -18,7 +18,11 @@
 //               (shorter delay at 0xFFF, longer at 0x000), F recentred by 12 LSB (one band unit)
 //   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations)
 //   lock / lol  sums of 32-decision windows; lol for 64 cycles, or 512 cycles without lock after
-//               any start (search, restart, wake) or loss -> new band search from the start band
+//               any start (search, restart, wake) or loss -> new band search from the start band.
+//               lol stays set until that search (or a restart, a wake or reset): a lock cannot come
+//               first, since loss of lock returns to gear 8 and the gear descent (four 16-decision
+//               windows) and a lock window (32) take at least 96 decisions, more than LOL_RESTART
+//               (at most 64) cycles
 //   delta-sigma first order on integ[7:4] at the reference rate; dith drives the one-LSB
 //               dither unit
 //   PRNG        8-bit maximal LFSR, quantised to k = 0..9; sel_nxt = one-hot of k
@@ -38,20 +42,26 @@
 //   addr 5 INTEG  r   [11:0] integrator
 //   addr 6 GEAR   r   [3:0] gear
 //   addr 7            reads 0
-//   state: 0 START, 1 SETTLE, 2 VOTE, 3 TRACK, 4 WAKE, 5 STBY (standby)
+//   state: 0 START, 1 SETTLE, 2 VOTE, 3 TRACK, 4 WAKE, 5 STBY (standby); WAKE from the wake
+//          write's edge on (the loop logic takes the wake one edge later)
+//   lock and lol read 0 in standby and in the cycle after the wake write (the logic clears both
+//   when it takes the wake)
 //
 // Register writes and their results
 //   scramble_en  a change drops lock and re-enters the gear descent at gear 4 (DR-7): in TRACK,
-//                lock := 0, gear := 4 if it was below 4, both windows restart, the no-lock count
-//                restarts. In standby the change waits for the wake (which starts at gear 8).
+//                lock := 0, gear := max(4, the gear the window rules give at that edge: a step down
+//                or up, or 8 at a loss of lock), both windows restart, the no-lock count restarts.
+//                In standby the change waits for the wake (which starts at gear 8).
 //   standby 1    pdn := 1 at this edge; the loop logic's clock stops from the next edge, so codes,
 //                gear, delta-sigma and PRNG state are kept. Refused while the band search runs
-//                (START, SETTLE, VOTE) or a restart is pending: pdn stays 0 and werr := 1.
+//                (state START, SETTLE, VOTE) or a restart is pending: pdn stays 0 and werr := 1.
 //   standby 0    pdn := 0 at this edge (wake): the loop logic runs again from the next edge, holds
 //                clr for WAKE_WAIT cycles from pdn falling (the bias settles, INJ gated), then
 //                tracks at gear 8 with the short wake windows; hops work as always (two
 //                saturated decisions). A wake whose logic stopped inside a band search, or with a
-//                restart pending, starts the band search anew after the wait.
+//                restart pending, starts the band search anew after the wait. Standby is accepted
+//                in the wake wait (WAKE); the next wake then keeps what the interrupted wake would
+//                have done: a search anew if the logic had stopped inside a band search.
 //   restart 1    new band search from the start band (after the wake wait if in standby: the
 //                write ends standby). A standby bit of 1 in the same write is ignored, werr := 1.
 //   START        takes effect at the next band search (reset's start-up, restart, lol or no-lock
@@ -125,9 +135,15 @@ module mdll_ctrl #(
     logic       clr_q;           // the logic's own clear (start-up, watchdog, wake)
     logic       lock_q;
     logic [3:0] band_n;          // band number 0..15
+    logic       lol_q;           // lol before the standby mask
     logic       search_go;       // this enabled edge starts a band search
     logic       searching;
     assign searching = seq == S_START || seq == S_SETTLE || seq == S_VOTE;
+
+    // Standby, or the wake written but not yet taken by the loop logic: its registers still hold
+    // the values from before standby.
+    logic stopped;
+    assign stopped = pdn | wake_req;
 
     // The loop logic's clock runs at an edge when pdn was 0 before it (run), as the gate's latch
     // captured in the low phase before that edge.
@@ -140,10 +156,12 @@ module mdll_ctrl #(
     assign wr_status = we && addr == A_STATUS;
     assign wr_bad    = we && addr != A_CTRL && addr != A_START && addr != A_STATUS;
 
-    // The standby bit of a CTRL write: 1 is refused while searching, with a restart pending or
-    // written in the same write; refused and ignored writes set werr.
+    // The standby bit of a CTRL write: 1 is refused while searching (as the state reads: not in
+    // the cycle after a wake write, which reads WAKE), with a restart pending or written in the
+    // same write; refused and ignored writes set werr.
     logic stby_refused;
-    assign stby_refused = wr_ctrl && wdata[1] && (wdata[2] || (!pdn && (searching || rst_req)));
+    assign stby_refused = wr_ctrl && wdata[1]
+                          && (wdata[2] || (!pdn && ((searching && !wake_req) || rst_req)));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -186,9 +204,10 @@ module mdll_ctrl #(
         end
     end
 
-    assign state = pdn ? S_STBY : seq;
-    assign lock  = lock_q & ~pdn;
-    assign clr   = clr_q | pdn | wake_req;
+    assign state = pdn ? S_STBY : wake_req ? S_WAKE : seq;
+    assign lock  = lock_q & ~stopped;
+    assign lol   = lol_q & ~stopped;
+    assign clr   = clr_q | stopped;
 
     always_comb begin
         case (addr)
@@ -257,6 +276,13 @@ module mdll_ctrl #(
     assign gear_dn  = end16 && gear != 4'd0 && a16 <= (wake_win ? 6'(WAKE_DOWN_MAX) : 6'(DOWN_MAX));
     assign gear_up  = end16 && gear != 4'd8 && !wake_win && a16 >= 6'(UP_MIN);
 
+    // ---- Gear in TRACK at this edge: the window rules (loss of lock returns to gear 8 and wins
+    // over the steps), then a change of scramble_en re-enters at gear 4 or above (DR-7), applied to
+    // the gear the window rules give at this edge.
+    logic [3:0] gear_win, gear_trk;
+    assign gear_win = lol_set ? 4'd8 : gear_dn ? gear - 4'd2 : gear_up ? gear + 4'd2 : gear;
+    assign gear_trk = (scr_req && gear_win < 4'd4) ? 4'd4 : gear_win;
+
     // ---- Integrator step, rails and hops.
     logic signed [13:0] inc, sum;
     logic               at_top, at_bot, push_out, hop_up, hop_dn;
@@ -270,7 +296,7 @@ module mdll_ctrl #(
 
     // ---- Events that start a band search (from the start band).
     logic lol_expire, nolock_expire, wake_end;
-    assign lol_expire    = seq == S_TRACK && lol && lol_cnt == 6'(LOL_RESTART - 1);
+    assign lol_expire    = seq == S_TRACK && lol_q && lol_cnt == 6'(LOL_RESTART - 1);
     assign nolock_expire = (seq == S_SETTLE || seq == S_VOTE || seq == S_TRACK) && !lock_q
                            && nolock_cnt == 9'(NOLOCK_CYC - 1);
     assign wake_end      = seq == S_WAKE && cnt == 4'd0;
@@ -298,7 +324,7 @@ module mdll_ctrl #(
             n32         <= 5'd0;
             s32         <= 7'sd0;
             lock_q      <= 1'b0;
-            lol         <= 1'b0;
+            lol_q       <= 1'b0;
             lol_cnt     <= 6'd0;
             nolock_cnt  <= 9'd0;
             hop_cnt     <= 1'b0;
@@ -309,9 +335,10 @@ module mdll_ctrl #(
             seq         <= S_WAKE;
             clr_q       <= 1'b1;
             cnt         <= 4'(WAKE_WAIT - 2);
-            wake_search <= searching;
+            // A search interrupted by standby stays due through a standby in the wake wait.
+            wake_search <= searching || (seq == S_WAKE && wake_search);
             lock_q      <= 1'b0;
-            lol         <= 1'b0;
+            lol_q       <= 1'b0;
             slip_run    <= 2'd0;
         end else if (search_go) begin
             seq        <= S_SETTLE;
@@ -322,7 +349,7 @@ module mdll_ctrl #(
             gear       <= 4'd8;
             {n16, s16, n32, s32} <= '0;
             lock_q     <= 1'b0;
-            lol        <= 1'b0;
+            lol_q      <= 1'b0;
             lol_cnt    <= 6'd0;
             nolock_cnt <= 9'd0;
             hop_cnt    <= 1'b0;
@@ -412,18 +439,15 @@ module mdll_ctrl #(
                             n32 <= n32 + 5'd1;
                             s32 <= s32_new;
                         end
-                        // Gear: loss of lock returns to gear 8 and wins over the window rules.
-                        if (lol_set)      gear <= 4'd8;
-                        else if (gear_dn) gear <= gear - 4'd2;
-                        else if (gear_up) gear <= gear + 4'd2;
-                        // Lock and loss of lock: lol stays until the next lock or search.
+                        // Lock and loss of lock: lol stays until the lol restart's search (a
+                        // lock cannot come first; header).
                         if (lol_set) begin
                             lock_q     <= 1'b0;
-                            lol        <= 1'b1;
+                            lol_q      <= 1'b1;
                             nolock_cnt <= 9'd0;
                         end else if (lock_set) begin
                             lock_q <= 1'b1;
-                            lol    <= 1'b0;
+                            lol_q  <= 1'b0;
                             if (wake_win) begin
                                 // Locked after a wake: the cold-start windows apply again.
                                 wake_win <= 1'b0;
@@ -431,14 +455,15 @@ module mdll_ctrl #(
                             end
                         end
                     end
-                    // A change of scramble_en drops lock and re-enters at gear 4 (DR-7).
+                    // Gear: the window rules, then the scramble rule (gear_trk above).
+                    gear <= gear_trk;
+                    // A change of scramble_en drops lock and restarts the windows (DR-7).
                     if (scr_req) begin
                         lock_q     <= 1'b0;
                         nolock_cnt <= 9'd0;
-                        if (gear < 4'd4) gear <= 4'd4;
                         {n16, s16, n32, s32} <= '0;
                     end
-                    lol_cnt <= lol ? lol_cnt + 6'd1 : 6'd0;
+                    lol_cnt <= lol_q ? lol_cnt + 6'd1 : 6'd0;
                 end
                 default: ;
             endcase

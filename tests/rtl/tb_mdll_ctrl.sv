@@ -527,6 +527,26 @@ module tb_mdll_ctrl;
         run("L");
         check(gear == 4'd8, "a scramble_en change above gear 4 leaves the gear");
         wr(A_CTRL, 4'b0001, "L");
+        // A change taken at the edge of a window rule's gear change: the result is max(4, the gear
+        // the window rules give at that edge).
+        reset_and_start();
+        run({BAL16, BAL16});                          // gear 8 -> 6 -> 4
+        run(rep("LE", 7));
+        wr(A_CTRL, 4'b0000, "L");                     // the window's 15th decision
+        run("E");                                     // 16th, balanced: the window rules give 4 -> 2
+        check(gear == 4'd4 && !lock, "scramble_en change at a gear step 4 -> 2: gear 4");
+        reset_and_start();
+        run({BAL16, BAL16});                          // gear 4
+        run(rep("L", 14));
+        wr(A_CTRL, 4'b0000, "L");
+        run("L");                                     // one-sided window: the window rules give 4 -> 6
+        check(gear == 4'd6, "scramble_en change at a gear step 4 -> 6: gear 6");
+        to_lock();                                    // locked, both windows just restarted
+        run(rep("L", 30));
+        check(lock && gear == 4'd2, "set-up: locked, the gear raised to 2 by a one-sided run");
+        wr(A_CTRL, 4'b0000, "L");                     // the lock window's 31st decision
+        run("L");                                     // 32nd, one-sided: loss of lock at gear 2
+        check(lol && !lock && gear == 4'd8, "scramble_en change at a loss of lock at gear 2: gear 8");
 
         // ==== DR-16: slip is presented after the REF edge it belongs to and held until sampled.
         reset_and_start();
@@ -634,6 +654,9 @@ module tb_mdll_ctrl;
         istar = istar + 5.0;
         wr(A_CTRL, 4'b0001);                          // standby 0: pdn falls at this edge
         check(!pdn && clr, "wake: pdn falls at the write's edge, clr holds");
+        rdt(A_STATUS);
+        check(state == S_WAKE && rv[4:2] == S_WAKE && !lock && !rv[0],
+              "wake: state reads WAKE and lock reads 0 from the wake write's edge");
         n = 0;
         while (clr && n < 20) begin run("L"); n++; end
         check(n == 6, $sformatf("wake: clr holds for %0d cycles from pdn falling (WAKE_WAIT = 6)", n));
@@ -656,6 +679,62 @@ module tb_mdll_ctrl;
         check(!clr && state == S_SETTLE && bandn() == 10 && integ == 12'h000,
               "restart from standby: the band search from the start band after the wake wait");
         wr(A_STATUS, 4'd0);
+
+        // ==== lol in standby; standby in a wake wait.
+        to_lock();
+        run(rep("L", 32));
+        check(lol && !lock, "set-up: lol after a one-sided lock window");
+        wr(A_CTRL, 4'b0011, "L");
+        rdt(A_STATUS);
+        check(pdn && !lol && rv[1:0] == 2'b00, "standby with lol set: lol reads 0 (masked like lock)");
+        run(rep("L", 5));
+        wr(A_CTRL, 4'b0001, "L");
+        check(!lol && state == S_WAKE, "wake: lol reads 0 from the wake write's edge");
+        run("LL");
+        wr(A_CTRL, 4'b0011, "L");
+        check(pdn && state == S_STBY, "standby in a wake wait: accepted");
+        run(rep("L", 3));
+        wr(A_CTRL, 4'b0001, "L");
+        n = 0;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(n == 6 && state == S_TRACK && !lol,
+              "wake after a standby in a wake wait (no search due): tracking after the wait");
+        // The logic stopped inside a band search (standby at the edge of the 512-cycle no-lock
+        // restart, which starts the search), then standby again in the wake wait: the next wake
+        // still starts the band search anew.
+        reset_release();
+        run(rep("L", 511));
+        wr(A_CTRL, 4'b0011, "L");
+        check(pdn && dut.seq == S_SETTLE, "set-up: standby at the edge that starts a band search");
+        run(rep("L", 5));
+        wr(A_CTRL, 4'b0001, "L");
+        run("LL");
+        check(state == S_WAKE && clr, "set-up: in the wake wait of a wake that starts a search");
+        wr(A_CTRL, 4'b0011, "L");
+        check(pdn, "set-up: standby in that wake wait");
+        run(rep("L", 5));
+        wr(A_CTRL, 4'b0001, "L");
+        n = 0;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(n == 6 && state == S_SETTLE && bandn() == 15 && integ == 12'h000 && gear == 4'd8,
+              "standby in the wake wait of a stopped search: the next wake starts the band search anew");
+        // The same with standby written at the edge after the wake write (state reads WAKE there,
+        // so it is accepted).
+        reset_release();
+        run(rep("L", 511));
+        wr(A_CTRL, 4'b0011, "L");
+        run(rep("L", 5));
+        wr(A_CTRL, 4'b0001, "L");
+        check(state == S_WAKE, "wake of a stopped search: state reads WAKE from the wake write's edge");
+        wr(A_CTRL, 4'b0011, "L");
+        rdt(A_STATUS);
+        check(pdn && !rv[5], "standby at the edge after the wake write: accepted, no werr");
+        run(rep("L", 5));
+        wr(A_CTRL, 4'b0001, "L");
+        n = 0;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(n == 6 && state == S_SETTLE && bandn() == 15 && integ == 12'h000,
+              "and the next wake starts the band search anew");
 
         // ==== The reference disappears for 100 cycles.
         istar = 24.0 + 12.0 * 8 + 6.5;

@@ -1,0 +1,618 @@
+"""model/ctrl.py against rtl/mdll_ctrl.sv, every output every REF cycle (architecture, section 4,
+co-simulation).
+
+The stimulus is built here (numpy default_rng with a fixed seed) while a Ctrl runs on it: the
+closed-loop parts take their decisions from the line model that tests/rtl/tb_mdll_ctrl.sv describes
+(I = 24 + 12 band + integ/256 in fine LSB, 8 td proportional to 1/I, lock at I = istar; the detector
+reads early when the line is fast, late within half a period of slow) fed with the Ctrl's band and
+integrator. That exact stimulus is then replayed into the RTL under Icarus (tests/rtl/tb_trace.sv,
+built and run in build/trace/) and into a fresh Ctrl, and the two traces are compared field by
+field.
+Before the comparison the test checks that the stimulus reached each case it is meant to cover.
+
+Run from the repository root: python3 -m pytest -q tests/test_ctrl_trace.py
+iverilog and vvp must be on PATH; without them the test fails.
+"""
+
+import copy
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import ctrl  # noqa: E402
+from model.ctrl import (S_START, S_SETTLE, S_VOTE, S_TRACK, S_WAKE, S_STBY,  # noqa: E402
+                        A_CTRL, A_START, A_STATUS)
+
+TRACE_DIR = ROOT / "build" / "trace"
+RTL = ["rtl/mdll_cg.sv", "rtl/mdll_ctrl.sv", "tests/rtl/tb_trace.sv"]
+FIELDS = ("band", "fine", "dith", "sel_nxt", "clr", "pdn", "lock", "lol", "state", "gear", "integ",
+          "rdata")
+RNG_SEED = 8126        # the stimulus' numpy seed
+
+
+def band_istar(band, f):
+    """istar of a lock at fine position f (fine LSB) of a band."""
+    return 24.0 + 12.0 * band + f
+
+
+# ---------------------------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------------------------
+
+class Stim:
+    """Stimulus rows (rst_n, early, slip, we, addr, wdata), one a REF cycle, and the Ctrl they
+    drive (its outputs after each row feed the closed-loop parts). A cycle without a write reads a
+    random address, so the read data of every address is compared along the way."""
+
+    def __init__(self, rng, seed=0x5A):
+        self.rng = rng
+        self.rows = []
+        self.c = ctrl.Ctrl(seed=seed)
+        self.istar = band_istar(8, 6.5)
+
+    def cyc(self, early=0, slip=0, rst_n=1, we=0, addr=None, wdata=0):
+        if addr is None:
+            addr = int(self.rng.integers(8))
+        row = (rst_n, early, slip, we, addr, wdata)
+        self.rows.append(row)
+        self.c.step(*row)
+
+    def run(self, pat):
+        """L late, E early, S slip (with early = 1: slip wins and counts as late)."""
+        for ch in pat:
+            self.cyc(early=int(ch != "L"), slip=int(ch == "S"))
+
+    def write(self, addr, wdata, dec="E"):
+        self.cyc(early=int(dec != "L"), slip=int(dec == "S"), we=1, addr=addr, wdata=wdata)
+
+    def reset(self, n=2):
+        for _ in range(n):
+            self.cyc(rst_n=0, early=int(self.rng.integers(2)), slip=int(self.rng.integers(2)))
+
+    def release(self, sb=None, n=2):
+        """Reset for n cycles; the start band written at the first edge after it; the band search
+        starts at the third edge after it."""
+        self.reset(n)
+        if sb is None:
+            self.run("L")
+        else:
+            self.write(A_START, sb, "L")
+        self.run("LL")
+
+    def plant_late(self):
+        c = self.c
+        i_now = 24.0 + 12.0 * c.band + c.integ / 256.0
+        x = self.istar / i_now - 1.0
+        if x <= 0.0:
+            return False
+        return x - np.floor(x + 0.5) > 0.0
+
+    def plant(self, n, stop_at_lock=False, flip=0.0, p_slip=0.0):
+        """Closed loop for up to n cycles; each decision flipped with probability flip, a slip
+        with probability p_slip. Returns the cycles run."""
+        for i in range(n):
+            late = self.plant_late()
+            if flip and self.rng.random() < flip:
+                late = not late
+            if p_slip and self.rng.random() < p_slip:
+                self.run("S")
+            else:
+                self.run("L" if late else "E")
+            if stop_at_lock and self.c.lock:
+                return i + 1
+        return n
+
+    def lock(self, istar, sb=None, cap=900, hold=40):
+        """From reset to lock at istar (start band sb), then hold more cycles in closed loop."""
+        self.istar = istar
+        self.release(sb)
+        n = self.plant(cap, stop_at_lock=True)
+        assert self.c.lock, f"set-up: no lock at istar {istar} in {n} cycles"
+        self.plant(hold)
+
+    def random(self, n, p_early=0.5, p_slip=0.0):
+        for _ in range(n):
+            if self.rng.random() < p_slip:
+                self.run("S")
+            else:
+                self.run("E" if self.rng.random() < p_early else "L")
+
+
+def build_stimulus(rng):
+    s = Stim(rng)
+    BAL16 = "LE" * 8
+
+    # ---- Cold starts in closed loop: band search from 15, fine search, gear descent, lock.
+    s.lock(band_istar(8, 6.5), hold=100)
+    # Locks at several points, low and high bands, near the band edges, from other start bands.
+    for band, f, sb in ((0, 6.5, None), (2, 0.5, None), (4, 6.5, 6), (7, 11.5, None),
+                        (11, 6.5, None), (13, 3.0, 14), (15, 6.5, None), (15, 11.7, None),
+                        (5, 11.5, 7), (1, 9.0, 3)):
+        s.lock(band_istar(band, f), sb=sb)
+    # A start below the lock band holds a harmonic (the line model's wrapped detector).
+    s.istar = band_istar(15, 6.5)
+    s.release(7)
+    s.plant(500)
+
+    # ---- Random decisions with slips, near lock and at gear 8; runs of slips (watchdog clr).
+    s.lock(band_istar(8, 6.5))
+    s.plant(600, flip=0.3, p_slip=0.05)
+    s.random(800, p_slip=0.1)             # 80 slips: the slip count saturates at 63
+    s.write(A_STATUS, 0, "S")             # the slip at the clearing write's edge counts
+    for n in (3, 4, 5, 8, 9):             # slips in the watchdog's clr cycle are not counted
+        s.run("E" + "S" * n + "L")
+    s.release()
+    s.run("SSSSSS" + "E" * 12 + "L")      # four slips in the bias wait: clr there
+    s.random(400, p_early=0.5, p_slip=0.3)
+
+    # ---- Window thresholds at their edges (windows aligned from the start of tracking).
+    def to_track(sb=None):
+        s.release(sb)
+        s.run("L" * 7)                    # bias wait, a late vote: tracking at 0x800, gear 8
+    to_track()
+    # Gear windows of 16 (sums are even): 6 stays, 4 (= DOWN_MAX) steps down, 12 (= UP_MIN) up,
+    # 10 keeps the gear.
+    s.run("LE" * 5 + "L" * 6)             # +6: gear 8
+    s.run("EL" * 6 + "E" * 4)             # -4: gear 6
+    s.run("EL" * 5 + "E" * 6)             # -6: gear 6
+    s.run("LE" * 6 + "L" * 4)             # +4: gear 4
+    s.run("EL" * 2 + "E" * 12)            # -12: gear 6
+    s.run("LE" * 2 + "E" + "L" * 11)      # +10: gear 6
+    s.run("EL" * 2 + "E" * 11 + "L")      # -10: gear 6
+    s.run(BAL16 * 3)                      # gear 0; the lock window starts at the last step
+    # Lock windows of 32 at gear 0: 8 does not lock, 6 (= LOCK_MAX) locks; while locked 26
+    # holds (the one-sided half raises the gear), 28 (= LOL_MIN) is a loss of lock.
+    s.run("LE" * 12 + "L" * 8)            # +8: no lock
+    s.run("EL" * 12 + "E" * 8)            # -8: no lock
+    s.run("LE" * 13 + "E" * 6)            # -6: lock
+    s.run("L" * 29 + "E" * 3)             # +26: locked, gear 2
+    s.run("L" * 30 + "E" * 2)             # +28: lol, gear 8
+    s.run("LE" * 40)                      # the lol restart after 64 cycles: a new search
+    # scramble_en changed one edge before a gear step down (4 -> 2) and before a gear step up,
+    # and one edge before a loss of lock at gear 0 (its re-entry gear 4 against lol's gear 8).
+    to_track()
+    s.run(BAL16 * 2)                      # gear 4
+    s.run("LE" * 7)
+    s.write(A_CTRL, 0b0000, "L")          # scr_req at the 15th decision's edge
+    s.run("E")                            # window end, balanced: gear 4 -> 2 with the re-entry
+    s.run(BAL16 + "LE" * 7)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("E")
+    s.run("L" * 15)
+    s.write(A_CTRL, 0b0000, "L")
+    s.run("L" + BAL16 * 6)
+    while not (s.c.lock and s.c.gear == 0 and s.c.n32 == 0):   # at a lock window's start
+        s.run("L" if s.c.n16 % 2 else "E")
+    s.run("L" * 30)                       # the gear rises to 2
+    s.write(A_CTRL, 0b0001, "L")          # the edge after it ends a one-sided lock window: lol
+    s.run("L" + BAL16 * 2)
+    # A start-band write at the edge that starts the band search (the old start band is used).
+    s.reset(2)
+    s.run("LL")
+    s.write(A_START, 5, "E")
+    s.run("E" * 20 + "L")
+    s.write(A_START, 15)
+
+    # ---- Loss of lock and the 64-cycle restart: a step of the lock point (band 8 -> 12 -> 4).
+    s.lock(band_istar(8, 6.5))
+    for band in (12, 4):
+        s.istar = band_istar(band, 6.5)
+        s.plant(700, stop_at_lock=False)
+    # One-sided runs while locked: 40 late ones (no whole one-sided lock window: lock holds, the
+    # gear rises), then 40 early ones (lol) and 64 cycles of lol (a new band search).
+    s.lock(band_istar(6, 6.5))
+    s.run("L" * 40)
+    s.plant(300)
+    s.run("E" * 40 + "L" * 64 + "E" * 10)
+
+    # ---- The 512-cycle no-lock restart: saturated at band 15 (no band to hop to) and at band 0.
+    s.release()
+    s.run("L" * 1100)
+    s.release(0)
+    s.run("E" * 1100)
+    # Random decisions that never lock (biased), then random balanced ones.
+    s.release(9)
+    s.random(1200, p_early=0.25)
+    s.random(600, p_early=0.5)
+
+    # ---- Band hops at both rails, forced and in closed loop.
+    s.release(14)
+    s.run("E" * 6 + "L")                  # vote late in band 14: track at 0x800
+    s.run("L" * 12)                       # top rail; hop to band 15
+    s.run("L" * 20)                       # band 15: no hop
+    s.run("E" * 40)                       # down to the bottom rail; hop to 14, on to 13
+    s.run("E" * 40)
+    s.release(0)
+    s.run("E" * 6 + "L" + "E" * 40)       # band 0: no hop at the bottom rail
+    s.run("L" * 60)                       # hop up to band 1
+    s.lock(band_istar(9, 0.03), sb=11)    # locked just above F = 0: a drift hops at gear 0
+    s.istar -= 0.1
+    s.plant(200)
+    s.lock(band_istar(6, 15.9), sb=6)     # locked near the top of band 6: a drift hops up
+    s.istar += 0.2
+    s.plant(200)
+
+    # ---- Register writes: each address, good and bad.
+    s.lock(band_istar(8, 6.5))
+    for a in range(8):
+        s.write(a, int(rng.integers(16)), "L")
+        s.plant(3)
+        s.write(A_STATUS, 0)
+        s.plant(2)
+    s.write(A_START, 9)
+    s.write(A_CTRL, 0b0101, "L")          # restart while locked
+    s.plant(5)
+    s.write(A_CTRL, 0b0011)               # standby while searching: refused
+    s.plant(30)
+    s.write(A_CTRL, 0b0111)               # restart with standby (not in standby): standby ignored
+    s.plant(20)
+    s.plant(300, stop_at_lock=True)
+    s.write(A_CTRL, 0b0101, "L")          # restart while locked, then standby at the next edge
+    s.write(A_CTRL, 0b0011, "L")          # with the restart pending: refused
+    s.plant(300, stop_at_lock=True)
+    s.write(A_START, 3)                   # during a search: for the next search
+    s.plant(400, stop_at_lock=True)
+    s.plant(20)
+    s.write(A_START, 15)
+    # Restart written in the start-up cycles, then standby while it is pending (refused).
+    s.reset(2)
+    s.write(A_CTRL, 0b0101, "L")
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L")
+    s.plant(400, stop_at_lock=True)
+
+    # ---- scramble_en toggles: locked at gear 0, in a search, at gear 8 (at a gear step and at a
+    # loss of lock: with the window thresholds above; in standby: below).
+    s.lock(band_istar(8, 6.5))
+    s.write(A_CTRL, 0b0001, "L")          # unchanged: nothing
+    s.write(A_CTRL, 0b0000, "L")          # 1 -> 0 while locked: gear 4, lock dropped
+    s.plant(200, stop_at_lock=True)
+    s.plant(40)
+    s.write(A_CTRL, 0b0001, "L")
+    s.plant(200)
+    s.release()
+    s.write(A_CTRL, 0b0000)               # in the bias wait (only tracking takes the change)
+    s.run("E" * 10 + "L")
+    s.write(A_CTRL, 0b0001, "L")          # in tracking at gear 8 (the gear stays 8)
+    s.run(BAL16 * 4)
+
+    # ---- Standby and wake: short and long, with a drift, with restarts.
+    s.lock(band_istar(8, 6.5), sb=10)
+    for n_stby, drift in ((1, 0.0), (2, 0.0), (3, 1.0), (200, 5.0), (700, -3.0)):
+        s.write(A_CTRL, 0b0011)
+        s.random(n_stby - 1, p_slip=0.2)
+        s.istar += drift
+        s.write(A_CTRL, 0b0001)           # wake
+        s.plant(150, stop_at_lock=True)
+        s.plant(60)
+    # A change of scramble_en in standby (it waits for the wake), standby = 1 written again in
+    # standby (no change), standby written in the wake wait, a restart in the wake wait and
+    # standby while it is pending (refused).
+    s.write(A_CTRL, 0b0011)
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0010)               # scramble off in standby
+    s.run("L" * 3)
+    s.write(A_CTRL, 0b0010)               # standby 1 again in standby: no change
+    s.write(A_CTRL, 0b0000)               # wake, scramble off
+    s.run("LL")
+    s.write(A_CTRL, 0b0010)               # standby in the wake wait
+    s.run("L" * 4)
+    s.write(A_CTRL, 0b0001)
+    s.run("LLL")
+    s.write(A_CTRL, 0b0101)               # restart in the wake wait
+    s.write(A_CTRL, 0b0011)               # standby with the restart pending: refused
+    s.plant(400, stop_at_lock=True)
+    s.plant(20)
+    s.write(A_CTRL, 0b0011)
+    s.run("E" * 10)
+    s.write(A_CTRL, 0b0111)               # restart with standby = 1, in standby: wakes, werr
+    s.plant(400, stop_at_lock=True)
+    s.write(A_STATUS, 0)
+    # Standby written at the edge that starts a band search (the 512-cycle no-lock restart): the
+    # logic stops inside the search; the wake starts the search anew.
+    s.release()
+    s.run("L" * 511)
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 20)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 20)
+    # The same, with a second standby in the wake wait (the search stays due: the second wake
+    # starts it).
+    s.release()
+    s.run("L" * 511)
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L")
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 40)
+    # The same, with the second standby at the edge after the first wake's write (the state reads
+    # WAKE there, so it is accepted).
+    s.release()
+    s.run("L" * 511)
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0001, "L")
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 20)
+    # Standby at the edge of the 64-cycle lol restart.
+    s.lock(band_istar(8, 6.5))
+    s.run("L" * 32)
+    while not s.c.lol:
+        s.run("L")
+    s.run("L" * 63)
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 8)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 20)
+
+    # Wake windows at their thresholds: gear windows of 4 (|sum4| = 4 stays, 2 steps down), then
+    # lock windows of 8 at gear 0 (|sum8| = 4 does not lock, 0 locks).
+    s.lock(band_istar(8, 6.5))
+    s.write(A_CTRL, 0b0011)
+    s.run("L" * 10)
+    s.write(A_CTRL, 0b0001)
+    while s.c.clr:
+        s.run("L")
+    s.run("LLLL" + "LELL" + "LELE" * 3 + "LLLLLLEE" + "LELELELE" + "LE" * 20)
+    # Slips in a row before standby (the wake clears the run), a STATUS write with a slip in
+    # standby and in a clr cycle, a wake that never locks until a restart.
+    s.run("SS")
+    s.write(A_CTRL, 0b0011, "S")
+    s.write(A_STATUS, 0, "S")
+    s.run("SS")
+    s.write(A_CTRL, 0b0001, "S")
+    while s.c.clr:
+        s.write(A_STATUS, 0, "S")
+    s.run("S" + "E" + "SSS" + "E")
+    s.run("L" * 40)
+    s.run("SS")
+    s.write(A_CTRL, 0b0101, "S")          # restart while tracking with the wake windows, after
+    s.run("ES" + "E" * 6)                 # three slips in a row (the search clears the run)
+    s.plant(400, stop_at_lock=True)
+    # No lock after a wake and after a scramble change: the 512-cycle count restarts at each.
+    s.release()
+    s.run("L" * 100)
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 10)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 450)
+    s.write(A_CTRL, 0b0000, "L")
+    s.run("L" * 600)
+    s.write(A_CTRL, 0b0001, "L")
+    # A vote that starts in a watchdog clr (the fourth slip at the bias wait's last edge).
+    s.release()
+    s.run("EE" + "SSSS" + "E" * 9 + "E" * 14 + "L")
+
+    # ---- Reset asserted mid-run: locked, in standby, in a vote, in a wake wait.
+    s.lock(band_istar(8, 6.5))
+    s.reset(1)
+    s.run("L" * 10)
+    s.reset(3)
+    s.run("LLL" + "E" * 6 + "EEE")
+    s.reset(1)
+    s.plant(300, stop_at_lock=True)
+    s.write(A_CTRL, 0b0011)
+    s.run("L" * 5)
+    s.reset(1)
+    s.plant(300, stop_at_lock=True)
+    s.write(A_CTRL, 0b0011)
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0001)
+    s.run("LL")
+    s.reset(2)
+    s.run("L" * 20)
+
+    # ---- Random register traffic over a closed loop with noise and slips (writes at every
+    # address with random data, rare resets), at several lock points.
+    for band, f in ((8, 6.5), (3, 2.0), (14, 10.0)):
+        s.istar = band_istar(band, f)
+        s.release(15)
+        for _ in range(2500):
+            r = rng.random()
+            if r < 0.0008:
+                s.reset(int(rng.integers(1, 4)))
+            elif r < 0.03:
+                a = int(rng.integers(8))
+                d = int(rng.integers(16))
+                if a == A_CTRL and rng.random() < 0.7:
+                    d &= 0b1011 if rng.random() < 0.5 else 0b0111   # fewer standby or restarts
+                late = s.plant_late()
+                s.write(a, d, "L" if late else "E")
+            else:
+                s.plant(1, flip=0.05, p_slip=0.01)
+    return s.rows
+
+
+# ---------------------------------------------------------------------------------------------
+# Coverage of the stimulus (from the model's run over it)
+# ---------------------------------------------------------------------------------------------
+
+def coverage(rows, seed=0x5A):
+    """Counts of the cases the stimulus must reach, seen in a Ctrl's run over it."""
+    c = ctrl.Ctrl(seed=seed)
+    cov = dict.fromkeys((
+        "lock", "lock_band_low", "lock_band_high", "lol", "lol_restart", "nolock_restart",
+        "hop_up", "hop_down", "no_hop_15", "no_hop_0", "vote_band0", "gear0", "gear_up",
+        "watchdog", "slip_cnt_63", "standby", "wake_short", "wake_long", "wake_search",
+        "wake_lock", "stby_refused", "stby_in_wake", "restart_locked", "restart_in_stby",
+        "scr_toggle_track", "scr_toggle_stby", "start_write", "reset_in_track", "reset_in_stby",
+        "reset_in_vote", "reset_in_wake", "scr_gear_dn", "scr_lol", "wake_search_kept",
+        "stby_at_wake_edge") + tuple(f"write_{a}" for a in range(8)), 0)
+    stby_len = 0
+    for rst_n, early, slip, we, addr, wdata in rows:
+        st, band, integ, pdn, lock, lol = c.state, c.band, c.integ, c.pdn, c.lock, c.lol
+        seq, wake_search, wake_win, werr, gear, clr_q = (c.seq, c.wake_search, c.wake_win, c.werr,
+                                                         c.gear, c.clr_q)
+        late = slip or not early
+        if not rst_n:
+            key = {S_TRACK: "reset_in_track", S_STBY: "reset_in_stby", S_VOTE: "reset_in_vote",
+                   S_WAKE: "reset_in_wake"}.get(st)
+            if key:
+                cov[key] += 1
+        elif we:
+            cov[f"write_{addr}"] += 1
+            if addr == A_START:
+                cov["start_write"] += 1
+            if addr == A_CTRL:
+                cov["restart_locked"] += bool(wdata & 4 and lock)
+                cov["restart_in_stby"] += bool(wdata & 4 and pdn)
+                if (wdata & 1) != c.scramble_en:
+                    cov["scr_toggle_stby"] += st == S_STBY
+                    cov["scr_toggle_track"] += st == S_TRACK
+                cov["stby_in_wake"] += bool(wdata & 2 and st == S_WAKE)
+        if rst_n and c.scr_req and seq == S_TRACK and not pdn and not c.wake_req:
+            # A scramble change taken at this edge: the gear the window rules alone give here, from
+            # a copy stepped without the change; the cases where max(4, that gear) matters.
+            w = copy.deepcopy(c)
+            w.scr_req = 0
+            w.step(rst_n, early, slip, we, addr, wdata)
+            cov["scr_gear_dn"] += w.gear < gear and w.gear < 4
+            cov["scr_lol"] += bool(w.lol_q and not c.lol_q and gear < 4)
+        if rst_n and c.wake_req:
+            # The wake taken at this edge: from a wake wait whose search is due (standby in it).
+            cov["wake_search_kept"] += bool(seq == S_WAKE and wake_search)
+        stopped_search = rst_n and c.wake_req and seq in (S_START, S_SETTLE, S_VOTE)
+        c.step(rst_n, early, slip, we, addr, wdata)
+        cov["stby_at_wake_edge"] += bool(stopped_search and c.pdn)
+        if not rst_n:
+            stby_len = 0
+            continue
+        cov["stby_refused"] += bool(c.werr and not werr and we and addr == A_CTRL)
+        if c.lock and not lock:
+            cov["lock"] += 1
+            cov["lock_band_low"] += c.band <= 2
+            cov["lock_band_high"] += c.band >= 13
+            cov["wake_lock"] += wake_win
+        cov["lol"] += bool(c.lol and not lol)
+        if seq == S_TRACK and c.seq == S_SETTLE and not (we and addr == A_CTRL and wdata & 4):
+            cov["lol_restart" if lol else "nolock_restart"] += 1
+        if seq == S_TRACK and c.seq == S_TRACK:
+            cov["hop_up"] += c.band == band + 1
+            cov["hop_down"] += c.band == band - 1
+            cov["no_hop_15"] += band == 15 and integ == 0xFFF and late and c.hop_cnt == 1
+            cov["no_hop_0"] += band == 0 and integ == 0 and not late and c.hop_cnt == 1
+            cov["gear0"] += gear == 2 and c.gear == 0
+            cov["gear_up"] += c.gear > gear and not c.lol
+        cov["vote_band0"] += seq == S_VOTE and band == 0 and c.seq == S_TRACK and not late
+        cov["watchdog"] += not clr_q and c.clr_q and c.seq not in (S_START, S_WAKE)
+        cov["slip_cnt_63"] += c.slip_cnt == 63
+        if c.pdn and not pdn:
+            cov["standby"] += 1
+            stby_len = 0
+        if c.pdn:
+            stby_len += 1
+        if pdn and not c.pdn:
+            cov["wake_short"] += stby_len <= 3
+            cov["wake_long"] += stby_len >= 100
+            stby_len = 0
+        cov["wake_search"] += seq == S_WAKE and wake_search and c.seq == S_SETTLE
+    return cov
+
+
+# ---------------------------------------------------------------------------------------------
+# RTL and model traces
+# ---------------------------------------------------------------------------------------------
+
+def rtl_trace(rows, folder, seed=None):
+    """Run tests/rtl/tb_trace.sv on the rows in folder; the output lines."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH: the RTL trace cannot run")
+    folder.mkdir(parents=True, exist_ok=True)
+    stim = folder / "stim.hex"
+    out = folder / "trace.txt"
+    vvp = folder / "tb_trace.vvp"
+    stim.write_text("".join(f"{(r << 3) | (e << 2) | (s << 1) | w:x}{a:x}{d:x}\n"
+                            for r, e, s, w, a, d in rows))
+    cmd = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)]
+    if seed is not None:
+        cmd.append(f"-Ptb_trace.SEED={seed}")
+    p = subprocess.run(cmd + RTL, cwd=ROOT, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(p.stdout + p.stderr)
+    assert p.returncode == 0, f"iverilog failed:\n{p.stdout}{p.stderr}"
+    p = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}", f"+cycles={len(rows)}",
+                        f"+out={out}"], cwd=ROOT, capture_output=True, text=True)
+    (folder / "vvp.log").write_text(p.stdout + p.stderr)
+    assert p.returncode == 0 and f"tb_trace: {len(rows)} cycles" in p.stdout \
+        and "WARNING" not in p.stdout + p.stderr, f"vvp failed:\n{p.stdout}{p.stderr}"
+    lines = out.read_text().splitlines()
+    assert len(lines) == len(rows), f"trace has {len(lines)} lines for {len(rows)} cycles"
+    return lines
+
+
+def line_of(c, addr):
+    """The bench's output line for the model's state and a read address."""
+    return (f"{c.band_therm:04x} {c.fine:x} {c.dith:x} {c.sel_nxt:03x} {c.clr:x} {c.pdn:x} "
+            f"{c.lock:x} {c.lol:x} {c.state:x} {c.gear:x} {c.integ:03x} {c.rdata(addr):03x}")
+
+
+def model_trace(rows, seed=0x5A):
+    """Line i is the outputs in cycle i: after the edge that sampled row i-1, with row i applied
+    (its addr read; a low rst_n resets at once, as the asynchronous reset does)."""
+    c = ctrl.Ctrl(seed=seed)
+    lines = []
+    for row in rows:
+        if not row[0]:
+            c.reset()
+        lines.append(line_of(c, row[4]))
+        c.step(*row)
+    return lines
+
+
+def first_difference(rows, rtl, model):
+    for i, (a, b) in enumerate(zip(rtl, model)):
+        if a != b:
+            fa, fb = a.split(), b.split()
+            bad = [f"{f}: rtl {x} model {y}" for f, x, y in zip(FIELDS, fa, fb) if x != y]
+            near = "\n".join(f"  row {j}: rst_n early slip we addr wdata = {rows[j]}"
+                             for j in range(max(0, i - 4), i + 1))
+            return (f"first difference at cycle {i} (line {i + 1}): {', '.join(bad)}\n"
+                    f"  rtl   {a}\n  model {b}\n{near}")
+    return None
+
+
+# ---------------------------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------------------------
+
+def test_trace_matches_rtl():
+    rows = build_stimulus(np.random.default_rng(RNG_SEED))
+    assert rows[0][0] == 0 and 20000 <= len(rows) <= 40000, f"{len(rows)} cycles"
+    cov = coverage(rows)
+    missing = [k for k, v in cov.items() if v == 0]
+    assert not missing, f"the stimulus does not reach: {missing}\n{cov}"
+    rtl = rtl_trace(rows, TRACE_DIR / "main")
+    model = model_trace(rows)
+    diff = first_difference(rows, rtl, model)
+    assert diff is None, diff
+
+
+@pytest.mark.parametrize("seed", [0x00, 0xFF])
+def test_trace_other_seeds(seed):
+    """The seed handling (0 is replaced by 1): random register traffic over random decisions."""
+    rng = np.random.default_rng(RNG_SEED + 1 + seed)
+    s = Stim(rng, seed=seed)
+    s.release()
+    for _ in range(3000):
+        r = rng.random()
+        if r < 0.001:
+            s.reset(1)
+        elif r < 0.02:
+            s.write(int(rng.integers(8)), int(rng.integers(16)) & 0b1011, "L")
+        else:
+            s.random(1, p_slip=0.05)
+    rtl = rtl_trace(s.rows, TRACE_DIR / f"seed_{seed:02x}", seed=seed)
+    model = model_trace(s.rows, seed=seed)
+    diff = first_difference(s.rows, rtl, model)
+    assert diff is None, diff

@@ -70,7 +70,7 @@ loop figures are not used here; run L2 is in `docs/bringup.md`. Every unmet row 
 | DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 138.9 to 203.1 ns over the corners | CI 465f289 |
 | DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI 465f289 |
 | DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI 465f289; sim cell |
-| logic_bench: failed RTL bench checks | 0 | 0 (194 passed) | `make rtl-test`; CI 465f289 |
+| logic_bench: failed RTL bench checks | 0 | 0 (211 passed) | `make rtl-test` (at this commit) |
 | settle_agreement, spur, random_jitter, cold_lock, relock | see the specification | not built (model, settling test) | - |
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
 

@@ -18,8 +18,8 @@ Results below come from `signoff sim signoff/mdll.toml BENCH --corner tt` runs o
 | DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `rotor` (VBN held), row `dr4_reset_history` (2 ps); `steps` prints INJ -> PH1 for every k' - k | `rotor`: met: 0.1 ps with the second build's cell (helper run of `signoff sim signoff/mdll.toml rotor --corner tt`; 0.03 ps in the first build); `steps` with the real idac: 9.2 ps, all of it in the first cycles after the DC start while the bias settles (2173.5 ps at cycle 1; the other nine within 3.2 ps, `signoff sim signoff/mdll.toml steps --corner tt`, lead's run steps_tt2; pending `dr4_bias_settling`) |
 | DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy (from its injection to RST_RING rising) and injects when RST_RING rises, flagging `slip`; the logic counts slip as late; bench `steps` (line 10-90 % of a band step slow), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met at tt: 0 of 7 decisions read early, no slip and no REF lost (`signoff sim signoff/mdll.toml steps --corner tt`, run steps_tt2): the bench's locked period now comes from a four-cycle calibration run of the full circuit (16.461 ns at band 8 against 16.778 for one injection after a DC start); before that fix 3 of 7 read early. The planted fault is a `[[fault]]` of signoff (`fails = "spec:logic_bench"`), caught by the logic bench in signoff's faults check |
 | DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 6 cycles of clear, then gear 8 with windows of 4 and a lock window of 8); the model's relock row | RTL bench: a wake with a 5-LSB drift relocks 38 cycles from wake in the bench's line model (limit 48; over the 36-cycle budget: the wake windows were chosen without the model); the model's row is pending (`mdll:spec:relock`) |
-| DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the model's true mean error at lock is not built | RTL bench: 194 passed, 0 failed (`make rtl-test`); model part pending (`model`) |
-| DR-8 no gear-up, loss of lock only at a rail | gear-up on a one-sided window (12 of 16), lol on \|sum32\| >= 28 with a return to gear 8, a new band search after 64 cycles of lol or 512 without lock (RTL bench, exact edges); reference steps in the model are not built | RTL bench: 194 passed, 0 failed (`make rtl-test`), including the 64- and 512-cycle restarts, a reference gone for 100 cycles, and reference steps from band 12 to 4 and back |
+| DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the model's true mean error at lock is not built | RTL bench: 211 passed, 0 failed (`make rtl-test`); model part pending (`model`) |
+| DR-8 no gear-up, loss of lock only at a rail | gear-up on a one-sided window (12 of 16), lol on \|sum32\| >= 28 with a return to gear 8, a new band search after 64 cycles of lol or 512 without lock (RTL bench, exact edges); reference steps in the model are not built | RTL bench: 211 passed, 0 failed (`make rtl-test`), including the 64- and 512-cycle restarts, a reference gone for 100 cycles, and reference steps from band 12 to 4 and back |
 | DR-9 power-up dead state | the pre-bank register and both banks are transparent while `clr` (reset and two cycles after it); the loop bench starts from an operating point with every pre-bank and bank bit at zero (`.ic`) | met: from banks at zero the ring starts on the first REF edge after `clr` falls (cycle 5), in the first build's runs dr9 and F1, and in the second build's loop at tt, which starts from banks at zero and locks (run L1 of docs/bringup.md) |
 | DR-10 starve devices at 2 x L_min | starve devices L = 2 um in dly_cell and half_cell; the per-cell delay spread of a mismatch draw belongs to the model bench (not built) | sizes as planned; a hand estimate by the rotor's designer gives sigma(td)/td about 0.9 % from the starve nfet at 40 uA, over the 0.4 % budget: not simulated, pending (`model`) |
 | DR-11 spur budget adds in amplitude | the model's spur by term and seed | pending (`mdll:spec:spur`, `model`) |
@@ -36,7 +36,7 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 | finding | covered by | last result |
 |---|---|---|
 | DR-15 ring reset ends too close to the next injection | RST_RING from PH7 through a fixed-width gate-delay pulse (`rst_pulse`: w 0.31 ns at tt, 0.41 at ss_hot, 0.23 at ff_cold into the ring's load, helper cell decks); dly_cell cleared within it (X within 2 mV in 0.22 ns at tt, 0.25 ns at ss_hot, `benches/dly_cell.sp`); bench `margins` (the steps circuit locked at band 15, F = 15 and at band 4, F = 0, margins less each cycle's lock offset) at every corner; bench `steps` counts slips for a line on time (row `slips_on_time`); the loop bench counts slips in its window (row `window_slips`) and the least margin at the latch (row `reset_margin_latch`) | met at every corner: the reset margin at lock at the line's fastest point is 1.02 ns at the cell and 0.97 ns at the latch at tt (615.0 MHz), 1.18 / 1.14 ns at ss_hot (503.6 MHz: the line's top there, 600 MHz not reached, pending `reset_margin_ss_600`), 0.95 / 0.91 ns at ff_cold (710.6 MHz); near 400 MHz 1.81 to 1.88 ns (`signoff sim signoff/mdll.toml margins --corner C`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock`); no slip on time; the loop's window at tt: no slip and 1.03 ns at the latch (row `reset_margin_latch`); steps at band 8: 1.34 / 1.29 ns at lock |
-| DR-16 the select moves while bank A is open | pre-bank register (10 latches) loaded by a fixed-width pulse from PH3, transparent in reset; bank A takes it in RST_RING (`spice/retimer.spice`); bench `steps` runs an isolated slip and counts cycles after it whose bank A is not one-hot, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench presents `early` and `slip` 1 ns after the REF edge they belong to and checks that sel_nxt freezes only at the next edge | met at tt: the early REF was held and flagged, and bank A was one-hot of the right k in every cycle after it (`signoff sim signoff/mdll.toml steps --corner tt`, run steps_tt2); RTL bench: 194 passed |
+| DR-16 the select moves while bank A is open | pre-bank register (10 latches) loaded by a fixed-width pulse from PH3, transparent in reset; bank A takes it in RST_RING (`spice/retimer.spice`); bench `steps` runs an isolated slip and counts cycles after it whose bank A is not one-hot, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench presents `early` and `slip` 1 ns after the REF edge they belong to and checks that sel_nxt freezes only at the next edge | met at tt: the early REF was held and flagged, and bank A was one-hot of the right k in every cycle after it (`signoff sim signoff/mdll.toml steps --corner tt`, run steps_tt2); RTL bench: 211 passed |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut above and below the input switch in reset (two RSTB-gated devices, their middle nodes held at VSS, a dummy on the starve drain); `benches/dly_cell.sp` prints the starve current in reset and the VBN move of six cells | tt: starve current in reset 0.45 uA mean (40 uA before), VBN move -0.53 mV against +5.4 mV before; ss_hot -0.49 mV (`benches/dly_cell.sp`, helper runs in build/h1/fin_tt, fin_ss). The line bench with the real idac and every PH net's real load: pending (`dr17_line_real_loads`) |
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) | not compared yet |
 | DR-19 a carry kicks the delay | pending (`carry_kick`) | not built |
@@ -55,7 +55,7 @@ The cases that held for the plan are written up in the second-review notes (`doc
 
 | case | answer | covered by | last result |
 |---|---|---|---|
-| 1 a REF edge during the ring reset can leave no injection cell | fixed in the logic: `sel_nxt` frozen while `slip`, and four slips in a row give a one-cycle `clr` (ring and INJ cleared, banks open) | RTL bench (watchdog and freeze checks); the retimer bench showed the race (two bits captured once) | RTL bench: 194 passed, 0 failed (`make rtl-test`); the recovery is not run in transistors |
+| 1 a REF edge during the ring reset can leave no injection cell | fixed in the logic: `sel_nxt` frozen while `slip`, and four slips in a row give a one-cycle `clr` (ring and INJ cleared, banks open) | RTL bench (watchdog and freeze checks); the retimer bench showed the race (two bits captured once) | RTL bench: 211 passed, 0 failed (`make rtl-test`); the recovery is not run in transistors |
 | 2 the ring reset at 7 td swallows the branch edge | fixed in the cells: one-shot dly_cell with a keeper; the branch has its own reset (BRST) | bench `rotor`, row `case2_branch_keeps_edge` (ring reset at 7 td + 0.1 ns) | met: 1 (R[b] fell 0.2 ns after B[b][1] rose; B[b][2] and B[b][3] rose) |
 | 3 gear and lock rules need about 100 cycles to relock | held: wake windows of 4 and a lock window of 8 after standby (chosen without the model) | pending `relock` (the model) | the logic's wake windows are built (4 and 8 decisions); the RTL bench's line model relocks a 5-LSB drift in 38 cycles |
 | 4 each dither carry kicks the delay | held; not built yet (common low-pass of fine steps and dither at low gears) | pending `carry_kick` | not tested |
