@@ -314,3 +314,16 @@ the helper folder build/h_cell.
   and a longer first inverter; not applied (pending `cell_td_sigma`).
 - **The held-VBN bench reads td slower than a diode-fed bias at the same VBN:** +11 ps with the 4/2
   starve, +49 ps with 8/4. Likely the firing cell's charge kicking VBN; not traced.
+
+## Logic: two rules that read the state from before the edge (found by the Python mirror)
+Found while writing model/ctrl.py against the RTL (tests/test_ctrl_trace.py); the RTL bench's new
+checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`).
+- **A standby in the wake wait lost the band search.** A wake recomputed "the wake ends in a search"
+  from the state at the wake, which after a second standby in the wake wait was WAKE itself: the next
+  wake tracked from the start band at F = 0. Fix: the flag is kept through a wake wait.
+- **A scramble_en change at a gear change gave the wrong gear.** The scramble rule (at least gear 4)
+  read the gear from before the edge and overrode the window rules: a loss of lock at gear 2 gave 4
+  (must be 8), a step 4 -> 2 gave 2. Fix: the rule takes the larger of 4 and the gear that the window
+  rules give at that edge.
+- Also: `state`, `lock` and `lol` now read WAKE, 0 and 0 from the wake write's edge (they showed the
+  state from before standby for one cycle while clr was high).
