@@ -28,6 +28,7 @@ allows, two bands above the predicted band elsewhere, DR-26). `--start-band` tak
 corner or a list `corner=band,...` read with SIGNOFF_CORNER (a corner not listed starts at 15).
 """
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -167,13 +168,21 @@ def per_corner(spec, corner, default, name):
         sys.exit("loop: cannot read --%s %r" % (name, spec))
 
 
-def start_band(spec, corner):
-    """The start band from --start-band: `N`, or `corner=N,...` (15 for a corner not listed)."""
+def start_band(spec, corner, header=None, netlist=None, vdd=None):
+    """The start band from --start-band: `N`, `model`, or `corner=N|model,...` (15 for a corner not
+    listed). `model`: two above the band where the search stops by the model's td table at this
+    corner (model/fit.py predict_band, DR-26), at most 15."""
     if "=" not in spec:
-        band = int(spec)
+        val = spec
     else:
         pairs = dict(p.split("=") for p in spec.split(",") if p)
-        band = int(pairs.get(corner, "15"))
+        val = pairs.get(corner, "15")
+    if val == "model":
+        from model import fit as fit_mod
+        pred = fit_mod.predict_band(header, netlist, os.path.join(os.getcwd(), "predict"), vdd, 1 / T_REF)
+        print("predicted_band = %d" % pred)
+        return min(15, pred + 2)
+    band = int(val)
     if not 0 <= band <= 15:
         sys.exit("loop: start band %d is not 0..15" % band)
     return band
@@ -239,6 +248,8 @@ def measure(d, vdd, plot=None):
 
 
 def main():
+    if "--model" in sys.argv:
+        return model_bench()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cycles", default="280",
                     help="most reference cycles simulated (at most 500), one number or corner=N,... "
@@ -260,7 +271,10 @@ def main():
     header = os.environ.get("SIGNOFF_HEADER") or sys.exit("loop: SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("loop: SIGNOFF_NETLIST is not set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    args.start_band = start_band(args.start_band, os.environ.get("SIGNOFF_CORNER", ""))
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    os.chdir(run)
+    args.start_band = start_band(args.start_band, os.environ.get("SIGNOFF_CORNER", ""),
+                                 header, netlist, vdd)
     cosim = os.path.join(ROOT, "build", "cosim", "mdll_cosim.so")
     if not os.path.exists(cosim):
         sys.exit("loop: %s is missing (make cosim)" % cosim)
@@ -311,5 +325,219 @@ def plot_lock(d, vdd, path, title=""):
     fig.savefig(path, dpi=80)
 
 
+# ---- The model bench (`python3 benches/loop.py --model`) ----------------------------------------
+
+F_REF = 62.5e6
+LOCK_FREFS = (50e6, 62.5e6, 75e6)     # cold_lock: worst of the three (specification)
+LOCK_CAP = 2000                       # cycles from reset release; four no-lock restarts
+N_SPUR = 4096                         # reference cycles in a spur window (a multiple of 16)
+N_RJ = 16384                          # reference cycles in the jitter window: bins of 3.8 kHz
+N_DSM = 4096
+DSM_FREFS = tuple(F_REF * (1 + d) for d in (-0.012, -0.008, -0.004, 0.0, 0.004, 0.008, 0.012))
+NOISE_SEED = 20261221                 # the device-noise draw (fixed)
+RJ_BAND = (1e4, 31.25e6)
+
+
+def tones(x, f_out, f_lo, f_hi, f_ref):
+    """Worst tone of the output's phase, in dBc, between f_lo and f_hi, away from the carrier and
+    from the reference's multiples (those are the spur row's): exp(j 2 pi f0 x_m) through a Hann
+    window, each bin against the carrier's bin (up to 1.4 dB low for a tone between bins)."""
+    z = np.exp(-2j * np.pi * f_out * x)
+    w = np.hanning(z.size)
+    Z = np.abs(np.fft.fft(z * w))
+    f = np.abs(np.fft.fftfreq(z.size, 1.0 / f_out))
+    df = f_out / z.size
+    near_ref = np.abs(f / f_ref - np.round(f / f_ref)) * f_ref < 3 * df
+    sel = (f >= max(f_lo, 3 * df)) & (f <= f_hi) & ~near_ref
+    if not sel.any():
+        return float("nan"), float("nan")
+    i = np.argmax(np.where(sel, Z, 0))
+    return 20 * np.log10(Z[i] / Z[0]), f[i]
+
+
+def model_bench():
+    """The model bench: the line and the idac measured at this corner (model/fit.py), the device
+    noise (model/noise.py), then the loop model (model/loop.py). Prints, as `name = number`:
+      spur_dbc          worst of 500 MHz +- k 62.5 MHz, k = 1..7, scrambling on (row spur)
+      spur_fixed_dbc    the same with scrambling off (the logic holds k), same draw
+      spur_gain_db      spur_fixed_dbc - spur_dbc (row spur_gain)
+      rj_ps             rms time error of the output edges from device noise, 10 kHz - 31.25 MHz,
+                        an ideal interval pattern (no scrambled mismatch), no reference jitter,
+                        the logic's codes held after lock (open loop) (row random_jitter);
+                        rj_white_ps, rj_flicker_ps, rj_bias_ps: one source each
+      rj_loop_ps        the same with the loop running: device noise plus the loop's own dither
+      lock_cycles       the most cycles from reset release to the lock flag at 50, 62.5, 75 MHz,
+                        band search from band 15 included (row cold_lock); lock_cycles_F for each;
+                        a reference that does not lock within LOCK_CAP prints no_lock_F = 1 and
+                        no lock_cycles
+      relock_cycles     the most cycles from the wake write to the lock flag after standby with the
+                        line's delay moved by the fit's +-20 C drift (row relock); relock_hot_cycles,
+                        relock_cold_cycles
+      dsm_tone_dbc, dsm_tone_mhz   the worst tone away from the reference's multiples, no noise,
+                        ideal pattern, over seven reference frequencies around 62.5 MHz
+      dj_ps             the largest rms time error (10 kHz - 31.25 MHz) of those noiseless runs
+      carry_kick_ps     DR-19: PH9 - PH1 after integ 0x7F0 -> 0x800 (its largest distance from the
+                        final value)
+      settle_model_cycles   the 500 ps settling test in the model (architecture, section 4)
+      lock_band_62p5    the band where the model locks at 62.5 MHz (the loop bench starts two above)
+    In a mismatch-sampled run (header with MC_MM_SWITCH=1) only the spur figures are computed: the
+    pattern then carries that sample's mismatch; the other rows are judged on the nominal runs.
+    """
+    from model import fit as fit_mod, loop as lm, noise as noise_mod
+    env = os.environ
+    try:
+        run, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        corner = env["SIGNOFF_CORNER"]
+        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    except KeyError as e:
+        sys.exit("loop --model: environment variable %s is not set" % e)
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    os.makedirs(run, exist_ok=True)
+    fit = fit_mod.fit(header, netlist, run, vdd, temp)       # also writes fit.json in the run folder
+    line = lm.Line(fit)
+    sampled = bool(fit["sampled"])
+
+    def say(name, v, fmt="%.4g"):
+        print(("%s = " + fmt) % (name, v))
+        sys.stdout.flush()
+
+    say("fit_td_ns", fit["interval_td_ns"])
+    say("fit_band", fit["interval_code"][0], "%d")
+    say("fit_fine", fit["interval_code"][1], "%d")
+    say("fit_tau_ns", fit["tau_ns"])
+    say("fit_tau_dith_ns", fit["tau_dith_ns"])
+
+    band, fine = fit["interval_code"]
+    p = noise_mod.measure(header, netlist, run, band, fine)
+    with open(os.path.join(run, "noise.json"), "w") as fh:
+        json.dump(p, fh, indent=1, default=lambda v: np.asarray(v).tolist())
+    rng = np.random.default_rng(NOISE_SEED)
+    n_syn = 32768
+    nz_all = noise_mod.synth(p, n_syn, F_REF, 40, rng)
+    zero = {"white": np.zeros((n_syn, 40)), "flicker": np.zeros((n_syn, 40)), "bias": np.zeros(n_syn)}
+
+    # Spur: the measured pattern (with this sample's mismatch when sampled), device noise on (a
+    # fixed line with no noise at all need not settle to gear 0: its decisions are not random).
+    sp = {}
+    for scr in (True, False):
+        win, lp = lm.locked_window(line, corner, F_REF, N_SPUR, noise=nz_all, scramble=scr,
+                                   cap=LOCK_CAP)
+        if win is None:
+            sys.exit("loop --model: no lock at 62.5 MHz for the spur run (scramble %d)" % scr)
+        s = lm.spurs(lm.edges_out(win), F_REF)
+        sp[scr] = max(s.values())
+    say("spur_dbc", sp[True], "%.3f")
+    say("spur_fixed_dbc", sp[False], "%.3f")
+    say("spur_gain_db", sp[False] - sp[True], "%.3f")
+    if sampled:
+        return 0
+
+    # Cold lock (noise on, the measured pattern).
+    worst, none = 0, []
+    for f in LOCK_FREFS:
+        lp, nl = lm.lock_run(line, corner, f, LOCK_CAP, noise=nz_all)
+        tag = ("%.1f" % (f / 1e6)).replace(".", "p")
+        if nl is None:
+            say("no_lock_%s" % tag, 1, "%d")
+            none.append(f)
+        else:
+            say("lock_cycles_%s" % tag, nl, "%d")
+            worst = max(worst, nl)
+        if f == F_REF and nl is not None:
+            say("lock_band_62p5", lp.ctrl.band, "%d")
+    if not none:
+        say("lock_cycles", worst, "%d")
+
+    # Relock after standby with the +-20 C drift.
+    rl = {}
+    for name, dr in (("hot", line.drift_hot), ("cold", line.drift_cold)):
+        rl[name] = lm.relock(line, corner, F_REF, dr, noise=nz_all)
+        if rl[name] is None:
+            say("no_relock_%s" % name, 1, "%d")
+        else:
+            say("relock_%s_cycles" % name, rl[name], "%d")
+    if all(v is not None for v in rl.values()):
+        say("relock_cycles", max(rl.values()), "%d")
+
+    # Random jitter: ideal pattern, device noise, by source, the logic's codes held after lock
+    # (open loop: the device noise's own jitter; the loop's action below its bandwidth is left out,
+    # which can only overstate it). Then the closed loop with the noise: that figure also holds the
+    # loop's own dither and carry kicks (deterministic, see dj_ps).
+    flat = line.flat()
+    rj = {}
+    for name, nz in (("all", nz_all),
+                     ("white", dict(zero, white=nz_all["white"])),
+                     ("flicker", dict(zero, flicker=nz_all["flicker"])),
+                     ("bias", dict(zero, bias=nz_all["bias"]))):
+        win, lp = lm.open_window(flat, corner, F_REF, N_RJ, nz, cap=LOCK_CAP)
+        if win is None:
+            sys.exit("loop --model: no lock at 62.5 MHz for the jitter run (%s)" % name)
+        x = lm.time_error(lm.edges_out(win), 8 * F_REF)
+        rj[name] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
+    say("rj_ps", rj["all"][0] * 1e12)
+    for name in ("white", "flicker", "bias"):
+        say("rj_%s_ps" % name, rj[name][0] * 1e12)
+    win, lp = lm.locked_window(flat, corner, F_REF, N_RJ, noise=nz_all, cap=LOCK_CAP)
+    if win is not None:
+        x = lm.time_error(lm.edges_out(win), 8 * F_REF)
+        rj["loop"] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
+        say("rj_loop_ps", rj["loop"][0] * 1e12)
+
+    # Delta-sigma tones and deterministic jitter: ideal pattern, no noise.
+    tone, tone_f, dj = -999.0, 0.0, 0.0
+    for f in DSM_FREFS:
+        win, lp = lm.locked_window(flat, corner, f, N_DSM, cap=LOCK_CAP)
+        if win is None:
+            continue
+        x = lm.time_error(lm.edges_out(win), 8 * f)
+        tn, tf = tones(x, 8 * f, RJ_BAND[0], RJ_BAND[1], f)
+        if tn > tone:
+            tone, tone_f = tn, tf
+        dj = max(dj, lm.rms_band(x, 8 * f, *RJ_BAND))
+    say("dsm_tone_dbc", tone, "%.3f")
+    say("dsm_tone_mhz", tone_f / 1e6)
+    say("dj_ps", dj * 1e12)
+    say("carry_kick_ps", lm.carry_kick(line, 1 / F_REF) * 1e12)
+
+    # The settling test from lock at 62.5 MHz (noise on).
+    win, lp = lm.locked_window(line, corner, F_REF, 64, noise=nz_all, cap=LOCK_CAP)
+    if win is not None:
+        n_set, _ = lm.settle_test(lp)
+        if n_set is not None:
+            say("settle_model_cycles", n_set, "%d")
+    if "--plot" in sys.argv:
+        plot_noise(rj, os.path.join(run, "noise.png"),
+                   "model bench, corner %s, run %s" % (corner, os.path.relpath(run, ROOT)))
+    return 0
+
+
+def plot_noise(rj, path, title):
+    """Phase noise of the 500 MHz output by source (L(f) = S_phi/2, dBc/Hz) from the jitter runs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from model import loop as lm
+    fig, ax = plt.subplots(figsize=(5.5, 3.6))
+    f0 = 8 * F_REF
+    for name in [n for n in ("all", "white", "flicker", "bias", "loop") if n in rj]:
+        f, S = lm.psd(rj[name][1], f0)
+        # S averaged in 60 log-spaced bins from 10 kHz to 31.25 MHz (for reading, not for the figures)
+        edges_f = np.logspace(4, np.log10(31.25e6), 61)
+        idx = np.digitize(f, edges_f)
+        fb = np.array([f[idx == i].mean() for i in range(1, 61) if (idx == i).any()])
+        Sb = np.array([S[idx == i].mean() for i in range(1, 61) if (idx == i).any()])
+        L = 10 * np.log10(np.maximum((2 * np.pi * f0) ** 2 * Sb / 2, 1e-30))
+        ax.semilogx(fb, L, lw=1.0,
+                    label="%s: %.2f ps" % ({"all": "all sources, open loop", "loop": "closed loop (with its dither)"}
+                                          .get(name, name), rj[name][0] * 1e12))
+    ax.set_xlabel("offset from 500 MHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title, fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

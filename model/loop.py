@@ -1,0 +1,349 @@
+"""loop: the cycle-accurate loop model of speck-rotor (architecture, sections 2, 4 and 5).
+
+One call of `Loop.cycle` is one reference cycle. The logic is model/ctrl.py, the Python mirror of
+rtl/mdll_ctrl.sv (tests/test_ctrl_trace.py compares the two cycle by cycle). The analog part is the
+line that model/fit.py measured at this corner, and the device noise that model/noise.py measured:
+
+  bias      I(n) = I_u(band, F) relaxed with the bias time constant tau, plus the dither unit's
+            current dith * I_d relaxed with tau_dith (architecture, section 4: the dither unit has
+            its own low-pass; the fine units pass only the VBN node's tau, DR-19)
+  cell      td(n) = td_of_i(I(n)) * drift * (1 + b(n)), ln td interpolated in ln I;
+            b(n) the common bias noise (fractional)
+  edges     PH1(n)     = t_inj(n) + p1[k] * td(n)/td_fit + w_k(n) + f_k(n)
+            PHj+1(n)   = PHj(n) + s[k][j] * td(n) + w_c(n) + f_c(n),   j = 1..8,
+            s[k][j] = the measured interval of injection cell k, position j, over their mean (the
+            line's own pattern, with the cells' mismatch in a sampled run), c the cell that makes
+            that interval (ring cell k+j for j = 1..5, branch cell (k+5, j-5) for j = 6..8), w the
+            cell's white delay noise and f its flicker, k = the injection cell of cycle n
+  detector  e(n) = PH9(n) - PH1(n+1) (late > 0); early = e(n) < 0
+  latch     REF(n+1) is held while the reset of cycle n lasts: slip when e(n) > td - D, and the
+            injection of cycle n+1 then starts e(n) - (td - D) late (architecture, section 2:
+            reset margin = td - d_m - d_rs - w; D = d_m + d_rs + w from the architecture's
+            budgets, 0.75 ns at tt, 1.5 times that at ss_hot and 0.7 times at ff_cold)
+  logic     the decision of cycle n (early, slip) is sampled at REF(n+2) (PH1(n+1) comes after
+            REF(n+1)); sel_nxt after REF(n) is the injection cell of cycle n+1 (pre-bank register
+            loaded at PH3 of cycle n, bank A in its reset); band, F and dith after REF(n) move the
+            bias from REF(n) on. While clr or pdn is high the ring does not fire and the detector
+            reads 0.
+
+The output clock's rising edges are PH1..PH8 of every cycle (the combiner's pulses); the combiner's
+and the output buffer's own delays are constant here (their noise is not modelled).
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from model import ctrl as ctrl_mod  # noqa: E402
+
+# D = d_m + d_rs + w (architecture, section 2: d_m 0.25 ns, d_rs <= 0.2 ns, w 0.3 ns at tt; the
+# fixed latencies about 1.5 times longer at ss_hot and 0.7 times at ff_cold).
+D_RESET_NS = {"tt": 0.75, "ss_hot": 1.125, "ff_cold": 0.525}
+A_CTRL = 0          # register addresses (rtl/mdll_ctrl.sv)
+CTRL_SCRAMBLE, CTRL_STANDBY = 1, 2
+
+
+class Line:
+    """The measured line of one corner (model/fit.py's dict)."""
+
+    def __init__(self, fit):
+        t = fit["td_of_i"]
+        self.ln_i = np.log(np.asarray(t["i_ua"], float))
+        self.ln_td = np.log(np.asarray(t["td_ns"], float) * 1e-9)
+        if np.any(np.diff(self.ln_i) <= 0) or np.any(np.diff(self.ln_td) >= 0):
+            raise ValueError("td_of_i must rise in I and fall in td")
+        self.i_code = np.asarray(fit["i_ua"], float)          # [band][F]
+        self.i_dith = float(fit["i_dith_ua"])
+        self.tau = fit["tau_ns"] * 1e-9
+        self.tau_dith = fit["tau_dith_ns"] * 1e-9
+        iv = np.asarray(fit["intervals_ps"], float) * 1e-12    # [k][j-1]
+        self.td_fit = iv.mean()
+        self.shape = iv / self.td_fit                            # s[k][j]
+        p1 = fit.get("ph1_ps")
+        self.p1 = (np.asarray(p1, float) * 1e-12 / self.td_fit if p1 is not None
+                   else np.ones(10))                             # REF -> PH1 by k, in td
+        self.code = tuple(fit["interval_code"])
+        d = fit["drift"]
+        self.drift_hot = d["td_hot_ns"] / d["td_ns"]
+        self.drift_cold = d["td_cold_ns"] / d["td_ns"]
+
+    def td(self, i_ua):
+        """The line's cell delay at a bias current (s); outside the table, the end's slope."""
+        x = math.log(max(i_ua, 1e-3))
+        li, lt = self.ln_i, self.ln_td
+        if x <= li[0]:
+            y = lt[0] + (x - li[0]) * (lt[1] - lt[0]) / (li[1] - li[0])
+        elif x >= li[-1]:
+            y = lt[-1] + (x - li[-1]) * (lt[-1] - lt[-2]) / (li[-1] - li[-2])
+        else:
+            y = float(np.interp(x, li, lt))
+        return math.exp(y)
+
+    def flat(self):
+        """The same line with an ideal pattern (every interval td): for the noise and dsm runs."""
+        other = object.__new__(Line)
+        other.__dict__.update(self.__dict__)
+        other.shape = np.ones_like(self.shape)
+        other.p1 = np.ones(10)
+        return other
+
+
+def cells_of(k):
+    """The cell index (0..9 ring, 10 + 3 b + m - 1 branch b, cell m) behind PH1 and behind each of
+    the eight intervals of a cycle injected at ring cell k (architecture, section 2)."""
+    b = (k + 5) % 10
+    return [k] + [(k + j) % 10 for j in range(1, 6)] + [10 + 3 * b + m for m in range(3)]
+
+
+CELLS = np.array([cells_of(k) for k in range(10)])       # [k][0..8]
+
+
+class Loop:
+    """The whole loop, one reference cycle a call."""
+
+    def __init__(self, line, corner, t_ref, noise=None, seed=0x5A, drift=1.0):
+        self.line = line
+        self.ctrl = ctrl_mod.Ctrl(seed=seed)
+        self.D = D_RESET_NS[corner] * 1e-9
+        self.t_ref = t_ref
+        self.noise = noise              # dict of arrays from noise.synth, or None
+        self.drift = drift
+        self.n = 0                      # reference cycles done
+        self.t = 0.0                    # REF(n)
+        self.i_fast = 0.0
+        self.i_dth = 0.0
+        self.k = self.ctrl.k            # injection cell of the coming cycle
+        self.prev = None                # (PH9, td, fired) of the cycle before
+        self.delay = 0.0                # injection delay of this cycle from a held REF
+        self.dec = [(0, 0), (0, 0)]     # decisions waiting for their sampling edge
+        self.frozen = None              # a seeded draw of k: the logic's codes held (open loop)
+        self.log = []                   # per cycle: dict of what the figures need
+
+    def settle(self, dt):
+        c, ln = self.ctrl, self.line
+        tgt = 0.0 if c.pdn else ln.i_code[c.band][c.fine]
+        a = math.exp(-dt / ln.tau)
+        self.i_fast = tgt + (self.i_fast - tgt) * a
+        tgt_d = 0.0 if c.pdn else c.dith * ln.i_dith
+        a = math.exp(-dt / ln.tau_dith)
+        self.i_dth = tgt_d + (self.i_dth - tgt_d) * a
+
+    def cycle(self, rst_n=1, we=0, addr=0, wdata=0, t_ref=None):
+        """REF(n) rising: the logic samples the decision of cycle n-2 and updates; then cycle n."""
+        if t_ref is not None:
+            self.t_ref = t_ref
+        c, ln = self.ctrl, self.line
+        early, slip = self.dec.pop(0)
+        k_now = self.k                                  # loaded in the reset of cycle n-1
+        if self.frozen is None:
+            c.step(rst_n=rst_n, early=early, slip=slip, we=we, addr=addr, wdata=wdata)
+            self.k = c.k                                # for cycle n+1
+        else:
+            self.k = int(self.frozen.integers(10))      # codes and dith held, k still drawn
+        T = self.t_ref
+        self.settle(T / 2)                              # the bias at mid-cycle
+        fired = bool(rst_n) and not c.clr and not c.pdn
+        rec = {"n": self.n, "t": self.t, "band": c.band, "fine": c.fine, "integ": c.integ,
+               "gear": c.gear, "lock": c.lock, "state": c.state, "k": k_now, "fired": fired,
+               "slip_in": slip, "early_in": early}
+        dec = (0, 0)
+        if fired:
+            td = ln.td(self.i_fast + self.i_dth) * self.drift
+            nz = self.noise
+            cells = CELLS[k_now]
+            if nz is not None:
+                i = self.n % nz["white"].shape[0]
+                td *= 1.0 + nz["bias"][i]
+                d_cell = nz["white"][i, cells] + nz["flicker"][i, cells]
+            else:
+                d_cell = np.zeros(9)
+            ph1 = self.t + self.delay + ln.p1[k_now] * td + d_cell[0]
+            ph = ph1 + np.concatenate(([0.0], np.cumsum(ln.shape[k_now] * td + d_cell[1:])))
+            rec.update(td=td, ph=ph)
+            if self.prev is not None and self.prev[2]:
+                ph9_prev, td_prev = self.prev[0], self.prev[1]
+                # with no hold, this cycle's PH1 would be ph[0] - self.delay
+                e = ph9_prev - (ph[0] - self.delay)
+                if e > td_prev - self.D:
+                    dec = (1, 1)                        # held: slip wins (counted late)
+                else:
+                    dec = (1 if e < 0 else 0, 0)
+                self.log[-1]["e"] = ph9_prev - ph[0]
+            self.prev = (ph[8], td, True)
+        else:
+            self.prev = None
+        self.dec.append(dec)
+        # the next cycle's injection is held past its REF when this cycle's reset ends late
+        self.delay = 0.0
+        if fired:
+            late = rec["ph"][8] - (self.t + T + ln.p1[self.k] * rec["td"]) - (rec["td"] - self.D)
+            self.delay = max(0.0, late)
+        self.settle(T / 2)
+        self.log.append(rec)
+        self.t += T
+        self.n += 1
+        return rec
+
+
+# ---- Runs -----------------------------------------------------------------------------------
+
+def lock_run(line, corner, f_ref, cap, noise=None, scramble=True, seed=0x5A):
+    """From reset (two cycles), the full band search from band 15; until lock or `cap` cycles.
+    Returns the Loop and the cycles from reset release to the lock flag (None: no lock)."""
+    lp = Loop(line, corner, 1.0 / f_ref, noise=noise, seed=seed)
+    lp.cycle(rst_n=0)
+    lp.cycle(rst_n=0)
+    if not scramble:
+        lp.cycle(we=1, addr=A_CTRL, wdata=0)        # scramble_en = 0 (holds k)
+    n0 = lp.n
+    while lp.n - n0 < cap:
+        r = lp.cycle()
+        if r["lock"]:
+            return lp, lp.n - n0
+    return lp, None
+
+
+def edges_out(log):
+    """The output clock's rising edges (PH1..PH8 of each fired cycle) and their cycle index."""
+    t = [r["ph"][:8] for r in log if r["fired"]]
+    return np.concatenate(t) if t else np.zeros(0)
+
+
+def spurs(t_edges, f_ref, ks=range(1, 8)):
+    """dBc of the output at f0 +- k f_ref against f0 = 8 f_ref. The clock's fundamental is
+    cos(2 pi f0 t + phi), phi_m = -2 pi f0 x_m at its m-th rising edge (x_m its time error): the
+    sideband at k f_ref is the Fourier sum of exp(j phi_m) there against its sum at 0. The edges
+    must be every edge of a whole number of reference cycles. One sample a period: the offsets k
+    and k - 8 read alike (the clock's own spectrum there also holds its second harmonic's
+    sidebands, which edge times alone do not fix), so k = 5, 6, 7 repeat k = -3, -2, -1."""
+    f0 = 8 * f_ref
+    x = time_error(t_edges, f0)
+    z = np.exp(-2j * np.pi * f0 * x)
+    m = np.arange(z.size)
+    a0 = abs(z.sum())
+    out = {}
+    for k in ks:
+        for s in (1, -1):
+            a = abs((z * np.exp(-2j * np.pi * s * k * m / 8)).sum())
+            out[s * k] = 20 * math.log10(max(a, 1e-300) / a0)
+    return out
+
+
+def time_error(t_edges, f_out):
+    """x_m = t_m - m/f_out, the mean removed: the output's time error edge by edge."""
+    m = np.arange(t_edges.size)
+    x = t_edges - m / f_out
+    return x - x.mean()
+
+
+def psd(x, fs):
+    """One-sided PSD of a sequence (Hann window, the window's power removed): f, S (unit^2/Hz)."""
+    n = x.size
+    w = np.hanning(n)
+    X = np.fft.rfft((x - x.mean()) * w)
+    S = 2.0 * np.abs(X) ** 2 / (fs * (w ** 2).sum())
+    S[0] /= 2.0
+    return np.fft.rfftfreq(n, 1.0 / fs), S
+
+
+def rms_band(x, fs, f_lo, f_hi):
+    f, S = psd(x, fs)
+    sel = (f >= f_lo) & (f <= f_hi)
+    return math.sqrt(np.trapezoid(S[sel], f[sel])) if sel.sum() > 1 else float("nan")
+
+
+def locked_window(line, corner, f_ref, n_win, noise=None, scramble=True, settle=200, cap=2000,
+                  seed=0x5A):
+    """Lock from reset, run `settle` more cycles, then `n_win` cycles; their log (None: no lock)."""
+    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, scramble=scramble, seed=seed)
+    if nl is None:
+        return None, lp
+    for _ in range(settle):
+        lp.cycle()
+    i0 = len(lp.log)
+    for _ in range(n_win):
+        lp.cycle()
+    return lp.log[i0:], lp
+
+
+def open_window(line, corner, f_ref, n_win, noise, settle=200, cap=2000, seed=0x5A):
+    """Lock from reset with the noise on, then hold the logic's codes (band, F, dith) and run
+    `n_win` cycles open loop, the injection cell drawn at random (fixed seed): the device noise's
+    own jitter with no loop action (the loop, below its bandwidth, would only take some out)."""
+    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, seed=seed)
+    if nl is None:
+        return None, lp
+    for _ in range(settle):
+        lp.cycle()
+    lp.frozen = np.random.default_rng(seed)
+    i0 = len(lp.log)
+    for _ in range(n_win):
+        lp.cycle()
+    return lp.log[i0:], lp
+
+
+def relock(line, corner, f_ref, drift, cap=400, noise=None, standby_cycles=50):
+    """Lock, standby with codes kept (the logic's register), the line's delay moved by `drift`
+    (a factor), wake: cycles from the wake write to the lock flag (None: none within cap)."""
+    lp, nl = lock_run(line, corner, f_ref, 2000, noise=noise)
+    if nl is None:
+        return None
+    for _ in range(100):
+        lp.cycle()
+    lp.cycle(we=1, addr=A_CTRL, wdata=CTRL_SCRAMBLE | CTRL_STANDBY)
+    for _ in range(standby_cycles):
+        lp.cycle()
+    lp.drift = drift
+    lp.cycle(we=1, addr=A_CTRL, wdata=CTRL_SCRAMBLE)
+    n0 = lp.n - 1
+    for _ in range(cap):
+        r = lp.cycle()
+        if r["lock"]:
+            return lp.n - n0 - 1
+    return None
+
+
+def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8):
+    """Architecture, section 4: the reference period lengthens by `step_s`; cycles until the
+    8-cycle mean of PH9 - PH1 (next) stays within +-band_s (None: not within cap)."""
+    T = lp.t_ref + step_s
+    es = []
+    for _ in range(cap):
+        lp.cycle(t_ref=T)
+        if "e" in lp.log[-2]:
+            es.append(lp.log[-2]["e"])
+    es = np.asarray(es)
+    if es.size < mean_n:
+        return None, es
+    m = np.convolve(es, np.ones(mean_n) / mean_n, mode="valid")
+    bad = np.nonzero(np.abs(m) > band_s)[0]
+    if bad.size == 0:
+        return mean_n, es
+    last = bad[-1]
+    if last >= m.size - 16:
+        return None, es                              # still outside near the end: not settled
+    return int(last + mean_n + 1), es
+
+
+def carry_kick(line, t_ref, fine=7, frac=15, cycles=64):
+    """DR-19: integrator 0x7F0 -> 0x800 with the loop held: fine 7 with the dither at 15/16 steps
+    to fine 8 with no dither. PH9 - PH1 = 8 td; returns its largest distance (s) from its final
+    value after the step, the dither ripple before it removed by a 16-cycle mean."""
+    ln = line
+    b = ln.code[0]
+    i_f = ln.i_code[b][fine]
+    i_d = frac / 16 * ln.i_dith
+    i_t = ln.i_code[b][fine + 1]
+    a, ad = math.exp(-t_ref / ln.tau), math.exp(-t_ref / ln.tau_dith)
+    x_f, x_d, out = i_f, i_d, []
+    for _ in range(cycles):
+        x_f = i_t + (x_f - i_t) * a
+        x_d = x_d * ad
+        out.append(8 * ln.td(x_f + x_d))
+    out = np.asarray(out)
+    return float(np.abs(out - 8 * ln.td(i_t)).max())
