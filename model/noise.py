@@ -164,9 +164,12 @@ def _run(rundir, name, lines):
                            stderr=subprocess.STDOUT)
     cpu = _cpu_children() - c0
     text = log.read_text(errors="replace")
+    # "Warning: Dynamic gmin stepping failed" is a DC start that ngspice went on from (true gmin or
+    # source stepping then converged); a start that no method solves ends in an error line.
     bad = [ln.strip() for ln in text.splitlines()
            if re.search(r"error|timestep too small|aborted|no such vector|could not find|"
-                        r"not available|failed|singular|fatal|unknown|non-increasing", ln, re.I)]
+                        r"not available|failed|singular|fatal|unknown|non-increasing", ln, re.I)
+           and not re.match(r"\s*warning: dynamic gmin stepping failed", ln, re.I)]
     if p.returncode != 0 or bad or "deck_done" not in text:
         raise RuntimeError(f"{name}: ngspice failed (exit {p.returncode}); see {log}: "
                            + ("; ".join(bad[:4]) if bad else "no `deck_done` at its end"))
