@@ -418,17 +418,22 @@ def model_bench():
 
     # Spur: the measured pattern (with this sample's mismatch when sampled), device noise on (a
     # fixed line with no noise at all need not settle to gear 0: its decisions are not random).
+    # A run that does not lock at 62.5 MHz (the line cannot reach 500 MHz at this corner) prints
+    # no_lock_FIGURE = 1 in place of the figure: a missing figure, never a stand-in.
     sp = {}
     for scr in (True, False):
         win, lp = lm.locked_window(line, corner, F_REF, N_SPUR, noise=nz_all, scramble=scr,
                                    cap=LOCK_CAP)
-        if win is None:
-            sys.exit("loop --model: no lock at 62.5 MHz for the spur run (scramble %d)" % scr)
-        s = lm.spurs(lm.edges_out(win), F_REF)
-        sp[scr] = max(s.values())
-    say("spur_dbc", sp[True], "%.3f")
-    say("spur_fixed_dbc", sp[False], "%.3f")
-    say("spur_gain_db", sp[False] - sp[True], "%.3f")
+        if win is not None:
+            sp[scr] = max(lm.spurs(lm.edges_out(win), F_REF).values())
+    if True in sp:
+        say("spur_dbc", sp[True], "%.3f")
+    else:
+        say("no_lock_spur", 1, "%d")
+    if False in sp:
+        say("spur_fixed_dbc", sp[False], "%.3f")
+    if len(sp) == 2:
+        say("spur_gain_db", sp[False] - sp[True], "%.3f")
     if sampled:
         return 0
 
@@ -470,13 +475,16 @@ def model_bench():
                      ("flicker", dict(zero, flicker=nz_all["flicker"])),
                      ("bias", dict(zero, bias=nz_all["bias"]))):
         win, lp = lm.open_window(flat, corner, F_REF, N_RJ, nz, cap=LOCK_CAP)
-        if win is None:
-            sys.exit("loop --model: no lock at 62.5 MHz for the jitter run (%s)" % name)
-        x = lm.time_error(lm.edges_out(win), 8 * F_REF)
-        rj[name] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
-    say("rj_ps", rj["all"][0] * 1e12)
+        if win is not None:
+            x = lm.time_error(lm.edges_out(win), 8 * F_REF)
+            rj[name] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
+    if "all" in rj:
+        say("rj_ps", rj["all"][0] * 1e12)
+    else:
+        say("no_lock_rj", 1, "%d")
     for name in ("white", "flicker", "bias"):
-        say("rj_%s_ps" % name, rj[name][0] * 1e12)
+        if name in rj:
+            say("rj_%s_ps" % name, rj[name][0] * 1e12)
     win, lp = lm.locked_window(flat, corner, F_REF, N_RJ, noise=nz_all, cap=LOCK_CAP)
     if win is not None:
         x = lm.time_error(lm.edges_out(win), 8 * F_REF)
@@ -494,9 +502,12 @@ def model_bench():
         if tn > tone:
             tone, tone_f = tn, tf
         dj = max(dj, lm.rms_band(x, 8 * f, *RJ_BAND))
-    say("dsm_tone_dbc", tone, "%.3f")
-    say("dsm_tone_mhz", tone_f / 1e6)
-    say("dj_ps", dj * 1e12)
+    if tone > -999.0:
+        say("dsm_tone_dbc", tone, "%.3f")
+        say("dsm_tone_mhz", tone_f / 1e6)
+        say("dj_ps", dj * 1e12)
+    else:
+        say("no_lock_dsm", 1, "%d")
     say("carry_kick_ps", lm.carry_kick(line, 1 / F_REF) * 1e12)
 
     # The settling test from lock at 62.5 MHz (noise on).
@@ -505,7 +516,7 @@ def model_bench():
         n_set, _ = lm.settle_test(lp)
         if n_set is not None:
             say("settle_model_cycles", n_set, "%d")
-    if "--plot" in sys.argv:
+    if "--plot" in sys.argv and "all" in rj:
         plot_noise(rj, os.path.join(run, "noise.png"),
                    "model bench, corner %s, run %s" % (corner, os.path.relpath(run, ROOT)))
     return 0

@@ -12,13 +12,16 @@ starves the line. It is meant to keep its codes through standby and relock in a 
 The second build followed the revised architecture section 2: a fixed-width ring reset from PH7, a
 delay cell whose input path is cut in reset, an injection latch that is busy only from its injection
 to the ring reset and flags `slip` only for an edge it really held, INJ falling at PH2, and a pre-bank
-register loaded at PH3 that feeds bank A. Since then (the first repairs, logic and corner work): the
-logic has its band search from a start-band register, loss-of-lock and no-lock restarts, band hops,
-a register block and standby in the logic; the reset margins at lock are measured at every corner;
-the combiner's rebuild (DR-20) met its own bench but made the loop too slow for CI and was taken back
-out; and the cell mismatch, bias time constant and line range at the
-corners are measured, with their misses and the fixes studied on copies listed in `signoff/pending`.
-The Python loop model, layout, standby in transistors and the flow are not built yet.
+register loaded at PH3 that feeds bank A. Since then (the first repairs, logic, model and corner
+work): the logic has its band search from a start-band register, loss-of-lock and no-lock restarts,
+band hops, a register block and standby in the logic; the reset margins at lock are measured at every
+corner; a cycle-accurate Python loop model (`model/`), which mirrors the logic cycle by cycle and runs
+on the line, idac and device noise that its bench measures at each corner, gives the spur, jitter,
+cold-lock and relock figures; and the cell mismatch, bias time constant and line range at the corners
+are measured. A change of the cell and the idac that meets the range at all twelve points was run on
+a copy of the project (line, idac, cell and margins benches) and is not applied yet. Misses and the
+fixes studied are listed in `signoff/pending`. Layout, standby in transistors and the flow are not
+built yet.
 
 ## Block diagram
 
@@ -44,7 +47,10 @@ at commit 465f289, whose line, pd, steps, margins, rotor, line_taps, idac and lo
 their cells are those of this commit (the cell bench's PH load changed since: its figure here is also
 from `sim cell` at this commit); its loop ran with the rebuilt combiner since taken back out, so its
 loop figures are not used here; run L2 is in `docs/bringup.md`. Every unmet row is on
-`signoff/pending` with its reason.
+`signoff/pending` with its reason. The model bench (`python3 benches/loop.py --model`) at this commit: M1 is
+`signoff sim signoff/mdll.toml model --corner tt --samples 0`, M2 the same at ss_hot, M3 the bench
+at ff_cold with signoff's ff_cold header (lead's folder build/lead/msim/ffc), S1 to S5 the bench on
+signoff's tt mismatch samples 1 to 5 (lead's folders build/lead/msim/s1 to s5).
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -71,7 +77,13 @@ loop figures are not used here; run L2 is in `docs/bringup.md`. Every unmet row 
 | DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI 465f289 |
 | DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI 465f289; sim cell |
 | logic_bench: failed RTL bench checks | 0 | 0 (211 passed) | `make rtl-test` (at this commit) |
-| settle_agreement, spur, random_jitter, cold_lock, relock | see the specification | not built (model, settling test) | - |
+| spur: worst of 500 MHz +- k 62.5 MHz (k = 1..7), scrambling on, 5 mismatch samples | <= -35 dBc | **-34.09 dBc** at tt (samples -35.52, -37.50, -38.13, -34.09, -34.35; nominal -36.81): the line's own PH6 -> PH9 pattern repeats at every injection cell | S1-S5, M1 |
+| random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 5.57 ps at tt (cell white 2.75, cell flicker 0.63, bias 4.83), 6.47 ps at ff_cold; none at ss_hot (the line's top, about 493 MHz, is under 500: no lock at 62.5 MHz) | M1, M2, M3; `docs/noise.md` |
+| cold_lock: reset to lock, band search from 15, worst of 50 / 62.5 / 75 MHz | <= 400 cycles | 340 at tt (340, 286, 122); **874** at ff_cold (290, 874, 402); at ss_hot no lock at 62.5 and 75 MHz (808 at 50 MHz) | M1, M2, M3 |
+| relock: standby with codes kept, 20 C drift either way | <= 48 cycles | **70** at tt (46 hot, 70 cold); **154** at ff_cold; none at ss_hot (no lock) | M1, M2, M3 |
+| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | -0.07 dB at tt (nominal): scrambling cannot spread the pattern that repeats at every injection cell | M1 |
+| DR-19 carry kick (project budget, reported) | <= 2 ps | **31.8 ps** at tt, 42.3 ps at ff_cold | M1, M2, M3 |
+| settle_agreement | <= 20 % | the model's 500 ps settling: 230 cycles at tt; the transistor side is not run | M1 |
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py`: run L5, `signoff
@@ -97,7 +109,7 @@ only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 | `spice/` | blocks above the leaves (edited by hand): rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
 | `rtl/` | mdll_ctrl (logic: band search, loop, registers, standby), mdll_cg (its clock gate) and mdll_cosim (its d_cosim top) |
 | `benches/` | ngspice decks and the bench scripts (loop, line, steps and margins, rotor, pd, cell, idac, dly_cell, combiner) |
-| `model/` | edge measurement (`edges.py`); the loop model comes later |
+| `model/` | the loop model: `loop.py` (the loop cycle by cycle), `ctrl.py` (the logic's mirror), `fit.py` (the line and idac measured at a corner), `noise.py` (device noise); `edges.py` (edge measurement) |
 | `tests/` | pytest tests, the RTL bench, planted faults |
 | `signoff/` | `mdll.toml` (benches, cells, project rows), the locked limits, `pending` |
 | `docs/` | design notes, bring-up log, review table, failures, plots |

@@ -1,0 +1,58 @@
+# Noise budget by source, and what the loop model shows
+
+Random jitter, the specification's row: rms jitter of the 500 MHz output from device noise, 10 kHz
+to 31.25 MHz, no reference jitter, no scrambled mismatch (limit 10 ps). The architecture's budget
+(section 5): line thermal 4, line and bias flicker 5, idac thermal 3, combiner and buffer 2 ps (RSS
+7.5 ps).
+
+## How it is measured (bench `model`, `python3 benches/loop.py --model`)
+The bench measures at its own corner, through signoff's header and the leaf netlist, and runs the
+loop model on what it measured (architecture, section 6):
+
+- **Cell noise** (`model/noise.py`). One dly_cell in its rotor neighbours at the VBN of the code
+  nearest 500 MHz, fired 49 times in one transient: 35 small charge kicks (X, XB, YB, Y and N) give
+  the impulse sensitivity of the cell's delay, six repeated at twice the charge show it is linear
+  (within 3 %). `.noise` with each of those nodes held at its value at the kick times gives the
+  current noise each node receives, device by device, split into thermal and flicker. White part:
+  half the white source times the sensitivity squared, integrated over the firing; flicker part: the
+  square of the sensitivity-weighted source, so a cell's delay wanders as S(f) = k / f^0.84 (the
+  kit's flicker slope).
+- **Bias noise.** `.noise` of VBN from the idac at that code with the starve gates as its load,
+  times d(ln td)/d(VBN) from two firings at VBN +- 3 mV: a delay change common to every cell.
+- **Left out** (not measured): the TG channels of inj_mux, br_steer and the matrix, the combiner and
+  the output buffer (budget 2 ps), the neighbours' own devices, the supply, REF.
+- **The loop model** (`model/loop.py`) draws each cell's white and flicker series and the common
+  bias series (`noise.synth`, fixed seed 20261221, 32768 cycles) and adds them to every firing;
+  the output's rising edges are PH1..PH8 of each cycle.
+- **rj_ps** is taken with the logic's codes held after lock (open loop) and an ideal interval
+  pattern: the device noise's own jitter. The loop would take out some of the slow part below its
+  bandwidth, so this can only overstate it. The same run with the loop closed (`rj_loop_ps`) also
+  holds the loop's own dither and the carry kicks (DR-19), which are deterministic and are reported
+  apart (`dj_ps`, `dsm_tone_dbc`, `carry_kick_ps`).
+
+## Figures at tt (band 9, F = 1, td 2.027 ns)
+Run: `signoff sim signoff/mdll.toml model --corner tt --samples 0` (folder
+`build/signoff/mdll.sim.model/spec/model/tt`); the same figures are in the CI run of the commit
+that the README names.
+
+| source | what was measured | jitter, 10 kHz - 31.25 MHz |
+|---|---|---|
+| cell white (thermal) | 1.66 ps rms a firing; 1.51 ps from the starved node X, 0.67 ps from the first inverter's output XB | 2.75 ps |
+| cell flicker | S_td(1 MHz) = 1.6e-26 s^2/Hz, slope f^-0.84; 93 % from the starve nfet | 0.63 ps |
+| bias (VBN) | 70 nV/rtHz at 1 MHz (49 white, 51 flicker); d ln td / dV = -2.9 /V; 66 % of it from the IBIAS diode in idac_ref, 14 % the VBN diode, 14 % the reference mirror | 4.83 ps |
+| all sources | | **5.57 ps** (limit 10) |
+
+The bias is the largest term and over its 3 ps budget: the VBN node's pole (the bias time constant,
+15 ns) passes its noise well beyond the loop's bandwidth. A quieter IBIAS diode (longer, or a filter
+on the reference mirror's gate) is the lever; not tried.
+
+With the loop closed the same noise gives 69.6 ps: at tt the lock code sits near a carry of the
+fine code, where the fine unit steps in the bias time constant (15 ns) but the dither unit's share
+decays in its own (165 ns), so every carry kicks PH9 - PH1 by up to 31.8 ps for about ten cycles
+(`carry_kick_ps`; budget 2 ps, DR-19). A noiseless loop at a carry does not reach gear 0 and
+restarts every 512 cycles (`dsm_tone_dbc` -17.1 dBc at 0.12 MHz, `dj_ps` 310.7 ps over seven
+reference frequencies near 62.5 MHz). The common low-pass that the architecture asks for at low
+gears is not built (pending `carry_kick`).
+
+The plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot`) shows L(f) of the output
+by source from these runs, averaged in 60 log-spaced bins.
