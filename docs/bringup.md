@@ -156,3 +156,48 @@ and band_overlap had no value there (every other failing item was under a pendin
 line bench's bound is 90 minutes. With them, the CI of the submission at commit 104bd03 passed in
 4947 s (82 minutes), as the project's issue tracker records; its log is not kept on this machine, so
 its per-bench CPU minutes are not known.
+
+## The loop model (issue 6, part C)
+`model/loop.py` runs the loop one reference cycle a call: the logic is `model/ctrl.py`, the Python
+mirror of `rtl/mdll_ctrl.sv` (`tests/test_ctrl_trace.py` drives both with the same 28,637 cycles,
+closed-loop starts included, and compares every output every cycle; it also found two logic bugs,
+see `docs/failures.md`); the analog part is what the bench `model` measures at its corner
+(`model/fit.py`: the idac's 256 codes, the cell's td against the idac current, the line's intervals
+for every injection cell, both bias time constants, td at +-20 C; `model/noise.py`: the device
+noise, `docs/noise.md`). Run: `python3 benches/loop.py --model` under signoff (bench `model`).
+
+| corner | lock code at 500 MHz | cold lock (50 / 62.5 / 75 MHz) | relock (+20 / -20 C) | rj | carry kick | CPU |
+|---|---|---|---|---|---|---|
+| tt | band 9, F = 1 | 340 / 286 / 122 | 46 / 70 | 5.57 ps | 31.8 ps | 9.7 min (M1) |
+| ss_hot | band 15, F = 8 (the top: about 493 MHz) | 808 / none / none | none | none | 11.5 ps | (M2) |
+| ff_cold | band 7, F = 0 | 290 / 874 / 402 | 154 / 70 | 6.47 ps | 42.3 ps | (M3) |
+
+Runs: M1 `signoff sim signoff/mdll.toml model --corner tt --samples 0`; M2 the same at ss_hot; M3
+the bench with signoff's ff_cold header (lead's folder build/lead/msim/ffc). Spur at tt on signoff's
+five mismatch samples (lead's folders build/lead/msim/s1 to s5): -35.52, -37.50, -38.13, -34.09,
+-34.35 dBc; the nominal line -36.81 dBc.
+
+What the traces show:
+- **The spur is the line's own pattern.** At every injection cell the interval PH6 -> PH7 (ring to
+  branch) is about 20 ps long and PH7 -> PH8, PH8 -> PH9 8 and 16 ps short (the bench's interval
+  run at tt, band 9, F = 1): it repeats whatever cell the PRNG picks, so scrambling cannot spread it
+  (the mean pattern alone: -38.2 dBc; spur_gain -0.07 dB). The mismatch of a sample adds the rest.
+  This is DR-3's 1.04 % and the PH loads of DR-21.
+- **The carry kick (DR-19) sets the loop's behaviour near a carry.** The fine unit steps in the bias
+  time constant (15 ns at tt) and the dither unit's share decays in its own (165 ns): PH9 - PH1 moves
+  31.8 ps for about ten cycles at each carry. A noiseless loop whose code sits at a carry never
+  reaches gear 0 and restarts every 512 cycles; with the device noise it locks, but slowly at some
+  frequencies (874 cycles at ff_cold, 62.5 MHz).
+- **Relock** is slow for another reason too: after standby the dither unit's low-pass starts from
+  zero, so the line runs slow for some 20 cycles after the 6-cycle wake wait, and the first gear-8
+  decisions push the integrator the wrong way by up to 3 LSB.
+- **Interval run.** The bench's interval run now has two lead-in cycles and a trailing one (the first
+  cycle after the DC start read PH1 32 to 39 ps early, and the last had no injection after it,
+  helper runs h_fit/final), at reltol 3e-4 (1.2 ps at most from 1e-4, helper run h_fit/t9).
+
+The range change studied on a copy (line met at all twelve points, see `signoff/pending`
+range_high) did not hold lock in the whole transistor loop at tt (lead's folder build/lead/fixloop:
+lock flag at cycle 115 in band 7, then 60 slips; 21.5 CPU minutes per 100 cycles). Its model runs on
+that copy gave spur -38.1, -36.6, -35.2 and -30.5 dBc on samples 2 to 5 (sample 1's interval run
+failed its DC start: "True gmin stepping failed"), cold lock 850 cycles and relock 126 at ss_hot
+(lead's folders build/lead/fixloop/fsN and its `signoff sim` log).

@@ -327,3 +327,23 @@ checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`
   rules give at that edge.
 - Also: `state`, `lock` and `lol` now read WAKE, 0 and 0 from the wake write's edge (they showed the
   state from before standby for one cycle while clr was high).
+
+## Loop model (bench `model`)
+- **A sampled run stopped on a warning.** The interval run's DC start on a mismatch sample printed
+  "Warning: Dynamic gmin stepping failed", and ngspice went on with true gmin stepping, which
+  converged; the bench's log check took any "failed" for a failed run (3 of 5 samples at tt). Fix:
+  that warning alone is not a failure; a start that no method solves still ends in an error line.
+  On the range change's copy one sample printed "True gmin stepping failed" and a singular matrix:
+  not handled yet (line.py's sweep uses ten gmin steps for its DC start; the interval run does not).
+- **The interval pattern carried the run's own start and end.** The first measured cycle came 16 ns
+  after the DC start with the bias still settling (PH1 32 to 39 ps early) and the last had no
+  injection after it (PH8 -> PH9 5 to 19 ps off); both rows entered the spur. Fix: two lead-in
+  cycles and a trailing one.
+- **rj with the loop closed read 16 to 70 ps.** Cause: the carry kick (DR-19), not device noise: at
+  a carry the loop's gear windows turn one-sided and the gear cannot come down. Fix for the figure:
+  rj_ps holds the logic's codes after lock (open loop), so it is the device noise's own; the closed
+  loop's figure is printed beside it. The kick itself is not fixed (pending carry_kick).
+- **A corner where the model cannot lock stopped the bench.** At ss_hot the line tops out near
+  493 MHz, so the model never locks at 62.5 MHz, and the first version exited there, taking every
+  figure of that corner with it. Fix: a figure that needs lock is not printed (no_lock_FIGURE = 1
+  stands beside it); the rest still are.
