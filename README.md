@@ -47,10 +47,9 @@ at commit 465f289, whose line, pd, steps, margins, rotor, line_taps, idac and lo
 their cells are those of this commit (the cell bench's PH load changed since: its figure here is also
 from `sim cell` at this commit); its loop ran with the rebuilt combiner since taken back out, so its
 loop figures are not used here; run L2 is in `docs/bringup.md`. Every unmet row is on
-`signoff/pending` with its reason. The model bench (`python3 benches/loop.py --model`) at this commit: M1 is
-`signoff sim signoff/mdll.toml model --corner tt --samples 0`, M2 the same at ss_hot, M3 the bench
-at ff_cold with signoff's ff_cold header (lead's folder build/lead/msim/ffc), S1 to S5 the bench on
-signoff's tt mismatch samples 1 to 5 (lead's folders build/lead/msim/s1 to s5).
+`signoff/pending` with its reason. "CI a6dd2d5" is the clean-clone `.ci/run` at commit a6dd2d5 (the model bench, `python3
+benches/loop.py --model`, in folder `build/signoff/mdll/spec/model/` of that clone); its tt figures
+equal those of `signoff sim signoff/mdll.toml model --corner tt --samples 0`.
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -77,13 +76,13 @@ signoff's tt mismatch samples 1 to 5 (lead's folders build/lead/msim/s1 to s5).
 | DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI 465f289 |
 | DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI 465f289; sim cell |
 | logic_bench: failed RTL bench checks | 0 | 0 (211 passed) | `make rtl-test` (at this commit) |
-| spur: worst of 500 MHz +- k 62.5 MHz (k = 1..7), scrambling on, 5 mismatch samples | <= -35 dBc | **-34.09 dBc** at tt (samples -35.52, -37.50, -38.13, -34.09, -34.35; nominal -36.81): the line's own PH6 -> PH9 pattern repeats at every injection cell | S1-S5, M1 |
-| random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 5.57 ps at tt (cell white 2.75, cell flicker 0.63, bias 4.83), 6.47 ps at ff_cold; none at ss_hot (the line's top, about 493 MHz, is under 500: no lock at 62.5 MHz) | M1, M2, M3; `docs/noise.md` |
-| cold_lock: reset to lock, band search from 15, worst of 50 / 62.5 / 75 MHz | <= 400 cycles | 340 at tt (340, 286, 122); **874** at ff_cold (290, 874, 402); at ss_hot no lock at 62.5 and 75 MHz (808 at 50 MHz) | M1, M2, M3 |
-| relock: standby with codes kept, 20 C drift either way | <= 48 cycles | **70** at tt (46 hot, 70 cold); **154** at ff_cold; none at ss_hot (no lock) | M1, M2, M3 |
-| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | -0.07 dB at tt (nominal): scrambling cannot spread the pattern that repeats at every injection cell | M1 |
-| DR-19 carry kick (project budget, reported) | <= 2 ps | **31.8 ps** at tt, 42.3 ps at ff_cold | M1, M2, M3 |
-| settle_agreement | <= 20 % | the model's 500 ps settling: 230 cycles at tt; the transistor side is not run | M1 |
+| spur: worst of 500 MHz +- k 62.5 MHz (k = 1..7), scrambling on, 5 mismatch samples | <= -35 dBc | **-34.72 dBc** at tt, worst of four samples (-37.22, -36.03, -34.72, -35.94; sample 2's interval run failed its DC start: no value); nominal -36.81: the line's own PH6 -> PH9 pattern repeats at every injection cell | CI a6dd2d5 |
+| random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 5.57 ps at tt (cell white 2.75, cell flicker 0.63, bias 4.83), 6.47 ps at ff_cold; none at ss_hot (the line's top, about 493 MHz, is under 500: no lock at 62.5 MHz) | CI a6dd2d5; `docs/noise.md` |
+| cold_lock: reset to lock, band search from 15, worst of 50 / 62.5 / 75 MHz | <= 400 cycles | 340 at tt (340, 286, 122); **722** at ff_cold (290, 442, 722); at ss_hot no lock at 62.5 and 75 MHz (808 at 50 MHz) | CI a6dd2d5 |
+| relock: standby with codes kept, 20 C drift either way | <= 48 cycles | **70** at tt (46 hot, 70 cold); **58** at ff_cold (58, 50); none at ss_hot (no lock) | CI a6dd2d5 |
+| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | -0.07 dB at tt (nominal), 2.4 to 7.4 dB on the four samples: scrambling cannot spread the pattern that repeats at every injection cell | CI a6dd2d5 |
+| DR-19 carry kick (project budget, reported) | <= 2 ps | **31.8 ps** at tt, 11.5 ps at ss_hot, 42.3 ps at ff_cold | CI a6dd2d5 |
+| settle_agreement | <= 20 % | the model's 500 ps settling: 230 cycles at tt, 314 at ff_cold; the transistor side is not run | CI a6dd2d5 |
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py`: run L5, `signoff

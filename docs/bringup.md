@@ -170,12 +170,16 @@ noise, `docs/noise.md`). Run: `python3 benches/loop.py --model` under signoff (b
 |---|---|---|---|---|---|---|
 | tt | band 9, F = 1 | 340 / 286 / 122 | 46 / 70 | 5.57 ps | 31.8 ps | 9.7 min (M1) |
 | ss_hot | band 15, F = 8 (the top: about 493 MHz) | 808 / none / none | none | none | 11.5 ps | (M2) |
-| ff_cold | band 7, F = 0 | 290 / 874 / 402 | 154 / 70 | 6.47 ps | 42.3 ps | (M3) |
+| ff_cold | band 7, F = 0 | 290 / 442 / 722 | 58 / 50 | 6.47 ps | 42.3 ps | (M3) |
 
 Runs: M1 `signoff sim signoff/mdll.toml model --corner tt --samples 0`; M2 the same at ss_hot; M3
-the bench with signoff's ff_cold header (lead's folder build/lead/msim/ffc). Spur at tt on signoff's
-five mismatch samples (lead's folders build/lead/msim/s1 to s5): -35.52, -37.50, -38.13, -34.09,
--34.35 dBc; the nominal line -36.81 dBc.
+the clean-clone CI run at commit a6dd2d5, ff_cold (its tt and ss_hot figures equal M1 and M2). Spur
+at tt on the CI run's mismatch samples: -37.22, no value (sample 2: its interval run's DC start
+failed), -36.03, -34.72, -35.94 dBc; the nominal line -36.81 dBc. The same bench run directly with
+the cell bench's sample headers gave other draws (-34.09 to -38.13 dBc, lead's folders
+build/lead/msim/s1 to s5), and at ff_cold with a noise measurement that differed in the fifth digit
+874 cycles of cold lock and 154 of relock (build/lead/msim/ffc): the lock figures come from one noise
+draw and move with it.
 
 What the traces show:
 - **The spur is the line's own pattern.** At every injection cell the interval PH6 -> PH7 (ring to
@@ -187,7 +191,7 @@ What the traces show:
   time constant (15 ns at tt) and the dither unit's share decays in its own (165 ns): PH9 - PH1 moves
   31.8 ps for about ten cycles at each carry. A noiseless loop whose code sits at a carry never
   reaches gear 0 and restarts every 512 cycles; with the device noise it locks, but slowly at some
-  frequencies (874 cycles at ff_cold, 62.5 MHz).
+  frequencies (722 cycles at ff_cold, 75 MHz).
 - **Relock** is slow for another reason too: after standby the dither unit's low-pass starts from
   zero, so the line runs slow for some 20 cycles after the 6-cycle wake wait, and the first gear-8
   decisions push the integrator the wrong way by up to 3 LSB.

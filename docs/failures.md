@@ -333,8 +333,10 @@ checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`
   "Warning: Dynamic gmin stepping failed", and ngspice went on with true gmin stepping, which
   converged; the bench's log check took any "failed" for a failed run (3 of 5 samples at tt). Fix:
   that warning alone is not a failure; a start that no method solves still ends in an error line.
-  On the range change's copy one sample printed "True gmin stepping failed" and a singular matrix:
-  not handled yet (line.py's sweep uses ten gmin steps for its DC start; the interval run does not).
+  Not fixed: a start that needs true gmin stepping too ("True gmin stepping failed", a singular
+  matrix, then source stepping) still stops the run: mismatch sample 2 of the CI run at commit
+  a6dd2d5, and one sample on the range change's copy. line.py's sweep starts with ten gmin steps;
+  the interval run does not yet.
 - **The interval pattern carried the run's own start and end.** The first measured cycle came 16 ns
   after the DC start with the bias still settling (PH1 32 to 39 ps early) and the last had no
   injection after it (PH8 -> PH9 5 to 19 ps off); both rows entered the spur. Fix: two lead-in

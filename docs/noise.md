@@ -31,15 +31,18 @@ loop model on what it measured (architecture, section 6):
   apart (`dj_ps`, `dsm_tone_dbc`, `carry_kick_ps`).
 
 ## Figures at tt (band 9, F = 1, td 2.027 ns)
-Run: `signoff sim signoff/mdll.toml model --corner tt --samples 0` (folder
-`build/signoff/mdll.sim.model/spec/model/tt`); the same figures are in the CI run of the commit
-that the README names.
+Runs: `signoff sim signoff/mdll.toml model --corner tt --samples 0` (folder
+`build/signoff/mdll.sim.model/spec/model/tt`), and the same figures in the clean-clone `.ci/run` at
+commit a6dd2d5 (folder `build/signoff/mdll/spec/model/tt` of that clone, whose noise.json the
+sources below are read from). At ff_cold (same CI run): 6.47 ps (cell white 2.78, bias 5.76 ps; the
+flicker-only run did not lock, so it has no figure). At ss_hot none: the line's top is about 493 MHz,
+under 500, so the model does not lock at 62.5 MHz.
 
 | source | what was measured | jitter, 10 kHz - 31.25 MHz |
 |---|---|---|
-| cell white (thermal) | 1.66 ps rms a firing; 1.51 ps from the starved node X, 0.67 ps from the first inverter's output XB | 2.75 ps |
-| cell flicker | S_td(1 MHz) = 1.6e-26 s^2/Hz, slope f^-0.84; 93 % from the starve nfet | 0.63 ps |
-| bias (VBN) | 70 nV/rtHz at 1 MHz (49 white, 51 flicker); d ln td / dV = -2.9 /V; 66 % of it from the IBIAS diode in idac_ref, 14 % the VBN diode, 14 % the reference mirror | 4.83 ps |
+| cell white (thermal) | 1.67 ps rms a firing; 1.52 ps from the starved node X, 0.68 ps from the first inverter's output XB | 2.75 ps |
+| cell flicker | S_td(1 MHz) = 1.6e-26 s^2/Hz, slope f^-0.84; 94 % from the starve nfet | 0.63 ps |
+| bias (VBN) | 69 nV/rtHz at 1 MHz (48 white, 50 flicker); d ln td / dV = -2.94 /V; 64 % of it from the IBIAS diode in idac_ref, 15 % the reference mirror, 15 % the VBN diode | 4.83 ps |
 | all sources | | **5.57 ps** (limit 10) |
 
 The bias is the largest term and over its 3 ps budget: the VBN node's pole (the bias time constant,
@@ -54,5 +57,5 @@ restarts every 512 cycles (`dsm_tone_dbc` -17.1 dBc at 0.12 MHz, `dj_ps` 310.7 p
 reference frequencies near 62.5 MHz). The common low-pass that the architecture asks for at low
 gears is not built (pending `carry_kick`).
 
-The plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot`) shows L(f) of the output
-by source from these runs, averaged in 60 log-spaced bins.
+The plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in the CI run at commit
+a6dd2d5, tt) shows L(f) of the output by source, averaged in 60 log-spaced bins.
