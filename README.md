@@ -41,40 +41,38 @@ built yet.
 
 ## Results
 
-Each figure names its run: `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner C` (folder
-`build/signoff/mdll.sim.BENCH/`); "CI 465f289" is the `signoff run` inside `.ci/run` on a clean clone
-at commit 465f289, whose line, pd, steps, margins, rotor, line_taps, idac and logic benches and
-their cells are those of this commit (the cell bench's PH load changed since: its figure here is also
-from `sim cell` at this commit); its loop ran with the rebuilt combiner since taken back out, so its
-loop figures are not used here; run L2 is in `docs/bringup.md`. Every unmet row is on
-`signoff/pending` with its reason. "CI a6dd2d5" is the clean-clone `.ci/run` at commit a6dd2d5 (the model bench, `python3
-benches/loop.py --model`, in folder `build/signoff/mdll/spec/model/` of that clone); its tt figures
-equal those of `signoff sim signoff/mdll.toml model --corner tt --samples 0`.
+Each figure names its run. "CI a6dd2d5" is the `signoff run` inside `.ci/run` on a clean clone at
+commit a6dd2d5 (5725 s, SIGNOFF OPEN; folders `build/signoff/mdll/spec/BENCH/` of that clone); its
+loop at tt repeated runs L2 and L5 of `docs/bringup.md` exactly (lock at cycle 157 in band 8, 30.6
+CPU minutes per 100 cycles), and its model bench at tt gave the figures of `signoff sim
+signoff/mdll.toml model --corner tt --samples 0`. `sim BENCH` is `signoff sim signoff/mdll.toml BENCH
+--corner C` (folder `build/signoff/mdll.sim.BENCH/`). The later commits change only documents,
+`signoff/pending` and one row's reason text. Every unmet row is on `signoff/pending` with its reason.
 
 | row | limit | result | run |
 |---|---|---|---|
-| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1** at tt: band search from band 10, lock at cycle 157 in band 8, 64 window cycles with no slip and no lost PH1/PH9 | L2, repeated exactly at commit f3a72d6 (L5) |
-| loop_locks (every corner) | 1 | met at tt; ss_hot and ff_cold capped at 130 cycles for CI's time (stop at cycle 63 unless locked): no lock | L2; CI |
-| spe_loop | <= 40 ps | 1.5 ps at tt (window scatter 61.6 ps rms, not traced) | L2 |
-| duty_low / duty_high | >= 45 / <= 55 % | 48.9 / **57.1 %** at tt (the first build's combiner; DR-20's rebuild taken back out) | L2 |
-| active_power | <= 15 mW | 1.84 mW at tt | L2 |
-| reset_margin_latch, window_slips (project rows) | >= 0.3 ns; 0 | 0.99 ns; 0 at tt | L2 |
-| range_low / range_high | <= 400 / >= 600 MHz | f_low 189.5 to 339.5 MHz (met); f_high **433.7** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, under 600 at 6 of the 12 points | CI 465f289 |
-| band_overlap | >= 10 % | 15.7 to 19.7 % at the 12 points | CI 465f289 |
-| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.14 ps | CI 465f289 |
-| reset margins at lock, line's fastest point and near 400 MHz (project rows, DR-15, DR-22) | >= 0.3 ns | cell 0.95 to 1.18 ns, latch 0.91 to 1.14 ns over the three corners (tt at 615 MHz, ss_hot at 504 MHz: the line's top there, ff_cold at 711 MHz) | CI 465f289; sim margins |
-| DR-23: INJ at or above 0.1 V at a ring reset (project rows) | 0 | 0 of 24 (steps, tt), 0 of 12 a corner (margins) | CI 465f289 |
-| DR-1, DR-2; slips for a line on time (project rows) | 0 | 0, 0 of 24; 0 | CI 465f289 |
-| DR-16: isolated slip flagged; bank A not one-hot after it (project rows) | 1; 0 | 1; 0 | CI 465f289 |
-| DR-5: late line, decisions read early (project row) | 0 | 0 of 7 (locked period from a calibration run) | CI 465f289 |
-| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.1 ps (VBN held) | CI 465f289 |
-| ring against branch cell delay (project row) | +-0.1 % | -0.047 % | CI 465f289 |
-| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | CI 465f289 |
-| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.04 %** | CI 465f289 |
-| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **8.68 mV/ps** | CI 465f289 |
-| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 138.9 to 203.1 ns over the corners | CI 465f289 |
-| DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI 465f289 |
-| DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI 465f289; sim cell |
+| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1** at tt: band search from band 10, lock at cycle 157 in band 8, 64 window cycles with no slip and no lost PH1/PH9 | CI a6dd2d5 (= L2, L5) |
+| loop_locks (every corner) | 1 | met at tt; ss_hot and ff_cold capped at 130 cycles for CI's time (stop at cycle 63 unless locked): no lock (ss_hot stopped at its integrator's rail after 51 cycles; ff_cold 20 slips in 63) | CI a6dd2d5 |
+| spe_loop | <= 40 ps | 1.5 ps at tt (window scatter 61.6 ps rms, not traced) | CI a6dd2d5 |
+| duty_low / duty_high | >= 45 / <= 55 % | 48.9 / **57.1 %** at tt (the first build's combiner; DR-20's rebuild taken back out) | CI a6dd2d5 |
+| active_power | <= 15 mW | 1.84 mW at tt | CI a6dd2d5 |
+| reset_margin_latch, window_slips (project rows) | >= 0.3 ns; 0 | 0.99 ns; 0 at tt | CI a6dd2d5 |
+| range_low / range_high | <= 400 / >= 600 MHz | f_low 189.5 to 339.5 MHz (met); f_high **433.7** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, under 600 at 6 of the 12 points | CI a6dd2d5 |
+| band_overlap | >= 10 % | 15.7 to 19.7 % at the 12 points | CI a6dd2d5 |
+| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.14 ps | CI a6dd2d5 |
+| reset margins at lock, line's fastest point and near 400 MHz (project rows, DR-15, DR-22) | >= 0.3 ns | cell 0.95 to 1.18 ns, latch 0.91 to 1.14 ns over the three corners (tt at 615 MHz, ss_hot at 504 MHz: the line's top there, ff_cold at 711 MHz) | CI a6dd2d5; sim margins |
+| DR-23: INJ at or above 0.1 V at a ring reset (project rows) | 0 | 0 of 24 (steps, tt), 0 of 12 a corner (margins) | CI a6dd2d5 |
+| DR-1, DR-2; slips for a line on time (project rows) | 0 | 0, 0 of 24; 0 | CI a6dd2d5 |
+| DR-16: isolated slip flagged; bank A not one-hot after it (project rows) | 1; 0 | 1; 0 | CI a6dd2d5 |
+| DR-5: late line, decisions read early (project row) | 0 | 0 of 7 (locked period from a calibration run) | CI a6dd2d5 |
+| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.1 ps (VBN held) | CI a6dd2d5 |
+| ring against branch cell delay (project row) | +-0.1 % | -0.047 % | CI a6dd2d5 |
+| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | CI a6dd2d5 |
+| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.04 %** | CI a6dd2d5 |
+| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **8.68 mV/ps** | CI a6dd2d5 |
+| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 138.9 to 203.1 ns over the corners | CI a6dd2d5 |
+| DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI a6dd2d5 |
+| DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI a6dd2d5; sim cell |
 | logic_bench: failed RTL bench checks | 0 | 0 (211 passed) | `make rtl-test` (at this commit) |
 | spur: worst of 500 MHz +- k 62.5 MHz (k = 1..7), scrambling on, 5 mismatch samples | <= -35 dBc | **-34.72 dBc** at tt, worst of four samples (-37.22, -36.03, -34.72, -35.94; sample 2's interval run failed its DC start: no value); nominal -36.81: the line's own PH6 -> PH9 pattern repeats at every injection cell | CI a6dd2d5 |
 | random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 5.57 ps at tt (cell white 2.75, cell flicker 0.63, bias 4.83), 6.47 ps at ff_cold; none at ss_hot (the line's top, about 493 MHz, is under 500: no lock at 62.5 MHz) | CI a6dd2d5; `docs/noise.md` |
@@ -86,9 +84,10 @@ equal those of `signoff sim signoff/mdll.toml model --corner tt --samples 0`.
 | logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py`: run L5, `signoff
-sim signoff/mdll.toml loop --corner tt` at commit f3a72d6, the band search from band 10, which
-repeated L2's figures exactly); tuning curves
-at tt, `docs/tuning_tt.png` (the first build's line run, before the second build's cell).
+sim signoff/mdll.toml loop --corner tt` at commit f3a72d6, the band search from band 10, which CI
+a6dd2d5 repeated exactly); phase noise of the output by source at tt, `docs/noise_tt.png` (written
+by `benches/loop.py --model --plot` in CI a6dd2d5; `docs/noise.md`); tuning curves at tt,
+`docs/tuning_tt.png` (the first build's line run, before the second build's cell).
 
 ## Commands
 
