@@ -166,11 +166,11 @@ see `docs/failures.md`); the analog part is what the bench `model` measures at i
 for every injection cell, both bias time constants, td at +-20 C; `model/noise.py`: the device
 noise, `docs/noise.md`). Run: `python3 benches/loop.py --model` under signoff (bench `model`).
 
-| corner | lock code at 500 MHz | cold lock (50 / 62.5 / 75 MHz) | relock (+20 / -20 C) | rj | carry kick | CPU |
+| corner | lock code at 500 MHz | cold lock (50 / 62.5 / 75 MHz) | relock (+20 / -20 C) | rj | carry kick | run |
 |---|---|---|---|---|---|---|
-| tt | band 9, F = 1 | 340 / 286 / 122 | 46 / 70 | 5.57 ps | 31.8 ps | 9.7 min (M1) |
-| ss_hot | band 15, F = 8 (the top: about 493 MHz) | 808 / none / none | none | none | 11.5 ps | (M2) |
-| ff_cold | band 7, F = 0 | 290 / 442 / 722 | 58 / 50 | 6.47 ps | 42.3 ps | (M3) |
+| tt | band 9, F = 1 | 340 / 286 / 122 | 46 / 70 | 5.57 ps | 31.8 ps | M1 (9.7 CPU minutes) |
+| ss_hot | band 15, F = 8 (the top: about 493 MHz) | 808 / none / none | none | none | 11.5 ps | M2 |
+| ff_cold | band 7, F = 0 | 290 / 442 / 722 | 58 / 50 | 6.47 ps | 42.3 ps | M3 |
 
 Runs: M1 `signoff sim signoff/mdll.toml model --corner tt --samples 0`; M2 the same at ss_hot; M3
 the clean-clone CI run at commit a6dd2d5, ff_cold (its tt and ss_hot figures equal M1 and M2). Spur

@@ -349,3 +349,14 @@ checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`
   493 MHz, so the model never locks at 62.5 MHz, and the first version exited there, taking every
   figure of that corner with it. Fix: a figure that needs lock is not printed (no_lock_FIGURE = 1
   stands beside it); the rest still are.
+
+## Range change on a copy (not applied)
+- **The line met its range, the loop did not lock.** The cell and idac change (switch stack W 2,
+  restore inverter L 0.5, a pfet beside the IBIAS switch, a 1.25x DAC unit) met range_low,
+  range_high and band_overlap at all twelve points of the line bench on a copy, but the whole
+  transistor loop at tt lost the ring's edge after PH1 in many cycles while it ran early in band 7
+  (60 slips, the band search misled into band 7; helper folders build/h_fix/runs and build/h_fix/diag,
+  lead's folder build/lead/fixloop). A 33-cycle run from start band 5 had no slip. Cause not traced;
+  not applied (pending range_high).
+- **The larger DAC unit sped up the dither filter.** DR-14 fell to 125.9 ns at ff_cold; the filter's
+  capacitor at 450 um2 (from 400) restored it on the copy.
