@@ -14,7 +14,7 @@ cell: mismatch of one dly_cell in its real neighbours (one sample a run)
 * into the next cell, a br_steer (branch leg into a cell, dummy leg into a gate), six matrix tg
 * (five off, one on into the PH net), the 7.5 fF tap wire and 22.5 fF of PH wire, and the
 * combiner's half_cell and pulse_gen inputs on that PH net. The half_cell's own spread is not
-* measured: the combiner in the product is the first build's (its half_cell starved on VBP too).
+* measured here (the combiner's own bench holds its width).
 * Step: 2 ps bound, reltol 1e-4 (a 0.4 % figure of 2 ns is 8 ps); one tran of 7.5 ns a sample.
 .param vbn_h={vdd < 1.75 ? 0.97897 : (vdd > 1.85 ? 0.95843 : 0.97085)}
 .csparam vh={vdd/2}
@@ -29,7 +29,10 @@ Xd IN DY RST RSTB VBN VDD 0 dly_cell
 Xdm DY 0 0 VDD A VDD 0 inj_mux
 Xds DY VDD 0 DS1 DS2 VDD 0 br_steer
 Xdsc DS1 DS1Y RST RSTB VBN VDD 0 dly_cell
-XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* dummy cell input: the dly_cell's gates on A (input switch W=2, the idle-leg NAND's n 0.84/0.3, p 2/0.3)
+XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XdsDn 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3
+XdsDp VDD DS2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3
 Xdt DY PHD 0 VDD VDD 0 tg m=6
 Cdw DY 0 7.5f
 Cdph PHD 0 22.5f
@@ -40,15 +43,17 @@ Xm Y 0 0 VDD L1 VDD 0 inj_mux
 Xl1 L1 L1Y RST RSTB VBN VDD 0 dly_cell
 Xs Y VDD 0 S1 S2 VDD 0 br_steer
 Xl2 S1 S1Y RST RSTB VBN VDD 0 dly_cell
-XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XsDn 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3
+XsDp VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3
 Xt Y PH 0 VDD VDD 0 tg m=5
 Xton Y PH VDD 0 VDD 0 tg
 Cw Y 0 7.5f
 * PH net: the on tg's output, its wire, and the combiner's half_cell and pulse_gen inputs (their gate
-* load; the half_cell's VBP at VDD, its starve pfet off: only the load counts here)
+* load; the half_cell's own bias VBNC tied to VBN here: only the load counts)
 Cph PH 0 22.5f
-Xh PH HY VBN VDD VDD 0 half_cell
-Xpg PH HY PGP VDD 0 pulse_gen
+Xh PH HY HR HRB VBN VDD 0 half_cell
+Xpg PH HY PD EB HR HRB VDD 0 pulse_gen
 .options method=trap reltol=1e-4
 .control
 set num_threads=1

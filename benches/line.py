@@ -201,7 +201,9 @@ def circuit(header, netlist):
           "Brstb RSTB 0 V = {vdd} - v(RST)",
           "Bbrst BRST 0 V = {vdd} * max(v(rst0), sharp(v(p4s)) * (1 - sharp(v(p4e))))",
           "Bbrstb BRSTB 0 V = {vdd} - v(BRST)",
-          ".model track sw vt={vdd/2} vh=0.05 ron=100 roff=1e12",
+          # ron 10: the banks reach the rails within the 0.3 ns reset, as the retimer's latches do;
+          # at 100 ohm into 1 pF they stopped at 95 % and put 26 ps on the PH7..PH9 paths (DR-3)
+          ".model track sw vt={vdd/2} vh=0.05 ron=10 roff=1e12",
           "* SEL_NXT (0/1): k = 0 (mode 0) or K_SEQ, changing 1 ns after each REF edge (mode 1)"]
     for i in range(10):
         seq = [(0.0, int(K_SEQ[0] == i))]

@@ -8,7 +8,10 @@ Prints, as `name = number`:
   spe_ps        |mean of t(PH1 of cycle n+1) - t(PH9 of cycle n)| over the window (detector inputs)
   duty_min_pct, duty_max_pct   least and largest high time / period of any CLKOUT cycle in the window
   power_mw      mean supply power of the analog core over the window (250 fF on CLKOUT)
-  window_cycles the reference cycles in the window (64)
+  window_cycles the reference cycles in the window (32: architecture section 5 allows 32 where CI's
+                time needs it, with the standard error of spe_ps printed beside it)
+  spe_se_ps     the standard error of spe_ps: the scatter of the window's errors over sqrt(window)
+  err_rms_ps    the window's scatter of t(PH1 of n+1) - t(PH9 of n), ps rms (the loop's own scatter)
   slips, window_slips   REF edges that inj_latch held (SLIP read by the logic at the next REF edge),
                 in the whole run and in the window (a line on time holds none)
   reset_margin_latch_min_ns   least time in the window from RST_RING rising (where the latch stops
@@ -41,7 +44,7 @@ sys.path.insert(0, ROOT)
 from model import edges  # noqa: E402
 
 BLOCKS = ["idac", "inj_latch", "rotor", "matrix", "retimer", "bbpd", "combiner"]
-WINDOW = 64          # locked cycles measured (architecture, section 6)
+WINDOW = 32          # locked cycles measured (architecture, section 5: 32 where CI's time needs it)
 T_REF = 16e-9        # 62.5 MHz
 RESET_CYCLES = 2     # rst_n low for the first two reference cycles
 SAT_STOP = 32        # cycles tracking with the integrator at a rail after which the run stops
@@ -136,8 +139,14 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # views' steep B-source edges stopped a run at 7 ("timestep too small"), so they keep 1.
         # Steps are bounded at 100 ps.
         # reltol 2e-3 (twice the default) took a further 31 % off (runs opt_d against opt_e, lead's
-        # folders): the run must fit CI's time at three corners.
-        ".options method=trap klu bypass=1 xtrtol=%d reltol=2e-3" % (1 if beh else 7),
+        # folders): the run must fit CI's time at three corners. No device bypass: with bypass=1 the
+        # DC start at ff_cold was not physical (every node near 0.8 V, VBN at 1.69 V, 0.8 A from the
+        # supply), and the ring lost its PH7 from it (the cycle bench's runs, helper folder
+        # build/h_cycle/runs/t_c and op).
+        ".options method=trap klu xtrtol=%d reltol=2e-3" % (1 if beh else 7),
+        # The combiner's output latch starts reset (CLKOUT low): its DC start otherwise falls back
+        # to a slow homotopy (about 100 s against 31 s, helper run build/h_comb/runs/L_ic).
+        "" if "combiner" in beh else ".ic v(x1.xcmb.xbuf.Q)={vdd}",
         ".control",
         "set num_threads=1",
         "stop when v(cnt) > %d" % SAT_STOP,
@@ -238,6 +247,7 @@ def measure(d, vdd, plot=None):
     err = edges.phase_errors(win, ph1, ph9)
     out["spe_ps"] = abs(err.mean()) * 1e12
     out["err_rms_ps"] = err.std() * 1e12
+    out["spe_se_ps"] = err.std() / np.sqrt(len(err)) * 1e12
     m = (t >= t0) & (t <= t1)
     duty = edges.duty_cycles(t[m], d["v(clkout)"][m], vdd)
     out["duty_min_pct"] = duty.min()

@@ -7,8 +7,8 @@ other), at the corner that `header` sets (models, temperature, seed, .param vdd 
 leaf cells of `netlist` and the SPICE blocks idac, rotor and matrix of the project's spice/ folder.
 
   1. fit_idac.sp   the idac alone with its bias load (the starve gates of the rotor's dly_cells and
-                   of the combiner's half_cells, W, L and model read from `netlist`, the counts from
-                   the rotor and combiner blocks; 45 fF of bias wire on VBN and on VBP):
+                   the copy device of idac_copy, W, L and model read from `netlist`, the counts from
+                   the rotor and mdll_top blocks; 45 fF of bias wire on VBN and on VBP):
                    .op at every code, band n = 0..15 (thermometer count) x F = 0..15, DITH low:
                      i_ua[n][F] = i(Vmeas_i), the current into the VBN diode; vbn_v[n][F] = v(VBN);
                    .op with DITH high at band 8, F = 8:  i_dith_ua = i(DITH high) - i(DITH low);
@@ -30,7 +30,8 @@ leaf cells of `netlist` and the SPICE blocks idac, rotor and matrix of the proje
   3. fit_line.sp   the line bench's circuit (benches/line.py: idac + rotor + matrix, ideal REF and
                    retimer), its interval run at the code whose table td is nearest 2 ns (500 MHz
                    out): eleven reference cycles of 16 ns, k = 0 then 0..9, the last ten measured,
-                   tmax 100 ps, reltol 1e-4, trtol 1, trap, KLU:
+                   tmax 100 ps, reltol 3e-4, trtol 1, trap, KLU, from the DC solution of that code
+                   with the line bench's start (direct Newton, then ten spice3 gmin steps):
                      intervals_ps[k][j-1] = PH(j+1) - PH(j), k = 0..9, j = 1..8;
                      interval_td_ns = their mean; line_scale = interval_td / td_table(I(code));
                      ph1_ps[k] = PH1 - REF in the same cycles (REF: the ideal INJ edge at vdd/2).
@@ -67,8 +68,8 @@ and its PH8 -> PH9 interval differs by 5 to 19 ps (in the other cycles PH9 comes
 after the next cycle's PH1, since REF is every 16 ns and td is 1.1 to 2.4 % above 2 ns). Rows
 k = 2..8 agree within 0.8 ps, k = 1 within 2.4 ps of them. So part of the pattern is the run's
 sequence, not the cells.
-The bias load is the loop's (the rotor's 40 dly_cell and the combiner's 8 half_cell); the idac
-bench's is the first build's (52 on VBN, 12 on VBP), so tau_ns here is shorter than that bench's.
+The bias load is the loop's (the rotor's 40 dly_cell and idac_copy's copy device; the combiner's
+half_cells sit on VBNC, DR-27).
 
 Raises RuntimeError when ngspice fails, a measurement is missing or not positive, or a table is not
 monotone (i_ua must rise with n at every F and with F in every band; td must fall with I).
@@ -206,18 +207,18 @@ def count_instances(block, name, cell):
 
 
 def bias_load(netlist):
-    """The starve gates on VBN and VBP in the loop: every dly_cell of the rotor and every half_cell
-    of the combiner (architecture, section 3: 48 cells), drains and sources idle at their rail;
-    45 fF of wire on each net (300 um at 0.15 fF/um, architecture section 3)."""
+    """The starve gates on VBN in the loop: every dly_cell of the rotor and the gate of idac_copy's
+    copy device (the combiner's half_cells sit on their own bias VBNC, DR-27, and no cell uses VBP),
+    drains and sources idle at their rail; 45 fF of wire on VBN and on VBP (300 um at 0.15 fF/um,
+    architecture section 3)."""
     n_dly = count_instances("rotor.spice", "rotor", "dly_cell")
-    n_half = count_instances("combiner.spice", "combiner", "half_cell")
+    n_copy = count_instances("mdll_top.spice", "mdll_top", "idac_copy")
     out = []
     for tag, cell, gate, n, rail, bulk in (("LN", "dly_cell", "VBN", n_dly, "VSS", "VSS"),
-                                           ("LH", "half_cell", "VBN", n_half, "VSS", "VSS"),
-                                           ("LP", "half_cell", "VBP", n_half, "VDD", "VDD")):
+                                           ("LC", "idac_copy", "VBN", n_copy, "VSS", "VSS")):
         model, w, l, m = gate_device(netlist, cell, gate)
         out.append(f"X{tag} {rail} {gate} {rail} {bulk} {model} W={w:g} L={l:g} m={n * m}"
-                   f"   ; the starve device of {n} {cell}")
+                   f"   ; the gate on VBN of {n} {cell}")
     return out + ["Cwn VBN VSS 45f", "Cwp VBP VSS 45f"]
 
 
@@ -324,7 +325,9 @@ def cell_chain(vbn_node="VBN"):
         "Xdm DY 0 0 VDD A VDD 0 inj_mux",
         "Xds DY VDD 0 DS1 DS2 VDD 0 br_steer",
         f"Xdsc DS1 DS1Y RST RSTB {b} VDD 0 dly_cell",
-        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
+        "XdsDn 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
+        "XdsDp VDD DS2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
         "Xdt DY PHD 0 VDD VDD 0 tg m=6",
         "Cdw DY 0 7.5f",
         "Cdph PHD 0 22.5f",
@@ -335,7 +338,9 @@ def cell_chain(vbn_node="VBN"):
         f"Xl1 L1 L1Y RST RSTB {b} VDD 0 dly_cell",
         "Xs Y VDD 0 S1 S2 VDD 0 br_steer",
         f"Xl2 S1 S1Y RST RSTB {b} VDD 0 dly_cell",
-        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
+        "XsDn 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
+        "XsDp VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
         "Xt Y PH 0 VDD VDD 0 tg m=5",
         "Xton Y PH VDD 0 VDD 0 tg",
         "Cw Y 0 7.5f",
@@ -406,7 +411,9 @@ def fit_line(header, netlist, rundir, vdd, code):
         c = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=12", "save " + " ".join(vecs)] + line.set_code(*code) + [
             "alter Vmode dc=1",
-            f"option reltol={RELTOL_FIT} trtol={line.TRTOL_SEQ}",
+            # the DC start as the line bench's: direct Newton, then ten spice3 gmin steps (ngspice's
+            # default, dynamic then true gmin stepping, failed on the mismatch sample 2 at tt)
+            f"option reltol={RELTOL_FIT} trtol={line.TRTOL_SEQ} gminsteps=10",
             f"tran {line.TMAX_SEQ} {tstop:.4g}",
             f"wrdata {rundir / 'fit_intervals.txt'} " + " ".join(vecs),
             "quit", ".endc", ".end"]

@@ -350,7 +350,9 @@ def _cell_circuit():
         "Xdm DY 0 0 VDD A VDD 0 inj_mux",
         "Xds DY VDD 0 DS1 DS2 VDD 0 br_steer",
         "Xdsc DS1 DS1Y RST RSTB VBN VDD 0 dly_cell",
-        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
+        "XdsDn 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
+        "XdsDp VDD DS2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
         "Xdt DY PHD 0 VDD VDD 0 tg m=6",
         "Cdw DY 0 7.5f",
         "Cdph PHD 0 22.5f",
@@ -363,13 +365,15 @@ def _cell_circuit():
         "Xl1 L1 L1Y RST RSTB VBN VDD 0 dly_cell",
         "Xs Y VDD 0 S1 S2 VDD 0 br_steer",
         "Xl2 S1 S1Y RST RSTB VBN VDD 0 dly_cell",
-        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
+        "XsDn 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
+        "XsDp VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
         "Xt Y PH 0 VDD VDD 0 tg m=5",
         "Xton Y PH VDD 0 VDD 0 tg",
         "Cw Y 0 7.5f",
         "Cph PH 0 22.5f",
-        "Xh PH HY VBN VDD VDD 0 half_cell",
-        "Xpg PH HY PGP VDD 0 pulse_gen"]
+        "Xh PH HY HR HRB VBN VDD 0 half_cell",
+        "Xpg PH HY PD EB HR HRB VDD 0 pulse_gen"]
 
 
 def _firing_sources(starts, ends, vdd, vbn_pts):

@@ -19,5 +19,7 @@ Xmat R0 R1 R2 R3 R4 R5 R6 R7 R8 R9
 Xret PH3 PH4 PH7 SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9 CLR RST_RING RST_RINGB BRST BRSTB
 + A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BBB0 BBB1 BBB2 BBB3 BBB4 BBB5 BBB6 BBB7 BBB8 BBB9 VDD VSS retimer
 Xpd PH9 PH1 PH5 CLR EARLY VDD VSS bbpd
-Xcmb PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 VBN VBP VDD VSS CLKOUT combiner
+Xcopy VBN VBNC VDD VSS idac_copy
+Cvbnc VBNC VSS 45f               ; bias wire to the combiner, 300 um
+Xcmb PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 VBNC VDD VSS CLKOUT combiner
 .ends mdll_top

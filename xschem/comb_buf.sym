@@ -11,9 +11,12 @@ L 4 -50 -30 50 -30 {}
 L 4 50 -30 50 30 {}
 L 4 50 30 -50 30 {}
 L 4 -50 30 -50 -30 {}
-B 5 -72.5 -12.5 -67.5 -7.5 {name=A dir=in}
+B 5 -72.5 -12.5 -67.5 -7.5 {name=S dir=in}
 L 4 -70 -10 -50 -10 {}
-T {A} -45 -16 0 0 0.15 0.15 {}
+T {S} -45 -16 0 0 0.15 0.15 {}
+B 5 -72.5 7.5 -67.5 12.5 {name=R dir=in}
+L 4 -70 10 -50 10 {}
+T {R} -45 4 0 0 0.15 0.15 {}
 B 5 67.5 -12.5 72.5 -7.5 {name=Y dir=out}
 L 4 70 -10 50 -10 {}
 T {Y} 45 -16 0 1 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {idac_unit: one coarse unit, Iu = IBIAS/4 = 2.5 uA from VREF, switched into OUT by EN (1 = on). Base current: 7 of these, always on.} 0 -400 0 0 0.3 0.3 {}
+T {idac_unit: one coarse unit finger, Iu = 1.25 IBIAS/4 = 3.125 uA from VREF, switched into OUT by EN (1 = on). idac.spice uses 4 fingers a unit (the VBN diode carries 4 cell currents); the base current is 4 units of these, always on, and one in dith_lpf.} 0 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VREF}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=D}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VDD}
-T {unit source: same finger as the VREFP diode; L=2 for matching, vdsat 0.24 V leaves room above VBN = 1.1 V at 1.71 V} 60 390 0 0 0.2 0.2 {}
+T {unit source: same finger as the VREFP diode; L=2 for matching; at the top band (VBN 1.14 V at 105 C, 1.71 V) V_SD - V_DSAT is still 0.20 V (idac bench unit_headroom_top_v)} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=D}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=ENB}

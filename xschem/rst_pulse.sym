@@ -8,24 +8,33 @@ V {}
 S {}
 E {}
 L 4 -80 -40 80 -40 {}
-L 4 80 -40 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -40 {}
+L 4 80 -40 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -40 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=PH dir=in}
 L 4 -100 -20 -80 -20 {}
 T {PH} -75 -26 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CLR dir=in}
 L 4 -100 0 -80 0 {}
 T {CLR} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=HOLD dir=in}
+L 4 -100 20 -80 20 {}
+T {HOLD} -75 14 0 0 0.15 0.15 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=P dir=out}
 L 4 80 -20 100 -20 {}
 T {P} 75 -26 0 1 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=PB dir=out}
 L 4 80 0 100 0 {}
 T {PB} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=ARM dir=out}
+L 4 80 20 100 20 {}
+T {ARM} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=PHDB dir=out}
+L 4 80 40 100 40 {}
+T {PHDB} 75 34 0 1 0.15 0.15 {}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=VDD dir=inout}
 L 4 -20 -60 -20 -40 {}
 B 5 17.5 -62.5 22.5 -57.5 {name=VSS dir=inout}
 L 4 20 -60 20 -40 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
-T {@name} -30 45 0 0 0.2 0.2 {}
+T {@name} -30 65 0 0 0.2 0.2 {}

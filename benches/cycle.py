@@ -1,0 +1,749 @@
+#!/usr/bin/env python3
+"""The cycle bench (DR-32): the whole analog core (spice/mdll_top.spice: idac, inj_latch, rotor,
+matrix, retimer, bbpd, combiner) with ideal logic drives, open loop, at every corner, per cycle.
+
+The deck is benches/cycle.sp (hand-written). This script writes its two include files into the run
+folder (the corner's models and leaf cells with the SPICE blocks, as benches/loop.py includes them;
+the drives as PWL sources in logic units from the cases below), runs ngspice once, and measures
+the waveforms with model/edges.py.
+
+The drives follow the logic's timing (rtl/mdll_ctrl.sv, architecture section 2): REF rises at the
+case's period (50 ps edges, high half a period); band, fine, sel_nxt, clr and pdn change C2Q after
+a REF rising edge (the logic's flip-flops); sel_nxt shown from REF n on is the k of cycle n+1 (the
+pre-bank register takes it at PH3 of cycle n); the codes of cycle n are applied after REF n.
+
+Codes for "15 % early to just late of REF" come from this corner's line: model/fit.py's idac
+operating points (all 256 codes) and its cell-chain td table (the loop bench's predict_band: about
+a minute a corner); the code whose 8 td lies nearest the target is used, preferring F near 8.
+The chain's td differs from the running line's by 1 to 2 %, so every case's real position is
+measured and printed; a case whose line is not on its side of REF (the line cannot reach it at this
+corner) is counted as failing in `cases_off_target`, never skipped.
+
+Cases (70 REF edges, one transient):
+  seq    DR-33's ff_cold sequence at every corner: DC start in band 15 (F = 0), CLR high (the
+         start-up clear); band 8, F = 0 from REF 0 (the start-band write), CLR low from REF 1; REF 2
+         to 15 at band 8, F = 0 (62.5 MHz), k pseudo-random (`--seq=START:BAND:F` sets the codes).
+  clear  one cycle of CLR (the watchdog's clear) from REF 16, codes to case A's; the cycle that the
+         clear cuts short (15) is not judged.
+  A0     62.5 MHz, line about 7 % early (code A): two cycles, then
+  S      an isolated slip: REF of its first cycle comes (T - 8 td) + 1.5 td early (into the busy
+         ring), then two on the grid, at code A;
+  A      62.5 MHz, code A, ten cycles: every k' - k = 0..9 once and every k once (DR-4, PH9 - PH1
+         by k), then one more (A+: the next code step lands inside its PH8, PH9);
+  B      62.5 MHz, just late (2.5 % by the chain's td): four cycles;
+  C, D   50 MHz, 15 % early (three cycles), then just late (four);
+  E, F   75 MHz, 15 % early (three), then just late (five; the last, cut by the standby, is not judged);
+  wake   standby (pdn and clr high) for two cycles at code A, pdn low, clr held six cycles more
+         (the logic's WAKE_WAIT), then four cycles.
+
+Per cycle (a line of cycle_table.txt, also on stderr) and as figures (`name = number`):
+  reset_margin_cell_min_ns   least over running cycles whose line runs at 600 MHz or slower (8 td >=
+        8/606 MHz) and whose REF was not held of: the injected edge at ring cell k (its inj_mux
+        output rising) minus RST_RING falling before it, less the case's lock offset (the median of
+        PH1(n) - PH9(n-1) over its cycles but the first, whose REF period or code has just
+        changed: the margin at lock, after the steps bench, DR-15), the cases' first cycles left out;
+        reset_margin_*_min_cycle names the cycle; held_refs counts REF edges held (INJ > 1 ns late)
+  reset_margin_latch_min_ns  the same for REF rising minus RST_RING rising before it (DR-22)
+  ring_restore_fails   ring cells whose internal node X is not within 50 mV of VDD when RST_RINGB
+        rises (the reset's end), over every RST_RING pulse (DR-31)
+  branch_low_fails     branch cells whose output is not below 10 % of VDD, or whose node X is not
+        within 50 mV of VDD, when BRSTB rises (DR-31)
+  ring_restore_worst_mv, branch_restore_worst_mv   the largest VDD - X at those instants
+  one_edge_fails   running cycles with no INJ, with other than one edge of PH1..PH7 and RST_RING
+        from its INJ to the next, with a ring node that rises twice there, or with other than one
+        PH8 and one PH9 after its PH7 (before the next PH7)
+  dr1_bad_cycles   cycles whose first branch cell to fire is not b = k+5 alone, or whose PH7 does not
+        follow B[b][1] within DR1_WINDOW (0.45 ns; DR-1)
+  dr2_bad_cycles   cycles without exactly one INJ, PH1, PH7 and RST_RING (DR-2)
+  early_wrong      decisions (EARLY sampled 20 ps before REF n+2) against the sign of PH1(n+1) -
+        PH9(n) outside a dead band of EARLY_DEAD (a held REF n+1 counts as late, as the logic
+        reads SLIP); decisions whose cycles touch CLR are not judged (the logic ignores them, DR-28)
+  early_judged     decisions judged
+  vbn_ripple_mv    worst peak-to-peak VBN within a REF cycle, its straight-line trend removed, over
+        running cycles at the same codes as the two cycles before (DR-27, DR-34; budget 0.1 mV)
+  drift_pct        the change of 8 td (PH9 - PH1 of one cycle) from the third to the thirteenth
+        running cycle of `seq` (cycles 4 to 14: 64 to 224 ns after the band step 15 -> 8; DR-33)
+  drift_a_pct      the same over case A's nine k' != k cycles (codes held five cycles before them)
+  ring_branch_pct  mean branch interval (B[b][3] - R[b]) / 3 against the mean ring interval
+        (R[k+5] - R[k]) / 5 over case A (architecture budget 0.1 %)
+  duty_min_pct, duty_max_pct   least and largest duty of every output cycle: CLKOUT rising to
+        rising within 25 % of that REF cycle's mean PH interval (8 td / 8) inside a line run, and
+        the cycle from PH8 of one run to PH1 of the next where it is within 5 % of it (near lock)
+  ph9_ph1_k{k}_ns  PH9 - PH1 in case A for each injection cell (k = 9 is the k' = k cycle);
+        ph9_ph1_spread_ps the spread of the nine k' != k with the straight-line drift removed;
+        ph9_ph1_repeat_ps the k' = k cycle's PH9 - PH1 less their mean
+  dr4_inj_ph1_spread_ps   spread of INJ -> PH1 over case A's k' - k = 0..9, drift removed (DR-4)
+  isolated_slip_seen   1 when SLIP flags the early REF of case S; bank_a_bad_after_slip   cycles of
+        case S (from the held one) in which bank A is not one-hot of that cycle's k at INJ (DR-16)
+  slips_on_time    SLIP flags in cases A0, S (but its early REF) and A, where the line is early
+  inj_high_at_reset   RST_RING rising edges with INJ at or above 0.1 V (DR-23); reset_edges
+  cases_off_target  sweep cases (A, B..F) whose measured line is not on its intended side of REF in
+        the last two judged cycles of the case
+  case_{X}_line_pct   each case's mean line position: 100 (PH9(n) - PH1(n+1)) / T (negative = early)
+  seq_ph9_after_ref_ns  the latest PH9 of seq less the next REF; seq_lost_ph7, seq_slips
+  wake_line_pct     the first wake cycle's position; cpu_s, sim_cycles
+  dc_supply_ma     the supply current of the DC solution at t = 0; the run fails when that solution
+        is not the cleared state (RST_RING high, every ring node precharged, under 10 mA)
+A missing edge where a figure needs one leaves the figure out and the script exits non-zero; a
+failed ngspice run exits non-zero.
+Options: --smoke (the deck to the third REF edge, no figures), --remeasure (measure the waveforms
+already in SIGNOFF_DIR again, no simulation), --seq=START:BAND:F (the seq case's codes).
+"""
+import itertools
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import edges  # noqa: E402
+
+T_FIRST = 4e-9          # first REF rising edge
+C2Q = 0.35e-9           # the logic's clock-to-output after REF rising (sky130hd flip-flop)
+T_EDGE = 50e-12         # edges of every drive
+F_NOM = 62.5e6
+EARLY_DEAD = 10e-12     # EARLY is not judged within +-10 ps of PH1(n+1) = PH9(n) (the detector's
+                        # offset sigma is 1.1 ps, the pd bench; its mean offset a few ps)
+INJ_LOW = 0.1           # V: INJ must be below this when RST_RING rises (DR-23)
+RESTORE_MV = 50.0       # a cell's node within 50 mV of VDD at its reset's end (DR-31)
+BRANCH_LOW = 0.1        # a branch cell's output below 10 % of VDD at BRST's end
+DR1_WINDOW = 0.45e-9    # PH7 after B[b][1]: the steps bench's 0.3 ns (tt) times the architecture's
+                        # 1.5 for d_m at ss_hot (section 2); measured 237 ps tt, 305 ps ss_hot (run c2)
+F_MARGIN_MAX = 606e6    # the margin rows judge lines at 600 MHz or slower (1 % read tolerance)
+BLOCKS = ["idac", "retimer", "rotor", "matrix", "combiner", "mdll_top"]
+K_SEQ = [3, 8, 1, 6, 2, 9, 4, 0, 7, 5, 3, 1, 8, 6, 2, 0, 9, 5]   # pseudo-random k
+K_S = [7, 2, 9]                                 # case S
+DIFFS_A = [0, 1, 8, 3, 6, 5, 4, 7, 2, 9]        # case A: every k' - k once; from k = 9: every k once
+SEQ = [15, 8, 0]        # seq: start band (DC, F = 0), then the band and F held (--seq=START:BAND:F)
+# (REF, line position by the chain's td: -0.15 is 8 td = 0.85 T). "Just late" aims 2.5 % late: the
+# running line's 8 td came 0.5 to 1.5 % under the chain's at tt (run c1), and the slow bias tail
+# (DR-33) leaves it short for some cycles after a code step.
+TARGETS = {"A": (62.5e6, -0.07), "B": (62.5e6, 0.025), "C": (50e6, -0.15), "D": (50e6, 0.025),
+           "E": (75e6, -0.15), "F": (75e6, 0.025)}
+N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, cut by standby, not judged)
+N_JUDGE = 2             # a case's side of REF is judged on its last two judged cycles
+
+
+# ---------------------------------------------------------------------------------------------
+# Codes from this corner's line
+# ---------------------------------------------------------------------------------------------
+
+def line_table(header, netlist, rundir, vdd):
+    """8 td of every (band, F) from model/fit.py's idac operating points and cell-chain td table."""
+    from model import fit
+    d = rundir / "cal"
+    d.mkdir(exist_ok=True)
+    dac = fit.fit_idac(header, netlist, d, vdd)
+    pts, _ = fit.table_points(dac["i_ua"], dac["vbn_v"], dac["top"])
+    td_tab, cpu = fit.fit_cell(header, netlist, d, vdd, pts)
+    i_tab = np.array([p[0] for p in pts])
+    t8 = np.array([[8 * fit.td_interp(i_tab, td_tab, dac["i_ua"][n, f]) for f in range(16)]
+                   for n in range(16)])
+    return t8, dac["cpu"] + cpu
+
+
+def pick(t8, target):
+    """The (band, F) whose 8 td is nearest `target`; among codes within 0.3 % of it, F nearest 8."""
+    err = np.abs(t8 / target - 1)
+    best = err.min()
+    cand = [(abs(f - 8), n, f) for n in range(16) for f in range(16) if err[n, f] <= best + 0.003]
+    _, n, f = min(cand)
+    return n, f
+
+
+# ---------------------------------------------------------------------------------------------
+# The script of cycles
+# ---------------------------------------------------------------------------------------------
+
+def script(codes, t8):
+    """One entry a REF edge: dict(case, period to the next REF, band, fine, k, clr, pdn)."""
+    cyc = []
+    kq = itertools.cycle(K_SEQ)
+    T = 1 / F_NOM
+
+    def add(case, period, code, k=None, clr=0, pdn=0):
+        cyc.append(dict(case=case, period=period, band=code[0], fine=code[1],
+                        k=next(kq) if k is None else k, clr=clr, pdn=pdn))
+
+    # seq: REF 0 in the start-up clear (band 15 before it, 8 after it), REF 1 the last cleared edge
+    sc = SEQ[1:]
+    add("seq", T, sc, clr=1)
+    add("seq", T, sc, clr=0)               # clr falls C2Q after REF 1: REF 2 is the first injection
+    for _ in range(14):                    # 2..15; 15, cut by the clear, is not judged
+        add("seq", T, sc)
+    add("clear", T, codes["A"], clr=1)     # the watchdog's clear, one cycle
+    add("A0", T, codes["A"])
+    add("A0", T, codes["A"])
+    # S: its first REF (cycle index s0) comes early: the period before it is shortened
+    tA = t8[codes["A"]]
+    shift = (T - tA) + 1.5 * tA / 8
+    cyc[-1]["period"] = T - shift
+    add("S0", T + shift, codes["A"], k=K_S[0])
+    add("S", T, codes["A"], k=K_S[1])
+    add("S", T, codes["A"], k=K_S[2])
+    k = K_S[2]
+    for d in DIFFS_A:
+        k = (k + d) % 10
+        add("A", T, codes["A"], k=k)
+    # one more: the next code step (C2Q after the next REF) falls inside this cycle's PH8, PH9
+    add("A+", T, codes["A"])
+    for case in "BCDEF":
+        f = TARGETS[case][0]
+        for _ in range(N_CASE[case]):
+            add(case, 1 / f, codes[case])
+    add("stby", T, codes["A"], clr=1, pdn=1)
+    add("stby", T, codes["A"], clr=1, pdn=1)
+    add("stby", T, codes["A"], clr=1, pdn=0)    # pdn falls C2Q after this REF (the wake)
+    for _ in range(5):
+        add("wakeclr", T, codes["A"], clr=1)
+    add("wakeclr", T, codes["A"], clr=0)        # clr falls six REF edges after pdn
+    for _ in range(4):
+        add("wake", T, codes["A"])
+    add("end", T, codes["A"])                   # the last REF: decides the cycle before
+    refs = T_FIRST + np.concatenate(([0.0], np.cumsum([c["period"] for c in cyc[:-1]])))
+    return cyc, refs
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+
+
+def steps(initial, changes):
+    """A 0/1 waveform from `initial`, changing at (time, value) (in order), T_EDGE edges."""
+    p = [(0.0, initial)]
+    v = initial
+    for t, x in changes:
+        if x != v:
+            p += [(t, v), (t + T_EDGE, x)]
+            v = x
+    return p
+
+
+def drives(cyc, refs, tstop):
+    s = ["* cycle bench drives (written by benches/cycle.py): logic units, scaled by VDD in the deck",
+         f".param tstop={tstop:.6g}"]
+    ref = [(0.0, 0)]
+    for n, r in enumerate(refs):
+        hi = min(cyc[n]["period"], cyc[n - 1]["period"] if n else 1) / 2
+        ref += [(r, 0), (r + T_EDGE, 1), (r + hi, 1), (r + hi + T_EDGE, 0)]
+    s.append(f"Vref_l REF_L 0 {pwl(ref)}")
+    at = [r + C2Q for r in refs]
+
+    def wave(name, fn, init):
+        ch = [(at[n], fn(c)) for n, c in enumerate(cyc)]
+        s.append(f"V{name.lower()}_l {name}_L 0 {pwl(steps(init, ch))}")
+
+    wave("CLR", lambda c: c["clr"], 1)
+    wave("PDN", lambda c: c["pdn"], 0)
+    s.append("Vdith_l DITH_L 0 0")
+    for i in range(15):
+        wave(f"BAND{i}", lambda c, i=i: int(i < c["band"]), int(i < SEQ[0]))   # the start band
+    for i in range(4):
+        wave(f"FINE{i}", lambda c, i=i: (c["fine"] >> i) & 1, 0)
+    for i in range(10):
+        # sel_nxt from REF n on is the k of cycle n+1
+        ks = [c["k"] for c in cyc[1:]] + [cyc[-1]["k"]]
+        ch = [(at[n], int(ks[n] == i)) for n in range(len(cyc))]
+        s.append(f"Vsel_nxt{i}_l SEL_NXT{i}_L 0 {pwl(steps(int(cyc[0]['k'] == i), ch))}")
+    return s
+
+
+def includes(header, netlist):
+    s = ["* cycle bench includes (written by benches/cycle.py)",
+         f".include {header}", f".include {netlist}"]
+    for b in BLOCKS:
+        p = ROOT / "spice" / (b + ".spice")
+        if p.exists():
+            s.append(f".include {p}")
+        elif b == "mdll_top":
+            raise RuntimeError("spice/mdll_top.spice is missing")
+    return s
+
+
+# ---------------------------------------------------------------------------------------------
+# Run and measure
+# ---------------------------------------------------------------------------------------------
+
+BAD = ("timestep too small", "simulation(s) aborted", "no such vector", "could not find",
+       "unknown subckt", "fatal", "error")
+
+
+def run_deck(rundir):
+    deck = rundir / "cycle.sp"
+    deck.write_text((ROOT / "benches" / "cycle.sp").read_text())
+    log = rundir / "cycle.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", "cycle.sp"], stdout=fh, stderr=subprocess.STDOUT,
+                           cwd=rundir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    bad = [ln.strip() for ln in text.splitlines() if any(w in ln.lower() for w in BAD)
+           and "gmin stepping failed" not in ln.lower()]
+    if p.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed (exit {p.returncode}); see cycle.log: " + "; ".join(bad[:3]))
+    return cpu
+
+
+def load(rundir):
+    d = {}
+    t = None
+    for f in ["main", "ph", "ring", "ringx", "br1", "br2", "brx1", "brx2"]:
+        x = edges.load_wrdata(rundir / f"cycle_{f}.txt", repeated_time="keep_last")
+        if t is None:
+            t = x["time"]
+        elif x["time"].shape != t.shape or np.max(np.abs(x["time"] - t)) > 0:
+            raise ValueError(f"cycle_{f}.txt: its time axis differs from cycle_main.txt's")
+        for k, v in x.items():
+            if k != "time":
+                k = k.lower().replace("i(vdd)", "i_vdd")
+                d[k.replace("v(", "").replace(")", "").replace("x1.", "").replace("xrot.", "")] = v
+    return t, d
+
+
+def rises(t, v, vdd):
+    return edges.crossings(t, v, vdd / 2, "rise", required=False)
+
+
+def falls(t, v, vdd):
+    return edges.crossings(t, v, vdd / 2, "fall", required=False)
+
+
+def within(e, a, b):
+    return e[(e >= a) & (e < b)]
+
+
+def measure(t, d, cyc, refs, vdd, codes):
+    out, fails = {}, []
+    lines = []
+    N = len(cyc)
+    R = {name: rises(t, d[name], vdd) for name in
+         ["ref", "inj", "rst_ring", "rst_ringb", "brstb", "slip", "clkout"]
+         + [f"ph{j}" for j in range(1, 10)] + [f"r{i}" for i in range(10)]
+         + [f"ri{i}" for i in range(10)] + [f"b{b}_{m}" for b in range(10) for m in (1, 2, 3)]}
+    rr_fall = falls(t, d["rst_ring"], vdd)
+    clk_fall = falls(t, d["clkout"], vdd)
+    ref = R["ref"]
+    if len(ref) != N:
+        raise ValueError(f"{len(ref)} REF edges, {N} in the script")
+    clr_hi = d["clr"] > vdd / 2
+    tend = t[-1]
+
+    def clr_in(a, b):
+        m = (t >= a) & (t <= b)
+        return bool(np.any(clr_hi[m])) or np.interp(a, t, d["clr"]) > vdd / 2
+
+    # one record a REF edge
+    cy = []
+    for n in range(N):
+        c = dict(cyc[n])
+        c["ref"] = ref[n]
+        nxt = ref[n + 1] if n + 1 < N else tend
+        # a running cycle: CLR low from its REF to half a period after the next (a cycle that a
+        # clear cuts short is the clear's, not judged)
+        c["run"] = (c["case"] != "end" and n + 1 < N
+                    and not clr_in(ref[n] - 50e-12, ref[n + 1] + cyc[n + 1]["period"] / 2))
+        inj = within(R["inj"], ref[n], nxt)
+        c["inj"] = inj[0] if len(inj) else np.nan
+        cy.append(c)
+    # windows: INJ_n to the next INJ (or the end)
+    injs = [c["inj"] for c in cy]
+    for n, c in enumerate(cy):
+        if not c["run"]:
+            continue
+        if np.isnan(c["inj"]):
+            c["bad"] = ["no INJ"]
+            continue
+        later = [x for x in injs[n + 1:] if not np.isnan(x)]
+        w1 = later[0] if later else tend
+        c["w1"] = w1
+        bad = []
+        cnt = {x: len(within(R[x], c["inj"], w1)) for x in ["ph%d" % j for j in range(1, 8)] + ["rst_ring"]}
+        c["counts"] = cnt
+        if any(v != 1 for v in cnt.values()):
+            bad.append("edges " + ",".join(f"{x}:{v}" for x, v in cnt.items() if v != 1))
+        twice = [f"r{i}" for i in range(10) if len(within(R[f"r{i}"], c["inj"], w1)) > 1]
+        if twice:
+            bad.append("twice " + ",".join(twice))
+        # the ring's edge run: R[k..k+5] rise, R[k+6] may (it races the ring reset), no other
+        fired = {i for i in range(10) if len(within(R[f"r{i}"], c["inj"], w1))}
+        must = {(c["k"] + j) % 10 for j in range(6)}
+        if not must <= fired or fired - must - {(c["k"] + 6) % 10}:
+            bad.append("ring run " + "".join(str(i) for i in sorted(fired)))
+        p7 = within(R["ph7"], c["inj"], w1)
+        if len(p7):
+            nxt7 = R["ph7"][R["ph7"] > p7[0] + 0.1e-9]
+            e7 = nxt7[0] if len(nxt7) else tend
+            for x in ("ph8", "ph9"):
+                m = len(within(R[x], p7[0], e7))
+                if m != 1:
+                    bad.append(f"{x}:{m} after PH7")
+            p9 = within(R["ph9"], p7[0], e7)
+            c["ph9"] = p9[0] if len(p9) else np.nan
+            # DR-1: first branch to fire after PH6 of this cycle
+            p6 = within(R["ph6"], c["inj"], w1)
+            a = p6[0] if len(p6) else c["inj"]
+            n6 = R["ph6"][R["ph6"] >= w1]
+            e7 = min(e7, n6[0]) if len(n6) else e7    # the branch window ends at the next PH6
+            b1 = {b: within(R[f"b{b}_1"], a, e7) for b in range(10)}
+            fired = [b for b in range(10) if len(b1[b])]
+            b = (c["k"] + 5) % 10
+            c["dr1"] = not (fired == [b] and 0 < p7[0] - b1[b][0] < DR1_WINDOW)
+            # the branch's edge run: B[b][1..3] once each, no other branch node
+            brun = {(x, m): len(within(R[f"b{x}_{m}"], a, e7)) for x in range(10) for m in (1, 2, 3)}
+            if any(v != (1 if x == b else 0) for (x, m), v in brun.items()):
+                bad.append("branch run " + ",".join(f"b{x}_{m}:{v}" for (x, m), v in brun.items() if v))
+            if all(brun[(b, m)] == 1 for m in (1, 2, 3)) and all(
+                    len(within(R[f"r{(c['k'] + j) % 10}"], c["inj"], w1)) for j in range(6)):
+                rk = [within(R[f"r{(c['k'] + j) % 10}"], c["inj"], w1)[0] for j in range(6)]
+                bb = [within(R[f"b{b}_{m}"], a, e7)[0] for m in (1, 2, 3)]
+                c["rb"] = ((bb[2] - rk[5]) / 3) / ((rk[5] - rk[0]) / 5) - 1
+        else:
+            c["ph9"] = np.nan
+            c["dr1"] = True
+        p1 = within(R["ph1"], c["inj"], w1)
+        c["ph1"] = p1[0] if len(p1) else np.nan
+        c["dr2"] = not (cnt["ph1"] == 1 and cnt["ph7"] == 1 and cnt["rst_ring"] == 1)
+        c["bad"] = bad
+    # per-cycle derived figures
+    for n, c in enumerate(cy):
+        if not c["run"] or np.isnan(c["inj"]):
+            continue
+        c["t8"] = c["ph9"] - c["ph1"]
+        prev = cy[n - 1] if n else None
+        c["off"] = (c["ph1"] - prev["ph9"]) if prev is not None and prev.get("run") and "ph9" in prev else np.nan
+        nx = cy[n + 1] if n + 1 < N else None
+        c["pos"] = (c["ph9"] - nx["ph1"]) if nx is not None and nx.get("run") and "ph1" in nx else np.nan
+        # margins: injected edge at ring cell k minus RST_RING falling before it; REF minus RST_RING rising before it
+        ri = R[f"ri{c['k']}"]
+        e = ri[ri > c["inj"] - 50e-12]
+        rf = rr_fall[rr_fall < (e[0] if len(e) else -1)]
+        c["m_cell"] = e[0] - rf[-1] if len(e) and len(rf) else np.nan
+        rr = R["rst_ring"][R["rst_ring"] < c["ref"]]
+        c["m_latch"] = c["ref"] - rr[-1] if len(rr) and n and cy[n - 1].get("run") else np.nan
+        c["held"] = int(np.interp(ref[n + 1] - 20e-12, t, d["slip"]) > vdd / 2) if n + 1 < N else 0
+        # VBN within this REF cycle, trend removed
+        b = ref[n + 1] if n + 1 < N else tend
+        m = (t >= c["ref"]) & (t < b)
+        tv, vv = t[m], d["vbn"][m]
+        if len(tv) > 3:
+            fit = np.polyfit(tv - tv[0], vv, 1)
+            res = vv - np.polyval(fit, tv - tv[0])
+            c["ripple"] = (res.max() - res.min()) * 1e3
+            c["vbn"] = vv.mean()
+        # duty of the output cycles inside this cycle's line run
+        tdm = c["t8"] / 8 if np.isfinite(c["t8"]) else np.nan
+        ck = within(R["clkout"], c["inj"], c.get("w1", tend))
+        du = []
+        if np.isfinite(tdm):
+            for a, b2 in zip(ck[:-1], ck[1:]):
+                if abs((b2 - a) / tdm - 1) < 0.25:
+                    f = clk_fall[(clk_fall > a) & (clk_fall < b2)]
+                    if len(f) == 1:
+                        du.append(100 * (f[0] - a) / (b2 - a))
+            # the cycle from this run's last edge to the next run's first, where it is an output cycle
+            later = R["clkout"][R["clkout"] >= c.get("w1", tend)]
+            if len(ck) and len(later) and abs((later[0] - ck[-1]) / tdm - 1) < 0.05:
+                f = clk_fall[(clk_fall > ck[-1]) & (clk_fall < later[0])]
+                if len(f) == 1:
+                    du.append(100 * (f[0] - ck[-1]) / (later[0] - ck[-1]))
+        c["duty"] = du
+    # ---- the start: a DC solution in the state that CLR forces (ring reset high, every ring node
+    # precharged); gmin stepping can end at a non-physical point (every node near mid-rail, hundreds
+    # of mA: seen at ff_cold with reltol 2e-3, runs t_a against t_b), whose recovery looks like a
+    # slow bias tail
+    out["dc_supply_ma"] = -d["i_vdd"][0] * 1e3
+    if (d["rst_ring"][0] < 0.9 * vdd or min(d[f"xr{i}.x"][0] for i in range(10)) < 0.9 * vdd
+            or abs(out["dc_supply_ma"]) > 10):
+        fails.append("the DC solution at t = 0 is not the cleared state (RST_RING %.3f V, supply %.1f mA)"
+                     % (d["rst_ring"][0], out["dc_supply_ma"]))
+
+    # ---- figures
+    run = [c for c in cy if c["run"]]
+    one_edge = [c for c in run if c.get("bad")]
+    out["one_edge_fails"] = len(one_edge)
+    out["dr1_bad_cycles"] = sum(1 for c in run if c.get("dr1", True))
+    out["dr2_bad_cycles"] = sum(1 for c in run if c.get("dr2", True))
+    out["running_cycles"] = len(run)
+
+    # ring restore and branch state at each reset's end
+    ringx = np.array([d[f"xr{i}.x"] for i in range(10)])
+    rb = R["rst_ringb"]
+    worst_r, fails_r = 0.0, 0
+    for x in rb:
+        v = np.array([np.interp(x, t, ringx[i]) for i in range(10)])
+        worst_r = max(worst_r, (vdd - v.min()) * 1e3)
+        fails_r += int(np.sum((vdd - v) * 1e3 > RESTORE_MV))
+    out["ring_restore_fails"] = fails_r
+    out["ring_restore_worst_mv"] = worst_r
+    out["ring_resets"] = len(rb)
+    worst_b, fails_b = 0.0, 0
+    for x in R["brstb"]:
+        for b in range(10):
+            for m in (1, 2, 3):
+                vx = np.interp(x, t, d[f"xb{b}_{m}.x"])
+                vy = np.interp(x, t, d[f"b{b}_{m}"])
+                worst_b = max(worst_b, (vdd - vx) * 1e3)
+                fails_b += int((vdd - vx) * 1e3 > RESTORE_MV or vy > BRANCH_LOW * vdd)
+    out["branch_low_fails"] = fails_b
+    out["branch_restore_worst_mv"] = worst_b
+    out["branch_resets"] = len(R["brstb"])
+    hi = [np.interp(x, t, d["inj"]) >= INJ_LOW for x in R["rst_ring"]]
+    out["inj_high_at_reset"] = int(sum(hi))
+    out["reset_edges"] = len(R["rst_ring"])
+
+    # margins at lock (lines at 600 MHz or slower)
+    # (a held REF, whose INJ waits for the latch's blocking to end, has no margin to speak of: its
+    # cycle and the one before it are left out; they are counted as slips)
+    # The lock offset of a case: the median over its cycles of PH1(n) - PH9(n-1) (a cycle's own
+    # offset carries the previous cycle's PH9, 0.34 ns short after k' = k at tt, run c2)
+    first = {n for n in range(N) if n == 0 or cy[n - 1]["case"] != cy[n]["case"]}
+    med_off = {}
+    for case in {c["case"] for c in cy}:
+        o = [c["off"] for n, c in enumerate(cy) if c["case"] == case and c["run"] and n not in first
+             and np.isfinite(c.get("off", np.nan)) and np.isfinite(c["inj"]) and c["inj"] - c["ref"] <= 1e-9]
+        med_off[case] = float(np.median(o)) if o else np.nan
+    mc, ml = [], []
+    for n, c in enumerate(cy):
+        if not c["run"] or not np.isfinite(c.get("t8", np.nan)) or not np.isfinite(c.get("off", np.nan)):
+            continue
+        if (c["t8"] < 8 / F_MARGIN_MAX or c["inj"] - c["ref"] > 1e-9 or c.get("held") or n in first
+                or not np.isfinite(med_off[c["case"]])):
+            continue
+        o = med_off[c["case"]]
+        if np.isfinite(c["m_cell"]):
+            mc.append((c["m_cell"] - o, n))
+        if np.isfinite(c["m_latch"]):
+            ml.append((c["m_latch"] - o, n))
+    if mc:
+        out["reset_margin_cell_min_ns"] = min(mc)[0] * 1e9
+        out["reset_margin_cell_min_cycle"] = min(mc)[1]
+    else:
+        fails.append("no cycle for the cell reset margin")
+    if ml:
+        out["reset_margin_latch_min_ns"] = min(ml)[0] * 1e9
+        out["reset_margin_latch_min_cycle"] = min(ml)[1]
+    else:
+        fails.append("no cycle for the latch reset margin")
+    out["held_refs"] = sum(1 for c in run if np.isfinite(c["inj"]) and c["inj"] - c["ref"] > 1e-9)
+
+    # EARLY against the line's sign
+    wrong = judged = 0
+    for n in range(N - 2):
+        a, b = cy[n], cy[n + 1]
+        if not (a["run"] and b["run"]) or clr_in(ref[n], ref[n + 2]):
+            continue
+        held = int(np.interp(ref[n + 2] - 20e-12, t, d["slip"]) > vdd / 2)
+        early = int(np.interp(ref[n + 2] - 20e-12, t, d["early"]) > vdd / 2)
+        a["early"], a["slipread"] = early, held
+        if not (np.isfinite(a.get("ph9", np.nan)) and np.isfinite(b.get("ph1", np.nan))):
+            continue
+        e = b["ph1"] - a["ph9"]
+        if abs(e) < EARLY_DEAD:
+            continue
+        judged += 1
+        read_late = held or not early
+        if (e > 0 and read_late) or (e < 0 and not read_late):
+            wrong += 1
+            a["ewrong"] = 1
+    out["early_wrong"] = wrong
+    out["early_judged"] = judged
+
+    # VBN ripple at held codes
+    rip = [c["ripple"] for n, c in enumerate(cy) if c["run"] and "ripple" in c and n > 1
+           and all(cy[n - j]["run"] and (cy[n - j]["band"], cy[n - j]["fine"]) == (c["band"], c["fine"])
+                   and cy[n + 1]["case"] == c["case"] for j in (1, 2))]
+    if rip:
+        out["vbn_ripple_mv"] = max(rip)
+    duty = [x for c in run for x in c.get("duty", [])]
+    if duty:
+        out["duty_min_pct"] = min(duty)
+        out["duty_max_pct"] = max(duty)
+        out["duty_cycles"] = len(duty)
+    else:
+        fails.append("no output cycle for duty")
+
+    # drift: seq (running cycles 3..13), case A
+    seq = [c for c in run if c["case"] == "seq"]
+    t8s = [c.get("t8", np.nan) for c in seq]
+    if len(t8s) >= 13 and np.isfinite(t8s[2]) and np.isfinite(t8s[12]):
+        out["drift_pct"] = 100 * (t8s[12] / t8s[2] - 1)
+    else:
+        fails.append("seq: 8 td missing in cycle 3 or 13")
+    ca = [c for c in run if c["case"] == "A"]
+    if len(ca) == 10 and all(np.isfinite(c.get("t8", np.nan)) for c in ca):
+        # ca[0] is k' = k (DIFFS_A starts with 0); the drift and the spread by k are taken over the
+        # nine others, and the repeat's own step is printed apart
+        out["drift_a_pct"] = 100 * (ca[-1]["t8"] / ca[1]["t8"] - 1)
+        x = np.arange(9)
+        y = np.array([c["t8"] for c in ca[1:]])
+        res = y - np.polyval(np.polyfit(x, y, 1), x)
+        for c in ca:
+            out[f"ph9_ph1_k{c['k']}_ns"] = c["t8"] * 1e9
+        out["ph9_ph1_spread_ps"] = (res.max() - res.min()) * 1e12
+        out["ph9_ph1_repeat_ps"] = (ca[0]["t8"] - y.mean()) * 1e12
+        y = np.array([c["ph1"] - c["inj"] for c in ca])
+        x = np.arange(10)
+        res = y - np.polyval(np.polyfit(x, y, 1), x)
+        out["dr4_inj_ph1_spread_ps"] = (res.max() - res.min()) * 1e12
+    else:
+        fails.append("case A: an edge is missing")
+
+    rb = [c["rb"] for c in ca if "rb" in c]
+    if len(rb) == len(ca) and rb:
+        out["ring_branch_pct"] = 100 * float(np.mean(rb))
+    else:
+        fails.append("case A: ring or branch edges missing for ring_branch_pct")
+
+    # slip
+    s0 = [n for n, c in enumerate(cy) if c["case"] == "S0"][0]
+    out["isolated_slip_seen"] = int(np.interp(ref[s0 + 1] - 20e-12, t, d["slip"]) > vdd / 2)
+    bad_a = 0
+    for n in range(s0, N):
+        if cy[n]["case"] not in ("S0", "S"):
+            break
+        if np.isnan(cy[n]["inj"]):
+            bad_a += 1
+            continue
+        a = [np.interp(cy[n]["inj"], t, d[f"a{i}"]) > vdd / 2 for i in range(10)]
+        bad_a += int(sum(a) != 1 or not a[cy[n]["k"]])
+    out["bank_a_bad_after_slip"] = bad_a
+    on_time = [n for n, c in enumerate(cy) if c["case"] in ("A0", "S", "A") and n + 1 < N]
+    out["slips_on_time"] = sum(int(np.interp(ref[n + 1] - 20e-12, t, d["slip"]) > vdd / 2)
+                               for n in on_time if cy[n]["case"] != "S0")
+
+    # cases: line position
+    off_target = 0
+    for case in "ABCDEF":
+        pos = [c["pos"] / (1 / TARGETS[case][0]) * 100 for c in run if c["case"] == case
+               and np.isfinite(c.get("pos", np.nan))]
+        want_late = TARGETS[case][1] > 0
+        ncase = len([c for c in run if c["case"] == case])
+        if pos:
+            out[f"case_{case}_line_pct"] = float(np.mean(pos))
+        good = len(pos) >= N_JUDGE and all((p > 0) == want_late for p in pos[-N_JUDGE:])
+        off_target += int(not good)
+        out[f"case_{case}_band"] = codes[case][0]
+        out[f"case_{case}_fine"] = codes[case][1]
+    out["cases_off_target"] = off_target
+
+    # seq summary
+    after = [c["ph9"] - cy[n + 1]["ref"] for n, c in enumerate(cy) if c["case"] == "seq" and c["run"]
+             and n + 1 < N and np.isfinite(c.get("ph9", np.nan))]
+    if after:
+        out["seq_ph9_after_ref_ns"] = max(after) * 1e9
+    out["seq_lost_ph7"] = sum(1 for c in seq if not c.get("counts") or c["counts"].get("ph7") != 1)
+    out["seq_slips"] = sum(c.get("held", 0) for c in seq)
+    wk = [c for c in run if c["case"] == "wake"]
+    if wk and np.isfinite(wk[0].get("pos", np.nan)):
+        out["wake_line_pct"] = wk[0]["pos"] / (1 / F_NOM) * 100
+
+    # the per-cycle table
+    hdr = ("  n case     T_ns band  F k clr pdn  INJ-REF_ps  8td_ns  PH9-PH1n_ns  early slip "
+           " m_cell_ns m_latch_ns  off_ps  restore  vbn_mV rip_mV duty% notes")
+    lines.append(hdr)
+    for n, c in enumerate(cy):
+        f = lambda x, s=1e9, fmt="%8.3f": (fmt % (x * s)) if isinstance(x, float) and np.isfinite(x) else "%8s" % "-"
+        du = c.get("duty", [])
+        lines.append("%3d %-7s %5.2f %4d %2d %d %3d %3d %11s %7s %12s %5s %4s %10s %10s %7s %6s %7s %6s %11s %s" % (
+            n, c["case"], c["period"] * 1e9, c["band"], c["fine"], c["k"], c["clr"], c["pdn"],
+            f(c["inj"] - c["ref"], 1e12, "%.0f") if np.isfinite(c["inj"]) else "none",
+            f(c.get("t8", np.nan), 1e9, "%.3f"), f(c.get("pos", np.nan), 1e9, "%.3f"),
+            c.get("early", "-"), c.get("slipread", "-"),
+            f(c.get("m_cell", np.nan), 1e9, "%.3f"), f(c.get("m_latch", np.nan), 1e9, "%.3f"),
+            f(c.get("off", np.nan), 1e12, "%.0f"), "",
+            f(c.get("vbn", np.nan), 1e3, "%.2f"), f(c.get("ripple", np.nan), 1, "%.2f"),
+            ("%.1f-%.1f" % (min(du), max(du))) if du else "-",
+            "; ".join(c.get("bad", [])) + (" EARLY wrong" if c.get("ewrong") else "")
+            + (" DR-1" if c.get("dr1") and c["run"] else "")))
+    return out, fails, lines
+
+
+def main():
+    env = os.environ
+    try:
+        rundir = Path(env["SIGNOFF_DIR"]).resolve()
+        header = Path(env["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(env["SIGNOFF_VDD"])
+    except KeyError as e:
+        print(f"cycle.py: environment variable {e} is not set", file=sys.stderr)
+        return 2
+    rundir.mkdir(parents=True, exist_ok=True)
+    args = sys.argv[1:]
+    for a in [a for a in args if a.startswith("--seq=")]:
+        try:
+            SEQ[:] = [int(x) for x in a[6:].split(":")]
+            assert len(SEQ) == 3 and 0 <= SEQ[0] <= 15 and 0 <= SEQ[1] <= 15 and 0 <= SEQ[2] <= 15
+        except (ValueError, AssertionError):
+            print(f"cycle.py: cannot read {a} (--seq=START:BAND:F)", file=sys.stderr)
+            return 2
+        args.remove(a)
+    if any(a not in ("--smoke", "--remeasure") for a in args):
+        print(f"cycle.py: unknown arguments {args}", file=sys.stderr)
+        return 2
+    saved = rundir / "cycle_codes.json"
+    if "--remeasure" in args:
+        # measure the waveforms of an earlier run in this folder again (no simulation)
+        j = json.loads(saved.read_text())
+        t8, cpu_cal, cpu = np.array(j["t8"]), j["cpu_cal"], j["cpu"]
+        codes = {k: tuple(v) for k, v in j["codes"].items()}
+        SEQ[:] = j.get("seq", SEQ)
+        cyc, refs = script(codes, t8)
+    else:
+        try:
+            t8, cpu_cal = line_table(header, netlist, rundir, vdd)
+        except (RuntimeError, ValueError) as e:
+            print(f"cycle.py: calibration: {e}", file=sys.stderr)
+            return 1
+        codes = {case: pick(t8, (1 + x) / f) for case, (f, x) in TARGETS.items()}
+        cyc, refs = script(codes, t8)
+    for case, (n, f) in codes.items():
+        print(f"cycle.py: case {case}: band {n}, F = {f}, chain 8 td {t8[n, f] * 1e9:.3f} ns "
+              f"for a target {(1 + TARGETS[case][1]) / TARGETS[case][0] * 1e9:.3f} ns", file=sys.stderr)
+    if "--remeasure" not in args:
+        # --smoke: the deck and its vectors only, up to the third REF edge
+        tstop = refs[2] if "--smoke" in args else refs[-1] + 1.5 / F_NOM
+        (rundir / "cycle_inc.spice").write_text("\n".join(includes(header, netlist)) + "\n")
+        (rundir / "cycle_drv.spice").write_text("\n".join(drives(cyc, refs, tstop)) + "\n")
+        try:
+            cpu = run_deck(rundir)
+        except RuntimeError as e:
+            print(f"cycle.py: {e}", file=sys.stderr)
+            return 1
+        saved.write_text(json.dumps(dict(t8=t8.tolist(), cpu_cal=cpu_cal, cpu=cpu, seq=SEQ,
+                                         codes={k: list(map(int, v)) for k, v in codes.items()})))
+    try:
+        t, d = load(rundir)
+    except ValueError as e:
+        print(f"cycle.py: {e}", file=sys.stderr)
+        return 1
+    if "--smoke" in args:
+        print(f"cycle.py: smoke run: {len(t)} points, {len(d)} vectors, {cpu:.0f} CPU s", file=sys.stderr)
+        return 0
+    try:
+        out, fails, lines = measure(t, d, cyc, refs, vdd, codes)
+    except ValueError as e:
+        print(f"cycle.py: measurement: {e}", file=sys.stderr)
+        return 1
+    (rundir / "cycle_table.txt").write_text("\n".join(lines) + "\n")
+    for ln in lines:
+        print(ln, file=sys.stderr)
+    out["cpu_cal_s"] = cpu_cal
+    out["cpu_s"] = cpu
+    out["sim_cycles"] = len(cyc)
+    for k, v in out.items():
+        print(f"{k} = {v:d}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.4g}")
+    for f in fails:
+        print(f"cycle.py: {f}", file=sys.stderr)
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
