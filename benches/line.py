@@ -223,7 +223,10 @@ def circuit(header, netlist):
               f"Cbh{b} bh{b} 0 1p",
               f"EBB{b} BB{b} 0 bh{b} 0 1",
               f"BBBB{b} BBB{b} 0 V = {{vdd}} - v(bh{b})"]
-    s += ["", ".options method=trap trtol=1 klu"]
+    # rshunt 1e12 (1.8 pA a node at most): with the third build's dly_cell (its idle leg's NAND on
+    # A) the interval run stopped on "timestep too small" at a branch input 107 ns in (the model
+    # bench's fit_line at tt); with it the same deck runs through (lead's run build/lead/ts, a.sp)
+    s += ["", ".options method=trap trtol=1 klu rshunt=1e12"]
     return s
 
 

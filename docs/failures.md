@@ -360,3 +360,68 @@ checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`
   not applied (pending range_high).
 - **The larger DAC unit sped up the dither filter.** DR-14 fell to 125.9 ns at ff_cold; the filter's
   capacitor at 450 um2 (from 400) restored it on the copy.
+
+## The cycle at every corner (third build: cycle bench, own combiner bias, still bias, reset timing)
+Each note names the helper folder of the run that showed it (`build/h_NAME/runs/...`, kept on the
+machine that ran it, not in the repository).
+- **The loop deck's DC start at ff_cold was not physical.** With `.options bypass=1` (the loop
+  deck's setting) the DC solution had every node near 0.8 V, VBN at 1.69 V and 0.8 A from the
+  supply; VBN then fell 1009 -> 960 mV over a dozen cycles and the ring lost its PH7 at cycle 6, as
+  in CI's ff_cold loop. From a physical start (no bypass, reltol 1e-3 or 2e-3) the same sequence
+  drifted 14.74 -> 15.07 ns over cycles 2-5, then held, and lost nothing (build/h_cycle/runs/t_c,
+  op). Fix: the loop deck has no device bypass; the cycle bench checks its DC start is the cleared
+  state. The review's slow tail (DR-33) was partly this start and partly the idac (next note).
+- **The bias's slow tail after a band step (DR-33).** The dither filter's common-gate output pfet
+  drained into VBN and went into triode, so its capacitor node followed VBN (1.271 -> 1.290 V from
+  band 0 to 15 at ss_hot) and left about 0.3 uA settling with the filter's 170 ns. Fix: that pfet
+  drains into its own low-Vt diode and a gain-4 mirror carries the current into VBN
+  (build/h_idac/runs/final). The larger step tail is gone: 15 -> 8 is within 1e-5 % 1.5 us after.
+- **The filter then ran too fast.** With its output device saturated and the 1.25x DAC unit,
+  tau_dith fell to 125 ns at ff_cold (row >= 128). Fix: the capacitor at 480 um2.
+- **idac_copy's first cut read 4.7 % low at band 15.** A regular-Vt pfet diode put the copy's
+  drain 0.5 V below VBN. Fix: low-Vt pfets at L 4, so the copy device sees the VBN diode's V_DS.
+- **The ring's VBN kick is channel charge, not overlap (DR-34).** The starve nfet sat in triode at
+  rest (drain at 0 V) and moved 7.6 fC into VBN as it entered saturation when A rose. A cascode
+  would not remove that. Fix: an idle leg (a copy of the switch stack, gate NAND(A, YB, RSTB))
+  keeps the starve current flowing at all times, so the starve drain rests at the stack's level;
+  kick 8.05 -> 0.56 fC p-p a cycle, four cells on 2.4 pF 6.3 -> 0.29 mV (build/h_cell/runs/kick.sp).
+  Driving the leg's gate from EN left N unheld for a gate delay (N fell to 0.2 V); from YB it holds.
+  A single idle device rested N 0.1 V high (0.17 fC a start): the leg copies all three stack devices.
+- **Cell mismatch rose with short NAND inputs.** The idle leg's NAND inputs at L 0.15 raised DR-10
+  to 0.685 %, and a low-Vt restore pfet (which held N higher and halved the ripple) to 0.96 %. Fix:
+  NAND inputs at L 0.3, the restore pfet kept regular-Vt; DR-10 0.535 % (build/h_cell/runs/mE/sig).
+- **BRST too short for the branch (DR-31).** The old BRST (0.22 ns at tt) left a branch cell's Y at
+  0.38 V (tt) and 0.45 V (ff_cold) when it ended; with k' = k (which the LFSR allows) the branch
+  fired again two td later from a node not restored, and PH9 - PH1 ran 0.25-0.34 ns short
+  (build/h_ret/runs/base_*, build/h_cycle/runs/c2_*). Fix: BRST its own 7-inverter pulse
+  (brst_pulse): 0.79 ns at tt, 1.04 ns at ss_hot, 0.60 ns at ff_cold; every branch Y below 0.2 mV
+  at its end.
+- **RST_RING's end waited on three pfets in series.** The end of the ring reset, gated on bank A's
+  copy (sel_copy), rose 130-190 ps after BUSY fell. Fix: HOLD alone ends it (CLR leg W 24, HOLD leg
+  W 12): 75 ps. Separate light latch enables driven from the reset's internal node were slower and
+  slowed it too, and were taken back out.
+- **The branch entry was 1.56 ps long (DR-3).** br_steer's output carried a W 0.42 shunt drain and
+  1.36 fF where a ring input carries an off TG end. Fix: a hold TG, the same element, and real off
+  tgs on branch inputs 2 and 3: entry +0.16 ps with VBN held (build/h_dr3/runs/r6_held_ron10_new).
+- **The line bench's banks stopped short of the rails.** Its ideal bank switches (100 ohm into 1 pF
+  within a 0.3 ns reset) reached 95 %, which put 26 ps on the PH7..PH9 matrix paths: most of the
+  20 ps PH6 -> PH7 error that DR-3 charged to the rotor. Fix: ron 10 ohm (build/h_dr3/runs/r3_held_ron10).
+- **A one-transient line sweep cost more, not less.** One transient a point that stepped its 32 codes
+  (150 ns settling, a reset and one injection a code) took 1.46-1.48x the CPU of a DC solution and a
+  transient a code at equal figures: a point's cost is the time points of its injection passes, and
+  the idle settling and the step bound add more than the set-up saved (build/h_line/tree,
+  build/h_line/runs/newtree2). Not applied; the line bench keeps its per-code form (pending ci_time).
+- **Mismatch sample 2's interval run was refused.** ngspice's default DC start failed on that sample
+  (a singular matrix at r3, then source stepping). Fix: the interval run starts with ten gmin steps
+  as the line sweep does; sample 2 then finishes (build/h_line/runs/x/s2h_fix). Direct decks without
+  signoff's start-up file (`ngbehavior=hsa`) picked another code and hid it.
+- **A combiner end edge stuck high.** With the end edge EB = NOT HY a level, a half_cell output left
+  high held the output latch in reset: eight runt pulses in the first cycle of a loop slice from a
+  metastable DC point (build/h_comb/runs/L_v1). Fix: EB = NAND(HY, FBD), so the fired latch ends it.
+- **An ideal copy hid VBNC's ripple.** The combiner bench with an ideal VBNC gave 0.3 ps of width
+  spread against 6 ps with idac_copy (VBNC ripples about 7 mV p-p from the half_cells). Fix: the
+  bench uses idac_copy.
+- **The combiner's replica no longer tracked the cell.** The rebuilt half_cell copies the second
+  build's dly_cell; after the third build's cell change (range change and idle leg) it ran slower
+  than td/2: duty 58.2-60.5 % and a width offset of +205 ps at tt (lead's run `signoff sim
+  signoff/mdll.toml combiner --corner tt`). Fix: see the half_cell note below.
