@@ -205,3 +205,32 @@ lock flag at cycle 115 in band 7, then 60 slips; 21.5 CPU minutes per 100 cycles
 that copy gave spur -38.1, -36.6, -35.2 and -30.5 dBc on samples 2 to 5 (sample 1's interval run
 failed its DC start: "True gmin stepping failed"), cold lock 850 cycles and relock 126 at ss_hot
 (lead's folders build/lead/fixloop/fsN and its `signoff sim` log).
+
+## The cycle at every corner (third build)
+Each block was changed by one worker in its own copy of the tree (helper folders `build/h_NAME/`,
+kept on the machine that ran them, not in the repository), then the blocks were put together in
+the product (commits ab13293 and 27ea0d6). Runs named `sim BENCH` are `signoff sim
+signoff/mdll.toml BENCH --corner C -j 1` in that copy.
+
+| block | what changed | before -> after, with the run | CPU |
+|---|---|---|---|
+| cycle bench (DR-32) | new `benches/cycle.sp`, `benches/cycle.py`: mdll_top open loop with the logic's drives, 66 REF edges a corner (15 -> 8 step, clear, isolated slip, every k' - k, 50 / 62.5 / 75 MHz from 15 % early to just late, standby and wake); replaces steps, margins and rotor | on the second build's core (build/h_cycle/runs/c2_C, tt / ss_hot / ff_cold): reset margins 0.93 / 0.77 / 0.74 ns (cell), branch cells not low at BRST's end 205 / 137 / 179, VBN ripple 10.5 / 11.0 / 12.5 mV, duty 49.0-63.8 / 52.8-77.5 / 40.3-53.3 %, ring against branch -2.14 / -1.61 / -2.16 %, one-edge failures 0 / 4 / 0 | 22.6 / 20.5 / 36.0 min a corner |
+| combiner (DR-27, DR-20) | the rebuild (commit 673f25a) back on VBNC, cut to 515 devices | duty at 400 / 600 MHz: tt 50.18-50.56 %, ss_hot 49.25-51.20 %, ff_cold 50.12-50.66 % with the second build's cell (build/h_comb/runs/c2_C.log); a loop slice of 12 cycles at tt: 10.57 s a cycle against 10.14 with the old combiner (+4.2 %, best of three against best of four under load; +11.6 % Newton iterations; build/h_comb/runs/L_v2*, L_base*); the combiner's switching on VBN 1.7e-6 mV p-p (build/h_comb/runs/ripple) | about 35 min |
+| idac (DR-33, DR-25, DR-27, range) | dither filter's output into its own diode and a mirror; DAC units of four fingers, base of five units, unit 1.25x; a pfet beside the IBIAS switch; VBN diode of four fingers with 6 pF; idac_copy | tau 16.2 / 20.9 / 12.5 -> 8.5 / 11.2 / 6.5 ns; largest band step to 0.25 %: 94 / 226 / 72 -> 52 / 71.5 / 38 ns; the ring's ripple on VBN in an idac + rotor deck 15.7 -> 4.0 mV (tt); 100 % of IBIAS at the reference at all twelve points (build/h_idac/runs/final, ripple) | 9.7 min for 15 idac runs, 24 for the ripple decks |
+| dly_cell (DR-34, range, DR-10) | switch stack W 2, first restore inverter 8/2 L 0.5; idle leg keeping the starve current constant | four cells on a 2.4 pF diode: VBN ripple 6.27 -> 0.29 mV (tt), 6.06 -> 0.29 (ff_cold); td at 61 uA 1.556 -> 1.215 ns (tt); sigma(td)/td 0.619 -> 0.535 % (build/h_cell/runs/kick.sp, mE/sig) | about 20 min |
+| retimer (DR-31) | BRST its own pulse (brst_pulse); RST_RING ends after a copy of bank A (sel_copy) | BRST 0.215 / 0.347 / 0.152 -> 0.79 / 1.04 / 0.60 ns; slack from bank A's 90 % to RST_RINGB 0.054 / 0.098 / 0.048 -> 0.221 / 0.269 / 0.173 ns; highest branch Y at BRST's end 381 / 193 / 452 -> 0.2 mV; margins at lock (cell) 1.02 / 1.18 / 0.95 -> 0.90 / 1.07 / 0.86 ns (build/h_ret/runs) | about 60 min |
+| rotor (DR-3) | br_steer's shunts replaced by a hold TG; real off tgs on branch inputs 2 and 3 | entry R[b] -> B1 +1.56 -> +0.16 ps with VBN held; line_taps at tt 1.04 -> 0.97 % (`sim line_taps`, build/h_dr3/tree); with the line bench's banks driven to the rails (ron 10) and VBN held 0.019 % (build/h_dr3/runs/r6_held_ron10_new) | 16 + 17 + about 30 min |
+| line bench (part 7) | one transient a point stepping its codes, tried | 1.46-1.48x the CPU of today's form at equal figures (tt 15.1 against 10.2 min; ss_hot -40 C 1.71 V 18.7 against 12.8 min; build/h_line/tree, runs/newtree2): not applied | about 60 min |
+| half_cell | the third build's dly_cell with its discharge path doubled, X capacitor at L 0.5, pulse_gen's start delay at L 0.52 | with the third build's cell, the rebuild's half_cell gave duty 58.2-60.5 % at tt (lead's `sim combiner`); now 48.8-52.5 % at the three corners, power 2.37 / 2.59 / 2.81 mW (build/h_half/runs/comb_*_b) | about 30 min |
+
+Put together, the interval run of the model bench stopped on "timestep too small" at a branch input
+107 ns in (lead's `sim model` at tt); `rshunt=1e12` in the line and loop decks let it through
+(lead's run build/lead/ts). The loop deck no longer uses device bypass (the cycle bench found its DC
+start at ff_cold not physical, `docs/failures.md`), its window is 32 cycles with spe's standard
+error printed, and its start band is two above the model's band at every corner.
+Not done in this build: the copy's tt failure of the range change was not rerun in the cycle bench
+(the change is now in the product, and the loop at tt is its test); the cycle bench runs over its
+15-minute aim (about 30 CPU minutes at tt with the third build's cell); the sel_copy schematic's
+text lines were laid out from a hand-typed device list by a one-off script of the worker's (its
+devices, sizes and comments were typed by hand; the placement lines were not), which the house
+rule for leaf schematics does not allow: it is to be retyped by hand (pending sel_copy_by_hand).

@@ -11,12 +11,17 @@ What the blocks are and how they meet. The plan they follow is the project's arc
 - Bus bits are separate ports, numbered from 0: `R0..R9`, `B0_1..B9_3` (branch b, cell m),
   `A0..A9`/`AB0..AB9` (bank A, true and complement), `BB0..BB9`/`BBB0..BBB9` (bank B),
   `SEL_NXT0..9`, `BAND0..BAND14`, `FINE0..FINE3`.
-- Bias: `VBN` is the gate voltage of a diode-connected `nfet_01v8 W=4 L=2`, `VBP` that of a
-  diode-connected `pfet_01v8 W=8 L=2` fed by a copy of I. That pfet needs about 1.6 V of VSG at 40 uA,
-  so the copy runs in triode and VBP carries 64 to 78 % of I (idac bench, three corners). A starve nfet
-  carries about I; a starve pfet (only the combiner's half_cell uses one) about 0.7 I. With a quarter
-  of I on VBP the half_cell did not re-arm within PH1's low time (combiner bench: 39 % duty). `IBIAS` is a 10 uA current that flows into the idac's
-  `IBIAS` pin from the host (in benches: `Ibias VDD IBIAS {ibias_ua*1u}`).
+- Bias: `VBN` is the gate voltage of a diode-connected `nfet_01v8 W=4 L=2` of four fingers (the
+  idac's DAC units carry four times the cell current, so the bias time constant stays within one
+  reference period, DR-25; the probe `Vmeas_i` reads one finger, the cell's current). Each cell's
+  starve nfet (W 4, L 2) mirrors one finger. `VBNC` is the combiner's own bias (DR-27): `idac_copy`
+  copies VBN's current through a device whose drain a low-Vt pfet diode holds still, into a diode of
+  its own with 1.7 pF of decoupling; the combiner's half_cells sit on VBNC only, so nothing that
+  switches has a gate on VBN but the rotor's starve devices. `VBP` is still made (a pfet diode fed by
+  a copy of I, in triode) but no cell uses it since the combiner left it (pending idac_vbp_unused).
+  `IBIAS` is a 10 uA current that flows into the idac's `IBIAS` pin from the host (in benches:
+  `Ibias VDD IBIAS {ibias_ua*1u}`); a pfet beside its series switch keeps all of it reaching the
+  reference diode at ss, -40 C, 1.71 V.
 - Wire loads of undrawn nets (0.15 fF/um): taps R and B 7.5 fF (in rotor), PH nets 22.5 fF (in
   matrix), INJ 30 fF and the bias nets 45 fF (in the top level).
 
@@ -50,14 +55,21 @@ at the next REF edge, with EARLY of the same comparison, and counts it as late.
   PH8, PH9 still rise (second review, case 2). The branch has its own reset, BRST, at PH4 of the next
   cycle, with bank B loaded in the same pulse. The rising output edge is the only one that carries
   timing, so the starve pfet of the plan has no job in dly_cell: dly_cell has no VBP port.
-- **The combiner is still the first build's** (half_cell pulses starved on VBN and VBP; DR-20 open).
-  Its rebuild (commit 673f25a: one-shot half_cell replicas of dly_cell reset by their own pulse, both
-  output edges through edge pulses and trees of the same kind) met its duty budget on its own bench
-  at every corner but made the loop about 20 % slower, and was taken back out (`signoff/pending`,
-  combiner_duty).
-- **The loop bench starts the band search at band 10 at tt**, not 15 (architecture, section 5): the
-  full search from 15 adds about 5 x 14 cycles, which the CI run cannot hold at three corners yet.
-  The start-band register (default 15) takes it; ss_hot and ff_cold start at 15 and 8.
+- **dly_cell keeps its starve current constant (DR-34).** The architecture cuts the input path in
+  reset so the starve device carries no reset current. The third build goes further: an idle leg (a
+  copy of the three-device switch stack, its gate NAND(A, YB, RSTB)) carries the starve current from
+  VDD whenever the cell is not discharging X, in reset too, so the starve drain never swings and VBN
+  sees neither the firing nor the reset. It costs about 48 x I from VDD all the time (about 3.5 mW at
+  tt near 500 MHz, 40.75 uA a cell), over the rotor's 2 mW budget (a budget, not a limit).
+- **The combiner is the rebuild of DR-20 on its own bias** (VBNC, DR-27): each PH drives a one-shot
+  half_cell (the third build's dly_cell with its discharge path doubled, X capacitor trimmed) reset
+  by its own pulse_gen; start and end edges pass trees of the same kind into the output latch. Cut
+  from the rebuild's 659 devices to 515 (the end edge made inside pulse_gen).
+- **The ring reset ends after bank A (DR-31).** RST_RING starts from PH7 (rst_pulse) and ends only
+  when a copy of bank A's latch and net load (sel_copy) has switched: 0.38 ns at tt, 0.47 at ss_hot,
+  0.29 at ff_cold. BRST is its own gate-delay pulse from PH4 (brst_pulse), 0.79 / 1.04 / 0.60 ns.
+- **The loop bench starts the band search two bands above the model's band at every corner**
+  (`--start-band model`), not from 15 (architecture, section 5); the model runs the full search.
 - **Watchdog and frozen select in the logic** (second review, case 1): `sel_nxt` does not move while
   `slip` is high, and four slips in a row raise `clr` for one cycle.
 
