@@ -9,85 +9,79 @@ cycle, so delay-cell mismatch no longer repeats at the reference period and its 
 A bang-bang detector drives a 12-bit integrator with gear shifting; its codes set a current DAC that
 starves the line. It is meant to keep its codes through standby and relock in a few cycles.
 
-The second build followed the revised architecture section 2: a fixed-width ring reset from PH7, a
-delay cell whose input path is cut in reset, an injection latch that is busy only from its injection
-to the ring reset and flags `slip` only for an edge it really held, INJ falling at PH2, and a pre-bank
-register loaded at PH3 that feeds bank A. Since then (the first repairs, logic, model and corner
-work): the logic has its band search from a start-band register, loss-of-lock and no-lock restarts,
-band hops, a register block and standby in the logic; the reset margins at lock are measured at every
-corner; a cycle-accurate Python loop model (`model/`), which mirrors the logic cycle by cycle and runs
-on the line, idac and device noise that its bench measures at each corner, gives the spur, jitter,
-cold-lock and relock figures; and the cell mismatch, bias time constant and line range at the corners
-are measured. A change of the cell and the idac that meets the range at all twelve points was run on
-a copy of the project (line, idac, cell and margins benches) and is not applied yet. Misses and the
-fixes studied are listed in `signoff/pending`. Layout, standby in transistors and the flow are not
-built yet.
+The second build followed the revised architecture section 2 (a fixed-width ring reset from PH7, a
+one-shot cell whose input path is cut in reset, an injection latch that flags `slip` only for an edge
+it really held, a pre-bank register), and its logic, loop model and corner benches followed. The third
+build (the issue "The cycle at every corner") makes the reference cycle work in a bench that traces it
+in minutes: the cycle bench (`benches/cycle.py`, DR-32) runs the whole analog core open loop at every
+corner with the logic's drives, in place of the steps, margins and rotor benches. The combiner is the
+self-resetting rebuild on its own bias VBNC from `idac_copy` (DR-27); the idac settles a band step of
+any size with its one-unit time constant, now 6.5 to 11.2 ns (DR-33, DR-25), and carries the range
+change (a 1.25x unit on a five-unit base, IBIAS passed whole at ss, -40 C, 1.71 V); dly_cell has the
+range change and an idle leg that keeps its starve current constant, so its firing no longer kicks VBN
+(DR-34); BRST is its own 0.6 to 1.0 ns pulse and the ring reset ends after bank A has switched
+(DR-31); the branch entry is the ring hop's element (DR-3). The fine filter, the logic's clean clears,
+the model's latency and the loop at all three corners are the next issue's; layout, standby in
+transistors and the flow are not built yet. Misses are listed in `signoff/pending`.
 
 ## Block diagram
 
 ```
  REF ──► inj_latch ──INJ──► rotor: 10 ring cells + 10 x 3 branch cells ──R, B──► matrix ──PH1..PH9──┐
            │ SLIP  ▲ PH2    ▲ bank A (inj_mux, br_steer)  ▲ RST_RING, BRST                           │
-           │       └ RST_RING└──── retimer (pre-bank register from PH3; bank A in RST_RING from PH7; ◄─┤
-           │                        bank B in BRST from PH4; fixed-width pulses)                     │
-           ▼                                                                                         ├─PH1..PH8─► combiner ─► CLKOUT (250 fF)
+           │       └ RST_RING└──── retimer (pre-bank register from PH3; RST_RING from PH7, ended  ◄─┤
+           │                        after bank A's copy; BRST its own pulse from PH4, bank B in it)  │
+           ▼                                                                                         ├─PH1..PH8─► combiner (VBNC) ─► CLKOUT (250 fF)
  mdll_ctrl (SystemVerilog, clk = REF) ◄── EARLY ── bbpd (PH9 vs PH1 of the next cycle, PH5 clears) ◄─┘
    band search, integrator 12 b + gears, band hops, delta-sigma, LFSR -> one-hot sel_nxt,
    lock/lol and restarts, watchdog, registers (scramble, standby, restart, start band, status)
            │ band (15), fine (4), dith, sel_nxt (10), clr, pdn
            ▼
- IBIAS 10 uA ─► idac ─► VBN, VBP (starve bias of every cell)
+ IBIAS 10 uA ─► idac ─► VBN (starve bias of every line cell) ─► idac_copy ─► VBNC (the combiner's own bias)
 ```
 
 ## Results
 
-Each figure names its run. "CI a6dd2d5" is the `signoff run` inside `.ci/run` on a clean clone at
-commit a6dd2d5 (5725 s, SIGNOFF OPEN; folders `build/signoff/mdll/spec/BENCH/` of that clone); its
-loop at tt repeated runs L2 and L5 of `docs/bringup.md` exactly (lock at cycle 157 in band 8, 30.6
-CPU minutes per 100 cycles), and its model bench at tt gave the figures of `signoff sim
-signoff/mdll.toml model --corner tt --samples 0`. `sim BENCH` is `signoff sim signoff/mdll.toml BENCH
---corner C` (folder `build/signoff/mdll.sim.BENCH/`). The later commits change only documents,
-`signoff/pending` and one row's reason text. Every unmet row is on `signoff/pending` with its reason.
+Each figure names its run. "CI c669f07" is the `signoff run` inside `.ci/run` on a clean clone at
+commit c669f07 (the third build; still running its loops at 110 minutes when these figures were read (its verdict is not known here); folders `build/signoff/mdll/spec/BENCH/CORNER`
+of that clone). `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner C` (folder
+`build/signoff/mdll.sim.BENCH/`). The later commits change only documents and `signoff/pending`.
+Every unmet row is on `signoff/pending` with its reason.
 
 | row | limit | result | run |
 |---|---|---|---|
-| loop_locks_tt: the transistor loop locks and holds 64 cycles | 1 | **1** at tt: band search from band 10, lock at cycle 157 in band 8, 64 window cycles with no slip and no lost PH1/PH9 | CI a6dd2d5 (= L2, L5) |
-| loop_locks (every corner) | 1 | met at tt; ss_hot and ff_cold capped at 130 cycles for CI's time (stop at cycle 63 unless locked): no lock (ss_hot stopped at its integrator's rail after 51 cycles; ff_cold 20 slips in 63) | CI a6dd2d5 |
-| spe_loop | <= 40 ps | 1.5 ps at tt (window scatter 61.6 ps rms, not traced) | CI a6dd2d5 |
-| duty_low / duty_high | >= 45 / <= 55 % | 48.9 / **57.1 %** at tt (the first build's combiner; DR-20's rebuild taken back out) | CI a6dd2d5 |
-| active_power | <= 15 mW | 1.84 mW at tt | CI a6dd2d5 |
-| reset_margin_latch, window_slips (project rows) | >= 0.3 ns; 0 | 0.99 ns; 0 at tt | CI a6dd2d5 |
-| range_low / range_high | <= 400 / >= 600 MHz | f_low 189.5 to 339.5 MHz (met); f_high **433.7** (ss_hot, -40 C, 1.71 V) to 709.3 MHz, under 600 at 6 of the 12 points | CI a6dd2d5 |
-| band_overlap | >= 10 % | 15.7 to 19.7 % at the 12 points | CI a6dd2d5 |
-| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.14 ps | CI a6dd2d5 |
-| reset margins at lock, line's fastest point and near 400 MHz (project rows, DR-15, DR-22) | >= 0.3 ns | cell 0.95 to 1.18 ns, latch 0.91 to 1.14 ns over the three corners (tt at 615 MHz, ss_hot at 504 MHz: the line's top there, ff_cold at 711 MHz) | CI a6dd2d5; sim margins |
-| DR-23: INJ at or above 0.1 V at a ring reset (project rows) | 0 | 0 of 24 (steps, tt), 0 of 12 a corner (margins) | CI a6dd2d5 |
-| DR-1, DR-2; slips for a line on time (project rows) | 0 | 0, 0 of 24; 0 | CI a6dd2d5 |
-| DR-16: isolated slip flagged; bank A not one-hot after it (project rows) | 1; 0 | 1; 0 | CI a6dd2d5 |
-| DR-5: late line, decisions read early (project row) | 0 | 0 of 7 (locked period from a calibration run) | CI a6dd2d5 |
-| DR-4: INJ -> R[k] spread over k' - k (project row) | <= 2 ps | 0.1 ps (VBN held) | CI a6dd2d5 |
-| ring against branch cell delay (project row) | +-0.1 % | -0.047 % | CI a6dd2d5 |
-| second review case 2: branch keeps its edge through the ring reset | 1 | 1 | CI a6dd2d5 |
-| DR-3: PH interval error (project row) | <= 0.1 % of td | **1.04 %** | CI a6dd2d5 |
-| DR-12: slowest tap slew (project row) | >= 10 mV/ps | **8.68 mV/ps** | CI a6dd2d5 |
-| DR-14: dither unit's low-pass time constant (project row) | >= 128 ns | 138.9 to 203.1 ns over the corners | CI a6dd2d5 |
-| DR-25: bias time constant (project row) | <= 13.3 ns | **16.2 ns** (tt), **20.9 ns** (ss_hot), 12.5 ns (ff_cold) | CI a6dd2d5 |
-| DR-10: sigma(td)/td of one cell, 30 mismatch samples (project row) | <= 0.4 % | **0.619 %** at tt | CI a6dd2d5; sim cell |
-| logic_bench: failed RTL bench checks | 0 | 0 (211 passed) | `make rtl-test` (at this commit) |
-| spur: worst of 500 MHz +- k 62.5 MHz (k = 1..7), scrambling on, 5 mismatch samples | <= -35 dBc | **-34.72 dBc** at tt, worst of four samples (-37.22, -36.03, -34.72, -35.94; sample 2's interval run failed its DC start: no value); nominal -36.81: the line's own PH6 -> PH9 pattern repeats at every injection cell | CI a6dd2d5 |
-| random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 5.57 ps at tt (cell white 2.75, cell flicker 0.63, bias 4.83), 6.47 ps at ff_cold; none at ss_hot (the line's top, about 493 MHz, is under 500: no lock at 62.5 MHz) | CI a6dd2d5; `docs/noise.md` |
-| cold_lock: reset to lock, band search from 15, worst of 50 / 62.5 / 75 MHz | <= 400 cycles | 340 at tt (340, 286, 122); **722** at ff_cold (290, 442, 722); at ss_hot no lock at 62.5 and 75 MHz (808 at 50 MHz) | CI a6dd2d5 |
-| relock: standby with codes kept, 20 C drift either way | <= 48 cycles | **70** at tt (46 hot, 70 cold); **58** at ff_cold (58, 50); none at ss_hot (no lock) | CI a6dd2d5 |
-| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | -0.07 dB at tt (nominal), 2.4 to 7.4 dB on the four samples: scrambling cannot spread the pattern that repeats at every injection cell | CI a6dd2d5 |
-| DR-19 carry kick (project budget, reported) | <= 2 ps | **31.8 ps** at tt, 11.5 ps at ss_hot, 42.3 ps at ff_cold | CI a6dd2d5 |
-| settle_agreement | <= 20 % | the model's 500 ps settling: 230 cycles at tt, 314 at ff_cold; the transistor side is not run | CI a6dd2d5 |
-| logic_power, flow_setup/hold/drc | see the specification | not built (flow) | - |
+| range_low / range_high | <= 400 / >= 600 MHz | f_low 213.5 to 319.8 MHz; f_high 658.0 (ss_hot, -40 C, 1.71 V) to 964.2 MHz: met at all twelve points, with 8 MHz over the 650 aimed at for the drawn ring | CI c669f07 |
+| band_overlap | >= 10 % | 15.7 to 20.1 % at the twelve points | CI c669f07 |
+| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples | <= -35 dBc | **met**: -44.99 dBc worst (-50.74, -45.18, -44.99, -45.68, -45.30; nominal -55.49); every sample gives its value | CI c669f07 |
+| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **met**: 6.43 dB worst (18.98, 8.34, 6.43, 7.72, 7.27) | CI c669f07 |
+| random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 6.47 ps at tt, 6.27 at ss_hot, 6.61 at ff_cold (the bias is the largest term: 5.1 to 5.7 ps) | CI c669f07 |
+| cold_lock (model), worst of 50 / 62.5 / 75 MHz | <= 400 cycles | **982** at tt, **898** at ss_hot, **858** at ff_cold: slow near a fine carry (the carry kick, the next issue) | CI c669f07 |
+| relock (model), 20 C drift either way | <= 48 cycles | **58** at tt, **54** at ss_hot, **58** at ff_cold | CI c669f07 |
+| carry kick (DR-19, project budget, reported) | <= 2 ps | **73.0** ps at tt, 60.4 at ss_hot, 88.3 at ff_cold | CI c669f07 |
+| loop_locks_tt / loop_locks: the transistor loop locks and holds its window | 1 | **no lock** at tt within its 250 cycles from start band 7 (the run was still going when read); ss_hot stopped unlocked at cycle 65; ff_cold unlocked at its cap of 100: the model's cold lock at 62.5 MHz is 982 cycles at tt with the 73 ps carry kick (the next issue) | CI c669f07 |
+| spe_loop, duty_low / duty_high, active_power | <= 40 ps, 45-55 %, <= 15 mW | not measured (no locked window); the second build's loop at tt: 1.5 ps, 48.9-57.1 %, 1.84 mW (run L2) | CI c669f07 |
+| pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.12 ps (30 samples; population sigma of the printed offsets) | CI c669f07 |
+| dr3_intervals: PH interval error (DR-3) | <= 0.1 % of td | **met**: 0.087 % (0.97 % with the branch entry alone; the line bench's banks now reach the rails) | CI c669f07 |
+| dr12_tap_slew (DR-12) | >= 10 mV/ps | **9.51** mV/ps | CI c669f07 |
+| cell_td_sigma (DR-10), 30 mismatch samples | <= 0.4 % | **0.696 %** at tt | CI c669f07 |
+| dr25_bias_tau / bias_large_step (DR-25, DR-33) | <= 13.3 ns / <= 80 ns | tau 8.53 / 11.19 / 6.45 ns, largest step to 0.25 % 52.4 / 71.5 / 37.9 ns (tt / ss_hot / ff_cold) | CI c669f07 |
+| dr14_dither_filter | >= 128 ns | 180.3 / 215.7 / 150.2 ns | CI c669f07 |
+| combiner (DR-20, DR-27): duty at 400 and 600 MHz; rearm; power | 47-53 %; >= 0; <= 2.5 mW | 51.2-52.0 / 48.8-49.8 / 51.6-52.5 %; >= 2.13 ns; **2.59** / 2.37 / **2.81** mW (tt / ss_hot / ff_cold) | CI c669f07 |
+| cycle bench (DR-32), tt / ss_hot (ff_cold timed out at its 60-minute bound): reset margins at cell, latch | >= 0.3 ns | 0.62 / 0.33 ns (cell), 0.67 / 0.37 ns (latch) | CI c669f07 |
+| cycle: ring nodes restored, branch cells low at BRST's end (DR-31) | 0 | 0 / 0 of 56 resets each | CI c669f07 |
+| cycle: bad edge runs (one PH7, ring and branch runs); DR-1 | 0 | **3** / **3**: the first running cycle after each clear | CI c669f07 |
+| cycle: EARLY against the line's sign; slips on time; isolated slip flagged; bank A after it | 0; 0; 1; 0 | 0 of 47; 0; 1; 0 (both corners) | CI c669f07 |
+| cycle: VBN ripple a cycle at held codes (DR-27, DR-34) | <= 0.1 mV | **0.75** / **1.22** mV (10.5 / 11.0 mV on the second build's core) | CI c669f07 |
+| cycle: line drift after the 15 -> 8 step (DR-33) | +-0.25 % | -0.11 % / **0.36 %** | CI c669f07 |
+| cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **28.0** / **28.3** ps; **-0.96** / **-1.28 %** | CI c669f07 |
+| cycle: duty of every output cycle of the run | 47-53 % | **33.2-76.2** / **29.5-66.5 %** (lines up to 16 % off REF included) | CI c669f07 |
+| logic_bench: failed RTL bench checks | 0 | 0 (211 passed) | CI c669f07 |
+| logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
-Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py`: run L5, `signoff
-sim signoff/mdll.toml loop --corner tt` at commit f3a72d6, the band search from band 10, which CI
-a6dd2d5 repeated exactly); phase noise of the output by source at tt, `docs/noise_tt.png` (written
-by `benches/loop.py --model --plot` in CI a6dd2d5; `docs/noise.md`); tuning curves at tt,
-`docs/tuning_tt.png` (the first build's line run, before the second build's cell).
+Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py`: run L5 of the second build, `signoff sim signoff/mdll.toml loop --corner tt` at commit f3a72d6; not redrawn: the third build's loop did not lock in CI c669f07); phase
+noise of the output by source at tt, `docs/noise_tt.png` (written by `benches/loop.py --model --plot`
+in CI c669f07; `docs/noise.md`); tuning curves at tt, `docs/tuning_tt.png` (the first build's line
+run, before the second build's cell; not redrawn for the third build).
 
 ## Commands
 
@@ -103,10 +97,10 @@ only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells (schematic + symbol, edited by hand), the reason for each size beside the device |
+| `xschem/` | leaf cells (schematic + symbol, edited by hand; sel_copy's placement lines are the exception, pending sel_copy_by_hand), the reason for each size beside the device |
 | `spice/` | blocks above the leaves (edited by hand): rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
 | `rtl/` | mdll_ctrl (logic: band search, loop, registers, standby), mdll_cg (its clock gate) and mdll_cosim (its d_cosim top) |
-| `benches/` | ngspice decks and the bench scripts (loop, line, steps and margins, rotor, pd, cell, idac, dly_cell, combiner) |
+| `benches/` | ngspice decks and the bench scripts: loop and model (`loop.py`), cycle (`cycle.sp`, `cycle.py`), line and line_taps (`line.py`), combiner (`combiner.py`), pd, cell, idac, and the cell decks dly_cell and half_cell |
 | `model/` | the loop model: `loop.py` (the loop cycle by cycle), `ctrl.py` (the logic's mirror), `fit.py` (the line and idac measured at a corner), `noise.py` (device noise); `edges.py` (edge measurement) |
 | `tests/` | pytest tests, the RTL bench, planted faults |
 | `signoff/` | `mdll.toml` (benches, cells, project rows), the locked limits, `pending` |

@@ -234,3 +234,18 @@ Not done in this build: the copy's tt failure of the range change was not rerun 
 text lines were laid out from a hand-typed device list by a one-off script of the worker's (its
 devices, sizes and comments were typed by hand; the placement lines were not), which the house
 rule for leaf schematics does not allow: it is to be retyped by hand (pending sel_copy_by_hand).
+
+## CI on a clean clone (third build)
+`.ci/run` on a clean clone at commit c669f07 (HOME empty, CI=true, 8 cores; started 15:57 by the
+machine's clock). A first start at commit 27ea0d6 was stopped after a few minutes to check the loop
+deck's DC start without device bypass (a 40-cycle slice at tt from start band 8, lead's folder
+build/lead/ldbg/s40: the DC start needs source stepping, about 10 minutes under load, then the loop
+runs; a 6-cycle slice had stopped at once only because its stop time for a missing window was
+negative). Read at 110 minutes: the loops started about 20 minutes in (behind the pd samples and the
+line bench's first wave); ss_hot stopped unlocked at cycle 65 (42.0 CPU minutes per 100 cycles); tt
+and ff_cold were still running at about 87 CPU minutes each; the cycle bench took 43.4 CPU minutes at
+tt and 36.6 at ss_hot, and ff_cold hit its 60-minute bound (55 CPU minutes done); the line bench's
+twelve points about 12 CPU minutes each; the model bench's corners and samples finished within the
+first hour. Its figures are in the README's table and `signoff/pending`. The time of the whole run
+and its verdict were not known when this was written; the next session reads them from the
+tracker's CI record.

@@ -30,7 +30,33 @@ loop model on what it measured (architecture, section 6):
   holds the loop's own dither and the carry kicks (DR-19), which are deterministic and are reported
   apart (`dj_ps`, `dsm_tone_dbc`, `carry_kick_ps`).
 
-## Figures at tt (band 9, F = 1, td 2.027 ns)
+## Figures in the third build (CI c669f07)
+Runs: the clean-clone `.ci/run` at commit c669f07, bench `model` (folders
+`build/signoff/mdll/spec/model/CORNER` of that clone). The third build's line reaches 500 MHz at every
+corner, so every corner now has a figure. Lock code at 500 MHz: band 5, F = 9 at tt; band 6, F = 6 at
+ss_hot; band 4, F = 12 at ff_cold.
+
+| source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cell white (thermal) | 3.41 ps | 3.64 ps | 3.25 ps |
+| cell flicker | 0.86 ps | 0.71 ps | 1.02 ps |
+| bias (VBN) | 5.41 ps | 5.13 ps | 5.71 ps |
+| all sources (rj_ps) | **6.47 ps** | **6.27 ps** | **6.61 ps** (limit 10) |
+
+The bias is still the largest term and over its 3 ps budget; the third build's VBN diode carries four
+times the cell current with 6 pF (DR-25, DR-34), and the IBIAS diode's noise still passes it. The
+cell's white term rose from 2.75 ps (second build, tt) with the range change's faster cell and its
+idle leg; not split by device for this build.
+
+With the loop closed (`rj_loop_ps`) the same noise gives 411.5 ps at tt, 21.3 at ss_hot and 29.8 at
+ff_cold: the carry kick (73.0 / 60.4 / 88.3 ps, `carry_kick_ps`, budget 2 ps, DR-19) is larger with the
+1.25x DAC unit, and at tt the lock code's loop does not settle near a carry (`dsm_tone_dbc` -15.6 dBc,
+`dj_ps` 725 ps). The fine filter and the delta-sigma on the binary code (DR-30) are the next issue's.
+
+The plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI c669f07, tt) shows
+L(f) of the output by source, averaged in 60 log-spaced bins.
+
+## Figures at tt in the second build (for comparison; band 9, F = 1, td 2.027 ns)
 Runs: `signoff sim signoff/mdll.toml model --corner tt --samples 0` (folder
 `build/signoff/mdll.sim.model/spec/model/tt`), and the same figures in the clean-clone `.ci/run` at
 commit a6dd2d5 (folder `build/signoff/mdll/spec/model/tt` of that clone, whose noise.json the
@@ -56,6 +82,3 @@ decays in its own (165 ns), so every carry kicks PH9 - PH1 by up to 31.8 ps for 
 restarts every 512 cycles (`dsm_tone_dbc` -17.1 dBc at 0.12 MHz, `dj_ps` 310.7 ps over seven
 reference frequencies near 62.5 MHz). The common low-pass that the architecture asks for at low
 gears is not built (pending `carry_kick`).
-
-The plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in the CI run at commit
-a6dd2d5, tt) shows L(f) of the output by source, averaged in 60 log-spaced bins.
