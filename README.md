@@ -45,7 +45,7 @@ transistors and the flow are not built yet. Misses are listed in `signoff/pendin
 Each figure names its run. "CI c669f07" is the `signoff run` inside `.ci/run` on a clean clone at
 commit c669f07 (the third build; still running its loops at 110 minutes when these figures were read (its verdict is not known here); folders `build/signoff/mdll/spec/BENCH/CORNER`
 of that clone). `sim BENCH` is `signoff sim signoff/mdll.toml BENCH --corner C` (folder
-`build/signoff/mdll.sim.BENCH/`). The later commits change documents and `signoff/pending`, and cap the loop bench at 150 / 100 / 80 cycles (tt / ss_hot / ff_cold) for CI's 120 minutes.
+`build/signoff/mdll.sim.BENCH/`). The later commits change documents and `signoff/pending`, and cap the loop bench at 150 / 100 / 70 cycles (tt / ss_hot / ff_cold) for CI's 120 minutes.
 Every unmet row is on `signoff/pending` with its reason.
 
 | row | limit | result | run |
