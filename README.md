@@ -58,7 +58,7 @@ Every unmet row is on `signoff/pending` with its reason.
 | cold_lock (model), worst of 50 / 62.5 / 75 MHz | <= 400 cycles | **982** at tt, **898** at ss_hot, **858** at ff_cold: slow near a fine carry (the carry kick, the next issue) | CI c669f07 |
 | relock (model), 20 C drift either way | <= 48 cycles | **58** at tt, **54** at ss_hot, **58** at ff_cold | CI c669f07 |
 | carry kick (DR-19, project budget, reported) | <= 2 ps | **73.0** ps at tt, 60.4 at ss_hot, 88.3 at ff_cold | CI c669f07 |
-| loop_locks_tt / loop_locks: the transistor loop locks and holds its window | 1 | **no lock** at tt from start band 7 by about 200 cycles (the run, capped at 250, was still going when read); ss_hot stopped unlocked at cycle 65; ff_cold still running near its cap of 100 when read, lock not known: the model's cold lock at 62.5 MHz is 982 cycles at tt with the 73 ps carry kick (the next issue) | CI c669f07 |
+| loop_locks_tt / loop_locks: the transistor loop locks and holds its window | 1 | **no lock** at tt from start band 7 by cycle 215, where it stopped (no slip, 47.0 CPU minutes per 100 cycles); ss_hot stopped unlocked at cycle 65; ff_cold still running near its cap of 100 when read, lock not known: the model's cold lock at 62.5 MHz is 982 cycles at tt with the 73 ps carry kick (the next issue) | CI c669f07 |
 | spe_loop, duty_low / duty_high, active_power | <= 40 ps, 45-55 %, <= 15 mW | not measured (no locked window); the second build's loop at tt: 1.5 ps, 48.9-57.1 %, 1.84 mW (run L2) | CI c669f07 |
 | pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.12 ps (30 samples; population sigma of the printed offsets) | CI c669f07 |
 | dr3_intervals: PH interval error (DR-3) | <= 0.1 % of td | **met**: 0.087 % (0.97 % with the branch entry alone; the line bench's banks now reach the rails) | CI c669f07 |

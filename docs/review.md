@@ -46,7 +46,7 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 | DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `cycle` counts resets with INJ at or above 0.1 V, row `inj_low_at_reset` (0) | met: 0 of 55 resets at tt and at ss_hot (CI c669f07) |
 | DR-24 a band hop at a low gear passes the carry-kick filter | band hops kept at a low gear (the hop keeps gear and lock; RTL bench: a forced hop at gear 0); the carry-kick filter and its bypass, which a hop, gear-up or restart must close first, are not built (pending `carry_kick`) | logic part tested (RTL bench); the filter's bypass not built |
 | DR-25 bias time constant of one reference period | the VBN diode carries four times the cell current (four fingers, 6 pF); the idac bench prints tau at every corner, row `dr25_bias_tau` (<= 13.3 ns) | met: 8.53 / 11.19 / 6.45 ns at tt / ss_hot / ff_cold (CI c669f07; 16.2 / 20.9 / 12.5 before) |
-| DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`: 7 at tt, 8 at ss_hot and ff_cold in CI c669f07); ss_hot and ff_cold capped at 100 cycles; the model runs the full search from band 15 at every corner | the model's bands: 5 at tt, 6 at ss_hot, 5 at ff_cold; ss_hot did not lock by cycle 65 and tt not by about 200 cycles in CI c669f07 (ff_cold's outcome not read): the carry kick makes lock slow (the next issue's preload start and filter) |
+| DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`: 7 at tt, 8 at ss_hot and ff_cold in CI c669f07); ss_hot and ff_cold capped at 100 cycles; the model runs the full search from band 15 at every corner | the model's bands: 5 at tt, 6 at ss_hot, 5 at ff_cold; ss_hot did not lock by cycle 65 and tt not by cycle 215 in CI c669f07 (ff_cold's outcome not read): the carry kick makes lock slow (the next issue's preload start and filter) |
 | DR-10 (still standing) starve mismatch | bench `cell`: one dly_cell with its rotor load and the combiner's inputs on its PH net, signoff's 30 mismatch samples at tt; row `cell_td_sigma` (<= 0.4 %) | **missed**: 0.696 % at tt (CI c669f07; 0.619 % in CI a6dd2d5; 0.535 % in the cell helper's run with the second build's combiner on the PH net, build/h_cell/runs/mE/sig, not traced) |
 
 ## Second review of the plan (cases 1 to 5)
