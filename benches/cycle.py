@@ -19,7 +19,11 @@ The chain's td differs from the running line's by 1 to 2 %, so every case's real
 measured and printed; a case whose line is not on its side of REF (the line cannot reach it at this
 corner) is counted as failing in `cases_off_target`, never skipped.
 
-Cases (70 REF edges, one transient):
+Cases, in two parts (SIGNOFF_PART, from the rows' at = {part = [1, 2]}: signoff runs each part as
+its own job at each corner, so the two run side by side; the rows that need one part's cases name
+that part alone). Part 1 (34 REF edges, one transient): seq, clear, A0, S, A, A+; part 2 (35 REF
+edges, one transient): start, B..F, standby and wake. A whole-core run of 66 edges took 45 minutes
+at tt and did not finish within 60 at ff_cold under CI's load (CI c669f07).
   seq    DR-33's ff_cold sequence at every corner: DC start in band 15 (F = 0), CLR high (the
          start-up clear); band 8, F = 0 from REF 0 (the start-band write), CLR low from REF 1; REF 2
          to 15 at band 8, F = 0 (62.5 MHz), k pseudo-random (`--seq=START:BAND:F` sets the codes).
@@ -29,7 +33,9 @@ Cases (70 REF edges, one transient):
   S      an isolated slip: REF of its first cycle comes (T - 8 td) + 1.5 td early (into the busy
          ring), then two on the grid, at code A;
   A      62.5 MHz, code A, ten cycles: every k' - k = 0..9 once and every k once (DR-4, PH9 - PH1
-         by k), then one more (A+: the next code step lands inside its PH8, PH9);
+         by k), then one more (A+: the next code step, to case B's code at part 1's last REF,
+         lands inside its PH8, PH9);
+  start  part 2's DC start in case B's code with CLR high; REF 0 in the clear, CLR low from REF 1;
   B      62.5 MHz, just late (2.5 % by the chain's td): four cycles;
   C, D   50 MHz, 15 % early (three cycles), then just late (four);
   E, F   75 MHz, 15 % early (three), then just late (five; the last, cut by the standby, is not judged);
@@ -117,7 +123,7 @@ DR1_WINDOW = 0.45e-9    # PH7 after B[b][1]: the steps bench's 0.3 ns (tt) times
 F_MARGIN_MAX = 606e6    # the margin rows judge lines at 600 MHz or slower (1 % read tolerance)
 BLOCKS = ["idac", "retimer", "rotor", "matrix", "combiner", "mdll_top"]
 K_SEQ = [3, 8, 1, 6, 2, 9, 4, 0, 7, 5, 3, 1, 8, 6, 2, 0, 9, 5]   # pseudo-random k
-K_S = [7, 2, 9]                                 # case S
+K_S = [7, 2, 2]                                 # case S: the logic holds k over the edge that reads SLIP
 DIFFS_A = [0, 1, 8, 3, 6, 5, 4, 7, 2, 9]        # case A: every k' - k once; from k = 9: every k once
 SEQ = [15, 8, 0]        # seq: start band (DC, F = 0), then the band and F held (--seq=START:BAND:F)
 # (REF, line position by the chain's td: -0.15 is 8 td = 0.85 T). "Just late" aims 2.5 % late: the
@@ -125,8 +131,11 @@ SEQ = [15, 8, 0]        # seq: start band (DC, F = 0), then the band and F held 
 # (DR-33) leaves it short for some cycles after a code step.
 TARGETS = {"A": (62.5e6, -0.07), "B": (62.5e6, 0.025), "C": (50e6, -0.15), "D": (50e6, 0.025),
            "E": (75e6, -0.15), "F": (75e6, 0.025)}
-N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, cut by standby, not judged)
+N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, cut by standby, not judged);
+                        # a case's first cycle and its last two judged (N_JUDGE)
 N_JUDGE = 2             # a case's side of REF is judged on its last two judged cycles
+PARTS = {1: "seq, clear, A0, S, A, A+ (34 REF edges)",
+         2: "start, B, C, D, E, F, standby and wake (35 REF edges)"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -160,8 +169,9 @@ def pick(t8, target):
 # The script of cycles
 # ---------------------------------------------------------------------------------------------
 
-def script(codes, t8):
-    """One entry a REF edge: dict(case, period to the next REF, band, fine, k, clr, pdn)."""
+def script(codes, t8, part):
+    """One entry a REF edge: dict(case, period to the next REF, band, fine, k, clr, pdn). Part 1:
+    seq, clear, A0, S, A, A+; part 2: start, B..F, standby and wake (see PARTS)."""
     cyc = []
     kq = itertools.cycle(K_SEQ)
     T = 1 / F_NOM
@@ -170,41 +180,56 @@ def script(codes, t8):
         cyc.append(dict(case=case, period=period, band=code[0], fine=code[1],
                         k=next(kq) if k is None else k, clr=clr, pdn=pdn))
 
-    # seq: REF 0 in the start-up clear (band 15 before it, 8 after it), REF 1 the last cleared edge
-    sc = SEQ[1:]
-    add("seq", T, sc, clr=1)
-    add("seq", T, sc, clr=0)               # clr falls C2Q after REF 1: REF 2 is the first injection
-    for _ in range(14):                    # 2..15; 15, cut by the clear, is not judged
-        add("seq", T, sc)
-    add("clear", T, codes["A"], clr=1)     # the watchdog's clear, one cycle
-    add("A0", T, codes["A"])
-    add("A0", T, codes["A"])
-    # S: its first REF (cycle index s0) comes early: the period before it is shortened
-    tA = t8[codes["A"]]
-    shift = (T - tA) + 1.5 * tA / 8
-    cyc[-1]["period"] = T - shift
-    add("S0", T + shift, codes["A"], k=K_S[0])
-    add("S", T, codes["A"], k=K_S[1])
-    add("S", T, codes["A"], k=K_S[2])
-    k = K_S[2]
-    for d in DIFFS_A:
-        k = (k + d) % 10
-        add("A", T, codes["A"], k=k)
-    # one more: the next code step (C2Q after the next REF) falls inside this cycle's PH8, PH9
-    add("A+", T, codes["A"])
-    for case in "BCDEF":
-        f = TARGETS[case][0]
-        for _ in range(N_CASE[case]):
-            add(case, 1 / f, codes[case])
-    add("stby", T, codes["A"], clr=1, pdn=1)
-    add("stby", T, codes["A"], clr=1, pdn=1)
-    add("stby", T, codes["A"], clr=1, pdn=0)    # pdn falls C2Q after this REF (the wake)
-    for _ in range(5):
-        add("wakeclr", T, codes["A"], clr=1)
-    add("wakeclr", T, codes["A"], clr=0)        # clr falls six REF edges after pdn
-    for _ in range(4):
-        add("wake", T, codes["A"])
-    add("end", T, codes["A"])                   # the last REF: decides the cycle before
+    if part == 1:
+        # seq: REF 0 in the start-up clear (band 15 before it, 8 after it), REF 1 the last cleared edge
+        sc = SEQ[1:]
+        add("seq", T, sc, clr=1)
+        add("seq", T, sc, clr=0)               # clr falls C2Q after REF 1: REF 2 is the first injection
+        for _ in range(14):                    # 2..15; 15, cut by the clear, is not judged
+            add("seq", T, sc)
+        add("clear", T, codes["A"], clr=1)     # the watchdog's clear, one cycle
+        add("A0", T, codes["A"])
+        add("A0", T, codes["A"])
+        # S: its first REF (cycle index s0) comes early: the period before it is shortened
+        tA = t8[codes["A"]]
+        shift = (T - tA) + 1.5 * tA / 8
+        cyc[-1]["period"] = T - shift
+        add("S0", T + shift, codes["A"], k=K_S[0])
+        add("S", T, codes["A"], k=K_S[1])
+        add("S", T, codes["A"], k=K_S[2])
+        k = K_S[2]
+        for d in DIFFS_A:
+            k = (k + d) % 10
+            add("A", T, codes["A"], k=k)
+        # one more: the next code step (C2Q after the last REF, to case B's code) falls inside
+        # this cycle's PH8, PH9
+        add("A+", T, codes["A"])
+        add("end", T, codes["B"])              # the last REF: decides the cycle before
+    else:
+        # start: DC in case B's code with CLR high, REF 0 in the clear, REF 1 its last edge
+        add("start", T, codes["B"], clr=1)
+        add("start", T, codes["B"], clr=0)     # clr falls C2Q after REF 1: REF 2 is B's first injection
+        for case in "BCDEF":
+            f = TARGETS[case][0]
+            for _ in range(N_CASE[case]):
+                add(case, 1 / f, codes[case])
+        add("stby", T, codes["A"], clr=1, pdn=1)
+        add("stby", T, codes["A"], clr=1, pdn=1)
+        add("stby", T, codes["A"], clr=1, pdn=0)    # pdn falls C2Q after this REF (the wake)
+        for _ in range(5):
+            add("wakeclr", T, codes["A"], clr=1)
+        add("wakeclr", T, codes["A"], clr=0)        # clr falls six REF edges after pdn
+        for _ in range(4):
+            add("wake", T, codes["A"])
+        add("end", T, codes["A"])                   # the last REF: decides the cycle before
+    # The logic's PRNG does not advance at a REF edge while its clear was set before that edge
+    # (rtl/mdll_ctrl.sv: advance needs !clr_q), so SEL_NXT holds through a clear and over the edge
+    # that ends it: the first cycle after a clear runs from the k shown during it. The DC start is
+    # in the clear. (Until this pass the script moved SEL_NXT on as CLR fell, and the banks, which
+    # close as CLR falls, kept the k before: three "bad" cycles in CI c669f07 were that.)
+    for n in range(len(cyc) - 1):
+        if n == 0 or cyc[n - 1]["clr"]:
+            cyc[n + 1]["k"] = cyc[n]["k"]
     refs = T_FIRST + np.concatenate(([0.0], np.cumsum([c["period"] for c in cyc[:-1]])))
     return cyc, refs
 
@@ -241,10 +266,12 @@ def drives(cyc, refs, tstop):
     wave("CLR", lambda c: c["clr"], 1)
     wave("PDN", lambda c: c["pdn"], 0)
     s.append("Vdith_l DITH_L 0 0")
+    # the DC start's code: seq's start band (F = 0) in part 1, the first case's code in part 2
+    dc_band, dc_fine = (SEQ[0], 0) if cyc[0]["case"] == "seq" else (cyc[0]["band"], cyc[0]["fine"])
     for i in range(15):
-        wave(f"BAND{i}", lambda c, i=i: int(i < c["band"]), int(i < SEQ[0]))   # the start band
+        wave(f"BAND{i}", lambda c, i=i: int(i < c["band"]), int(i < dc_band))
     for i in range(4):
-        wave(f"FINE{i}", lambda c, i=i: (c["fine"] >> i) & 1, 0)
+        wave(f"FINE{i}", lambda c, i=i: (c["fine"] >> i) & 1, (dc_fine >> i) & 1)
     for i in range(10):
         # sel_nxt from REF n on is the k of cycle n+1
         ks = [c["k"] for c in cyc[1:]] + [cyc[-1]["k"]]
@@ -569,15 +596,20 @@ def measure(t, d, cyc, refs, vdd, codes):
     else:
         fails.append("no output cycle for duty")
 
-    # drift: seq (running cycles 3..13), case A
+    # drift: seq (running cycles 3..13), case A (both part 1)
+    cases = {c["case"] for c in cy}
     seq = [c for c in run if c["case"] == "seq"]
     t8s = [c.get("t8", np.nan) for c in seq]
-    if len(t8s) >= 13 and np.isfinite(t8s[2]) and np.isfinite(t8s[12]):
+    if "seq" not in cases:
+        pass
+    elif len(t8s) >= 13 and np.isfinite(t8s[2]) and np.isfinite(t8s[12]):
         out["drift_pct"] = 100 * (t8s[12] / t8s[2] - 1)
     else:
         fails.append("seq: 8 td missing in cycle 3 or 13")
     ca = [c for c in run if c["case"] == "A"]
-    if len(ca) == 10 and all(np.isfinite(c.get("t8", np.nan)) for c in ca):
+    if "A" not in cases:
+        pass
+    elif len(ca) == 10 and all(np.isfinite(c.get("t8", np.nan)) for c in ca):
         # ca[0] is k' = k (DIFFS_A starts with 0); the drift and the spread by k are taken over the
         # nine others, and the repeat's own step is printed apart
         out["drift_a_pct"] = 100 * (ca[-1]["t8"] / ca[1]["t8"] - 1)
@@ -596,35 +628,37 @@ def measure(t, d, cyc, refs, vdd, codes):
         fails.append("case A: an edge is missing")
 
     rb = [c["rb"] for c in ca if "rb" in c]
-    if len(rb) == len(ca) and rb:
+    if "A" not in cases:
+        pass
+    elif len(rb) == len(ca) and rb:
         out["ring_branch_pct"] = 100 * float(np.mean(rb))
     else:
         fails.append("case A: ring or branch edges missing for ring_branch_pct")
 
-    # slip
-    s0 = [n for n, c in enumerate(cy) if c["case"] == "S0"][0]
-    out["isolated_slip_seen"] = int(np.interp(ref[s0 + 1] - 20e-12, t, d["slip"]) > vdd / 2)
-    bad_a = 0
-    for n in range(s0, N):
-        if cy[n]["case"] not in ("S0", "S"):
-            break
-        if np.isnan(cy[n]["inj"]):
-            bad_a += 1
-            continue
-        a = [np.interp(cy[n]["inj"], t, d[f"a{i}"]) > vdd / 2 for i in range(10)]
-        bad_a += int(sum(a) != 1 or not a[cy[n]["k"]])
-    out["bank_a_bad_after_slip"] = bad_a
-    on_time = [n for n, c in enumerate(cy) if c["case"] in ("A0", "S", "A") and n + 1 < N]
-    out["slips_on_time"] = sum(int(np.interp(ref[n + 1] - 20e-12, t, d["slip"]) > vdd / 2)
-                               for n in on_time if cy[n]["case"] != "S0")
+    # slip (part 1)
+    if "S0" in cases:
+        s0 = [n for n, c in enumerate(cy) if c["case"] == "S0"][0]
+        out["isolated_slip_seen"] = int(np.interp(ref[s0 + 1] - 20e-12, t, d["slip"]) > vdd / 2)
+        bad_a = 0
+        for n in range(s0, N):
+            if cy[n]["case"] not in ("S0", "S"):
+                break
+            if np.isnan(cy[n]["inj"]):
+                bad_a += 1
+                continue
+            a = [np.interp(cy[n]["inj"], t, d[f"a{i}"]) > vdd / 2 for i in range(10)]
+            bad_a += int(sum(a) != 1 or not a[cy[n]["k"]])
+        out["bank_a_bad_after_slip"] = bad_a
+        on_time = [n for n, c in enumerate(cy) if c["case"] in ("A0", "S", "A") and n + 1 < N]
+        out["slips_on_time"] = sum(int(np.interp(ref[n + 1] - 20e-12, t, d["slip"]) > vdd / 2)
+                                   for n in on_time if cy[n]["case"] != "S0")
 
-    # cases: line position
+    # cases: line position (A in part 1, B..F in part 2)
     off_target = 0
-    for case in "ABCDEF":
+    for case in [x for x in "ABCDEF" if x in cases]:
         pos = [c["pos"] / (1 / TARGETS[case][0]) * 100 for c in run if c["case"] == case
                and np.isfinite(c.get("pos", np.nan))]
         want_late = TARGETS[case][1] > 0
-        ncase = len([c for c in run if c["case"] == case])
         if pos:
             out[f"case_{case}_line_pct"] = float(np.mean(pos))
         good = len(pos) >= N_JUDGE and all((p > 0) == want_late for p in pos[-N_JUDGE:])
@@ -633,13 +667,14 @@ def measure(t, d, cyc, refs, vdd, codes):
         out[f"case_{case}_fine"] = codes[case][1]
     out["cases_off_target"] = off_target
 
-    # seq summary
-    after = [c["ph9"] - cy[n + 1]["ref"] for n, c in enumerate(cy) if c["case"] == "seq" and c["run"]
-             and n + 1 < N and np.isfinite(c.get("ph9", np.nan))]
-    if after:
-        out["seq_ph9_after_ref_ns"] = max(after) * 1e9
-    out["seq_lost_ph7"] = sum(1 for c in seq if not c.get("counts") or c["counts"].get("ph7") != 1)
-    out["seq_slips"] = sum(c.get("held", 0) for c in seq)
+    # seq summary (part 1), wake (part 2)
+    if "seq" in cases:
+        after = [c["ph9"] - cy[n + 1]["ref"] for n, c in enumerate(cy) if c["case"] == "seq" and c["run"]
+                 and n + 1 < N and np.isfinite(c.get("ph9", np.nan))]
+        if after:
+            out["seq_ph9_after_ref_ns"] = max(after) * 1e9
+        out["seq_lost_ph7"] = sum(1 for c in seq if not c.get("counts") or c["counts"].get("ph7") != 1)
+        out["seq_slips"] = sum(c.get("held", 0) for c in seq)
     wk = [c for c in run if c["case"] == "wake"]
     if wk and np.isfinite(wk[0].get("pos", np.nan)):
         out["wake_line_pct"] = wk[0]["pos"] / (1 / F_NOM) * 100
@@ -672,9 +707,20 @@ def main():
         header = Path(env["SIGNOFF_HEADER"]).resolve()
         netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
         vdd = float(env["SIGNOFF_VDD"])
+        part_s = env["SIGNOFF_PART"]
     except KeyError as e:
-        print(f"cycle.py: environment variable {e} is not set", file=sys.stderr)
+        print(f"cycle.py: environment variable {e} is not set (the rows run the bench at part = 1 "
+              f"and 2: at = {{part = [1, 2]}})", file=sys.stderr)
         return 2
+    # signoff writes the row's 1 as "1" and `signoff sim --at part=1` as "1.0"
+    try:
+        part = float(part_s)
+    except ValueError:
+        part = None
+    if part not in PARTS:
+        print(f"cycle.py: SIGNOFF_PART = {part_s}: the parts are {sorted(PARTS)}", file=sys.stderr)
+        return 2
+    part = int(part)
     rundir.mkdir(parents=True, exist_ok=True)
     args = sys.argv[1:]
     for a in [a for a in args if a.startswith("--seq=")]:
@@ -695,7 +741,10 @@ def main():
         t8, cpu_cal, cpu = np.array(j["t8"]), j["cpu_cal"], j["cpu"]
         codes = {k: tuple(v) for k, v in j["codes"].items()}
         SEQ[:] = j.get("seq", SEQ)
-        cyc, refs = script(codes, t8)
+        if j.get("part") != part:
+            print(f"cycle.py: --remeasure: the run in this folder is part {j.get('part')}", file=sys.stderr)
+            return 2
+        cyc, refs = script(codes, t8, part)
     else:
         try:
             t8, cpu_cal = line_table(header, netlist, rundir, vdd)
@@ -703,7 +752,7 @@ def main():
             print(f"cycle.py: calibration: {e}", file=sys.stderr)
             return 1
         codes = {case: pick(t8, (1 + x) / f) for case, (f, x) in TARGETS.items()}
-        cyc, refs = script(codes, t8)
+        cyc, refs = script(codes, t8, part)
     for case, (n, f) in codes.items():
         print(f"cycle.py: case {case}: band {n}, F = {f}, chain 8 td {t8[n, f] * 1e9:.3f} ns "
               f"for a target {(1 + TARGETS[case][1]) / TARGETS[case][0] * 1e9:.3f} ns", file=sys.stderr)
@@ -717,7 +766,7 @@ def main():
         except RuntimeError as e:
             print(f"cycle.py: {e}", file=sys.stderr)
             return 1
-        saved.write_text(json.dumps(dict(t8=t8.tolist(), cpu_cal=cpu_cal, cpu=cpu, seq=SEQ,
+        saved.write_text(json.dumps(dict(t8=t8.tolist(), cpu_cal=cpu_cal, cpu=cpu, seq=SEQ, part=part,
                                          codes={k: list(map(int, v)) for k, v in codes.items()})))
     try:
         t, d = load(rundir)
@@ -738,6 +787,7 @@ def main():
     out["cpu_cal_s"] = cpu_cal
     out["cpu_s"] = cpu
     out["sim_cycles"] = len(cyc)
+    out["part"] = part
     for k, v in out.items():
         print(f"{k} = {v:d}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.4g}")
     for f in fails:

@@ -83,7 +83,8 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     # rest (lock, integrator, state, register readback) are brought out the same way so that wrdata
     # can record them.
     dac_nodes = " ".join("d_%s" % s for s in COSIM_OUT)
-    ana_nodes = " ".join(s.upper() if s.startswith(("band", "fine", "sel_nxt", "dith", "clr", "pdn")) else "a_%s" % s
+    ana_nodes = " ".join("CLR_D" if s == "clr" else
+                         s.upper() if s.startswith(("band", "fine", "sel_nxt", "dith", "pdn")) else "a_%s" % s
                          for s in COSIM_OUT)
     # The register port: one write of the start-band register at the second REF edge after reset
     # release, inside the start-up clear (the search starts at the third): we, address and data
@@ -112,6 +113,13 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "Actl [%s] [%s] lg_ctl" % (" ".join("d_" + b for b in COSIM_IN), dac_nodes),
         ".model lg_ctl d_cosim simulation=\"%s\" delay=100p" % cosim,
         "Aout [%s] [%s] lg_dac" % (dac_nodes, ana_nodes),
+        # CLR starts high, as the logic's reset leaves it (clr_q is 1 in reset): the co-simulated
+        # flip-flops take their reset only at rst_n's falling edge (1 ns), so at the DC start their
+        # outputs are not yet the reset's, and at ff_cold that start (CLR low, every latch of the
+        # detector and inj_latch free) failed every homotopy and, with the detector's outputs
+        # changing between solutions, repeated the operating point for over an hour (CI c669f07;
+        # lead's runs build/lead/prof/loop_ff and loop_ff2). From 2 ns CLR is the logic's own.
+        "BCLR CLR 0 V = max(v(CLR_D), time < 2n ? {vdd} : 0)",
         # Tracking (after the band search; the search itself holds the integrator at 0), an
         # integrator that sits at a rail for SAT_STOP cycles in a row has no band left to hop to and
         # cannot lock: cnt counts those cycles (1 V a cycle, cleared at once when the integrator
@@ -156,6 +164,11 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # A lock flag that has not risen (or has fallen) by this time leaves no room for a whole
         # window within the run: stop there (locked = 0).
         "stop when time > %g when v(held) < 0.5" % (tstop - (WINDOW + 3) * T_REF),
+        # Only what wrdata writes and the stop conditions read is kept: with every node kept a run
+        # held 3.23 GB (ff_cold), with this 2.48 GB (tt), and CI runs eight at once in 23 GB.
+        "save v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
+        + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_state%d)" % i for i in range(3))
+        + " " + " ".join("v(band%d)" % i for i in range(15)) + " v(cnt) v(held) v(sat)",
         "tran 100p %g" % tstop,
         "set wr_singlescale",
         "set wr_vecnames",

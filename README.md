@@ -97,7 +97,7 @@ only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells (schematic + symbol, edited by hand; sel_copy's placement lines are the exception, pending sel_copy_by_hand), the reason for each size beside the device |
+| `xschem/` | leaf cells (schematic + symbol, written and edited by hand), the reason for each size beside the device |
 | `spice/` | blocks above the leaves (edited by hand): rotor, matrix, idac, retimer, combiner, the top; `spice/beh/` the behavioural views |
 | `rtl/` | mdll_ctrl (logic: band search, loop, registers, standby), mdll_cg (its clock gate) and mdll_cosim (its d_cosim top) |
 | `benches/` | ngspice decks and the bench scripts: loop and model (`loop.py`), cycle (`cycle.sp`, `cycle.py`), line and line_taps (`line.py`), combiner (`combiner.py`), pd, cell, idac, and the cell decks dly_cell and half_cell |

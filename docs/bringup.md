@@ -233,7 +233,7 @@ Not done in this build: the copy's tt failure of the range change was not rerun 
 15-minute aim (about 30 CPU minutes at tt with the third build's cell); the sel_copy schematic's
 text lines were laid out from a hand-typed device list by a one-off script of the worker's (its
 devices, sizes and comments were typed by hand; the placement lines were not), which the house
-rule for leaf schematics does not allow: it is to be retyped by hand (pending sel_copy_by_hand).
+rule for leaf schematics does not allow: it was retyped by hand in the second pass (below).
 
 ## CI on a clean clone (third build)
 `.ci/run` on a clean clone at commit c669f07 (HOME empty, CI=true, 8 cores; started 15:57 by the
@@ -249,3 +249,21 @@ twelve points about 12 CPU minutes each; the model bench's corners and samples f
 first hour. Its figures are in the README's table and `signoff/pending`. The time of the whole run
 and its verdict were not known when this was written; the next session reads them from the
 tracker's CI record.
+
+## Third build, second pass: CI's time and the cycle bench at every corner
+CI c669f07 did not land: it did not finish within CI's 7200 s. Its ff_cold loop never left its DC
+start (the operating point was solved again and again, `docs/failures.md`), its ff_cold cycle bench
+hit its 60-minute bound, and the tt loop ran to cycle 215 (gear 0 from cycle 186, no lock). The
+scheduler takes the rows in order: the line bench's twelve points first (about 16 minutes a point
+under load), then the loops, the pd and model samples, the logic, then the cycle bench, so the
+cycle bench starts some 45 minutes in and its slowest corner sets CI's time.
+
+| part | change | measured | run |
+|---|---|---|---|
+| loop deck | CLR held high to 2 ns (the reset's value) at the DC start | ff_cold DC start at the first dynamic gmin stepping (was: every homotopy failed, then the operating point repeated); tt likewise | build/lead/prof/loop_ff2; `signoff sim signoff/mdll.toml loop --corner ff_cold` and `--corner tt` (folders build/signoff/mdll.sim.loop, mdll.sim.loop_tt) |
+| loop deck | `save` only what wrdata writes and the stops read | 2.48 GB a run (tt) against 3.23 GB with every node (ff_cold) | the same two runs |
+| loop bench | caps 80 / 80 / 70 cycles (tt / ss_hot / ff_cold): the runs stop at 45 / 45 / 35 unless locked, and end about when the cycle bench's six jobs start | - | - |
+| cycle bench | two parts a corner (at = {part = [1, 2]}), 34 and 35 REF edges | tt: part 1 1062 CPU s, part 2 743 CPU s (part 2 then 31 edges) | `signoff sim signoff/mdll.toml cycle --corner tt --at part=1,2` (build/signoff/mdll.sim.cycle_tt) |
+| cycle bench | SEL_NXT held through a clear and over the edge that ends it, as the logic's PRNG does; case S holds k over the edge that reads SLIP | rotor_edge_run and dr1_branch_select 0 at tt (3 in CI c669f07, all the first cycle after a clear) | the same |
+| sel_copy | the schematic retyped by hand in four columns | netlist unchanged (41 devices, same nets and sizes) | `make netlist`, compared with the earlier netlist |
+| (tried) | device bypass, from the start or switched on after 2 ns; reltol 2e-3; no step bound | not applied: non-physical DC start at ff_cold, a stopped run, 0.46 mV on VBN, up to 125 ps and 260 ps on PH9 - PH1 | build/lead/prof/* (`docs/failures.md`) |

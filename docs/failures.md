@@ -424,4 +424,38 @@ machine that ran it, not in the repository).
 - **The combiner's replica no longer tracked the cell.** The rebuilt half_cell copies the second
   build's dly_cell; after the third build's cell change (range change and idle leg) it ran slower
   than td/2: duty 58.2-60.5 % and a width offset of +205 ps at tt (lead's run `signoff sim
-  signoff/mdll.toml combiner --corner tt`). Fix: see the half_cell note below.
+  signoff/mdll.toml combiner --corner tt`). Fix: half_cell is now the third build's dly_cell with
+  its discharge path doubled (so a half_cell delays td/2 at the same VBNC) and its X capacitor trimmed,
+  and pulse_gen's start delay retrimmed (MNE1 L 0.52); combiner duty 48.8-52.5 % at the three corners
+  (CI c669f07, bench `combiner`).
+
+## CI time and numerical accuracy (third build, second pass)
+The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run folders,
+140 ns of the cycle bench's first part at tt or ff_cold unless named otherwise).
+- **CI c669f07 did not land: the ff_cold loop's DC start never ended.** The co-simulated logic takes
+  its reset only at rst_n's falling edge (1 ns), so at the DC start CLR was not the reset's 1; at
+  ff_cold every homotopy failed (dynamic and true gmin, source stepping), ngspice's transient
+  operating point found a solution, and the operating point was then solved again and again (13
+  times in the log before CI's 120 minutes ran out; the co-simulated side's inputs changing between
+  solutions is the likely cause, not traced). Fix: the loop deck holds CLR high to 2 ns, the value
+  the logic's reset gives it; the same DC start then ends at the first dynamic gmin stepping
+  (loop_ff2; loop_ff with the dac bridge's undefined level at 0 V instead still failed).
+- **Device bypass cannot buy the cycle bench its time.** With `bypass=1` from the start the DC
+  solution at ff_cold drew 1.44 A with VBN at 1.73 V (ff_cold_both), as the loop deck's did before;
+  switched on after a clean start (stop at 2 ns, `option bypass=1`, resume) the transient stopped on
+  "Too many iterations without convergence" (tt_byp2). At tt from a clean start it took 20 % off
+  but moved VBN by up to 0.46 mV (tt_byp). Not applied.
+- **The cycle bench costs 1.5 times as much at ff_cold as at tt** (845 against 571 CPU s for the
+  same 140 ns): 22 % more time points (steps under 20 ps 2.7 times as many, the edges sharper) and
+  30 % more work a point. A 66-edge run is about 45 minutes at tt and over 60 at ff_cold under CI's
+  load. Fix: the bench runs in two parts of 34 and 31 REF edges, two jobs a corner side by side;
+  four cases are one cycle shorter (B, D, F, wake).
+- **The timing figures of the cycle and loop decks carry tens of picoseconds of integration
+  error.** Against a reference run (reltol 1e-4, trtol 1, 25 ps step bound; tt_ref, 1382 CPU s),
+  over six cycles at tt: the cycle bench's settings (reltol 1e-3, trtol 7, 100 ps bound; tt_b100)
+  put PH1 14 to 21 ps late and PH9 - PH1 -4 to +30 ps off; the loop's reltol 2e-3 (tt_r2) 31 to 39
+  ps and up to 125 ps; trtol 1 with a 50 ps bound (tt_acc, 1.44 times the CPU) within 1.1 and 3.4
+  ps. VBN agrees within 0.006 mV at reltol 1e-3. So the picosecond rows of the cycle bench (DR-4's
+  spread, ring_branch_match, bias_drift) are read through an error of their own size, and the
+  loop's 61.6 ps rms window scatter (second build) is of the loop deck's error's size. Not mended
+  in this pass (CI's time); recorded in the pending rows.
