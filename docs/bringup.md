@@ -267,3 +267,33 @@ cycle bench starts some 45 minutes in and its slowest corner sets CI's time.
 | cycle bench | SEL_NXT held through a clear and over the edge that ends it, as the logic's PRNG does; case S holds k over the edge that reads SLIP | rotor_edge_run and dr1_branch_select 0 at tt (3 in CI c669f07, all the first cycle after a clear) | the same |
 | sel_copy | the schematic retyped by hand in four columns | netlist unchanged (41 devices, same nets and sizes) | `make netlist`, compared with the earlier netlist |
 | (tried) | device bypass, from the start or switched on after 2 ns; reltol 2e-3; no step bound | not applied: non-physical DC start at ff_cold, a stopped run, 0.46 mV on VBN, up to 125 ps and 260 ps on PH9 - PH1 | build/lead/prof/* (`docs/failures.md`) |
+| cycle bench (sim) | the other two corners of both parts | ss_hot: 874 + 741 CPU s, ff_cold: 1960 + 1572 CPU s; thirteen rows met at every corner | `signoff sim ... cycle --corner ss_hot --at part=1` (build/signoff/mdll.sim.cyc1_ss_hot), `--at part=2` at each corner (mdll.sim.cyc2_C), ff_cold part 1 (mdll.sim.cycle) |
+
+## CI on a clean clone (third build, second pass)
+`.ci/run` on a clean clone at commit 969e309 (HOME empty, CI=true, 8 cores): started 21:48:25,
+ended 22:52:56 by the machine's clock, **64.5 minutes**, exit 0, SIGNOFF OPEN (27 of 51 spec items
+passed; every failed item on the pending list; the planted fault caught). The schedule: the line
+bench's first eight points to about 11 minutes in, the loops from 12 minutes (ss_hot done at 26,
+tt at 28, ff_cold at 56), the cycle bench's six jobs from 28 to 32 minutes (ff_cold's part 1 the
+last, done at 64.5). Memory read once, 36 minutes in, with seven whole-core runs at once: 17 GB
+used of 23.
+
+Minutes each bench's runs took (one ngspice thread a run, under CI's load; the sum of its runs, and
+its longest run):
+
+| bench | runs | minutes, sum | longest |
+|---|---|---|---|
+| line | 12 | 141.0 | 14.6 |
+| cycle | 6 | 124.0 | 32.4 (ff_cold part 1; ngspice 31.9 CPU minutes) |
+| loop | 3 | 72.4 | 43.7 (ff_cold, 35 cycles) |
+| model | 8 | 54.0 | 7.0 |
+| line_taps | 1 | 15.6 | 15.6 |
+| combiner | 3 | 6.8 | 2.3 |
+| pd | 30 | 4.9 | 0.2 |
+| cell | 30 | 3.2 | 0.1 |
+| idac | 3 | 1.2 | 0.4 |
+| logic | 1 | under 0.1 | - |
+
+Figures: the README's table. The loops stopped unlocked at their caps with no slip at any corner
+(32.8 / 28.1 / 121 CPU minutes per 100 cycles at tt / ss_hot / ff_cold): the ff_cold loop costs
+almost four times tt's a cycle, more than the cycle bench's 1.5 to 2, not traced.

@@ -71,7 +71,12 @@ at the next REF edge, with EARLY of the same comparison, and counts it as late.
 - **The loop bench starts the band search two bands above the model's band at every corner**
   (`--start-band model`), not from 15 (architecture, section 5); the model runs the full search.
 - **Watchdog and frozen select in the logic** (second review, case 1): `sel_nxt` does not move while
-  `slip` is high, and four slips in a row raise `clr` for one cycle.
+  `slip` is high, and four slips in a row raise `clr` for one cycle. It does not move at an edge
+  while `clr` was set before it either, so the first cycle after a clear runs from the k shown
+  during the clear (the select banks, transparent in the clear, close as `clr` falls).
+- **The loop bench starts with CLR high.** The co-simulated logic takes its reset at rst_n's first
+  falling edge (1 ns), so the deck holds CLR at its reset value for the first 2 ns; without that the
+  DC start at ff_cold failed every homotopy and repeated (`docs/failures.md`).
 
 ## Logic to analog: the d_cosim vectors
 `rtl/mdll_cosim.sv` has one input vector `din[11:0] = {wdata[3:0], addr[2:0], we, slip, early,

@@ -459,3 +459,15 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   spread, ring_branch_match, bias_drift) are read through an error of their own size, and the
   loop's 61.6 ps rms window scatter (second build) is of the loop deck's error's size. Not mended
   in this pass (CI's time); recorded in the pending rows.
+- **The "bad" first cycle after each clear was the bench's drive.** CI c669f07's cycle bench counted
+  three cycles whose ring ran from the wrong cell, each the first after a clear. The script moved
+  SEL_NXT on at the edge where CLR fell, but the logic's PRNG does not advance at an edge while its
+  clear was set before it (rtl/mdll_ctrl.sv, `advance`), and the banks, which close as CLR falls,
+  kept the k before, which is what the logic would have shown. Fix: the script holds SEL_NXT through
+  a clear and over the edge that ends it, and over the edge that reads the isolated slip; the bad
+  cycles are 0 at every corner (`sim cycle`, this pass).
+- **A shorter case moved the margin's lock offset.** Cutting case F from five cycles to four left
+  its median PH1(n) - PH9(n-1) on a cycle still settling after the 11 -> 8 band step, and the reset
+  margin at tt read 0.23 ns (`sim cycle --corner tt`, build/signoff/mdll.sim.cycle_tt). Fix: the
+  cases keep their lengths (B 4, D 4, F 5, wake 4); the split into two parts gave the time back
+  instead: 0.60 ns at tt (build/signoff/mdll.sim.cyc2_tt).

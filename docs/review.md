@@ -65,15 +65,18 @@ The cases that held for the plan are written up in the second-review notes (`doc
 
 "CI c669f07" is the `.ci/run` on a clean clone at commit c669f07 (the third build; folders
 `build/signoff/mdll/spec/BENCH/CORNER` of that clone). DR-28, DR-29 and DR-30 belong to the next issue
-(the logic's clean clears, the model's latency, the fine filter) and are not built yet.
+(the logic's clean clears, the model's latency, the fine filter) and are not built yet. "sim cycle"
+is `signoff sim signoff/mdll.toml cycle --corner C --at part=1,2` at commit 969e309 (folders
+build/signoff/mdll.sim.cycle_tt, mdll.sim.cyc1_ss_hot, mdll.sim.cyc2_C, and mdll.sim.cycle for ff_cold's
+part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-27 the combiner shares the line's bias and kicks it | the combiner on its own bias VBNC from `idac_copy` (a copy device whose drain a low-Vt diode holds still, into its own diode and 1.7 pF); the combiner bench (`benches/combiner.py`, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power`) at 400 and 600 MHz at every corner; the cycle bench's VBN ripple (row `vbn_ripple`) with the combiner running | the combiner's own switching on VBN: 1.7e-6 mV p-p at tt, 2.3e-6 at ff_cold (idac + idac_copy + combiner on ideal PH edges, helper run build/h_comb/runs/ripple); combiner bench at 400 and 600 MHz: duty 51.2-52.0 / 48.8-49.8 / 51.6-52.5 % (tt / ss_hot / ff_cold), power 2.59 / 2.37 / 2.81 mW (CI c669f07); the cycle bench's VBN ripple with the combiner running: 0.75 mV (tt), 1.22 mV (ss_hot) against 0.1, most of it the ring's own (DR-34); ff_cold timed out |
+| DR-27 the combiner shares the line's bias and kicks it | the combiner on its own bias VBNC from `idac_copy` (a copy device whose drain a low-Vt diode holds still, into its own diode and 1.7 pF); the combiner bench (`benches/combiner.py`, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power`) at 400 and 600 MHz at every corner; the cycle bench's VBN ripple (row `vbn_ripple`) with the combiner running | the combiner's own switching on VBN: 1.7e-6 mV p-p at tt, 2.3e-6 at ff_cold (idac + idac_copy + combiner on ideal PH edges, helper run build/h_comb/runs/ripple); combiner bench at 400 and 600 MHz: duty 51.2-52.0 / 48.8-49.8 / 51.6-52.5 % (tt / ss_hot / ff_cold), power 2.59 / 2.37 / 2.81 mW (CI c669f07); the cycle bench's VBN ripple with the combiner running: 0.73 / 1.23 / 0.51 mV against 0.1 (sim cycle), most of it the ring's own (DR-34) |
 | DR-28 two false "late" decisions after every clear | not built (the next issue) | - |
 | DR-29 the model acts one cycle late | not built (the next issue) | - |
 | DR-30 the separate dither finger leaves a gap at every carry | not built (the next issue) | - |
-| DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 56 resets at tt and at ss_hot (205 and 137 branch failures on the second build's core); one bad edge run in the first cycle after each clear (rows `rotor_edge_run`, `dr1_branch_select`: 3); ff_cold timed out (CI c669f07) |
-| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, one transient of 66 REF edges a corner (the 15 -> 8 step, a clear, an isolated slip, every k' - k, 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | runs at every corner in CI c669f07: tt 43.4 CPU minutes, ss_hot 36.6, ff_cold timed out at 60 minutes (55 CPU minutes done) under CI's load, over the 15-minute aim; it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
-| DR-33 the bias's slow tail after a band step | the dither filter's output device drains into its own diode, mirrored into VBN; the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 52.4 / 71.5 / 37.9 ns, 5.8 to 6.4 tau (CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.11 % at tt, **0.36 %** at ss_hot against 0.25 % (pending `mdll:spec:bias_drift`) |
-| DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.75 mV (tt), 1.22 mV (ss_hot) against 0.1 mV (CI c669f07; 10.5 and 11.0 mV on the second build's core); pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
+| DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
+| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, one transient of 66 REF edges a corner (the 15 -> 8 step, a clear, an isolated slip, every k' - k, 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | since commit 969e309 two transients a corner (part 1: the 15 -> 8 step, a clear, the slip, every k' - k; part 2: 50 / 62.5 / 75 MHz, standby and a wake), two jobs side by side: 18 + 15 / 15 + 12 / 33 + 26 CPU minutes (tt / ss_hot / ff_cold, sim cycle), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
+| DR-33 the bias's slow tail after a band step | the dither filter's output device drains into its own diode, mirrored into VBN; the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 52.4 / 71.5 / 37.9 ns, 5.8 to 6.4 tau (CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
+| DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
