@@ -28,7 +28,9 @@ The third build's second pass made CI fit its time: the loop deck starts with CL
 (at ff_cold its DC start had repeated until CI ran out of time), the cycle bench runs as two jobs a
 corner and now holds SEL_NXT through a clear as the logic does, and the loops are capped so that
 they end before the cycle bench starts. It also measured how far the decks' timing is from a
-reference run (`docs/failures.md`): tens of picoseconds at the cycle bench's and the loop's settings.
+reference run (`docs/failures.md`): tens of picoseconds at the cycle bench's and the loop's settings;
+at trtol 1 and a 50 ps bound the cycle bench's DR-4 spread falls from 27.6 to 0.51 ps at tt, but the
+bench then costs twice the CPU, more than CI's time allows at ff_cold, so it is not applied.
 
 ## Block diagram
 
@@ -79,7 +81,7 @@ the same figures where both ran. Every unmet row is on `signoff/pending` with it
 | cycle: EARLY against the line's sign; slips on time; isolated slip flagged; bank A after it | 0; 0; 1; 0 | met at every corner (0 wrong of 43 to 46 decisions) | CI 969e309 |
 | cycle: VBN ripple a cycle at held codes (DR-27, DR-34) | <= 0.1 mV | **0.73** / **1.23** / **0.51** mV (tt / ss_hot / ff_cold; 10.5 / 11.0 mV on the second build's core) | CI 969e309 |
 | cycle: line drift after the 15 -> 8 step (DR-33) | +-0.25 % | -0.09 / 0.00 / 0.06 %, met (the deck's own error is about 0.2 % of 8 td) | CI 969e309 |
-| cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **27.6** / **23.1** / **41.2** ps; **-0.88** / **-1.11** / **-1.07 %** | CI 969e309 |
+| cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **27.6** / **23.1** / **41.2** ps, the deck's own error: 0.51 / 1.82 ps (tt / ss_hot) at trtol 1 and a 50 ps bound, a setting too slow for CI (933c874's CI run, stopped); **-0.88** / **-1.11** / **-1.07 %** (-1.15 / -1.01 % at trtol 1) | CI 969e309 |
 | cycle: duty of every output cycle of the run | 47-53 % | **33.4-76.7** / **33.8-67.1** / **40.0-77.8 %** (lines up to 19 % off REF and the cycles after band steps included) | CI 969e309 |
 | cycle: sweep cases on their side of REF | 0 off | **3** of part 2's five at every corner (the cell-chain td table is 3 to 7 % off the core's line) | CI 969e309 |
 | logic_bench: failed RTL bench checks | 0 | 0 | CI 969e309 |

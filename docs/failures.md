@@ -471,3 +471,12 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   margin at tt read 0.23 ns (`sim cycle --corner tt`, build/signoff/mdll.sim.cycle_tt). Fix: the
   cases keep their lengths (B 4, D 4, F 5, wake 4); the split into two parts gave the time back
   instead: 0.60 ns at tt (build/signoff/mdll.sim.cyc2_tt).
+- **The cycle bench at trtol 1 and a 50 ps bound was too slow for CI.** Tried at commit 933c874 in a
+  clean-clone `.ci/run`, stopped after its tt and ss_hot parts (lead's clone, folders
+  build/signoff/mdll/spec/cycle/CORNER_part_N): 2205 + 1936 CPU s at tt and 1897 + 1689 at ss_hot,
+  2.0 to 2.1 times the committed deck's, so ff_cold's part 1 would take about 67 minutes against its
+  75-minute bound and CI about 100. Its figures show which misses are the deck's own error: DR-4's
+  INJ -> PH1 spread 0.51 ps at tt and 1.82 ps at ss_hot (limit 2 ps; 27.6 and 23.1 ps at trtol 7),
+  PH9 - PH1 by k 2.4 ps (67 ps), drift -0.006 and 0.065 %; ring against branch -1.15 and -1.01 %,
+  VBN ripple 0.51 to 1.25 mV, duty 33.9 to 76.2 % and the reset margins (at least 0.34 ns) are the
+  circuit's. Reverted (815e0a0); the deck keeps trtol 7 and a 100 ps bound.

@@ -15,7 +15,7 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-1 branch select one cycle ahead | bank B loads from bank A on the BRST pulse (PH4 of the next cycle), never from sel_nxt (`spice/retimer.spice`); bench `cycle` (the whole core open loop, every k' - k, every corner), row `dr1_branch_select` | **missed**: 3 cycles at tt and 3 at ss_hot (CI c669f07): the first running cycle after each clear ran its ring from the previous k; not traced. Every other cycle met |
 | DR-2 old branch gate open into the next cycle | br_steer switches from bank A inside RST_RING; bench `cycle`, row `dr2_one_edge_per_cycle` (exactly one INJ, PH1, PH7, RST_RING a cycle) | met: 0 at tt and ss_hot (CI c669f07) |
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy; its off leg is now a hold TG, the same element a ring input carries, and branch inputs 2 and 3 carry real off tgs; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | met: 0.087 % (CI c669f07; 1.04 % in CI a6dd2d5): the branch entry (+1.56 -> +0.16 ps) and the line bench's ideal banks, which stopped at 95 % of the rails and put 26 ps on PH7..PH9 |
-| DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed**: 28.0 ps at tt, 28.3 ps at ss_hot (CI c669f07), with the real idac and the VBN ripple of 0.75 to 1.22 mV; the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
+| DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
 | DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 of 47 decisions against the line's sign at tt and at ss_hot (CI c669f07); the planted fault is caught by the logic bench in signoff's faults check |
 | DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 6 cycles of clear, then gear 8 with windows of 4 and a lock window of 8); the model's relock row | **missed** in the model: 58 cycles at tt, 54 at ss_hot, 58 at ff_cold against 48 (CI c669f07): the dither filter restarts from zero after standby; the wake replay and the fine filter are the next issue's. Pending `mdll:spec:relock` |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on | RTL bench: 211 passed, 0 failed; model: cold lock with scrambling on at every corner but slow, 982 / 898 / 858 cycles worst of 50, 62.5 and 75 MHz (CI c669f07; pending `mdll:spec:cold_lock`) |
