@@ -134,8 +134,7 @@ TARGETS = {"A": (62.5e6, -0.07), "B": (62.5e6, 0.025), "C": (50e6, -0.15), "D": 
 N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, cut by standby, not judged);
                         # a case's first cycle and its last two judged (N_JUDGE)
 N_JUDGE = 2             # a case's side of REF is judged on its last two judged cycles
-PARTS = {1: "seq, clear, A0, S, A, A+ (34 REF edges)",
-         2: "start, B, C, D, E, F, standby and wake (35 REF edges)"}
+PARTS = (1, 2)          # SIGNOFF_PART: the cases of each are in the docstring and script()
 
 
 # ---------------------------------------------------------------------------------------------
@@ -171,7 +170,7 @@ def pick(t8, target):
 
 def script(codes, t8, part):
     """One entry a REF edge: dict(case, period to the next REF, band, fine, k, clr, pdn). Part 1:
-    seq, clear, A0, S, A, A+; part 2: start, B..F, standby and wake (see PARTS)."""
+    seq, clear, A0, S, A, A+; part 2: start, B..F, standby and wake."""
     cyc = []
     kq = itertools.cycle(K_SEQ)
     T = 1 / F_NOM
@@ -600,15 +599,14 @@ def measure(t, d, cyc, refs, vdd, codes):
     cases = {c["case"] for c in cy}
     seq = [c for c in run if c["case"] == "seq"]
     t8s = [c.get("t8", np.nan) for c in seq]
-    if "seq" not in cases:
-        pass
-    elif len(t8s) >= 13 and np.isfinite(t8s[2]) and np.isfinite(t8s[12]):
-        out["drift_pct"] = 100 * (t8s[12] / t8s[2] - 1)
-    else:
-        fails.append("seq: 8 td missing in cycle 3 or 13")
+    if "seq" in cases:
+        if len(t8s) >= 13 and np.isfinite(t8s[2]) and np.isfinite(t8s[12]):
+            out["drift_pct"] = 100 * (t8s[12] / t8s[2] - 1)
+        else:
+            fails.append("seq: 8 td missing in cycle 3 or 13")
     ca = [c for c in run if c["case"] == "A"]
     if "A" not in cases:
-        pass
+        pass            # part 2: no case A
     elif len(ca) == 10 and all(np.isfinite(c.get("t8", np.nan)) for c in ca):
         # ca[0] is k' = k (DIFFS_A starts with 0); the drift and the spread by k are taken over the
         # nine others, and the repeat's own step is printed apart
@@ -628,12 +626,11 @@ def measure(t, d, cyc, refs, vdd, codes):
         fails.append("case A: an edge is missing")
 
     rb = [c["rb"] for c in ca if "rb" in c]
-    if "A" not in cases:
-        pass
-    elif len(rb) == len(ca) and rb:
-        out["ring_branch_pct"] = 100 * float(np.mean(rb))
-    else:
-        fails.append("case A: ring or branch edges missing for ring_branch_pct")
+    if "A" in cases:
+        if len(rb) == len(ca) and rb:
+            out["ring_branch_pct"] = 100 * float(np.mean(rb))
+        else:
+            fails.append("case A: ring or branch edges missing for ring_branch_pct")
 
     # slip (part 1)
     if "S0" in cases:

@@ -95,6 +95,11 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     wr_bits.update({"ad%d" % i: (A_START >> i) & 1 for i in range(3)})
     wr_bits.update({"wd%d" % i: (args.start_band >> i) & 1 for i in range(4)})
     port = ["V%s %s_A 0 %s" % (b, b.upper(), wr_pwl if v else "0") for b, v in sorted(wr_bits.items())]
+    # the vectors that loop.txt holds (wrdata), also the ones the run keeps (save)
+    written = ("v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
+               + " ".join("v(a_integ%d)" % i for i in range(12)) + " "
+               + " ".join("v(a_state%d)" % i for i in range(3)) + " "
+               + " ".join("v(band%d)" % i for i in range(15)))
     lines = ["* loop: the whole MDLL loop from reset, logic in d_cosim (benches/loop.py)"] + inc + [
         ".include mdll_top_run.spice",
         ".param vdd=%s" % vdd if vdd else "",
@@ -166,15 +171,11 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "stop when time > %g when v(held) < 0.5" % (tstop - (WINDOW + 3) * T_REF),
         # Only what wrdata writes and the stop conditions read is kept: with every node kept a run
         # held 3.23 GB (ff_cold), with this 2.48 GB (tt), and CI runs eight at once in 23 GB.
-        "save v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
-        + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_state%d)" % i for i in range(3))
-        + " " + " ".join("v(band%d)" % i for i in range(15)) + " v(cnt) v(held) v(sat)",
+        "save %s v(cnt) v(held) v(sat)" % written,
         "tran 100p %g" % tstop,
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
-        + " ".join("v(a_integ%d)" % i for i in range(12)) + " " + " ".join("v(a_state%d)" % i for i in range(3))
-        + " " + " ".join("v(band%d)" % i for i in range(15)),
+        "wrdata loop.txt " + written,
         ".endc",
         ".end",
     ]
