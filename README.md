@@ -76,7 +76,7 @@ the same figures where both ran. Every unmet row is on `signoff/pending` with it
 | dr14_dither_filter | >= 128 ns | 180.3 / 215.7 / 150.2 ns | CI 969e309 |
 | combiner (DR-20, DR-27): duty at 400 and 600 MHz; rearm; power | 47-53 %; >= 0; <= 2.5 mW | 51.2-52.0 / 48.8-49.8 / 51.6-52.5 %; >= 2.13 ns; **2.59** / 2.37 / **2.81** mW (tt / ss_hot / ff_cold) | CI 969e309 |
 | cycle bench (DR-32), every corner, both parts: reset margins at cell, latch | >= 0.3 ns | least 0.33 ns (cell) and 0.37 ns (latch), both at ss_hot in part 2; 0.60 / 0.64 at tt, 0.90 / 0.92 at ff_cold | CI 969e309 |
-| cycle: ring nodes restored, branch cells low at BRST's end (DR-31); INJ low at reset | 0 | 0 of 58 resets at every corner | CI 969e309 |
+| cycle: ring nodes restored, branch cells low at BRST's end (DR-31); INJ low at reset | 0 | 0 of 58 ring and branch resets, INJ low at all 56 RST_RING edges, at every corner | CI 969e309 |
 | cycle: bad edge runs (one PH7, ring and branch runs); DR-1; DR-2 | 0 | 0 at every corner (3 in CI c669f07: the script moved SEL_NXT as CLR fell) | CI 969e309 |
 | cycle: EARLY against the line's sign; slips on time; isolated slip flagged; bank A after it | 0; 0; 1; 0 | met at every corner (0 wrong of 43 to 46 decisions) | CI 969e309 |
 | cycle: VBN ripple a cycle at held codes (DR-27, DR-34) | <= 0.1 mV | **0.73** / **1.23** / **0.51** mV (tt / ss_hot / ff_cold; 10.5 / 11.0 mV on the second build's core) | CI 969e309 |

@@ -265,10 +265,10 @@ cycle bench starts some 45 minutes in and its slowest corner sets CI's time.
 | loop bench | caps 80 / 80 / 70 cycles (tt / ss_hot / ff_cold): the runs stop at 45 / 45 / 35 unless locked, and end about when the cycle bench's six jobs start | - | - |
 | cycle bench | two parts a corner (at = {part = [1, 2]}), 34 and 35 REF edges | tt: part 1 1062 CPU s, part 2 743 CPU s (part 2 then 31 edges) | `signoff sim signoff/mdll.toml cycle --corner tt --at part=1,2` (build/signoff/mdll.sim.cycle_tt) |
 | cycle bench | SEL_NXT held through a clear and over the edge that ends it, as the logic's PRNG does; case S holds k over the edge that reads SLIP | rotor_edge_run and dr1_branch_select 0 at tt (3 in CI c669f07, all the first cycle after a clear) | the same |
+| cycle bench (sim) | the other two corners of both parts | ss_hot: 874 + 741 CPU s, ff_cold: 1960 + 1572 CPU s; thirteen rows met at every corner | `signoff sim ... cycle --corner ss_hot --at part=1` (build/signoff/mdll.sim.cyc1_ss_hot), `--at part=2` at each corner (mdll.sim.cyc2_C), ff_cold part 1 (mdll.sim.cycle) |
 | sel_copy | the schematic retyped by hand in four columns | netlist unchanged (41 devices, same nets and sizes) | `make netlist`, compared with the earlier netlist |
 | (tried) | the cycle deck at trtol 1 and a 50 ps bound (933c874, reverted in 815e0a0) | tt and ss_hot parts at 2.0 to 2.1 times the CPU (ff_cold's part 1 about 67 minutes, CI about 100); DR-4's spread 0.51 / 1.82 ps instead of 27.6 / 23.1 | a clean-clone `.ci/run` of 933c874, stopped after 73 minutes |
 | (tried) | device bypass, from the start or switched on after 2 ns; reltol 2e-3; no step bound | not applied: non-physical DC start at ff_cold, a stopped run, 0.46 mV on VBN, up to 125 ps and 260 ps on PH9 - PH1 | build/lead/prof/* (`docs/failures.md`) |
-| cycle bench (sim) | the other two corners of both parts | ss_hot: 874 + 741 CPU s, ff_cold: 1960 + 1572 CPU s; thirteen rows met at every corner | `signoff sim ... cycle --corner ss_hot --at part=1` (build/signoff/mdll.sim.cyc1_ss_hot), `--at part=2` at each corner (mdll.sim.cyc2_C), ff_cold part 1 (mdll.sim.cycle) |
 
 ## CI on a clean clone (third build, second pass)
 `.ci/run` on a clean clone at commit 969e309 (HOME empty, CI=true, 8 cores): started 21:48:25,

@@ -448,8 +448,8 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
 - **The cycle bench costs 1.5 times as much at ff_cold as at tt** (845 against 571 CPU s for the
   same 140 ns): 22 % more time points (steps under 20 ps 2.7 times as many, the edges sharper) and
   30 % more work a point. A 66-edge run is about 45 minutes at tt and over 60 at ff_cold under CI's
-  load. Fix: the bench runs in two parts of 34 and 31 REF edges, two jobs a corner side by side;
-  four cases are one cycle shorter (B, D, F, wake).
+  load. Fix: the bench runs in two parts of 34 and 35 REF edges, two jobs a corner side by side
+  (shortening four cases by a cycle was tried and taken back: next note but one).
 - **The timing figures of the cycle and loop decks carry tens of picoseconds of integration
   error.** Against a reference run (reltol 1e-4, trtol 1, 25 ps step bound; tt_ref, 1382 CPU s),
   over six cycles at tt: the cycle bench's settings (reltol 1e-3, trtol 7, 100 ps bound; tt_b100)

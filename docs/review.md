@@ -12,11 +12,11 @@ test` remakes them under `build/signoff/mdll/`.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-1 branch select one cycle ahead | bank B loads from bank A on the BRST pulse (PH4 of the next cycle), never from sel_nxt (`spice/retimer.spice`); bench `cycle` (the whole core open loop, every k' - k, every corner), row `dr1_branch_select` | **missed**: 3 cycles at tt and 3 at ss_hot (CI c669f07): the first running cycle after each clear ran its ring from the previous k; not traced. Every other cycle met |
-| DR-2 old branch gate open into the next cycle | br_steer switches from bank A inside RST_RING; bench `cycle`, row `dr2_one_edge_per_cycle` (exactly one INJ, PH1, PH7, RST_RING a cycle) | met: 0 at tt and ss_hot (CI c669f07) |
+| DR-1 branch select one cycle ahead | bank B loads from bank A on the BRST pulse (PH4 of the next cycle), never from sel_nxt (`spice/retimer.spice`); bench `cycle` (the whole core open loop, every k' - k, every corner), row `dr1_branch_select` | met: 0 at every corner, both parts (CI 969e309); the 3 cycles of CI c669f07 (the first after each clear) were the bench script moving SEL_NXT as CLR fell, which the logic does not do (`docs/failures.md`) |
+| DR-2 old branch gate open into the next cycle | br_steer switches from bank A inside RST_RING; bench `cycle`, row `dr2_one_edge_per_cycle` (exactly one INJ, PH1, PH7, RST_RING a cycle) | met: 0 at every corner, both parts (CI 969e309) |
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy; its off leg is now a hold TG, the same element a ring input carries, and branch inputs 2 and 3 carry real off tgs; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | met: 0.087 % (CI c669f07; 1.04 % in CI a6dd2d5): the branch entry (+1.56 -> +0.16 ps) and the line bench's ideal banks, which stopped at 95 % of the rails and put 26 ps on PH7..PH9 |
 | DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
-| DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 of 47 decisions against the line's sign at tt and at ss_hot (CI c669f07); the planted fault is caught by the logic bench in signoff's faults check |
+| DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); the planted fault is caught by the logic bench in signoff's faults check |
 | DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 6 cycles of clear, then gear 8 with windows of 4 and a lock window of 8); the model's relock row | **missed** in the model: 58 cycles at tt, 54 at ss_hot, 58 at ff_cold against 48 (CI c669f07): the dither filter restarts from zero after standby; the wake replay and the fine filter are the next issue's. Pending `mdll:spec:relock` |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on | RTL bench: 211 passed, 0 failed; model: cold lock with scrambling on at every corner but slow, 982 / 898 / 858 cycles worst of 50, 62.5 and 75 MHz (CI c669f07; pending `mdll:spec:cold_lock`) |
 | DR-8 no gear-up, loss of lock only at a rail | gear-up on a one-sided window (12 of 16), lol on \|sum32\| >= 28 with a return to gear 8, a new band search after 64 cycles of lol or 512 without lock (RTL bench, exact edges); reference steps in the model are not built | RTL bench: 211 passed, 0 failed (`make rtl-test`), including the 64- and 512-cycle restarts, a reference gone for 100 cycles, and reference steps from band 12 to 4 and back |
@@ -35,18 +35,18 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` | met: 0.62 / 0.67 ns at tt, 0.33 / 0.37 ns at ss_hot (cell / latch, CI c669f07); no slip on time ; the loop's window at tt was not reached (no lock in CI c669f07) |
-| DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at tt and ss_hot: the early REF held and flagged, bank A one-hot of the right k after it (CI c669f07); RTL bench 211 passed |
+| DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` | met at every corner: least 0.33 / 0.37 ns (cell / latch) at ss_hot, 0.60 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time (CI 969e309); the loop's window was not reached (no lock within the caps) |
+| DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI 969e309); RTL bench 211 passed |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; helper runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (lead's runs build/lead/prof/tt_*, `docs/failures.md`); not yet applied to the window |
 | DR-19 a carry kicks the delay | the model bench prints the kick (`carry_kick_ps`); the common switched low-pass and the delta-sigma on the binary code (DR-30) are the next issue's (pending `carry_kick`) | **missed**: 73.0 / 60.4 / 88.3 ps at tt / ss_hot / ff_cold against 2 ps (CI c669f07; the 1.25x DAC unit makes the fine LSB larger) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
 | DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
-| DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises; bench `cycle` prints the margin at the latch, the loop bench `reset_margin_latch_min_ns` | met: 0.67 ns (tt), 0.37 ns (ss_hot) at the latch (CI c669f07) |
-| DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `cycle` counts resets with INJ at or above 0.1 V, row `inj_low_at_reset` (0) | met: 0 of 55 resets at tt and at ss_hot (CI c669f07) |
+| DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises; bench `cycle` prints the margin at the latch, the loop bench `reset_margin_latch_min_ns` | met: at least 0.64 ns (tt), 0.37 ns (ss_hot), 0.92 ns (ff_cold) at the latch (CI 969e309) |
+| DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `cycle` counts resets with INJ at or above 0.1 V, row `inj_low_at_reset` (0) | met: 0 of 56 resets at every corner (CI 969e309) |
 | DR-24 a band hop at a low gear passes the carry-kick filter | band hops kept at a low gear (the hop keeps gear and lock; RTL bench: a forced hop at gear 0); the carry-kick filter and its bypass, which a hop, gear-up or restart must close first, are not built (pending `carry_kick`) | logic part tested (RTL bench); the filter's bypass not built |
 | DR-25 bias time constant of one reference period | the VBN diode carries four times the cell current (four fingers, 6 pF); the idac bench prints tau at every corner, row `dr25_bias_tau` (<= 13.3 ns) | met: 8.53 / 11.19 / 6.45 ns at tt / ss_hot / ff_cold (CI c669f07; 16.2 / 20.9 / 12.5 before) |
-| DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`: 7 at tt, 8 at ss_hot and ff_cold in CI c669f07); ss_hot and ff_cold capped at 100 cycles; the model runs the full search from band 15 at every corner | the model's bands: 5 at tt, 6 at ss_hot, 5 at ff_cold; ss_hot did not lock by cycle 65 and tt not by cycle 215 in CI c669f07 (ff_cold's outcome not read): the carry kick makes lock slow (the next issue's preload start and filter) |
+| DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`: 7 at tt, 8 at ss_hot and ff_cold in CI c669f07); ss_hot and ff_cold capped at 100 cycles; the model runs the full search from band 15 at every corner | the model's bands: 5 at tt, 6 at ss_hot, 5 at ff_cold; caps now 80 / 80 / 70 cycles for CI's time: no lock and no slip at any corner in CI 969e309 (45 / 45 / 35 cycles); CI c669f07's tt loop had not locked by cycle 215: lock is slow (the next issue's preload start and filter) |
 | DR-10 (still standing) starve mismatch | bench `cell`: one dly_cell with its rotor load and the combiner's inputs on its PH net, signoff's 30 mismatch samples at tt; row `cell_td_sigma` (<= 0.4 %) | **missed**: 0.696 % at tt (CI c669f07; 0.619 % in CI a6dd2d5; 0.535 % in the cell helper's run with the second build's combiner on the PH net, build/h_cell/runs/mE/sig, not traced) |
 
 ## Second review of the plan (cases 1 to 5)
@@ -77,6 +77,6 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 | DR-29 the model acts one cycle late | not built (the next issue) | - |
 | DR-30 the separate dither finger leaves a gap at every carry | not built (the next issue) | - |
 | DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
-| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, one transient of 66 REF edges a corner (the 15 -> 8 step, a clear, an isolated slip, every k' - k, 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | since commit 969e309 two transients a corner (part 1: the 15 -> 8 step, a clear, the slip, every k' - k; part 2: 50 / 62.5 / 75 MHz, standby and a wake), two jobs side by side: 18 + 15 / 15 + 12 / 33 + 26 CPU minutes (tt / ss_hot / ff_cold, sim cycle), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
+| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 18 + 15 / 15 + 14 / 32 + 27 CPU minutes (tt / ss_hot / ff_cold, CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
 | DR-33 the bias's slow tail after a band step | the dither filter's output device drains into its own diode, mirrored into VBN; the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 52.4 / 71.5 / 37.9 ns, 5.8 to 6.4 tau (CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
 | DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
