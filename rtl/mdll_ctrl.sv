@@ -12,8 +12,7 @@
 //               fine search from mid-code at gear 8. Band 0 with 8 early ends the search in band 0.
 //               Starting from the shortest delay, the first band that reads late is the fundamental
 //               (8 td = T_ref), never a harmonic (8 td = 2 T_ref).
-//   integrator  12-bit saturating: +2^gear on a late decision, -2^gear on an early one;
-//               fine = integ[11:8]
+//   integrator  12-bit saturating: +2^gear on a late decision, -2^gear on an early one
 //   band hop    in TRACK, the integrator at a rail and two more decisions pushing past it: next band
 //               (shorter delay at 0xFFF, longer at 0x000), F recentred by 12 LSB (one band unit)
 //   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations)
@@ -23,12 +22,37 @@
 //               first, since loss of lock returns to gear 8 and the gear descent (four 16-decision
 //               windows) and a lock window (32) take at least 96 decisions, more than LOL_RESTART
 //               (at most 64) cycles
-//   delta-sigma first order on integ[7:4] at the reference rate; dith drives the one-LSB
-//               dither unit
+//   delta-sigma first order on integ[7:4] at the reference rate (acc += integ[7:4], dith = its
+//               carry); dith adds to the binary code itself (design review, DR-30):
+//               fine = min(integ[11:8] + dith, 15), so the mean current lies between the real I(F)
+//               and I(F+1) whatever the units' mismatch; there is no separate dither unit. fine is a
+//               register loaded with that sum of the integrator's and dith's next values (no adder
+//               glitch reaches the DAC): after every edge fine == min(integ[11:8] + dith, 15).
+//   filt        the fine DAC's low-pass: 1 puts it in circuit (TRACK at gear 0 or 2), 0 shorts its
+//               resistor (TRACK at gear 8, 6 or 4, and every other state: START, SETTLE, VOTE,
+//               WAKE). A register loaded with the next state and gear (no decode glitch reaches
+//               the switch): after every enabled edge filt == (state TRACK and gear <= 2). In
+//               standby it keeps its value (the loop logic's clock is stopped).
 //   PRNG        8-bit maximal LFSR, quantised to k = 0..9; sel_nxt = one-hot of k
 //   clr         ring, INJ and detector held clear, select banks transparent: in reset, for two
 //               cycles after it, for one cycle as a watchdog after four slips in a row, in standby
 //               and while the bias settles after it
+//   clear history (design review, DR-28) the decisions of the two REF edges after any clear of
+//               the logic (clr_q: reset's start-up, the watchdog, the wake wait) are ignored: the
+//               first reads EARLY as the clear left it, the second compares PH1 with a PH9 that never
+//               ran. Two flops (clr_h) hold clr_q of the two edges before; decide = no clear in
+//               the cycle and none in the two before. An ignored edge makes no integrator step, no
+//               window count, no vote count, no slip-in-a-row count and no lock or lol change; a
+//               slip on it is not counted in the status slip count either (it is not a decision).
+//               Cycle counts (bias wait, wake wait, lol and no-lock counts) run as always.
+//   preload     the host's fast start from stored codes (architecture, section 4, registers): an
+//               armed preload is taken at the next start of any kind (reset's start-up, a restart,
+//               a wake, a lol or no-lock restart) and disarms there. At a start: band and
+//               integrator load, the bias settles SETTLE_CYC cycles as in the band search (SETTLE,
+//               no decisions), then TRACK at gear 4 with the cold-start windows (no vote). At a
+//               wake: band and integrator load at the edge that takes the wake, the wake wait as
+//               always, then TRACK at gear 4 with the wake windows; the preload stands for the
+//               search that a wake of a stopped search or with a restart would otherwise start.
 //
 // Register block (writes on REF rising with we = 1; reads are combinational from addr):
 //   addr 0 CTRL   rw  [0] scramble_en (reset 1)  [1] standby (reset 0)  [2] restart (write 1;
@@ -37,11 +61,15 @@
 //   addr 2 STATUS r   [0] lock  [1] lol  [4:2] state  [5] werr  [11:6] slip count (saturating);
 //                     a write (any data) clears werr and the slip count (a slip at the
 //                     write's edge counts after the clear)
-//   addr 3 BAND   r   [3:0] band (0..15)
-//   addr 4 FINE   r   [3:0] fine
-//   addr 5 INTEG  r   [11:0] integrator
+//   addr 3 BAND   r   [3:0] band (0..15, the live band)
+//                 w   [3:0] preload band, and arms the preload; with [4] = 1 the write disarms
+//                     the preload instead (the preload band kept)
+//   addr 4 FINE   r   [3:0] fine (the DAC code, dither included)
+//   addr 5 INTEG  r   [11:0] integrator (the live one)
+//                 w   [11:0] preload integrator (reset 0x800); arms nothing
 //   addr 6 GEAR   r   [3:0] gear
-//   addr 7            reads 0
+//   addr 7 PRE    r   [3:0] preload band (reset 15)  [4] preload armed (reset 0)
+//   Write data is 12 bits; CTRL, START and BAND use their low bits and ignore the rest.
 //   state: 0 START, 1 SETTLE, 2 VOTE, 3 TRACK, 4 WAKE, 5 STBY (standby); WAKE from the wake
 //          write's edge on (the loop logic takes the wake one edge later)
 //   lock and lol read 0 in standby and in the cycle after the wake write (the logic clears both
@@ -67,13 +95,19 @@
 //   START        takes effect at the next band search (reset's start-up, restart, lol or no-lock
 //                restart): a bench writes it in the two start-up cycles after reset.
 //   STATUS       clears werr and the slip count.
-//   addr 3..7    a write changes nothing and sets werr.
+//   BAND, INTEG  set the preload (INTEG first, then BAND, which arms it). A host writes both in
+//                the two start-up cycles after reset, or at any time before a restart or a wake
+//                (in standby too: the register block's clock runs). A preload armed at the edge
+//                that takes a start is kept for the next start (that start uses the values before
+//                the edge, as the start band does); the start band is then only for later searches.
+//   addr 4, 6, 7 a write changes nothing and sets werr.
 //
 // Wake windows: the model that sets them (DR-6) is not built. Chosen from architecture section 4:
 // the bias settles in 6 time constants (WAKE_WAIT = 6 cycles at tau <= 1 T_ref), then gear windows
 // of 4 decisions (down at |sum4| <= 2, that is unless one-sided; no gear-up, the wake starts at
-// gear 8) and a lock window of 8 (lock at |sum8| <= 2): 6 + 4 x 4 + 8 = 30 cycles against the
-// 36-cycle relock budget, with room for one hop. Once locked the cold-start windows apply again.
+// gear 8) and a lock window of 8 (lock at |sum8| <= 2): 6 + 2 (the two edges after the clear, DR-28)
+// + 4 x 4 + 8 = 32 cycles against the 36-cycle relock budget. A preloaded wake enters at gear 4:
+// 6 + 2 + 2 x 4 + 8 = 24. Once locked the cold-start windows apply again.
 
 `timescale 1ns / 1ps
 
@@ -99,11 +133,11 @@ module mdll_ctrl #(
     input  logic        slip,         // inj_latch held a REF edge pending: counted as late
     input  logic        we,           // register port: write at REF rising
     input  logic [2:0]  addr,
-    input  logic [3:0]  wdata,
+    input  logic [11:0] wdata,
     output logic [11:0] rdata,        // combinational from addr
     output logic [14:0] band,         // thermometer: band[i] = (i < band number)
-    output logic [3:0]  fine,         // binary DAC units = integ[11:8]
-    output logic        dith,         // delta-sigma bit for the one-LSB dither unit
+    output logic [3:0]  fine,         // fine DAC code: min(integ[11:8] + dith, 15), a register
+    output logic        filt,         // 1: the fine DAC's low-pass in circuit; 0: its resistor shorted
     output logic [9:0]  sel_nxt,      // one-hot injection cell for the next cycle
     output logic        clr,          // ring, INJ and detector clear; select banks transparent
     output logic        pdn,          // standby: idac off, ring in reset, INJ gated, CLKOUT low
@@ -117,7 +151,7 @@ module mdll_ctrl #(
     localparam logic [2:0] S_START = 3'd0, S_SETTLE = 3'd1, S_VOTE = 3'd2, S_TRACK = 3'd3,
                            S_WAKE = 3'd4, S_STBY = 3'd5;
     localparam logic [2:0] A_CTRL = 3'd0, A_START = 3'd1, A_STATUS = 3'd2, A_BAND = 3'd3,
-                           A_FINE = 3'd4, A_INTEG = 3'd5, A_GEAR = 3'd6;
+                           A_FINE = 3'd4, A_INTEG = 3'd5, A_GEAR = 3'd6, A_PRE = 3'd7;
 
     // ============================================================================================
     // Register block (clock REF, never gated).
@@ -129,6 +163,9 @@ module mdll_ctrl #(
     logic       wake_req;        // standby ended, not yet taken by the loop logic
     logic       werr;            // a refused or misaddressed write since the last STATUS write
     logic [5:0] slip_cnt;        // slips counted as decisions, saturating
+    logic [3:0] pre_band;        // preload band (BAND write)
+    logic [11:0] pre_integ;      // preload integrator (INTEG write)
+    logic       pre_arm;         // preload armed: taken at the next start
 
     // From the loop logic.
     logic [2:0] seq;             // sequencer state
@@ -136,7 +173,8 @@ module mdll_ctrl #(
     logic       lock_q;
     logic [3:0] band_n;          // band number 0..15
     logic       lol_q;           // lol before the standby mask
-    logic       search_go;       // this enabled edge starts a band search
+    logic       search_go;       // this enabled edge starts a band search (or a preloaded start)
+    logic       decide;          // the decision at this edge counts (no clear, DR-28)
     logic       searching;
     assign searching = seq == S_START || seq == S_SETTLE || seq == S_VOTE;
 
@@ -150,11 +188,17 @@ module mdll_ctrl #(
     logic run;
     assign run = ~pdn;
 
-    logic wr_ctrl, wr_start, wr_status, wr_bad;
+    logic wr_ctrl, wr_start, wr_status, wr_pband, wr_pinteg, wr_bad;
     assign wr_ctrl   = we && addr == A_CTRL;
     assign wr_start  = we && addr == A_START;
     assign wr_status = we && addr == A_STATUS;
-    assign wr_bad    = we && addr != A_CTRL && addr != A_START && addr != A_STATUS;
+    assign wr_pband  = we && addr == A_BAND;
+    assign wr_pinteg = we && addr == A_INTEG;
+    assign wr_bad    = we && (addr == A_FINE || addr == A_GEAR || addr == A_PRE);
+
+    // The loop logic takes a start (a search or a wake) at this edge with the preload armed.
+    logic pre_take;
+    assign pre_take = run && pre_arm && (search_go || wake_req);
 
     // The standby bit of a CTRL write: 1 is refused while searching (as the state reads: not in
     // the cycle after a wake write, which reads WAKE), with a restart pending or written in the
@@ -173,15 +217,21 @@ module mdll_ctrl #(
             wake_req    <= 1'b0;
             werr        <= 1'b0;
             slip_cnt    <= 6'd0;
+            pre_band    <= 4'd15;
+            pre_integ   <= 12'h800;
+            pre_arm     <= 1'b0;
         end else begin
-            // Requests that the loop logic takes at this edge (it runs at this edge).
+            // Requests that the loop logic takes at this edge (it runs at this edge). A preload
+            // taken at a wake stands for a restart written with the wake.
             if (run && search_go) rst_req <= 1'b0;
+            if (pre_take && wake_req) rst_req <= 1'b0;
             if (run) begin
                 scr_req  <= 1'b0;
                 wake_req <= 1'b0;
             end
-            // Slips that the loop logic counts at this edge.
-            if (run && !clr_q && slip && slip_cnt != 6'd63) slip_cnt <= slip_cnt + 6'd1;
+            if (pre_take) pre_arm <= 1'b0;
+            // Slips that the loop logic counts at this edge (decisions only, DR-28).
+            if (run && decide && slip && slip_cnt != 6'd63) slip_cnt <= slip_cnt + 6'd1;
             // Writes.
             if (wr_ctrl) begin
                 if (wdata[0] != scramble_en) scr_req <= 1'b1;
@@ -195,11 +245,19 @@ module mdll_ctrl #(
                 end
                 if (stby_refused) werr <= 1'b1;
             end
-            if (wr_start) start_band <= wdata;
+            if (wr_start) start_band <= wdata[3:0];
             if (wr_status) begin
                 werr     <= 1'b0;
-                slip_cnt <= {5'd0, run && !clr_q && slip};   // a slip at this edge still counts
+                slip_cnt <= {5'd0, run && decide && slip};   // a slip at this edge still counts
             end
+            if (wr_pband) begin
+                if (wdata[4]) pre_arm <= 1'b0;               // disarm, the preload band kept
+                else begin
+                    pre_band <= wdata[3:0];
+                    pre_arm  <= 1'b1;
+                end
+            end
+            if (wr_pinteg) pre_integ <= wdata;
             if (wr_bad) werr <= 1'b1;
         end
     end
@@ -218,7 +276,7 @@ module mdll_ctrl #(
             A_FINE:   rdata = {8'd0, fine};
             A_INTEG:  rdata = integ;
             A_GEAR:   rdata = {8'd0, gear};
-            default:  rdata = 12'd0;
+            default:  rdata = {7'd0, pre_arm, pre_band};     // A_PRE
         endcase
     end
 
@@ -229,11 +287,11 @@ module mdll_ctrl #(
     mdll_cg u_cg (.clk, .en(run), .gclk);
 
     assign band = 15'((16'd1 << band_n) - 16'd1);
-    assign fine = integ[11:8];
 
-    // A cycle in which clr was high carries no decision: the detector and inj_latch were held.
-    logic decide;
-    assign decide = ~clr_q;
+    // A cycle in which clr was high carries no decision (the detector and inj_latch were held),
+    // nor do the two after it (DR-28): clr_h holds clr_q of the two edges before.
+    logic [1:0] clr_h;
+    assign decide = ~clr_q & ~clr_h[0] & ~clr_h[1];
 
     // slip counts as late and wins over early.
     logic late;
@@ -247,6 +305,7 @@ module mdll_ctrl #(
     logic       hop_cnt;       // one decision past a rail already seen
     logic       wake_win;      // the short wake windows apply (until lock)
     logic       wake_search;   // the wake ends in a new band search
+    logic       pre_entry;     // this bias wait (SETTLE) or wake wait ends in TRACK at gear 4
 
     // ---- Windows: sums of decisions (+1 late, -1 early).
     // Gear windows restart at each gear change. The lock window restarts when the gear steps down
@@ -294,7 +353,7 @@ module mdll_ctrl #(
     assign hop_up   = tdec && at_top && late && hop_cnt && band_n != 4'd15;
     assign hop_dn   = tdec && at_bot && !late && hop_cnt && band_n != 4'd0;
 
-    // ---- Events that start a band search (from the start band).
+    // ---- Events that start a band search (from the start band, or a preloaded start).
     logic lol_expire, nolock_expire, wake_end;
     assign lol_expire    = seq == S_TRACK && lol_q && lol_cnt == 6'(LOL_RESTART - 1);
     assign nolock_expire = (seq == S_SETTLE || seq == S_VOTE || seq == S_TRACK) && !lock_q
@@ -305,9 +364,24 @@ module mdll_ctrl #(
                                          || lol_expire || nolock_expire
                                          || (wake_end && (wake_search || rst_req)));
 
-    logic vote_late, vote_end;
-    assign vote_late = seq == S_VOTE && decide && late;
-    assign vote_end  = seq == S_VOTE && decide && !late && cnt == 4'(VOTE_N - 1);
+    logic vote_late, vote_end, vote_track;
+    assign vote_late  = seq == S_VOTE && decide && late;
+    assign vote_end   = seq == S_VOTE && decide && !late && cnt == 4'(VOTE_N - 1);
+    assign vote_track = vote_late || (vote_end && band_n == 4'd0);   // fine search in this band
+
+    // ---- The integrator's next value, one place for every branch of the sequencer below: a wake
+    // takes an armed preload, a start the preload or 0 (the search's F = 0), the vote's end
+    // mid-code, tracking steps, saturates and hops.
+    logic [11:0] integ_nxt, integ_step;
+    assign integ_step = (sum < 0) ? 12'h000 : (sum > 14'sd4095) ? 12'hFFF : sum[11:0];
+    always_comb begin
+        if (wake_req)        integ_nxt = pre_arm ? pre_integ : integ;
+        else if (search_go)  integ_nxt = pre_arm ? pre_integ : 12'h000;
+        else if (vote_track) integ_nxt = 12'h800;
+        else if (tdec)       integ_nxt = hop_up ? integ - 12'hC00
+                                       : hop_dn ? integ + 12'hC00 : integ_step;
+        else                 integ_nxt = integ;
+    end
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -317,7 +391,6 @@ module mdll_ctrl #(
             clr_q       <= 1'b1;
             cnt         <= 4'd0;
             band_n      <= 4'd15;
-            integ       <= 12'h000;
             gear        <= 4'd8;
             n16         <= 4'd0;
             s16         <= 6'sd0;
@@ -330,22 +403,31 @@ module mdll_ctrl #(
             hop_cnt     <= 1'b0;
             wake_win    <= 1'b0;
             wake_search <= 1'b0;
+            pre_entry   <= 1'b0;
         end else if (wake_req) begin
             // Wake: clr while the bias settles (WAKE_WAIT edges from pdn falling, one is gone).
+            // An armed preload loads here (integ_nxt too), so the bias settles at its codes.
             seq         <= S_WAKE;
             clr_q       <= 1'b1;
             cnt         <= 4'(WAKE_WAIT - 2);
-            // A search interrupted by standby stays due through a standby in the wake wait.
-            wake_search <= searching || (seq == S_WAKE && wake_search);
+            if (pre_arm) band_n <= pre_band;
+            // A search interrupted by standby stays due through a standby in the wake wait; so
+            // does gear 4 of a preloaded wake, or of a preloaded start's bias wait interrupted by
+            // standby. A preload taken here stands for any search due.
+            wake_search <= !pre_arm && ((searching && !(seq == S_SETTLE && pre_entry))
+                                        || (seq == S_WAKE && wake_search));
+            pre_entry   <= pre_arm || ((seq == S_SETTLE || seq == S_WAKE) && pre_entry);
             lock_q      <= 1'b0;
             lol_q       <= 1'b0;
             slip_run    <= 2'd0;
         end else if (search_go) begin
+            // A band search from the start band, or with the preload armed a preloaded start: the
+            // same bias wait at the preload's codes (integ_nxt), then tracking at gear 4.
             seq        <= S_SETTLE;
             clr_q      <= 1'b0;
             cnt        <= 4'(SETTLE_CYC - 1);
-            band_n     <= start_band;
-            integ      <= 12'h000;
+            band_n     <= pre_arm ? pre_band : start_band;
+            pre_entry  <= pre_arm;
             gear       <= 4'd8;
             {n16, s16, n32, s32} <= '0;
             lock_q     <= 1'b0;
@@ -378,16 +460,22 @@ module mdll_ctrl #(
 
             case (seq)
                 S_SETTLE: begin
-                    if (cnt == 4'd0) begin
+                    if (cnt == 4'd0 && pre_entry) begin
+                        // Preloaded start: tracking at gear 4 from the preload's codes.
+                        seq       <= S_TRACK;
+                        gear      <= 4'd4;
+                        {n16, s16, n32, s32} <= '0;
+                        hop_cnt   <= 1'b0;
+                        pre_entry <= 1'b0;
+                    end else if (cnt == 4'd0) begin
                         seq <= S_VOTE;
                         cnt <= 4'd0;
                     end else cnt <= cnt - 4'd1;
                 end
                 S_VOTE: begin
-                    if (vote_late || (vote_end && band_n == 4'd0)) begin
+                    if (vote_track) begin
                         // Lock lies in this band: fine search from mid-code at gear 8.
                         seq     <= S_TRACK;
-                        integ   <= 12'h800;
                         gear    <= 4'd8;
                         {n16, s16, n32, s32} <= '0;
                         hop_cnt <= 1'b0;
@@ -399,30 +487,27 @@ module mdll_ctrl #(
                 end
                 S_WAKE: begin
                     if (cnt == 4'd0) begin
-                        // Wake ends in tracking (a search would have been search_go above).
-                        seq      <= S_TRACK;
-                        clr_q    <= 1'b0;
-                        gear     <= 4'd8;
+                        // Wake ends in tracking (a search would have been search_go above), at
+                        // gear 4 after a preload, else at gear 8.
+                        seq       <= S_TRACK;
+                        clr_q     <= 1'b0;
+                        gear      <= pre_entry ? 4'd4 : 4'd8;
                         {n16, s16, n32, s32} <= '0;
-                        hop_cnt  <= 1'b0;
-                        wake_win <= 1'b1;
+                        hop_cnt   <= 1'b0;
+                        wake_win  <= 1'b1;
+                        pre_entry <= 1'b0;
                     end else cnt <= cnt - 4'd1;
                 end
                 S_TRACK: begin
                     if (tdec) begin
-                        // Integrator and band hops.
+                        // Band hops (the integrator's step and recentring are in integ_nxt).
                         if (hop_up) begin
                             band_n  <= band_n + 4'd1;
-                            integ   <= integ - 12'hC00;
                             hop_cnt <= 1'b0;
                         end else if (hop_dn) begin
                             band_n  <= band_n - 4'd1;
-                            integ   <= integ + 12'hC00;
                             hop_cnt <= 1'b0;
-                        end else begin
-                            integ   <= (sum < 0) ? 12'h000 : (sum > 14'sd4095) ? 12'hFFF : sum[11:0];
-                            hop_cnt <= push_out;
-                        end
+                        end else hop_cnt <= push_out;
                         // Gear window: restart at its end and at loss of lock.
                         if (end16 || lol_set) begin
                             n16 <= 4'd0;
@@ -470,12 +555,33 @@ module mdll_ctrl #(
         end
     end
 
-    // ---- First-order delta-sigma on integ[7:4] at the reference rate: acc += integ[7:4] and
-    // dith is the carry, so over 16 cycles of a steady input dith is 1 for integ[7:4] of them.
-    logic [3:0] acc;
+    // ---- Integrator, clear history, delta-sigma, the fine code and filt (clock REF gated by run).
+    // First-order delta-sigma on integ[7:4] at the reference rate: acc += integ[7:4] and dith is
+    // the carry, so over 16 cycles of a steady input dith is 1 for integ[7:4] of them. fine and
+    // filt are registers loaded with their next values (header: fine == min(integ[11:8] + dith,
+    // 15), filt == (TRACK and gear <= 2) after every edge). In TRACK the next gear is gear_trk.
+    logic [3:0] acc, acc_nxt;
+    logic       dith_nxt;
+    // dith, the delta-sigma bit that fine holds, is kept as a register for the benches (fine at 15
+    // hides it); nothing reads it, synthesis removes it.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic       dith;
+    /* verilator lint_on UNUSEDSIGNAL */
+    assign {dith_nxt, acc_nxt} = {1'b0, acc} + {1'b0, integ[7:4]};
     always_ff @(posedge gclk or negedge rst_n) begin
-        if (!rst_n) {dith, acc} <= 5'd0;
-        else        {dith, acc} <= {1'b0, acc} + {1'b0, integ[7:4]};
+        if (!rst_n) begin
+            integ <= 12'h000;
+            clr_h <= 2'b11;
+            {dith, acc} <= 5'd0;
+            fine  <= 4'd0;
+            filt  <= 1'b0;
+        end else begin
+            integ <= integ_nxt;
+            clr_h <= {clr_h[0], clr_q};
+            {dith, acc} <= {dith_nxt, acc_nxt};
+            fine  <= (integ_nxt[11:8] == 4'hF) ? 4'hF : integ_nxt[11:8] + {3'd0, dith_nxt};
+            filt  <= !wake_req && !search_go && seq == S_TRACK && gear_trk <= 4'd2;
+        end
     end
 
     // ---- PRNG: 8-bit maximal LFSR, x^8 + x^6 + x^5 + x^4 + 1 (Fibonacci form, period 255).

@@ -24,33 +24,43 @@ module tb_mdll_ctrl;
     localparam logic [7:0] SEED  = 8'h5A;
     localparam int         MAX_CYCLES = 60000;
     localparam logic [2:0] A_CTRL = 3'd0, A_START = 3'd1, A_STATUS = 3'd2, A_BAND = 3'd3,
-                           A_FINE = 3'd4, A_INTEG = 3'd5, A_GEAR = 3'd6;
+                           A_FINE = 3'd4, A_INTEG = 3'd5, A_GEAR = 3'd6, A_PRE = 3'd7;
     localparam logic [2:0] S_START = 3'd0, S_SETTLE = 3'd1, S_VOTE = 3'd2, S_TRACK = 3'd3,
                            S_WAKE = 3'd4, S_STBY = 3'd5;
 
     logic clk = 1'b0, rst_n = 1'b1, early = 1'b0, slip = 1'b0, we = 1'b0;
     logic [2:0]  addr = 3'd0;
-    logic [3:0]  wdata = 4'd0;
+    logic [11:0] wdata = 12'd0;
     logic [11:0] rdata;
 
     logic [14:0] band;
     logic [3:0]  fine, gear;
-    logic        dith, clr, pdn, lock, lol;
+    logic        filt, clr, pdn, lock, lol;
     logic [2:0]  state;
     logic [9:0]  sel_nxt;
     logic [11:0] integ;
 
     mdll_ctrl #(.SEED(SEED)) dut (
         .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
-        .band, .fine, .dith, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
+        .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
     );
 
     // A second instance only for a zero seed.
     logic [9:0] sel_z;
     mdll_ctrl #(.SEED(8'h00)) dut_z (
-        .clk, .rst_n, .early, .slip, .we(1'b0), .addr(3'd0), .wdata(4'd0), .rdata(),
-        .band(), .fine(), .dith(), .sel_nxt(sel_z), .clr(), .pdn(), .lock(), .lol(), .state(),
+        .clk, .rst_n, .early, .slip, .we(1'b0), .addr(3'd0), .wdata(12'd0), .rdata(),
+        .band(), .fine(), .filt(), .sel_nxt(sel_z), .clr(), .pdn(), .lock(), .lol(), .state(),
         .gear(), .integ()
+    );
+
+    // A third instance with a one-cycle bias wait, only for the start-up's clear history (DR-28):
+    // its first vote falls on the second edge after the start-up clear.
+    logic [2:0]  state_s1;
+    logic [11:0] integ_s1;
+    mdll_ctrl #(.SEED(SEED), .SETTLE_CYC(1)) dut_s1 (
+        .clk, .rst_n, .early, .slip, .we(1'b0), .addr(3'd0), .wdata(12'd0), .rdata(),
+        .band(), .fine(), .filt(), .sel_nxt(), .clr(), .pdn(), .lock(), .lol(), .state(state_s1),
+        .gear(), .integ(integ_s1)
     );
 
     // REF; clk_run = 0 stops it (low) for the disappearing-reference case.
@@ -59,6 +69,9 @@ module tb_mdll_ctrl;
 
     // ---- Bookkeeping.
     int passed = 0, failed = 0, cycles = 0;
+    // Every cycle: fine == min(integ[11:8] + dith, 15) and filt == (TRACK and gear <= 2), the
+    // registers' invariants (header); counted here, checked at the end.
+    int inv_fine_bad = 0, inv_filt_bad = 0;
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -91,6 +104,8 @@ module tb_mdll_ctrl;
         #1;
         cycles++;
         if (cycles > MAX_CYCLES) $fatal(1, "bench ran past %0d cycles", MAX_CYCLES);
+        if (fine != ((integ[11:8] == 4'hF) ? 4'hF : integ[11:8] + 4'(dut.dith))) inv_fine_bad++;
+        if (filt != (dut.seq == S_TRACK && gear <= 4'd2)) inv_filt_bad++;
     endtask
 
     task automatic run(input string pat);
@@ -104,14 +119,14 @@ module tb_mdll_ctrl;
     endtask
 
     // A register write at the next REF edge, with one decision for that cycle.
-    task automatic wr(input logic [2:0] a, input logic [3:0] d, input string dec = "E");
+    task automatic wr(input logic [2:0] a, input logic [11:0] d, input string dec = "E");
         we = 1'b1;
         addr = a;
         wdata = d;
         run(dec);
         we = 1'b0;
         addr = A_STATUS;
-        wdata = 4'd0;
+        wdata = 12'd0;
     endtask
 
     // Combinational reads (no clock): rdt(a) reads one address into rv, rdall() every address
@@ -219,7 +234,7 @@ module tb_mdll_ctrl;
         check(integ == 12'h000 && fine == 4'h0, "integ resets to 0 (F = 0, the band search's start)");
         check(band == 15'h7FFF, "band resets to 15 (all units on)");
         check(gear == 4'd8, "gear resets to 8");
-        check(!lock && !lol && !dith && !pdn, "lock, lol, dith and pdn reset to 0");
+        check(!lock && !lol && !dut.dith && !filt && !pdn, "lock, lol, dith, filt and pdn reset to 0");
         check(state == S_START, "state resets to START");
         check(sel_nxt == 10'(1) << k_of(SEED), "sel_nxt holds the seed's one-hot in reset");
         check(sel_z == 10'(1) << k_of(8'h01), "SEED = 0 is replaced by 1");
@@ -233,7 +248,7 @@ module tb_mdll_ctrl;
         check(r[A_BAND] == 12'd15 && r[A_FINE] == 12'd0 && r[A_INTEG] == 12'd0 && r[A_GEAR] == 12'd8,
               "readback of band, fine, integ and gear in reset");
         rdall();
-        check(r[7] == 12'd0, "an unknown address reads 0");
+        check(r[A_PRE] == 12'h00F, "PRE resets to preload band 15, not armed");
         run("LL");                                    // REF edges in reset
         check(clr && integ == 12'h000 && state == S_START, "reset holds through REF edges");
         rst_n = 1'b1;
@@ -413,8 +428,10 @@ module tb_mdll_ctrl;
         run(rep("L", 8));
         check(integ == 12'hFFF && fine == 4'hF && bandn() == 15, "band 15: the integrator stays at 0xFFF, no hop");
         ones = 0;
-        for (int i = 0; i < 16; i++) begin run("L"); ones += dith; end
+        ok = 1'b1;
+        for (int i = 0; i < 16; i++) begin run("L"); ones += dut.dith; if (fine != 4'hF) ok = 1'b0; end
         check(ones == 15, $sformatf("delta-sigma duty at integ[7:4] = 15: %0d/16", ones));
+        check(ok, "fine = min(15 + dith, 15) holds at 15 at the top rail (DR-30)");
         run(rep("E", 15));
         check(integ == 12'h0FF, "fifteen earlies from 0xFFF: 0x0FF");
         run("E");
@@ -435,7 +452,7 @@ module tb_mdll_ctrl;
         run(rep("E", 12));
         check(integ == 12'h000 && fine == 4'h0 && bandn() == 0, "band 0: the integrator stays at 0x000, no hop");
         ones = 0;
-        for (int i = 0; i < 16; i++) begin run("E"); ones += dith; end
+        for (int i = 0; i < 16; i++) begin run("E"); ones += dut.dith; end
         check(ones == 0, $sformatf("delta-sigma duty at integ[7:4] = 0: %0d/16", ones));
         // A forced hop at gear 0 (DR-24): locked just above F = 0 of band 9, a drift of 0.1 LSB
         // walks the integrator to the rail at gear 0; the hop keeps the gear and the lock flag.
@@ -470,12 +487,17 @@ module tb_mdll_ctrl;
         check(gear == 4'd0 && integ == 12'h9A0, "set-up: gear 0 at integ 0x9A0");
         run(rep("LE", 8));                            // integ alternates 0x9A1 / 0x9A0
         ones = 0;
-        for (int i = 0; i < 8; i++) begin
-            run("L"); ones += dith;
-            run("E"); ones += dith;
+        m = 0;
+        ok = 1'b1;
+        for (int i = 0; i < 16; i++) begin
+            run((i % 2) ? "E" : "L");
+            ones += dut.dith;
+            if (fine == 4'd10) m++;
+            if (fine != 4'd9 + 4'(dut.dith)) ok = 1'b0;
         end
         check(integ[7:4] == 4'hA, "set-up: integ[7:4] held at 10");
         check(ones == 10, $sformatf("delta-sigma duty at integ[7:4] = 10: %0d/16", ones));
+        check(ok && m == 10, $sformatf("the dither joins the binary code: fine is 10 in %0d of 16 cycles, 9 in the rest (DR-30)", m));
 
         // ==== PRNG: period 255, never zero; quantiser near-uniform; sel_nxt one-hot.
         reset_and_start();
@@ -584,6 +606,8 @@ module tb_mdll_ctrl;
         run("S");
         check(clr == 1'b0, "watchdog clr lasts one cycle");
         check(sel_nxt == s0, "sel_nxt frozen while slip stays 1");
+        run("SS");
+        check(clr == 1'b0 && dut.slip_run == 2'd0, "the two slips after the watchdog's clear are not counted in a row (DR-28)");
         run("SSS");
         check(clr == 1'b0, "slip run restarts after the watchdog: no clr after three more");
         run("S");
@@ -614,9 +638,13 @@ module tb_mdll_ctrl;
         rdall();
         check(!(r[A_STATUS] >> 5 & 1), "a STATUS write clears werr");
         i0 = integ;
-        wr(A_INTEG, 4'hF);
+        wr(A_FINE, 12'hF);
         rdall();
-        check((r[A_STATUS] >> 5 & 1) && integ == i0, "a write to the read-only INTEG sets werr, changes nothing");
+        check((r[A_STATUS] >> 5 & 1) && integ == i0, "a write to the read-only FINE sets werr, changes nothing");
+        wr(A_STATUS, 4'd0);
+        wr(A_GEAR, 12'hF);
+        rdall();
+        check((r[A_STATUS] >> 5 & 1) && gear == 4'd8, "a write to the read-only GEAR sets werr, changes nothing");
         wr(A_STATUS, 4'd0);
         wr(A_CTRL, 4'b0011);
         rdall();
@@ -636,14 +664,15 @@ module tb_mdll_ctrl;
         check(pdn && clr && state == S_STBY && !lock, "standby: pdn = 1 at the write's edge, clr, state STBY, lock reads 0");
         rdt(A_STATUS);
         check(rv[4:2] == S_STBY, "STATUS reads state STBY");
-        i0 = integ; g0 = gear; b0 = bandn(); l0 = dut.lfsr; s0 = sel_nxt; d0 = dith; a0 = dut.acc;
+        i0 = integ; g0 = gear; b0 = bandn(); l0 = dut.lfsr; s0 = sel_nxt; d0 = dut.dith; a0 = dut.acc;
+        check(filt && gear <= 4'd2, "set-up: locked (gear 0 or 2) with filt = 1");
         ok = 1'b1;
         for (int i = 0; i < 50; i++) begin
             run((i % 3) ? "L" : "S");
             if (integ != i0 || gear != g0 || bandn() != b0 || dut.lfsr != l0 || sel_nxt != s0
-                || dith != d0 || dut.acc != a0 || !pdn) ok = 1'b0;
+                || dut.dith != d0 || dut.acc != a0 || !pdn || !filt) ok = 1'b0;
         end
-        check(ok, "50 cycles of standby: band, integ, gear, delta-sigma, LFSR and sel_nxt kept");
+        check(ok, "50 cycles of standby: band, integ, gear, delta-sigma, LFSR, sel_nxt and filt kept");
         rdall();
         check(r[A_INTEG] == i0 && r[A_BAND] == b0 && r[A_GEAR] == g0, "the register block reads the kept codes in standby");
         wr(A_START, 4'd12);
@@ -789,6 +818,228 @@ module tb_mdll_ctrl;
                      k == 0 ? 4 : 12, n, ncyc);
             plant(40, 1'b0);
         end
+
+
+        // ==== DR-28: the decisions of the two REF edges after any clear are ignored (no integrator
+        // step, no window count, no vote count, no slip-in-a-row count); the third counts.
+        // Reset's start-up: clr falls at edge 3 (the search starts), so edges 4 and 5 carry no
+        // decision. The bias wait ignores decisions anyway: the instance with a one-cycle bias wait
+        // votes from edge 5, where a late must not end its vote.
+        rst_n = 1'b0;
+        #1;
+        rst_n = 1'b1;
+        run("LLL");                                   // edges 1 to 3
+        check(!clr && state == S_SETTLE && !dut.decide && !dut_s1.decide,
+              "start-up: clr falls at edge 3; the decision at edge 4 is ignored");
+        run("L");                                     // edge 4: dut_s1's bias wait ends
+        check(state_s1 == S_VOTE && !dut_s1.decide && !dut.decide,
+              "start-up: the decision at edge 5 is ignored (dut_s1 votes from here)");
+        run("L");                                     // edge 5: a late, ignored
+        check(state_s1 == S_VOTE && integ_s1 == 12'h000 && dut_s1.cnt == 4'd0,
+              "start-up: a late on the second edge after the clear ends no vote and counts no vote");
+        check(dut.decide && dut_s1.decide, "start-up: the decision at edge 6 counts");
+        run("L");                                     // edge 6: a late, counted
+        check(state_s1 == S_TRACK && integ_s1 == 12'h800,
+              "start-up: a late on the third edge after the clear ends the vote (fine search)");
+        // The watchdog: locked-in tracking at gear 8; four slips (the fourth counts as late), the
+        // clear cycle, two ignored edges, then the integrator moves again.
+        reset_and_start();
+        run("LE");
+        wr(A_STATUS, 12'd0);                          // slip count cleared (that edge decides E)
+        run("SSS");
+        i0 = integ;
+        n = dut.n16;
+        run("S");
+        check(clr && integ == i0 + 12'h100 && dut.n16 == 4'(n + 1), "set-up: the fourth slip counts as late and starts the watchdog clr");
+        i0 = integ;
+        n = dut.n16;
+        m = dut.n32;
+        run("L");
+        check(!clr && integ == i0 && dut.n16 == 4'(n), "watchdog: the clr cycle's edge carries no decision");
+        run("L");
+        check(integ == i0 && dut.n16 == 4'(n) && dut.n32 == 5'(m), "watchdog: the first edge after the clear is ignored (no step, no window count)");
+        run("S");
+        check(integ == i0 && dut.n16 == 4'(n) && dut.n32 == 5'(m) && dut.slip_run == 2'd0,
+              "watchdog: the second edge after the clear is ignored (a slip there neither steps nor counts in a row)");
+        rdt(A_STATUS);
+        check(rv[11:6] == 6'd4, $sformatf("watchdog: a slip on an ignored edge is not in the status slip count (read %0d, 4)", rv[11:6]));
+        run("L");
+        check(integ == i0 + 12'h100 && dut.n16 == 4'(n + 1), "watchdog: the third edge after the clear steps the integrator and counts in the window");
+        // The wake: locked, standby, wake; the wake wait's clear ends, two edges are ignored.
+        to_lock();
+        wr(A_CTRL, 12'b0011);
+        run("LLL");
+        wr(A_CTRL, 12'b0001);
+        n = 0;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(state == S_TRACK && gear == 4'd8 && !filt, "set-up: tracking at gear 8 after the wake wait");
+        i0 = integ;
+        run("L");
+        check(integ == i0 && dut.n16 == 4'd0 && dut.n32 == 5'd0, "wake: the first edge after the clear is ignored");
+        run("L");
+        check(integ == i0 && dut.n16 == 4'd0 && dut.n32 == 5'd0, "wake: the second edge after the clear is ignored");
+        run("L");
+        check(integ == i0 + 12'h100 && dut.n16 == 4'd1 && dut.n32 == 5'd1, "wake: the third edge after the clear steps the integrator and counts");
+
+        // ==== filt: the fine DAC's low-pass in circuit in TRACK at gears 0 and 2 only, switched at
+        // the edge that changes the gear (DR-30).
+        reset_release();
+        check(!filt, "filt = 0 in the band search (bias wait)");
+        run(rep("L", 6));
+        check(state == S_VOTE && !filt, "filt = 0 in the vote");
+        run("L");
+        check(state == S_TRACK && gear == 4'd8 && !filt, "filt = 0 at gear 8");
+        run(BAL16);
+        check(gear == 4'd6 && !filt, "filt = 0 at gear 6");
+        run(BAL16.substr(0, 14));
+        check(gear == 4'd6 && !filt, "set-up: gear 6, one decision before its window ends");
+        run("E");
+        check(gear == 4'd4 && !filt, "filt = 0 at gear 4");
+        run(BAL16);
+        check(gear == 4'd2 && filt, "filt = 1 from the edge that steps the gear to 2");
+        run(BAL16);
+        check(gear == 4'd0 && filt, "filt = 1 at gear 0");
+        run(rep("L", 16));
+        check(gear == 4'd2 && filt, "a one-sided window at gear 0: gear 2, filt stays 1");
+        run(rep("L", 16));
+        check(gear == 4'd4 && !filt, "a one-sided window at gear 2: gear 4, filt = 0 from that edge");
+        to_lock();
+        check(filt, "set-up: locked at gear 0, filt = 1");
+        wr(A_CTRL, 12'b0000, "L");
+        run("L");
+        check(gear == 4'd4 && !filt, "a scramble_en change at gear 0: gear 4, filt = 0");
+        wr(A_CTRL, 12'b0001, "L");
+        to_lock();
+        wr(A_CTRL, 12'b0011);
+        check(pdn && filt, "standby: filt keeps its value (1)");
+        run("LLL");
+        wr(A_CTRL, 12'b0001);
+        check(filt && state == S_WAKE, "the wake write's edge: filt still 1 (the logic takes the wake at the next edge)");
+        run("L");
+        check(!filt && clr, "the wake taken: filt = 0 in the wake wait");
+        to_lock();
+        wr(A_CTRL, 12'b0101);
+        run("E");
+        check(state == S_SETTLE && !filt, "a restart: filt = 0 from the edge that starts the search");
+
+        // ==== Preload: addr 5 the integrator, addr 3 the band (arms it), addr 7 reads it back.
+        // At reset's start-up: written in the two start-up cycles, taken at edge 3.
+        rst_n = 1'b0;
+        #1;
+        rst_n = 1'b1;
+        wr(A_INTEG, 12'h5A3, "L");                    // edge 1
+        rdall();
+        check(r[A_PRE] == 12'h00F && r[A_INTEG] == 12'h000,
+              "preload integrator written: PRE reads band 15, not armed; INTEG reads the live integrator");
+        wr(A_BAND, 12'd6, "L");                       // edge 2
+        rdall();
+        check(r[A_PRE] == 12'h016 && r[A_BAND] == 12'd15 && !(r[A_STATUS] >> 5 & 1),
+              "preload band 6 written: PRE reads it armed, BAND reads the live band 15, no werr");
+        run("L");                                     // edge 3
+        rdall();
+        check(state == S_SETTLE && bandn() == 6 && integ == 12'h5A3 && !clr,
+              "start-up takes the preload: band 6, integ 0x5A3, the bias wait");
+        check(r[A_PRE] == 12'h006 && r[A_BAND] == 12'd6 && r[A_INTEG] == 12'h5A3,
+              "the preload disarms when taken; BAND and INTEG read the live codes");
+        run(rep("L", 5));
+        check(state == S_SETTLE && integ == 12'h5A3, "preloaded start: no decisions in the bias wait");
+        run("L");
+        check(state == S_TRACK && gear == 4'd4 && integ == 12'h5A3 && bandn() == 6 && !dut.wake_win,
+              "preloaded start: tracking at gear 4 after SETTLE_CYC cycles, no vote, cold-start windows");
+        run(BAL16.substr(0, 14));
+        check(gear == 4'd4, "preloaded start: no gear step before the 16th decision");
+        run("E");
+        check(gear == 4'd2, "preloaded start: a balanced 16-decision window steps 4 -> 2");
+        run({BAL16, BAL16, BAL16});
+        check(lock && bandn() == 6, "preloaded start: locked");
+        run(rep("L", 32));
+        check(lol, "set-up: loss of lock");
+        n = 0;
+        while (state != S_SETTLE && n < 100) begin run("L"); n++; end
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && !dut.pre_entry,
+              "a later lol restart (the preload disarmed): the band search from the start band");
+        run(rep("L", 6));
+        check(state == S_VOTE, "and it votes after the bias wait (a full search)");
+        // At a restart: armed while locked (nothing moves), taken by the restart.
+        to_lock();
+        i0 = integ;
+        wr(A_INTEG, 12'h3C0, "L");                    // a late and an early: the integrator returns
+        wr(A_BAND, 12'd11, "E");
+        rdt(A_PRE);
+        check(lock && integ == i0 && bandn() == 15 && rv == 12'h01B, "preload armed while locked: nothing moves until a start");
+        wr(A_CTRL, 12'b0101);
+        run("E");
+        rdt(A_PRE);
+        check(state == S_SETTLE && bandn() == 11 && integ == 12'h3C0 && rv == 12'h00B,
+              "a restart takes the preload (band 11, integ 0x3C0) and disarms it");
+        run(rep("E", 6));
+        check(state == S_TRACK && gear == 4'd4 && integ == 12'h3C0, "restart with a preload: tracking at gear 4");
+        // Disarm: a BAND write with bit 4 set; the next restart searches from the start band.
+        wr(A_INTEG, 12'hABC);
+        wr(A_BAND, 12'd9);
+        wr(A_BAND, 12'h010);
+        rdt(A_PRE);
+        check(rv == 12'h009, "a BAND write with bit 4 disarms the preload (its band kept)");
+        wr(A_CTRL, 12'b0101);
+        run("E");
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000, "disarmed: the restart searches from the start band");
+        // At a wake: written in standby, loaded at the edge that takes the wake.
+        to_lock();
+        wr(A_CTRL, 12'b0011);
+        i0 = integ;
+        run("LLL");
+        wr(A_INTEG, 12'h456);
+        wr(A_BAND, 12'd9);
+        rdt(A_PRE);
+        check(pdn && integ == i0 && bandn() == 15 && rv == 12'h019, "preload written in standby: armed, codes kept");
+        wr(A_CTRL, 12'b0001);
+        check(integ == i0 && bandn() == 15, "the wake write's edge: the codes not yet loaded");
+        run("L");
+        rdt(A_PRE);
+        check(state == S_WAKE && clr && bandn() == 9 && integ == 12'h456 && rv == 12'h009,
+              "the edge that takes the wake loads the preload (band 9, integ 0x456) and disarms it");
+        n = 1;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(n == 6 && state == S_TRACK && gear == 4'd4 && dut.wake_win && integ == 12'h456,
+              $sformatf("preloaded wake: the wake wait (%0d cycles from pdn falling), then tracking at gear 4 with the wake windows", n));
+        run("LL");                                    // the two edges after the clear (DR-28)
+        check(integ == 12'h456, "preloaded wake: the two edges after the clear are ignored");
+        run("LELE");
+        check(gear == 4'd2 && filt, "preloaded wake: a balanced 4-decision wake window steps 4 -> 2");
+        // A restart written in standby with a preload armed: the wake takes the preload in place of
+        // the search.
+        wr(A_CTRL, 12'b0011);
+        wr(A_INTEG, 12'h700);
+        wr(A_BAND, 12'd8);
+        wr(A_CTRL, 12'b0101);
+        run("L");
+        rdall();
+        check(state == S_WAKE && bandn() == 8 && integ == 12'h700 && r[A_CTRL] == 12'h001,
+              "restart in standby with a preload: the wake takes it, the restart is served by it");
+        n = 1;
+        while (clr && n < 20) begin run("L"); n++; end
+        check(n == 6 && state == S_TRACK && gear == 4'd4 && bandn() == 8 && integ == 12'h700,
+              "and tracks at gear 4 after the wake wait (no band search)");
+        wr(A_PRE, 12'd0);
+        rdt(A_STATUS);
+        check(rv[5], "a write to PRE sets werr");
+        wr(A_STATUS, 12'd0);
+        // Closed loop: a preload near the lock point of band 8 (stored codes) locks fast.
+        istar = 24.0 + 12.0 * 8 + 6.5;
+        rst_n = 1'b0;
+        #1;
+        rst_n = 1'b1;
+        wr(A_INTEG, 12'h640, "L");
+        wr(A_BAND, 12'd8, "L");
+        run("L");
+        plant(600, 1'b1);
+        check(lock && bandn() == 8, "preloaded start near the lock point: locked in band 8");
+        check(ncyc + 3 <= 120, $sformatf("preloaded start: lock %0d cycles from reset release (at most 120)", ncyc + 3));
+        $display("note: preloaded start (band 8, integ 0x640, lock at F = 6.5): lock %0d cycles from reset release", ncyc + 3);
+
+        // ==== The registers' invariants, every cycle of the bench.
+        check(inv_fine_bad == 0, $sformatf("fine == min(integ[11:8] + dith, 15) after every edge (%0d of %0d cycles differ)", inv_fine_bad, cycles));
+        check(inv_filt_bad == 0, $sformatf("filt == (TRACK and gear <= 2) after every edge (%0d of %0d cycles differ)", inv_filt_bad, cycles));
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
