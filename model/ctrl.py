@@ -8,24 +8,32 @@ compares every output of this class with the RTL's, cycle by cycle, under Icarus
 
 The names and the order of the code follow the RTL's:
   register block  on REF, never gated: scramble_en, standby (pdn), the start band, the restart,
-                  scramble and wake requests, werr and the slip count
+                  scramble and wake requests, werr and the slip count, the preload (band,
+                  integrator, armed)
   loop logic      on REF gated by run = not pdn (pdn as it was before the edge): sequencer, band
-                  search, integrator with gears, band hops, lock and lol by window sums, restarts
-                  (lol for LOL_RESTART cycles, NOLOCK_CYC cycles without lock), watchdog clr,
-                  wake windows, first-order delta-sigma, the 8-bit LFSR and its one-hot select
+                  search, preloaded starts, integrator with gears, band hops, lock and lol by
+                  window sums, restarts (lol for LOL_RESTART cycles, NOLOCK_CYC cycles without
+                  lock), watchdog clr, the clear history (the two edges after a clear decide
+                  nothing, DR-28), wake windows, first-order delta-sigma, the 8-bit LFSR and its
+                  one-hot select
 Every value read in one edge is the value before that edge (the RTL's non-blocking assignments);
 where the RTL assigns one register twice in an edge, the later assignment wins here too.
 
-Outputs after `step`: band (number 0..15; `band_therm` is the RTL's 15-bit thermometer port), fine,
-dith, k and sel_nxt (the one-hot 1 << k), clr, pdn, lock, lol, state, gear, integ; `rdata(addr)` is
-the register port's read data for an address. lock and lol are the registers lock_q and lol_q masked
+Outputs after `step`: band (number 0..15; `band_therm` is the RTL's 15-bit thermometer port), fine
+(the DAC code, dither included: min(integ[11:8] + dith, 15), DR-30), filt (1: the fine DAC's
+low-pass in circuit, in TRACK at gear 0 or 2), k and sel_nxt (the one-hot 1 << k), clr, pdn, lock,
+lol, state, gear, integ; `rdata(addr)` is the register port's read data for an address. The RTL
+holds fine and filt in registers loaded with their next values; here they are computed from the
+registers after the edge, which is the same value. dith, the delta-sigma bit, is internal (model
+code that needs the bit alone may read it). lock and lol are the registers lock_q and lol_q masked
 in standby and in the cycle after a wake write, where state reads WAKE. Parameters are the RTL's,
-lower case, with the same defaults; a zero seed is replaced by 1 as in the RTL.
+lower case, with the same defaults; a zero seed is replaced by 1 as in the RTL. Write data is
+12 bits (0..4095).
 """
 
 # Sequencer states (STATUS[4:2]; 5 = standby) and register addresses.
 S_START, S_SETTLE, S_VOTE, S_TRACK, S_WAKE, S_STBY = range(6)
-A_CTRL, A_START, A_STATUS, A_BAND, A_FINE, A_INTEG, A_GEAR = range(7)
+A_CTRL, A_START, A_STATUS, A_BAND, A_FINE, A_INTEG, A_GEAR, A_PRE = range(8)
 
 # 10-level quantiser k = (lfsr * 10) >> 8, and the LFSR x^8 + x^6 + x^5 + x^4 + 1 (Fibonacci:
 # shift left, new bit 0 = lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]), both as tables of the 8-bit state.
@@ -73,11 +81,16 @@ class Ctrl:
         self.wake_req = 0
         self.werr = 0
         self.slip_cnt = 0
+        self.pre_band = 15
+        self.pre_integ = 0x800
+        self.pre_arm = 0
         # Loop logic.
         self.seq = S_START
         self.start_cnt = 0
         self.slip_run = 0
         self.clr_q = 1
+        self.clr_h1 = 1                  # clr_q of the edge before (clr_h[0])
+        self.clr_h2 = 1                  # and of the one before that (clr_h[1])
         self.cnt = 0
         self.band = 15                   # band_n
         self.integ = 0
@@ -93,6 +106,8 @@ class Ctrl:
         self.hop_cnt = 0
         self.wake_win = 0
         self.wake_search = 0
+        self.pre_entry = 0
+        self.pre_take = 0
         self.dith = 0
         self.acc = 0
         self.lfsr = self.seed_nz
@@ -103,7 +118,8 @@ class Ctrl:
         """The RTL's combinational outputs from the registers."""
         # stopped: standby, or the wake written and not yet taken by the loop logic.
         stopped = self.pdn | self.wake_req
-        self.fine = self.integ >> 8
+        self.fine = min((self.integ >> 8) + self.dith, 15)
+        self.filt = 1 if (self.seq == S_TRACK and self.gear <= 2) else 0
         self.sel_nxt = 1 << self.k
         self.clr = self.clr_q | stopped
         self.lock = self.lock_q & (stopped ^ 1)
@@ -132,8 +148,8 @@ class Ctrl:
             return self.integ
         if addr == A_GEAR:
             return self.gear
-        if 0 <= addr <= 7:
-            return 0
+        if addr == A_PRE:
+            return (self.pre_arm << 4) | self.pre_band
         raise ValueError(f"addr = {addr!r}: must be 0..7")
 
     # ---- One REF rising edge -----------------------------------------------------------------
@@ -143,8 +159,8 @@ class Ctrl:
         if not rst_n:
             self.reset()
             return
-        if we and not (0 <= addr <= 7 and 0 <= wdata <= 15):
-            raise ValueError(f"write of {wdata!r} to {addr!r}: addr 0..7, wdata 0..15")
+        if we and not (0 <= addr <= 7 and 0 <= wdata <= 4095):
+            raise ValueError(f"write of {wdata!r} to {addr!r}: addr 0..7, wdata 0..4095")
         early = 1 if early else 0
         slip = 1 if slip else 0
         # Values before the edge.
@@ -152,10 +168,13 @@ class Ctrl:
         rst_req, scr_req, wake_req = self.rst_req, self.scr_req, self.wake_req
         band, integ, gear, lock_q, lol = self.band, self.integ, self.gear, self.lock_q, self.lol_q
         wake_win, start_band, scramble_en = self.wake_win, self.start_band, self.scramble_en
+        pre_arm, pre_band, pre_integ = self.pre_arm, self.pre_band, self.pre_integ
+        pre_entry = self.pre_entry
 
         run = not pdn
         searching = seq <= S_VOTE                          # START, SETTLE or VOTE
-        decide = not clr_q                                 # a cycle with clr carries no decision
+        # A cycle with clr carries no decision, nor do the two after it (DR-28).
+        decide = not (clr_q or self.clr_h1 or self.clr_h2)
         late = slip or not early                           # slip counts as late, wins over early
 
         # ---- Loop logic, combinational (windows, integrator, events).
@@ -192,12 +211,21 @@ class Ctrl:
                                       or lol_expire or nolock_expire
                                       or (wake_end and (self.wake_search or rst_req)))
 
+        # The loop logic takes a start (a search or a wake) at this edge with the preload armed
+        # (kept as an attribute for the trace test's coverage).
+        pre_take = run and pre_arm and (search_go or wake_req)
+        self.pre_take = 1 if pre_take else 0
+
         # ---- Register block (clock REF, never gated).
         if run:
             if search_go:
                 self.rst_req = 0
+            if pre_take and wake_req:
+                self.rst_req = 0                           # served by the preloaded wake
             self.scr_req = 0
             self.wake_req = 0
+            if pre_take:
+                self.pre_arm = 0
             if decide and slip and self.slip_cnt != 63:
                 self.slip_cnt += 1
         if we:
@@ -223,27 +251,45 @@ class Ctrl:
             elif addr == A_STATUS:
                 self.werr = 0
                 self.slip_cnt = 1 if (run and decide and slip) else 0
+            elif addr == A_BAND:
+                if wdata & 16:
+                    self.pre_arm = 0                       # disarm, the preload band kept
+                else:
+                    self.pre_band = wdata & 15
+                    self.pre_arm = 1
+            elif addr == A_INTEG:
+                self.pre_integ = wdata
             else:
                 self.werr = 1
 
         # ---- Loop logic (clock REF gated by run).
         if run:
             if wake_req:
-                # Wake: clr while the bias settles.
+                # Wake: clr while the bias settles; an armed preload loads here.
                 self.seq = S_WAKE
                 self.clr_q = 1
                 self.cnt = (self.wake_wait - 2) & 15
-                # A search interrupted by standby stays due through a standby in the wake wait.
-                self.wake_search = 1 if searching or (seq == S_WAKE and self.wake_search) else 0
+                if pre_arm:
+                    self.band = pre_band
+                    self.integ = pre_integ
+                # A search interrupted by standby stays due through a standby in the wake wait; so
+                # does gear 4 of a preloaded wake or of a preloaded start's bias wait. A preload
+                # taken here stands for any search due.
+                self.wake_search = 1 if not pre_arm and (
+                    (searching and not (seq == S_SETTLE and pre_entry))
+                    or (seq == S_WAKE and self.wake_search)) else 0
+                self.pre_entry = 1 if pre_arm or (seq in (S_SETTLE, S_WAKE) and pre_entry) else 0
                 self.lock_q = 0
                 self.lol_q = 0
                 self.slip_run = 0
             elif search_go:
+                # A band search from the start band, or with the preload armed a preloaded start.
                 self.seq = S_SETTLE
                 self.clr_q = 0
                 self.cnt = self.settle_cyc - 1
-                self.band = start_band
-                self.integ = 0
+                self.band = pre_band if pre_arm else start_band
+                self.integ = pre_integ if pre_arm else 0
+                self.pre_entry = pre_arm
                 self.gear = 8
                 self.n16 = self.s16 = self.n32 = self.s32 = 0
                 self.lock_q = 0
@@ -273,7 +319,14 @@ class Ctrl:
                     self.nolock_cnt = (self.nolock_cnt + 1) & 511
 
                 if seq == S_SETTLE:
-                    if cnt == 0:
+                    if cnt == 0 and pre_entry:
+                        # Preloaded start: tracking at gear 4 from the preload's codes.
+                        self.seq = S_TRACK
+                        self.gear = 4
+                        self.n16 = self.s16 = self.n32 = self.s32 = 0
+                        self.hop_cnt = 0
+                        self.pre_entry = 0
+                    elif cnt == 0:
                         self.seq = S_VOTE
                         self.cnt = 0
                     else:
@@ -296,13 +349,15 @@ class Ctrl:
                         self.cnt = (cnt + 1) & 15
                 elif seq == S_WAKE:
                     if cnt == 0:
-                        # Wake ends in tracking (a search would have been search_go above).
+                        # Wake ends in tracking (a search would have been search_go above), at
+                        # gear 4 after a preload, else at gear 8.
                         self.seq = S_TRACK
                         self.clr_q = 0
-                        self.gear = 8
+                        self.gear = 4 if pre_entry else 8
                         self.n16 = self.s16 = self.n32 = self.s32 = 0
                         self.hop_cnt = 0
                         self.wake_win = 1
+                        self.pre_entry = 0
                     else:
                         self.cnt = cnt - 1
                 elif seq == S_TRACK:
@@ -357,6 +412,10 @@ class Ctrl:
                         self.nolock_cnt = 0
                         self.n16 = self.s16 = self.n32 = self.s32 = 0
                     self.lol_cnt = (self.lol_cnt + 1) & 63 if lol else 0
+
+            # Clear history: clr_q of the two edges before (DR-28).
+            self.clr_h2 = self.clr_h1
+            self.clr_h1 = clr_q
 
             # First-order delta-sigma on integ[7:4]: dith is the carry of acc + integ[7:4].
             a = self.acc + ((integ >> 4) & 15)

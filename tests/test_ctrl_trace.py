@@ -27,11 +27,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import ctrl  # noqa: E402
 from model.ctrl import (S_START, S_SETTLE, S_VOTE, S_TRACK, S_WAKE, S_STBY,  # noqa: E402
-                        A_CTRL, A_START, A_STATUS)
+                        A_CTRL, A_START, A_STATUS, A_BAND, A_INTEG)
 
 TRACE_DIR = ROOT / "build" / "trace"
 RTL = ["rtl/mdll_cg.sv", "rtl/mdll_ctrl.sv", "tests/rtl/tb_trace.sv"]
-FIELDS = ("band", "fine", "dith", "sel_nxt", "clr", "pdn", "lock", "lol", "state", "gear", "integ",
+FIELDS = ("band", "fine", "filt", "sel_nxt", "clr", "pdn", "lock", "lol", "state", "gear", "integ",
           "rdata")
 RNG_SEED = 8126        # the stimulus' numpy seed
 
@@ -84,6 +84,22 @@ class Stim:
         else:
             self.write(A_START, sb, "L")
         self.run("LL")
+
+    def release_pre(self, band, integ, n=2):
+        """Reset for n cycles; the preload written in the two start-up cycles (the integrator, then
+        the band, which arms it); the preloaded start at the third edge."""
+        self.reset(n)
+        self.write(A_INTEG, integ, "L")
+        self.write(A_BAND, band, "L")
+        self.run("L")
+
+    def preload(self, band, integ, dec="E"):
+        """Arm a preload (two writes, each with decision dec, or the line model's with "P")."""
+        for a, d in ((A_INTEG, integ), (A_BAND, band)):
+            if dec == "P":
+                self.write(a, d, "L" if self.plant_late() else "E")
+            else:
+                self.write(a, d, dec)
 
     def plant_late(self):
         c = self.c
@@ -413,8 +429,82 @@ def build_stimulus(rng):
     s.reset(2)
     s.run("L" * 20)
 
+    # ---- Preload (the host's fast start): taken at reset's start-up, a restart, a wake, a lol and
+    # a no-lock restart; disarmed when taken; re-armed at the taking edge; cancelled.
+    s.istar = band_istar(8, 6.5)
+    s.release_pre(8, 0x640)
+    s.plant(300, stop_at_lock=True)
+    s.plant(20)
+    s.istar = band_istar(5, 3.0)          # the lock point moves: lol, a full search (disarmed)
+    s.plant(700)
+    s.preload(5, 0x300, "P")
+    s.write(A_CTRL, 0b0101, "L")          # a restart takes the preload
+    s.plant(300, stop_at_lock=True)
+    s.preload(5, 0x380, "P")
+    s.write(A_CTRL, 0b0101, "L")
+    s.write(A_BAND, 6, "L")               # at the taking edge: armed again for the next start
+    s.plant(100)
+    s.write(A_CTRL, 0b0101, "L")          # takes band 6 (0x380): lock lies in band 5 (a hop down)
+    s.plant(400, stop_at_lock=True)
+    s.preload(9, 0x100, "P")
+    s.write(A_BAND, 0x19, "L")            # cancelled (bit 4)
+    s.write(A_CTRL, 0b0101, "L")          # a full search
+    s.plant(400, stop_at_lock=True)
+    s.plant(20)
+    # At a wake (written in standby), with a drift.
+    s.write(A_CTRL, 0b0011)
+    s.run("L" * 10)
+    s.preload(5, 0x2A0)
+    s.istar += 1.0
+    s.write(A_CTRL, 0b0001)
+    s.plant(150, stop_at_lock=True)
+    s.plant(20)
+    # Standby in a preloaded wake's wait: the next wake still ends at gear 4.
+    s.write(A_CTRL, 0b0011)
+    s.preload(5, 0x2B0)
+    s.write(A_CTRL, 0b0001)
+    s.run("LL")
+    s.write(A_CTRL, 0b0011)
+    s.run("L" * 4)
+    s.write(A_CTRL, 0b0001)
+    s.plant(150, stop_at_lock=True)
+    s.plant(20)
+    # A restart written in standby with a preload armed: the wake takes it, no search.
+    s.write(A_CTRL, 0b0011)
+    s.preload(5, 0x2C0)
+    s.write(A_CTRL, 0b0101)
+    s.plant(150, stop_at_lock=True)
+    s.plant(20)
+    # A restart in a preloaded wake's wait: a search after the wait.
+    s.write(A_CTRL, 0b0011)
+    s.preload(5, 0x2C0)
+    s.write(A_CTRL, 0b0001)
+    s.run("LL")
+    s.write(A_CTRL, 0b0101)
+    s.plant(400, stop_at_lock=True)
+    s.plant(20)
+    # The lol restart takes a preload armed while locked.
+    s.preload(5, 0x2C0, "P")
+    s.run("L" * 32)
+    while not s.c.lol:
+        s.run("L")
+    s.run("L" * 64)
+    s.plant(300, stop_at_lock=True)
+    # The no-lock restart takes a preload written during the search; and standby at that edge
+    # (the logic stops in the preloaded start's bias wait: the wake then tracks at gear 4).
+    s.release()
+    s.preload(3, 0x100, "L")
+    s.run("L" * 509)
+    s.write(A_CTRL, 0b0011, "L")
+    s.run("L" * 5)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 60)
+    s.release()
+    s.preload(12, 0xF00, "L")
+    s.run("L" * 600)
+
     # ---- Random register traffic over a closed loop with noise and slips (writes at every
-    # address with random data, rare resets), at several lock points.
+    # address with random 12-bit data, rare resets), at several lock points.
     for band, f in ((8, 6.5), (3, 2.0), (14, 10.0)):
         s.istar = band_istar(band, f)
         s.release(15)
@@ -424,7 +514,7 @@ def build_stimulus(rng):
                 s.reset(int(rng.integers(1, 4)))
             elif r < 0.03:
                 a = int(rng.integers(8))
-                d = int(rng.integers(16))
+                d = int(rng.integers(4096))
                 if a == A_CTRL and rng.random() < 0.7:
                     d &= 0b1011 if rng.random() < 0.5 else 0b0111   # fewer standby or restarts
                 late = s.plant_late()
@@ -448,7 +538,10 @@ def coverage(rows, seed=0x5A):
         "wake_lock", "stby_refused", "stby_in_wake", "restart_locked", "restart_in_stby",
         "scr_toggle_track", "scr_toggle_stby", "start_write", "reset_in_track", "reset_in_stby",
         "reset_in_vote", "reset_in_wake", "scr_gear_dn", "scr_lol", "wake_search_kept",
-        "stby_at_wake_edge") + tuple(f"write_{a}" for a in range(8)), 0)
+        "stby_at_wake_edge", "ignored_track", "ignored_vote", "ignored_slip", "filt_rise",
+        "filt_fall", "filt_stby", "pre_start", "pre_restart", "pre_wake", "pre_lol", "pre_nolock",
+        "pre_wake_restart", "pre_rearm", "pre_cancel", "pre_track4", "pre_wake4",
+        "pre_stopped_settle", "pre_wake_kept") + tuple(f"write_{a}" for a in range(8)), 0)
     stby_len = 0
     for rst_n, early, slip, we, addr, wdata in rows:
         st, band, integ, pdn, lock, lol = c.state, c.band, c.integ, c.pdn, c.lock, c.lol
@@ -483,7 +576,43 @@ def coverage(rows, seed=0x5A):
             # The wake taken at this edge: from a wake wait whose search is due (standby in it).
             cov["wake_search_kept"] += bool(seq == S_WAKE and wake_search)
         stopped_search = rst_n and c.wake_req and seq in (S_START, S_SETTLE, S_VOTE)
+        pre_arm, rst_req, wake_req, filt = c.pre_arm, c.rst_req, c.wake_req, c.filt
+        pre_entry = c.pre_entry
+        # An edge whose decision the clear history ignores (DR-28: no clr in the cycle, one in
+        # the two before), in a running state that decides.
+        ignored = rst_n and not pdn and not wake_req and not clr_q and (c.clr_h1 or c.clr_h2)
+        if ignored:
+            cov["ignored_track"] += seq == S_TRACK
+            cov["ignored_vote"] += seq == S_VOTE
+            cov["ignored_slip"] += bool(slip and seq in (S_VOTE, S_TRACK))
+        if rst_n and we and addr == A_BAND and wdata & 16 and pre_arm:
+            cov["pre_cancel"] += 1
+        if rst_n and wake_req and seq == S_SETTLE and pre_entry:
+            cov["pre_stopped_settle"] += 1
+        if rst_n and wake_req and seq == S_WAKE and pre_entry:
+            cov["pre_wake_kept"] += 1
         c.step(rst_n, early, slip, we, addr, wdata)
+        if rst_n and c.pre_take:
+            if wake_req:
+                cov["pre_wake_restart" if rst_req else "pre_wake"] += 1
+            elif seq == S_START:
+                cov["pre_start"] += 1
+            elif rst_req:
+                cov["pre_restart"] += 1
+            elif lol:
+                cov["pre_lol"] += 1
+            else:
+                cov["pre_nolock"] += 1
+            cov["pre_rearm"] += bool(c.pre_arm)
+        if rst_n and seq == S_SETTLE and c.seq == S_TRACK and c.gear == 4:
+            cov["pre_track4"] += 1
+        if rst_n and seq == S_WAKE and c.seq == S_TRACK and c.gear == 4:
+            cov["pre_wake4"] += 1
+        if rst_n and seq == S_TRACK and c.seq == S_TRACK:
+            cov["filt_rise"] += bool(c.filt and not filt)
+            cov["filt_fall"] += bool(filt and not c.filt)
+        if rst_n and c.pdn and not pdn:
+            cov["filt_stby"] += bool(filt)
         cov["stby_at_wake_edge"] += bool(stopped_search and c.pdn)
         if not rst_n:
             stby_len = 0
@@ -533,7 +662,7 @@ def rtl_trace(rows, folder, seed=None):
     stim = folder / "stim.hex"
     out = folder / "trace.txt"
     vvp = folder / "tb_trace.vvp"
-    stim.write_text("".join(f"{(r << 3) | (e << 2) | (s << 1) | w:x}{a:x}{d:x}\n"
+    stim.write_text("".join(f"{(r << 3) | (e << 2) | (s << 1) | w:x}{a:x}{d:03x}\n"
                             for r, e, s, w, a, d in rows))
     cmd = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)]
     if seed is not None:
@@ -553,7 +682,7 @@ def rtl_trace(rows, folder, seed=None):
 
 def line_of(c, addr):
     """The bench's output line for the model's state and a read address."""
-    return (f"{c.band_therm:04x} {c.fine:x} {c.dith:x} {c.sel_nxt:03x} {c.clr:x} {c.pdn:x} "
+    return (f"{c.band_therm:04x} {c.fine:x} {c.filt:x} {c.sel_nxt:03x} {c.clr:x} {c.pdn:x} "
             f"{c.lock:x} {c.lol:x} {c.state:x} {c.gear:x} {c.integ:03x} {c.rdata(addr):03x}")
 
 
@@ -609,7 +738,7 @@ def test_trace_other_seeds(seed):
         if r < 0.001:
             s.reset(1)
         elif r < 0.02:
-            s.write(int(rng.integers(8)), int(rng.integers(16)) & 0b1011, "L")
+            s.write(int(rng.integers(8)), int(rng.integers(4096)) & 0xFFB, "L")
         else:
             s.random(1, p_slip=0.05)
     rtl = rtl_trace(s.rows, TRACE_DIR / f"seed_{seed:02x}", seed=seed)

@@ -6,15 +6,15 @@
 //   iverilog -g2012 -Wall -o tb_trace.vvp rtl/mdll_cg.sv rtl/mdll_ctrl.sv tests/rtl/tb_trace.sv
 //   vvp -n tb_trace.vvp +stim=STIM.hex +cycles=N +out=TRACE.txt
 //
-// Stimulus ($readmemh): N lines, one per REF cycle (N <= MAX_CYCLES), three hex digits
-//   digit 2: {rst_n, early, slip, we}   digit 1: {0, addr[2:0]}   digit 0: wdata[3:0]
+// Stimulus ($readmemh): N lines, one per REF cycle (N <= MAX_CYCLES), five hex digits
+//   digit 4: {rst_n, early, slip, we}   digit 3: {0, addr[2:0]}   digits 2..0: wdata[11:0]
 // The first line must hold rst_n low. Line i is applied 1 ns after REF rising edge i, as
 // tests/rtl/tb_mdll_ctrl.sv does (a decision belongs to the edge before it and is sampled at the
 // next one, edge i+1). A low rst_n acts at once (asynchronous reset) and through edge i+1.
 //
 // Output: one line per REF cycle, written 1 ns before edge i+1 (after line i is applied), hex
 // fields separated by one space:
-//   band[14:0] fine dith sel_nxt[9:0] clr pdn lock lol state gear integ[11:0] rdata[11:0]
+//   band[14:0] fine filt sel_nxt[9:0] clr pdn lock lol state gear integ[11:0] rdata[11:0]
 // rdata is the read data for line i's addr. Edge 0 is the first REF rising edge of the run (at
 // 8 ns; the registers are unknown until the first line's reset).
 
@@ -29,23 +29,23 @@ module tb_trace #(
 
     logic        clk = 1'b0, rst_n = 1'b1, early = 1'b0, slip = 1'b0, we = 1'b0;
     logic [2:0]  addr = 3'd0;
-    logic [3:0]  wdata = 4'd0;
+    logic [11:0] wdata = 12'd0;
     logic [11:0] rdata;
     logic [14:0] band;
     logic [3:0]  fine, gear;
-    logic        dith, clr, pdn, lock, lol;
+    logic        filt, clr, pdn, lock, lol;
     logic [2:0]  state;
     logic [9:0]  sel_nxt;
     logic [11:0] integ;
 
     mdll_ctrl #(.SEED(SEED)) dut (
         .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
-        .band, .fine, .dith, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
+        .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
     );
 
     always #(T_REF / 2) clk = ~clk;
 
-    logic [11:0] stim [MAX_CYCLES];
+    logic [19:0] stim [MAX_CYCLES];
     string       stim_file, out_file;
     int          fd, n;
 
@@ -58,18 +58,18 @@ module tb_trace #(
         for (int i = 0; i < n; i++)
             if ($isunknown(stim[i]))
                 $fatal(1, "stimulus %s: line %0d missing or not hex", stim_file, i + 1);
-        if (stim[0][11]) $fatal(1, "stimulus %s: the first line must hold rst_n low", stim_file);
+        if (stim[0][19]) $fatal(1, "stimulus %s: the first line must hold rst_n low", stim_file);
         fd = $fopen(out_file, "w");
         if (fd == 0) $fatal(1, "cannot open %s", out_file);
         @(posedge clk);                               // edge 0
         #1;
         for (int i = 0; i < n; i++) begin
-            {rst_n, early, slip, we} = stim[i][11:8];
-            addr  = stim[i][6:4];
-            wdata = stim[i][3:0];
+            {rst_n, early, slip, we} = stim[i][19:16];
+            addr  = stim[i][14:12];
+            wdata = stim[i][11:0];
             #(T_REF - 2.0);                           // 1 ns before edge i+1
             $fdisplay(fd, "%h %h %h %h %h %h %h %h %h %h %h %h",
-                      band, fine, dith, sel_nxt, clr, pdn, lock, lol, state, gear, integ, rdata);
+                      band, fine, filt, sel_nxt, clr, pdn, lock, lol, state, gear, integ, rdata);
             @(posedge clk);                           // edge i+1 samples line i
             #1;
         end
