@@ -18,6 +18,8 @@ Prints, as `name = number`:
                 holding a REF edge) to the next REF rising (architecture section 2, DR-22)
   band          the band number at the lock flag (the band search's result, after any hop)
   start_band    the start-band register the bench wrote (the search starts there)
+  preload_band, preload_integ   the preload the bench wrote (with --preload for this corner: the
+                start takes it instead of the search and tracks from gear 4)
 Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
 
 Under signoff this runs once per corner, with SIGNOFF_HEADER (models, temperature, seed),
@@ -29,6 +31,11 @@ The band search starts at the logic's start-band register, which the bench write
 start-up cycles after reset (architecture, section 5: the full search from band 15 where CI's time
 allows, two bands above the predicted band elsewhere, DR-26). `--start-band` takes one band for every
 corner or a list `corner=band,...` read with SIGNOFF_CORNER (a corner not listed starts at 15).
+`--preload corner=BAND:INTEG,...` (or one `BAND:INTEG` for every corner; INTEG decimal or 0x hex)
+writes the logic's preload in the two start-up cycles instead (the integrator at the first edge
+after reset release, the band, which arms it, at the second; the start band then at the third, for
+any later search): the start loads those codes, waits the bias and tracks from gear 4 (the host's
+fast start from stored codes, architecture section 4). A corner not listed searches as above.
 """
 import argparse
 import json
@@ -49,14 +56,16 @@ T_REF = 16e-9        # 62.5 MHz
 RESET_CYCLES = 2     # rst_n low for the first two reference cycles
 SAT_STOP = 32        # cycles tracking with the integrator at a rail after which the run stops
 # The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
-COSIM_IN = (["wd%d" % i for i in range(3, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
+COSIM_IN = (["wd%d" % i for i in range(11, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
             + ["we", "slip", "early", "rstn", "ref"])
 COSIM_OUT = (["rdata%d" % i for i in range(11, -1, -1)] + ["state%d" % i for i in range(2, -1, -1)]
              + ["pdn"] + ["integ%d" % i for i in range(11, -1, -1)]
-             + ["lol", "lock", "clr"] + ["sel_nxt%d" % i for i in range(9, -1, -1)] + ["dith"]
+             + ["lol", "lock", "clr"] + ["sel_nxt%d" % i for i in range(9, -1, -1)] + ["filt"]
              + ["fine%d" % i for i in range(3, -1, -1)] + ["band%d" % i for i in range(14, -1, -1)])
 S_TRACK = 3          # the logic's state code for tracking (after the band search)
 A_START = 1          # the start-band register's address
+A_BAND = 3           # a write: the preload band, and arms the preload
+A_INTEG = 5          # a write: the preload integrator
 
 
 def deck(args, header, netlist, vdd, ibias_ua, cosim):
@@ -84,17 +93,35 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     # can record them.
     dac_nodes = " ".join("d_%s" % s for s in COSIM_OUT)
     ana_nodes = " ".join("CLR_D" if s == "clr" else
-                         s.upper() if s.startswith(("band", "fine", "sel_nxt", "dith", "pdn")) else "a_%s" % s
+                         s.upper() if s.startswith(("band", "fine", "sel_nxt", "filt", "pdn")) else "a_%s" % s
                          for s in COSIM_OUT)
-    # The register port: one write of the start-band register at the second REF edge after reset
-    # release, inside the start-up clear (the search starts at the third): we, address and data
-    # held from 4 ns before that edge to 4 ns after it; every other input bit of the port is 0.
-    t_wr = (RESET_CYCLES + 1.5) * T_REF
-    wr_pwl = "pwl(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (t_wr - 4e-9, t_wr - 3.95e-9, t_wr + 4e-9, t_wr + 4.05e-9)
-    wr_bits = {"we": 1}
-    wr_bits.update({"ad%d" % i: (A_START >> i) & 1 for i in range(3)})
-    wr_bits.update({"wd%d" % i: (args.start_band >> i) & 1 for i in range(4)})
-    port = ["V%s %s_A 0 %s" % (b, b.upper(), wr_pwl if v else "0") for b, v in sorted(wr_bits.items())]
+    # The register port: writes at REF edges after reset release, inside the start-up clear (the
+    # search starts at the third edge): we, address and data held from 4 ns before the edge to
+    # 4 ns after it; every other input bit of the port is 0. Without a preload, the start band at
+    # the second edge; with one, the preload integrator at the first, its band (which arms it) at
+    # the second, and the start band at the third (the start takes the preload; the start band
+    # is for a later search).
+    if args.preload is None:
+        writes = [(2, A_START, args.start_band)]
+    else:
+        writes = [(1, A_INTEG, args.preload[1]), (2, A_BAND, args.preload[0]),
+                  (3, A_START, args.start_band)]
+    high = {b: [] for b in ["we"] + ["ad%d" % i for i in range(3)] + ["wd%d" % i for i in range(12)]}
+    for edge, a, d in writes:
+        t_wr = (RESET_CYCLES + edge - 0.5) * T_REF
+        high["we"].append(t_wr)
+        for i in range(3):
+            if (a >> i) & 1:
+                high["ad%d" % i].append(t_wr)
+        for i in range(12):
+            if (d >> i) & 1:
+                high["wd%d" % i].append(t_wr)
+
+    def wr_pwl(times):
+        pts = ["0 0"] + ["%g 0 %g {vdd} %g {vdd} %g 0" % (t - 4e-9, t - 3.95e-9, t + 4e-9, t + 4.05e-9)
+                         for t in times]
+        return "pwl(%s)" % " ".join(pts)
+    port = ["V%s %s_A 0 %s" % (b, b.upper(), wr_pwl(ts) if ts else "0") for b, ts in sorted(high.items())]
     # the vectors that loop.txt holds (wrdata), also the ones the run keeps (save)
     written = ("v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
                + " ".join("v(a_integ%d)" % i for i in range(12)) + " "
@@ -110,7 +137,7 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "Vrst RSTN_A 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 %g 0 %g {vdd})" % (RESET_CYCLES * T_REF + 2e-9, RESET_CYCLES * T_REF + 2.05e-9),
         ] + port + [
         "Cload CLKOUT 0 250f",
-        "X1 REF IBIAS %s %s DITH PDN %s CLR CLKOUT EARLY SLIP VDDA 0 mdll_top" % (" ".join(band), " ".join(fine), " ".join(sel)),
+        "X1 REF IBIAS %s %s FILT PDN %s CLR CLKOUT EARLY SLIP VDDA 0 mdll_top" % (" ".join(band), " ".join(fine), " ".join(sel)),
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=50p t_fall=50p)",
         "Ain [%s] [%s] lg_adc" % (" ".join(b.upper() + "_A" if b not in ("slip", "early", "ref") else b.upper()
@@ -213,6 +240,26 @@ def start_band(spec, corner, header=None, netlist=None, vdd=None):
     return band
 
 
+def preload(spec, corner):
+    """The preload from --preload: `BAND:INTEG` or `corner=BAND:INTEG,...` (None for a corner not
+    listed, or without the option): (band, integ)."""
+    if not spec:
+        return None
+    try:
+        if "=" in spec:
+            val = dict(p.split("=") for p in spec.split(",") if p).get(corner)
+            if val is None:
+                return None
+        else:
+            val = spec
+        band, integ = (int(x, 0) for x in val.split(":"))
+    except ValueError:
+        sys.exit("loop: cannot read --preload %r" % spec)
+    if not (0 <= band <= 15 and 0 <= integ <= 4095):
+        sys.exit("loop: preload band %d / integrator %d is not 0..15 / 0..4095" % (band, integ))
+    return band, integ
+
+
 def code_at(d, prefix, nbits, idx, vdd):
     return sum((1 << b) for b in range(nbits) if d["v(a_%s%d)" % (prefix, b)][idx] > vdd / 2)
 
@@ -286,6 +333,9 @@ def main():
     ap.add_argument("--start-band", default="15",
                     help="the band search's start band: one band for every corner, or corner=band,... "
                          "(SIGNOFF_CORNER picks; a corner not listed starts at 15)")
+    ap.add_argument("--preload", default="",
+                    help="the logic's preload written in the start-up cycles: BAND:INTEG for every corner, or "
+                         "corner=BAND:INTEG,... (SIGNOFF_CORNER picks; a corner not listed searches)")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
     args = ap.parse_args()
     args.beh = [b for b in args.beh.split(",") if b]
@@ -301,6 +351,7 @@ def main():
     os.chdir(run)
     args.start_band = start_band(args.start_band, os.environ.get("SIGNOFF_CORNER", ""),
                                  header, netlist, vdd)
+    args.preload = preload(args.preload, os.environ.get("SIGNOFF_CORNER", ""))
     cosim = os.path.join(ROOT, "build", "cosim", "mdll_cosim.so")
     if not os.path.exists(cosim):
         sys.exit("loop: %s is missing (make cosim)" % cosim)
@@ -315,6 +366,8 @@ def main():
     d = {k.lower(): v for k, v in edges.load_wrdata("loop.txt", repeated_time="keep_last").items()}
     out, _ = measure(d, vdd)
     out["start_band"] = args.start_band
+    if args.preload is not None:
+        out["preload_band"], out["preload_integ"] = args.preload
     for k, v in out.items():
         print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
     print("sim_cycles = %d" % int(round((d["time"][-1] - T_REF / 2) / T_REF)))
