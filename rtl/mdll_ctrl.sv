@@ -5,7 +5,8 @@
 //   (mdll_cg, rtl/mdll_cg.sv: a latch and an AND; the flow maps it to the library's gating cell).
 //
 // Loop logic
-//   sequencer   START (reset clear) -> band search (SETTLE, VOTE) -> TRACK; WAKE after standby
+//   sequencer   START (reset clear) -> band search (SETTLE, VOTE) -> TRACK; WAKE after standby;
+//               with a preload armed, a start is SETTLE -> TRACK at gear 4 (preload, below)
 //   band search start at the start-band register (default 15, shortest delay) with F = 0 (longest
 //               delay of the band); wait SETTLE_CYC cycles for the bias, then vote up to 8
 //               decisions: 8 early -> next longer band; any late or slip -> lock lies in this band,
@@ -17,7 +18,8 @@
 //               (shorter delay at 0xFFF, longer at 0x000), F recentred by 12 LSB (one band unit)
 //   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations)
 //   lock / lol  sums of 32-decision windows; lol for 64 cycles, or 512 cycles without lock after
-//               any start (search, restart, wake) or loss -> new band search from the start band.
+//               any start (search, restart, wake) or loss -> new band search from the start band
+//               (or a preloaded start, with a preload armed).
 //               lol stays set until that search (or a restart, a wake or reset): a lock cannot come
 //               first, since loss of lock returns to gear 8 and the gear descent (four 16-decision
 //               windows) and a lock window (32) take at least 96 decisions, more than LOL_RESTART
@@ -37,8 +39,8 @@
 //   clr         ring, INJ and detector held clear, select banks transparent: in reset, for two
 //               cycles after it, for one cycle as a watchdog after four slips in a row, in standby
 //               and while the bias settles after it
-//   clear history (design review, DR-28) the decisions of the two REF edges after any clear of
-//               the logic (clr_q: reset's start-up, the watchdog, the wake wait) are ignored: the
+//   clr history the decisions of the two REF edges after any clear of the logic (clr_q: reset's
+//               start-up, the watchdog, the wake wait) are ignored (design review, DR-28): the
 //               first reads EARLY as the clear left it, the second compares PH1 with a PH9 that never
 //               ran. Two flops (clr_h) hold clr_q of the two edges before; decide = no clear in
 //               the cycle and none in the two before. An ignored edge makes no integrator step, no

@@ -19,6 +19,18 @@ Each entry: what failed, why, and what changed. Newest blocks last.
 - **A comment read as a directive.** Verilator read a comment starting with its own name as a
   directive (BADVLTPRAGMA). Fix: reworded.
 
+- **A part-select inside `always_comb` under Icarus (issue 14).** The integrator's next value, written
+  as one `always_comb` with `sum[11:0]` inside it, drew Icarus's "constant selects in always_*
+  processes are not fully supported" (the trace test refuses any warning). Fix: the saturated step is
+  its own `assign` (`integ_step`), read by the `always_comb`.
+- **An unread register under Verilator's -Wall (issue 14).** With the dither added into `fine`
+  (DR-30), the `dith` flop is read by nothing in the logic and `make rtl-lint` failed on
+  UNUSEDSIGNAL. Fix: kept for the benches (fine at 15 hides it) behind a commented lint waiver.
+- **Set-up decisions moving the codes (RTL bench, issue 14).** Two preload checks compared the
+  integrator with a value read before a register write whose cycle carried an early decision at
+  gear 0 (and one read before the standby write's edge, where the logic still runs). Fix: the
+  writes carry a late and an early, and the value is read after the standby edge.
+
 ## Edge measurement
 - **Window numbering.** The first `phase_errors` counted windows from the second REF edge, so
   "window 3" was window 4. The tests caught it; windows now count from `ref[0]`.
