@@ -264,7 +264,7 @@ def drives(cyc, refs, tstop):
 
     wave("CLR", lambda c: c["clr"], 1)
     wave("PDN", lambda c: c["pdn"], 0)
-    s.append("Vdith_l DITH_L 0 0")
+    s.append("Vfilt_l FILT_L 0 0")                  # FILT = 0: the fine filter shorted (tau of the band path)
     # the DC start's code: seq's start band (F = 0) in part 1, the first case's code in part 2
     dc_band, dc_fine = (SEQ[0], 0) if cyc[0]["case"] == "seq" else (cyc[0]["band"], cyc[0]["fine"])
     for i in range(15):

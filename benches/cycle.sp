@@ -17,7 +17,7 @@ Ib VDD IBIAS {ibias_ua*1u}
 EREF REF 0 REF_L 0 {vdd}
 ECLR CLR 0 CLR_L 0 {vdd}
 EPDN PDN 0 PDN_L 0 {vdd}
-EDITH DITH 0 DITH_L 0 {vdd}
+EFILT FILT 0 FILT_L 0 {vdd}
 EB0 BAND0 0 BAND0_L 0 {vdd}
 EB1 BAND1 0 BAND1_L 0 {vdd}
 EB2 BAND2 0 BAND2_L 0 {vdd}
@@ -50,7 +50,7 @@ ES9 SEL_NXT9 0 SEL_NXT9_L 0 {vdd}
 
 * The analog core, its output load as in the loop bench (250 fF, architecture section 3).
 X1 REF IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14
-+ FINE0 FINE1 FINE2 FINE3 DITH PDN SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
++ FINE0 FINE1 FINE2 FINE3 FILT PDN SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
 + CLR CLKOUT EARLY SLIP VDD 0 mdll_top
 Cload CLKOUT 0 250f
 

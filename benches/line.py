@@ -156,7 +156,7 @@ def circuit(header, netlist):
     nets = set(R + B + [f"{p}{i}" for p in ("A", "AB", "BB", "BBB") for i in range(10)]
                + [f"PH{j}" for j in range(1, 10)] + [f"BAND{i}" for i in range(15)]
                + [f"FINE{i}" for i in range(4)]
-               + "IBIAS DITH PDN VBN VBP INJ RST RSTB BRST BRSTB VDD VSS".split())
+               + "IBIAS FILT PDN VBN VBP INJ RST RSTB BRST BRSTB VDD VSS".split())
     s = ["* line bench (written by benches/line.py): idac + rotor + matrix, ideal REF and retimer",
          f".include {header}",
          f".include {netlist}"]
@@ -171,7 +171,7 @@ def circuit(header, netlist):
           instance("Xrot", "rotor", ROOT / BLOCKS[1], nets),
           "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
           instance("Xmat", "matrix", ROOT / BLOCKS[2], nets),
-          "VDITH DITH 0 0",
+          "VFILT FILT 0 0                                 ; FILT = 0: the fine filter shorted",
           "VPDN PDN 0 0",
           "* codes: BAND thermometer, FINE binary; vdd * (0 or 1), the 0/1 set by alter"]
     s += [f"EBAND{i} BAND{i} 0 band{i}_l 0 {{vdd}}\nVBAND{i}_l band{i}_l 0 DC 0" for i in range(15)]

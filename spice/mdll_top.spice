@@ -1,11 +1,11 @@
 * mdll_top: the analog core of the x8 rotational MDLL, every block in transistors (architecture,
-* sections 1 and 3). The logic (rtl/mdll_ctrl.sv) sits outside: it drives BAND, FINE, DITH, SEL_NXT,
+* sections 1 and 3). The logic (rtl/mdll_ctrl.sv) sits outside: it drives BAND, FINE, FILT, SEL_NXT,
 * CLR and PDN, and reads EARLY and SLIP at REF rising. Undrawn nets carry wire loads at 0.15 fF/um:
 * INJ 200 um, bias 300 um (taps and PH nets carry theirs inside rotor and matrix).
 .subckt mdll_top REF IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14
-+ FINE0 FINE1 FINE2 FINE3 DITH PDN SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
++ FINE0 FINE1 FINE2 FINE3 FILT PDN SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
 + CLR CLKOUT EARLY SLIP VDD VSS
-Xidac IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 FINE0 FINE1 FINE2 FINE3 DITH PDN VBN VBP VDD VSS idac
+Xidac IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 FINE0 FINE1 FINE2 FINE3 FILT PDN VBN VBP VDD VSS idac
 Cvbn VBN VSS 45f                ; bias wire, 300 um
 Cvbp VBP VSS 45f                ; bias wire, 300 um
 Xinj REF PH2 RST_RING CLR INJ SLIP VDD VSS inj_latch

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {idac_unit: one coarse unit finger, Iu = 1.25 IBIAS/4 = 3.125 uA from VREF, switched into OUT by EN (1 = on). idac.spice uses 4 fingers a unit (the VBN diode carries 4 cell currents); the base current is 4 units of these, always on, and one in dith_lpf.} 0 -400 0 0 0.3 0.3 {}
+T {idac_unit: one coarse unit finger, Iu = 1.25 IBIAS/4 = 3.125 uA from VREF, switched into OUT by EN (1 = on). idac.spice uses 4 fingers a unit (the VBN diode carries 4 cell currents); the base current is 4 units of these, always on, and one more (2 fingers at the fine path's x2 scale) is the standing current of fine_lpf.} 0 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}

@@ -11,15 +11,15 @@ L 4 -60 -70 60 -70 {}
 L 4 60 -70 60 70 {}
 L 4 60 70 -60 70 {}
 L 4 -60 70 -60 -70 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=DITH dir=in}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=Y dir=inout}
 L 4 -80 -50 -60 -50 {}
-T {DITH} -55 -56 0 0 0.15 0.15 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=PDN dir=in}
+T {Y} -55 -56 0 0 0.15 0.15 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=FILT dir=in}
 L 4 -80 -30 -60 -30 {}
-T {PDN} -55 -36 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=VREFF dir=in}
+T {FILT} -55 -36 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=PDN dir=in}
 L 4 -80 -10 -60 -10 {}
-T {VREFF} -55 -16 0 0 0.15 0.15 {}
+T {PDN} -55 -16 0 0 0.15 0.15 {}
 B 5 77.5 7.5 82.5 12.5 {name=OUT dir=out}
 L 4 60 10 80 10 {}
 T {OUT} 55 4 0 1 0.15 0.15 {}

@@ -298,3 +298,46 @@ its longest run):
 Figures: the README's table. The loops stopped unlocked at their caps with no slip at any corner
 (32.8 / 28.1 / 121 CPU minutes per 100 cycles at tt / ss_hot / ff_cold): the ff_cold loop costs
 almost four times tt's a cycle, more than the cycle bench's 1.5 to 2, not traced.
+
+## idac: the fine DAC's switched low-pass (issue 14, part 3)
+The dither finger (dith_lpf) is gone; the logic's delta-sigma bit joins the binary code (DR-30), and
+the four binary fine units plus one unit of Ibase (the standing current, so the path never runs at
+zero current) enter a new leaf, `fine_lpf`, at twice the cell scale: an lvt nfet diode (Y), a
+440 um xhigh-poly resistor to the gate G of a matched nfet, a 5 x 5 um MIM capacitor on G, and a pfet
+mirror of gain 2.15 into VBN. FILT = 0 closes an nfet switch (W 0.84) across the resistor, with a
+half-size dummy on G. Band units stay on the fast path. Runs: `signoff sim signoff/mdll.toml idac
+--corner C -j 1 --out build/h_idac/runs/fin2_C` (C = tt, ss_hot, ff_cold).
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| tau_filt_ns (FILT = 1, F 9 -> 8) | 231.9 | 296.2 | 173.9 | dr14_dither_filter, min 128 |
+| tau_fast_ns (FILT = 0, F 8 -> 9) | 9.67 | 12.69 | 7.23 | fine_bypass_tau, max 13.3 |
+| tau_ns (band 7 -> 8) | 8.26 | 10.82 | 6.24 | dr25_bias_tau, max 13.3 |
+| settle_large_ns | 49.9 | 68.5 | 34.9 | bias_large_step, max 80 |
+| carry_ps (0x7F0 -> 0x800, FILT = 1) | 0.001 | 0.001 | 0 | carry_kick_idac, max 2 |
+| carry_step_ps (the intended step) | 3.18 | 4.78 | 1.87 | - |
+| filt_toggle_ps (open / close) | 6.45 / 2.03 | 6.15 / 1.65 | 11.47 / 2.43 | filt_toggle, max 15 |
+| fine_span_units, fine_dnl_lsb | 1.260, 0.018 | 1.264, 0.021 | 1.261, 0.015 | - |
+| carry_dnl_lsb, carry_nonmono (nominal) | 0.015, 0 | 0.017, 0 | 0.013, 0 | - |
+| power_uw (top code), standby_uw | 1064, 0.87 | 902, 1.07 | 1245, 0.74 | idac_power (tt), max 1100 |
+| wake_ns | 150 | 177 | 127 | - |
+| lpf_out_headroom_top_v | 0.41 | 0.27 | 0.56 | - |
+
+PH9's ps figures convert the cell current through the line: td = 1/f, f at band 8, F = 0 and 15
+from the line bench (tt: this pass's line_tt run at 25 C, 1.8 V, 574.5 and 613.4 MHz; ss_hot and
+ff_cold: the third build's range-change runs at 105 C, 1.71 V and -40 C, 1.89 V), a power law
+between them (line_sens 0.72, 0.67, 0.79). The filter's switch charge (filt_open_ps) is the
+largest new figure; it comes only at a gear change between 2 and 4. The idac's power was already
+over its 1 mW budget at tt (1031 uW, third build); the filter path adds 33 uW.
+
+The tt line run (build/h_idac/runs/line_tt, before the mirror's gain was set) measured 9.76 % band
+overlap with the 1.18 Iu span; it was not rerun with the final 1.26 Iu span. The cycle bench could not
+run after the rename: its calibration calls `model/fit.py`, which still drives the idac's DITH pin
+("idac: ports ['FILT'] are not nets of the bench", build/h_idac/runs/cyc_tt).
+
+Over 30 mismatch samples (`signoff sim signoff/mdll.toml idac_mm --corner tt --samples 30 -j 3`,
+build/h_idac/runs/mm_tt): no fine step is non-monotonic in any sample (carry_nonmono 0, row
+idac_carry_nonmono), but the worst |DNL| at the carries 1 -> 2, 3 -> 4, 7 -> 8 runs from 0.08 to
+1.22 LSB, 11 samples above 0.5 (row idac_carry_dnl, reported as a stretch row): the LSB fingers (W
+0.42, L 2 pfets at Iu/12) mismatch by several per cent each. With the delta-sigma on the binary code
+this widens the dither's ripple at that code but leaves no gap; larger LSB fingers would shrink it.

@@ -480,3 +480,15 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   PH9 - PH1 by k 2.4 ps (67 ps), drift -0.006 and 0.065 %; ring against branch -1.15 and -1.01 %,
   VBN ripple 0.51 to 1.25 mV, duty 33.9 to 76.2 % and the reset margins (at least 0.34 ns) are the
   circuit's. Reverted (815e0a0); the deck keeps trtol 7 and a 100 ps bound.
+- **The fine filter's first sizes (issue 14 part 3, the switched low-pass of DR-30).** (a) With a
+  7 x 7 um MIM capacitor and diode and copy nfets of W = 4, L = 1, the fine step with the filter
+  shorted took 10.5 ns at tt against the band path's 8.3 (`signoff sim signoff/mdll.toml idac
+  --corner tt`, build/h_idac/runs/i1_tt): C/gm of the diode node with the filter shorted, which at
+  ss_hot would have passed DR-25's 13.3 ns. Fix: a 5 x 5 um capacitor and W = 2, L = 0.5 diodes,
+  the resistor longer for the same tau (12.7 ns at ss_hot). (b) With the pfet mirror at its nominal
+  gain 2 (M5 W = 2) the fine steps came back 6 % short: F = 15 spanned 1.18 Iu (i4_tt), and the
+  line at tt, 25 C, 1.8 V then overlapped its bands by 9.76 % against the row's 10 (`signoff sim
+  signoff/mdll.toml line --corner tt --at temp=25 --at vdd=1.8`, build/h_idac/runs/line_tt). Fix:
+  M5 W = 1.86 (gain 2.15): 1.26 Iu at every corner. (c) With a 380 um resistor tau_filt was 150 ns
+  at ff_cold (low resistor corner, fin_ff_cold), under the 160 ns of 8 T_ref at 50 MHz. Fix: 440 um
+  (174 ns at ff_cold, 232 at tt, 296 at ss_hot).
