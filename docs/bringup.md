@@ -341,3 +341,38 @@ idac_carry_nonmono), but the worst |DNL| at the carries 1 -> 2, 3 -> 4, 7 -> 8 r
 1.22 LSB, 11 samples above 0.5 (row idac_carry_dnl, reported as a stretch row): the LSB fingers (W
 0.42, L 2 pfets at Iu/12) mismatch by several per cent each. With the delta-sigma on the binary code
 this widens the dither's ripple at that code but leaves no gap; larger LSB fingers would shrink it.
+
+### The bypass switch's charge (DR-30; row filt_toggle, max 2 ps)
+The first sizes moved PH9 by 6.45 / 6.15 / 11.47 ps on opening at tt / ss_hot / ff_cold (table
+above). Attempts, each `signoff sim signoff/mdll.toml idac --corner C -j 1 --out
+build/h_idac2/runs/NAME_C` for C = tt, ss_hot, ff_cold, run side by side; filt_open / filt_close ps:
+- a1: the dummy M8's gate on FD, FILT through a second minimum inverter after FB, so M8 turns on
+  only after M7 is off (its gate on FILT had turned it on while M7 still tied G to Y, and Y refilled
+  it): 3.51 / 2.24, 3.91 / 1.75, 2.96 / 2.81. Closing, M7 draws its whole charge from Y and G and
+  M8 gives back only half; the rest decays with tau_fast.
+- a2: a second half-size dummy M12 on Y, gate FD: 1.76 / 0.27, 3.75 / 0.82, 2.64 / 0.08. After
+  opening G sits 0.11 / 0.27 / 0.13 mV below Y (C1 makes G the larger node, so it keeps more than
+  half of M7's charge).
+- a3: M8 W 0.44: 4.03 / 0.31, 0.62 / 0.82, 5.33 / 0.15 (G 0.22 / 0.05 / 0.24 mV above Y).
+- a4: M8 W 0.43: 1.15 / 0.27, 1.55 / 0.82, 1.38 / 0.05 (G within 0.1 mV of Y). Kept.
+- a5: a4 with FILT's inverter three times wider (M1 W 1.26, M2 W 0.84): 2.57 / 0.27, 0.71 / 0.82,
+  3.75 / 0.05; the faster turn-off moves G's residue up by 0.06 to 0.11 mV at every corner without
+  narrowing its spread. Reverted to a4.
+
+The kept leaf (a4): M7 W 0.84 across R1 on FB; M8 (W 0.43, on G) and M12 (W 0.42, on Y) on FD, one
+gate after FB; R1, C1, the diodes, the standing current and the mirror unchanged. Runs
+build/h_idac2/runs/a4_C:
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| filt_toggle_ps (open / close) | 1.15 / 0.27 | 1.55 / 0.82 | 1.38 / 0.05 | filt_toggle, max 2 |
+| tau_fast_ns | 9.67 | 12.69 | 7.24 | fine_bypass_tau, max 13.3 |
+| tau_filt_ns | 231.9 | 296.1 | 173.9 | dr14_dither_filter, min 128 |
+| carry_ps | 0 | 0.001 | 0 | carry_kick_idac, max 2 |
+| carry_step_ps | 3.23 | 4.83 | 1.93 | - |
+| power_uw (top code), standby_uw | 1064, 0.87 | 902, 1.07 | 1245, 0.74 | idac_power (tt), max 1000 |
+
+Every other figure of the bench is within 1 % of the first sizes' (fin2) except carry_step_ps and
+carry_cycle_pp_ps, 1.2 to 3.7 % larger, and tail_15_8_pct, which stays near 1e-5 % (its noise). The margin is set by the corner spread of G's residue (0.17
+mV between ss_hot and ff_cold), not by its mean; the 30-sample mismatch bench was not run on it.
+idac_power still misses its 1000 uW at tt (1064 uW, unchanged by this leaf).

@@ -504,3 +504,14 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   M5 W = 1.86 (gain 2.15): 1.26 Iu at every corner. (c) With a 380 um resistor tau_filt was 150 ns
   at ff_cold (low resistor corner, fin_ff_cold), under the 160 ns of 8 T_ref at 50 MHz. Fix: 440 um
   (174 ns at ff_cold, 232 at tt, 296 at ss_hot).
+- **The fine filter's bypass switch moved PH9 on opening (issue 14 part 3, DR-30).** (a) With the
+  dummy M8's gate on FILT, M8 turned on while M7 still tied G to Y, so Y refilled it and M7's charge
+  stayed on G: 6.45 ps at tt, 11.47 at ff_cold against 2 (build/h_idac/runs/fin2_C). Fix: M8 on a
+  second inverter after M7's (a1: 3.51 / 3.91 / 2.96 ps at tt / ss_hot / ff_cold,
+  build/h_idac2/runs/a1_C). (b) Closing then moved PH9 up to 2.81 ps (a1, ff_cold): M7 draws its
+  whole charge from Y and G and M8 gives back half. Fix: a half-size dummy on Y as well (a2: 0.08 to
+  0.82 ps closing). (c) With both dummies at half of M7 (W 0.42), G kept 0.11 to 0.27 mV of M7's
+  charge, being the larger node (a2: 3.75 ps at ss_hot); at W 0.44 it overshot (a3: 5.33 ps at
+  ff_cold). Fix: M8 W 0.43 (a4: 1.15 / 1.55 / 1.38 ps). A three times wider FILT inverter (a5) shifted
+  every corner by the same amount and did not narrow the spread (3.75 ps at ff_cold); not kept.
+  Command for each: `signoff sim signoff/mdll.toml idac --corner C -j 1 --out build/h_idac2/runs/NAME_C`.
