@@ -361,7 +361,15 @@ N_RJ = 16384                          # reference cycles in the jitter window: b
 N_DSM = 4096
 DSM_FREFS = tuple(F_REF * (1 + d) for d in (-0.012, -0.008, -0.004, 0.0, 0.004, 0.008, 0.012))
 NOISE_SEED = 20261221                 # the device-noise draw (fixed)
+N_DRAWS = 10                          # cold lock and relock: draws NOISE_SEED + 0..9, worst and median
 RJ_BAND = (1e4, 31.25e6)
+SWEEP_FREFS = tuple(1e6 * f for f in range(50, 76))   # lock_sweep: 50..75 MHz in 1 MHz steps
+SWEEP_CAP = 400                       # lock_sweep: lock within the cold_lock limit
+N_GEAR = 100000                       # locked cycles at 62.5 MHz in which gear-ups from gear 0 are counted
+# The logic's windows and thresholds for these runs (model/ctrl.py's constructor arguments, the RTL's
+# parameters of the same names), chosen with this model (docs/bringup.md, the loop model: latency,
+# the fine filter, lock sweep); the RTL's defaults are the logic's to change.
+CTRL_PARAMS = {}
 
 
 def tones(x, f_out, f_lo, f_hi, f_ref):
@@ -410,139 +418,231 @@ def model_bench():
     pattern then carries that sample's mismatch; the other rows are judged on the nominal runs.
     """
     from model import fit as fit_mod, loop as lm, noise as noise_mod
-    env = os.environ
-    try:
-        run, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        corner = env["SIGNOFF_CORNER"]
-        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-    except KeyError as e:
-        sys.exit("loop --model: environment variable %s is not set" % e)
-    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
-    os.makedirs(run, exist_ok=True)
-    fit = fit_mod.fit(header, netlist, run, vdd, temp)       # also writes fit.json in the run folder
-    line = lm.Line(fit)
-    sampled = bool(fit["sampled"])
+    ap = argparse.ArgumentParser(description="the model bench")
+    ap.add_argument("--model", action="store_true")
+    ap.add_argument("--plot", action="store_true")
+    ap.add_argument("--from", dest="src", default=None,
+                    help="a model run's folder: its fit.json and noise.json in place of the ngspice "
+                         "runs (with --corner; figures only, nothing written)")
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--params", default="",
+                    help="name=value,... over CTRL_PARAMS (model/ctrl.py's constructor arguments)")
+    ap.add_argument("--only", default="",
+                    help="comma list of parts to run: spur, lock, relock, sweep, gear, rj, dsm, settle")
+    args = ap.parse_args()
+    prm = dict(CTRL_PARAMS)
+    for kv in (x for x in args.params.split(",") if x):
+        k, v = kv.split("=")
+        prm[k] = int(v)
+    only = set(x for x in args.only.split(",") if x)
+
+    def part(name):
+        return not only or name in only
 
     def say(name, v, fmt="%.4g"):
         print(("%s = " + fmt) % (name, v))
         sys.stdout.flush()
 
+    if args.src:
+        corner = args.corner or sys.exit("loop --model --from: give --corner")
+        fit = json.load(open(os.path.join(args.src, "fit.json")))
+        p = {k: (np.asarray(v) if isinstance(v, list) else v)
+             for k, v in json.load(open(os.path.join(args.src, "noise.json"))).items()}
+        run = None
+    else:
+        env = os.environ
+        try:
+            run, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+            corner = env["SIGNOFF_CORNER"]
+            vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+        except KeyError as e:
+            sys.exit("loop --model: environment variable %s is not set" % e)
+        header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+        os.makedirs(run, exist_ok=True)
+        fit = fit_mod.fit(header, netlist, run, vdd, temp)
+        with open(os.path.join(run, "fit.json"), "w") as fh:     # what the model ran on, for --from
+            json.dump(fit, fh, indent=1)
+    line = lm.Line(fit)
+    sampled = bool(fit["sampled"])
     say("fit_td_ns", fit["interval_td_ns"])
     say("fit_band", fit["interval_code"][0], "%d")
     say("fit_fine", fit["interval_code"][1], "%d")
     say("fit_tau_ns", fit["tau_ns"])
-    say("fit_tau_dith_ns", fit["tau_dith_ns"])
+    say("fit_tau_filt_ns", fit["tau_filt_ns"])
+    # 1: measured on the idac's FILT (DR-30); 0: the design value (the idac has no FILT port yet)
+    say("fit_tau_filt_measured", int(fit["tau_filt_measured"]), "%d")
+    say("fit_wake_ns", fit["wake"]["wake_ns"])
 
-    band, fine = fit["interval_code"]
-    p = noise_mod.measure(header, netlist, run, band, fine)
-    with open(os.path.join(run, "noise.json"), "w") as fh:
-        json.dump(p, fh, indent=1, default=lambda v: np.asarray(v).tolist())
+    if not args.src:
+        band, fine = fit["interval_code"]
+        p = noise_mod.measure(header, netlist, run, band, fine)
+        with open(os.path.join(run, "noise.json"), "w") as fh:
+            json.dump(p, fh, indent=1, default=lambda v: np.asarray(v).tolist())
     rng = np.random.default_rng(NOISE_SEED)
     n_syn = 32768
     nz_all = noise_mod.synth(p, n_syn, F_REF, 40, rng)
     zero = {"white": np.zeros((n_syn, 40)), "flicker": np.zeros((n_syn, 40)), "bias": np.zeros(n_syn)}
+    rj = {}
+    flat = line.flat()          # the ideal pattern: for the jitter and delta-sigma runs
 
     # Spur: the measured pattern (with this sample's mismatch when sampled), device noise on (a
     # fixed line with no noise at all need not settle to gear 0: its decisions are not random).
     # A run that does not lock at 62.5 MHz (the line cannot reach 500 MHz at this corner) prints
     # no_lock_FIGURE = 1 in place of the figure: a missing figure, never a stand-in.
-    sp = {}
-    for scr in (True, False):
-        win, lp = lm.locked_window(line, corner, F_REF, N_SPUR, noise=nz_all, scramble=scr,
-                                   cap=LOCK_CAP)
-        if win is not None:
-            sp[scr] = max(lm.spurs(lm.edges_out(win), F_REF).values())
-    if True in sp:
-        say("spur_dbc", sp[True], "%.3f")
-    else:
-        say("no_lock_spur", 1, "%d")
-    if False in sp:
-        say("spur_fixed_dbc", sp[False], "%.3f")
-    if len(sp) == 2:
-        say("spur_gain_db", sp[False] - sp[True], "%.3f")
+    if part("spur"):
+        sp = {}
+        for scr in (True, False):
+            win, lp = lm.locked_window(line, corner, F_REF, N_SPUR, noise=nz_all, scramble=scr,
+                                       cap=LOCK_CAP, params=prm)
+            if win is not None:
+                sp[scr] = max(lm.spurs(lm.edges_out(win), F_REF).values())
+        if True in sp:
+            say("spur_dbc", sp[True], "%.3f")
+        else:
+            say("no_lock_spur", 1, "%d")
+        if False in sp:
+            say("spur_fixed_dbc", sp[False], "%.3f")
+        if len(sp) == 2:
+            say("spur_gain_db", sp[False] - sp[True], "%.3f")
+
     if sampled:
         return 0
 
-    # Cold lock (noise on, the measured pattern).
-    worst, none = 0, []
-    for f in LOCK_FREFS:
-        lp, nl = lm.lock_run(line, corner, f, LOCK_CAP, noise=nz_all)
-        tag = ("%.1f" % (f / 1e6)).replace(".", "p")
-        if nl is None:
-            say("no_lock_%s" % tag, 1, "%d")
-            none.append(f)
-        else:
-            say("lock_cycles_%s" % tag, nl, "%d")
-            worst = max(worst, nl)
-        if f == F_REF and nl is not None:
-            say("lock_band_62p5", lp.ctrl.band, "%d")
-    if not none:
-        say("lock_cycles", worst, "%d")
+    # Cold lock from band 15 (the measured pattern), over N_DRAWS fixed noise draws: the worst
+    # (the row's figure) and the median.
+    draws = [nz_all] + [noise_mod.synth(p, n_syn, F_REF, 40, np.random.default_rng(NOISE_SEED + d))
+                        for d in range(1, N_DRAWS)] if part("lock") or part("relock") else []
+    if part("lock"):
+        worst, none, all_n = 0, [], []
+        for f in LOCK_FREFS:
+            tag = ("%.1f" % (f / 1e6)).replace(".", "p")
+            got = []
+            for d, nz in enumerate(draws):
+                lp, nl = lm.lock_run(line, corner, f, LOCK_CAP, noise=nz, params=prm)
+                got.append(nl)
+                if f == F_REF and d == 0 and nl is not None:
+                    say("lock_band_62p5", lp.ctrl.band, "%d")
+            fails = sum(1 for v in got if v is None)
+            if fails:
+                say("no_lock_%s" % tag, fails, "%d")
+                none.append(f)
+            else:
+                say("lock_cycles_%s" % tag, max(got), "%d")
+                say("lock_cycles_%s_median" % tag, float(np.median(got)), "%.1f")
+                worst = max(worst, max(got))
+                all_n += got
+        if not none:
+            say("lock_cycles", worst, "%d")
+            say("lock_cycles_median", float(np.median(all_n)), "%.1f")
 
-    # Relock after standby with the +-20 C drift.
-    rl = {}
-    for name, dr in (("hot", line.drift_hot), ("cold", line.drift_cold)):
-        rl[name] = lm.relock(line, corner, F_REF, dr, noise=nz_all)
-        if rl[name] is None:
-            say("no_relock_%s" % name, 1, "%d")
-        else:
-            say("relock_%s_cycles" % name, rl[name], "%d")
-    if all(v is not None for v in rl.values()):
-        say("relock_cycles", max(rl.values()), "%d")
+    # Relock after standby with the +-20 C drift, over the same draws.
+    if part("relock"):
+        rl = {}
+        for name, dr in (("hot", line.drift_hot), ("cold", line.drift_cold)):
+            rl[name] = [lm.relock(line, corner, F_REF, dr, noise=nz, params=prm) for nz in draws]
+            fails = sum(1 for v in rl[name] if v is None)
+            if fails:
+                say("no_relock_%s" % name, fails, "%d")
+            else:
+                say("relock_%s_cycles" % name, max(rl[name]), "%d")
+                say("relock_%s_cycles_median" % name, float(np.median(rl[name])), "%.1f")
+        if all(v is not None for vs in rl.values() for v in vs):
+            say("relock_cycles", max(max(vs) for vs in rl.values()), "%d")
+            say("relock_cycles_median", float(np.median(rl["hot"] + rl["cold"])), "%.1f")
+
+    # Lock sweep: every 1 MHz from 50 to 75 MHz, and the frequencies that put the lock code on
+    # each of the 15 fine carries of the band where 62.5 MHz locks (F - 1 -> F, F = 1..15: the
+    # line at I(band, F), f = 1 / (8 td)); cold lock from band 15 within SWEEP_CAP, one draw.
+    if part("sweep"):
+        sw_band = lm.lock_run(line, corner, F_REF, LOCK_CAP, noise=nz_all, params=prm)[0].ctrl.band
+        sweep = list(SWEEP_FREFS) + [1.0 / (8 * line.td(line.i_code[sw_band][fc])) for fc in range(1, 16)]
+        sw_fail, sw_worst = 0, 0
+        for f in sweep:
+            _, nl = lm.lock_run(line, corner, f, SWEEP_CAP, noise=nz_all, params=prm)
+            if nl is None:
+                sw_fail += 1
+                print("lock_sweep: no lock at %.4f MHz" % (f / 1e6))
+            else:
+                sw_worst = max(sw_worst, nl)
+        say("lock_sweep_band", sw_band, "%d")
+        say("lock_sweep_fails", sw_fail, "%d")
+        say("lock_sweep_worst_cycles", sw_worst, "%d")
+
+    # Gear-ups from gear 0 in N_GEAR locked cycles at 62.5 MHz (architecture section 4: fewer than
+    # one in 10^4), noise on, the measured pattern.
+    if part("gear"):
+        lp, nl = lm.lock_run(line, corner, F_REF, LOCK_CAP, noise=nz_all, params=prm)
+        if nl is not None:
+            ups, g0, prev = 0, 0, lp.ctrl.gear
+            for _ in range(N_GEAR):
+                r = lp.cycle()
+                if prev == 0:
+                    g0 += 1
+                    ups += r["gear"] > 0
+                prev = r["gear"]
+            say("gear0_cycles", g0, "%d")
+            say("gearup_per_1e4", 1e4 * ups / max(g0, 1), "%.3g")
 
     # Random jitter: ideal pattern, device noise, by source, the logic's codes held after lock
     # (open loop: the device noise's own jitter; the loop's action below its bandwidth is left out,
     # which can only overstate it). Then the closed loop with the noise: that figure also holds the
     # loop's own dither and carry kicks (deterministic, see dj_ps).
-    flat = line.flat()
-    rj = {}
-    for name, nz in (("all", nz_all),
-                     ("white", dict(zero, white=nz_all["white"])),
-                     ("flicker", dict(zero, flicker=nz_all["flicker"])),
-                     ("bias", dict(zero, bias=nz_all["bias"]))):
-        win, lp = lm.open_window(flat, corner, F_REF, N_RJ, nz, cap=LOCK_CAP)
+    if part("rj"):
+        for name, nz in (("all", nz_all),
+                         ("white", dict(zero, white=nz_all["white"])),
+                         ("flicker", dict(zero, flicker=nz_all["flicker"])),
+                         ("bias", dict(zero, bias=nz_all["bias"]))):
+            win, lp = lm.open_window(flat, corner, F_REF, N_RJ, nz, cap=LOCK_CAP,
+                                      params=prm)
+            if win is not None:
+                x = lm.time_error(lm.edges_out(win), 8 * F_REF)
+                rj[name] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
+        if "all" in rj:
+            say("rj_ps", rj["all"][0] * 1e12)
+        else:
+            say("no_lock_rj", 1, "%d")
+        for name in ("white", "flicker", "bias"):
+            if name in rj:
+                say("rj_%s_ps" % name, rj[name][0] * 1e12)
+        win, lp = lm.locked_window(flat, corner, F_REF, N_RJ, noise=nz_all, cap=LOCK_CAP,
+                                   params=prm)
         if win is not None:
             x = lm.time_error(lm.edges_out(win), 8 * F_REF)
-            rj[name] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
-    if "all" in rj:
-        say("rj_ps", rj["all"][0] * 1e12)
-    else:
-        say("no_lock_rj", 1, "%d")
-    for name in ("white", "flicker", "bias"):
-        if name in rj:
-            say("rj_%s_ps" % name, rj[name][0] * 1e12)
-    win, lp = lm.locked_window(flat, corner, F_REF, N_RJ, noise=nz_all, cap=LOCK_CAP)
-    if win is not None:
-        x = lm.time_error(lm.edges_out(win), 8 * F_REF)
-        rj["loop"] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
-        say("rj_loop_ps", rj["loop"][0] * 1e12)
+            rj["loop"] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
+            say("rj_loop_ps", rj["loop"][0] * 1e12)
 
     # Delta-sigma tones and deterministic jitter: ideal pattern, no noise.
-    tone, tone_f, dj = -999.0, 0.0, 0.0
-    for f in DSM_FREFS:
-        win, lp = lm.locked_window(flat, corner, f, N_DSM, cap=LOCK_CAP)
-        if win is None:
-            continue
-        x = lm.time_error(lm.edges_out(win), 8 * f)
-        tn, tf = tones(x, 8 * f, RJ_BAND[0], RJ_BAND[1], f)
-        if tn > tone:
-            tone, tone_f = tn, tf
-        dj = max(dj, lm.rms_band(x, 8 * f, *RJ_BAND))
-    if tone > -999.0:
-        say("dsm_tone_dbc", tone, "%.3f")
-        say("dsm_tone_mhz", tone_f / 1e6)
-        say("dj_ps", dj * 1e12)
-    else:
-        say("no_lock_dsm", 1, "%d")
-    say("carry_kick_ps", lm.carry_kick(line, 1 / F_REF) * 1e12)
+    if part("dsm"):
+        tone, tone_f, dj = -999.0, 0.0, 0.0
+        for f in DSM_FREFS:
+            win, lp = lm.locked_window(flat, corner, f, N_DSM, cap=LOCK_CAP, params=prm)
+            if win is None:
+                continue
+            x = lm.time_error(lm.edges_out(win), 8 * f)
+            tn, tf = tones(x, 8 * f, RJ_BAND[0], RJ_BAND[1], f)
+            if tn > tone:
+                tone, tone_f = tn, tf
+            dj = max(dj, lm.rms_band(x, 8 * f, *RJ_BAND))
+        if tone > -999.0:
+            say("dsm_tone_dbc", tone, "%.3f")
+            say("dsm_tone_mhz", tone_f / 1e6)
+            say("dj_ps", dj * 1e12)
+        else:
+            say("no_lock_dsm", 1, "%d")
+        kick, step = lm.carry_kick(line, 1 / F_REF)
+        say("carry_kick_ps", kick * 1e12)
+        say("carry_step_ps", step * 1e12)
 
     # The settling test from lock at 62.5 MHz (noise on).
-    win, lp = lm.locked_window(line, corner, F_REF, 64, noise=nz_all, cap=LOCK_CAP)
-    if win is not None:
-        n_set, _ = lm.settle_test(lp)
-        if n_set is not None:
-            say("settle_model_cycles", n_set, "%d")
-    if "--plot" in sys.argv and "all" in rj:
+    if part("settle"):
+        win, lp = lm.locked_window(line, corner, F_REF, 64, noise=nz_all, cap=LOCK_CAP,
+                                   params=prm)
+        if win is not None:
+            n_set, _ = lm.settle_test(lp)
+            if n_set is not None:
+                say("settle_model_cycles", n_set, "%d")
+
+    if args.plot and run and "all" in rj:
         plot_noise(rj, os.path.join(run, "noise.png"),
                    "model bench, corner %s, run %s" % (corner, os.path.relpath(run, ROOT)))
     return 0

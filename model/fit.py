@@ -9,22 +9,26 @@ leaf cells of `netlist` and the SPICE blocks idac, rotor and matrix of the proje
   1. fit_idac.sp   the idac alone with its bias load (the starve gates of the rotor's dly_cells and
                    the copy device of idac_copy, W, L and model read from `netlist`, the counts from
                    the rotor and mdll_top blocks; 45 fF of bias wire on VBN and on VBP):
-                   .op at every code, band n = 0..15 (thermometer count) x F = 0..15, DITH low:
+                   .op at every code, band n = 0..15 (thermometer count) x F = 0..15, FILT low
+                   (the fine code already holds the delta-sigma bit, DR-30; an idac with the earlier
+                   DITH port has DITH low, its separate dither finger unused):
                      i_ua[n][F] = i(Vmeas_i), the current into the VBN diode; vbn_v[n][F] = v(VBN);
-                   .op with DITH high at band 8, F = 8:  i_dith_ua = i(DITH high) - i(DITH low);
-                   .op with DITH high at band 15, F = 15: the top of the td table (below);
                    transient, band 7 -> 8 at F = 8:  tau_ns, from the step to 63.2 % of the way
                      from the band-7 to the band-8 .op current (the idac bench's definition);
-                   transient, DITH low -> high at band 8, F = 8: tau_dith_ns, the same on the
-                     dither unit's filtered step (DR-14).
+                   transient, F 8 -> 9 at band 8 with FILT high: tau_filt_ns, the same on the fine
+                     filter's step (DR-30); an idac with DITH in place of FILT has no such filter:
+                     then tau_filt_ns = TAU_FILT_NS, the design value, and tau_filt_measured = False;
+                   transient, PDN high -> low at band 8, F = 8, FILT low: the wake (the circuit
+                     clamps VBN in standby), normalised to the .op current, wake.g against
+                     wake.t_ns, and wake.wake_ns, the time to within 0.25 % (the idac bench's).
   2. fit_cell.sp   one dly_cell in its neighbours (benches/cell.sp: driven by a dly_cell through an
                    inj_mux ring leg, loaded by an inj_mux ring leg into the next cell, a br_steer,
                    six matrix tg and the tap wire; the PH net as in the matrix: 22.5 fF and nine off
                    tg), VBN held by a source at the .op's VBN of N_TABLE codes at even steps of sqrt(I)
-                   from band 0, F = 0 to band 15, F = 15 with DITH high (the highest current the
-                   loop can set); td = the driver's output at vdd/2 to the cell's output at vdd/2
-                   (tap to tap, the inj_mux included, as the line's td). One transient a point, from
-                   the cells' reset. The codes nearest the midpoints of CHECK_INTERVALS of
+                   from band 0, F = 0 to band 15, F = 15 (the highest current the loop can set);
+                   td = the driver's output at vdd/2 to the cell's output at vdd/2 (tap to tap,
+                   the inj_mux included, as the line's td). One transient a point, from the
+                   cells' reset. The codes nearest the midpoints of CHECK_INTERVALS of
                    the table's intervals are run too: td_check holds their td and the table's error
                    there (at most CHECK_MAX = 0.05 %, else fit raises).
   3. fit_line.sp   the line bench's circuit (benches/line.py: idac + rotor + matrix, ideal REF and
@@ -105,7 +109,10 @@ DT_DRIFT = 20.0           # C either side of the corner's temperature
 TMAX_CELL, RELTOL_CELL = "5p", 1e-4
 T_STEP = 10e-9            # idac transients: the step's time
 TSTOP_TAU = 150e-9        # band step: the 63 % point is about 12 to 21 ns after the step
-TSTOP_DITH = 700e-9       # dither step: about 140 to 205 ns (idac bench, three corners)
+TSTOP_FILT = 1200e-9      # fine filter step: tau about 200 ns (the design value, DR-30)
+TSTOP_WAKE = 400e-9       # wake: 150 to 195 ns to 0.25 % in the idac bench (pending idac_wake)
+TAU_FILT_NS = 200.0       # the fine filter's design tau (>= 8 T_ref at 50 MHz), used while the idac
+                          # has no FILT port to measure it on
 TMAX_IDAC = "0.2n"
 
 
@@ -222,11 +229,24 @@ def bias_load(netlist):
     return out + ["Cwn VBN VSS 45f", "Cwp VBP VSS 45f"]
 
 
+def idac_filt():
+    """True when the idac has the switched fine filter's port FILT (DR-30), False when it has the
+    earlier separate dither finger's DITH."""
+    ports = {p.upper() for p in line.subckt_ports(IDAC, "idac")}
+    if "FILT" in ports:
+        return True
+    if "DITH" in ports:
+        return False
+    raise RuntimeError("idac: neither a FILT nor a DITH port")
+
+
 def idac_circuit(header, netlist, load):
-    """The idac with codes from two sources (band count, fine code) and DITH, PDN low; BAND7 and
-    DITH also take a step from sources that are 0 at t = 0 (so no .op is touched)."""
+    """The idac with codes from two sources (band count, fine code), FILT (or, in the earlier idac,
+    DITH) held by a third, PDN low. Sources that are 0 at t = 0 (so no .op is touched) add a step:
+    to BAND7 (eb), to the fine code (ef, one LSB more), or end PDN (ew: PDN high until the step)."""
+    ctl = "FILT" if idac_filt() else "DITH"
     nets = ({f"BAND{i}" for i in range(15)} | {f"FINE{i}" for i in range(4)}
-            | set("IBIAS DITH PDN VBN VBP VDD VSS".split()))
+            | set(f"IBIAS {ctl} PDN VBN VBP VDD VSS".split()))
     s = ["* fit: the idac (written by model/fit.py)"] + header_lines(header, netlist) + [
         f".include {IDAC}",
         "Vdd VDD 0 {vdd}",
@@ -235,48 +255,61 @@ def idac_circuit(header, netlist, load):
         line.instance("Xidac", "idac", IDAC, nets),
         "Vn ncode 0 0                ; band: thermometer count n",
         "Vf fcode 0 0                ; fine code F, binary",
-        "Vdc dcode 0 0               ; DITH held (0 or 1)",
+        f"Vdc dcode 0 0               ; {ctl} held (0 or 1)",
         f"Vstep step 0 PWL(0 0 {T_STEP:g} 0 {T_STEP + 0.1e-9:g} 1)   ; the step (0 in every .op)",
         "Veb eb 0 0                  ; 1: the step moves BAND7",
-        "Ved ed 0 0                  ; 1: the step moves DITH",
-        "Vpdn PDN 0 0",
+        "Vef ef 0 0                  ; 1: the step adds one to F",
+        "Vew ew 0 0                  ; 1: PDN high until the step (the wake)",
+        "BPDN PDN 0 V = {vdd} * v(ew) * (1 - v(step))",
         ".func bit(x, i) = floor(x / pow(2, i) + 0.01) - 2 * floor(x / pow(2, i + 1) + 0.01)"]
     for i in range(15):
         step = " + v(eb) * v(step)" if i == 7 else ""
         s.append(f"BB{i} BAND{i} 0 V = {{vdd}} * min(1, (v(ncode) > {i + 0.5}){step})")
     for i in range(4):
-        s.append(f"BF{i} FINE{i} 0 V = {{vdd}} * bit(v(fcode), {i})")
-    s.append("BD DITH 0 V = {vdd} * min(1, v(dcode) + v(ed) * v(step))")
+        s.append(f"BF{i} FINE{i} 0 V = {{vdd}} * bit(v(fcode) + v(ef) * v(step), {i})")
+    s.append(f"BD {ctl} 0 V = {{vdd}} * v(dcode)")
     return s + (load if load else [])
 
 
 def set_idac(n, f, d=0):
-    return [f"alter Vn dc={n}", f"alter Vf dc={f}", f"alter Vdc dc={d}"]
+    """Band count n, fine code F, FILT (or DITH) d; every step source off."""
+    return [f"alter Vn dc={n}", f"alter Vf dc={f}", f"alter Vdc dc={d}", "alter Veb dc=0",
+            "alter Vef dc=0", "alter Vew dc=0"]
 
 
-def fit_idac(header, netlist, rundir, vdd):
-    """Deck 1: every code's .op, the dither unit, both time constants."""
+def fit_idac(header, netlist, rundir, vdd, transients=False):
+    """Deck 1: every code's .op (FILT or DITH low) and, with `transients`, the band step's tau, the
+    fine filter's tau (FILT high; an idac with DITH has no such filter: TAU_FILT_NS, the design
+    value, stands in and tau_filt_measured is False) and the wake from standby."""
+    has_filt = idac_filt()
     s = idac_circuit(header, netlist, bias_load(netlist))
     s += [".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7",
           ".control", "set num_threads=1", "option numdgt=10"]
     names = []
-    ops = [(n, f, 0) for n in range(16) for f in range(16)] + [(8, 8, 1), (15, 15, 1)]
+    ops = [(n, f, 0) for n in range(16) for f in range(16)]
     for n, f, d in ops:
         tag = f"{n}_{f}_{d}"
         s += set_idac(n, f, d) + ["op", f"let i_{tag} = i(v.xidac.vmeas_i)",
                                   f"let v_{tag} = v(vbn)", f"print i_{tag} v_{tag}", "destroy all"]
         names += [f"i_{tag}", f"v_{tag}"]
-    s += ["set wr_singlescale", "set wr_vecnames",
-          "* band 7 -> 8 at F = 8"] + set_idac(7, 8) + [
-          "alter Veb dc=1",
-          f"tran 0.1n {TSTOP_TAU:g} 0 {TMAX_IDAC}",
-          f"wrdata {rundir / 'fit_tau.txt'} i(v.xidac.vmeas_i)",
-          "destroy all",
-          "* DITH low -> high at band 8, F = 8"] + set_idac(8, 8) + [
-          "alter Veb dc=0", "alter Ved dc=1",
-          f"tran 0.1n {TSTOP_DITH:g} 0 {TMAX_IDAC}",
-          f"wrdata {rundir / 'fit_tau_dith.txt'} i(v.xidac.vmeas_i)",
-          "quit", ".endc", ".end"]
+    if transients:
+        s += ["set wr_singlescale", "set wr_vecnames",
+              "* band 7 -> 8 at F = 8"] + set_idac(7, 8) + [
+              "alter Veb dc=1",
+              f"tran 0.1n {TSTOP_TAU:g} 0 {TMAX_IDAC}",
+              f"wrdata {rundir / 'fit_tau.txt'} i(v.xidac.vmeas_i)",
+              "destroy all",
+              "* wake: PDN high -> low at band 8, F = 8, FILT (DITH) low"] + set_idac(8, 8) + [
+              "alter Vew dc=1",
+              f"tran 0.1n {TSTOP_WAKE:g} 0 {TMAX_IDAC}",
+              f"wrdata {rundir / 'fit_wake.txt'} i(v.xidac.vmeas_i)",
+              "destroy all"]
+        if has_filt:
+            s += ["* the fine filter: F 8 -> 9 at band 8 with FILT high"] + set_idac(8, 8, 1) + [
+                  "alter Vef dc=1",
+                  f"tran 0.1n {TSTOP_FILT:g} 0 {TMAX_IDAC}",
+                  f"wrdata {rundir / 'fit_tau_filt.txt'} i(v.xidac.vmeas_i)"]
+    s += ["quit", ".endc", ".end"]
     text, cpu = ngspice(rundir / "fit_idac.sp", s)
     v = printed(text, names)
     i_ua = np.array([[v[f"i_{n}_{f}_0"] for f in range(16)] for n in range(16)]) * 1e6
@@ -285,14 +318,30 @@ def fit_idac(header, netlist, rundir, vdd):
         raise RuntimeError("idac: a code's current is not positive")
     if np.any(np.diff(i_ua, axis=0) <= 0) or np.any(np.diff(i_ua, axis=1) <= 0):
         raise RuntimeError("idac: the current does not rise with n at every F and with F in every band")
-    i_dith = (v["i_8_8_1"] - v["i_8_8_0"]) * 1e6
-    if i_dith <= 0:
-        raise RuntimeError(f"idac: the dither unit adds {i_dith:.4g} uA")
-    tau = step_tau(rundir / "fit_tau.txt", v["i_7_8_0"], v["i_8_8_0"])
-    tau_d = step_tau(rundir / "fit_tau_dith.txt", v["i_8_8_0"], v["i_8_8_1"])
-    top = (v["i_15_15_1"] * 1e6, v["v_15_15_1"])
-    return dict(i_ua=i_ua, vbn_v=vbn, i_dith_ua=i_dith, tau_ns=tau * 1e9, tau_dith_ns=tau_d * 1e9,
-                top=top, cpu=cpu)
+    top = (v["i_15_15_0"] * 1e6, v["v_15_15_0"])
+    out = dict(i_ua=i_ua, vbn_v=vbn, top=top, cpu=cpu, tau_filt_measured=has_filt)
+    if transients:
+        out["tau_ns"] = step_tau(rundir / "fit_tau.txt", v["i_7_8_0"], v["i_8_8_0"]) * 1e9
+        out["tau_filt_ns"] = (step_tau(rundir / "fit_tau_filt.txt", v["i_8_8_0"], v["i_8_9_0"]) * 1e9
+                              if has_filt else TAU_FILT_NS)
+        out["wake"] = wake_profile(rundir / "fit_wake.txt", v["i_8_8_0"])
+    return out
+
+
+def wake_profile(path, i1):
+    """The wake transient normalised to the final (.op) current: g(t) from PDN's fall, on a 0.5 ns
+    grid, and wake_ns, the time after which |g - 1| stays within 0.25 % (the idac bench's)."""
+    d = edges.load_wrdata(path)
+    t, i = d["time"], d[[k for k in d if k != "time"][0]]
+    sel = t >= T_STEP
+    tt, g = t[sel] - T_STEP, i[sel] / i1
+    if abs(g[-1] - 1) > 0.0025:
+        raise RuntimeError(f"{path.name}: the wake has not settled within 0.25 % at the end")
+    bad = np.nonzero(np.abs(g - 1) > 0.0025)[0]
+    wake = float(tt[bad[-1] + 1]) if bad.size else 0.0
+    grid = np.arange(0.0, tt[-1], 0.5e-9)
+    return {"t_ns": (grid * 1e9).tolist(), "g": np.interp(grid, tt, g).tolist(),
+            "wake_ns": wake * 1e9}
 
 
 def step_tau(path, i0, i1):
@@ -490,7 +539,7 @@ def table_points(i_ua, vbn, top):
     ci = np.array([c[0] for c in codes])
     lo, hi = ci.min(), top[0]
     if hi < ci.max():
-        raise RuntimeError("idac: DITH high at band 15, F = 15 is not the highest current")
+        raise RuntimeError("idac: band 15, F = 15 is not the highest current")
     grid = np.linspace(math.sqrt(lo), math.sqrt(hi), N_TABLE) ** 2
 
     def nearest(x):
@@ -533,7 +582,7 @@ def fit(header, netlist, rundir, vdd, temp):
                              re.M | re.I))
 
     # 1. idac
-    dac = fit_idac(header, netlist, rundir, vdd)
+    dac = fit_idac(header, netlist, rundir, vdd, transients=True)
     i_ua, vbn = dac["i_ua"], dac["vbn_v"]
 
     # 2. td against I
@@ -564,7 +613,6 @@ def fit(header, netlist, rundir, vdd, temp):
 
     return {
         "i_ua": i_ua.tolist(),
-        "i_dith_ua": float(dac["i_dith_ua"]),
         "vbn_v": vbn.tolist(),
         "td_of_i": {"i_ua": i_tab.tolist(), "td_ns": (td_tab * scale * 1e9).tolist()},
         "td_check": {"i_ua": [float(c[0]) for c in chk],
@@ -576,7 +624,9 @@ def fit(header, netlist, rundir, vdd, temp):
         "interval_td_ns": float(td_line * 1e9),
         "line_scale": float(scale),
         "tau_ns": float(dac["tau_ns"]),
-        "tau_dith_ns": float(dac["tau_dith_ns"]),
+        "tau_filt_ns": float(dac["tau_filt_ns"]),
+        "tau_filt_measured": bool(dac["tau_filt_measured"]),
+        "wake": dac["wake"],
         "drift": {"dT_c": DT_DRIFT,
                   "td_cold_ns": float(td_ns * dv["td_cold"] / dv["td_nom"]),
                   "td_hot_ns": float(td_ns * dv["td_hot"] / dv["td_nom"]),

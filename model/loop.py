@@ -1,14 +1,33 @@
 """loop: the cycle-accurate loop model of speck-rotor (architecture, sections 2, 4 and 5).
 
 One call of `Loop.cycle` is one reference cycle. The logic is model/ctrl.py, the Python mirror of
-rtl/mdll_ctrl.sv (tests/test_ctrl_trace.py compares the two cycle by cycle). The analog part is the
-line that model/fit.py measured at this corner, and the device noise that model/noise.py measured:
+rtl/mdll_ctrl.sv (tests/test_ctrl_trace.py compares the two cycle by cycle); its windows and
+thresholds are the constructor arguments `params` (the RTL's parameters of the same names). The
+analog part is the line and the idac that model/fit.py measured at this corner, and the device
+noise that model/noise.py measured:
 
-  bias      I(n) = I_u(band, F) relaxed with the bias time constant tau, plus the dither unit's
-            current dith * I_d relaxed with tau_dith (architecture, section 4: the dither unit has
-            its own low-pass; the fine units pass only the VBN node's tau, DR-19)
-  cell      td(n) = td_of_i(I(n)) * drift * (1 + b(n)), ln td interpolated in ln I;
-            b(n) the common bias noise (fractional)
+  DAC       the logic drives band n, the fine code F (the delta-sigma bit already in it,
+            F = min(integ[11:8] + dith, 15)) and filt (architecture, section 4; DR-30). The
+            idac's currents at each code, I(n, F), are the fit's .op of the idac at this corner
+            (in a mismatch-sampled run they carry that sample's DAC mismatch; in a nominal run
+            the DAC is nominal). Split into the band part and the fine part:
+              b(n) = I(n, 0),   u(n, F) = I(n, F) - I(n, 0)
+  filter    the fine units pass one low-pass, its capacitor state x (a current):
+              filt = 1:  dx/dt = (u - x) / tau_filt
+              filt = 0:  x = u at once (the switch shorts the resistor; the capacitor always
+                         holds the present value, so a toggle of filt moves nothing by itself)
+  bias      the VBN node sets the cells' current I with the bias time constant tau:
+              dI/dt = (b + x - I) / tau
+            solved exactly over each half cycle with the codes held (two poles in cascade:
+              I(t) = b + u + (I0 - b - u) e^(-t/tau) + (x0 - u) tau_f/(tau_f - tau)
+                     (e^(-t/tau_f) - e^(-t/tau))  with filt = 1).
+            Standby (pdn): the circuit clamps VBN, I = 0; x is held. Wake: the fit's own wake
+            transient of the idac (PDN falling at band 8, F = 8, FILT = 0, normalised to its
+            final current: g(t)) is replayed, I(t) = (b + x) g(t) from the REF edge of the wake
+            write, until the recorded transient ends; the fit without that transient falls back
+            to the bias tau from zero.
+  cell      td(n) = td_of_i(I(n)) * drift * (1 + b_n(n)), ln td interpolated in ln I (I at
+            mid-cycle); b_n(n) the common bias noise (fractional)
   edges     PH1(n)     = t_inj(n) + p1[k] * td(n)/td_fit + w_k(n) + f_k(n)
             PHj+1(n)   = PHj(n) + s[k][j] * td(n) + w_c(n) + f_c(n),   j = 1..8,
             s[k][j] = the measured interval of injection cell k, position j, over their mean (the
@@ -20,11 +39,13 @@ line that model/fit.py measured at this corner, and the device noise that model/
             injection of cycle n+1 then starts e(n) - (td - D) late (architecture, section 2:
             reset margin = td - d_m - d_rs - w; D = d_m + d_rs + w from the architecture's
             budgets, 0.75 ns at tt, 1.5 times that at ss_hot and 0.7 times at ff_cold)
-  logic     the decision of cycle n (early, slip) is sampled at REF(n+2) (PH1(n+1) comes after
-            REF(n+1)); sel_nxt after REF(n) is the injection cell of cycle n+1 (pre-bank register
-            loaded at PH3 of cycle n, bank A in its reset); band, F and dith after REF(n) move the
-            bias from REF(n) on. While clr or pdn is high the ring does not fire and the detector
-            reads 0.
+  latency   (DR-29) the comparison of PH9(n) with PH1(n+1) is made at PH1(n+1), after REF(n+1),
+            and the logic samples it (early, slip) at REF(n+2): one decision waits one edge in a
+            queue of one entry. sel_nxt after REF(n) is the injection cell of cycle n+1
+            (pre-bank register loaded at PH3 of cycle n, bank A in its reset); band, F and filt
+            after REF(n) move the bias from REF(n) on. While clr or pdn is high the ring does
+            not fire and the detector reads 0 (late); the logic ignores the decisions of the two
+            edges after a clear (DR-28).
 
 The output clock's rising edges are PH1..PH8 of every cycle (the combiner's pulses); the combiner's
 and the output buffer's own delays are constant here (their noise is not modelled).
@@ -58,9 +79,11 @@ class Line:
         if np.any(np.diff(self.ln_i) <= 0) or np.any(np.diff(self.ln_td) >= 0):
             raise ValueError("td_of_i must rise in I and fall in td")
         self.i_code = np.asarray(fit["i_ua"], float)          # [band][F]
-        self.i_dith = float(fit["i_dith_ua"])
         self.tau = fit["tau_ns"] * 1e-9
-        self.tau_dith = fit["tau_dith_ns"] * 1e-9
+        self.tau_filt = fit["tau_filt_ns"] * 1e-9
+        w = fit.get("wake")                                      # the idac's wake transient
+        self.wake_t = np.asarray(w["t_ns"], float) * 1e-9 if w else None
+        self.wake_g = np.asarray(w["g"], float) if w else None
         iv = np.asarray(fit["intervals_ps"], float) * 1e-12    # [k][j-1]
         self.td_fit = iv.mean()
         self.shape = iv / self.td_fit                            # s[k][j]
@@ -103,38 +126,84 @@ def cells_of(k):
 CELLS = np.array([cells_of(k) for k in range(10)])       # [k][0..8]
 
 
+class Bias:
+    """The idac's current into the cells (the header's DAC, filter and bias equations)."""
+
+    def __init__(self, line):
+        self.line = line
+        self.i = 0.0            # I: the current VBN sets in every cell
+        self.x = 0.0            # the fine filter's capacitor, as the fine current it holds
+        self.t_wake = None      # time since PDN fell while the wake transient is replayed
+
+    def settle(self, dt, band, fine, filt, pdn):
+        """Advance dt (s) with the codes held."""
+        ln = self.line
+        if pdn:
+            self.i, self.t_wake = 0.0, 0.0               # VBN clamped; x held
+            return
+        b = ln.i_code[band][0]
+        u = ln.i_code[band][fine] - b
+        if not filt:
+            self.x = u
+        if self.t_wake is not None and ln.wake_t is not None:
+            self.t_wake += dt
+            if filt:
+                self.x = u + (self.x - u) * math.exp(-dt / ln.tau_filt)
+            self.i = (b + self.x) * float(np.interp(self.t_wake, ln.wake_t, ln.wake_g))
+            if self.t_wake >= ln.wake_t[-1]:
+                self.t_wake = None
+            return
+        self.t_wake = None
+        a = math.exp(-dt / ln.tau)
+        if filt:
+            tf = ln.tau_filt
+            af = math.exp(-dt / tf)
+            if abs(tf - ln.tau) > 1e-3 * tf:
+                cross = (self.x - u) * tf / (tf - ln.tau) * (af - a)
+            else:
+                cross = (self.x - u) * dt / ln.tau * a
+            self.i = b + u + (self.i - b - u) * a + cross
+            self.x = u + (self.x - u) * af
+        else:
+            self.i = b + u + (self.i - b - u) * a
+
+
+def dac_of(c):
+    """(band, F, filt, pdn) as the logic drives the idac."""
+    if not hasattr(c, "filt"):
+        # TEMPORARY, until the logic's DR-30 mirror is merged: F = integ[11:8] + dith, held at 15;
+        # filt = 1 at gears 0 and 2 in tracking.
+        return (c.band, min(c.fine + c.dith, 15),
+                int(c.state == ctrl_mod.S_TRACK and c.gear <= 2), c.pdn)
+    return c.band, c.fine, c.filt, c.pdn
+
+
 class Loop:
     """The whole loop, one reference cycle a call."""
 
-    def __init__(self, line, corner, t_ref, noise=None, seed=0x5A, drift=1.0):
+    def __init__(self, line, corner, t_ref, noise=None, seed=0x5A, drift=1.0, params=None):
         self.line = line
-        self.ctrl = ctrl_mod.Ctrl(seed=seed)
+        self.ctrl = ctrl_mod.Ctrl(seed=seed, **(params or {}))
         self.D = D_RESET_NS[corner] * 1e-9
         self.t_ref = t_ref
         self.noise = noise              # dict of arrays from noise.synth, or None
         self.drift = drift
         self.n = 0                      # reference cycles done
         self.t = 0.0                    # REF(n)
-        self.i_fast = 0.0
-        self.i_dth = 0.0
+        self.bias = Bias(line)
         self.k = self.ctrl.k            # injection cell of the coming cycle
         self.prev = None                # (PH9, td, fired) of the cycle before
         self.delay = 0.0                # injection delay of this cycle from a held REF
-        self.dec = [(0, 0), (0, 0)]     # decisions waiting for their sampling edge
+        self.dec = [(0, 0)]             # the decision waiting for its sampling edge (DR-29)
         self.frozen = None              # a seeded draw of k: the logic's codes held (open loop)
         self.log = []                   # per cycle: dict of what the figures need
 
     def settle(self, dt):
-        c, ln = self.ctrl, self.line
-        tgt = 0.0 if c.pdn else ln.i_code[c.band][c.fine]
-        a = math.exp(-dt / ln.tau)
-        self.i_fast = tgt + (self.i_fast - tgt) * a
-        tgt_d = 0.0 if c.pdn else c.dith * ln.i_dith
-        a = math.exp(-dt / ln.tau_dith)
-        self.i_dth = tgt_d + (self.i_dth - tgt_d) * a
+        self.bias.settle(dt, *dac_of(self.ctrl))
 
     def cycle(self, rst_n=1, we=0, addr=0, wdata=0, t_ref=None):
-        """REF(n) rising: the logic samples the decision of cycle n-2 and updates; then cycle n."""
+        """REF(n) rising: the logic samples the decision of cycle n-1 (the comparison of PH9(n-2)
+        with PH1(n-1)) and updates; then cycle n."""
         if t_ref is not None:
             self.t_ref = t_ref
         c, ln = self.ctrl, self.line
@@ -144,16 +213,16 @@ class Loop:
             c.step(rst_n=rst_n, early=early, slip=slip, we=we, addr=addr, wdata=wdata)
             self.k = c.k                                # for cycle n+1
         else:
-            self.k = int(self.frozen.integers(10))      # codes and dith held, k still drawn
+            self.k = int(self.frozen.integers(10))      # codes held, k still drawn
         T = self.t_ref
         self.settle(T / 2)                              # the bias at mid-cycle
         fired = bool(rst_n) and not c.clr and not c.pdn
         rec = {"n": self.n, "t": self.t, "band": c.band, "fine": c.fine, "integ": c.integ,
                "gear": c.gear, "lock": c.lock, "state": c.state, "k": k_now, "fired": fired,
-               "slip_in": slip, "early_in": early}
+               "filt": dac_of(c)[2], "slip_in": slip, "early_in": early}
         dec = (0, 0)
         if fired:
-            td = ln.td(self.i_fast + self.i_dth) * self.drift
+            td = ln.td(self.bias.i) * self.drift
             nz = self.noise
             cells = CELLS[k_now]
             if nz is not None:
@@ -192,10 +261,10 @@ class Loop:
 
 # ---- Runs -----------------------------------------------------------------------------------
 
-def lock_run(line, corner, f_ref, cap, noise=None, scramble=True, seed=0x5A):
+def lock_run(line, corner, f_ref, cap, noise=None, scramble=True, seed=0x5A, params=None):
     """From reset (two cycles), the full band search from band 15; until lock or `cap` cycles.
     Returns the Loop and the cycles from reset release to the lock flag (None: no lock)."""
-    lp = Loop(line, corner, 1.0 / f_ref, noise=noise, seed=seed)
+    lp = Loop(line, corner, 1.0 / f_ref, noise=noise, seed=seed, params=params)
     lp.cycle(rst_n=0)
     lp.cycle(rst_n=0)
     if not scramble:
@@ -258,9 +327,10 @@ def rms_band(x, fs, f_lo, f_hi):
 
 
 def locked_window(line, corner, f_ref, n_win, noise=None, scramble=True, settle=200, cap=2000,
-                  seed=0x5A):
+                  seed=0x5A, params=None):
     """Lock from reset, run `settle` more cycles, then `n_win` cycles; their log (None: no lock)."""
-    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, scramble=scramble, seed=seed)
+    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, scramble=scramble, seed=seed,
+                      params=params)
     if nl is None:
         return None, lp
     for _ in range(settle):
@@ -271,11 +341,11 @@ def locked_window(line, corner, f_ref, n_win, noise=None, scramble=True, settle=
     return lp.log[i0:], lp
 
 
-def open_window(line, corner, f_ref, n_win, noise, settle=200, cap=2000, seed=0x5A):
+def open_window(line, corner, f_ref, n_win, noise, settle=200, cap=2000, seed=0x5A, params=None):
     """Lock from reset with the noise on, then hold the logic's codes (band, F, dith) and run
     `n_win` cycles open loop, the injection cell drawn at random (fixed seed): the device noise's
     own jitter with no loop action (the loop, below its bandwidth, would only take some out)."""
-    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, seed=seed)
+    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, seed=seed, params=params)
     if nl is None:
         return None, lp
     for _ in range(settle):
@@ -287,10 +357,10 @@ def open_window(line, corner, f_ref, n_win, noise, settle=200, cap=2000, seed=0x
     return lp.log[i0:], lp
 
 
-def relock(line, corner, f_ref, drift, cap=400, noise=None, standby_cycles=50):
+def relock(line, corner, f_ref, drift, cap=400, noise=None, standby_cycles=50, params=None):
     """Lock, standby with codes kept (the logic's register), the line's delay moved by `drift`
     (a factor), wake: cycles from the wake write to the lock flag (None: none within cap)."""
-    lp, nl = lock_run(line, corner, f_ref, 2000, noise=noise)
+    lp, nl = lock_run(line, corner, f_ref, 2000, noise=noise, params=params)
     if nl is None:
         return None
     for _ in range(100):
@@ -330,20 +400,33 @@ def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8):
     return int(last + mean_n + 1), es
 
 
-def carry_kick(line, t_ref, fine=7, frac=15, cycles=64):
-    """DR-19: integrator 0x7F0 -> 0x800 with the loop held: fine 7 with the dither at 15/16 steps
-    to fine 8 with no dither. PH9 - PH1 = 8 td; returns its largest distance (s) from its final
-    value after the step, the dither ripple before it removed by a 16-cycle mean."""
+def carry_kick(line, t_ref, integ0=0x7F0, integ1=0x800, cycles=128):
+    """DR-19, DR-30: the integrator steps integ0 -> integ1 (0x7F0 -> 0x800: F alternating 7 and 8
+    with the delta-sigma at 15/16, then 8 steady) at gear 0 (filt = 1), the loop held, at the
+    fit's interval band. The delta-sigma is the logic's (first order on integ[7:4], its bit added
+    to integ[11:8], held at 15). PH9 - PH1 = 8 td at mid-cycle; its 16-cycle mean m (one period
+    of the delta-sigma at 15/16) is taken before the step (the last 16 cycles at integ0) and after
+    it (the last 16 at integ1); returns (kick, step) in s: kick = the largest excursion of m, over
+    every 16-cycle window from the step on, beyond the interval between the two values (as the
+    idac bench's carry_ps); step = the after value less the before value (the intended 1/16 LSB)."""
     ln = line
-    b = ln.code[0]
-    i_f = ln.i_code[b][fine]
-    i_d = frac / 16 * ln.i_dith
-    i_t = ln.i_code[b][fine + 1]
-    a, ad = math.exp(-t_ref / ln.tau), math.exp(-t_ref / ln.tau_dith)
-    x_f, x_d, out = i_f, i_d, []
-    for _ in range(cycles):
-        x_f = i_t + (x_f - i_t) * a
-        x_d = x_d * ad
-        out.append(8 * ln.td(x_f + x_d))
-    out = np.asarray(out)
-    return float(np.abs(out - 8 * ln.td(i_t)).max())
+    band = ln.code[0]
+    bias = Bias(ln)
+    acc, out = 0, []
+    for n in range(2 * cycles):
+        integ = integ0 if n < cycles else integ1
+        a = acc + ((integ >> 4) & 15)
+        fine = min((integ >> 8) + (a >> 4), 15)
+        acc = a & 15
+        if n == 0:
+            bias.i = ln.i_code[band][fine]
+            bias.x = ln.i_code[band][fine] - ln.i_code[band][0]
+        bias.settle(t_ref / 2, band, fine, 1, 0)
+        out.append(8 * ln.td(bias.i))
+        bias.settle(t_ref / 2, band, fine, 1, 0)
+    m = np.convolve(np.asarray(out), np.ones(16) / 16, mode="valid")   # m[i]: cycles i..i+15
+    before, after = m[cycles - 16], m[-1]
+    lo, hi = min(before, after), max(before, after)
+    seen = m[cycles - 15:]
+    kick = max(0.0, float(seen.max() - hi), float(lo - seen.min()))
+    return kick, float(after - before)

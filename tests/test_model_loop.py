@@ -58,3 +58,78 @@ def test_rms_band_of_white_time_error():
     got = lm.rms_band(x, fs, 1e4, 31.25e6)
     want = sigma * math.sqrt((31.25e6 - 1e4) / (fs / 2))
     assert abs(got / want - 1) < 0.05
+
+
+# ---- The loop's latency, the fine filter and the carry on a made-up line ------------------------
+
+def made_up_fit(tau_ns=8.0, tau_filt_ns=200.0):
+    """A line of the model's form, not a measured one: td = 2 ns at 41 uA going as I^-0.7, the
+    DAC I(n, F) = 20 + 3 n + 0.25 F uA, every PH interval td, no wake transient."""
+    i_tab = np.geomspace(10.0, 120.0, 16)
+    return {"td_of_i": {"i_ua": i_tab.tolist(), "td_ns": (2.0 * (41.0 / i_tab) ** 0.7).tolist()},
+            "i_ua": [[20 + 3 * n + 0.25 * f for f in range(16)] for n in range(16)],
+            "tau_ns": tau_ns, "tau_filt_ns": tau_filt_ns, "wake": None,
+            "intervals_ps": [[2000.0] * 8 for _ in range(10)], "ph1_ps": None,
+            "interval_code": [7, 0],
+            "drift": {"td_ns": 2.0, "td_hot_ns": 2.04, "td_cold_ns": 1.96}}
+
+
+class StepCtrl:
+    """A stand-in for the logic with fixed codes that counts its decisions: integ moves +1 on a
+    late (or slip) and -1 on an early, at the REF edge that samples it."""
+
+    def __init__(self):
+        self.band, self.fine, self.filt, self.pdn, self.clr = 7, 0, 0, 0, 0
+        self.k, self.gear, self.lock, self.state, self.integ = 0, 0, 0, 3, 0
+
+    def step(self, rst_n=1, early=0, slip=0, we=0, addr=0, wdata=0):
+        self.integ += 1 if (slip or not early) else -1
+
+
+def test_latency_one_decision_queue():
+    # DR-29: the comparison of PH9(n) with PH1(n+1) is sampled at REF(n+2). The line runs early
+    # (8 td < T) until cycle m, whose period is then made short: PH9(m) comes after PH1(m+1), and
+    # the code must first move up at the edge REF(m+2).
+    line = lm.Line(made_up_fit())
+    td = line.td(line.i_code[7][0])
+    lp = lm.Loop(line, "tt", 8 * td * 1.05)
+    lp.ctrl = StepCtrl()
+    lp.bias.i = line.i_code[7][0]
+    m = 20
+    codes = []
+    for n in range(30):
+        r = lp.cycle(t_ref=8 * td * (0.95 if n >= m else 1.05))
+        codes.append(r["integ"])
+    moves = np.diff(codes)                 # moves[n - 1]: the move at REF(n)
+    assert all(v == -1 for v in moves[1:m + 1])
+    assert moves[m] == -1 and moves[m + 1] == +1   # REF(m+1): still early; REF(m+2): late
+
+
+def test_filter_cascade_and_toggle():
+    # filt = 1: I follows b + u through two poles (tau, tau_filt); the closed form over a half
+    # cycle against small steps; a toggle of filt with the capacitor at the present value moves
+    # nothing.
+    line = lm.Line(made_up_fit())
+    a, b = lm.Bias(line), lm.Bias(line)
+    a.i = b.i = line.i_code[7][3]
+    a.x = b.x = line.i_code[7][3] - line.i_code[7][0]
+    for _ in range(40):
+        a.settle(8e-9, 7, 9, 1, 0)
+        for _ in range(800):
+            b.settle(1e-11, 7, 9, 1, 0)
+    assert abs(a.i - b.i) < 1e-6 * a.i and abs(a.x - b.x) < 1e-6 * a.i
+    c = lm.Bias(line)
+    c.i, c.x = line.i_code[7][9], line.i_code[7][9] - line.i_code[7][0]
+    for filt in (1, 0, 1, 0):
+        c.settle(8e-9, 7, 9, filt, 0)
+        assert abs(c.i - line.i_code[7][9]) < 1e-12
+
+
+def test_carry_kick_is_the_intended_step():
+    # DR-30: with the delta-sigma on the binary code and one filter for the fine DAC, 0x7F0 -> 0x800
+    # moves the 16-cycle mean by 1/16 LSB and no further.
+    line = lm.Line(made_up_fit())
+    kick, step = lm.carry_kick(line, 16e-9)
+    lsb = 8 * (line.td(line.i_code[7][8]) - line.td(line.i_code[7][7]))
+    assert kick < 0.01 * abs(lsb)
+    assert abs(step / (lsb / 16) - 1) < 0.05
