@@ -21,10 +21,10 @@ leaf cells of `netlist` and the SPICE blocks idac, rotor and matrix of the proje
                    transient, PDN high -> low at band 8, F = 8, FILT low: the wake (the circuit
                      clamps VBN in standby), normalised to the .op current, wake.g against
                      wake.t_ns, and wake.wake_ns, the time to within 0.25 % (the idac bench's).
-  2. fit_cell.sp   one dly_cell in its neighbours (benches/cell.sp: driven by a dly_cell through an
-                   inj_mux ring leg, loaded by an inj_mux ring leg into the next cell, a br_steer,
-                   six matrix tg and the tap wire; the PH net as in the matrix: 22.5 fF and nine off
-                   tg), VBN held by a source at the .op's VBN of N_TABLE codes at even steps of sqrt(I)
+  2. fit_cell.sp   one dly_cell in its neighbours (cell_in_rotor, the same circuit as the noise
+                   runs': driven by a dly_cell through an inj_mux ring leg, loaded by an inj_mux
+                   ring leg into the next cell, a br_steer, six matrix tg and the tap wire; the PH
+                   net with 22.5 fF, nine off tg and the combiner's inputs), VBN held by a source at the .op's VBN of N_TABLE codes at even steps of sqrt(I)
                    from band 0, F = 0 to band 15, F = 15 (the highest current the loop can set);
                    td = the driver's output at vdd/2 to the cell's output at vdd/2 (tap to tap,
                    the inj_mux included, as the line's td). One transient a point, from the
@@ -361,41 +361,56 @@ def step_tau(path, i0, i1):
 # The cell chain
 # ---------------------------------------------------------------------------------------------
 
-def cell_chain(vbn_node="VBN"):
-    """A dly_cell (DUT) in its neighbours, after benches/cell.sp, the PH net as in the matrix."""
-    b = vbn_node
+def cell_in_rotor(vbn="VBN", vbn_driver=None):
+    """One dly_cell (Xdut, A -> Y) in its rotor neighbours: the one circuit of this module's cell
+    chain and of model/noise.py's cell runs (after benches/cell.sp). A driver dly_cell (input IN,
+    on `vbn_driver`, else `vbn`) with the DUT's load feeds A through an inj_mux ring leg; the DUT
+    drives an inj_mux ring leg into the next cell, a br_steer (branch leg into a cell, dummy leg
+    into a cell input's gates), six matrix tg (five off, one on into its PH net) and 7.5 fF of
+    tap wire; the PH net holds 22.5 fF of wire, the nine off tg of the matrix's other injection
+    columns, and the combiner's half_cell and pulse_gen inputs (their gate load: the half_cell's
+    own bias VBNC is tied to `vbn` here, DR-27). RST, RSTB and IN are the caller's."""
+    b, d = vbn, vbn_driver or vbn
     return [
-        "* every cell in reset until 0.3 ns; the driver's input rises at 0.6 ns",
-        "Vrst RST 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)",
-        "Vrstb RSTB 0 PWL(0 0 0.3n 0 0.35n {vdd})",
-        "Vin IN 0 PWL(0 0 0.6n 0 0.7n {vdd})",
         "* driver: a dly_cell with the DUT's load, into the DUT through an inj_mux ring leg",
-        f"Xd IN DY RST RSTB {b} VDD 0 dly_cell",
+        f"Xd IN DY RST RSTB {d} VDD 0 dly_cell",
         "Xdm DY 0 0 VDD A VDD 0 inj_mux",
         "Xds DY VDD 0 DS1 DS2 VDD 0 br_steer",
         f"Xdsc DS1 DS1Y RST RSTB {b} VDD 0 dly_cell",
-        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
+        "* a dummy cell input: dly_cell's gates on A (input switch, the idle-leg NAND's n and p)",
+        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",
         "XdsDn 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
         "XdsDp VDD DS2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
         "Xdt DY PHD 0 VDD VDD 0 tg m=6",
         "Cdw DY 0 7.5f",
         "Cdph PHD 0 22.5f",
-        "* DUT and its load: next ring cell through an inj_mux, branch cell and dummy through a",
-        "* br_steer, six matrix tg (one on into the PH net), tap wire",
+        "* device under test and its load: the next ring cell through an inj_mux, a branch cell and",
+        "* a dummy input through a br_steer, six matrix tg (one on into PH), tap wire",
         f"Xdut A Y RST RSTB {b} VDD 0 dly_cell",
         "Xm Y 0 0 VDD L1 VDD 0 inj_mux",
         f"Xl1 L1 L1Y RST RSTB {b} VDD 0 dly_cell",
         "Xs Y VDD 0 S1 S2 VDD 0 br_steer",
         f"Xl2 S1 S1Y RST RSTB {b} VDD 0 dly_cell",
-        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
+        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",
         "XsDn 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
         "XsDp VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
         "Xt Y PH 0 VDD VDD 0 tg m=5",
         "Xton Y PH VDD 0 VDD 0 tg",
         "Cw Y 0 7.5f",
-        "* PH net (matrix): its wire and the nine off tg of the other columns",
+        "* PH net: its wire, the nine off tg of the other columns, the combiner's inputs",
         "Cph PH 0 22.5f",
-        "Xpo 0 PH 0 VDD VDD 0 tg m=9"]
+        "Xpo 0 PH 0 VDD VDD 0 tg m=9",
+        f"Xh PH HY HR HRB {b} VDD 0 half_cell",
+        "Xpg PH HY PD EB HR HRB VDD 0 pulse_gen"]
+
+
+def cell_chain(vbn_node="VBN"):
+    """The cell in its rotor neighbours (cell_in_rotor) with the chain's drives: every cell in
+    reset until 0.3 ns, the driver's input rising at 0.6 ns."""
+    return [
+        "Vrst RST 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)",
+        "Vrstb RSTB 0 PWL(0 0 0.3n 0 0.35n {vdd})",
+        "Vin IN 0 PWL(0 0 0.6n 0 0.7n {vdd})"] + cell_in_rotor(vbn_node)
 
 
 def chain_run(tag, vdd, tstop):

@@ -43,9 +43,12 @@ noise that model/noise.py measured:
             and the logic samples it (early, slip) at REF(n+2): one decision waits one edge in a
             queue of one entry. sel_nxt after REF(n) is the injection cell of cycle n+1
             (pre-bank register loaded at PH3 of cycle n, bank A in its reset); band, F and filt
-            after REF(n) move the bias from REF(n) on. While clr or pdn is high the ring does
-            not fire and the detector reads 0 (late); the logic ignores the decisions of the two
-            edges after a clear (DR-28).
+            after REF(n) move the bias from REF(n) on. The ring fires in cycle n only when clr
+            and pdn are low both as REF(n) rises and after it (the logic's outputs move a
+            clock-to-output after the edge: a REF edge that meets CLR still high injects nothing,
+            and one whose edge raises CLR is cleared at once); otherwise the detector reads 0
+            (late). So after a clear the first cycle to fire is the one after the edge at which
+            CLR falls, and the logic ignores the decisions of the two edges after that (DR-28).
 
 The output clock's rising edges are PH1..PH8 of every cycle (the combiner's pulses); the combiner's
 and the output buffer's own delays are constant here (their noise is not modelled).
@@ -170,11 +173,6 @@ class Bias:
 
 def dac_of(c):
     """(band, F, filt, pdn) as the logic drives the idac."""
-    if not hasattr(c, "filt"):
-        # TEMPORARY, until the logic's DR-30 mirror is merged: F = integ[11:8] + dith, held at 15;
-        # filt = 1 at gears 0 and 2 in tracking.
-        return (c.band, min(c.fine + c.dith, 15),
-                int(c.state == ctrl_mod.S_TRACK and c.gear <= 2), c.pdn)
     return c.band, c.fine, c.filt, c.pdn
 
 
@@ -209,6 +207,7 @@ class Loop:
         c, ln = self.ctrl, self.line
         early, slip = self.dec.pop(0)
         k_now = self.k                                  # loaded in the reset of cycle n-1
+        held = c.clr or c.pdn                           # CLR or PDN as REF(n) rises
         if self.frozen is None:
             c.step(rst_n=rst_n, early=early, slip=slip, we=we, addr=addr, wdata=wdata)
             self.k = c.k                                # for cycle n+1
@@ -216,10 +215,10 @@ class Loop:
             self.k = int(self.frozen.integers(10))      # codes held, k still drawn
         T = self.t_ref
         self.settle(T / 2)                              # the bias at mid-cycle
-        fired = bool(rst_n) and not c.clr and not c.pdn
+        fired = bool(rst_n) and not held and not c.clr and not c.pdn
         rec = {"n": self.n, "t": self.t, "band": c.band, "fine": c.fine, "integ": c.integ,
                "gear": c.gear, "lock": c.lock, "state": c.state, "k": k_now, "fired": fired,
-               "filt": dac_of(c)[2], "slip_in": slip, "early_in": early}
+               "filt": c.filt, "slip_in": slip, "early_in": early}
         dec = (0, 0)
         if fired:
             td = ln.td(self.bias.i) * self.drift

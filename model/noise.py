@@ -27,16 +27,18 @@ are independent.
 How each part is measured (one call of `measure`, four ngspice decks in `rundir`, each run alone,
 one thread, in this order):
 
-  a. noise_bias: the idac (spice/idac.spice over its leaf cells) at (band, fine), dither off,
+  a. noise_bias: the idac (spice/idac.spice over its leaf cells) at (band, fine), FILT high (the
+     fine filter in circuit as at lock; an idac with the earlier DITH port: its dither unit off),
      pdn low, IBIAS an ideal (noiseless) current {ibias_ua}, with the rotor's load on VBN and VBP
      as the idac bench has it (52 starve nfets W=4 L=2 with their drains idle at VSS: 40 rotor
      cells and 12 half cells; 12 starve pfets on VBP; 45 fF of wire on each). `.op` gives VBN (the
      cell runs below use it); `.noise` of v(VBN) from 10 kHz to 1 GHz gives S_VBN, split into its
      flicker part (the kit's `1overf` generators) and the rest (thermal and shot: "white").
-  b1. noise_pilot: one dly_cell in its rotor neighbours (as the cell bench: a driver cell through
-     an inj_mux ring leg; the DUT drives an inj_mux ring leg into the next cell, a br_steer into a
-     branch cell and a dummy gate, six matrix tg of which one is on into the PH net, 7.5 fF of tap
-     and 22.5 fF of PH wire, and the combiner's half_cell and pulse_gen inputs on PH), VBN held by
+  b1. noise_pilot: one dly_cell in its rotor neighbours (model/fit.py's cell_in_rotor, the fit's
+     own cell circuit: a driver cell through an inj_mux ring leg; the DUT drives an inj_mux ring
+     leg into the next cell, a br_steer into a branch cell and a dummy gate, six matrix tg of which
+     one is on into the PH net, 7.5 fF of tap and 22.5 fF of PH wire, the nine off tg of the PH
+     net's other columns and the combiner's half_cell and pulse_gen inputs on PH), VBN held by
      an ideal source at the idac's value. The driver alone runs on VBN + DV_DRIVER: a shorter
      firing, and the same output edge (its edge is set by its output inverters, not by its
      starve current). Two firings, each after a reset (RST/RSTB) as in the rotor; the second
@@ -313,7 +315,9 @@ def _bias(header, netlist, rundir, band, fine):
           "Xidac " + " ".join(ports) + " idac"]
     s += [f"VBAND{i} BAND{i} 0 {'{vdd}' if i < band else 0}" for i in range(15)]
     s += [f"VFINE{i} FINE{i} 0 {'{vdd}' if (fine >> i) & 1 else 0}" for i in range(4)]
-    s += ["VDITH DITH 0 0",
+    # FILT high: the fine filter in circuit, as at lock (gears 0 and 2, DR-30); an idac with the
+    # earlier DITH port has its dither finger off
+    s += ["VFILT FILT 0 {vdd}" if "FILT" in {q.upper() for q in ports} else "VDITH DITH 0 0",
           "VPDN PDN 0 0",
           "* the rotor's load, as in the idac bench: 52 starve nfets (40 rotor cells, 12 half",
           "* cells) with their drains idle at VSS, 12 starve pfets on VBP, 45 fF of wire on each",
@@ -342,38 +346,10 @@ def _bias(header, netlist, rundir, band, fine):
 # ---- b1. the cell in its neighbours: the pilot ---------------------------------------------------
 
 def _cell_circuit():
-    """One dly_cell (Xdut) in its rotor neighbours, as the cell bench (benches/cell.sp) has them;
-    the driver on VBND."""
-    return [
-        "* driver: a dly_cell with the DUT's load, feeding the DUT through an inj_mux ring leg",
-        "Xd IN DY RST RSTB VBND VDD 0 dly_cell",
-        "Xdm DY 0 0 VDD A VDD 0 inj_mux",
-        "Xds DY VDD 0 DS1 DS2 VDD 0 br_steer",
-        "Xdsc DS1 DS1Y RST RSTB VBN VDD 0 dly_cell",
-        "XdsD 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
-        "XdsDn 0 DS2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
-        "XdsDp VDD DS2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
-        "Xdt DY PHD 0 VDD VDD 0 tg m=6",
-        "Cdw DY 0 7.5f",
-        "Cdph PHD 0 22.5f",
-        "* device under test",
-        "Xdut A Y RST RSTB VBN VDD 0 dly_cell",
-        "* its load: the next ring cell through an inj_mux, a branch cell and a dummy gate",
-        "* through a br_steer, six matrix tg (one on into PH), tap and PH wire, the combiner's",
-        "* inputs on PH",
-        "Xm Y 0 0 VDD L1 VDD 0 inj_mux",
-        "Xl1 L1 L1Y RST RSTB VBN VDD 0 dly_cell",
-        "Xs Y VDD 0 S1 S2 VDD 0 br_steer",
-        "Xl2 S1 S1Y RST RSTB VBN VDD 0 dly_cell",
-        "XsD 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",   # a dummy cell input: dly_cell's three input gates
-        "XsDn 0 S2 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3",
-        "XsDp VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3",
-        "Xt Y PH 0 VDD VDD 0 tg m=5",
-        "Xton Y PH VDD 0 VDD 0 tg",
-        "Cw Y 0 7.5f",
-        "Cph PH 0 22.5f",
-        "Xh PH HY HR HRB VBN VDD 0 half_cell",
-        "Xpg PH HY PD EB HR HRB VDD 0 pulse_gen"]
+    """One dly_cell (Xdut) in its rotor neighbours: model/fit.py's cell_in_rotor, the driver on
+    VBND."""
+    from model import fit as fit_mod
+    return fit_mod.cell_in_rotor("VBN", "VBND")
 
 
 def _firing_sources(starts, ends, vdd, vbn_pts):
