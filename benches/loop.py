@@ -471,7 +471,10 @@ def model_bench():
     say("fit_tau_filt_ns", fit["tau_filt_ns"])
     # 1: measured on the idac's FILT (DR-30); 0: the design value (the idac has no FILT port yet)
     say("fit_tau_filt_measured", int(fit["tau_filt_measured"]), "%d")
-    say("fit_wake_ns", fit["wake"]["wake_ns"])
+    # the wake: 1, the fit's own idac transient replayed; 0, none (the bias tau from zero)
+    say("fit_wake_replayed", int(bool(fit.get("wake"))), "%d")
+    if fit.get("wake"):
+        say("fit_wake_ns", fit["wake"]["wake_ns"])
 
     if not args.src:
         band, fine = fit["interval_code"]
