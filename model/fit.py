@@ -110,7 +110,9 @@ TMAX_CELL, RELTOL_CELL = "5p", 1e-4
 T_STEP = 10e-9            # idac transients: the step's time
 TSTOP_TAU = 150e-9        # band step: the 63 % point is about 12 to 21 ns after the step
 TSTOP_FILT = 1200e-9      # fine filter step: tau about 200 ns (the design value, DR-30)
-TSTOP_WAKE = 400e-9       # wake: 150 to 195 ns to 0.25 % in the idac bench (pending idac_wake)
+TSTOP_WAKE = 2000e-9      # wake: 150 to 195 ns to 0.25 % in the idac bench (pending idac_wake);
+                          # from a long standby the earlier idac overshot by 10 % at 150 ns and was
+                          # still 1.4 % high at 400 ns (tt, run h_model/runs/m1_tt)
 TAU_FILT_NS = 200.0       # the fine filter's design tau (>= 8 T_ref at 50 MHz), used while the idac
                           # has no FILT port to measure it on
 TMAX_IDAC = "0.2n"
@@ -336,7 +338,8 @@ def wake_profile(path, i1):
     sel = t >= T_STEP
     tt, g = t[sel] - T_STEP, i[sel] / i1
     if abs(g[-1] - 1) > 0.0025:
-        raise RuntimeError(f"{path.name}: the wake has not settled within 0.25 % at the end")
+        raise RuntimeError(f"{path.name}: the wake has not settled within 0.25 % at the end "
+                           f"({(g[-1] - 1) * 100:+.2f} %)")
     bad = np.nonzero(np.abs(g - 1) > 0.0025)[0]
     wake = float(tt[bad[-1] + 1]) if bad.size else 0.0
     grid = np.arange(0.0, tt[-1], 0.5e-9)
