@@ -133,3 +133,21 @@ def test_carry_kick_is_the_intended_step():
     lsb = 8 * (line.td(line.i_code[7][8]) - line.td(line.i_code[7][7]))
     assert kick < 0.01 * abs(lsb)
     assert abs(step / (lsb / 16) - 1) < 0.05
+
+
+def test_wake_replays_the_fit_transient():
+    # DR-29: after standby (VBN clamped, I = 0) the bias follows the fit's wake transient g(t)
+    # times the code's current, then the ordinary dynamics from where it ended.
+    fit = made_up_fit()
+    fit["wake"] = {"t_ns": [0.0, 50.0, 100.0, 150.0], "g": [0.0, 0.5, 1.1, 1.0], "wake_ns": 150.0}
+    line = lm.Line(fit)
+    b = lm.Bias(line)
+    b.settle(8e-9, 7, 4, 0, 1)
+    assert b.i == 0.0
+    i_code = line.i_code[7][4]
+    b.settle(25e-9, 7, 4, 0, 0)
+    assert abs(b.i - 0.25 * i_code) < 1e-9
+    b.settle(50e-9, 7, 4, 0, 0)
+    assert abs(b.i - 0.8 * i_code) < 1e-9
+    b.settle(100e-9, 7, 4, 0, 0)             # past the transient: from g = 1.0 on, steady
+    assert abs(b.i - i_code) < 1e-9 and b.t_wake is None
