@@ -133,15 +133,17 @@ RECOVERED = ("warning: dynamic gmin stepping failed",)
 def ngspice(deck, lines):
     """Write `deck`, run ngspice -b on it; return (log text, CPU seconds of the process)."""
     deck.write_text("\n".join(lines) + "\n")
-    log = deck.with_suffix(".log")
+    log, err = deck.with_suffix(".log"), deck.with_suffix(".err")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as fh:
-        p = subprocess.run(["ngspice", "-b", str(deck)], stdout=fh, stderr=subprocess.STDOUT,
-                           cwd=deck.parent)
+    # stderr apart: ngspice's notes there (gmin stepping) landed inside printed values when both
+    # went to one file (the switched-filter idac at ss_hot, run build/h_model/runs/m2_ss_hot)
+    with open(log, "w") as fh, open(err, "w") as fe:
+        p = subprocess.run(["ngspice", "-b", str(deck)], stdout=fh, stderr=fe, cwd=deck.parent)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
-    bad = [ln.strip() for ln in text.splitlines() if any(w in ln.lower() for w in BAD)
+    both = text + "\n" + err.read_text(errors="replace")
+    bad = [ln.strip() for ln in both.splitlines() if any(w in ln.lower() for w in BAD)
            and not ln.strip().lower().startswith(RECOVERED)]
     if p.returncode != 0 or bad:
         raise RuntimeError(f"{deck.name}: ngspice failed (exit {p.returncode}); see {log}: "

@@ -161,14 +161,16 @@ def _run(rundir, name, lines):
     log = rundir / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
     c0 = _cpu_children()
-    with open(log, "w") as fh:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, stdout=fh,
-                           stderr=subprocess.STDOUT)
+    err = rundir / f"{name}.err"
+    # stderr apart, so that ngspice's notes cannot land inside a printed value (model/fit.py)
+    with open(log, "w") as fh, open(err, "w") as fe:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, stdout=fh, stderr=fe)
     cpu = _cpu_children() - c0
     text = log.read_text(errors="replace")
     # "Warning: Dynamic gmin stepping failed" is a DC start that ngspice went on from (true gmin or
     # source stepping then converged); a start that no method solves ends in an error line.
-    bad = [ln.strip() for ln in text.splitlines()
+    both = text + "\n" + err.read_text(errors="replace")
+    bad = [ln.strip() for ln in both.splitlines()
            if re.search(r"error|timestep too small|aborted|no such vector|could not find|"
                         r"not available|failed|singular|fatal|unknown|non-increasing", ln, re.I)
            and not re.match(r"\s*warning: dynamic gmin stepping failed", ln, re.I)]
