@@ -367,9 +367,18 @@ SWEEP_FREFS = tuple(1e6 * f for f in range(50, 76))   # lock_sweep: 50..75 MHz i
 SWEEP_CAP = 400                       # lock_sweep: lock within the cold_lock limit
 N_GEAR = 100000                       # locked cycles at 62.5 MHz in which gear-ups from gear 0 are counted
 # The logic's windows and thresholds for these runs (model/ctrl.py's constructor arguments, the RTL's
-# parameters of the same names), chosen with this model (docs/bringup.md, the loop model: latency,
-# the fine filter, lock sweep); the RTL's defaults are the logic's to change.
-CTRL_PARAMS = {}
+# parameters of the same names), chosen with this model over the ten draws at tt, ss_hot and ff_cold
+# (docs/bringup.md, "The loop model: latency, the fine filter, lock sweep"); the RTL's defaults are
+# the logic's to change. up_min = 17 is above any |sum| of a 16-window: no gear-up (every threshold
+# up to 16 cycled gears 2 and 4 through the fine filter's delay and gave 5.5 to 64 gear-ups from
+# gear 0 in 10^4 cycles); loss of lock (|sum of 32| >= lol_min) is the way back to gear 8.
+CTRL_PARAMS = {
+    "up_min": 17, "down_max": 12,           # gear windows of 16: down unless 15 of 16 agree
+    "lock_max": 10, "lol_min": 30,          # lock window of 32
+    "settle_cyc": 4, "vote_n": 6,           # band search: 4 cycles' wait, 6 decisions' vote
+    "wake_wait": 8, "wake_w": 4, "wake_down_max": 2,   # wake: 8 cycles' clear, windows of 4
+    "wake_l": 4, "wake_lock_max": 2,        # wake lock window of 4
+}
 
 
 def tones(x, f_out, f_lo, f_hi, f_ref):
@@ -401,17 +410,31 @@ def model_bench():
                         rj_white_ps, rj_flicker_ps, rj_bias_ps: one source each
       rj_loop_ps        the same with the loop running: device noise plus the loop's own dither
       lock_cycles       the most cycles from reset release to the lock flag at 50, 62.5, 75 MHz,
-                        band search from band 15 included (row cold_lock); lock_cycles_F for each;
-                        a reference that does not lock within LOCK_CAP prints no_lock_F = 1 and
-                        no lock_cycles
+                        band search from band 15 included, over N_DRAWS fixed noise draws (row
+                        cold_lock); lock_cycles_median beside it; lock_cycles_F and its median for
+                        each; a reference that does not lock within LOCK_CAP in some draws prints
+                        no_lock_F = that number and no lock_cycles
       relock_cycles     the most cycles from the wake write to the lock flag after standby with the
-                        line's delay moved by the fit's +-20 C drift (row relock); relock_hot_cycles,
-                        relock_cold_cycles
+                        line's delay moved by the fit's +-20 C drift, over the same draws (row
+                        relock); relock_cycles_median, relock_hot_cycles, relock_cold_cycles (and
+                        medians); no_relock_hot/cold = the draws with no relock within 400
+      lock_sweep_fails  reference frequencies, of the 26 from 50 to 75 MHz in 1 MHz steps and the 15
+                        that put the lock code on each fine carry of 62.5 MHz's band (lock_sweep_band),
+                        at which the model does not lock from band 15 within SWEEP_CAP (row
+                        lock_sweep); lock_sweep_worst_cycles, the most cycles of those that lock
+      gear0_cycles, gearup_per_1e4   cycles at gear 0 in N_GEAR locked cycles at 62.5 MHz, and the
+                        gear-ups from gear 0 (including a loss of lock's return to gear 8) per 10^4
+                        of them (architecture section 4: fewer than one)
       dsm_tone_dbc, dsm_tone_mhz   the worst tone away from the reference's multiples, no noise,
                         ideal pattern, over seven reference frequencies around 62.5 MHz
       dj_ps             the largest rms time error (10 kHz - 31.25 MHz) of those noiseless runs
-      carry_kick_ps     DR-19: PH9 - PH1 after integ 0x7F0 -> 0x800 (its largest distance from the
-                        final value)
+      carry_kick_ps     DR-19, DR-30: the 16-cycle mean of PH9 - PH1 after integ 0x7F0 -> 0x800 at
+                        gear 0: its largest excursion beyond the interval between its values before
+                        and after the step (as the idac bench's carry_ps); carry_step_ps, that step
+                        (the intended 1/16 LSB)
+      fit_tau_filt_ns   the fine filter's tau (fit_tau_filt_measured 1: on the idac's FILT; 0: the
+                        design value, 200 ns); fit_wake_replayed 1: the wake replays the fit's own
+                        idac transient (fit_wake_ns, its time to 0.25 %), 0: the bias tau from zero
       settle_model_cycles   the 500 ps settling test in the model (architecture, section 4)
       lock_band_62p5    the band where the model locks at 62.5 MHz (the loop bench starts two above)
     In a mismatch-sampled run (header with MC_MM_SWITCH=1) only the spur figures are computed: the
