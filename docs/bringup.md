@@ -341,3 +341,102 @@ idac_carry_nonmono), but the worst |DNL| at the carries 1 -> 2, 3 -> 4, 7 -> 8 r
 1.22 LSB, 11 samples above 0.5 (row idac_carry_dnl, reported as a stretch row): the LSB fingers (W
 0.42, L 2 pfets at Iu/12) mismatch by several per cent each. With the delta-sigma on the binary code
 this widens the dither's ripple at that code but leaves no gap; larger LSB fingers would shrink it.
+
+## The loop model: latency, the fine filter, lock sweep (issue 14, parts 2 and 4)
+What changed in the model (its header in `model/loop.py` holds the equations):
+- **Latency (DR-29).** One decision waits in a queue of one entry: the comparison of PH9(n) with
+  PH1(n+1) acts at REF(n+2), as in the logic (unit test `test_latency_one_decision_queue`: a step of
+  the error moves the code at REF(m+2)). The ring now fires only in a cycle whose REF edge meets CLR
+  and PDN low (a REF that meets CLR still high injects nothing), so the first cycle after a clear is
+  the one after CLR falls, and the logic's two ignored edges (DR-28, merged from the logic's branch)
+  are the two after that.
+- **The DAC and filter as built (DR-30).** The fine code carries the delta-sigma bit; the band part
+  I(n, 0) takes the bias tau, the fine part I(n, F) - I(n, 0) passes the filter (tau_filt) when filt
+  = 1 and follows at once when filt = 0, the capacitor always holding the present value; the bias
+  node then takes its tau (two poles, solved exactly per half cycle). The fit measures tau_filt on
+  the idac's FILT (F 8 -> 9 at band 8; merged from the idac's branch): 234.6 ns at tt, 310.9 at
+  ss_hot, 174.1 at ff_cold (runs m2). The wake replays the fit's own idac transient (PDN falling at
+  band 8, F = 8, normalised): 140, 166 and 119 ns to 0.25 % (m2); the earlier idac overshot 10 % at
+  150 ns after a long standby and took 645 ns (m1_tt). The DAC currents are the fit's .op of the idac:
+  nominal in the nominal runs; in a mismatch-sampled run (spur rows only) they carry that sample's
+  mismatch, since the fit runs in the sample's header; the idac bench's own sampled transfer is not
+  read.
+- **carry_kick_ps** is now the excursion of the 16-cycle mean of PH9 - PH1 beyond the interval
+  between its values before and after 0x7F0 -> 0x800 at gear 0: 0 ps at every corner, the step itself
+  (carry_step_ps) -6.2, -5.3 and -6.1 ps at tt, ss_hot, ff_cold (m2; from 73, 60 and 88 ps of kick).
+- **One cell circuit.** `model/fit.py` cell_in_rotor is the cell chain's and the noise runs' circuit:
+  the PH net with its nine off matrix tg and the combiner's half_cell and pulse_gen inputs. At tt the
+  chain's td at the same VBN rose 0.08 to 0.23 % (2.8 to 3.1 ps over 1.22 to 3.76 ns; m1_tt against
+  the clean-clone CI run at 933c874, whose spice is this tree's). The line's td at a code comes from
+  the interval run, which does not use the chain: the fit's code nearest 2 ns moved from band 5,
+  F = 9 (2.028 ns) to band 5, F = 10 (2.015 ns).
+- **Ten draws, the lock sweep, gear-ups.** cold_lock and relock take the worst of ten noise draws
+  (seeds 20261221 + 0..9), the median printed beside it; lock_sweep_fails (new row lock_sweep, max 0)
+  counts the frequencies of 50 to 75 MHz in 1 MHz steps and the 15 fine carries of 62.5 MHz's band
+  that do not lock from band 15 within 400 cycles; gearup_per_1e4 counts the gear increases from gear
+  0 (a loss of lock's return to gear 8 included) in 10^5 locked cycles at 62.5 MHz.
+
+Runs: m1 and m2 are `signoff sim signoff/mdll.toml model --corner C -j 1 --samples 0 --out
+build/h_model/runs/mN_C` (m1 with the earlier idac, tau_filt its design value 200 ns; m2 with the
+switched filter). The tries re-run the model's parts from a run's fit and noise: `python3
+benches/loop.py --model --from build/h_model/runs/m2_C/spec/model/C --corner C --only
+lock,relock,sweep,gear --params NAME=VALUE,...` (about 5 s each). Figures: worst / median of the ten
+draws; sweep: fails (worst cycles); gear-ups per 10^4 cycles at gear 0.
+
+Cold lock and the sweep, earlier idac (m1 fits, wake windows at their defaults):
+
+| try | tt cold lock | tt sweep | tt gear-ups | ss_hot cold lock | ss_hot sweep | ff_cold cold lock | ff_cold sweep |
+|---|---|---|---|---|---|---|---|
+| defaults (down 4, up 12, lock 6, lol 28, settle 6, vote 8) | 1478 / 366 | 12 (388) | 64.3 | 4 draws none at 50 MHz | 15 | 512 / 336 | 21 |
+| up 14 | 982 / 353 | 8 | 25.4 | | | | |
+| up 16 | 514 / 345 | 8 | 7.5 | 946 / 333 | 5 | 934 / 336 | 13 |
+| up 16, down 6, lock 8 | 486 / 340 | 1 | 6.4 | 962 / 296 | 2 | 470 / 320 | 9 |
+| up 17 (no gear-up) | 454 / 342 | 5 | 1.1 | 434 / 332 | 4 | 848 / 336 | 8 |
+| up 17, down 8, lock 8 | 418 / 332 | 0 | 1.0 | 434 / 293 | 0 | 454 / 315 | 0 |
+| up 17, down 12, lock 10, settle 4, vote 4 | 328 / 232 | 0 | 0.9 | 312 / 224 | 0 | 296 / 224 | 0 |
+
+The same with the switched filter (m2 fits; wake wait 9, windows 2, down 0, lock window 4, 2):
+
+| try (all up 17, lol 30) | tt cold lock | tt sweep | ss_hot cold lock | ss_hot sweep | ff_cold cold lock | ff_cold sweep | gear-ups tt / ss_hot / ff_cold |
+|---|---|---|---|---|---|---|---|
+| down 10, lock 8, settle 4, vote 4 | 504 / 264 | 0 (392) | 440 / 284 | 2 | 416 / 256 | 0 | 0.82 / 0.71 / 0.30 |
+| down 10, lock 10, settle 6, vote 4 | 352 / 274 | 0 (376) | 348 / 292 | 0 | 426 / 277 | 0 | 0.40 / 0.30 / 0.30 |
+| down 12, lock 8, settle 4, vote 4 | 336 / 264 | 0 (392) | 440 / 284 | 0 | 312 / 252 | 0 | 0.40 / 0.71 / 0.30 |
+| down 12, lock 10, settle 4, vote 4 | 336 / 264 | 0 (304) | 440 / 276 | 0 | 312 / 240 | 0 | 0.40 / 0.71 / 0.30 |
+| down 12, lock 10, settle 6, vote 4 | 352 / 274 | 0 (330) | 354 / 272 | 0 | 396 / 269 | 0 | 0.40 / 0.61 / 0.30 |
+| **down 12, lock 10, settle 4, vote 6** | **336 / 272** | **0 (328)** | **378 / 290** | **0 (382)** | **364 / 258** | **0 (326)** | **0.71 / 0.40 / 0.51** |
+
+Relock (m2 fits, the chosen cold-start values), worst / median of the ten draws at each drift:
+
+| wake wait, window, down, lock window, lock max | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 6, 4, 2, 8, 2 (the defaults' wake windows; cold-start vote 4) | 160 / 62 | | |
+| 6, 4, 2, 4, 2 | 124 / 56 | 84 / 48 | 184 / 64 |
+| 6, 2, 0, 4, 2 | 118 / 51 | 114 / 56 | 160 / 61 |
+| 6, 3, 1, 4, 2 | 183 / 51 | 81 / 54.5 | 89 / 57.5 |
+| **8, 4, 2, 4, 2** | **82 / 54** | **94 / 54** | **70 / 56** |
+| 8, 3, 1, 4, 2 | 175 / 54 | 104 / 55 | 74 / 53 |
+| 9, 2, 0, 4, 2 (cold-start vote 4) | 65 / 53 | 229 / 68 | 235 / 66 |
+| 10, 4, 2, 4, 2 | 120 / 56 | 124 / 60 | 128 / 60 |
+| 6, 2, 2, 4, 4 (no check: a timer) | 20 / 20 | | 20 / 20 |
+
+What the traces show (scratch scripts in build/h_model/runs/scratch, not part of the project):
+- **Gear 2 through the filter.** At gear 2 the integrator moves 1/64 LSB a decision into a filter of
+  15 to 19 cycles: the bang-bang loop swings with a period of about 60 cycles, so a 16-cycle window is
+  often one-sided. Any gear-up threshold up to 16 then cycled gears 2 and 4 (each return to gear 4
+  opening the filter again) until the no-lock restart at 512 cycles: 1478 cycles at tt, 62.5 MHz,
+  draw 7, defaults. With no gear-up (up_min 17) and a gear-down unless 15 of 16 decisions agree, the
+  gears step down on time and the lock window (|sum of 32| <= 10) judges the error.
+- **The filter's handover.** When filt turns on, the capacitor holds the present code, which carries
+  the delta-sigma bit: an error of dith - frac of one LSB (up to about 64 ps at PH9 at 62.5 MHz, 110
+  ps at 50 MHz), decaying with tau_filt. The loop at gear 2 chases it and overshoots by up to 0.3 LSB,
+  which gear 0 (1/256 LSB a decision) then needs 60 or more cycles to take out.
+- **Gear 0 and the bias noise.** With the bias (VBN) noise alone the loop at gear 0 saw 47 gear-ups
+  in 3 x 10^4 cycles at up_min 16 (e rms 10.5 ps, sign correlation 0.47 at lag 1); with the white cell
+  noise alone none: the idac's flicker wanders faster than gear 0 follows. The 10^4 budget is met
+  only with the gear-up off (0.40 to 0.71 losses of lock per 10^4 at lol_min 30).
+- **Relock is not met (48).** Its floor is the wake wait (8), the two ignored edges, four gears of
+  at least 4 cycles and the handover's decay through tau_filt (15 to 19 cycles at 62.5 MHz): the
+  medians are 54 to 56 cycles at every corner and the worst draws 70 to 94. Logic variants tried in
+  scratch on m1's tt fit with the wake from zero at the bias tau (decisions held for 16 cycles after
+  filt rises; the filter at gear 0 only) did not help: 128 / 74 and 213 / 60 against 116 / 54.

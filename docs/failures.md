@@ -492,3 +492,27 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   M5 W = 1.86 (gain 2.15): 1.26 Iu at every corner. (c) With a 380 um resistor tau_filt was 150 ns
   at ff_cold (low resistor corner, fin_ff_cold), under the 160 ns of 8 T_ref at 50 MHz. Fix: 440 um
   (174 ns at ff_cold, 232 at tt, 296 at ss_hot).
+
+## Loop model: latency, the fine filter, the windows (issue 14, parts 2 and 4)
+- **The windows of the first logic did not hold with the fine filter.** With the filter in at gears
+  0 and 2 (tau_filt 15 to 19 reference cycles) the gear-2 loop swings with a period of about 60
+  cycles, its 16-cycle windows turned one-sided, and every gear-up threshold up to 16 cycled gears 2
+  and 4 until the no-lock restart: cold lock 1478 cycles at tt and no lock in 4 of 10 draws at
+  ss_hot, 50 MHz; 12 to 21 of the sweep's 41 frequencies failed (`signoff sim signoff/mdll.toml model
+  --corner C -j 1 --samples 0`, build/h_model/runs/m1_C and m2_C, defaults). Fix (the model bench's
+  CTRL_PARAMS): no gear-up (up_min 17), a gear-down unless 15 of 16 decisions agree (down_max 12),
+  lock at |sum of 32| <= 10, loss at 30, band search wait 4 and vote 6: 336, 378, 364 cycles worst of
+  ten draws, sweep 0 at every corner (m2 fits). The RTL's defaults are the logic's to change.
+- **Relock does not meet 48 cycles.** Cause: the filter's handover (the capacitor takes the present
+  code with its delta-sigma bit, up to one LSB off the mean, decaying with tau_filt) and the gear-0
+  loop's slow correction after it; the wake windows cannot gear up. Best found: wake wait 8, windows
+  of 4 down unless all agree, lock window 4 at |sum| <= 2: 82, 94 and 70 cycles worst, 54 to 56
+  median (m2 fits). Not fixed (pending relock).
+- **The fit stopped on the earlier idac's wake.** From a long standby its VBN overshot 10 % at
+  150 ns and was still 1.4 % high at 400 ns, so the fit's check (within 0.25 % at the end of a
+  400 ns transient) raised (build/h_model/runs/m1_tt, first try). Fix: the wake transient runs 2 us;
+  the switched-filter idac settles in 119 to 166 ns.
+- **ngspice's notes inside printed values.** With the switched-filter idac at ss_hot some .op
+  points printed "Note: Starting dynamic gmin stepping" on stderr into the middle of a value's line,
+  both streams going to one log, and the fit read a value as missing (build/h_model/runs/m2_ss_hot,
+  first try). Fix: model/fit.py and model/noise.py write stderr to its own file and check both.
