@@ -45,9 +45,12 @@ LFSR_SHIFT = tuple(((v << 1) & 0xFF) | (((v >> 7) ^ (v >> 5) ^ (v >> 4) ^ (v >> 
 class Ctrl:
     """mdll_ctrl, one REF rising edge a `step` call."""
 
-    def __init__(self, seed=0x5A, down_max=4, up_min=12, lock_max=6, lol_min=28, settle_cyc=6,
-                 vote_n=8, lol_restart=64, nolock_cyc=512, wake_wait=6, wake_w=4,
-                 wake_down_max=2, wake_l=8, wake_lock_max=2):
+    # The defaults are the RTL's, the product's values: the windows and thresholds the loop model
+    # chose (rtl/mdll_ctrl.sv's header; architecture, section 4; the model bench, issue 14's runs).
+    # up_min = 17 lies above any |sum16|: no gear-up (the rule stays; up_min <= 16 brings it back).
+    def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=10, lol_min=30, settle_cyc=4,
+                 vote_n=6, lol_restart=64, nolock_cyc=512, wake_wait=8, wake_w=4,
+                 wake_down_max=2, wake_l=4, wake_lock_max=2):
         # Each parameter must fit where the RTL casts it (a value the cast would wrap is refused).
         for name, v, lo, hi in (("seed", seed, 0, 255), ("down_max", down_max, 0, 63),
                                 ("up_min", up_min, 0, 63), ("lock_max", lock_max, 0, 127),

@@ -8,16 +8,22 @@
 //   sequencer   START (reset clear) -> band search (SETTLE, VOTE) -> TRACK; WAKE after standby;
 //               with a preload armed, a start is SETTLE -> TRACK at gear 4 (preload, below)
 //   band search start at the start-band register (default 15, shortest delay) with F = 0 (longest
-//               delay of the band); wait SETTLE_CYC cycles for the bias, then vote up to 8
-//               decisions: 8 early -> next longer band; any late or slip -> lock lies in this band,
-//               fine search from mid-code at gear 8. Band 0 with 8 early ends the search in band 0.
+//               delay of the band); wait SETTLE_CYC cycles for the bias, then vote up to VOTE_N
+//               decisions: VOTE_N early -> next longer band; any late or slip -> lock lies in this
+//               band, fine search from mid-code at gear 8. Band 0 with VOTE_N early ends the
+//               search in band 0.
 //               Starting from the shortest delay, the first band that reads late is the fundamental
 //               (8 td = T_ref), never a harmonic (8 td = 2 T_ref).
 //   integrator  12-bit saturating: +2^gear on a late decision, -2^gear on an early one
 //   band hop    in TRACK, the integrator at a rail and two more decisions pushing past it: next band
 //               (shorter delay at 0xFFF, longer at 0x000), F recentred by 12 LSB (one band unit)
-//   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations)
-//   lock / lol  sums of 32-decision windows; lol for 64 cycles, or 512 cycles without lock after
+//   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations): one gear down
+//               at |sum16| <= DOWN_MAX, one gear up (toward 8) at |sum16| >= UP_MIN. With the
+//               defaults the gear-up never fires (UP_MIN = 17 lies above any |sum16|, parameters
+//               below); the rule stays in the logic and a parameter UP_MIN <= 16 brings it back.
+//               The way back to gear 8 is then a loss of lock.
+//   lock / lol  sums of 32-decision windows: at gear 0 lock at |sum32| <= LOCK_MAX; while locked
+//               lol at |sum32| >= LOL_MIN; lol for 64 cycles, or 512 cycles without lock after
 //               any start (search, restart, wake) or loss -> new band search from the start band
 //               (or a preloaded start, with a preload armed).
 //               lol stays set until that search (or a restart, a wake or reset): a lock cannot come
@@ -104,30 +110,60 @@
 //                the edge, as the start band does); the start band is then only for later searches.
 //   addr 4, 6, 7 a write changes nothing and sets werr.
 //
-// Wake windows: the model that sets them (DR-6) is not built. Chosen from architecture section 4:
-// the bias settles in 6 time constants (WAKE_WAIT = 6 cycles at tau <= 1 T_ref), then gear windows
-// of 4 decisions (down at |sum4| <= 2, that is unless one-sided; no gear-up, the wake starts at
-// gear 8) and a lock window of 8 (lock at |sum8| <= 2): 6 + 2 (the two edges after the clear, DR-28)
-// + 4 x 4 + 8 = 32 cycles against the 36-cycle relock budget. A preloaded wake enters at gear 4:
-// 6 + 2 + 2 x 4 + 8 = 24. Once locked the cold-start windows apply again.
+// Parameters. The defaults are the product's values. The loop model chose the window and threshold
+// values marked "loop model" with the circuit's latency (DR-29), the fine DAC's switched low-pass
+// (DR-30) and scrambling on, over ten noise draws at tt, ss_hot and ff_cold (architecture, section 4;
+// the model bench, issue 14's runs: cold lock, the lock sweep of 50 to 75 MHz, gear-ups at gear 0,
+// relock). With them the model's cold lock took at worst 336, 378 and 364 cycles at tt, ss_hot
+// and ff_cold (limit 400), every point of the lock sweep locked, and gear 0 returned to gear 8 (a
+// loss of lock) 0.71, 0.40 and 0.51 times in 10^4 locked cycles.
+//   DOWN_MAX      = 12   loop model: down one gear unless 15 or 16 of the 16 decisions agree
+//   UP_MIN        = 17   loop model: no gear-up (above any |sum16|); with any threshold up to
+//                        16 the model's gears cycled between 2 and 4 through the fine filter's
+//                        delay
+//   LOCK_MAX      = 10   loop model
+//   LOL_MIN       = 30   loop model
+//   SETTLE_CYC    = 4    loop model (the bias wait, DR-25; architecture, section 4 reads 6 bias
+//                        time constants)
+//   VOTE_N        = 6    loop model (architecture, section 4 reads 8 decisions)
+//   WAKE_WAIT     = 8    loop model
+//   WAKE_W        = 4    loop model
+//   WAKE_DOWN_MAX = 2    loop model
+//   WAKE_L        = 4    loop model
+//   WAKE_LOCK_MAX = 2    loop model
+//   LOL_RESTART   = 64, NOLOCK_CYC = 512: architecture, section 4 (the model left them unchanged)
+//
+// Wake windows (DR-6; loop model, above): clr for WAKE_WAIT = 8 cycles from pdn falling (the bias
+// settles), then gear windows of WAKE_W = 4 decisions (down at |sum4| <= 2, that is unless
+// one-sided; no gear-up, the wake starts at gear 8) and a lock window of WAKE_L = 4 (lock at
+// |sum4| <= 2): at least 8 + 2 (the two edges after the clear, DR-28) + 4 x 4 + 4 = 30 cycles
+// against the 36-cycle relock budget; a preloaded wake enters at gear 4: 8 + 2 + 2 x 4 + 4 = 22.
+// Once locked the cold-start windows apply again. Of the wake sets the model tried (wait 6 to 10,
+// windows 2 to 4) this one had the least worst case, but relock is not met: worst / median of the
+// ten draws 82 / 54 cycles at tt, 94 / 54 at ss_hot, 70 / 56 at ff_cold (limit 48). The rest above
+// the 30 cycles is the fine filter's handover: when filt turns on, the filter's capacitor holds a
+// code that carries the delta-sigma bit, and that error decays over its 15 to 19 cycles.
 
 `timescale 1ns / 1ps
 
 module mdll_ctrl #(
     parameter logic [7:0]  SEED          = 8'h5A,  // LFSR seed, non-zero (zero is replaced by 1)
-    parameter int unsigned DOWN_MAX      = 4,      // |sum16| <= DOWN_MAX: one gear down
-    parameter int unsigned UP_MIN        = 12,     // |sum16| >= UP_MIN: one gear up (toward 8)
-    parameter int unsigned LOCK_MAX      = 6,      // at gear 0, |sum32| <= LOCK_MAX: lock
-    parameter int unsigned LOL_MIN       = 28,     // while locked, |sum32| >= LOL_MIN: loss of lock
-    parameter int unsigned SETTLE_CYC    = 6,      // band search: cycles for the bias (6 tau, DR-25)
-    parameter int unsigned VOTE_N        = 8,      // band search: decisions in a band's vote
+    parameter int unsigned DOWN_MAX      = 12,     // |sum16| <= DOWN_MAX: one gear down (loop model)
+    parameter int unsigned UP_MIN        = 17,     // |sum16| >= UP_MIN: one gear up; 17: never
+                                                   // (loop model; header)
+    parameter int unsigned LOCK_MAX      = 10,     // at gear 0, |sum32| <= LOCK_MAX: lock (loop model)
+    parameter int unsigned LOL_MIN       = 30,     // locked, |sum32| >= LOL_MIN: lol (loop model)
+    parameter int unsigned SETTLE_CYC    = 4,      // band search: cycles for the bias (loop model)
+    parameter int unsigned VOTE_N        = 6,      // band search: decisions in a band's vote
+                                                   // (loop model)
     parameter int unsigned LOL_RESTART   = 64,     // cycles of lol before a new band search
     parameter int unsigned NOLOCK_CYC    = 512,    // cycles without lock before a new band search
-    parameter int unsigned WAKE_WAIT     = 6,      // cycles of clr from pdn falling (>= 2)
-    parameter int unsigned WAKE_W        = 4,      // wake: gear window (decisions, <= 16)
+    parameter int unsigned WAKE_WAIT     = 8,      // cycles of clr from pdn falling (>= 2; loop model)
+    parameter int unsigned WAKE_W        = 4,      // wake: gear window (decisions, <= 16; loop model)
     parameter int unsigned WAKE_DOWN_MAX = 2,      // wake: |sum| <= this steps one gear down
-    parameter int unsigned WAKE_L        = 8,      // wake: lock window (decisions, <= 32)
-    parameter int unsigned WAKE_LOCK_MAX = 2       // wake: at gear 0, |sum| <= this: lock
+                                                   // (loop model)
+    parameter int unsigned WAKE_L        = 4,      // wake: lock window (decisions, <= 32; loop model)
+    parameter int unsigned WAKE_LOCK_MAX = 2       // wake: at gear 0, |sum| <= this: lock (loop model)
 ) (
     input  logic        clk,          // REF
     input  logic        rst_n,        // asynchronous reset, active low

@@ -50,10 +50,10 @@ class Stim:
     drive (its outputs after each row feed the closed-loop parts). A cycle without a write reads a
     random address, so the read data of every address is compared along the way."""
 
-    def __init__(self, rng, seed=0x5A):
+    def __init__(self, rng, seed=0x5A, params=None):
         self.rng = rng
         self.rows = []
-        self.c = ctrl.Ctrl(seed=seed)
+        self.c = ctrl.Ctrl(seed=seed, **(params or {}))
         self.istar = band_istar(8, 6.5)
 
     def cyc(self, early=0, slip=0, rst_n=1, we=0, addr=None, wdata=0):
@@ -140,8 +140,18 @@ class Stim:
                 self.run("E" if self.rng.random() < p_early else "L")
 
 
-def build_stimulus(rng):
-    s = Stim(rng)
+def win(n, sm):
+    """n decisions with sum sm (+1 a late, -1 an early; n + sm even): alternating pairs, then the
+    one-sided rest."""
+    a = abs(sm)
+    return ("EL" if sm < 0 else "LE") * ((n - a) // 2) + ("E" if sm < 0 else "L") * a
+
+
+def build_stimulus(rng, params=None):
+    """The main stimulus; params (Ctrl's constructor arguments) change the Ctrl that runs it. Its
+    windows, thresholds and waits are read from that Ctrl."""
+    s = Stim(rng, params=params)
+    c = s.c
     BAL16 = "LE" * 8
 
     # ---- Cold starts in closed loop: band search from 15, fine search, gear descent, lock.
@@ -170,25 +180,20 @@ def build_stimulus(rng):
     # ---- Window thresholds at their edges (windows aligned from the start of tracking).
     def to_track(sb=None):
         s.release(sb)
-        s.run("L" * 7)                    # bias wait, a late vote: tracking at 0x800, gear 8
+        s.run("L" * (c.settle_cyc + 1))   # bias wait, a late vote: tracking at 0x800, gear 8
     to_track()
-    # Gear windows of 16 (sums are even): 6 stays, 4 (= DOWN_MAX) steps down, 12 (= UP_MIN) up,
-    # 10 keeps the gear.
-    s.run("LE" * 5 + "L" * 6)             # +6: gear 8
-    s.run("EL" * 6 + "E" * 4)             # -4: gear 6
-    s.run("EL" * 5 + "E" * 6)             # -6: gear 6
-    s.run("LE" * 6 + "L" * 4)             # +4: gear 4
-    s.run("EL" * 2 + "E" * 12)            # -12: gear 6
-    s.run("LE" * 2 + "E" + "L" * 11)      # +10: gear 6
-    s.run("EL" * 2 + "E" * 11 + "L")      # -10: gear 6
-    s.run(BAL16 * 3)                      # gear 0; the lock window starts at the last step
-    # Lock windows of 32 at gear 0: 8 does not lock, 6 (= LOCK_MAX) locks; while locked 26
-    # holds (the one-sided half raises the gear), 28 (= LOL_MIN) is a loss of lock.
-    s.run("LE" * 12 + "L" * 8)            # +8: no lock
-    s.run("EL" * 12 + "E" * 8)            # -8: no lock
-    s.run("LE" * 13 + "E" * 6)            # -6: lock
-    s.run("L" * 29 + "E" * 3)             # +26: locked, gear 2
-    s.run("L" * 30 + "E" * 2)             # +28: lol, gear 8
+    # Gear windows of 16 (sums are even): DOWN_MAX + 2 holds the gear, DOWN_MAX steps down; with
+    # the defaults nothing steps up (UP_MIN = 17), with the gear-up on (test_trace_gear_up) the
+    # one-sided windows and those at UP_MIN do.
+    dm = c.down_max
+    for sm in (dm + 2, -dm, -(dm + 2), dm, 16, -16, -dm, dm):
+        s.run(win(16, sm))                # defaults: 8, 6, 6, 4, 4, 4, 2, 0
+    s.run(BAL16)                          # the lock window starts at the last step
+    # Lock windows of 32 at gear 0: LOCK_MAX + 2 does not lock, LOCK_MAX locks; while locked
+    # LOL_MIN - 2 holds, LOL_MIN is a loss of lock.
+    lm, lo = c.lock_max, c.lol_min
+    for sm in (lm + 2, -(lm + 2), -lm, lo - 2, lo):
+        s.run(win(32, sm))                # no lock, no lock, lock, locked, lol (gear 8)
     s.run("LE" * 40)                      # the lol restart after 64 cycles: a new search
     # scramble_en changed one edge before a gear step down (4 -> 2) and before a gear step up,
     # and one edge before a loss of lock at gear 0 (its re-entry gear 4 against lol's gear 8).
@@ -200,12 +205,12 @@ def build_stimulus(rng):
     s.run(BAL16 + "LE" * 7)
     s.write(A_CTRL, 0b0001, "L")
     s.run("E")
-    s.run("L" * 15)
-    s.write(A_CTRL, 0b0000, "L")
-    s.run("L" + BAL16 * 6)
+    s.run("L" * 14)
+    s.write(A_CTRL, 0b0000, "L")          # the 15th of a one-sided window, whose end takes the
+    s.run("L" + BAL16 * 6)                # change (a gear-up where it is on)
     while not (s.c.lock and s.c.gear == 0 and s.c.n32 == 0):   # at a lock window's start
         s.run("L" if s.c.n16 % 2 else "E")
-    s.run("L" * 30)                       # the gear rises to 2
+    s.run("L" * 30)                       # with the gear-up on, the gear rises to 2
     s.write(A_CTRL, 0b0001, "L")          # the edge after it ends a one-sided lock window: lol
     s.run("L" + BAL16 * 2)
     # A start-band write at the edge that starts the band search (the old start band is used).
@@ -220,8 +225,8 @@ def build_stimulus(rng):
     for band in (12, 4):
         s.istar = band_istar(band, 6.5)
         s.plant(700, stop_at_lock=False)
-    # One-sided runs while locked: 40 late ones (no whole one-sided lock window: lock holds, the
-    # gear rises), then 40 early ones (lol) and 64 cycles of lol (a new band search).
+    # One-sided runs while locked: 40 late ones (with the gear-up on, the gear rises), then 40
+    # early ones (lol) and 64 cycles of lol (a new band search).
     s.lock(band_istar(6, 6.5))
     s.run("L" * 40)
     s.plant(300)
@@ -239,13 +244,13 @@ def build_stimulus(rng):
 
     # ---- Band hops at both rails, forced and in closed loop.
     s.release(14)
-    s.run("E" * 6 + "L")                  # vote late in band 14: track at 0x800
+    s.run("E" * c.settle_cyc + "L")       # vote late in band 14: track at 0x800
     s.run("L" * 12)                       # top rail; hop to band 15
     s.run("L" * 20)                       # band 15: no hop
     s.run("E" * 40)                       # down to the bottom rail; hop to 14, on to 13
     s.run("E" * 40)
     s.release(0)
-    s.run("E" * 6 + "L" + "E" * 40)       # band 0: no hop at the bottom rail
+    s.run("E" * c.settle_cyc + "L" + "E" * 40)   # band 0: no hop at the bottom rail
     s.run("L" * 60)                       # hop up to band 1
     s.lock(band_istar(9, 0.03), sb=11)    # locked just above F = 0: a drift hops at gear 0
     s.istar -= 0.1
@@ -333,7 +338,7 @@ def build_stimulus(rng):
     # Standby written at the edge that starts a band search (the 512-cycle no-lock restart): the
     # logic stops inside the search; the wake starts the search anew.
     s.release()
-    s.run("L" * 511)
+    s.run("L" * (c.nolock_cyc - 1))
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 20)
     s.write(A_CTRL, 0b0001, "L")
@@ -341,7 +346,7 @@ def build_stimulus(rng):
     # The same, with a second standby in the wake wait (the search stays due: the second wake
     # starts it).
     s.release()
-    s.run("L" * 511)
+    s.run("L" * (c.nolock_cyc - 1))
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
@@ -353,7 +358,7 @@ def build_stimulus(rng):
     # The same, with the second standby at the edge after the first wake's write (the state reads
     # WAKE there, so it is accepted).
     s.release()
-    s.run("L" * 511)
+    s.run("L" * (c.nolock_cyc - 1))
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
@@ -366,21 +371,25 @@ def build_stimulus(rng):
     s.run("L" * 32)
     while not s.c.lol:
         s.run("L")
-    s.run("L" * 63)
+    s.run("L" * (c.lol_restart - 1))
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 8)
     s.write(A_CTRL, 0b0001, "L")
     s.run("L" * 20)
 
-    # Wake windows at their thresholds: gear windows of 4 (|sum4| = 4 stays, 2 steps down), then
-    # lock windows of 8 at gear 0 (|sum8| = 4 does not lock, 0 locks).
+    # Wake windows at their thresholds: gear windows of WAKE_W (|sum| = WAKE_DOWN_MAX + 2 stays,
+    # WAKE_DOWN_MAX steps down), then lock windows of WAKE_L at gear 0 (WAKE_LOCK_MAX + 2 does not
+    # lock, WAKE_LOCK_MAX locks).
     s.lock(band_istar(8, 6.5))
     s.write(A_CTRL, 0b0011)
     s.run("L" * 10)
     s.write(A_CTRL, 0b0001)
     while s.c.clr:
         s.run("L")
-    s.run("LLLL" + "LELL" + "LELE" * 3 + "LLLLLLEE" + "LELELELE" + "LE" * 20)
+    ww, wd, wl, wk = c.wake_w, c.wake_down_max, c.wake_l, c.wake_lock_max
+    s.run("LL"                            # the two edges after the clear (DR-28)
+          + win(ww, wd + 2) + win(ww, -wd) + win(ww, wd) + win(ww, 0) + win(ww, 0)   # 8, 6, 4, 2, 0
+          + win(wl, wk + 2) + win(wl, -wk) + "LE" * 20)                             # no lock, lock
     # Slips in a row before standby (the wake clears the run), a STATUS write with a slip in
     # standby and in a clr cycle, a wake that never locks until a restart.
     s.run("SS")
@@ -406,16 +415,18 @@ def build_stimulus(rng):
     s.write(A_CTRL, 0b0000, "L")
     s.run("L" * 600)
     s.write(A_CTRL, 0b0001, "L")
-    # A vote that starts in a watchdog clr (the fourth slip at the bias wait's last edge).
+    # A vote that starts in a watchdog clr: the fourth slip at the last edge of band 14's bias
+    # wait (band 15's wait starts in the start-up clear's two ignored edges, DR-28).
     s.release()
-    s.run("EE" + "SSSS" + "E" * 9 + "E" * 14 + "L")
+    s.run("E" * (c.settle_cyc + c.vote_n))              # band 15 votes early: band 14's wait
+    s.run("E" * (c.settle_cyc - 4) + "SSSS" + "E" * 9 + "E" * 14 + "L")
 
     # ---- Reset asserted mid-run: locked, in standby, in a vote, in a wake wait.
     s.lock(band_istar(8, 6.5))
     s.reset(1)
     s.run("L" * 10)
     s.reset(3)
-    s.run("LLL" + "E" * 6 + "EEE")
+    s.run("LLL" + "E" * c.settle_cyc + "EEE")
     s.reset(1)
     s.plant(300, stop_at_lock=True)
     s.write(A_CTRL, 0b0011)
@@ -494,7 +505,7 @@ def build_stimulus(rng):
     # (the logic stops in the preloaded start's bias wait: the wake then tracks at gear 4).
     s.release()
     s.preload(3, 0x100, "L")
-    s.run("L" * 509)
+    s.run("L" * (c.nolock_cyc - 3))
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
@@ -528,9 +539,15 @@ def build_stimulus(rng):
 # Coverage of the stimulus (from the model's run over it)
 # ---------------------------------------------------------------------------------------------
 
-def coverage(rows, seed=0x5A):
+# The gear-up's cases: never reached with the defaults (UP_MIN = 17 lies above any |sum16|), each
+# reached in test_trace_gear_up (UP_MIN = UP_G).
+GEAR_UP_CASES = ("gear_up", "scr_gear_up", "lol_geared_up")
+UP_G = 14              # the gear-up threshold of test_trace_gear_up (above DOWN_MAX = 12)
+
+
+def coverage(rows, seed=0x5A, params=None):
     """Counts of the cases the stimulus must reach, seen in a Ctrl's run over it."""
-    c = ctrl.Ctrl(seed=seed)
+    c = ctrl.Ctrl(seed=seed, **(params or {}))
     cov = dict.fromkeys((
         "lock", "lock_band_low", "lock_band_high", "lol", "lol_restart", "nolock_restart",
         "hop_up", "hop_down", "no_hop_15", "no_hop_0", "vote_band0", "gear0", "gear_up",
@@ -541,12 +558,14 @@ def coverage(rows, seed=0x5A):
         "stby_at_wake_edge", "ignored_track", "ignored_vote", "ignored_slip", "filt_rise",
         "filt_fall", "filt_stby", "pre_start", "pre_restart", "pre_wake", "pre_lol", "pre_nolock",
         "pre_wake_restart", "pre_rearm", "pre_cancel", "pre_track4", "pre_wake4",
-        "pre_stopped_settle", "pre_wake_kept") + tuple(f"write_{a}" for a in range(8)), 0)
+        "pre_stopped_settle", "pre_wake_kept") + GEAR_UP_CASES
+        + tuple(f"write_{a}" for a in range(8)), 0)
     stby_len = 0
     for rst_n, early, slip, we, addr, wdata in rows:
         st, band, integ, pdn, lock, lol = c.state, c.band, c.integ, c.pdn, c.lock, c.lol
         seq, wake_search, wake_win, werr, gear, clr_q = (c.seq, c.wake_search, c.wake_win, c.werr,
                                                          c.gear, c.clr_q)
+        scr_req = c.scr_req
         late = slip or not early
         if not rst_n:
             key = {S_TRACK: "reset_in_track", S_STBY: "reset_in_stby", S_VOTE: "reset_in_vote",
@@ -571,6 +590,8 @@ def coverage(rows, seed=0x5A):
             w.scr_req = 0
             w.step(rst_n, early, slip, we, addr, wdata)
             cov["scr_gear_dn"] += w.gear < gear and w.gear < 4
+            cov["scr_gear_up"] += (w.seq == S_TRACK and w.gear > gear
+                                   and not (w.lol_q and not c.lol_q))   # a window's gear-up
             cov["scr_lol"] += bool(w.lol_q and not c.lol_q and gear < 4)
         if rst_n and c.wake_req:
             # The wake taken at this edge: from a wake wait whose search is due (standby in it).
@@ -624,6 +645,7 @@ def coverage(rows, seed=0x5A):
             cov["lock_band_high"] += c.band >= 13
             cov["wake_lock"] += wake_win
         cov["lol"] += bool(c.lol and not lol)
+        cov["lol_geared_up"] += bool(c.lol and not lol and gear > 0)   # locked at 0, then a gear-up
         if seq == S_TRACK and c.seq == S_SETTLE and not (we and addr == A_CTRL and wdata & 4):
             cov["lol_restart" if lol else "nolock_restart"] += 1
         if seq == S_TRACK and c.seq == S_TRACK:
@@ -632,7 +654,7 @@ def coverage(rows, seed=0x5A):
             cov["no_hop_15"] += band == 15 and integ == 0xFFF and late and c.hop_cnt == 1
             cov["no_hop_0"] += band == 0 and integ == 0 and not late and c.hop_cnt == 1
             cov["gear0"] += gear == 2 and c.gear == 0
-            cov["gear_up"] += c.gear > gear and not c.lol
+            cov["gear_up"] += c.gear > gear and not c.lol and not scr_req   # a window's gear-up
         cov["vote_band0"] += seq == S_VOTE and band == 0 and c.seq == S_TRACK and not late
         cov["watchdog"] += not clr_q and c.clr_q and c.seq not in (S_START, S_WAKE)
         cov["slip_cnt_63"] += c.slip_cnt == 63
@@ -653,8 +675,9 @@ def coverage(rows, seed=0x5A):
 # RTL and model traces
 # ---------------------------------------------------------------------------------------------
 
-def rtl_trace(rows, folder, seed=None):
-    """Run tests/rtl/tb_trace.sv on the rows in folder; the output lines."""
+def rtl_trace(rows, folder, seed=None, up_min=None):
+    """Run tests/rtl/tb_trace.sv on the rows in folder; the output lines. seed and up_min set the
+    logic's SEED and UP_MIN (tb_trace's parameters); None leaves the logic's default."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH: the RTL trace cannot run")
@@ -667,6 +690,8 @@ def rtl_trace(rows, folder, seed=None):
     cmd = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)]
     if seed is not None:
         cmd.append(f"-Ptb_trace.SEED={seed}")
+    if up_min is not None:
+        cmd.append(f"-Ptb_trace.UP_MIN={up_min}")
     p = subprocess.run(cmd + RTL, cwd=ROOT, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(p.stdout + p.stderr)
     assert p.returncode == 0, f"iverilog failed:\n{p.stdout}{p.stderr}"
@@ -686,10 +711,10 @@ def line_of(c, addr):
             f"{c.lock:x} {c.lol:x} {c.state:x} {c.gear:x} {c.integ:03x} {c.rdata(addr):03x}")
 
 
-def model_trace(rows, seed=0x5A):
+def model_trace(rows, seed=0x5A, params=None):
     """Line i is the outputs in cycle i: after the edge that sampled row i-1, with row i applied
     (its addr read; a low rst_n resets at once, as the asynchronous reset does)."""
-    c = ctrl.Ctrl(seed=seed)
+    c = ctrl.Ctrl(seed=seed, **(params or {}))
     lines = []
     for row in rows:
         if not row[0]:
@@ -719,10 +744,26 @@ def test_trace_matches_rtl():
     rows = build_stimulus(np.random.default_rng(RNG_SEED))
     assert rows[0][0] == 0 and 20000 <= len(rows) <= 40000, f"{len(rows)} cycles"
     cov = coverage(rows)
-    missing = [k for k, v in cov.items() if v == 0]
+    missing = [k for k, v in cov.items() if v == 0 and k not in GEAR_UP_CASES]
     assert not missing, f"the stimulus does not reach: {missing}\n{cov}"
+    up = {k: cov[k] for k in GEAR_UP_CASES if cov[k]}
+    assert not up, f"with the defaults (UP_MIN = 17) no window gears up: {up}"
     rtl = rtl_trace(rows, TRACE_DIR / "main")
     model = model_trace(rows)
+    diff = first_difference(rows, rtl, model)
+    assert diff is None, diff
+
+
+def test_trace_gear_up():
+    """The gear-up rule, which the defaults switch off: the main stimulus with UP_MIN = UP_G in
+    the RTL (tb_trace's parameter) and in the mirror, every other parameter its default."""
+    params = {"up_min": UP_G}
+    rows = build_stimulus(np.random.default_rng(RNG_SEED), params)
+    cov = coverage(rows, params=params)
+    missing = [k for k in GEAR_UP_CASES if cov[k] == 0]
+    assert not missing, f"the stimulus does not reach: {missing}\n{cov}"
+    rtl = rtl_trace(rows, TRACE_DIR / "gear_up", up_min=UP_G)
+    model = model_trace(rows, params=params)
     diff = first_difference(rows, rtl, model)
     assert diff is None, diff
 

@@ -1,6 +1,9 @@
 // tb_mdll_ctrl: self-checking bench of mdll_ctrl (architecture, section 4). Row: logic_bench.
 //
-// Each check drives a decision sequence with a known answer. A failed check prints a line starting
+// Each check drives a decision sequence with a known answer. The windows, thresholds and cycle counts
+// are read from the instances' parameters (the logic's defaults, the product's values), never
+// repeated here. A rule that the defaults switch off (the gear-up: UP_MIN = 17 lies above any
+// |sum16|) keeps its checks on a second instance with the gear-up on (dut_g, below). A failed check prints a line starting
 // with "FAIL:". The bench ends with `failures = N` and then `N passed, N failed`. It exits non-zero
 // only when it cannot run (a cycle bound is exceeded); a failed check is reported, not fatal.
 //
@@ -53,6 +56,19 @@ module tb_mdll_ctrl;
         .gear(), .integ()
     );
 
+    // A second instance with the gear-up on: UP_MIN = UP_G (one above the default DOWN_MAX of 12, so
+    // the two rules never meet), every other parameter its default. It sees every input of dut, so
+    // it runs dut's stimulus and parts from it only where a window reaches UP_G at gear 6 or below;
+    // the gear-up's checks read it.
+    localparam int unsigned UP_G = 14;
+    logic [3:0]  gear_g;
+    logic        filt_g, lock_g, lol_g;
+    mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_G)) dut_g (
+        .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata(),
+        .band(), .fine(), .filt(filt_g), .sel_nxt(), .clr(), .pdn(), .lock(lock_g), .lol(lol_g),
+        .state(), .gear(gear_g), .integ()
+    );
+
     // A third instance with a one-cycle bias wait, only for the start-up's clear history (DR-28):
     // its first vote falls on the second edge after the start-up clear.
     logic [2:0]  state_s1;
@@ -71,7 +87,11 @@ module tb_mdll_ctrl;
     int passed = 0, failed = 0, cycles = 0;
     // Every cycle: fine == min(integ[11:8] + dith, 15) and filt == (TRACK and gear <= 2), the
     // registers' invariants (header); counted here, checked at the end.
-    int inv_fine_bad = 0, inv_filt_bad = 0;
+    int inv_fine_bad = 0, inv_filt_bad = 0, inv_filt_g_bad = 0;
+
+    // dut's parameters, read at the start of the run (a constant expression cannot name them).
+    int down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, lol_restart, nolock_cyc;
+    int wake_wait, wake_w, wake_down_max, wake_l, wake_lock_max, up_g;
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -106,6 +126,7 @@ module tb_mdll_ctrl;
         if (cycles > MAX_CYCLES) $fatal(1, "bench ran past %0d cycles", MAX_CYCLES);
         if (fine != ((integ[11:8] == 4'hF) ? 4'hF : integ[11:8] + 4'(dut.dith))) inv_fine_bad++;
         if (filt != (dut.seq == S_TRACK && gear <= 4'd2)) inv_filt_bad++;
+        if (filt_g != (dut_g.seq == S_TRACK && gear_g <= 4'd2)) inv_filt_g_bad++;
     endtask
 
     task automatic run(input string pat);
@@ -153,6 +174,13 @@ module tb_mdll_ctrl;
         return r;
     endfunction
 
+    // n decisions with sum s (+1 a late, -1 an early; n + s even): alternating pairs, then the
+    // one-sided rest (|s| of them).
+    function automatic string win(input int n, input int s);
+        int a = (s < 0) ? -s : s;
+        return {rep((s < 0) ? "EL" : "LE", (n - a) / 2), rep((s < 0) ? "E" : "L", a)};
+    endfunction
+
     string BAL16;
 
     // ---- The line model (header).
@@ -191,17 +219,17 @@ module tb_mdll_ctrl;
     // Reset, start-up, the bias wait at band 15 and one late vote: tracking at integ 0x800, gear 8.
     task automatic reset_and_start();
         reset_release();
-        run(rep("L", 6));
+        run(rep("L", settle_cyc));
         run("L");
     endtask
 
-    // From reset to gear 0 with integ = 0x9A0 (integ[7:4] = 10).
+    // From reset to gear 0 with integ = 0x9A0 (integ[7:4] = 10); each window's |sum| is at most
+    // DOWN_MAX (12), so each steps down.
     task automatic to_gear0_at_9a0();
         reset_and_start();
         run(BAL16);                                   // gear 8, sum 0   -> gear 6, integ 0x800
-        run({rep("LE", 6), "LLLL"});                  // gear 6, sum +4  -> gear 4, integ 0x900
-        run({rep("LE", 3), rep("L", 10)});            // gear 4, sum +10 -> stays 4, integ 0x9A0
-        run(BAL16);                                   // gear 4, sum 0   -> gear 2
+        run(win(16, 4));                              // gear 6, sum +4  -> gear 4, integ 0x900
+        run(win(16, 10));                             // gear 4, sum +10 -> gear 2, integ 0x9A0
         run(BAL16);                                   // gear 2, sum 0   -> gear 0
     endtask
 
@@ -225,6 +253,16 @@ module tb_mdll_ctrl;
 
     initial begin
         BAL16 = rep("LE", 8);
+        down_max = dut.DOWN_MAX;       up_min = dut.UP_MIN;         lock_max = dut.LOCK_MAX;
+        lol_min = dut.LOL_MIN;         settle_cyc = dut.SETTLE_CYC; vote_n = dut.VOTE_N;
+        lol_restart = dut.LOL_RESTART; nolock_cyc = dut.NOLOCK_CYC; wake_wait = dut.WAKE_WAIT;
+        wake_w = dut.WAKE_W;           wake_down_max = dut.WAKE_DOWN_MAX;
+        wake_l = dut.WAKE_L;           wake_lock_max = dut.WAKE_LOCK_MAX;
+        up_g = dut_g.UP_MIN;
+        $display("note: dut's parameters: DOWN_MAX %0d, UP_MIN %0d, LOCK_MAX %0d, LOL_MIN %0d, SETTLE_CYC %0d, VOTE_N %0d, LOL_RESTART %0d, NOLOCK_CYC %0d",
+                 down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, lol_restart, nolock_cyc);
+        $display("note: dut's wake parameters: WAKE_WAIT %0d, WAKE_W %0d, WAKE_DOWN_MAX %0d, WAKE_L %0d, WAKE_LOCK_MAX %0d; dut_g: UP_MIN %0d",
+                 wake_wait, wake_w, wake_down_max, wake_l, wake_lock_max, up_g);
 
         // ==== Reset values, register defaults and the start-up clear.
         #1;
@@ -261,24 +299,27 @@ module tb_mdll_ctrl;
         check(clr == 1'b0, "clr falls at the third REF edge after reset");
         check(state == S_SETTLE && bandn() == 15 && integ == 12'h000, "the band search starts at band 15, F = 0");
 
-        // ==== Band search: the bias wait ignores decisions, 8 early votes step one band longer.
-        run(rep("L", 5));
-        check(state == S_SETTLE && integ == 12'h000, "decisions in the bias wait are ignored (5 of 6)");
+        // ==== Band search: the bias wait (SETTLE_CYC) ignores decisions, VOTE_N early votes step one
+        // band longer.
+        run(rep("L", settle_cyc - 1));
+        check(state == S_SETTLE && integ == 12'h000,
+              $sformatf("decisions in the bias wait are ignored (%0d of %0d)", settle_cyc - 1, settle_cyc));
         run("L");
-        check(state == S_VOTE && bandn() == 15, "the vote starts after 6 cycles of bias wait");
-        run(rep("E", 7));
-        check(state == S_VOTE && bandn() == 15, "7 early votes: still voting at band 15");
+        check(state == S_VOTE && bandn() == 15, $sformatf("the vote starts after %0d cycles of bias wait (SETTLE_CYC)", settle_cyc));
+        run(rep("E", vote_n - 1));
+        check(state == S_VOTE && bandn() == 15, $sformatf("%0d early votes: still voting at band 15", vote_n - 1));
         run("E");
-        check(state == S_SETTLE && bandn() == 14 && integ == 12'h000, "8 early votes: band 14, bias wait again");
-        run(rep("E", 6));
-        check(state == S_VOTE && bandn() == 14, "band 14: voting after 6 cycles");
-        run("EEE");
+        check(state == S_SETTLE && bandn() == 14 && integ == 12'h000,
+              $sformatf("%0d early votes (VOTE_N): band 14, bias wait again", vote_n));
+        run(rep("E", settle_cyc));
+        check(state == S_VOTE && bandn() == 14, $sformatf("band 14: voting after %0d cycles", settle_cyc));
+        run(rep("E", vote_n - 1));
         run("L");
         check(state == S_TRACK && bandn() == 14 && integ == 12'h800 && gear == 4'd8,
-              "a late vote: lock lies in band 14, fine search from mid-code at gear 8");
+              "a late vote after VOTE_N - 1 early ones: lock lies in band 14, fine search from mid-code at gear 8");
         reset_release();
-        run(rep("E", 6));
-        run("EES");
+        run(rep("E", settle_cyc));
+        run({rep("E", vote_n - 1), "S"});
         check(state == S_TRACK && bandn() == 15 && integ == 12'h800, "a slip in the vote counts as late");
 
         // ==== Start-band register (DR-26): written in the start-up cycles, used at the search.
@@ -289,10 +330,10 @@ module tb_mdll_ctrl;
         wr(A_START, 4'd3);
         check(bandn() == 10, "a start-band write during a search leaves the search's band");
         reset_release(0);
-        run(rep("E", 6));
-        run(rep("E", 8));
+        run(rep("E", settle_cyc));
+        run(rep("E", vote_n));
         check(state == S_TRACK && bandn() == 0 && integ == 12'h800,
-              "band 0 with 8 early votes ends the search in band 0 (fine search)");
+              "band 0 with VOTE_N early votes ends the search in band 0 (fine search)");
 
         // ==== A start at every possible lock band, full search from 15; the harmonic is never taken.
         for (int lb = 0; lb <= 15; lb++) begin
@@ -344,26 +385,28 @@ module tb_mdll_ctrl;
         run(BAL16);
         check(gear == 4'd0, "balanced window at gear 0 stays at 0");
 
+        // Thresholds: dut (the defaults) steps down at |sum16| <= DOWN_MAX and never up (UP_MIN lies
+        // above 16); dut_g, the same stimulus, also steps up at |sum16| >= UP_G.
         reset_and_start();
-        run(rep("L", 16));
-        check(gear == 4'd8, "one-sided window (all late) keeps gear 8");
-        run(rep("E", 16));
-        check(gear == 4'd8, "one-sided window (all early) keeps gear 8");
-        run({rep("LE", 5), "LLLLLL"});                // sum +6 (> DOWN_MAX)
-        check(gear == 4'd8, "window with |sum| = 6 does not step down");
-        run({rep("EL", 6), "EEEE"});                  // sum -4 (= DOWN_MAX)
-        check(gear == 4'd6, "window with |sum| = 4 steps down");
-        run({rep("LE", 3), rep("L", 10)});            // sum +10: between the thresholds
-        check(gear == 4'd6, "window with |sum| = 10 keeps the gear");
-        run({rep("EL", 2), rep("E", 12)});            // sum -12 (= UP_MIN)
-        check(gear == 4'd8, "window with |sum| = 12 raises the gear one step");
+        run(win(16, 16));
+        check(gear == 4'd8 && gear_g == 4'd8, "one-sided window (all late) keeps gear 8");
+        run(win(16, -16));
+        check(gear == 4'd8 && gear_g == 4'd8, "one-sided window (all early) keeps gear 8");
+        run(win(16, down_max + 2));
+        check(gear == 4'd8 && gear_g == 4'd8, $sformatf("window with |sum| = %0d (DOWN_MAX + 2) does not step down", down_max + 2));
+        run(win(16, -down_max));
+        check(gear == 4'd6 && gear_g == 4'd6, $sformatf("window with |sum| = %0d (DOWN_MAX) steps down", down_max));
+        run(win(16, -up_g));
+        check(gear == 4'd6, $sformatf("dut: window with |sum| = %0d (between DOWN_MAX and UP_MIN = %0d) keeps the gear", up_g, up_min));
+        check(gear_g == 4'd8, $sformatf("dut_g: window with |sum| = %0d (its UP_MIN) raises the gear one step", up_g));
+        run(win(16, 16));
+        check(gear == 4'd6, $sformatf("dut: a one-sided window (|sum| = 16) at gear 6 keeps it: no gear-up with UP_MIN = %0d", up_min));
         run(BAL16);
         run(BAL16);
-        check(gear == 4'd4, "down again after the gear rise");
-        run({rep("LE", 2), "E", rep("L", 11)});       // sum +10: the window ends without change
-        check(gear == 4'd4, "no change at |sum| = 10 at gear 4");
-        run({"LE", rep("L", 14)});                    // +14
-        check(gear == 4'd6, "one-sided window at gear 4 raises to 6");
+        check(gear_g == 4'd4 && gear == 4'd2, "down again after dut_g's gear rise (dut: 6 -> 4 -> 2)");
+        run(win(16, 16));
+        check(gear_g == 4'd6, "dut_g: one-sided window at gear 4 raises to 6");
+        check(gear == 4'd2, "dut: a one-sided window at gear 2 keeps it");
 
         // ==== Lock at gear 0, loss of lock, and the 64-cycle loss-of-lock restart.
         reset_and_start();
@@ -387,37 +430,46 @@ module tb_mdll_ctrl;
             if (!lock) one_sided_ok = 1'b0;
         end
         check(one_sided_ok, "lock holds until the one-sided lock window ends");
-        check(gear == 4'd2, "one-sided run at gear 0 raises the gear after 16 decisions");
+        check(gear == 4'd0, "dut: a one-sided run at gear 0 keeps gear 0 (no gear-up)");
+        check(gear_g == 4'd2 && lock_g, "dut_g: a one-sided run at gear 0 raises the gear after 16 decisions, lock kept");
         run("L");
         check(lol && !lock, "32 one-sided decisions while locked: lol set, lock cleared");
         check(gear == 4'd8, "loss of lock returns to gear 8");
+        check(lol_g && !lock_g && gear_g == 4'd8,
+              "dut_g: the lock window runs on through a gear-up: the one-sided run that raised the gear is a loss of lock");
         rdt(A_STATUS);
         check(rv[1:0] == 2'b10, "STATUS reads lol = 1, lock = 0");
-        run(rep("L", 63));
-        check(lol && state == S_TRACK, "63 cycles of lol: still tracking");
+        run(rep("L", lol_restart - 1));
+        check(lol && state == S_TRACK, $sformatf("%0d cycles of lol: still tracking", lol_restart - 1));
         run("L");
         check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && !lol && !lock && gear == 4'd8,
-              "64 cycles of lol: a new band search from the start band (lol cleared)");
+              $sformatf("%0d cycles of lol (LOL_RESTART): a new band search from the start band (lol cleared)", lol_restart));
         reset_and_start();
         run({BAL16, BAL16, BAL16, BAL16});
-        run({rep("LE", 13), rep("L", 6)});            // 32 decisions, sum +6 (= LOCK_MAX)
-        check(lock, "lock at |sum32| = 6");
+        run(win(32, lock_max));
+        check(lock, $sformatf("lock at |sum32| = %0d (LOCK_MAX)", lock_max));
         reset_and_start();
         run({BAL16, BAL16, BAL16, BAL16});
-        run({rep("LE", 12), rep("L", 8)});            // 32 decisions, sum +8
-        check(!lock, "no lock at |sum32| = 8");
+        run(win(32, -(lock_max + 2)));
+        check(!lock, $sformatf("no lock at |sum32| = %0d (LOCK_MAX + 2)", lock_max + 2));
+        to_lock();
+        run(win(32, lol_min - 2));
+        check(lock && !lol, $sformatf("while locked, a lock window with |sum32| = %0d (LOL_MIN - 2) keeps lock", lol_min - 2));
+        run(win(32, -lol_min));
+        check(lol && !lock && gear == 4'd8, $sformatf("while locked, |sum32| = %0d (LOL_MIN): loss of lock, gear 8", lol_min));
 
         // ==== The 512-cycle no-lock restart: saturated at band 15 (no band to hop to) from a start.
         reset_release();                              // the search starts at this edge
-        run(rep("L", 511));
-        check(state == S_TRACK && bandn() == 15 && integ == 12'hFFF, "511 cycles without lock: still tracking at the rail");
+        run(rep("L", nolock_cyc - 1));
+        check(state == S_TRACK && bandn() == 15 && integ == 12'hFFF,
+              $sformatf("%0d cycles without lock: still tracking at the rail", nolock_cyc - 1));
         run("L");
-        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000, "512 cycles without lock: a new band search");
-        run(rep("L", 7));
-        run(rep("L", 504));
-        check(state == S_TRACK, "the no-lock count restarts at the new search (511 cycles later: tracking)");
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000,
+              $sformatf("%0d cycles without lock (NOLOCK_CYC): a new band search", nolock_cyc));
+        run(rep("L", nolock_cyc - 1));
+        check(state == S_TRACK, "the no-lock count restarts at the new search (NOLOCK_CYC - 1 cycles later: tracking)");
         run("L");
-        check(state == S_SETTLE, "and 512 cycles after it, the next search");
+        check(state == S_SETTLE, "and NOLOCK_CYC cycles after it, the next search");
 
         // ==== Saturation at the top rail of band 15 (no hop) and band hops.
         reset_and_start();
@@ -561,14 +613,17 @@ module tb_mdll_ctrl;
         run({BAL16, BAL16});                          // gear 4
         run(rep("L", 14));
         wr(A_CTRL, 4'b0000, "L");
-        run("L");                                     // one-sided window: the window rules give 4 -> 6
-        check(gear == 4'd6, "scramble_en change at a gear step 4 -> 6: gear 6");
+        run("L");                                     // one-sided window: dut_g's rules give 4 -> 6
+        check(gear_g == 4'd6, "dut_g: scramble_en change at a gear step 4 -> 6: gear 6");
+        check(gear == 4'd4, "dut: scramble_en change at a one-sided window's end at gear 4 (no gear-up): gear 4");
         to_lock();                                    // locked, both windows just restarted
         run(rep("L", 30));
-        check(lock && gear == 4'd2, "set-up: locked, the gear raised to 2 by a one-sided run");
+        check(lock && gear == 4'd0, "set-up: locked at gear 0 through a one-sided run (no gear-up)");
+        check(lock_g && gear_g == 4'd2, "set-up: dut_g locked, the gear raised to 2 by the one-sided run");
         wr(A_CTRL, 4'b0000, "L");                     // the lock window's 31st decision
-        run("L");                                     // 32nd, one-sided: loss of lock at gear 2
-        check(lol && !lock && gear == 4'd8, "scramble_en change at a loss of lock at gear 2: gear 8");
+        run("L");                                     // 32nd, one-sided: loss of lock
+        check(lol && !lock && gear == 4'd8, "scramble_en change at a loss of lock at gear 0: gear 8");
+        check(lol_g && !lock_g && gear_g == 4'd8, "dut_g: scramble_en change at a loss of lock at gear 2: gear 8");
 
         // ==== DR-16: slip is presented after the REF edge it belongs to and held until sampled.
         reset_and_start();
@@ -688,21 +743,21 @@ module tb_mdll_ctrl;
               "wake: state reads WAKE and lock reads 0 from the wake write's edge");
         n = 0;
         while (clr && n < 20) begin run("L"); n++; end
-        check(n == 6, $sformatf("wake: clr holds for %0d cycles from pdn falling (WAKE_WAIT = 6)", n));
+        check(n == wake_wait, $sformatf("wake: clr holds for %0d cycles from pdn falling (WAKE_WAIT = %0d)", n, wake_wait));
         check(state == S_TRACK && gear == 4'd8 && integ == i0 && bandn() == b0,
               "wake: tracking at gear 8 from the kept codes");
         plant(200, 1'b1);
         check(lock && bandn() == 8, $sformatf("relock after a 5-LSB drift in %0d cycles after the wake wait (%0d from pdn falling; budget 36)",
-                                                ncyc, ncyc + 6));
-        $display("note: wake with a 5-LSB drift: lock %0d cycles from pdn falling", ncyc + 6);
-        check(ncyc + 6 <= 48, "relock within the 48-cycle limit");
+                                                ncyc, ncyc + wake_wait));
+        $display("note: wake with a 5-LSB drift: lock %0d cycles from pdn falling", ncyc + wake_wait);
+        check(ncyc + wake_wait <= 48, "relock within the 48-cycle limit");
         // Restart written in standby: the wake wait, then a band search from the start band.
         wr(A_CTRL, 4'b0011);
         check(pdn, "set-up: standby again");
         wr(A_CTRL, 4'b0111);
         rdall();
         check(!pdn && clr && (r[A_STATUS] >> 5 & 1), "restart with standby = 1 in standby: wakes, the standby bit ignored, werr");
-        run(rep("E", 4));
+        run(rep("E", wake_wait - 2));
         check(clr && state == S_WAKE, "restart from standby: clr through the wake wait");
         run("EE");
         check(!clr && state == S_SETTLE && bandn() == 10 && integ == 12'h000,
@@ -726,7 +781,7 @@ module tb_mdll_ctrl;
         wr(A_CTRL, 4'b0001, "L");
         n = 0;
         while (clr && n < 20) begin run("L"); n++; end
-        check(n == 6 && state == S_TRACK && !lol,
+        check(n == wake_wait && state == S_TRACK && !lol,
               "wake after a standby in a wake wait (no search due): tracking after the wait");
         // The logic stopped inside a band search (standby at the edge of the 512-cycle no-lock
         // restart, which starts the search), then standby again in the wake wait: the next wake
@@ -745,7 +800,7 @@ module tb_mdll_ctrl;
         wr(A_CTRL, 4'b0001, "L");
         n = 0;
         while (clr && n < 20) begin run("L"); n++; end
-        check(n == 6 && state == S_SETTLE && bandn() == 15 && integ == 12'h000 && gear == 4'd8,
+        check(n == wake_wait && state == S_SETTLE && bandn() == 15 && integ == 12'h000 && gear == 4'd8,
               "standby in the wake wait of a stopped search: the next wake starts the band search anew");
         // The same with standby written at the edge after the wake write (state reads WAKE there,
         // so it is accepted).
@@ -762,7 +817,7 @@ module tb_mdll_ctrl;
         wr(A_CTRL, 4'b0001, "L");
         n = 0;
         while (clr && n < 20) begin run("L"); n++; end
-        check(n == 6 && state == S_SETTLE && bandn() == 15 && integ == 12'h000,
+        check(n == wake_wait && state == S_SETTLE && bandn() == 15 && integ == 12'h000,
               "and the next wake starts the band search anew");
 
         // ==== The reference disappears for 100 cycles.
@@ -885,7 +940,7 @@ module tb_mdll_ctrl;
         // the edge that changes the gear (DR-30).
         reset_release();
         check(!filt, "filt = 0 in the band search (bias wait)");
-        run(rep("L", 6));
+        run(rep("L", settle_cyc));
         check(state == S_VOTE && !filt, "filt = 0 in the vote");
         run("L");
         check(state == S_TRACK && gear == 4'd8 && !filt, "filt = 0 at gear 8");
@@ -900,9 +955,10 @@ module tb_mdll_ctrl;
         run(BAL16);
         check(gear == 4'd0 && filt, "filt = 1 at gear 0");
         run(rep("L", 16));
-        check(gear == 4'd2 && filt, "a one-sided window at gear 0: gear 2, filt stays 1");
+        check(gear == 4'd0 && filt, "dut: a one-sided window at gear 0 keeps gear 0 and filt (no gear-up)");
+        check(gear_g == 4'd2 && filt_g, "dut_g: a one-sided window at gear 0: gear 2, filt stays 1");
         run(rep("L", 16));
-        check(gear == 4'd4 && !filt, "a one-sided window at gear 2: gear 4, filt = 0 from that edge");
+        check(gear_g == 4'd4 && !filt_g, "dut_g: a one-sided window at gear 2: gear 4, filt = 0 from that edge");
         to_lock();
         check(filt, "set-up: locked at gear 0, filt = 1");
         wr(A_CTRL, 12'b0000, "L");
@@ -941,7 +997,7 @@ module tb_mdll_ctrl;
               "start-up takes the preload: band 6, integ 0x5A3, the bias wait");
         check(r[A_PRE] == 12'h006 && r[A_BAND] == 12'd6 && r[A_INTEG] == 12'h5A3,
               "the preload disarms when taken; BAND and INTEG read the live codes");
-        run(rep("L", 5));
+        run(rep("L", settle_cyc - 1));
         check(state == S_SETTLE && integ == 12'h5A3, "preloaded start: no decisions in the bias wait");
         run("L");
         check(state == S_TRACK && gear == 4'd4 && integ == 12'h5A3 && bandn() == 6 && !dut.wake_win,
@@ -958,7 +1014,7 @@ module tb_mdll_ctrl;
         while (state != S_SETTLE && n < 100) begin run("L"); n++; end
         check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && !dut.pre_entry,
               "a later lol restart (the preload disarmed): the band search from the start band");
-        run(rep("L", 6));
+        run(rep("L", settle_cyc));
         check(state == S_VOTE, "and it votes after the bias wait (a full search)");
         // At a restart: armed while locked (nothing moves), taken by the restart.
         to_lock();
@@ -972,7 +1028,7 @@ module tb_mdll_ctrl;
         rdt(A_PRE);
         check(state == S_SETTLE && bandn() == 11 && integ == 12'h3C0 && rv == 12'h00B,
               "a restart takes the preload (band 11, integ 0x3C0) and disarms it");
-        run(rep("E", 6));
+        run(rep("E", settle_cyc));
         check(state == S_TRACK && gear == 4'd4 && integ == 12'h3C0, "restart with a preload: tracking at gear 4");
         // Disarm: a BAND write with bit 4 set; the next restart searches from the start band.
         wr(A_INTEG, 12'hABC);
@@ -1000,12 +1056,26 @@ module tb_mdll_ctrl;
               "the edge that takes the wake loads the preload (band 9, integ 0x456) and disarms it");
         n = 1;
         while (clr && n < 20) begin run("L"); n++; end
-        check(n == 6 && state == S_TRACK && gear == 4'd4 && dut.wake_win && integ == 12'h456,
+        check(n == wake_wait && state == S_TRACK && gear == 4'd4 && dut.wake_win && integ == 12'h456,
               $sformatf("preloaded wake: the wake wait (%0d cycles from pdn falling), then tracking at gear 4 with the wake windows", n));
         run("LL");                                    // the two edges after the clear (DR-28)
         check(integ == 12'h456, "preloaded wake: the two edges after the clear are ignored");
-        run("LELE");
-        check(gear == 4'd2 && filt, "preloaded wake: a balanced 4-decision wake window steps 4 -> 2");
+        // The wake windows at their thresholds: gear windows of WAKE_W decisions, then at gear 0 lock
+        // windows of WAKE_L (the lock window restarts at the step down to gear 0).
+        run(win(wake_w, wake_down_max + 2));
+        check(gear == 4'd4 && dut.wake_win,
+              $sformatf("preloaded wake: a %0d-decision wake window with |sum| = %0d (WAKE_DOWN_MAX + 2) keeps gear 4", wake_w, wake_down_max + 2));
+        run(win(wake_w, -wake_down_max));
+        check(gear == 4'd2 && filt,
+              $sformatf("preloaded wake: a %0d-decision wake window with |sum| = %0d (WAKE_DOWN_MAX) steps 4 -> 2", wake_w, wake_down_max));
+        run(win(wake_w, 0));
+        check(gear == 4'd0 && !lock, "preloaded wake: a balanced wake window steps 2 -> 0");
+        run(win(wake_l, wake_lock_max + 2));
+        check(gear == 4'd0 && !lock && dut.wake_win,
+              $sformatf("wake: no lock at |sum| = %0d (WAKE_LOCK_MAX + 2) over a %0d-decision wake lock window", wake_lock_max + 2, wake_l));
+        run(win(wake_l, -wake_lock_max));
+        check(lock && !dut.wake_win,
+              $sformatf("wake: lock at |sum| = %0d (WAKE_LOCK_MAX) over a %0d-decision wake lock window; the cold-start windows again", wake_lock_max, wake_l));
         // A restart written in standby with a preload armed: the wake takes the preload in place of
         // the search.
         wr(A_CTRL, 12'b0011);
@@ -1018,7 +1088,7 @@ module tb_mdll_ctrl;
               "restart in standby with a preload: the wake takes it, the restart is served by it");
         n = 1;
         while (clr && n < 20) begin run("L"); n++; end
-        check(n == 6 && state == S_TRACK && gear == 4'd4 && bandn() == 8 && integ == 12'h700,
+        check(n == wake_wait && state == S_TRACK && gear == 4'd4 && bandn() == 8 && integ == 12'h700,
               "and tracks at gear 4 after the wake wait (no band search)");
         wr(A_PRE, 12'd0);
         rdt(A_STATUS);
@@ -1040,6 +1110,7 @@ module tb_mdll_ctrl;
         // ==== The registers' invariants, every cycle of the bench.
         check(inv_fine_bad == 0, $sformatf("fine == min(integ[11:8] + dith, 15) after every edge (%0d of %0d cycles differ)", inv_fine_bad, cycles));
         check(inv_filt_bad == 0, $sformatf("filt == (TRACK and gear <= 2) after every edge (%0d of %0d cycles differ)", inv_filt_bad, cycles));
+        check(inv_filt_g_bad == 0, $sformatf("dut_g: filt == (TRACK and gear <= 2) after every edge (%0d of %0d cycles differ)", inv_filt_g_bad, cycles));
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);

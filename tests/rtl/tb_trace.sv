@@ -5,6 +5,8 @@
 //
 //   iverilog -g2012 -Wall -o tb_trace.vvp rtl/mdll_cg.sv rtl/mdll_ctrl.sv tests/rtl/tb_trace.sv
 //   vvp -n tb_trace.vvp +stim=STIM.hex +cycles=N +out=TRACE.txt
+// Parameters (iverilog -Ptb_trace.NAME=N): SEED, and UP_MIN for the gear-up rule that the logic's
+// defaults switch off (0, the default here, keeps the logic's own UP_MIN).
 //
 // Stimulus ($readmemh): N lines, one per REF cycle (N <= MAX_CYCLES), five hex digits
 //   digit 4: {rst_n, early, slip, we}   digit 3: {0, addr[2:0]}   digits 2..0: wdata[11:0]
@@ -21,7 +23,8 @@
 `timescale 1ns / 1ps
 
 module tb_trace #(
-    parameter logic [7:0] SEED = 8'h5A    // the LFSR seed of the logic (iverilog -Ptb_trace.SEED=N)
+    parameter logic [7:0]  SEED   = 8'h5A,  // the LFSR seed of the logic (iverilog -Ptb_trace.SEED=N)
+    parameter int unsigned UP_MIN = 0       // the logic's UP_MIN; 0: the logic's default
 );
 
     localparam real T_REF      = 16.0;
@@ -38,10 +41,17 @@ module tb_trace #(
     logic [9:0]  sel_nxt;
     logic [11:0] integ;
 
-    mdll_ctrl #(.SEED(SEED)) dut (
-        .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
-        .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
-    );
+    if (UP_MIN == 0) begin : g_dut
+        mdll_ctrl #(.SEED(SEED)) dut (
+            .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
+            .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
+        );
+    end else begin : g_dut_up
+        mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_MIN)) dut (
+            .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
+            .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
+        );
+    end
 
     always #(T_REF / 2) clk = ~clk;
 
