@@ -419,19 +419,11 @@ RJ_BAND = (1e4, 31.25e6)
 SWEEP_FREFS = tuple(1e6 * f for f in range(50, 76))   # lock_sweep: 50..75 MHz in 1 MHz steps
 SWEEP_CAP = 400                       # lock_sweep: lock within the cold_lock limit
 N_GEAR = 100000                       # locked cycles at 62.5 MHz in which gear-ups from gear 0 are counted
-# The logic's windows and thresholds for these runs (model/ctrl.py's constructor arguments, the RTL's
-# parameters of the same names), chosen with this model over the ten draws at tt, ss_hot and ff_cold
-# (docs/bringup.md, "The loop model: latency, the fine filter, lock sweep"); the RTL's defaults are
-# the logic's to change. up_min = 17 is above any |sum| of a 16-window: no gear-up (every threshold
-# up to 16 cycled gears 2 and 4 through the fine filter's delay and gave 5.5 to 64 gear-ups from
-# gear 0 in 10^4 cycles); loss of lock (|sum of 32| >= lol_min) is the way back to gear 8.
-CTRL_PARAMS = {
-    "up_min": 17, "down_max": 12,           # gear windows of 16: down unless 15 of 16 agree
-    "lock_max": 10, "lol_min": 30,          # lock window of 32
-    "settle_cyc": 4, "vote_n": 6,           # band search: 4 cycles' wait, 6 decisions' vote
-    "wake_wait": 8, "wake_w": 4, "wake_down_max": 2,   # wake: 8 cycles' clear, windows of 4
-    "wake_l": 4, "wake_lock_max": 2,        # wake lock window of 4
-}
+# The logic's windows and thresholds for these runs: model/ctrl.py's defaults, which are the RTL's
+# (the trace test compares the two), chosen with this model over the ten draws at tt, ss_hot and
+# ff_cold (docs/bringup.md, "The loop model: latency, the fine filter, lock sweep"; rtl/mdll_ctrl.sv's
+# header gives each value's reason). --params overrides them for a try.
+CTRL_PARAMS = {}
 
 
 def tones(x, f_out, f_lo, f_hi, f_ref):

@@ -114,18 +114,21 @@
 // values marked "loop model" with the circuit's latency (DR-29), the fine DAC's switched low-pass
 // (DR-30) and scrambling on, over ten noise draws at tt, ss_hot and ff_cold (architecture, section 4;
 // the model bench, issue 14's runs: cold lock, the lock sweep of 50 to 75 MHz, gear-ups at gear 0,
-// relock). With them the model's cold lock took at worst 336, 378 and 364 cycles at tt, ss_hot
+// relock). With them the model's cold lock took at worst 352, 354 and 396 cycles at tt, ss_hot
 // and ff_cold (limit 400), every point of the lock sweep locked, and gear 0 returned to gear 8 (a
-// loss of lock) 0.71, 0.40 and 0.51 times in 10^4 locked cycles.
+// loss of lock) 0.40, 0.61 and 0.30 times in 10^4 locked cycles (lead's runs of the model from the
+// model helper's fits, build/h_model/runs/m2_C).
 //   DOWN_MAX      = 12   loop model: down one gear unless 15 or 16 of the 16 decisions agree
 //   UP_MIN        = 17   loop model: no gear-up (above any |sum16|); with any threshold up to
 //                        16 the model's gears cycled between 2 and 4 through the fine filter's
 //                        delay
 //   LOCK_MAX      = 10   loop model
 //   LOL_MIN       = 30   loop model
-//   SETTLE_CYC    = 4    loop model (the bias wait, DR-25; architecture, section 4 reads 6 bias
-//                        time constants)
-//   VOTE_N        = 6    loop model (architecture, section 4 reads 8 decisions)
+//   SETTLE_CYC    = 6    the bias wait: six cycles, 80 ns at 75 MHz, cover the slowest large band
+//                        step (the start band's write: 68.5 ns to 0.25 % at ss_hot, idac bench,
+//                        DR-33); the model's 4 locked faster but leaves ss_hot's first votes on a
+//                        moving line
+//   VOTE_N        = 4    loop model, with SETTLE_CYC = 6 (architecture, section 4 reads 8 decisions)
 //   WAKE_WAIT     = 8    loop model
 //   WAKE_W        = 4    loop model
 //   WAKE_DOWN_MAX = 2    loop model
@@ -153,8 +156,8 @@ module mdll_ctrl #(
                                                    // (loop model; header)
     parameter int unsigned LOCK_MAX      = 10,     // at gear 0, |sum32| <= LOCK_MAX: lock (loop model)
     parameter int unsigned LOL_MIN       = 30,     // locked, |sum32| >= LOL_MIN: lol (loop model)
-    parameter int unsigned SETTLE_CYC    = 4,      // band search: cycles for the bias (loop model)
-    parameter int unsigned VOTE_N        = 6,      // band search: decisions in a band's vote
+    parameter int unsigned SETTLE_CYC    = 6,      // band search: cycles for the bias (DR-33)
+    parameter int unsigned VOTE_N        = 4,      // band search: decisions in a band's vote
                                                    // (loop model)
     parameter int unsigned LOL_RESTART   = 64,     // cycles of lol before a new band search
     parameter int unsigned NOLOCK_CYC    = 512,    // cycles without lock before a new band search
