@@ -39,8 +39,8 @@ at tt and did not finish within 60 at ff_cold under CI's load (CI c669f07).
   B      62.5 MHz, just late (2.5 % by the chain's td): four cycles;
   C, D   50 MHz, 15 % early (three cycles), then just late (four);
   E, F   75 MHz, 15 % early (three), then just late (five; the last, cut by the standby, is not judged);
-  wake   standby (pdn and clr high) for two cycles at code A, pdn low, clr held six cycles more
-         (the logic's WAKE_WAIT), then four cycles.
+  wake   standby (pdn and clr high) for two cycles at code A, pdn low, clr held WAKE_WAIT (8)
+         cycles more (the logic's WAKE_WAIT), then four cycles.
 
 Per cycle (a line of cycle_table.txt, also on stderr) and as figures (`name = number`):
   reset_margin_cell_min_ns   least over running cycles whose line runs at 600 MHz or slower (8 td >=
@@ -126,6 +126,7 @@ K_SEQ = [3, 8, 1, 6, 2, 9, 4, 0, 7, 5, 3, 1, 8, 6, 2, 0, 9, 5]   # pseudo-random
 K_S = [7, 2, 2]                                 # case S: the logic holds k over the edge that reads SLIP
 DIFFS_A = [0, 1, 8, 3, 6, 5, 4, 7, 2, 9]        # case A: every k' - k once; from k = 9: every k once
 SEQ = [15, 8, 0]        # seq: start band (DC, F = 0), then the band and F held (--seq=START:BAND:F)
+WAKE_WAIT = 8           # the logic's clear from pdn falling (rtl/mdll_ctrl.sv, WAKE_WAIT)
 # (REF, line position by the chain's td: -0.15 is 8 td = 0.85 T). "Just late" aims 2.5 % late: the
 # running line's 8 td came 0.5 to 1.5 % under the chain's at tt (run c1), and the slow bias tail
 # (DR-33) leaves it short for some cycles after a code step.
@@ -215,9 +216,9 @@ def script(codes, t8, part):
         add("stby", T, codes["A"], clr=1, pdn=1)
         add("stby", T, codes["A"], clr=1, pdn=1)
         add("stby", T, codes["A"], clr=1, pdn=0)    # pdn falls C2Q after this REF (the wake)
-        for _ in range(5):
+        for _ in range(WAKE_WAIT - 1):
             add("wakeclr", T, codes["A"], clr=1)
-        add("wakeclr", T, codes["A"], clr=0)        # clr falls six REF edges after pdn
+        add("wakeclr", T, codes["A"], clr=0)        # clr falls WAKE_WAIT REF edges after pdn
         for _ in range(4):
             add("wake", T, codes["A"])
         add("end", T, codes["A"])                   # the last REF: decides the cycle before
