@@ -371,10 +371,12 @@ N_GEAR = 100000                       # locked cycles at 62.5 MHz in which gear-
 # (docs/bringup.md, "The loop model: latency, the fine filter, lock sweep"); the RTL's defaults are
 # the logic's to change. up_min = 17 is above any |sum| of a 16-window: no gear-up (every threshold
 # up to 16 cycled gears 2 and 4 through the fine filter's delay and gave 5.5 to 64 gear-ups from
-# gear 0 in 10^4 cycles); loss of lock (|sum of 32| >= lol_min) is the way back to gear 8.
+# gear 0 in 10^4 cycles); loss of lock (|sum of 32| >= lol_min) is the way back to gear 8, and
+# after 64 cycles of it to a new band search (lol_min 30 lost lock 0.4 to 0.7 times in 10^4 cycles
+# at gear 0, 32 at most 0.1).
 CTRL_PARAMS = {
     "up_min": 17, "down_max": 12,           # gear windows of 16: down unless 15 of 16 agree
-    "lock_max": 10, "lol_min": 30,          # lock window of 32
+    "lock_max": 10, "lol_min": 32,          # lock window of 32; loss only when all 32 agree
     "settle_cyc": 4, "vote_n": 6,           # band search: 4 cycles' wait, 6 decisions' vote
     "wake_wait": 8, "wake_w": 4, "wake_down_max": 2,   # wake: 8 cycles' clear, windows of 4
     "wake_l": 4, "wake_lock_max": 2,        # wake lock window of 4
