@@ -341,7 +341,7 @@ def locked_window(line, corner, f_ref, n_win, noise=None, scramble=True, settle=
 
 
 def open_window(line, corner, f_ref, n_win, noise, settle=200, cap=2000, seed=0x5A, params=None):
-    """Lock from reset with the noise on, then hold the logic's codes (band, F, dith) and run
+    """Lock from reset with the noise on, then hold the logic's codes (band, F, filt) and run
     `n_win` cycles open loop, the injection cell drawn at random (fixed seed): the device noise's
     own jitter with no loop action (the loop, below its bandwidth, would only take some out)."""
     lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, seed=seed, params=params)

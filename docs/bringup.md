@@ -435,6 +435,14 @@ What the traces show (scratch scripts in build/h_model/runs/scratch, not part of
   in 3 x 10^4 cycles at up_min 16 (e rms 10.5 ps, sign correlation 0.47 at lag 1); with the white cell
   noise alone none: the idac's flicker wanders faster than gear 0 follows. The 10^4 budget is met
   only with the gear-up off (0.40 to 0.71 losses of lock per 10^4 at lol_min 30).
+- **A loss of lock costs a band search.** With no gear-up, a loss of lock (|sum of 32| >= lol_min,
+  gear 8) is the only way out of a drift that gear 0 cannot follow, and the logic starts a new band
+  search 64 cycles after it. In f1 (lol_min 30) the closed-loop jitter run on the ideal pattern met
+  one such restart in its 16,384 cycles at ss_hot and ff_cold (rj_loop_ps 210 and 317 against 6.2 at
+  tt): at ff_cold, band 5, F = 1, gear 0, the bias noise's drift made the window one-sided, the loss
+  of lock sent the gear to 8 at the bottom of the band, and the search followed. lol_min 32 (all 32
+  decisions) brought the losses to 0.1, 0 and 0.1 in 10^4 cycles at gear 0 with cold lock and the
+  sweep unchanged (`--from` the f1 runs), and is the chosen value (f2).
 - **Relock is not met (48).** Its floor is the wake wait (8), the two ignored edges, four gears of
   at least 4 cycles and the handover's decay through tau_filt (15 to 19 cycles at 62.5 MHz): the
   medians are 54 to 56 cycles at every corner and the worst draws 70 to 94. Logic variants tried in
