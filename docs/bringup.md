@@ -448,3 +448,22 @@ What the traces show (scratch scripts in build/h_model/runs/scratch, not part of
   medians are 54 to 56 cycles at every corner and the worst draws 70 to 94. Logic variants tried in
   scratch on m1's tt fit with the wake from zero at the bias tau (decisions held for 16 cycles after
   filt rises; the filter at gear 0 only) did not help: 128 / 74 and 213 / 60 against 116 / 54.
+
+Chosen (the model bench's CTRL_PARAMS; the RTL's defaults are the logic's to change): up_min 17 (no
+gear-up), down_max 12, lock_max 10, lol_min 32, settle_cyc 4, vote_n 6, wake_wait 8, wake_w 4,
+wake_down_max 2, wake_l 4, wake_lock_max 2. Runs f1 (the same with lol_min 30) and f2 (the chosen
+values): `signoff sim signoff/mdll.toml model --corner C -j 1 --out build/h_model/runs/fN_C`, the
+five mismatch samples included. f1's figures (tt / ss_hot / ff_cold):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold lock, worst / median of ten draws (row 400) | 336 / 272 | 378 / 290 | 364 / 258 |
+| at 50, 62.5, 75 MHz (worst) | 336, 316, 318 | 368, 354, 378 | 314, 364, 360 |
+| relock, worst / median (row 48) | 82 / 54 | 94 / 54 | 70 / 56 |
+| lock_sweep_fails (worst cycles) | 0 (328) | 0 (382) | 0 (326) |
+| gear-ups from gear 0 per 10^4 (losses of lock) | 0.71 | 0.40 | 0.51 |
+| spur, worst of five samples (row -35) | -41.9 | -41.6 | -40.3 |
+| rj_ps / rj_loop_ps | 6.19 / 6.21 | 6.14 / 210 | 6.62 / 317 |
+| dsm tone / dj | -55.8 dBc / 0.96 ps | -55.1 / 1.18 | -51.3 / 2.46 |
+| carry_kick_ps / carry_step_ps | 0 / -6.22 | 0 / -5.34 | 0 / -6.10 |
+| settle_model_cycles | 252 | 228 | 258 |
