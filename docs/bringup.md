@@ -467,3 +467,9 @@ five mismatch samples included. f1's figures (tt / ss_hot / ff_cold):
 | dsm tone / dj | -55.8 dBc / 0.96 ps | -55.1 / 1.18 | -51.3 / 2.46 |
 | carry_kick_ps / carry_step_ps | 0 / -6.22 | 0 / -5.34 | 0 / -6.10 |
 | settle_model_cycles | 252 | 228 | 258 |
+
+f2 (lol_min 32) gave the same figures but for the gear-ups from gear 0, 0.1 / 0 / 0.1 in 10^4, and
+rj_loop_ps 6.21 / 6.20 / 317: at ff_cold, where 62.5 MHz locks at band 5, F = 0 to 1 (the bottom of
+its band), the closed-loop run on the ideal pattern still met a restart; not traced further. The
+stretch row spur_gain missed at ss_hot, sample 2, in both: 5.99 dB against 6 (spur -41.6 dBc,
+fixed line -35.6).
