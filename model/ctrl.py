@@ -48,7 +48,7 @@ class Ctrl:
     # The defaults are the RTL's, the product's values: the windows and thresholds the loop model
     # chose (rtl/mdll_ctrl.sv's header; architecture, section 4; the model bench, issue 14's runs).
     # up_min = 17 lies above any |sum16|: no gear-up (the rule stays; up_min <= 16 brings it back).
-    def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=10, lol_min=30, settle_cyc=6,
+    def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=10, lol_min=32, settle_cyc=6,
                  vote_n=4, lol_restart=64, nolock_cyc=512, wake_wait=8, wake_w=4,
                  wake_down_max=2, wake_l=4, wake_lock_max=2):
         # Each parameter must fit where the RTL casts it (a value the cast would wrap is refused).
@@ -107,6 +107,7 @@ class Ctrl:
         self.lol_cnt = 0
         self.nolock_cnt = 0
         self.hop_cnt = 0
+        self.byp = 0                     # edges left with the bypass closed after a hop (DR-24)
         self.wake_win = 0
         self.wake_search = 0
         self.pre_entry = 0
@@ -122,7 +123,7 @@ class Ctrl:
         # stopped: standby, or the wake written and not yet taken by the loop logic.
         stopped = self.pdn | self.wake_req
         self.fine = min((self.integ >> 8) + self.dith, 15)
-        self.filt = 1 if (self.seq == S_TRACK and self.gear <= 2) else 0
+        self.filt = 1 if (self.seq == S_TRACK and self.gear <= 2 and self.byp == 0) else 0
         self.sel_nxt = 1 << self.k
         self.clr = self.clr_q | stopped
         self.lock = self.lock_q & (stopped ^ 1)
@@ -266,6 +267,7 @@ class Ctrl:
                 self.werr = 1
 
         # ---- Loop logic (clock REF gated by run).
+        hopped = False
         if run:
             if wake_req:
                 # Wake: clr while the bias settles; an armed preload loads here.
@@ -369,10 +371,12 @@ class Ctrl:
                         at_top = integ == 0xFFF
                         at_bot = integ == 0
                         if at_top and late and self.hop_cnt and band != 15:
+                            hopped = True
                             self.band = band + 1
                             self.integ = integ - 0xC00
                             self.hop_cnt = 0
                         elif at_bot and not late and self.hop_cnt and band != 0:
+                            hopped = True
                             self.band = band - 1
                             self.integ = integ + 0xC00
                             self.hop_cnt = 0
@@ -419,6 +423,13 @@ class Ctrl:
             # Clear history: clr_q of the two edges before (DR-28).
             self.clr_h2 = self.clr_h1
             self.clr_h1 = clr_q
+            # DR-24: the bypass closes for settle_cyc edges from a band hop.
+            if wake_req or search_go:
+                self.byp = 0
+            elif hopped:
+                self.byp = self.settle_cyc & 15
+            elif self.byp:
+                self.byp -= 1
 
             # First-order delta-sigma on integ[7:4]: dith is the carry of acc + integ[7:4].
             a = self.acc + ((integ >> 4) & 15)

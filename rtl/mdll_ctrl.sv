@@ -37,10 +37,11 @@
 //               register loaded with that sum of the integrator's and dith's next values (no adder
 //               glitch reaches the DAC): after every edge fine == min(integ[11:8] + dith, 15).
 //   filt        the fine DAC's low-pass: 1 puts it in circuit (TRACK at gear 0 or 2), 0 shorts its
-//               resistor (TRACK at gear 8, 6 or 4, and every other state: START, SETTLE, VOTE,
-//               WAKE). A register loaded with the next state and gear (no decode glitch reaches
-//               the switch): after every enabled edge filt == (state TRACK and gear <= 2). In
-//               standby it keeps its value (the loop logic's clock is stopped).
+//               resistor (TRACK at gear 8, 6 or 4, for SETTLE_CYC edges from a band hop (DR-24),
+//               and every other state: START, SETTLE, VOTE, WAKE). A register loaded with the next
+//               state, gear and hop count (no decode glitch reaches the switch): after every
+//               enabled edge filt == (state TRACK and gear <= 2 and no hop in the last SETTLE_CYC
+//               edges). In standby it keeps its value (the loop logic's clock is stopped).
 //   PRNG        8-bit maximal LFSR, quantised to k = 0..9; sel_nxt = one-hot of k
 //   clr         ring, INJ and detector held clear, select banks transparent: in reset, for two
 //               cycles after it, for one cycle as a watchdog after four slips in a row, in standby
@@ -116,14 +117,15 @@
 // the model bench, issue 14's runs: cold lock, the lock sweep of 50 to 75 MHz, gear-ups at gear 0,
 // relock). With them the model's cold lock took at worst 352, 354 and 396 cycles at tt, ss_hot
 // and ff_cold (limit 400), every point of the lock sweep locked, and gear 0 returned to gear 8 (a
-// loss of lock) 0.40, 0.61 and 0.30 times in 10^4 locked cycles (lead's runs of the model from the
+// loss of lock) 0.20, 0.51 and 0 times in 10^4 locked cycles (lead's runs of the model from the
 // model helper's fits, build/h_model/runs/m2_C).
 //   DOWN_MAX      = 12   loop model: down one gear unless 15 or 16 of the 16 decisions agree
 //   UP_MIN        = 17   loop model: no gear-up (above any |sum16|); with any threshold up to
 //                        16 the model's gears cycled between 2 and 4 through the fine filter's
 //                        delay
 //   LOCK_MAX      = 10   loop model
-//   LOL_MIN       = 30   loop model
+//   LOL_MIN       = 32   loop model: loss of lock only when all 32 decisions agree (30 lost lock
+//                        0.4 to 0.7 times in 10^4 cycles at gear 0 in the model, 32 at most 0.5)
 //   SETTLE_CYC    = 6    the bias wait: six cycles, 80 ns at 75 MHz, cover the slowest large band
 //                        step (the start band's write: 68.5 ns to 0.25 % at ss_hot, idac bench,
 //                        DR-33); the model's 4 locked faster but leaves ss_hot's first votes on a
@@ -155,7 +157,7 @@ module mdll_ctrl #(
     parameter int unsigned UP_MIN        = 17,     // |sum16| >= UP_MIN: one gear up; 17: never
                                                    // (loop model; header)
     parameter int unsigned LOCK_MAX      = 10,     // at gear 0, |sum32| <= LOCK_MAX: lock (loop model)
-    parameter int unsigned LOL_MIN       = 30,     // locked, |sum32| >= LOL_MIN: lol (loop model)
+    parameter int unsigned LOL_MIN       = 32,     // locked, |sum32| >= LOL_MIN: lol (loop model)
     parameter int unsigned SETTLE_CYC    = 6,      // band search: cycles for the bias (DR-33)
     parameter int unsigned VOTE_N        = 4,      // band search: decisions in a band's vote
                                                    // (loop model)
@@ -600,7 +602,8 @@ module mdll_ctrl #(
     // First-order delta-sigma on integ[7:4] at the reference rate: acc += integ[7:4] and dith is
     // the carry, so over 16 cycles of a steady input dith is 1 for integ[7:4] of them. fine and
     // filt are registers loaded with their next values (header: fine == min(integ[11:8] + dith,
-    // 15), filt == (TRACK and gear <= 2) after every edge). In TRACK the next gear is gear_trk.
+    // 15), filt == (TRACK and gear <= 2 and byp == 0) after every edge). In TRACK the next gear
+    // is gear_trk.
     logic [3:0] acc, acc_nxt;
     logic       dith_nxt;
     // dith, the delta-sigma bit that fine holds, is kept as a register for the benches (fine at 15
@@ -609,6 +612,14 @@ module mdll_ctrl #(
     logic       dith;
     /* verilator lint_on UNUSEDSIGNAL */
     assign {dith_nxt, acc_nxt} = {1'b0, acc} + {1'b0, integ[7:4]};
+    // DR-24: a band hop moves the band on the fast path and recentres F by 12 LSB; with the
+    // low-pass in circuit the fine part would follow some 15 cycles later, a kick of about a band.
+    // The bypass closes at the hop for SETTLE_CYC edges, so both settle with the band path's tau;
+    // the capacitor holds the present value throughout, so reopening it moves nothing.
+    logic [3:0] byp, byp_nxt;
+    assign byp_nxt = (wake_req || search_go) ? 4'd0
+                   : (hop_up || hop_dn) ? 4'(SETTLE_CYC)
+                   : (byp != 4'd0) ? byp - 4'd1 : 4'd0;
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             integ <= 12'h000;
@@ -616,12 +627,14 @@ module mdll_ctrl #(
             {dith, acc} <= 5'd0;
             fine  <= 4'd0;
             filt  <= 1'b0;
+            byp   <= 4'd0;
         end else begin
             integ <= integ_nxt;
             clr_h <= {clr_h[0], clr_q};
             {dith, acc} <= {dith_nxt, acc_nxt};
             fine  <= (integ_nxt[11:8] == 4'hF) ? 4'hF : integ_nxt[11:8] + {3'd0, dith_nxt};
-            filt  <= !wake_req && !search_go && seq == S_TRACK && gear_trk <= 4'd2;
+            byp   <= byp_nxt;
+            filt  <= !wake_req && !search_go && seq == S_TRACK && gear_trk <= 4'd2 && byp_nxt == 4'd0;
         end
     end
 

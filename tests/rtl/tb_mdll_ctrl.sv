@@ -85,9 +85,12 @@ module tb_mdll_ctrl;
 
     // ---- Bookkeeping.
     int passed = 0, failed = 0, cycles = 0;
-    // Every cycle: fine == min(integ[11:8] + dith, 15) and filt == (TRACK and gear <= 2), the
-    // registers' invariants (header); counted here, checked at the end.
+    // Every cycle: fine == min(integ[11:8] + dith, 15) and filt == (TRACK and gear <= 2 and no
+    // hop in the last SETTLE_CYC edges), the registers' invariants (header); counted here,
+    // checked at the end.
     int inv_fine_bad = 0, inv_filt_bad = 0, inv_filt_g_bad = 0;
+    int hop_left = 0, prev_bandn = 15;   // edges left with the bypass closed after a hop (DR-24)
+    logic [2:0] prev_seq = 3'd0;
 
     // dut's parameters, read at the start of the run (a constant expression cannot name them).
     int down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, lol_restart, nolock_cyc;
@@ -125,8 +128,15 @@ module tb_mdll_ctrl;
         cycles++;
         if (cycles > MAX_CYCLES) $fatal(1, "bench ran past %0d cycles", MAX_CYCLES);
         if (fine != ((integ[11:8] == 4'hF) ? 4'hF : integ[11:8] + 4'(dut.dith))) inv_fine_bad++;
-        if (filt != (dut.seq == S_TRACK && gear <= 4'd2)) inv_filt_bad++;
-        if (filt_g != (dut_g.seq == S_TRACK && gear_g <= 4'd2)) inv_filt_g_bad++;
+        // A band hop (the band moves between two TRACK edges) closes the bypass for SETTLE_CYC
+        // edges (DR-24): the bench counts them itself.
+        if (dut.seq == S_TRACK && prev_seq == S_TRACK && $countones(band) != prev_bandn) hop_left = settle_cyc;
+        else if (hop_left > 0) hop_left--;
+        if (dut.seq != S_TRACK) hop_left = 0;
+        prev_seq = dut.seq;
+        prev_bandn = $countones(band);
+        if (filt != (dut.seq == S_TRACK && gear <= 4'd2 && hop_left == 0)) inv_filt_bad++;
+        if (filt_g != (dut_g.seq == S_TRACK && gear_g <= 4'd2 && dut_g.byp == 4'd0)) inv_filt_g_bad++;
     endtask
 
     task automatic run(input string pat);
@@ -518,6 +528,12 @@ module tb_mdll_ctrl;
         while (bandn() == 9 && n < 100) begin plant(1, 1'b0); n++; end
         check(bandn() == 8 && integ == 12'hC00 && gear == 4'd0 && lock,
               $sformatf("hop at gear 0 after %0d cycles: band 8, F recentred to 12, gear 0 and lock kept", n));
+        // DR-24: the hop closes the fine filter's bypass (filt 0) for SETTLE_CYC edges, then
+        // reopens it at gear 0.
+        n = 1;                             // the hop's own edge: filt 0
+        while (!filt && n < 20) begin plant(1, 1'b0); n++; end
+        check(n - 1 == settle_cyc && filt,
+              $sformatf("the hop holds filt 0 for %0d edges (SETTLE_CYC = %0d, DR-24), then filt 1 at gear 0", n - 1, settle_cyc));
         plant(200, 1'b0);
         check(bandn() == 8 && lock, "still locked in band 8 after the hop");
 
@@ -1109,8 +1125,8 @@ module tb_mdll_ctrl;
 
         // ==== The registers' invariants, every cycle of the bench.
         check(inv_fine_bad == 0, $sformatf("fine == min(integ[11:8] + dith, 15) after every edge (%0d of %0d cycles differ)", inv_fine_bad, cycles));
-        check(inv_filt_bad == 0, $sformatf("filt == (TRACK and gear <= 2) after every edge (%0d of %0d cycles differ)", inv_filt_bad, cycles));
-        check(inv_filt_g_bad == 0, $sformatf("dut_g: filt == (TRACK and gear <= 2) after every edge (%0d of %0d cycles differ)", inv_filt_g_bad, cycles));
+        check(inv_filt_bad == 0, $sformatf("filt == (TRACK and gear <= 2 and no hop in the last SETTLE_CYC edges) after every edge (%0d of %0d cycles differ)", inv_filt_bad, cycles));
+        check(inv_filt_g_bad == 0, $sformatf("dut_g: filt == (TRACK and gear <= 2 and byp == 0) after every edge (%0d of %0d cycles differ)", inv_filt_g_bad, cycles));
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);

@@ -469,8 +469,41 @@ What the traces show (scratch scripts in build/h_model/runs/scratch, not part of
   in 3 x 10^4 cycles at up_min 16 (e rms 10.5 ps, sign correlation 0.47 at lag 1); with the white cell
   noise alone none: the idac's flicker wanders faster than gear 0 follows. The 10^4 budget is met
   only with the gear-up off (0.40 to 0.71 losses of lock per 10^4 at lol_min 30).
+- **A loss of lock costs a band search.** With no gear-up, a loss of lock (|sum of 32| >= lol_min,
+  gear 8) is the only way out of a drift that gear 0 cannot follow, and the logic starts a new band
+  search 64 cycles after it. In f1 (lol_min 30) the closed-loop jitter run on the ideal pattern met
+  one such restart in its 16,384 cycles at ss_hot and ff_cold (rj_loop_ps 210 and 317 against 6.2 at
+  tt): at ff_cold, band 5, F = 1, gear 0, the bias noise's drift made the window one-sided, the loss
+  of lock sent the gear to 8 at the bottom of the band, and the search followed. lol_min 32 (all 32
+  decisions) brought the losses to 0.1, 0 and 0.1 in 10^4 cycles at gear 0 with cold lock and the
+  sweep unchanged (`--from` the f1 runs), and is the chosen value (f2).
 - **Relock is not met (48).** Its floor is the wake wait (8), the two ignored edges, four gears of
   at least 4 cycles and the handover's decay through tau_filt (15 to 19 cycles at 62.5 MHz): the
   medians are 54 to 56 cycles at every corner and the worst draws 70 to 94. Logic variants tried in
   scratch on m1's tt fit with the wake from zero at the bias tau (decisions held for 16 cycles after
   filt rises; the filter at gear 0 only) did not help: 128 / 74 and 213 / 60 against 116 / 54.
+
+Chosen (the model bench's CTRL_PARAMS; the RTL's defaults are the logic's to change): up_min 17 (no
+gear-up), down_max 12, lock_max 10, lol_min 32, settle_cyc 4, vote_n 6, wake_wait 8, wake_w 4,
+wake_down_max 2, wake_l 4, wake_lock_max 2. Runs f1 (the same with lol_min 30) and f2 (the chosen
+values): `signoff sim signoff/mdll.toml model --corner C -j 1 --out build/h_model/runs/fN_C`, the
+five mismatch samples included. f1's figures (tt / ss_hot / ff_cold):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold lock, worst / median of ten draws (row 400) | 336 / 272 | 378 / 290 | 364 / 258 |
+| at 50, 62.5, 75 MHz (worst) | 336, 316, 318 | 368, 354, 378 | 314, 364, 360 |
+| relock, worst / median (row 48) | 82 / 54 | 94 / 54 | 70 / 56 |
+| lock_sweep_fails (worst cycles) | 0 (328) | 0 (382) | 0 (326) |
+| gear-ups from gear 0 per 10^4 (losses of lock) | 0.71 | 0.40 | 0.51 |
+| spur, worst of five samples (row -35) | -41.9 | -41.6 | -40.3 |
+| rj_ps / rj_loop_ps | 6.19 / 6.21 | 6.14 / 210 | 6.62 / 317 |
+| dsm tone / dj | -55.8 dBc / 0.96 ps | -55.1 / 1.18 | -51.3 / 2.46 |
+| carry_kick_ps / carry_step_ps | 0 / -6.22 | 0 / -5.34 | 0 / -6.10 |
+| settle_model_cycles | 252 | 228 | 258 |
+
+f2 (lol_min 32) gave the same figures but for the gear-ups from gear 0, 0.1 / 0 / 0.1 in 10^4, and
+rj_loop_ps 6.21 / 6.20 / 317: at ff_cold, where 62.5 MHz locks at band 5, F = 0 to 1 (the bottom of
+its band), the closed-loop run on the ideal pattern still met a restart; not traced further. The
+stretch row spur_gain missed at ss_hot, sample 2, in both: 5.99 dB against 6 (spur -41.6 dBc,
+fixed line -35.6).
