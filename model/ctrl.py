@@ -48,7 +48,7 @@ class Ctrl:
     # The defaults are the RTL's, the product's values: the windows and thresholds the loop model
     # chose (rtl/mdll_ctrl.sv's header; architecture, section 4; the model bench, issue 14's runs).
     # up_min = 17 lies above any |sum16|: no gear-up (the rule stays; up_min <= 16 brings it back).
-    def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=10, lol_min=32, settle_cyc=6,
+    def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=12, lol_min=32, settle_cyc=6,
                  vote_n=4, lol_restart=64, nolock_cyc=512, wake_wait=8, wake_w=4,
                  wake_down_max=2, wake_l=4, wake_lock_max=2):
         # Each parameter must fit where the RTL casts it (a value the cast would wrap is refused).

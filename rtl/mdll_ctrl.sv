@@ -115,15 +115,17 @@
 // values marked "loop model" with the circuit's latency (DR-29), the fine DAC's switched low-pass
 // (DR-30) and scrambling on, over ten noise draws at tt, ss_hot and ff_cold (architecture, section 4;
 // the model bench, issue 14's runs: cold lock, the lock sweep of 50 to 75 MHz, gear-ups at gear 0,
-// relock). With them the model's cold lock took at worst 352, 354 and 396 cycles at tt, ss_hot
+// relock). With them the model's cold lock took at worst 352, 340 and 332 cycles at tt, ss_hot
 // and ff_cold (limit 400), every point of the lock sweep locked, and gear 0 returned to gear 8 (a
-// loss of lock) 0.20, 0.51 and 0 times in 10^4 locked cycles (lead's runs of the model from the
-// model helper's fits, build/h_model/runs/m2_C).
+// loss of lock) 0.2, 0.1 and 0.1 times in 10^4 locked cycles (the model from the fits of the
+// lead's runs build/lead/M3_C, `python3 benches/loop.py --model --from ...`).
 //   DOWN_MAX      = 12   loop model: down one gear unless 15 or 16 of the 16 decisions agree
 //   UP_MIN        = 17   loop model: no gear-up (above any |sum16|); with any threshold up to
 //                        16 the model's gears cycled between 2 and 4 through the fine filter's
 //                        delay
-//   LOCK_MAX      = 10   loop model
+//   LOCK_MAX      = 12   loop model: lock at |sum32| <= 12 (22 of 32 on one side at most: a mean
+//                        error within about half the per-cycle scatter); at 10 one draw of ten at
+//                        tt and at ff_cold missed its lock window and took 430 cycles
 //   LOL_MIN       = 32   loop model: loss of lock only when all 32 decisions agree (30 lost lock
 //                        0.4 to 0.7 times in 10^4 cycles at gear 0 in the model, 32 at most 0.5)
 //   SETTLE_CYC    = 6    the bias wait: six cycles, 80 ns at 75 MHz, cover the slowest large band
@@ -156,7 +158,7 @@ module mdll_ctrl #(
     parameter int unsigned DOWN_MAX      = 12,     // |sum16| <= DOWN_MAX: one gear down (loop model)
     parameter int unsigned UP_MIN        = 17,     // |sum16| >= UP_MIN: one gear up; 17: never
                                                    // (loop model; header)
-    parameter int unsigned LOCK_MAX      = 10,     // at gear 0, |sum32| <= LOCK_MAX: lock (loop model)
+    parameter int unsigned LOCK_MAX      = 12,     // at gear 0, |sum32| <= LOCK_MAX: lock (loop model)
     parameter int unsigned LOL_MIN       = 32,     // locked, |sum32| >= LOL_MIN: lol (loop model)
     parameter int unsigned SETTLE_CYC    = 6,      // band search: cycles for the bias (DR-33)
     parameter int unsigned VOTE_N        = 4,      // band search: decisions in a band's vote
