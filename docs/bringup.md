@@ -507,3 +507,44 @@ rj_loop_ps 6.21 / 6.20 / 317: at ff_cold, where 62.5 MHz locks at band 5, F = 0 
 its band), the closed-loop run on the ideal pattern still met a restart; not traced further. The
 stretch row spur_gain missed at ss_hot, sample 2, in both: 5.99 dB against 6 (spur -41.6 dBc,
 fixed line -35.6).
+
+## The loop closed again (issue 14, the lead's part of the first pass)
+The logic's windows are the loop model's (helper run f2, above), with three changes made by the lead
+on the model's own runs (`python3 benches/loop.py --model --from build/lead/M3_C/spec/model/C
+--corner C --only lock,relock,sweep,gear --params ...`, about 5 s each, on the fits of the model
+bench run at this tree, `signoff sim signoff/mdll.toml model --corner C -j 1 --out build/lead/M3_C`):
+
+| change | why | cold lock, worst of ten draws (tt / ss_hot / ff_cold) | relock, worst | sweep fails |
+|---|---|---|---|---|
+| the model's choice: wait 4, vote 6, lock 10, lol 30 | - | 336 / 378 / 364 (helper's f2 fits) | 82 / 94 / 70 | 0 |
+| wait 6, vote 4 | the band search's first wait follows a large band step (the start band's write): six cycles are 80 ns at 75 MHz, over the slowest large step's 68.5 ns at ss_hot (idac bench, DR-33); four (53 ns) left ss_hot's first votes on a moving line | 352 / 354 / 396 (f2 fits) | 86 / 90 / 82 | 0 |
+| lol at 32 (the helper's last run) | a loss of lock costs a band search 64 cycles later: only when all 32 decisions agree | 352 / 354 / 396 (f2 fits) | 86 / 90 / 82 | 0 |
+| the same, on this tree's fits (M3: the bypass switch's dummies changed the mismatch draw and the fine filter's charge) | - | 430 / 340 / 428 | 82 / 86 / 78 | 0 |
+| lock at \|sum of 32\| <= 12 (kept) | at 10 one draw in ten at tt and at ff_cold missed a lock window by a decision or two | 352 / 340 / 332 | 110 / 86 / 78 | 0 |
+
+Also tried on the M3 fits (worst cold lock tt / ss_hot / ff_cold): vote 3: 358 / 422 / 338; vote 5:
+430 / 382 / 360; down 10 or 11 at lock 10: 352 / 348 / 428; lock 8: 430 / 428 / 428 with the sweep
+failing at 1 and 2 points.
+
+A band hop now closes the fine filter's bypass for SETTLE_CYC edges (the model helper's finding,
+DR-24): the band moves on the fast path and F's 12-LSB recentre would have followed through the
+15-to-19-cycle filter, a kick of about a band. The RTL bench checks the forced hop at gear 0 holds
+filt low six edges; the model's figures above did not move with it.
+
+The spur row on the M3 fits (five mismatch samples, `--only spur`): worst -36.1 dBc at tt, -37.9 at
+ss_hot, **-34.25 at ff_cold** (sample 2; limit -35), spur_gain 2.1 to 2.2 dB on that sample. The
+window of that run is clean (band 4, gear 0, locked throughout, integrator within 0x97B to 0x9A7):
+the spur is at +-1 f_ref, the sawtooth of one short interval a cycle, and scrambling takes only
+2.2 dB off it, so it is the part of the pattern common to every injection cell: the branch running
+about 1 % slow against the ring (row ring_branch_match, -1.1 % at tt in the cycle bench), some 20 ps
+on PH8 -> PH9 at 2 ns. With the first cut's mismatch draw the worst sample was -40.3 (helper run
+f2); the added devices of the bypass switch changed every sample's draw.
+
+### The cost of the ff_cold loop
+A 12-cycle slice of CI 969e309's loop deck (`.options acct`, lead's runs build/lead/ffprof and
+build/lead/ttprof): ff_cold 35 s of analysis a cycle, 14 Newton iterations a time point, 3660 time
+points; tt 8.4 s a cycle, 6 iterations a point. Eight-cycle slices of ff_cold with other settings:
+trap at reltol 2e-3 (the deck's) 178 s; abstol 1e-10 and vntol 1e-5 188 s; gear 151 s; reltol 1e-3
+146 s; gear with reltol 1e-3 153 s. At tt reltol 1e-3 costs 98 s against 74 s. The set-up (the
+subcircuit and parameter expansion) is 117 to 126 s at every corner. So ff_cold's cost is Newton
+iterations, not time points, and no option halves it; the loop at ff_cold keeps its cap.
