@@ -548,3 +548,60 @@ trap at reltol 2e-3 (the deck's) 178 s; abstol 1e-10 and vntol 1e-5 188 s; gear 
 146 s; gear with reltol 1e-3 153 s. At tt reltol 1e-3 costs 98 s against 74 s. The set-up (the
 subcircuit and parameter expansion) is 117 to 126 s at every corner. So ff_cold's cost is Newton
 iterations, not time points, and no option halves it; the loop at ff_cold keeps its cap.
+
+### The transistor loop, tt and ss_hot
+Runs: `signoff sim signoff/mdll.toml loop --corner C` at a cap of 260 cycles in a scratch tree of
+commit 000d6ae (lock at |sum of 32| <= 10, loss at 30, no hop bypass; lead's folders
+build/lead/L2_C), then CI bc599e1 with this logic (lock at 12, loss at 32, the hop bypass): the same
+decisions and the same figures at both corners, since neither run hopped at a gear of 2 or less nor
+had a window between 10 and 12 before its lock.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| start band (model's band + 2) / band at lock | 7 / 5 | 8 / 5 (a hop 6 -> 5 at gear 8, cycle 45) |
+| lock flag at cycle | 158 | 127 |
+| slips, lost PH1/PH9 in the window | 0, 0 | 0, 0 |
+| spe_ps (standard error) / scatter rms | 13.1 (6.6) / 37.1 ps | 2.9 (4.9) / 27.6 ps |
+| duty in the window | 41.0 to 52.3 % | 39.1 to 45.4 % |
+| power / latch margin | 6.06 mW / 1.10 ns | 5.51 mW / 0.94 ns |
+| cycles run, CPU minutes per 100 cycles | 194, 25.7 | 163, 22.5 |
+
+The first tt run of this pass (lead's folder build/lead/L1_tt, the model's first windows: gear-up at
+12, lock at 6, wait 6, vote 8) was stopped after about 50 CPU minutes in favour of the windows above; it
+printed nothing. At ff_cold the run stops at cycle 35 (93 CPU minutes per 100 cycles in CI).
+
+The tt window's duty, read output position by position from build/lead/L2_tt's waveform: every
+position's high time is 820 to 990 ps against periods of 1858 to 2107 ps, so the pulse runs about a
+tenth short of td and the periods scatter by +-6 %, of the size of the window's own integration error
+(pending window_accuracy).
+
+## CI on a clean clone (fourth build, first pass)
+`.ci/run` on a clean clone at commit bc599e1 (HOME empty, CI=true, 8 cores): started 03:22:12,
+ended 04:21:49 by the machine's clock, **59.6 minutes**, exit 2, SIGNOFF FAIL: 37 of 58 spec items
+passed, and the one failed check that was not on the pending list was the pending row
+`mdll:spec:spur` itself ("nothing fails under the pending row"): signoff's spur row samples mismatch
+at tt only, where the worst is -36.1 dBc, and the ff_cold sample the row was written for is the
+lead's own run. The row is now the project row `spur_ff_cold_sample`; the next commit changed only
+`signoff/pending` and documents, and its failing items equal the pending list's keys (checked against
+CI bc599e1's report.json). The planted fault was caught. Memory: eight whole-core runs at once (three
+loops, five cycle-bench parts) held 20 GB of 23.
+
+Minutes each bench's runs took (one ngspice thread a run, under CI's load; from the run folders'
+file times, the sum of its runs and its longest run):
+
+| bench | runs | minutes, sum | longest |
+|---|---|---|---|
+| loop | 3 | 121.9 | 50.6 (tt, 194 cycles) |
+| line | 12 | 102.2 | 11.0 |
+| cycle | 6 | 96.5 | 25.6 (ff_cold part 1; ngspice 25.0 CPU minutes) |
+| model | 8 | 46.9 | 6.2 |
+| line_taps | 1 | 11.4 | 11.4 |
+| combiner | 3 | 5.6 | 1.9 |
+| pd | 30 | 4.5 | 0.2 |
+| cell | 30 | 3.0 | 0.1 |
+| idac | 3 | 1.3 | 0.4 |
+| idac_mm | 30 | 0.3 | under 0.1 |
+| logic | 1 | under 0.1 | - |
+
+The cycle bench's parts took 833.8 + 705.8 (tt), 674.3 + 605.2 (ss_hot) and 1502 + 1255 (ff_cold)
+CPU seconds.

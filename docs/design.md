@@ -79,13 +79,15 @@ at the next REF edge, with EARLY of the same comparison, and counts it as late.
   DC start at ff_cold failed every homotopy and repeated (`docs/failures.md`).
 
 ## Logic to analog: the d_cosim vectors
-`rtl/mdll_cosim.sv` has one input vector `din[11:0] = {wdata[3:0], addr[2:0], we, slip, early,
+`rtl/mdll_cosim.sv` has one input vector `din[19:0] = {wdata[11:0], addr[2:0], we, slip, early,
 rst_n, clk}` and one output vector `dout[60:0] = {rdata[11:0], state[2:0], pdn, integ[11:0], lol,
-lock, clr, sel_nxt[9:0], dith, fine[3:0], band[14:0]}`; in the d_cosim instance line each vector's
+lock, clr, sel_nxt[9:0], filt, fine[3:0], band[14:0]}` (fine carries the delta-sigma bit, filt
+puts the fine DAC's low-pass in circuit, DR-30); in the d_cosim instance line each vector's
 nodes are listed from its most significant bit. Bridges: inputs at vdd/2 with 1 ps delays, outputs
 with 50 ps edges, d_cosim delay 100 ps. The register port writes on REF rising (`we`, `addr`,
 `wdata`); its map is in `rtl/mdll_ctrl.sv`'s header: ctrl (scramble_en, standby, restart), start
-band, status (lock, lol, state, write error, slip count), band, fine, integrator and gear readback.
+band, status (lock, lol, state, write error, slip count), band, fine, integrator and gear readback,
+and the preload (band and integrator, written at addresses 3 and 5, read back at 7).
 
 ## The first build's timing problem (fixed in the second build)
 At lock, the first build's RST_RING (PH7 + 0.22 ns, one half_cell wide) ended about 0.2 ns before

@@ -539,3 +539,23 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   points printed "Note: Starting dynamic gmin stepping" on stderr into the middle of a value's line,
   both streams going to one log, and the fit read a value as missing (build/h_model/runs/m2_ss_hot,
   first try). Fix: model/fit.py and model/noise.py write stderr to its own file and check both.
+
+## The logic's windows on the product (issue 14, the lead's part)
+- **A four-cycle bias wait left the band search voting on a moving line.** The model chose a wait of
+  4 cycles, 53 ns at 75 MHz, while the slowest large band step (the start band's write, 15 -> 8 and
+  the like) takes 68.5 ns to 0.25 % at ss_hot (idac bench, row bias_large_step, built on the search's
+  six-cycle wait). Fix: SETTLE_CYC 6 and a vote of 4 decisions (the model: cold lock 352 / 354 / 396
+  on the helper's f2 fits, the sweep 0).
+- **One draw in ten missed its lock window.** On this tree's fits (lead's model run build/lead/M3_C,
+  the bypass switch's new dummies having changed every mismatch draw and the filter's charge) lock at
+  |sum of 32| <= 10 gave cold lock 430 cycles at tt and 428 at ff_cold (limit 400): one draw's
+  windows at gear 0 read 11 and 12 for a while. Fix: lock at 12 (352 / 340 / 332; 22 of 32 decisions
+  on one side at most, a mean error within about half the per-cycle scatter).
+- **The spur row misses at ff_cold on one mismatch sample.** -34.25 dBc on sample 2 (limit -35;
+  spur_gain 2.2 dB on that sample; lead's runs on the M3 fits): the window is clean (locked at gear 0,
+  one band, the integrator within 44 counts), and the spur is at +-1 f_ref, the sawtooth of one
+  interval a cycle that scrambling does not spread: the branch about 1 % slow against the ring
+  (row ring_branch_match). Not fixed: pending `mdll:spec:spur`; the ring-to-branch match is the lever.
+- **A run in a tree with an edit not yet in it.** The lead's first loop runs of the new logic were
+  started in a scratch tree whose checkout had failed (a local edit in signoff/mdll.toml), so they ran
+  the old logic; caught from the command line the run printed, stopped, and run again (build/lead/L2_C).

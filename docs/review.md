@@ -17,15 +17,15 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy; its off leg is now a hold TG, the same element a ring input carries, and branch inputs 2 and 3 carry real off tgs; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | met: 0.087 % (CI c669f07; 1.04 % in CI a6dd2d5): the branch entry (+1.56 -> +0.16 ps) and the line bench's ideal banks, which stopped at 95 % of the rails and put 26 ps on PH7..PH9 |
 | DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
 | DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); the planted fault is caught by the logic bench in signoff's faults check |
-| DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 6 cycles of clear, then gear 8 with windows of 4 and a lock window of 8); the model's relock row | **missed** in the model: 58 cycles at tt, 54 at ss_hot, 58 at ff_cold against 48 (CI c669f07): the dither filter restarts from zero after standby; the wake replay and the fine filter are the next issue's. Pending `mdll:spec:relock` |
-| DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on | RTL bench: 211 passed, 0 failed; model: cold lock with scrambling on at every corner but slow, 982 / 898 / 858 cycles worst of 50, 62.5 and 75 MHz (CI c669f07; pending `mdll:spec:cold_lock`) |
-| DR-8 no gear-up, loss of lock only at a rail | gear-up on a one-sided window (12 of 16), lol on \|sum32\| >= 28 with a return to gear 8, a new band search after 64 cycles of lol or 512 without lock (RTL bench, exact edges); reference steps in the model are not built | RTL bench: 211 passed, 0 failed (`make rtl-test`), including the 64- and 512-cycle restarts, a reference gone for 100 cycles, and reference steps from band 12 to 4 and back |
+| DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 8 cycles of clear, then gear 8 with windows of 4 and a lock window of 4, chosen with the loop model); the model's relock row, worst of ten noise draws, the wake replaying the idac's own transient (DR-29) | **missed** in the model: 110 cycles at tt, 86 at ss_hot, 78 at ff_cold against 48 (CI bc599e1): the fine filter's handover after the wake (the capacitor takes the code with its delta-sigma bit) and gear 0's slow correction. Pending `mdll:spec:relock` |
+| DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on, over ten noise draws and over 50 to 75 MHz (row `lock_sweep`) | RTL bench: 292 passed, 0 failed; model: cold lock 352 / 340 / 332 cycles worst of ten draws at 50, 62.5 and 75 MHz, the lock sweep 0 fails at every corner (CI bc599e1); the transistor loop locked at tt and ss_hot (CI bc599e1) |
+| DR-8 no gear-up, loss of lock only at a rail | lol on \|sum32\| >= 32 (all 32 decisions one way) with a return to gear 8, a new band search after 64 cycles of lol or 512 without lock (RTL bench, exact edges); the gear-up rule stays in the logic but is off (UP_MIN 17): with the fine filter's delay every threshold up to 16 cycled gears 2 and 4 in the model; its checks run on a second RTL instance at UP_MIN 14 | RTL bench: 292 passed, 0 failed (`make rtl-test`), including the 64- and 512-cycle restarts, a reference gone for 100 cycles, reference steps and the gear-up on the second instance; the model: 0.2 / 0.1 / 0.1 losses of lock in 10^4 cycles at gear 0 (lead's runs on build/lead/M3_C's fits) |
 | DR-9 power-up dead state | the pre-bank register and both banks are transparent while `clr` (reset and two cycles after it); the loop bench starts from an operating point with every pre-bank and bank bit at zero (`.ic`) | met: from banks at zero the ring starts on the first REF edge after `clr` falls (cycle 5), in the first build's runs dr9 and F1, and in the second build's loop at tt, which starts from banks at zero and locks (run L1 of docs/bringup.md) |
 | DR-10 starve devices at 2 x L_min | starve devices L = 2 um in dly_cell and half_cell; bench `cell` (see the DR-10 row below); the model draws no sigma: its interval run is simulated on each mismatch sample (model/fit.py), so a sample's pattern holds its cells' own delays | see the DR-10 row below (0.619 %, missed); the model's samples give spur -34.7 to -37.2 dBc (four of five; pending `mdll:spec:spur`) |
 | DR-11 spur budget adds in amplitude | the model bench's spur on each of five mismatch samples, device noise on | met: -44.99 dBc worst of five (-50.74, -45.18, -44.99, -45.68, -45.30; nominal -55.49), spur_gain 6.43 dB worst (CI c669f07): the fixed PH6 -> PH9 pattern is gone with DR-3 |
 | DR-12 slow PH edges | each dly_cell ends in three restoring inverters; bench `line_taps` prints the slowest tap slew, row `dr12_tap_slew` (10 mV/ps) | **missed**: 9.51 mV/ps at the taps, 3.95 mV/ps behind the matrix (CI c669f07; DR-21's PH buffers not built) |
-| DR-13 settling needs a step of the detector's error | the loop bench's 500 ps settling test and the model on the same stimulus | model side: settle_model_cycles 344 / 288 / 383 (CI c669f07); the transistor side is not run (pending `mdll:spec:settle_agreement`) |
-| DR-14 delta-sigma dither moves every edge | the dither bit switches its own unit through a low-pass (`xschem/dith_lpf`, its output now through its own diode and a mirror, DR-33); bench `idac`, row `dr14_dither_filter` (>= 128 ns) | met: 180.3 / 215.7 / 150.2 ns (CI c669f07); the model's worst delta-sigma tone -15.6 dBc and dj_ps 725 ps at tt come from the carry kick (DR-19, DR-30, the next issue) |
+| DR-13 settling needs a step of the detector's error | the loop bench's 500 ps settling test and the model on the same stimulus | model side: settle_model_cycles 254 / 230 / 245 (CI bc599e1); the transistor side is not run (pending `mdll:spec:settle_agreement`) |
+| DR-14 delta-sigma dither moves every edge | the delta-sigma bit now joins the binary code and the whole fine DAC passes one low-pass (`xschem/fine_lpf`, DR-30); bench `idac`, row `dr14_dither_filter` (>= 128 ns) reads that filter's tau | met: 231.9 / 296.1 / 173.9 ns at tt / ss_hot / ff_cold (CI bc599e1) |
 
 ## Review of the first build (DR-15 to DR-26)
 
@@ -39,12 +39,12 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 | DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI 969e309); RTL bench 211 passed |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; helper runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (lead's runs build/lead/prof/tt_*, `docs/failures.md`); not yet applied to the window |
-| DR-19 a carry kicks the delay | the model bench prints the kick (`carry_kick_ps`); the common switched low-pass and the delta-sigma on the binary code (DR-30) are the next issue's (pending `carry_kick`) | **missed**: 73.0 / 60.4 / 88.3 ps at tt / ss_hot / ff_cold against 2 ps (CI c669f07; the 1.25x DAC unit makes the fine LSB larger) |
+| DR-19 a carry kicks the delay | one path for every fine step (DR-30); the idac bench's `carry_ps` (row `carry_kick_idac`, 0x7F0 -> 0x800 with the delta-sigma pattern at 62.5 MHz, PH9's move beyond the step) and the model's `carry_kick_ps` | met: 0 / 0.001 / 0 ps in the idac bench, 0 ps in the model at every corner (CI bc599e1; 73.0 / 60.4 / 88.3 ps of kick before) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
 | DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
 | DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises; bench `cycle` prints the margin at the latch, the loop bench `reset_margin_latch_min_ns` | met: at least 0.64 ns (tt), 0.37 ns (ss_hot), 0.92 ns (ff_cold) at the latch (CI 969e309) |
 | DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `cycle` counts resets with INJ at or above 0.1 V, row `inj_low_at_reset` (0) | met: 0 of 56 resets at every corner (CI 969e309) |
-| DR-24 a band hop at a low gear passes the carry-kick filter | band hops kept at a low gear (the hop keeps gear and lock; RTL bench: a forced hop at gear 0); the carry-kick filter and its bypass, which a hop, gear-up or restart must close first, are not built (pending `carry_kick`) | logic part tested (RTL bench); the filter's bypass not built |
+| DR-24 a band hop at a low gear passes the carry-kick filter | the fine filter's bypass closes at gears above 2 and for SETTLE_CYC edges after a band hop (the logic's `filt`); the capacitor always holds the present value, so opening or closing it moves only the switch's charge (idac bench row `filt_toggle`, <= 2 ps); RTL bench: a forced hop at gear 0 holds filt low six edges, and filt's invariant every cycle | met: filt_toggle 1.15 / 1.55 / 1.38 ps (CI bc599e1); RTL bench 292 passed, 0 failed |
 | DR-25 bias time constant of one reference period | the VBN diode carries four times the cell current (four fingers, 6 pF); the idac bench prints tau at every corner, row `dr25_bias_tau` (<= 13.3 ns) | met: 8.53 / 11.19 / 6.45 ns at tt / ss_hot / ff_cold (CI c669f07; 16.2 / 20.9 / 12.5 before) |
 | DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`: 7 at tt, 8 at ss_hot and ff_cold in CI c669f07); ss_hot and ff_cold capped at 100 cycles; the model runs the full search from band 15 at every corner | the model's bands: 5 at tt, 6 at ss_hot, 5 at ff_cold; caps now 80 / 80 / 70 cycles for CI's time: no lock and no slip at any corner in CI 969e309 (45 / 45 / 35 cycles); CI c669f07's tt loop had not locked by cycle 215: lock is slow (the next issue's preload start and filter) |
 | DR-10 (still standing) starve mismatch | bench `cell`: one dly_cell with its rotor load and the combiner's inputs on its PH net, signoff's 30 mismatch samples at tt; row `cell_td_sigma` (<= 0.4 %) | **missed**: 0.696 % at tt (CI c669f07; 0.619 % in CI a6dd2d5; 0.535 % in the cell helper's run with the second build's combiner on the PH net, build/h_cell/runs/mE/sig, not traced) |
@@ -57,15 +57,16 @@ The cases that held for the plan are written up in the second-review notes (`doc
 |---|---|---|---|
 | 1 a REF edge during the ring reset can leave no injection cell | fixed in the logic: `sel_nxt` frozen while `slip`, and four slips in a row give a one-cycle `clr` (ring and INJ cleared, banks open) | RTL bench (watchdog and freeze checks); the retimer bench showed the race (two bits captured once) | RTL bench: 211 passed, 0 failed (`make rtl-test`); the recovery is not run in transistors |
 | 2 the ring reset at 7 td swallows the branch edge | fixed in the cells: one-shot dly_cell with a keeper; the branch has its own reset (BRST) | bench `cycle`, row `rotor_edge_run` (one PH8 and PH9 after PH7 at the real reset timing); the old rotor bench's early reset (7 td + 0.1 ns) is no longer run | met in every running cycle but the first after each clear (see DR-1), CI c669f07 |
-| 3 gear and lock rules need about 100 cycles to relock | held: wake windows of 4 and a lock window of 8 after standby (chosen without the model) | pending `relock` (the model) | the logic's wake windows are built (4 and 8 decisions); the RTL bench's line model relocks a 5-LSB drift in 38 cycles; the model: 70 cycles at tt after a 20 C drift (pending `mdll:spec:relock`) |
-| 4 each dither carry kicks the delay | held; not built yet (common low-pass of fine steps and dither at low gears) | pending `carry_kick` | not tested |
+| 3 gear and lock rules need about 100 cycles to relock | held: wake windows of 4 and a lock window of 4 after an 8-cycle wait (chosen with the loop model) | pending `relock` (the model) | the RTL bench's line model relocks a 5-LSB drift in 38 cycles; the model: 110 / 86 / 78 cycles worst of ten draws (CI bc599e1, pending `mdll:spec:relock`) |
+| 4 each dither carry kicks the delay | held; built: the delta-sigma on the binary code and one switched low-pass for the fine DAC (DR-30) | idac bench rows `carry_kick_idac`, `filt_toggle`; the model's carry_kick_ps | met: 0 to 0.001 ps at a carry, the switch 1.38 to 1.55 ps (CI bc599e1) |
 | 5 the logic stays clocked in standby | held: the loop logic's clock is gated in standby | the loop logic's clock is gated in standby (`rtl/mdll_cg.sv`), the register block's is not; RTL bench (a 50-cycle standby with every state kept and the register port live); the logic's power in standby needs the flow (pending `standby`, `flow`) | RTL bench: met; power not measured |
 
 ## Second review (DR-27 to DR-34)
 
 "CI c669f07" is the `.ci/run` on a clean clone at commit c669f07 (the third build; folders
-`build/signoff/mdll/spec/BENCH/CORNER` of that clone). DR-28, DR-29 and DR-30 belong to the next issue
-(the logic's clean clears, the model's latency, the fine filter) and are not built yet. "sim cycle"
+`build/signoff/mdll/spec/BENCH/CORNER` of that clone). DR-28, DR-29 and DR-30 are built in the fourth
+build (the issue "The loop: clean clears, the model's latency, the fine filter"); "CI bc599e1" is the
+clean-clone `.ci/run` at commit bc599e1. "sim cycle"
 is `signoff sim signoff/mdll.toml cycle --corner C --at part=1,2` at commit 969e309 (folders
 build/signoff/mdll.sim.cycle_tt, mdll.sim.cyc1_ss_hot, mdll.sim.cyc2_C, and mdll.sim.cycle for ff_cold's
 part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
@@ -73,10 +74,10 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 | finding | covered by | last result |
 |---|---|---|
 | DR-27 the combiner shares the line's bias and kicks it | the combiner on its own bias VBNC from `idac_copy` (a copy device whose drain a low-Vt diode holds still, into its own diode and 1.7 pF); the combiner bench (`benches/combiner.py`, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power`) at 400 and 600 MHz at every corner; the cycle bench's VBN ripple (row `vbn_ripple`) with the combiner running | the combiner's own switching on VBN: 1.7e-6 mV p-p at tt, 2.3e-6 at ff_cold (idac + idac_copy + combiner on ideal PH edges, helper run build/h_comb/runs/ripple); combiner bench at 400 and 600 MHz: duty 51.2-52.0 / 48.8-49.8 / 51.6-52.5 % (tt / ss_hot / ff_cold), power 2.59 / 2.37 / 2.81 mW (CI c669f07); the cycle bench's VBN ripple with the combiner running: 0.73 / 1.23 / 0.51 mV against 0.1 (sim cycle), most of it the ring's own (DR-34) |
-| DR-28 two false "late" decisions after every clear | not built (the next issue) | - |
-| DR-29 the model acts one cycle late | not built (the next issue) | - |
-| DR-30 the separate dither finger leaves a gap at every carry | not built (the next issue) | - |
+| DR-28 two false "late" decisions after every clear | the logic ignores the two edges after any clear (two flops of clear history; no integrator step, window, vote or slip count), the mirror the same (`model/ctrl.py`, the trace test) | RTL bench: the integrator and windows stay put on those two edges after reset's start-up, a watchdog clear and a wake, and move on the third (292 passed, 0 failed, CI bc599e1) |
+| DR-29 the model acts one cycle late | one decision-queue entry in `model/loop.py` (PH9(n) against PH1(n+1) acts at REF(n+2)); the wake replays the fit's own idac wake transient; the DAC's currents from the fit (with the sample's mismatch in sampled runs) | unit test `test_latency_one_decision_queue` (a step of the error moves the code at REF(m+2)): passes; the settling test in transistors (settle_agreement) is not run |
+| DR-30 the separate dither finger leaves a gap at every carry | fine = min(integ[11:8] + dith, 15) in the logic; no dither finger; the four binary fine units and a standing unit through one low-pass (`xschem/fine_lpf`: an lvt diode, a 440 um poly resistor shorted by a switch while `filt` is 0, a 25 um2 MIM capacitor, a pfet mirror into VBN); the idac bench over 30 mismatch samples (`idac_mm`: rows `idac_carry_nonmono`, stretch `idac_carry_dnl`) | no negative fine step in any of 30 samples; carry DNL 0.08 to 1.22 LSB (stretch aim 0.5, missed: the LSB fingers' mismatch; with the delta-sigma on the binary code no gap follows); tau_filt 231.9 / 296.1 / 173.9 ns; carry 0 to 0.001 ps (CI bc599e1) |
 | DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
 | DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 18 + 15 / 15 + 14 / 32 + 27 CPU minutes (tt / ss_hot / ff_cold, CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
-| DR-33 the bias's slow tail after a band step | the dither filter's output device drains into its own diode, mirrored into VBN; the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 52.4 / 71.5 / 37.9 ns, 5.8 to 6.4 tau (CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
+| DR-33 the bias's slow tail after a band step | no slow node on VBN's path: the fine filter's output is a mirror into VBN whose gate alone holds the filter capacitor (`xschem/fine_lpf`), shorted to the fast path while `filt` is 0 (every band step comes at a gear above 2 or in the search); the band search waits six cycles (SETTLE_CYC, kept at six for this row when the model chose four); the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 49.9 / 68.5 / 34.9 ns (CI bc599e1; 52.4 / 71.5 / 37.9 ns with the dither finger, CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
 | DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
