@@ -35,18 +35,18 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` | met at every corner: least 0.33 / 0.37 ns (cell / latch) at ss_hot, 0.60 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time (CI 969e309); the loop's window was not reached (no lock within the caps) |
-| DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI 969e309); RTL bench 211 passed |
+| DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` (tt and ss_hot) | met at every corner: least 0.31 / 0.36 ns (cell / latch) at ss_hot, 0.59 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time; the loop's windows: latch margin 1.10 ns at tt and 0.94 ns at ss_hot, no slip (CI bc599e1) |
+| DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI bc599e1); RTL bench 292 passed |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; helper runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (lead's runs build/lead/prof/tt_*, `docs/failures.md`); not yet applied to the window |
 | DR-19 a carry kicks the delay | one path for every fine step (DR-30); the idac bench's `carry_ps` (row `carry_kick_idac`, 0x7F0 -> 0x800 with the delta-sigma pattern at 62.5 MHz, PH9's move beyond the step) and the model's `carry_kick_ps` | met: 0 / 0.001 / 0 ps in the idac bench, 0 ps in the model at every corner (CI bc599e1; 73.0 / 60.4 / 88.3 ps of kick before) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
 | DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
-| DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises; bench `cycle` prints the margin at the latch, the loop bench `reset_margin_latch_min_ns` | met: at least 0.64 ns (tt), 0.37 ns (ss_hot), 0.92 ns (ff_cold) at the latch (CI 969e309) |
+| DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises; bench `cycle` prints the margin at the latch, the loop bench `reset_margin_latch_min_ns` | met: at least 0.64 ns (tt), 0.36 ns (ss_hot), 0.92 ns (ff_cold) at the latch in the cycle bench; 1.10 and 0.94 ns in the locked loops at tt and ss_hot (CI bc599e1) |
 | DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `cycle` counts resets with INJ at or above 0.1 V, row `inj_low_at_reset` (0) | met: 0 of 56 resets at every corner (CI 969e309) |
 | DR-24 a band hop at a low gear passes the carry-kick filter | the fine filter's bypass closes at gears above 2 and for SETTLE_CYC edges after a band hop (the logic's `filt`); the capacitor always holds the present value, so opening or closing it moves only the switch's charge (idac bench row `filt_toggle`, <= 2 ps); RTL bench: a forced hop at gear 0 holds filt low six edges, and filt's invariant every cycle | met: filt_toggle 1.15 / 1.55 / 1.38 ps (CI bc599e1); RTL bench 292 passed, 0 failed |
 | DR-25 bias time constant of one reference period | the VBN diode carries four times the cell current (four fingers, 6 pF); the idac bench prints tau at every corner, row `dr25_bias_tau` (<= 13.3 ns) | met: 8.53 / 11.19 / 6.45 ns at tt / ss_hot / ff_cold (CI c669f07; 16.2 / 20.9 / 12.5 before) |
-| DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`: 7 at tt, 8 at ss_hot and ff_cold in CI c669f07); ss_hot and ff_cold capped at 100 cycles; the model runs the full search from band 15 at every corner | the model's bands: 5 at tt, 6 at ss_hot, 5 at ff_cold; caps now 80 / 80 / 70 cycles for CI's time: no lock and no slip at any corner in CI 969e309 (45 / 45 / 35 cycles); CI c669f07's tt loop had not locked by cycle 215: lock is slow (the next issue's preload start and filter) |
+| DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`); caps 230 / 200 / 70 cycles (tt / ss_hot / ff_cold); the model runs the full search from band 15 at every corner | start bands 7 / 8 / 6; the loop locked at tt (cycle 158) and ss_hot (cycle 127) and ran its window; ff_cold stopped at cycle 35 for CI's time (93 CPU minutes per 100 cycles) (CI bc599e1); pending `mdll:spec:loop_locks` |
 | DR-10 (still standing) starve mismatch | bench `cell`: one dly_cell with its rotor load and the combiner's inputs on its PH net, signoff's 30 mismatch samples at tt; row `cell_td_sigma` (<= 0.4 %) | **missed**: 0.696 % at tt (CI c669f07; 0.619 % in CI a6dd2d5; 0.535 % in the cell helper's run with the second build's combiner on the PH net, build/h_cell/runs/mE/sig, not traced) |
 
 ## Second review of the plan (cases 1 to 5)
@@ -78,6 +78,6 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 | DR-29 the model acts one cycle late | one decision-queue entry in `model/loop.py` (PH9(n) against PH1(n+1) acts at REF(n+2)); the wake replays the fit's own idac wake transient; the DAC's currents from the fit (with the sample's mismatch in sampled runs) | unit test `test_latency_one_decision_queue` (a step of the error moves the code at REF(m+2)): passes; the settling test in transistors (settle_agreement) is not run |
 | DR-30 the separate dither finger leaves a gap at every carry | fine = min(integ[11:8] + dith, 15) in the logic; no dither finger; the four binary fine units and a standing unit through one low-pass (`xschem/fine_lpf`: an lvt diode, a 440 um poly resistor shorted by a switch while `filt` is 0, a 25 um2 MIM capacitor, a pfet mirror into VBN); the idac bench over 30 mismatch samples (`idac_mm`: rows `idac_carry_nonmono`, stretch `idac_carry_dnl`) | no negative fine step in any of 30 samples; carry DNL 0.08 to 1.22 LSB (stretch aim 0.5, missed: the LSB fingers' mismatch; with the delta-sigma on the binary code no gap follows); tau_filt 231.9 / 296.1 / 173.9 ns; carry 0 to 0.001 ps (CI bc599e1) |
 | DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
-| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 18 + 15 / 15 + 14 / 32 + 27 CPU minutes (tt / ss_hot / ff_cold, CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
+| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 14 + 12 / 11 + 10 / 25 + 21 CPU minutes (tt / ss_hot / ff_cold, CI bc599e1; 18 + 15 / 15 + 14 / 32 + 27 in CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
 | DR-33 the bias's slow tail after a band step | no slow node on VBN's path: the fine filter's output is a mirror into VBN whose gate alone holds the filter capacitor (`xschem/fine_lpf`), shorted to the fast path while `filt` is 0 (every band step comes at a gear above 2 or in the search); the band search waits six cycles (SETTLE_CYC, kept at six for this row when the model chose four); the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 49.9 / 68.5 / 34.9 ns (CI bc599e1; 52.4 / 71.5 / 37.9 ns with the dither finger, CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
 | DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
