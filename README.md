@@ -69,7 +69,8 @@ commit bc599e1 (the fourth build; 59.6 minutes on 8 cores; folders `build/signof
 of that clone, the cycle bench's `CORNER_part_1` and `_part_2`). Its one failed check was a pending
 row for a figure that signoff's spur row does not judge (it samples mismatch at tt only); that row is
 now a project row, and every other failed item is on `signoff/pending` with its reason; the commit
-after it changed only `signoff/pending` and documents.
+after it changed only `signoff/pending` and documents, and its own clean-clone `.ci/run` (7de67fb,
+59.4 minutes) ended SIGNOFF OPEN with the same figures.
 
 | row | limit | result | run |
 |---|---|---|---|

@@ -605,3 +605,9 @@ file times, the sum of its runs and its longest run):
 
 The cycle bench's parts took 833.8 + 705.8 (tt), 674.3 + 605.2 (ss_hot) and 1502 + 1255 (ff_cold)
 CPU seconds.
+
+`.ci/run` on a clean clone at commit 7de67fb (the pending list fixed; HOME empty, CI=true, 8 cores):
+started 04:26:35, ended 05:25:57, **59.4 minutes**, exit 0, **SIGNOFF OPEN** (37 of 57 spec items
+passed, every failed item on the pending list, the planted fault caught); its figures equal CI
+bc599e1's (the tt loop locked at cycle 158, the model's cold lock 352 / 340 / 332 and relock 110 /
+86 / 78).
