@@ -209,13 +209,21 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     return "\n".join(l for l in lines if l) + "\n"
 
 
+def for_corner(spec, corner, default, name):
+    """The text of an option for this corner: `VALUE` for every corner, or `corner=VALUE,...`
+    (`default` for a corner not listed; None as default means none)."""
+    try:
+        if "=" not in spec:
+            return spec
+        return dict(p.split("=") for p in spec.split(",") if p).get(corner, default)
+    except ValueError:
+        sys.exit("loop: cannot read --%s %r" % (name, spec))
+
+
 def per_corner(spec, corner, default, name):
     """`N`, or `corner=N,...` read for this corner (the default for a corner not listed)."""
     try:
-        if "=" not in spec:
-            return int(spec)
-        pairs = dict(p.split("=") for p in spec.split(",") if p)
-        return int(pairs.get(corner, default))
+        return int(for_corner(spec, corner, default, name))
     except ValueError:
         sys.exit("loop: cannot read --%s %r" % (name, spec))
 
@@ -224,17 +232,13 @@ def start_band(spec, corner, header=None, netlist=None, vdd=None):
     """The start band from --start-band: `N`, `model`, or `corner=N|model,...` (15 for a corner not
     listed). `model`: two above the band where the search stops by the model's td table at this
     corner (model/fit.py predict_band, DR-26), at most 15."""
-    if "=" not in spec:
-        val = spec
-    else:
-        pairs = dict(p.split("=") for p in spec.split(",") if p)
-        val = pairs.get(corner, "15")
+    val = for_corner(spec, corner, "15", "start-band")
     if val == "model":
         from model import fit as fit_mod
         pred = fit_mod.predict_band(header, netlist, os.path.join(os.getcwd(), "predict"), vdd, 1 / T_REF)
         print("predicted_band = %d" % pred)
         return min(15, pred + 2)
-    band = int(val)
+    band = per_corner(val, corner, "15", "start-band")
     if not 0 <= band <= 15:
         sys.exit("loop: start band %d is not 0..15" % band)
     return band
@@ -243,15 +247,10 @@ def start_band(spec, corner, header=None, netlist=None, vdd=None):
 def preload(spec, corner):
     """The preload from --preload: `BAND:INTEG` or `corner=BAND:INTEG,...` (None for a corner not
     listed, or without the option): (band, integ)."""
-    if not spec:
+    val = for_corner(spec, corner, None, "preload") if spec else None
+    if val is None:
         return None
     try:
-        if "=" in spec:
-            val = dict(p.split("=") for p in spec.split(",") if p).get(corner)
-            if val is None:
-                return None
-        else:
-            val = spec
         band, integ = (int(x, 0) for x in val.split(":"))
     except ValueError:
         sys.exit("loop: cannot read --preload %r" % spec)
@@ -419,11 +418,6 @@ RJ_BAND = (1e4, 31.25e6)
 SWEEP_FREFS = tuple(1e6 * f for f in range(50, 76))   # lock_sweep: 50..75 MHz in 1 MHz steps
 SWEEP_CAP = 400                       # lock_sweep: lock within the cold_lock limit
 N_GEAR = 100000                       # locked cycles at 62.5 MHz in which gear-ups from gear 0 are counted
-# The logic's windows and thresholds for these runs: model/ctrl.py's defaults, which are the RTL's
-# (the trace test compares the two), chosen with this model over the ten draws at tt, ss_hot and
-# ff_cold (docs/bringup.md, "The loop model: latency, the fine filter, lock sweep"; rtl/mdll_ctrl.sv's
-# header gives each value's reason). --params overrides them for a try.
-CTRL_PARAMS = {}
 
 
 def tones(x, f_out, f_lo, f_hi, f_ref):
@@ -494,11 +488,12 @@ def model_bench():
                          "runs (with --corner; figures only, nothing written)")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--params", default="",
-                    help="name=value,... over CTRL_PARAMS (model/ctrl.py's constructor arguments)")
+                    help="name=value,... over the logic's windows and thresholds for a try (model/ctrl.py's "
+                         "constructor arguments; without it, ctrl.py's defaults, which are the RTL's)")
     ap.add_argument("--only", default="",
                     help="comma list of parts to run: spur, lock, relock, sweep, gear, rj, dsm, settle")
     args = ap.parse_args()
-    prm = dict(CTRL_PARAMS)
+    prm = {}
     for kv in (x for x in args.params.split(",") if x):
         k, v = kv.split("=")
         prm[k] = int(v)

@@ -483,7 +483,7 @@ What the traces show (scratch scripts in build/h_model/runs/scratch, not part of
   scratch on m1's tt fit with the wake from zero at the bias tau (decisions held for 16 cycles after
   filt rises; the filter at gear 0 only) did not help: 128 / 74 and 213 / 60 against 116 / 54.
 
-Chosen (the model bench's CTRL_PARAMS; the RTL's defaults are the logic's to change): up_min 17 (no
+Chosen (passed then from the model bench; now the defaults of the logic and its mirror, with the lead's changes in the next section): up_min 17 (no
 gear-up), down_max 12, lock_max 10, lol_min 32, settle_cyc 4, vote_n 6, wake_wait 8, wake_w 4,
 wake_down_max 2, wake_l 4, wake_lock_max 2. Runs f1 (the same with lol_min 30) and f2 (the chosen
 values): `signoff sim signoff/mdll.toml model --corner C -j 1 --out build/h_model/runs/fN_C`, the

@@ -523,7 +523,7 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   and 4 until the no-lock restart: cold lock 1478 cycles at tt and no lock in 4 of 10 draws at
   ss_hot, 50 MHz; 12 to 21 of the sweep's 41 frequencies failed (`signoff sim signoff/mdll.toml model
   --corner C -j 1 --samples 0`, build/h_model/runs/m1_C and m2_C, defaults). Fix (the model bench's
-  CTRL_PARAMS): no gear-up (up_min 17), a gear-down unless 15 of 16 decisions agree (down_max 12),
+  choice, now the logic's defaults with the lead's changes below): no gear-up (up_min 17), a gear-down unless 15 of 16 decisions agree (down_max 12),
   lock at |sum of 32| <= 10, loss at 30, band search wait 4 and vote 6: 336, 378, 364 cycles worst of
   ten draws, sweep 0 at every corner (m2 fits). The RTL's defaults are the logic's to change.
 - **Relock does not meet 48 cycles.** Cause: the filter's handover (the capacitor takes the present
