@@ -63,9 +63,10 @@ module tb_mdll_ctrl;
     localparam int unsigned UP_G = 14;
     logic [3:0]  gear_g;
     logic        filt_g, lock_g, lol_g;
+    logic [14:0] band_g;
     mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_G)) dut_g (
         .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata(),
-        .band(), .fine(), .filt(filt_g), .sel_nxt(), .clr(), .pdn(), .lock(lock_g), .lol(lol_g),
+        .band(band_g), .fine(), .filt(filt_g), .sel_nxt(), .clr(), .pdn(), .lock(lock_g), .lol(lol_g),
         .state(), .gear(gear_g), .integ()
     );
 
@@ -89,12 +90,24 @@ module tb_mdll_ctrl;
     // hop in the last SETTLE_CYC edges), the registers' invariants (header); counted here,
     // checked at the end.
     int inv_fine_bad = 0, inv_filt_bad = 0, inv_filt_g_bad = 0;
-    int hop_left = 0, prev_bandn = 15;   // edges left with the bypass closed after a hop (DR-24)
-    logic [2:0] prev_seq = 3'd0;
+    // Per instance (0: dut, 1: dut_g): edges left with the bypass closed after a band hop (DR-24),
+    // counted by the bench from the band and state it reads.
+    int hop_left[2] = '{0, 0}, prev_bandn[2] = '{15, 15};
+    logic [2:0] prev_seq[2] = '{3'd0, 3'd0};
+
 
     // dut's parameters, read at the start of the run (a constant expression cannot name them).
     int down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, lol_restart, nolock_cyc;
     int wake_wait, wake_w, wake_down_max, wake_l, wake_lock_max, up_g;
+
+    // A band hop (the band moves between two TRACK edges) closes the bypass for SETTLE_CYC edges.
+    task automatic count_hop(input int i, input logic [2:0] sq, input int bn);
+        if (sq == S_TRACK && prev_seq[i] == S_TRACK && bn != prev_bandn[i]) hop_left[i] = settle_cyc;
+        else if (hop_left[i] > 0) hop_left[i]--;
+        if (sq != S_TRACK) hop_left[i] = 0;
+        prev_seq[i] = sq;
+        prev_bandn[i] = bn;
+    endtask
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -128,15 +141,10 @@ module tb_mdll_ctrl;
         cycles++;
         if (cycles > MAX_CYCLES) $fatal(1, "bench ran past %0d cycles", MAX_CYCLES);
         if (fine != ((integ[11:8] == 4'hF) ? 4'hF : integ[11:8] + 4'(dut.dith))) inv_fine_bad++;
-        // A band hop (the band moves between two TRACK edges) closes the bypass for SETTLE_CYC
-        // edges (DR-24): the bench counts them itself.
-        if (dut.seq == S_TRACK && prev_seq == S_TRACK && $countones(band) != prev_bandn) hop_left = settle_cyc;
-        else if (hop_left > 0) hop_left--;
-        if (dut.seq != S_TRACK) hop_left = 0;
-        prev_seq = dut.seq;
-        prev_bandn = $countones(band);
-        if (filt != (dut.seq == S_TRACK && gear <= 4'd2 && hop_left == 0)) inv_filt_bad++;
-        if (filt_g != (dut_g.seq == S_TRACK && gear_g <= 4'd2 && dut_g.byp == 4'd0)) inv_filt_g_bad++;
+        count_hop(0, dut.seq, $countones(band));
+        count_hop(1, dut_g.seq, $countones(band_g));
+        if (filt != (dut.seq == S_TRACK && gear <= 4'd2 && hop_left[0] == 0)) inv_filt_bad++;
+        if (filt_g != (dut_g.seq == S_TRACK && gear_g <= 4'd2 && hop_left[1] == 0)) inv_filt_g_bad++;
     endtask
 
     task automatic run(input string pat);
@@ -1126,7 +1134,7 @@ module tb_mdll_ctrl;
         // ==== The registers' invariants, every cycle of the bench.
         check(inv_fine_bad == 0, $sformatf("fine == min(integ[11:8] + dith, 15) after every edge (%0d of %0d cycles differ)", inv_fine_bad, cycles));
         check(inv_filt_bad == 0, $sformatf("filt == (TRACK and gear <= 2 and no hop in the last SETTLE_CYC edges) after every edge (%0d of %0d cycles differ)", inv_filt_bad, cycles));
-        check(inv_filt_g_bad == 0, $sformatf("dut_g: filt == (TRACK and gear <= 2 and byp == 0) after every edge (%0d of %0d cycles differ)", inv_filt_g_bad, cycles));
+        check(inv_filt_g_bad == 0, $sformatf("dut_g: filt == (TRACK and gear <= 2 and no hop in the last SETTLE_CYC edges) after every edge (%0d of %0d cycles differ)", inv_filt_g_bad, cycles));
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
