@@ -147,7 +147,8 @@
 // against the 36-cycle relock budget; a preloaded wake enters at gear 4: 8 + 2 + 2 x 4 + 4 = 22.
 // Once locked the cold-start windows apply again. Of the wake sets the model tried (wait 6 to 10,
 // windows 2 to 4) this one had the least worst case, but relock is not met: worst / median of the
-// ten draws 82 / 54 cycles at tt, 94 / 54 at ss_hot, 70 / 56 at ff_cold (limit 48). The rest above
+// ten draws 110 / 62 cycles at tt, 86 / 50 at ss_hot, 78 / 58 at ff_cold (limit 48; CI bc599e1, these
+// defaults). The rest above
 // the 30 cycles is the fine filter's handover: when filt turns on, the filter's capacitor holds a
 // code that carries the delta-sigma bit, and that error decays over its 15 to 19 cycles.
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fine_lpf: the fine DAC's one path to VBN (DR-19, DR-24, DR-30). The binary fine units and a standing current (1 Iu a cell, part of Ibase) enter the nfet diode Y at twice the cell scale; Y reaches the gate G of a matched nfet through R1, with C1 on G, so the fine current is low-pass filtered (tau = R1 C_G, about 200 ns); the copy's current returns through the pfet mirror P (gain 2) into OUT (VBN, which carries 4 cell currents). FILT = 0 (gears above 2, band search) closes M7 across R1: G follows Y within C/gm, about 1 ns, so C1 always holds the present value and opening or closing M7 moves only M7's own charge: FILT's inverters make FB (M7's gate) and then FD, one gate later, which drives two dummies, M8 on G and M12 on Y, so that the dummies move after M7 both ways. Opening, M7 leaves its charge on Y and G and M8 then takes G's share back from the isolated G; closing, M7 draws its charge from Y and G together and M8 and M12 give it back. PDN pulls Y to VSS, so the copy and the mirror carry nothing in standby.} 0 -400 0 0 0.3 0.3 {}
+T {fine_lpf: the fine DAC's one path to VBN (DR-19, DR-24, DR-30). The binary fine units and a standing current (1 Iu a cell, part of Ibase) enter the nfet diode Y at twice the cell scale; Y reaches the gate G of a matched nfet through R1, with C1 on G, so the fine current is low-pass filtered (tau = R1 C_G, about 200 ns); the copy's current returns through the pfet mirror P (gain 2.15, M5 against M6) into OUT (VBN, which carries 4 cell currents). FILT = 0 (gears above 2, band search) closes M7 across R1: G follows Y within C/gm, about 1 ns, so C1 always holds the present value and opening or closing M7 moves only M7's own charge: FILT's inverters make FB (M7's gate) and then FD, one gate later, which drives two dummies, M8 on G and M12 on Y, so that the dummies move after M7 both ways. Opening, M7 leaves its charge on Y and G and M8 then takes G's share back from the isolated G; closing, M7 draws its charge from Y and G together and M8 and M12 give it back. PDN pulls Y to VSS, so the copy and the mirror carry nothing in standby.} 0 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=FILT}

@@ -525,7 +525,7 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   --corner C -j 1 --samples 0`, build/h_model/runs/m1_C and m2_C, defaults). Fix (the model bench's
   choice, now the logic's defaults with the lead's changes below): no gear-up (up_min 17), a gear-down unless 15 of 16 decisions agree (down_max 12),
   lock at |sum of 32| <= 10, loss at 30, band search wait 4 and vote 6: 336, 378, 364 cycles worst of
-  ten draws, sweep 0 at every corner (m2 fits). The RTL's defaults are the logic's to change.
+  ten draws, sweep 0 at every corner (m2 fits).
 - **Relock does not meet 48 cycles.** Cause: the filter's handover (the capacitor takes the present
   code with its delta-sigma bit, up to one LSB off the mean, decaying with tau_filt) and the gear-0
   loop's slow correction after it; the wake windows cannot gear up. Best found: wake wait 8, windows

@@ -55,7 +55,7 @@ The cases that held for the plan are written up in the second-review notes (`doc
 
 | case | answer | covered by | last result |
 |---|---|---|---|
-| 1 a REF edge during the ring reset can leave no injection cell | fixed in the logic: `sel_nxt` frozen while `slip`, and four slips in a row give a one-cycle `clr` (ring and INJ cleared, banks open) | RTL bench (watchdog and freeze checks); the retimer bench showed the race (two bits captured once) | RTL bench: 211 passed, 0 failed (`make rtl-test`); the recovery is not run in transistors |
+| 1 a REF edge during the ring reset can leave no injection cell | fixed in the logic: `sel_nxt` frozen while `slip`, and four slips in a row give a one-cycle `clr` (ring and INJ cleared, banks open) | RTL bench (watchdog and freeze checks); the retimer bench showed the race (two bits captured once) | RTL bench: 292 passed, 0 failed (`make rtl-test`, CI bc599e1); the recovery is not run in transistors |
 | 2 the ring reset at 7 td swallows the branch edge | fixed in the cells: one-shot dly_cell with a keeper; the branch has its own reset (BRST) | bench `cycle`, row `rotor_edge_run` (one PH8 and PH9 after PH7 at the real reset timing); the old rotor bench's early reset (7 td + 0.1 ns) is no longer run | met in every running cycle but the first after each clear (see DR-1), CI c669f07 |
 | 3 gear and lock rules need about 100 cycles to relock | held: wake windows of 4 and a lock window of 4 after an 8-cycle wait (chosen with the loop model) | pending `relock` (the model) | the RTL bench's line model relocks a 5-LSB drift in 38 cycles; the model: 110 / 86 / 78 cycles worst of ten draws (CI bc599e1, pending `mdll:spec:relock`) |
 | 4 each dither carry kicks the delay | held; built: the delta-sigma on the binary code and one switched low-pass for the fine DAC (DR-30) | idac bench rows `carry_kick_idac`, `filt_toggle`; the model's carry_kick_ps | met: 0 to 0.001 ps at a carry, the switch 1.38 to 1.55 ps (CI bc599e1) |
