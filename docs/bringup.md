@@ -611,3 +611,10 @@ started 04:26:35, ended 05:25:57, **59.4 minutes**, exit 0, **SIGNOFF OPEN** (37
 passed, every failed item on the pending list, the planted fault caught); its figures equal CI
 bc599e1's (the tt loop locked at cycle 158, the model's cold lock 352 / 340 / 332 and relock 110 /
 86 / 78).
+
+After 7de67fb, commits 7c83419, e7e6ed0 and 0698f4a (a review of the change) were not run through
+`.ci/run`: the loop bench's per-corner option parsing made one function (the tt deck it writes
+equals CI bc599e1's loop.sp byte for byte; the model from M3's tt fit gives the same cold lock), the
+RTL bench's gear-up instance counts band hops from its own outputs (`make rtl-test`: 292 passed, 0
+failed; the planted fault still fails 5 checks), and comments and documents (fine_lpf's netlist
+unchanged).
