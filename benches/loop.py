@@ -22,6 +22,22 @@ Prints, as `name = number`:
                 start takes it instead of the search and tracks from gear 4)
 Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
 
+The settling part (SIGNOFF_PART = 2; part 1, the default, is all of the above) starts from the
+preload `--settle-preload` (the codes where this corner's lock part locked), tracks from gear 4 to
+the lock flag, and one cycle later REF's period lengthens by 500 ps for good (the run stops 2.5
+cycles after the lock flag rises, restarts REF's pulse with its next edge 500 ps late and the longer
+period, and resumes; architecture section 4, the specification's settle_agreement). It prints:
+  lock_cycles, band, integ_at_lock   the lock from the preload
+  step_cycle    the REF cycle (from reset release) that is the first longer one
+  settle_cycles the cycles from the step until the 8-cycle mean of PH9 (cycle n) - PH1 (n+1)
+                stays within +-50 ps (a window with a cycle that lacks either edge is not
+                settled), counted as the model counts it (model/loop.py settle_cycles)
+  settle_model_cycles, settle_model_lock_cycles   the model from the same preload, start band
+                and step, over as many cycles, on its own fit at this corner (model/fit.py, in
+                the run's folder model/), without device noise, as the transient
+  settle_err_pct  |settle_model_cycles - settle_cycles| / settle_cycles
+  slips_after_step  REF edges held by inj_latch from the step on
+
 Under signoff this runs once per corner, with SIGNOFF_HEADER (models, temperature, seed),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_IBIAS_UA.
 The SPICE blocks above the leaves come from spice/. `--beh rotor,matrix,...` swaps blocks for their
@@ -55,6 +71,11 @@ WINDOW = 32          # locked cycles measured (architecture, section 5: 32 where
 T_REF = 16e-9        # 62.5 MHz
 RESET_CYCLES = 2     # rst_n low for the first two reference cycles
 SAT_STOP = 32        # cycles tracking with the integrator at a rail after which the run stops
+STEP = 500e-12       # the settling part's step of REF's period (specification, settle_agreement)
+LOCK_CAP_SETTLE = 150  # the settling part: cycles from reset release by which the lock flag must rise
+LOCK_CAP_SETTLE_MODEL = 600  # the same for the model, whose line sits some 7 fine codes from the
+                     # core's at tt (pending model_line_offset): from the tt preload it locks at 265
+SETTLE_AFTER = 1     # the settling part: cycles at the old period after the lock flag's cycle
 # The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
 COSIM_IN = (["wd%d" % i for i in range(11, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
             + ["we", "slip", "early", "rstn", "ref"])
@@ -192,14 +213,34 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         ".control",
         "set num_threads=1",
         "stop when v(cnt) > %d" % SAT_STOP,
+        ] + ([
         "stop when v(held) > %d" % (WINDOW + 3),
         # A lock flag that has not risen (or has fallen) by this time leaves no room for a whole
         # window within the run: stop there (locked = 0).
         "stop when time > %g when v(held) < 0.5" % (tstop - (WINDOW + 3) * T_REF),
+        ] if not args.settle else [
+        # The settling part: 2.5 cycles after the lock flag rises (REF low, its next rising edge
+        # 0.5 cycle away) the run stops; REF's period then lengthens by STEP from that edge on
+        # (the pulse restarted with its first edge there and the longer period), the stops are
+        # deleted and the run resumes to its end. No lock by LOCK_CAP_SETTLE cycles: it stops.
+        "stop when v(held) > 2.5",
+        "stop when time > %g when v(held) < 0.5" % ((RESET_CYCLES + LOCK_CAP_SETTLE + 0.5) * T_REF),
+        ]) + [
         # Only what wrdata writes and the stop conditions read is kept: with every node kept a run
         # held 3.23 GB (ff_cold), with this 2.48 GB (tt), and CI runs eight at once in 23 GB.
         "save %s v(cnt) v(held) v(sat)" % written,
         "tran 100p %g" % tstop,
+        ] + ([] if not args.settle else [
+        "let held_at = v(held)[length(v(held)) - 1]",
+        "if held_at > 2.4",
+        "let t_stop = time[length(time) - 1]",
+        "let t_next = ceil((t_stop - %g) / %g) * %g + %g" % (T_REF / 2, T_REF, T_REF, T_REF / 2),
+        "let pw = %g" % ((T_REF + STEP) / 2 - 50e-12),
+        "alter @vref[pulse] = [ 0 %g $&t_next 50p 50p $&pw %g ]" % (args.vdd, T_REF + STEP),
+        "delete 1 2 3",
+        "resume",
+        "end",
+        ]) + [
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt " + written,
@@ -319,6 +360,97 @@ def measure(d, vdd, plot=None):
     return out, ref_run
 
 
+def measure_settle(d, vdd):
+    """The settling part: the lock from the preload, the step (the first REF period STEP longer)
+    and the errors of every cycle from it (PH9 of the cycle less PH1 of the next, the model's sign;
+    NaN for a cycle without exactly one PH1 and one PH9 in the window where the detector compares
+    them)."""
+    t = d["time"]
+    ref = edges.rising_edges(t, d["v(ref)"], vdd)
+    rst_release = RESET_CYCLES * T_REF + 2e-9
+    ref_run = ref[ref > rst_release]
+    lock_on = edges.crossings(t, d["v(a_lock)"], vdd / 2, "rise", required=False)
+    out = {}
+    if len(lock_on) == 0:
+        out["locked"] = 0
+        return out, None
+    out["lock_cycles"] = int((ref_run < lock_on[0]).sum())
+    out["band"] = int(sum(np.interp(lock_on[0], t, d["v(band%d)" % i]) > vdd / 2 for i in range(15)))
+    out["integ_at_lock"] = int(sum((1 << b) for b in range(12)
+                                   if np.interp(lock_on[0], t, d["v(a_integ%d)" % b]) > vdd / 2))
+    per = np.diff(ref_run)
+    long_ = np.nonzero(per > T_REF + STEP / 2)[0]
+    if long_.size == 0:
+        out["locked"] = 0                       # locked too late for the step
+        return out, None
+    i_step = long_[0]                           # ref_run[i_step] starts the first longer period
+    out["step_cycle"] = int(i_step)
+    if not (np.abs(per[i_step:] - (T_REF + STEP)) < 5e-12).all() or \
+            (np.abs(per[:i_step] - T_REF) > 5e-12).any():
+        raise SystemExit("loop: REF's periods are not %g s before the step and %g s from it"
+                         % (T_REF, T_REF + STEP))
+    ph1 = edges.rising_edges(t, d["v(x1.ph1)"], vdd)
+    ph9 = edges.rising_edges(t, d["v(x1.ph9)"], vdd)
+    r = ref_run[i_step:]
+    es = []
+    for m in range(1, len(r) - 1):              # PH9 of cycle m-1 and PH1 of cycle m, in [r_m, r_m+1)
+        a = ph1[(ph1 >= r[m]) & (ph1 < r[m + 1])]
+        b = ph9[(ph9 >= r[m]) & (ph9 < r[m + 1])]
+        es.append(b[0] - a[0] if a.size == 1 and b.size == 1 else np.nan)
+    slip_at = np.interp(ref_run - 20e-12, t, d["v(slip)"]) > vdd / 2
+    out["slips_after_step"] = int(slip_at[i_step + 1:].sum())
+    out["locked"] = 1
+    return out, np.asarray(es)
+
+
+def settle_model(args, header, netlist, vdd, temp, corner, run, cap):
+    """The model from the same state: the fit at this corner (model/fit.py, in run/model), the
+    same preload, start band and step, no device noise (the transient has none); its settling
+    cycles over `cap` cycles from the step, as many as the transient's (None: none)."""
+    from model import fit as fit_mod
+    from model import loop as lm
+    sub = os.path.join(run, "model")
+    os.makedirs(sub, exist_ok=True)
+    fit = fit_mod.fit(header, netlist, sub, vdd, temp)
+    with open(os.path.join(sub, "fit.json"), "w") as fh:
+        json.dump(fit, fh, indent=1)
+    n_lock, n_set, es = lm.settle_preloaded(lm.Line(fit), corner, 1 / T_REF, args.preload[0],
+                                            args.preload[1], args.start_band, noise=None,
+                                            lock_cap=LOCK_CAP_SETTLE_MODEL, after=SETTLE_AFTER,
+                                            step_s=STEP, cap=cap)
+    return n_lock, n_set
+
+
+def settle_part(args, d, vdd, cpu, header, netlist, corner, run):
+    """The settling part's figures: the transient's, then the model's from the same state."""
+    from model import loop as lm
+    out, es = measure_settle(d, vdd)
+    out["start_band"] = args.start_band
+    out["preload_band"], out["preload_integ"] = args.preload
+    if es is not None:
+        n_tr = lm.settle_cycles(es)
+        out["settle_steps_measured"] = len(es)
+        if n_tr is not None:
+            out["settle_cycles"] = n_tr
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if es is not None:
+        n_lock_m, n_m = settle_model(args, header, netlist, vdd, temp, corner, run, len(es))
+        if n_lock_m is not None:
+            out["settle_model_lock_cycles"] = n_lock_m
+        if n_m is not None:
+            out["settle_model_cycles"] = n_m
+        if n_m is not None and "settle_cycles" in out:
+            out["settle_err_pct"] = abs(n_m - out["settle_cycles"]) / out["settle_cycles"] * 100
+    for k, v in out.items():
+        print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
+    print("sim_cycles = %d" % int(round((d["time"][-1] - T_REF / 2) / T_REF)))
+    print("cpu_min_per_100_cycles = %.4g" % (cpu / 60 / max(1e-9, (d["time"][-1] / T_REF)) * 100))
+    if args.plot:
+        plot_lock(d, vdd, args.plot, "loop bench, settling part (500 ps step), corner %s, run %s"
+                  % (corner or "?", os.path.relpath(run, ROOT)))
+    return 0
+
+
 def main():
     if "--model" in sys.argv:
         return model_bench()
@@ -335,17 +467,32 @@ def main():
     ap.add_argument("--preload", default="",
                     help="the logic's preload written in the start-up cycles: BAND:INTEG for every corner, or "
                          "corner=BAND:INTEG,... (SIGNOFF_CORNER picks; a corner not listed searches)")
+    ap.add_argument("--settle-preload", default="",
+                    help="the settling part (SIGNOFF_PART=2): the preload it starts from, as --preload")
+    ap.add_argument("--settle-cycles", default="300",
+                    help="the settling part: most reference cycles simulated, as --cycles")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
     args = ap.parse_args()
     args.beh = [b for b in args.beh.split(",") if b]
     bad = set(args.beh) - set(BLOCKS)
-    args.cycles = per_corner(args.cycles, os.environ.get("SIGNOFF_CORNER", ""), "280", "cycles")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    part = os.environ.get("SIGNOFF_PART", "")
+    part = "%g" % float(part) if part.replace(".", "", 1).isdigit() else part
+    if part not in ("", "1", "2"):
+        sys.exit("loop: part %r is not 1 (lock, the default) or 2 (settling)" % part)
+    args.settle = part == "2"
+    if args.settle:
+        args.cycles, args.preload = args.settle_cycles, args.settle_preload
+        if preload(args.preload, corner) is None:
+            sys.exit("loop: the settling part needs --settle-preload for corner %r" % corner)
+    args.cycles = per_corner(args.cycles, corner, "280", "cycles")
     if bad or args.cycles > 500:
         sys.exit("loop: unknown block %s or more than 500 cycles" % sorted(bad))
     run = os.environ.get("SIGNOFF_DIR") or sys.exit("loop: SIGNOFF_DIR is not set")
     header = os.environ.get("SIGNOFF_HEADER") or sys.exit("loop: SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST") or sys.exit("loop: SIGNOFF_NETLIST is not set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    args.vdd = vdd
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     os.chdir(run)
     args.start_band = start_band(args.start_band, os.environ.get("SIGNOFF_CORNER", ""),
@@ -363,6 +510,8 @@ def main():
     if r.returncode != 0 or not os.path.exists("loop.txt"):
         sys.exit("loop: ngspice failed (see %s/loop.log)" % run)
     d = {k.lower(): v for k, v in edges.load_wrdata("loop.txt", repeated_time="keep_last").items()}
+    if args.settle:
+        return settle_part(args, d, vdd, cpu, header, netlist, corner, run)
     out, _ = measure(d, vdd)
     out["start_band"] = args.start_band
     if args.preload is not None:
@@ -476,6 +625,10 @@ def model_bench():
                         idac transient (fit_wake_ns, its time to 0.25 %), 0: the bias tau from zero
       settle_model_cycles   the 500 ps settling test in the model (architecture, section 4)
       lock_band_62p5    the band where the model locks at 62.5 MHz (the loop bench starts two above)
+      scatter_ps        the scatter (rms) of PH9(n) - PH1(n+1) over a 32-cycle locked window at
+                        62.5 MHz without device noise (the loop bench's err_rms_ps window: lock, 200
+                        cycles, 32 cycles; issue 14, part 5): the scrambling pattern and the
+                        delta-sigma alone
     In a mismatch-sampled run (header with MC_MM_SWITCH=1) only the spur figures are computed: the
     pattern then carries that sample's mismatch; the other rows are judged on the nominal runs.
     """
@@ -491,7 +644,7 @@ def model_bench():
                     help="name=value,... over the logic's windows and thresholds for a try (model/ctrl.py's "
                          "constructor arguments; without it, ctrl.py's defaults, which are the RTL's)")
     ap.add_argument("--only", default="",
-                    help="comma list of parts to run: spur, lock, relock, sweep, gear, rj, dsm, settle")
+                    help="comma list of parts to run: spur, lock, relock, sweep, gear, rj, dsm, settle, scatter")
     args = ap.parse_args()
     prm = {}
     for kv in (x for x in args.params.split(",") if x):
@@ -698,6 +851,13 @@ def model_bench():
         kick, step = lm.carry_kick(line, 1 / F_REF)
         say("carry_kick_ps", kick * 1e12)
         say("carry_step_ps", step * 1e12)
+
+    # The window's deterministic scatter: the loop bench's window without device noise.
+    if part("scatter"):
+        win, _ = lm.locked_window(line, corner, F_REF, 32, noise=None, cap=LOCK_CAP, params=prm)
+        if win is not None:
+            es = np.array([r["e"] for r in win if "e" in r])
+            say("scatter_ps", es.std() * 1e12)
 
     # The settling test from lock at 62.5 MHz (noise on).
     if part("settle"):

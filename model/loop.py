@@ -377,26 +377,63 @@ def relock(line, corner, f_ref, drift, cap=400, noise=None, standby_cycles=50, p
     return None
 
 
+def settle_cycles(es, band_s=50e-12, mean_n=8):
+    """Architecture, section 4: the settling time after a step, in reference cycles. es holds the
+    detector's error of every cycle from the step on (PH9 of the cycle less PH1 of the next; NaN
+    for a cycle without both edges: a clear, a held or lost edge). Returns the count of cycles
+    from the step through the last whose `mean_n`-cycle window (ending there) is not settled: a
+    window with a missing error, or a mean outside +-band_s (None: too short, or still not settled
+    within the last 16 cycles)."""
+    es = np.asarray(es, float)
+    if es.size < mean_n + 16:
+        return None
+    bad = []
+    for c in range(mean_n - 1, es.size):
+        w = es[c - mean_n + 1:c + 1]
+        if not np.isfinite(w).all() or abs(w.mean()) > band_s:
+            bad.append(c)
+    if not bad:
+        return mean_n
+    if bad[-1] >= es.size - 16:
+        return None                                  # still outside near the end: not settled
+    return int(bad[-1] + 1)
+
+
 def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8):
-    """Architecture, section 4: the reference period lengthens by `step_s`; cycles until the
-    8-cycle mean of PH9 - PH1 (next) stays within +-band_s (None: not within cap)."""
+    """Architecture, section 4: the reference period lengthens by `step_s` from the next cycle on;
+    settle_cycles of the errors from that cycle on (None: not within cap), and the errors."""
     T = lp.t_ref + step_s
-    es = []
-    for _ in range(cap):
+    i0 = len(lp.log)                                 # the first cycle with the longer period
+    for _ in range(cap + 1):
         lp.cycle(t_ref=T)
-        if "e" in lp.log[-2]:
-            es.append(lp.log[-2]["e"])
-    es = np.asarray(es)
-    if es.size < mean_n:
-        return None, es
-    m = np.convolve(es, np.ones(mean_n) / mean_n, mode="valid")
-    bad = np.nonzero(np.abs(m) > band_s)[0]
-    if bad.size == 0:
-        return mean_n, es
-    last = bad[-1]
-    if last >= m.size - 16:
-        return None, es                              # still outside near the end: not settled
-    return int(last + mean_n + 1), es
+    es = np.array([r.get("e", np.nan) for r in lp.log[i0:-1]])
+    return settle_cycles(es, band_s, mean_n), es
+
+
+def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, params=None,
+                     lock_cap=400, after=2, step_s=500e-12, cap=400):
+    """The settling test from the transistor loop's own state (the loop bench's settle part): from
+    reset, the preload (integrator at the first edge after reset, band at the second, the start
+    band at the third, as the bench writes them), tracking from gear 4 to the lock flag, `after`
+    more cycles, then the step. Returns (cycles from reset release to the lock flag, settling
+    cycles, the errors after the step); None where it did not lock or settle."""
+    lp = Loop(line, corner, 1.0 / f_ref, noise=noise, params=params)
+    lp.cycle(rst_n=0)
+    lp.cycle(rst_n=0)
+    n0 = lp.n
+    for a, d in ((ctrl_mod.A_INTEG, integ), (ctrl_mod.A_BAND, band), (ctrl_mod.A_START, start_band)):
+        lp.cycle(we=1, addr=a, wdata=d)
+    n_lock = None
+    while lp.n - n0 < lock_cap:
+        if lp.cycle()["lock"]:
+            n_lock = lp.n - n0
+            break
+    if n_lock is None:
+        return None, None, None
+    for _ in range(after):
+        lp.cycle()
+    n_set, es = settle_test(lp, step_s=step_s, cap=cap)
+    return n_lock, n_set, es
 
 
 def carry_kick(line, t_ref, integ0=0x7F0, integ1=0x800, cycles=128):

@@ -151,3 +151,17 @@ def test_wake_replays_the_fit_transient():
     assert abs(b.i - 0.8 * i_code) < 1e-9
     b.settle(100e-9, 7, 4, 0, 0)             # past the transient: from g = 1.0 on, steady
     assert abs(b.i - i_code) < 1e-9 and b.t_wake is None
+
+
+def test_settle_cycles_counts_reference_cycles():
+    """The settling count (the loop bench's transient and the model both use it): cycles from the
+    step through the last cycle whose 8-cycle window is not settled (a mean beyond +-50 ps, or a
+    cycle without an error); None when the last 16 cycles are not all settled."""
+    es = np.array([-500e-12] * 20 + [0.0] * 40)
+    assert lm.settle_cycles(es) == 20 + 7                 # the window ending at cycle 26 holds cycle 19
+    es[30] = np.nan                                        # a cycle with a lost edge, later
+    assert lm.settle_cycles(es) == 30 + 7 + 1
+    es = np.array([-500e-12] * 50 + [0.0] * 10)            # settled only in the last 10 cycles
+    assert lm.settle_cycles(es) is None
+    es = np.array([-40e-12, -60e-12] * 30)                 # a mean of -50 ps is within the band
+    assert lm.settle_cycles(es) == 8

@@ -618,3 +618,64 @@ equals CI bc599e1's loop.sp byte for byte; the model from M3's tt fit gives the 
 RTL bench's gear-up instance counts band hops from its own outputs (`make rtl-test`: 292 passed, 0
 failed; the planted fault still fails 5 checks), and comments and documents (fine_lpf's netlist
 unchanged).
+
+## The settling test in transistors, the model's window scatter (issue 14, second pass)
+
+### The settling part (row settle_agreement_tt)
+The loop bench's part 2 (SIGNOFF_PART = 2, the project row's `at = {part = 2}`) starts from the
+preload register at the codes where the tt loop locked in CI bc599e1 (band 5, integrator 0x383, the
+start band 7 written as in the lock part), tracks from gear 4, and stops 2.5 cycles after the lock
+flag rises; REF's pulse is then restarted with its next edge 500 ps late and a period of 16.5 ns,
+the stops are deleted and the run resumes to 300 cycles. The settling time is counted in reference
+cycles from the first longer period until the 8-cycle mean of PH9 (n) - PH1 (n+1) stays within
++-50 ps (a window with a cycle missing either edge is not settled; `model/loop.py settle_cycles`, unit
+test `test_settle_cycles_counts_reference_cycles`). The model runs from the same preload, start band
+and step, without device noise, on its own fit at the corner, over as many cycles.
+
+Run `signoff sim signoff/mdll.toml loop --corner tt --at part=2 -j 1 --out build/lead/S1` (its
+model side again from the same transient with the model's lock cap fixed, build/lead/S1post):
+
+| figure | transistor | model |
+|---|---|---|
+| lock from the preload | cycle 73 (band 5, integrator 0x37D) | cycle 233 (the model slews to its own code, about 0xAB0) |
+| step (first 16.5 ns period) | cycle 75 | one cycle after its lock cycle |
+| settling | 194 cycles | 177 cycles |
+| settle_err_pct | 8.8 % (limit 20) | |
+
+Both lose lock some 50 cycles after the step, restart the band search from band 7 after 64 cycles of
+loss of lock (architecture section 4: a relock cannot come before the restart) and settle in band 5;
+the transistor run held 4 REF edges in inj_latch after the step (slips_after_step), all in the
+search. The part costs 300 cycles at 24.0 CPU minutes per 100 (72 CPU minutes) plus the fit (about
+4 minutes). Where the issue asked the model's settle from the same state, the state here is the
+same register contents; the model's line offset makes its own lock from that preload 160 cycles
+longer, which the step does not see.
+
+### The model's window scatter (part 5)
+The model bench prints `scatter_ps`: the rms of PH9(n) - PH1(n+1) over 32 locked cycles at 62.5 MHz
+after 200 more, without device noise (the scrambling pattern and the delta-sigma alone):
+2.1 / 1.3 / 2.7 ps at tt / ss_hot / ff_cold (`python3 benches/loop.py --model --from
+build/lead/M3_C/spec/model/C --corner C --only scatter,settle`). The transistor window's 37.1 and
+27.6 ps (CI bc599e1) are some fifteen times that, the size of the window's own integration error
+at the acquisition settings (pending window_accuracy): the issue's 30 % agreement is not met. A run
+cannot tighten its settings for the window alone: ngspice keeps the options of the analysis's start
+through `resume` (a toy deck with reltol and trtol changed before the resume took exactly as many
+points as without).
+
+### The ff_cold loop's cost
+Slices of 15 cycles of CI 7de67fb's ff_cold deck (`.options acct`, lead's folders build/lead/ffc/*,
+one thread each, other runs beside them):
+
+| variant | wall time |
+|---|---|
+| ff_cold, as in CI | 668 s |
+| ff_cold without the combiner | 263 s |
+| tt, as in CI | 262 s |
+| ff_cold, half_cell and pulse_gen only (no comb_edge, trees, comb_buf) | 535 s (12.5 iterations a point) |
+| ff_cold, also comb_edge | 653 s |
+| ff_cold, 100 pF on VBNC | 672 s |
+| ff_cold, half_cell without the idle leg | 632 s |
+| ff_cold, rshunt 1e10 / gmin 1e-10 | 780 / 792 s |
+
+The set-up is about 120 s of each. So the extra cost at ff_cold is the combiner's replica half cells
+with their pulse_gen, in the loop only: the combiner bench at ff_cold costs as at tt. Not traced
+further; the ff_cold loop keeps its cap of 70 cycles (stop at 35 unless locked).

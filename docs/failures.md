@@ -559,3 +559,21 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
 - **A run in a tree with an edit not yet in it.** The lead's first loop runs of the new logic were
   started in a scratch tree whose checkout had failed (a local edit in signoff/mdll.toml), so they ran
   the old logic; caught from the command line the run printed, stopped, and run again (build/lead/L2_C).
+
+## The settling test and the ff_cold loop (issue 14, second pass)
+- **The settling part printed no model figure.** Its first run (`signoff sim signoff/mdll.toml loop
+  --corner tt --at part=2`, build/lead/S1) gave the transistor's 194 cycles but no
+  settle_model_cycles: the model shared the transient's lock cap of 150 cycles, and from the tt
+  preload (integrator 0x383) the model, whose line sits some 7 fine codes from the core's at band 5
+  (pending model_line_offset), slews at gear 4 to its own code and locks at 233 to 265. Fix: the model
+  has its own lock cap (600); the same data then gave 177 model cycles, 8.8 %.
+- **The settling part's first deck named its part `settle`.** signoff writes each `at` value into
+  the header as a `.param`, and a word there stopped ngspice ("Formula() error"). Fix: part 2.
+- **The ff_cold loop's cost is the combiner's half_cell and pulse_gen.** A 15-cycle slice of CI's
+  ff_cold deck took 668 s with the combiner and 263 s without it (tt's with the combiner: 262 s);
+  with half_cell and pulse_gen alone (no edge pulses, trees or output latch) 535 s. Tried without
+  effect: 100 pF on VBNC, half_cell without its idle leg, rshunt 1e10, gmin 1e-10 (lead's runs
+  build/lead/ffc/ff_*). The combiner bench alone at ff_cold (ideal PH edges and bias) costs what it
+  does at tt (3.8 against 3.5 iterations a point), and no node of half_cell 1 or pulse_gen 1 spends
+  longer between 20 and 80 % of VDD at ff_cold than at tt in the slice (ff_nodes, tt_nodes). Not
+  fixed: the ff_cold loop stays capped (pending loop_locks).
