@@ -441,14 +441,19 @@ def settle_part(args, d, vdd, cpu, header, netlist, corner, run):
             out["settle_model_cycles"] = n_m
         if n_m is not None and "settle_cycles" in out:
             out["settle_err_pct"] = abs(n_m - out["settle_cycles"]) / out["settle_cycles"] * 100
+    report(out, d, vdd, cpu, args.plot, "loop bench, settling part (500 ps step), corner %s, run %s"
+           % (corner or "?", os.path.relpath(run, ROOT)))
+    return 0
+
+
+def report(out, d, vdd, cpu, plot, title):
+    """Print the figures, the cycles simulated and the CPU a cycle; the lock plot."""
     for k, v in out.items():
         print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
     print("sim_cycles = %d" % int(round((d["time"][-1] - T_REF / 2) / T_REF)))
     print("cpu_min_per_100_cycles = %.4g" % (cpu / 60 / max(1e-9, (d["time"][-1] / T_REF)) * 100))
-    if args.plot:
-        plot_lock(d, vdd, args.plot, "loop bench, settling part (500 ps step), corner %s, run %s"
-                  % (corner or "?", os.path.relpath(run, ROOT)))
-    return 0
+    if plot:
+        plot_lock(d, vdd, plot, title)
 
 
 def main():
@@ -516,13 +521,8 @@ def main():
     out["start_band"] = args.start_band
     if args.preload is not None:
         out["preload_band"], out["preload_integ"] = args.preload
-    for k, v in out.items():
-        print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.4g" % v)))
-    print("sim_cycles = %d" % int(round((d["time"][-1] - T_REF / 2) / T_REF)))
-    print("cpu_min_per_100_cycles = %.4g" % (cpu / 60 / max(1e-9, (d["time"][-1] / T_REF)) * 100))
-    if args.plot:
-        plot_lock(d, vdd, args.plot, "loop bench (benches/loop.py), corner %s, run %s"
-                  % (os.environ.get("SIGNOFF_CORNER", "?"), os.path.relpath(run, ROOT)))
+    report(out, d, vdd, cpu, args.plot, "loop bench (benches/loop.py), corner %s, run %s"
+           % (corner or "?", os.path.relpath(run, ROOT)))
 
 
 def plot_lock(d, vdd, path, title=""):

@@ -77,7 +77,7 @@ after it changed only `signoff/pending` and documents, and its own clean-clone `
 | range_low / range_high | <= 400 / >= 600 MHz | f_low 214.2 to 323.6 MHz; f_high 655.9 (ss_hot, -40 C, 1.71 V) to 969.5 MHz: met at all twelve points, 5.9 MHz over the 650 aimed at for the drawn ring | CI bc599e1 |
 | band_overlap | >= 10 % | 13.7 to 21.5 % at the twelve points | CI bc599e1 |
 | loop_locks_tt / loop_locks: the transistor loop locks and holds its 32-cycle window | 1 | **locked at tt** (cycle 158, band 5, from band 7) **and ss_hot** (cycle 127, band 5, from band 8), no slip, no lost edge; **ff_cold not run to lock** (capped at 35 cycles: 93 CPU minutes per 100 cycles) | CI bc599e1 |
-| spe_loop: static phase error in the window | <= 40 ps | 13.1 ps at tt, 2.9 ps at ss_hot (standard errors 6.6, 4.9 ps); window scatter 37.1 and 27.6 ps rms (the model's, without device noise: 2.1 and 1.3 ps) | CI bc599e1 |
+| spe_loop: static phase error in the window | <= 40 ps | 13.1 ps at tt, 2.9 ps at ss_hot (standard errors 6.6, 4.9 ps); window scatter 37.1 and 27.6 ps rms (the model's, without device noise: 2.1 and 1.3 ps, CI 3e04185) | CI bc599e1 |
 | duty_low / duty_high in the window | >= 45 / <= 55 % | **41.0** / 52.3 % at tt, **39.1** / 45.4 % at ss_hot | CI bc599e1 |
 | active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.06 mW; 1.10 ns at tt, 0.94 ns at ss_hot; 0 | CI bc599e1 |
 | spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.5, -36.1, -42.3, -47.5, -46.0; nominal -59.2); at ff_cold, outside the row, -34.25 on sample 2 (lead's runs) | CI bc599e1 |
@@ -101,7 +101,7 @@ after it changed only `signoff/pending` and documents, and its own clean-clone `
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
 | logic_bench: failed RTL bench checks | 0 | 0 (292 checks) | CI bc599e1 |
-| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | 8.8 % (transistor 194 cycles, model 177, both from the preload at the tt lock codes); not run at ss_hot, ff_cold | lead's run build/lead/S1 |
+| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | 7.7 % (transistor 194 cycles, model 179, both from the preload at the tt lock codes); not run at ss_hot, ff_cold | CI 3e04185 |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI bc599e1's tt

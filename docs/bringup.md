@@ -679,3 +679,17 @@ one thread each, other runs beside them):
 The set-up is about 120 s of each. So the extra cost at ff_cold is the combiner's replica half cells
 with their pulse_gen, in the loop only: the combiner bench at ff_cold costs as at tt. Not traced
 further; the ff_cold loop keeps its cap of 70 cycles (stop at 35 unless locked).
+
+## CI on a clean clone (fourth build, second pass)
+`.ci/run` on a clean clone at commit 3e04185 (HOME empty, CI=true, 8 cores): started 09:52:35, ended
+11:18:30, **85.9 minutes**, exit 0, **SIGNOFF OPEN**: 38 of 58 spec items passed, every failed item on
+the pending list, the planted fault caught. The settling part at tt (`build/signoff/mdll/spec/loop/tt_part_2`
+of the clone): transistor 194 cycles, model 179 on CI's own fit, settle_err_pct **7.7 %** (met; the
+lead's run above, whose model side ran on another fit of the same corner, 8.8 %). The model bench's
+scatter_ps 2.075 / 1.346 / 2.703 ps at tt / ss_hot / ff_cold. The settling part ran last of the loop's
+runs (its folder from 10:11 to 11:18), so it set CI's length.
+
+After 3e04185, one commit changed the loop bench's code without a `.ci/run`: the lock part and the
+settling part print through one function (`report`); checked by printing CI 3e04185's tt window from
+its loop.txt (the same figures as its command.log) and the settling part's measure on build/lead/S1's
+transient (the same lock, step and slips), and pytest (29 passed).

@@ -24,7 +24,7 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-10 starve devices at 2 x L_min | starve devices L = 2 um in dly_cell and half_cell; bench `cell` (see the DR-10 row below); the model draws no sigma: its interval run is simulated on each mismatch sample (model/fit.py), so a sample's pattern holds its cells' own delays | see the DR-10 row below (0.619 %, missed); the model's samples give spur -34.7 to -37.2 dBc (four of five; pending `mdll:spec:spur`) |
 | DR-11 spur budget adds in amplitude | the model bench's spur on each of five mismatch samples, device noise on | met: -44.99 dBc worst of five (-50.74, -45.18, -44.99, -45.68, -45.30; nominal -55.49), spur_gain 6.43 dB worst (CI c669f07): the fixed PH6 -> PH9 pattern is gone with DR-3 |
 | DR-12 slow PH edges | each dly_cell ends in three restoring inverters; bench `line_taps` prints the slowest tap slew, row `dr12_tap_slew` (10 mV/ps) | **missed**: 9.51 mV/ps at the taps, 3.95 mV/ps behind the matrix (CI c669f07; DR-21's PH buffers not built) |
-| DR-13 settling needs a step of the detector's error | the loop bench's 500 ps settling test and the model on the same stimulus | model side: settle_model_cycles 254 / 230 / 245 (CI bc599e1); transistor side at tt: the loop bench's settling part from the preload at the tt lock codes, 194 cycles against the model's 177 from the same preload and step, 8.8 % (project row settle_agreement_tt, limit 20; lead's run build/lead/S1, its model side build/lead/S1post); not run at ss_hot and ff_cold for CI's time (pending `mdll:spec:settle_agreement`) |
+| DR-13 settling needs a step of the detector's error | the loop bench's 500 ps settling test and the model on the same stimulus | model side: settle_model_cycles 254 / 230 / 245 (CI bc599e1); transistor side at tt: the loop bench's settling part from the preload at the tt lock codes, 194 cycles against the model's 179 from the same preload and step, 7.7 % (project row settle_agreement_tt, limit 20, met; CI 3e04185, `build/signoff/mdll/spec/loop/tt_part_2`); not run at ss_hot and ff_cold for CI's time (pending `mdll:spec:settle_agreement`) |
 | DR-14 delta-sigma dither moves every edge | the delta-sigma bit now joins the binary code and the whole fine DAC passes one low-pass (`xschem/fine_lpf`, DR-30); bench `idac`, row `dr14_dither_filter` (>= 128 ns) reads that filter's tau | met: 231.9 / 296.1 / 173.9 ns at tt / ss_hot / ff_cold (CI bc599e1) |
 
 ## Review of the first build (DR-15 to DR-26)
@@ -75,7 +75,7 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 |---|---|---|
 | DR-27 the combiner shares the line's bias and kicks it | the combiner on its own bias VBNC from `idac_copy` (a copy device whose drain a low-Vt diode holds still, into its own diode and 1.7 pF); the combiner bench (`benches/combiner.py`, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power`) at 400 and 600 MHz at every corner; the cycle bench's VBN ripple (row `vbn_ripple`) with the combiner running | the combiner's own switching on VBN: 1.7e-6 mV p-p at tt, 2.3e-6 at ff_cold (idac + idac_copy + combiner on ideal PH edges, helper run build/h_comb/runs/ripple); combiner bench at 400 and 600 MHz: duty 51.2-52.0 / 48.8-49.8 / 51.6-52.5 % (tt / ss_hot / ff_cold), power 2.59 / 2.37 / 2.81 mW (CI c669f07); the cycle bench's VBN ripple with the combiner running: 0.73 / 1.23 / 0.51 mV against 0.1 (sim cycle), most of it the ring's own (DR-34) |
 | DR-28 two false "late" decisions after every clear | the logic ignores the two edges after any clear (two flops of clear history; no integrator step, window, vote or slip count), the mirror the same (`model/ctrl.py`, the trace test) | RTL bench: the integrator and windows stay put on those two edges after reset's start-up, a watchdog clear and a wake, and move on the third (292 passed, 0 failed, CI bc599e1) |
-| DR-29 the model acts one cycle late | one decision-queue entry in `model/loop.py` (PH9(n) against PH1(n+1) acts at REF(n+2)); the wake replays the fit's own idac wake transient; the DAC's currents from the fit (with the sample's mismatch in sampled runs) | unit test `test_latency_one_decision_queue` (a step of the error moves the code at REF(m+2)): passes; the settling test in transistors at tt: 194 cycles against the model's 177 from the same state (8.8 %, build/lead/S1) |
+| DR-29 the model acts one cycle late | one decision-queue entry in `model/loop.py` (PH9(n) against PH1(n+1) acts at REF(n+2)); the wake replays the fit's own idac wake transient; the DAC's currents from the fit (with the sample's mismatch in sampled runs) | unit test `test_latency_one_decision_queue` (a step of the error moves the code at REF(m+2)): passes; the settling test in transistors at tt: 194 cycles against the model's 179 from the same state (7.7 %, CI 3e04185) |
 | DR-30 the separate dither finger leaves a gap at every carry | fine = min(integ[11:8] + dith, 15) in the logic; no dither finger; the four binary fine units and a standing unit through one low-pass (`xschem/fine_lpf`: an lvt diode, a 440 um poly resistor shorted by a switch while `filt` is 0, a 25 um2 MIM capacitor, a pfet mirror into VBN); the idac bench over 30 mismatch samples (`idac_mm`: rows `idac_carry_nonmono`, stretch `idac_carry_dnl`) | no negative fine step in any of 30 samples; carry DNL 0.08 to 1.22 LSB (stretch aim 0.5, missed: the LSB fingers' mismatch; with the delta-sigma on the binary code no gap follows); tau_filt 231.9 / 296.1 / 173.9 ns; carry 0 to 0.001 ps (CI bc599e1) |
 | DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
 | DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 14 + 12 / 11 + 10 / 25 + 21 CPU minutes (tt / ss_hot / ff_cold, CI bc599e1; 18 + 15 / 15 + 14 / 32 + 27 in CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
