@@ -566,7 +566,11 @@ N_DRAWS = 10                          # cold lock and relock: draws NOISE_SEED +
 RJ_BAND = (1e4, 31.25e6)
 SWEEP_FREFS = tuple(1e6 * f for f in range(50, 76))   # lock_sweep: 50..75 MHz in 1 MHz steps
 SWEEP_CAP = 400                       # lock_sweep: lock within the cold_lock limit
-N_GEAR = 100000                       # locked cycles at 62.5 MHz in which gear-ups from gear 0 are counted
+DAC_SEEDS = tuple(range(1, 31))      # the DAC's mismatch samples (model/fit.py dac_samples): 30,
+                                      # as the idac_mm rows; sample s runs with noise draw s mod N_DRAWS
+N_HOLD = 100000                       # locked cycles of each long run at 62.5 MHz (DR-35)
+N_HOLD_RUNS = 3                       # long runs: noise draw r and DAC sample r + 1, r = 0..2
+N_HOLD_SYN = 131072                   # noise cycles synthesised for a long run (no repeat in N_HOLD)
 
 
 def tones(x, f_out, f_lo, f_hi, f_ref):
@@ -596,23 +600,32 @@ def model_bench():
                         an ideal interval pattern (no scrambled mismatch), no reference jitter,
                         the logic's codes held after lock (open loop) (row random_jitter);
                         rj_white_ps, rj_flicker_ps, rj_bias_ps: one source each
-      rj_loop_ps        the same with the loop running: device noise plus the loop's own dither
+      rj_loop_ps        the same with the loop running, over the long runs below (the worst): the
+                        clock the customer gets, device noise, the line's measured pattern, a DAC
+                        mismatch sample and the loop's own action (project row rj_loop)
       lock_cycles       the most cycles from reset release to the lock flag at 50, 62.5, 75 MHz,
-                        band search from band 15 included, over N_DRAWS fixed noise draws (row
-                        cold_lock); lock_cycles_median beside it; lock_cycles_F and its median for
-                        each; a reference that does not lock within LOCK_CAP in some draws prints
-                        no_lock_F = that number and no lock_cycles
+                        band search from band 15 included, over the 30 DAC mismatch samples (fit's
+                        dac_mm, DAC_SEEDS), sample s with noise draw s mod N_DRAWS of N_DRAWS fixed
+                        draws (row cold_lock); lock_cycles_median beside it; lock_cycles_F and its
+                        median for each; a reference that does not lock within LOCK_CAP in some runs
+                        prints no_lock_F = that number and no lock_cycles
       relock_cycles     the most cycles from the wake write to the lock flag after standby with the
-                        line's delay moved by the fit's +-20 C drift, over the same draws (row
-                        relock); relock_cycles_median, relock_hot_cycles, relock_cold_cycles (and
-                        medians); no_relock_hot/cold = the draws with no relock within 400
+                        line's delay moved by the fit's +-20 C drift, over the same samples and draws
+                        (row relock); relock_cycles_median, relock_hot_cycles, relock_cold_cycles
+                        (and medians); no_relock_hot/cold = the runs with no relock within 400
       lock_sweep_fails  reference frequencies, of the 26 from 50 to 75 MHz in 1 MHz steps and the 15
                         that put the lock code on each fine carry of 62.5 MHz's band (lock_sweep_band),
                         at which the model does not lock from band 15 within SWEEP_CAP (row
-                        lock_sweep); lock_sweep_worst_cycles, the most cycles of those that lock
-      gear0_cycles, gearup_per_1e4   cycles at gear 0 in N_GEAR locked cycles at 62.5 MHz, and the
-                        gear-ups from gear 0 (including a loss of lock's return to gear 8) per 10^4
-                        of them (architecture section 4: fewer than one)
+                        lock_sweep), the i-th frequency on DAC sample i mod 30 and the first draw;
+                        lock_sweep_worst_cycles, the most cycles of those that lock
+      dac_samples, dac_samples_nonmono   the DAC mismatch samples the lock runs use, and how many
+                        of them have a fine step F -> F+1 that is not positive in some band (reported;
+                        the loop model runs such a sample as it is)
+      hold_losses, hold_searches   a lock that holds (DR-35): after the first lock at 62.5 MHz,
+                        N_HOLD_RUNS long runs of N_HOLD cycles each (device noise draw r, DAC sample
+                        r + 1, the measured pattern): losses of lock and band searches, summed over
+                        the runs (project rows, 0 each); hold_hops and hold_unlocked_cycles beside
+                        them, and hold_losses_r, hold_searches_r for each run
       dsm_tone_dbc, dsm_tone_mhz   the worst tone away from the reference's multiples, no noise,
                         ideal pattern, over seven reference frequencies around 62.5 MHz
       dj_ps             the largest rms time error (10 kHz - 31.25 MHz) of those noiseless runs
@@ -644,7 +657,7 @@ def model_bench():
                     help="name=value,... over the logic's windows and thresholds for a try (model/ctrl.py's "
                          "constructor arguments; without it, ctrl.py's defaults, which are the RTL's)")
     ap.add_argument("--only", default="",
-                    help="comma list of parts to run: spur, lock, relock, sweep, gear, rj, dsm, settle, scatter")
+                    help="comma list of parts to run: spur, lock, relock, sweep, hold, rj, dsm, settle, scatter")
     args = ap.parse_args()
     prm = {}
     for kv in (x for x in args.params.split(",") if x):
@@ -675,7 +688,9 @@ def model_bench():
             sys.exit("loop --model: environment variable %s is not set" % e)
         header, netlist = os.path.abspath(header), os.path.abspath(netlist)
         os.makedirs(run, exist_ok=True)
-        fit = fit_mod.fit(header, netlist, run, vdd, temp)
+        sampled_hdr = fit_mod.is_sampled(header)
+        fit = fit_mod.fit(header, netlist, run, vdd, temp,
+                          dac_seeds=() if sampled_hdr else DAC_SEEDS)
         with open(os.path.join(run, "fit.json"), "w") as fh:     # what the model ran on, for --from
             json.dump(fit, fh, indent=1)
     line = lm.Line(fit)
@@ -731,15 +746,22 @@ def model_bench():
     # (the row's figure) and the median.
     draws = [nz_all] + [noise_mod.synth(p, n_syn, F_REF, 40, np.random.default_rng(NOISE_SEED + d))
                         for d in range(1, N_DRAWS)] if part("lock") or part("relock") else []
+    mm = [line.with_dac(i) for i in fit.get("dac_mm", {}).get("i_ua", [])]
+    if (part("lock") or part("relock") or part("sweep") or part("hold")) and len(mm) != len(DAC_SEEDS):
+        sys.exit("loop --model: the fit holds %d DAC samples, not %d" % (len(mm), len(DAC_SEEDS)))
+    say("dac_samples", len(mm), "%d")
+    # the samples with a fine step F -> F+1 that is not positive in some band (reported)
+    say("dac_samples_nonmono", sum(1 for ln_s in mm if np.any(np.diff(ln_s.i_code, axis=1) <= 0)), "%d")
     if part("lock"):
         worst, none, all_n = 0, [], []
         for f in LOCK_FREFS:
             tag = ("%.1f" % (f / 1e6)).replace(".", "p")
             got = []
-            for d, nz in enumerate(draws):
-                lp, nl = lm.lock_run(line, corner, f, LOCK_CAP, noise=nz, params=prm)
+            for s_i, ln_s in enumerate(mm):
+                lp, nl = lm.lock_run(ln_s, corner, f, LOCK_CAP, noise=draws[s_i % N_DRAWS],
+                                     params=prm)
                 got.append(nl)
-                if f == F_REF and d == 0 and nl is not None:
+                if f == F_REF and s_i == 0 and nl is not None:
                     say("lock_band_62p5", lp.ctrl.band, "%d")
             fails = sum(1 for v in got if v is None)
             if fails:
@@ -758,7 +780,8 @@ def model_bench():
     if part("relock"):
         rl = {}
         for name, dr in (("hot", line.drift_hot), ("cold", line.drift_cold)):
-            rl[name] = [lm.relock(line, corner, F_REF, dr, noise=nz, params=prm) for nz in draws]
+            rl[name] = [lm.relock(ln_s, corner, F_REF, dr, noise=draws[s_i % N_DRAWS], params=prm)
+                        for s_i, ln_s in enumerate(mm)]
             fails = sum(1 for v in rl[name] if v is None)
             if fails:
                 say("no_relock_%s" % name, fails, "%d")
@@ -776,8 +799,8 @@ def model_bench():
         sw_band = lm.lock_run(line, corner, F_REF, LOCK_CAP, noise=nz_all, params=prm)[0].ctrl.band
         sweep = list(SWEEP_FREFS) + [1.0 / (8 * line.td(line.i_code[sw_band][fc])) for fc in range(1, 16)]
         sw_fail, sw_worst = 0, 0
-        for f in sweep:
-            _, nl = lm.lock_run(line, corner, f, SWEEP_CAP, noise=nz_all, params=prm)
+        for i, f in enumerate(sweep):
+            _, nl = lm.lock_run(mm[i % len(mm)], corner, f, SWEEP_CAP, noise=nz_all, params=prm)
             if nl is None:
                 sw_fail += 1
                 print("lock_sweep: no lock at %.4f MHz" % (f / 1e6))
@@ -787,20 +810,33 @@ def model_bench():
         say("lock_sweep_fails", sw_fail, "%d")
         say("lock_sweep_worst_cycles", sw_worst, "%d")
 
-    # Gear-ups from gear 0 in N_GEAR locked cycles at 62.5 MHz (architecture section 4: fewer than
-    # one in 10^4), noise on, the measured pattern.
-    if part("gear"):
-        lp, nl = lm.lock_run(line, corner, F_REF, LOCK_CAP, noise=nz_all, params=prm)
-        if nl is not None:
-            ups, g0, prev = 0, 0, lp.ctrl.gear
-            for _ in range(N_GEAR):
-                r = lp.cycle()
-                if prev == 0:
-                    g0 += 1
-                    ups += r["gear"] > 0
-                prev = r["gear"]
-            say("gear0_cycles", g0, "%d")
-            say("gearup_per_1e4", 1e4 * ups / max(g0, 1), "%.3g")
+    # A lock that holds (DR-35): long locked runs at 62.5 MHz with device noise (a draw of
+    # N_HOLD_SYN cycles, no repeat) and a DAC mismatch sample; losses of lock, band searches, hops
+    # and the closed-loop jitter of the output (rj_loop_ps, the worst run).
+    rj_loop = []
+    if part("hold"):
+        tot = {"losses": 0, "searches": 0, "hops": 0, "unlocked": 0}
+        done = 0
+        for r_i in range(N_HOLD_RUNS):
+            nz_h = noise_mod.synth(p, N_HOLD_SYN, F_REF, 40, np.random.default_rng(NOISE_SEED + r_i))
+            h = lm.hold_run(mm[r_i + 1], corner, F_REF, N_HOLD, noise=nz_h, cap=LOCK_CAP, params=prm)
+            if h["lock_cycles"] is None:
+                say("no_lock_hold_%d" % r_i, 1, "%d")
+                continue
+            done += 1
+            for k in tot:
+                tot[k] += h[k]
+            say("hold_losses_%d" % r_i, h["losses"], "%d")
+            say("hold_searches_%d" % r_i, h["searches"], "%d")
+            x = lm.time_error(h["edges"], 8 * F_REF)
+            rj_loop.append(lm.rms_band(x, 8 * F_REF, *RJ_BAND))
+            say("rj_loop_%d_ps" % r_i, rj_loop[-1] * 1e12)
+        if done == N_HOLD_RUNS:
+            say("hold_losses", tot["losses"], "%d")
+            say("hold_searches", tot["searches"], "%d")
+            say("hold_hops", tot["hops"], "%d")
+            say("hold_unlocked_cycles", tot["unlocked"], "%d")
+            say("rj_loop_ps", max(rj_loop) * 1e12)
 
     # Random jitter: ideal pattern, device noise, by source, the logic's codes held after lock
     # (open loop: the device noise's own jitter; the loop's action below its bandwidth is left out,
@@ -823,12 +859,6 @@ def model_bench():
         for name in ("white", "flicker", "bias"):
             if name in rj:
                 say("rj_%s_ps" % name, rj[name][0] * 1e12)
-        win, lp = lm.locked_window(flat, corner, F_REF, N_RJ, noise=nz_all, cap=LOCK_CAP,
-                                   params=prm)
-        if win is not None:
-            x = lm.time_error(lm.edges_out(win), 8 * F_REF)
-            rj["loop"] = (lm.rms_band(x, 8 * F_REF, *RJ_BAND), x)
-            say("rj_loop_ps", rj["loop"][0] * 1e12)
 
     # Delta-sigma tones and deterministic jitter: ideal pattern, no noise.
     if part("dsm"):

@@ -11,9 +11,10 @@ The names and the order of the code follow the RTL's:
                   scramble and wake requests, werr and the slip count, the preload (band,
                   integrator, armed)
   loop logic      on REF gated by run = not pdn (pdn as it was before the edge): sequencer, band
-                  search, preloaded starts, integrator with gears, band hops, lock and lol by
-                  window sums, restarts (lol for LOL_RESTART cycles, NOLOCK_CYC cycles without
-                  lock), watchdog clr, the clear history (the two edges after a clear decide
+                  search, preloaded starts, integrator with gears down to gear_min, band hops,
+                  lock and lol by window sums (a loss keeps band and codes and re-enters the gear
+                  descent at lol_gear, DR-35), restarts (NOLOCK_CYC cycles without lock, a push
+                  past a rail with no band left), watchdog clr, the clear history (the two edges after a clear decide
                   nothing, DR-28), wake windows, first-order delta-sigma, the 8-bit LFSR and its
                   one-hot select
 Every value read in one edge is the value before that edge (the RTL's non-blocking assignments);
@@ -46,27 +47,34 @@ class Ctrl:
     """mdll_ctrl, one REF rising edge a `step` call."""
 
     # The defaults are the RTL's, the product's values: the windows and thresholds the loop model
-    # chose (rtl/mdll_ctrl.sv's header; architecture, section 4; the model bench, issue 14's runs).
+    # chose (rtl/mdll_ctrl.sv's header; architecture, section 4; the model bench, issue 14's runs
+    # and, for gear_min and lol_gear, the issue "A lock that holds").
     # up_min = 17 lies above any |sum16|: no gear-up (the rule stays; up_min <= 16 brings it back).
     def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=12, lol_min=32, settle_cyc=6,
-                 vote_n=4, lol_restart=64, nolock_cyc=512, wake_wait=8, wake_w=4,
+                 vote_n=4, nolock_cyc=512, gear_min=2, lol_gear=4, wake_wait=8, wake_w=4,
                  wake_down_max=2, wake_l=4, wake_lock_max=2):
         # Each parameter must fit where the RTL casts it (a value the cast would wrap is refused).
         for name, v, lo, hi in (("seed", seed, 0, 255), ("down_max", down_max, 0, 63),
                                 ("up_min", up_min, 0, 63), ("lock_max", lock_max, 0, 127),
                                 ("lol_min", lol_min, 0, 127), ("settle_cyc", settle_cyc, 1, 16),
-                                ("vote_n", vote_n, 1, 16), ("lol_restart", lol_restart, 1, 64),
-                                ("nolock_cyc", nolock_cyc, 1, 512), ("wake_wait", wake_wait, 2, 17),
+                                ("vote_n", vote_n, 1, 16), ("nolock_cyc", nolock_cyc, 1, 512),
+                                ("wake_wait", wake_wait, 2, 17),
                                 ("wake_w", wake_w, 1, 16), ("wake_down_max", wake_down_max, 0, 63),
                                 ("wake_l", wake_l, 1, 32),
                                 ("wake_lock_max", wake_lock_max, 0, 127)):
             if not isinstance(v, int) or not lo <= v <= hi:
                 raise ValueError(f"{name} = {v!r}: must be an int in {lo}..{hi}")
+        for name, v in (("gear_min", gear_min), ("lol_gear", lol_gear)):
+            if v not in (0, 2, 4, 6, 8):
+                raise ValueError(f"{name} = {v!r}: must be a gear, 0, 2, 4, 6 or 8")
+        if lol_gear < gear_min:
+            raise ValueError(f"lol_gear = {lol_gear} lies below gear_min = {gear_min}")
         self.seed_nz = seed if seed != 0 else 1          # SEED_NZ
         self.down_max, self.up_min = down_max, up_min
         self.lock_max, self.lol_min = lock_max, lol_min
         self.settle_cyc, self.vote_n = settle_cyc, vote_n
-        self.lol_restart, self.nolock_cyc = lol_restart, nolock_cyc
+        self.nolock_cyc = nolock_cyc
+        self.gear_min, self.lol_gear = gear_min, lol_gear
         self.wake_wait, self.wake_w, self.wake_down_max = wake_wait, wake_w, wake_down_max
         self.wake_l, self.wake_lock_max = wake_l, wake_lock_max
         self.reset()
@@ -104,7 +112,6 @@ class Ctrl:
         self.s32 = 0
         self.lock_q = 0
         self.lol_q = 0
-        self.lol_cnt = 0
         self.nolock_cnt = 0
         self.hop_cnt = 0
         self.byp = 0                     # edges left with the bypass closed after a hop (DR-24)
@@ -196,23 +203,28 @@ class Ctrl:
                 end16 = self.n16 == 15
                 end32 = self.n32 == 31
             lol_set = end32 and lock_q and a32 >= self.lol_min
-            lock_set = end32 and gear == 0 and \
+            lock_set = end32 and gear == self.gear_min and \
                 a32 <= (self.wake_lock_max if wake_win else self.lock_max)
-            gear_dn = end16 and gear != 0 and \
+            gear_dn = end16 and gear > self.gear_min and \
                 a16 <= (self.wake_down_max if wake_win else self.down_max)
             gear_up = end16 and gear != 8 and not wake_win and a16 >= self.up_min
-        # Gear in TRACK: the window rules (loss of lock returns to gear 8 and wins over the steps),
-        # then a change of scramble_en re-enters at max(4, that gear) (DR-7).
-        gear_win = 8 if lol_set else gear - 2 if gear_dn else gear + 2 if gear_up else gear
+        # Gear in TRACK: the window rules (a loss of lock re-enters the descent at
+        # max(lol_gear, gear) and wins over the steps; DR-35), then a change of scramble_en re-enters
+        # at max(4, that gear) (DR-7).
+        gear_win = max(self.lol_gear, gear) if lol_set else gear - 2 if gear_dn else \
+            gear + 2 if gear_up else gear
         gear_trk = max(4, gear_win) if scr_req else gear_win
 
-        lol_expire = seq == S_TRACK and lol and self.lol_cnt == self.lol_restart - 1
+        # A push past a rail with no band left to hop to (DR-35): the integrator at 0xFFF in band
+        # 15 or at 0 in band 0, and a second decision past it (as a hop would need).
+        rail_end = tdec and self.hop_cnt and ((integ == 0xFFF and late and band == 15)
+                                              or (integ == 0 and not late and band == 0))
         nolock_expire = S_SETTLE <= seq <= S_TRACK and not lock_q and \
             self.nolock_cnt == self.nolock_cyc - 1
         wake_end = seq == S_WAKE and cnt == 0
         search_go = not wake_req and ((seq == S_START and self.start_cnt == 2)
                                       or (rst_req and seq != S_WAKE and seq != S_START)
-                                      or lol_expire or nolock_expire
+                                      or rail_end or nolock_expire
                                       or (wake_end and (self.wake_search or rst_req)))
 
         # The loop logic takes a start (a search or a wake) at this edge with the preload armed
@@ -299,7 +311,6 @@ class Ctrl:
                 self.n16 = self.s16 = self.n32 = self.s32 = 0
                 self.lock_q = 0
                 self.lol_q = 0
-                self.lol_cnt = 0
                 self.nolock_cnt = 0
                 self.hop_cnt = 0
                 self.wake_win = 0
@@ -398,8 +409,8 @@ class Ctrl:
                         else:
                             self.n32 = (self.n32 + 1) & 31
                             self.s32 = s32_new
-                        # Lock and loss of lock: lol stays until the lol restart's search (a lock
-                        # cannot come first).
+                        # Lock and loss of lock: a loss keeps band and integrator and re-enters
+                        # the gear descent (gear_win); lol stays until the next lock (DR-35).
                         if lol_set:
                             self.lock_q = 0
                             self.lol_q = 1
@@ -418,7 +429,6 @@ class Ctrl:
                         self.lock_q = 0
                         self.nolock_cnt = 0
                         self.n16 = self.s16 = self.n32 = self.s32 = 0
-                    self.lol_cnt = (self.lol_cnt + 1) & 63 if lol else 0
 
             # Clear history: clr_q of the two edges before (DR-28).
             self.clr_h2 = self.clr_h1

@@ -281,7 +281,7 @@ def set_idac(n, f, d=0):
             "alter Vef dc=0", "alter Vew dc=0"]
 
 
-def fit_idac(header, netlist, rundir, vdd, transients=False):
+def fit_idac(header, netlist, rundir, vdd, transients=False, deck="fit_idac.sp", monotone=True):
     """Deck 1: every code's .op (FILT or DITH low) and, with `transients`, the band step's tau, the
     fine filter's tau (FILT high; an idac with DITH has no such filter: TAU_FILT_NS, the design
     value, stands in and tau_filt_measured is False) and the wake from standby."""
@@ -314,13 +314,13 @@ def fit_idac(header, netlist, rundir, vdd, transients=False):
                   f"tran 0.1n {TSTOP_FILT:g} 0 {TMAX_IDAC}",
                   f"wrdata {rundir / 'fit_tau_filt.txt'} i(v.xidac.vmeas_i)"]
     s += ["quit", ".endc", ".end"]
-    text, cpu = ngspice(rundir / "fit_idac.sp", s)
+    text, cpu = ngspice(rundir / deck, s)
     v = printed(text, names)
     i_ua = np.array([[v[f"i_{n}_{f}_0"] for f in range(16)] for n in range(16)]) * 1e6
     vbn = np.array([[v[f"v_{n}_{f}_0"] for f in range(16)] for n in range(16)])
     if np.any(i_ua <= 0):
         raise RuntimeError("idac: a code's current is not positive")
-    if np.any(np.diff(i_ua, axis=0) <= 0) or np.any(np.diff(i_ua, axis=1) <= 0):
+    if monotone and (np.any(np.diff(i_ua, axis=0) <= 0) or np.any(np.diff(i_ua, axis=1) <= 0)):
         raise RuntimeError("idac: the current does not rise with n at every F and with F in every band")
     top = (v["i_15_15_0"] * 1e6, v["v_15_15_0"])
     out = dict(i_ua=i_ua, vbn_v=vbn, top=top, cpu=cpu, tau_filt_measured=has_filt)
@@ -329,6 +329,29 @@ def fit_idac(header, netlist, rundir, vdd, transients=False):
         out["tau_filt_ns"] = (step_tau(rundir / "fit_tau_filt.txt", v["i_8_8_0"], v["i_8_9_0"]) * 1e9
                               if has_filt else TAU_FILT_NS)
         out["wake"] = wake_profile(rundir / "fit_wake.txt", v["i_8_8_0"])
+    return out
+
+
+def dac_samples(header, netlist, rundir, vdd, seeds):
+    """The idac's currents at every code (deck 1's .op sweep, no transients) with device mismatch,
+    one run a seed: the corner's own header with mismatch on (MC_MM_SWITCH = 1) and `.option seed`
+    set to the seed, written as dac_mm_SEED.header.spice beside the deck. Returns a list of
+    i_ua[n][F] arrays, one a seed. A header without those two lines raises (no sample drawn is
+    never a nominal run in its place). A sample's steps need not be positive: a fine step that
+    mismatch makes negative is the circuit's, and the loop model runs it as it is (the nominal
+    table is checked in fit)."""
+    text, rundir = Path(header).read_text(), Path(rundir)
+    out = []
+    for sd in seeds:
+        t, k1 = re.subn(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", ".param MC_MM_SWITCH=1", text,
+                        flags=re.M | re.I)
+        t, k2 = re.subn(r"^\s*\.option\s+seed\s*=\s*\d+\s*$", f".option seed={sd}", t,
+                        flags=re.M | re.I)
+        if k1 != 1 or k2 != 1:
+            raise RuntimeError(f"{header}: no single MC_MM_SWITCH and seed line to set a DAC sample")
+        h = Path(rundir) / f"dac_mm_{sd}.header.spice"
+        h.write_text(t)
+        out.append(fit_idac(h, netlist, rundir, vdd, deck=f"dac_mm_{sd}.sp", monotone=False)["i_ua"])
     return out
 
 
@@ -591,15 +614,20 @@ def predict_band(header, netlist, rundir, vdd, f_ref):
     return 0
 
 
-def fit(header, netlist, rundir, vdd, temp):
+def is_sampled(header):
+    """True when the header draws device mismatch (signoff's mismatch-sampled runs)."""
+    return bool(re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(header).read_text(),
+                          re.M | re.I))
+
+
+def fit(header, netlist, rundir, vdd, temp, dac_seeds=()):
     """Measure the idac, the line's td against the idac current, the line's PH intervals, the bias
     time constants and the drift, at the corner of `header`; return a JSON-serialisable dict."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     vdd, temp = float(vdd), float(temp)
-    sampled = bool(re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", header.read_text(),
-                             re.M | re.I))
+    sampled = is_sampled(header)
 
     # 1. idac
     dac = fit_idac(header, netlist, rundir, vdd, transients=True)
@@ -631,6 +659,9 @@ def fit(header, netlist, rundir, vdd, temp):
     dv, cpu_drift = fit_drift(header, netlist, rundir, vdd, temp, code, i_ua[code])
     td_ns = float(scale * td_code[code] * 1e9)
 
+    # 5. the DAC with device mismatch, one sample a seed (the model's lock runs, DR-35)
+    mm = dac_samples(header, netlist, rundir, vdd, dac_seeds) if dac_seeds else []
+
     return {
         "i_ua": i_ua.tolist(),
         "vbn_v": vbn.tolist(),
@@ -655,6 +686,7 @@ def fit(header, netlist, rundir, vdd, temp):
                   "i_ua": [dv["i_cold"] * 1e6, dv["i_nom"] * 1e6, dv["i_hot"] * 1e6],
                   "td_chain_ns": [dv["td_cold"] * 1e9, dv["td_nom"] * 1e9, dv["td_hot"] * 1e9]},
         "sampled": sampled,
+        "dac_mm": {"seeds": [int(x) for x in dac_seeds], "i_ua": [m.tolist() for m in mm]},
         "cpu_s": {"idac": dac["cpu"], "cell": cpu_cell, "line": cpu_line, "drift": cpu_drift},
     }
 

@@ -110,6 +110,14 @@ class Line:
             y = float(np.interp(x, li, lt))
         return math.exp(y)
 
+    def with_dac(self, i_ua):
+        """The same line driven by another DAC: i_ua[n][F], a mismatch sample's currents (model/fit.py
+        dac_samples), so a hop or a carry on mismatched fingers moves the line as the circuit would."""
+        other = object.__new__(Line)
+        other.__dict__.update(self.__dict__)
+        other.i_code = np.asarray(i_ua, float)
+        return other
+
     def flat(self):
         """The same line with an ideal pattern (every interval td): for the noise and dsm runs."""
         other = object.__new__(Line)
@@ -274,6 +282,38 @@ def lock_run(line, corner, f_ref, cap, noise=None, scramble=True, seed=0x5A, par
         if r["lock"]:
             return lp, lp.n - n0
     return lp, None
+
+
+def hold_run(line, corner, f_ref, n_hold, noise=None, cap=2000, seed=0x5A, params=None):
+    """A lock that holds (DR-35): lock from reset (band search from band 15, within `cap`), then
+    `n_hold` more cycles. Counts, after the first lock: losses of lock (lol rising), band searches
+    started (the logic entering SETTLE from tracking), band hops and the cycles without lock.
+    Returns a dict of those counts, the cycles to the first lock (None: no lock, nothing else) and
+    the output's rising edges of the n_hold cycles (for the closed-loop jitter)."""
+    lp, nl = lock_run(line, corner, f_ref, cap, noise=noise, seed=seed, params=params)
+    out = {"lock_cycles": nl}
+    if nl is None:
+        return out
+    c = lp.ctrl
+    losses = searches = hops = unlocked = 0
+    lol, state, band = c.lol, c.state, c.band
+    edges = np.empty(8 * n_hold)
+    m = 0
+    for i in range(n_hold):
+        r = lp.cycle()
+        losses += c.lol and not lol
+        searches += c.state == ctrl_mod.S_SETTLE and state == ctrl_mod.S_TRACK
+        hops += c.state == ctrl_mod.S_TRACK and state == ctrl_mod.S_TRACK and c.band != band
+        unlocked += not c.lock
+        lol, state, band = c.lol, c.state, c.band
+        if r["fired"]:
+            edges[m:m + 8] = r["ph"][:8]
+            m += 8
+        if len(lp.log) > 64:
+            del lp.log[:-2]                          # the loop reads only the last record
+    out.update(losses=losses, searches=searches, hops=hops, unlocked=unlocked, edges=edges[:m],
+               band=c.band, gear=c.gear)
+    return out
 
 
 def edges_out(log):

@@ -17,19 +17,20 @@
 //   integrator  12-bit saturating: +2^gear on a late decision, -2^gear on an early one
 //   band hop    in TRACK, the integrator at a rail and two more decisions pushing past it: next band
 //               (shorter delay at 0xFFF, longer at 0x000), F recentred by 12 LSB (one band unit)
-//   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations): one gear down
-//               at |sum16| <= DOWN_MAX, one gear up (toward 8) at |sum16| >= UP_MIN. With the
+//   gears       8, 6, 4, 2, 0 by sums of 16-decision windows (never by alternations), down to
+//               GEAR_MIN (the lowest gear in tracking, 2 by default: DR-35): one gear down at
+//               |sum16| <= DOWN_MAX, one gear up (toward 8) at |sum16| >= UP_MIN. With the
 //               defaults the gear-up never fires (UP_MIN = 17 lies above any |sum16|, parameters
 //               below); the rule stays in the logic and a parameter UP_MIN <= 16 brings it back.
-//               The way back to gear 8 is then a loss of lock.
-//   lock / lol  sums of 32-decision windows: at gear 0 lock at |sum32| <= LOCK_MAX; while locked
-//               lol at |sum32| >= LOL_MIN; lol for 64 cycles, or 512 cycles without lock after
-//               any start (search, restart, wake) or loss -> new band search from the start band
-//               (or a preloaded start, with a preload armed).
-//               lol stays set until that search (or a restart, a wake or reset): a lock cannot come
-//               first, since loss of lock returns to gear 8 and the gear descent (four 16-decision
-//               windows) and a lock window (32) take at least 96 decisions, more than LOL_RESTART
-//               (at most 64) cycles
+//   lock / lol  sums of 32-decision windows: at GEAR_MIN lock at |sum32| <= LOCK_MAX; while
+//               locked lol at |sum32| >= LOL_MIN. A loss of lock keeps band and integrator and
+//               re-enters the gear descent at LOL_GEAR (or keeps a higher gear) with both windows
+//               restarted; a lock clears lol (design review, DR-35: the fourth build's lol restart
+//               threw the band away and searched from the start band). A new band search from the
+//               start band (or a preloaded start, with a preload armed) starts only after
+//               NOLOCK_CYC cycles without lock after any start (search, restart, wake) or loss, or
+//               when the integrator pushes past a rail with no band left to hop to (0xFFF in band
+//               15, 0 in band 0, a second decision past it as a hop would need)
 //   delta-sigma first order on integ[7:4] at the reference rate (acc += integ[7:4], dith = its
 //               carry); dith adds to the binary code itself (design review, DR-30):
 //               fine = min(integ[11:8] + dith, 15), so the mean current lies between the real I(F)
@@ -56,7 +57,7 @@
 //               Cycle counts (bias wait, wake wait, lol and no-lock counts) run as always.
 //   preload     the host's fast start from stored codes (architecture, section 4, registers): an
 //               armed preload is taken at the next start of any kind (reset's start-up, a restart,
-//               a wake, a lol or no-lock restart) and disarms there. At a start: band and
+//               a wake, a no-lock or rail restart) and disarms there. At a start: band and
 //               integrator load, the bias settles SETTLE_CYC cycles as in the band search (SETTLE,
 //               no decisions), then TRACK at gear 4 with the cold-start windows (no vote). At a
 //               wake: band and integrator load at the edge that takes the wake, the wake wait as
@@ -101,7 +102,7 @@
 //                have done: a search anew if the logic had stopped inside a band search.
 //   restart 1    new band search from the start band (after the wake wait if in standby: the
 //                write ends standby). A standby bit of 1 in the same write is ignored, werr := 1.
-//   START        takes effect at the next band search (reset's start-up, restart, lol or no-lock
+//   START        takes effect at the next band search (reset's start-up, restart, no-lock or rail
 //                restart): a bench writes it in the two start-up cycles after reset.
 //   STATUS       clears werr and the slip count.
 //   BAND, INTEG  set the preload (INTEG first, then BAND, which arms it). A host writes both in
@@ -114,20 +115,25 @@
 // Parameters. The defaults are the product's values. The loop model chose the window and threshold
 // values marked "loop model" with the circuit's latency (DR-29), the fine DAC's switched low-pass
 // (DR-30) and scrambling on, over ten noise draws at tt, ss_hot and ff_cold (architecture, section 4;
-// the model bench, issue 14's runs: cold lock, the lock sweep of 50 to 75 MHz, gear-ups at gear 0,
-// relock). With them the model's cold lock took at worst 352, 340 and 332 cycles at tt, ss_hot
-// and ff_cold (limit 400), every point of the lock sweep locked, and gear 0 returned to gear 8 (a
-// loss of lock) 0.2, 0.1 and 0.1 times in 10^4 locked cycles (the model from the fits of the
-// lead's runs build/lead/M3_C, `python3 benches/loop.py --model --from ...`).
+// the model bench, issue 14's runs: cold lock, the lock sweep of 50 to 75 MHz, relock). GEAR_MIN
+// and LOL_GEAR were chosen in the model with the DAC's mismatch samples (issue "A lock that holds",
+// docs/bringup.md): with GEAR_MIN = 2 the model's cold lock took at worst 318, 309 and 284 cycles
+// at tt, ss_hot and ff_cold over 30 DAC samples (limit 400), every point of the lock sweep locked,
+// and three runs of 10^5 locked cycles with device noise lost lock 1, 5 and 0 times with no band
+// search (lead's runs, `python3 benches/loop.py --model --from build/lead/F_C --corner C`).
 //   DOWN_MAX      = 12   loop model: down one gear unless 15 or 16 of the 16 decisions agree
 //   UP_MIN        = 17   loop model: no gear-up (above any |sum16|); with any threshold up to
 //                        16 the model's gears cycled between 2 and 4 through the fine filter's
 //                        delay
+//   GEAR_MIN      = 2    loop model: at 0 (1/256 fine LSB a cycle) the cold lock took 431 cycles
+//                        at ff_cold on a DAC sample and 10^5 locked cycles lost lock 0 to 2 times
+//                        on most draws; 4 (filter bypassed) scattered rj_loop to 11 to 28 ps
+//   LOL_GEAR      = 4    architecture, section 4 (gear 4 or 8); a loss keeps band and codes
 //   LOCK_MAX      = 12   loop model: lock at |sum32| <= 12 (22 of 32 on one side at most: a mean
 //                        error within about half the per-cycle scatter); at 10 one draw of ten at
-//                        tt and at ff_cold missed its lock window and took 430 cycles
-//   LOL_MIN       = 32   loop model: loss of lock only when all 32 decisions agree (30 lost lock
-//                        0.4 to 0.7 times in 10^4 cycles at gear 0 in the model, 32 at most 0.5)
+//                        tt and at ff_cold missed its lock window and took 430 cycles (gear 0)
+//   LOL_MIN       = 32   loop model: loss of lock only when all 32 decisions agree (the largest
+//                        threshold of a 32-decision window)
 //   SETTLE_CYC    = 6    the bias wait: six cycles, 80 ns at 75 MHz, cover the slowest large band
 //                        step (the start band's write: 68.5 ns to 0.25 % at ss_hot, idac bench,
 //                        DR-33); the model's 4 locked faster but leaves ss_hot's first votes on a
@@ -138,19 +144,20 @@
 //   WAKE_DOWN_MAX = 2    loop model
 //   WAKE_L        = 4    loop model
 //   WAKE_LOCK_MAX = 2    loop model
-//   LOL_RESTART   = 64, NOLOCK_CYC = 512: architecture, section 4 (the model left them unchanged)
+//   NOLOCK_CYC    = 512  architecture, section 4 (the model left it unchanged)
 //
 // Wake windows (DR-6; loop model, above): clr for WAKE_WAIT = 8 cycles from pdn falling (the bias
 // settles), then gear windows of WAKE_W = 4 decisions (down at |sum4| <= 2, that is unless
 // one-sided; no gear-up, the wake starts at gear 8) and a lock window of WAKE_L = 4 (lock at
-// |sum4| <= 2): at least 8 + 2 (the two edges after the clear, DR-28) + 4 x 4 + 4 = 30 cycles
-// against the 36-cycle relock budget; a preloaded wake enters at gear 4: 8 + 2 + 2 x 4 + 4 = 22.
-// Once locked the cold-start windows apply again. Of the wake sets the model tried (wait 6 to 10,
-// windows 2 to 4) this one had the least worst case, but relock is not met: worst / median of the
-// ten draws 110 / 62 cycles at tt, 86 / 50 at ss_hot, 78 / 58 at ff_cold (limit 48; CI bc599e1, these
-// defaults). The rest above
-// the 30 cycles is the fine filter's handover: when filt turns on, the filter's capacitor holds a
-// code that carries the delta-sigma bit, and that error decays over its 15 to 19 cycles.
+// |sum4| <= 2): with GEAR_MIN = 2 at least 8 + 2 (the two edges after the clear, DR-28) + 3 x 4 + 4
+// = 26 cycles against the 36-cycle relock budget; a preloaded wake enters at gear 4:
+// 8 + 2 + 4 + 4 = 18. Once locked the cold-start windows apply again. Of the wake sets the
+// model tried (wait 6 to 10, windows 2 to 8, thresholds 0 and 2) this
+// one had the least worst case, but relock is not met: worst of 30 DAC samples 98 / 86 / 98 cycles
+// at tt / ss_hot / ff_cold (limit 48; lead's runs above). The gear descent in windows of four leaves
+// an error of up to about 100 ps at the lowest gear: the two decisions in flight (DR-29) and the
+// delta-sigma bit unfiltered at gears above 2 (about one fine LSB a cycle at PH9) make a window
+// mixed before the line is near lock (docs/bringup.md).
 
 `timescale 1ns / 1ps
 
@@ -159,19 +166,22 @@ module mdll_ctrl #(
     parameter int unsigned DOWN_MAX      = 12,     // |sum16| <= DOWN_MAX: one gear down (loop model)
     parameter int unsigned UP_MIN        = 17,     // |sum16| >= UP_MIN: one gear up; 17: never
                                                    // (loop model; header)
-    parameter int unsigned LOCK_MAX      = 12,     // at gear 0, |sum32| <= LOCK_MAX: lock (loop model)
+    parameter int unsigned LOCK_MAX      = 12,     // at GEAR_MIN, |sum32| <= LOCK_MAX: lock (loop model)
     parameter int unsigned LOL_MIN       = 32,     // locked, |sum32| >= LOL_MIN: lol (loop model)
     parameter int unsigned SETTLE_CYC    = 6,      // band search: cycles for the bias (DR-33)
     parameter int unsigned VOTE_N        = 4,      // band search: decisions in a band's vote
                                                    // (loop model)
-    parameter int unsigned LOL_RESTART   = 64,     // cycles of lol before a new band search
     parameter int unsigned NOLOCK_CYC    = 512,    // cycles without lock before a new band search
+    parameter int unsigned GEAR_MIN      = 2,      // the lowest gear in tracking, where lock is
+                                                   // judged (0 or 2; loop model, DR-35)
+    parameter int unsigned LOL_GEAR      = 4,      // a loss of lock re-enters the gear descent
+                                                   // here (>= GEAR_MIN; loop model, DR-35)
     parameter int unsigned WAKE_WAIT     = 8,      // cycles of clr from pdn falling (>= 2; loop model)
     parameter int unsigned WAKE_W        = 4,      // wake: gear window (decisions, <= 16; loop model)
     parameter int unsigned WAKE_DOWN_MAX = 2,      // wake: |sum| <= this steps one gear down
                                                    // (loop model)
     parameter int unsigned WAKE_L        = 4,      // wake: lock window (decisions, <= 32; loop model)
-    parameter int unsigned WAKE_LOCK_MAX = 2       // wake: at gear 0, |sum| <= this: lock (loop model)
+    parameter int unsigned WAKE_LOCK_MAX = 2       // wake: at GEAR_MIN, |sum| <= this: lock (loop model)
 ) (
     input  logic        clk,          // REF
     input  logic        rst_n,        // asynchronous reset, active low
@@ -346,7 +356,6 @@ module mdll_ctrl #(
     logic [1:0] start_cnt;     // start-up: REF edges since reset, 0..2
     logic [1:0] slip_run;      // slips in a row, 0..3
     logic [3:0] cnt;           // SETTLE and WAKE: cycles left; VOTE: decisions taken
-    logic [5:0] lol_cnt;       // cycles with lol, 0..63
     logic [8:0] nolock_cnt;    // cycles without lock since the last start or loss, 0..511
     logic       hop_cnt;       // one decision past a rail already seen
     logic       wake_win;      // the short wake windows apply (until lock)
@@ -355,7 +364,7 @@ module mdll_ctrl #(
 
     // ---- Windows: sums of decisions (+1 late, -1 early).
     // Gear windows restart at each gear change. The lock window restarts when the gear steps down
-    // (so a lock window at gear 0 holds only gear-0 decisions) and at loss of lock, but not when
+    // (so a lock window at GEAR_MIN holds only its decisions) and at loss of lock, but not when
     // the gear steps up, so a one-sided run that raises the gear still completes a lock window and
     // is seen as a loss of lock.
     logic [3:0]        n16;    // decisions in the gear window
@@ -377,15 +386,19 @@ module mdll_ctrl #(
     assign end16    = tdec && n16 == (wake_win ? 4'(WAKE_W - 1) : 4'd15);
     assign end32    = tdec && n32 == (wake_win ? 5'(WAKE_L - 1) : 5'd31);
     assign lol_set  = end32 && lock_q && a32 >= 7'(LOL_MIN);
-    assign lock_set = end32 && gear == 4'd0 && a32 <= (wake_win ? 7'(WAKE_LOCK_MAX) : 7'(LOCK_MAX));
-    assign gear_dn  = end16 && gear != 4'd0 && a16 <= (wake_win ? 6'(WAKE_DOWN_MAX) : 6'(DOWN_MAX));
+    assign lock_set = end32 && gear == 4'(GEAR_MIN)
+                      && a32 <= (wake_win ? 7'(WAKE_LOCK_MAX) : 7'(LOCK_MAX));
+    assign gear_dn  = end16 && gear > 4'(GEAR_MIN)
+                      && a16 <= (wake_win ? 6'(WAKE_DOWN_MAX) : 6'(DOWN_MAX));
     assign gear_up  = end16 && gear != 4'd8 && !wake_win && a16 >= 6'(UP_MIN);
 
-    // ---- Gear in TRACK at this edge: the window rules (loss of lock returns to gear 8 and wins
-    // over the steps), then a change of scramble_en re-enters at gear 4 or above (DR-7), applied to
-    // the gear the window rules give at this edge.
+    // ---- Gear in TRACK at this edge: the window rules (a loss of lock re-enters the gear descent
+    // at LOL_GEAR, or keeps a higher gear, and wins over the steps; DR-35), then a change of
+    // scramble_en re-enters at gear 4 or above (DR-7), applied to the gear the window rules give
+    // at this edge.
     logic [3:0] gear_win, gear_trk;
-    assign gear_win = lol_set ? 4'd8 : gear_dn ? gear - 4'd2 : gear_up ? gear + 4'd2 : gear;
+    assign gear_win = lol_set ? ((gear > 4'(LOL_GEAR)) ? gear : 4'(LOL_GEAR))
+                    : gear_dn ? gear - 4'd2 : gear_up ? gear + 4'd2 : gear;
     assign gear_trk = (scr_req && gear_win < 4'd4) ? 4'd4 : gear_win;
 
     // ---- Integrator step, rails and hops.
@@ -399,15 +412,19 @@ module mdll_ctrl #(
     assign hop_up   = tdec && at_top && late && hop_cnt && band_n != 4'd15;
     assign hop_dn   = tdec && at_bot && !late && hop_cnt && band_n != 4'd0;
 
-    // ---- Events that start a band search (from the start band, or a preloaded start).
-    logic lol_expire, nolock_expire, wake_end;
-    assign lol_expire    = seq == S_TRACK && lol_q && lol_cnt == 6'(LOL_RESTART - 1);
+    // ---- Events that start a band search (from the start band, or a preloaded start): NOLOCK_CYC
+    // cycles without lock after any start or loss, or a push past a rail with no band left to hop
+    // to (the integrator at 0xFFF in band 15 or at 0 in band 0 and a second decision past it, as a
+    // hop would need; DR-35). A loss of lock alone starts none.
+    logic rail_end, nolock_expire, wake_end;
+    assign rail_end      = tdec && hop_cnt && ((at_top && late && band_n == 4'd15)
+                                               || (at_bot && !late && band_n == 4'd0));
     assign nolock_expire = (seq == S_SETTLE || seq == S_VOTE || seq == S_TRACK) && !lock_q
                            && nolock_cnt == 9'(NOLOCK_CYC - 1);
     assign wake_end      = seq == S_WAKE && cnt == 4'd0;
     assign search_go     = !wake_req && ((seq == S_START && start_cnt == 2'd2)
                                          || (rst_req && seq != S_WAKE && seq != S_START)
-                                         || lol_expire || nolock_expire
+                                         || rail_end || nolock_expire
                                          || (wake_end && (wake_search || rst_req)));
 
     logic vote_late, vote_end, vote_track;
@@ -444,7 +461,6 @@ module mdll_ctrl #(
             s32         <= 7'sd0;
             lock_q      <= 1'b0;
             lol_q       <= 1'b0;
-            lol_cnt     <= 6'd0;
             nolock_cnt  <= 9'd0;
             hop_cnt     <= 1'b0;
             wake_win    <= 1'b0;
@@ -478,7 +494,6 @@ module mdll_ctrl #(
             {n16, s16, n32, s32} <= '0;
             lock_q     <= 1'b0;
             lol_q      <= 1'b0;
-            lol_cnt    <= 6'd0;
             nolock_cnt <= 9'd0;
             hop_cnt    <= 1'b0;
             wake_win   <= 1'b0;
@@ -570,8 +585,8 @@ module mdll_ctrl #(
                             n32 <= n32 + 5'd1;
                             s32 <= s32_new;
                         end
-                        // Lock and loss of lock: lol stays until the lol restart's search (a
-                        // lock cannot come first; header).
+                        // Lock and loss of lock: a loss keeps band and integrator and re-enters
+                        // the gear descent (gear_win); lol stays until the next lock (DR-35).
                         if (lol_set) begin
                             lock_q     <= 1'b0;
                             lol_q      <= 1'b1;
@@ -594,7 +609,6 @@ module mdll_ctrl #(
                         nolock_cnt <= 9'd0;
                         {n16, s16, n32, s32} <= '0;
                     end
-                    lol_cnt <= lol_q ? lol_cnt + 6'd1 : 6'd0;
                 end
                 default: ;
             endcase

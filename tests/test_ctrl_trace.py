@@ -55,6 +55,7 @@ class Stim:
         self.rows = []
         self.c = ctrl.Ctrl(seed=seed, **(params or {}))
         self.istar = band_istar(8, 6.5)
+        self.osw_sgn, self.osw_prev = 1, 0
 
     def cyc(self, early=0, slip=0, rst_n=1, we=0, addr=None, wdata=0):
         if addr is None:
@@ -132,6 +133,19 @@ class Stim:
         assert self.c.lock, f"set-up: no lock at istar {istar} in {n} cycles"
         self.plant(hold)
 
+    def osw(self):
+        """The next decision of one-sided windows whose sign alternates from one window to the
+        next (late first; a window ends where the Ctrl's gear window count wraps): no window steps
+        the gear down, so tracking from gear 8 never locks."""
+        if self.c.n16 == 0 and self.osw_prev != 0:
+            self.osw_sgn ^= 1
+        self.osw_prev = self.c.n16
+        return "L" if self.osw_sgn else "E"
+
+    def run_osw(self, n):
+        for _ in range(n):
+            self.run(self.osw())
+
     def random(self, n, p_early=0.5, p_slip=0.0):
         for _ in range(n):
             if self.rng.random() < p_slip:
@@ -145,6 +159,26 @@ def win(n, sm):
     one-sided rest."""
     a = abs(sm)
     return ("EL" if sm < 0 else "LE") * ((n - a) // 2) + ("E" if sm < 0 else "L") * a
+
+
+def nolock_pat(c, n, g):
+    """n decisions that neither lock nor reach a rail (tests/rtl/tb_mdll_ctrl.sv's nolock_pat), in
+    TRACK from gear g with both windows just restarted: balanced windows down to gear 4 (from 8
+    or 6), then 16-decision windows of |sum| = the least even value above DOWN_MAX in pairs of one
+    sign (++--). Above GEAR_MIN no lock is judged and no window steps down; at GEAR_MIN each
+    32-decision lock window has |sum| twice that, above LOCK_MAX."""
+    d = c.down_max + 1 + (c.down_max + 1) % 2
+    assert d <= 16 and 2 * d > c.lock_max, f"no no-lock windows with DOWN_MAX {c.down_max}"
+    p = "LE" * 8 * max(0, (g - 4) // 2)
+    while len(p) < n:
+        p += win(16, d) * 2 + win(16, -d) * 2
+    return p[:n]
+
+
+def nolock_search(c, n):
+    """The same from the edge that starts a band search (no preload): the bias wait and a late vote
+    (tracking at 0x800, gear 8), then nolock_pat."""
+    return ("L" * (c.settle_cyc + 1) + nolock_pat(c, n, 8))[:n]
 
 
 def build_stimulus(rng, params=None):
@@ -181,22 +215,28 @@ def build_stimulus(rng, params=None):
     def to_track(sb=None):
         s.release(sb)
         s.run("L" * (c.settle_cyc + 1))   # bias wait, a late vote: tracking at 0x800, gear 8
-    to_track()
+    to_track(8)                           # band 8: a rail hops (band 15 would start a search)
     # Gear windows of 16 (sums are even): DOWN_MAX + 2 holds the gear, DOWN_MAX steps down; with
     # the defaults nothing steps up (UP_MIN = 17), with the gear-up on (test_trace_gear_up) the
     # one-sided windows and those at UP_MIN do.
     dm = c.down_max
-    for sm in (dm + 2, -dm, -(dm + 2), dm, 16, -16, -dm, dm):
-        s.run(win(16, sm))                # defaults: 8, 6, 6, 4, 4, 4, 2, 0
+    for sm in (dm + 2, -dm, -(dm + 2), dm, 16, -16, -dm):
+        s.run(win(16, sm))                # defaults: 8, 6, 6, 4, 4, 4, 2
+    for _ in range(2):
+        if s.c.gear > c.gear_min:
+            s.run(win(16, dm))            # down to GEAR_MIN (2 -> 0 where it is 0)
     s.run(BAL16)                          # the lock window starts at the last step
-    # Lock windows of 32 at gear 0: LOCK_MAX + 2 does not lock, LOCK_MAX locks; while locked
+    # Lock windows of 32 at GEAR_MIN: LOCK_MAX + 2 does not lock, LOCK_MAX locks; while locked
     # LOL_MIN - 2 holds, LOL_MIN is a loss of lock.
     lm, lo = c.lock_max, c.lol_min
     for sm in (lm + 2, -(lm + 2), -lm, lo - 2, lo):
-        s.run(win(32, sm))                # no lock, no lock, lock, locked, lol (gear 8)
-    s.run("LE" * 40)                      # the lol restart after 64 cycles: a new search
+        s.run(win(32, sm))
+    # After the loss, balanced decisions: the descent from max(LOL_GEAR, gear) and a lock window
+    # relock in the kept band, no search (DR-35).
+    s.run("LE" * (4 * (8 - c.gear_min) + 16))
     # scramble_en changed one edge before a gear step down (4 -> 2) and before a gear step up,
-    # and one edge before a loss of lock at gear 0 (its re-entry gear 4 against lol's gear 8).
+    # and one edge before a loss of lock at GEAR_MIN (the scramble rule's gear 4 against the loss's
+    # max(LOL_GEAR, gear)).
     to_track()
     s.run(BAL16 * 2)                      # gear 4
     s.run("LE" * 7)
@@ -208,9 +248,12 @@ def build_stimulus(rng, params=None):
     s.run("L" * 14)
     s.write(A_CTRL, 0b0000, "L")          # the 15th of a one-sided window, whose end takes the
     s.run("L" + BAL16 * 6)                # change (a gear-up where it is on)
-    while not (s.c.lock and s.c.gear == 0 and s.c.n32 == 0):   # at a lock window's start
+    for _ in range(400):                  # on to a lock window's start at GEAR_MIN
+        if s.c.lock and s.c.gear == c.gear_min and s.c.n32 == 0:
+            break
         s.run("L" if s.c.n16 % 2 else "E")
-    s.run("L" * 30)                       # with the gear-up on, the gear rises to 2
+    assert s.c.lock and s.c.n32 == 0, "set-up: no lock window's start at GEAR_MIN"
+    s.run("L" * 30)                       # with the gear-up on, the gear rises one step
     s.write(A_CTRL, 0b0001, "L")          # the edge after it ends a one-sided lock window: lol
     s.run("L" + BAL16 * 2)
     # A start-band write at the edge that starts the band search (the old start band is used).
@@ -220,24 +263,37 @@ def build_stimulus(rng, params=None):
     s.run("E" * 20 + "L")
     s.write(A_START, 15)
 
-    # ---- Loss of lock and the 64-cycle restart: a step of the lock point (band 8 -> 12 -> 4).
+    # ---- Loss of lock and what follows it (DR-35: tracking from the kept band, a lock or a
+    # no-lock search): steps of the lock point (band 8 -> 12 -> 4).
     s.lock(band_istar(8, 6.5))
     for band in (12, 4):
         s.istar = band_istar(band, 6.5)
         s.plant(700, stop_at_lock=False)
     # One-sided runs while locked: 40 late ones (with the gear-up on, the gear rises), then 40
-    # early ones (lol) and 64 cycles of lol (a new band search).
+    # early ones (lol) and 64 late ones (tracking on from the kept band).
     s.lock(band_istar(6, 6.5))
     s.run("L" * 40)
     s.plant(300)
     s.run("E" * 40 + "L" * 64 + "E" * 10)
 
-    # ---- The 512-cycle no-lock restart: saturated at band 15 (no band to hop to) and at band 0.
-    s.release()
+    # ---- Saturated at band 15 and at band 0 (no band to hop to): the rail search (DR-35), again
+    # and again.
+    s.release(15)
     s.run("L" * 1100)
     s.release(0)
     s.run("E" * 1100)
-    # Random decisions that never lock (biased), then random balanced ones.
+    # ---- NOLOCK_CYC cycles without lock: from a start (twice: the count restarts at the search),
+    # and after a loss (lol held, tracking in the kept band until the search).
+    s.release(15)
+    s.run(nolock_search(c, 2 * c.nolock_cyc + 40))
+    s.lock(band_istar(8, 6.5))
+    for _ in range(64):
+        if s.c.lol:
+            break
+        s.run("L")
+    assert s.c.lol, "set-up: no loss of lock"
+    s.run(nolock_pat(c, c.nolock_cyc + 20, s.c.gear))
+    # Random decisions biased late (hops up, rail searches at band 15), then random balanced ones.
     s.release(9)
     s.random(1200, p_early=0.25)
     s.random(600, p_early=0.5)
@@ -246,13 +302,13 @@ def build_stimulus(rng, params=None):
     s.release(14)
     s.run("E" * c.settle_cyc + "L")       # vote late in band 14: track at 0x800
     s.run("L" * 12)                       # top rail; hop to band 15
-    s.run("L" * 20)                       # band 15: no hop
-    s.run("E" * 40)                       # down to the bottom rail; hop to 14, on to 13
+    s.run("L" * 20)                       # band 15: no hop; the rail search (from band 14)
+    s.run("E" * 40)                       # down to the bottom rail; hops down
     s.run("E" * 40)
     s.release(0)
-    s.run("E" * c.settle_cyc + "L" + "E" * 40)   # band 0: no hop at the bottom rail
+    s.run("E" * c.settle_cyc + "L" + "E" * 40)   # band 0: no hop at the bottom rail; rail searches
     s.run("L" * 60)                       # hop up to band 1
-    s.lock(band_istar(9, 0.03), sb=11)    # locked just above F = 0: a drift hops at gear 0
+    s.lock(band_istar(9, 0.03), sb=11)    # locked just above F = 0: a drift hops at GEAR_MIN
     s.istar -= 0.1
     s.plant(200)
     s.lock(band_istar(6, 15.9), sb=6)     # locked near the top of band 6: a drift hops up
@@ -288,7 +344,7 @@ def build_stimulus(rng, params=None):
     s.run("L")
     s.plant(400, stop_at_lock=True)
 
-    # ---- scramble_en toggles: locked at gear 0, in a search, at gear 8 (at a gear step and at a
+    # ---- scramble_en toggles: locked at GEAR_MIN, in a search, at gear 8 (at a gear step and at a
     # loss of lock: with the window thresholds above; in standby: below).
     s.lock(band_istar(8, 6.5))
     s.write(A_CTRL, 0b0001, "L")          # unchanged: nothing
@@ -335,19 +391,20 @@ def build_stimulus(rng, params=None):
     s.write(A_CTRL, 0b0111)               # restart with standby = 1, in standby: wakes, werr
     s.plant(400, stop_at_lock=True)
     s.write(A_STATUS, 0)
-    # Standby written at the edge that starts a band search (the 512-cycle no-lock restart): the
+    # Standby written at the edge that starts a band search (the NOLOCK_CYC no-lock restart): the
     # logic stops inside the search; the wake starts the search anew.
+    p = nolock_search(c, c.nolock_cyc)
     s.release()
-    s.run("L" * (c.nolock_cyc - 1))
-    s.write(A_CTRL, 0b0011, "L")
+    s.run(p[:-1])
+    s.write(A_CTRL, 0b0011, p[-1])
     s.run("L" * 20)
     s.write(A_CTRL, 0b0001, "L")
     s.run("L" * 20)
     # The same, with a second standby in the wake wait (the search stays due: the second wake
     # starts it).
     s.release()
-    s.run("L" * (c.nolock_cyc - 1))
-    s.write(A_CTRL, 0b0011, "L")
+    s.run(p[:-1])
+    s.write(A_CTRL, 0b0011, p[-1])
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
     s.run("L")
@@ -358,28 +415,37 @@ def build_stimulus(rng, params=None):
     # The same, with the second standby at the edge after the first wake's write (the state reads
     # WAKE there, so it is accepted).
     s.release()
-    s.run("L" * (c.nolock_cyc - 1))
-    s.write(A_CTRL, 0b0011, "L")
+    s.run(p[:-1])
+    s.write(A_CTRL, 0b0011, p[-1])
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
     s.run("L" * 20)
-    # Standby at the edge of the 64-cycle lol restart.
+    # Standby at the edge of the no-lock restart after a loss, and at the edge of a rail search
+    # (band 15: tracking at 0x800, eight lates to 0xFFF, one past it, the second at the write).
     s.lock(band_istar(8, 6.5))
-    s.run("L" * 32)
-    while not s.c.lol:
+    for _ in range(64):
+        if s.c.lol:
+            break
         s.run("L")
-    s.run("L" * (c.lol_restart - 1))
+    p = nolock_pat(c, c.nolock_cyc, s.c.gear)
+    s.run(p[:-1])
+    s.write(A_CTRL, 0b0011, p[-1])
+    s.run("L" * 8)
+    s.write(A_CTRL, 0b0001, "L")
+    s.run("L" * 20)
+    s.release(15)
+    s.run("L" * (c.settle_cyc + 1 + 9))
     s.write(A_CTRL, 0b0011, "L")
     s.run("L" * 8)
     s.write(A_CTRL, 0b0001, "L")
     s.run("L" * 20)
 
     # Wake windows at their thresholds: gear windows of WAKE_W (|sum| = WAKE_DOWN_MAX + 2 stays,
-    # WAKE_DOWN_MAX steps down), then lock windows of WAKE_L at gear 0 (WAKE_LOCK_MAX + 2 does not
-    # lock, WAKE_LOCK_MAX locks).
+    # WAKE_DOWN_MAX steps down), then lock windows of WAKE_L at GEAR_MIN (WAKE_LOCK_MAX + 2 does
+    # not lock, WAKE_LOCK_MAX locks).
     s.lock(band_istar(8, 6.5))
     s.write(A_CTRL, 0b0011)
     s.run("L" * 10)
@@ -387,9 +453,10 @@ def build_stimulus(rng, params=None):
     while s.c.clr:
         s.run("L")
     ww, wd, wl, wk = c.wake_w, c.wake_down_max, c.wake_l, c.wake_lock_max
+    steps = (-wd, wd, 0, 0)[:(8 - c.gear_min) // 2]                  # 8 -> 6 -> ... -> GEAR_MIN
     s.run("LL"                            # the two edges after the clear (DR-28)
-          + win(ww, wd + 2) + win(ww, -wd) + win(ww, wd) + win(ww, 0) + win(ww, 0)   # 8, 6, 4, 2, 0
-          + win(wl, wk + 2) + win(wl, -wk) + "LE" * 20)                             # no lock, lock
+          + win(ww, wd + 2) + "".join(win(ww, x) for x in steps)     # 8 kept, then the steps
+          + win(wl, wk + 2) + win(wl, -wk) + "LE" * 20)                 # no lock, lock
     # Slips in a row before standby (the wake clears the run), a STATUS write with a slip in
     # standby and in a clr cycle, a wake that never locks until a restart.
     s.run("SS")
@@ -405,16 +472,19 @@ def build_stimulus(rng, params=None):
     s.write(A_CTRL, 0b0101, "S")          # restart while tracking with the wake windows, after
     s.run("ES" + "E" * 6)                 # three slips in a row (the search clears the run)
     s.plant(400, stop_at_lock=True)
-    # No lock after a wake and after a scramble change: the 512-cycle count restarts at each.
-    s.release()
-    s.run("L" * 100)
-    s.write(A_CTRL, 0b0011, "L")
+    # No lock after a wake and after a scramble change (one-sided windows from gear 8 in band 8:
+    # no gear step, a rail hops): the NOLOCK_CYC count restarts at each.
+    s.release(8)
+    s.osw_sgn = 1
+    s.run_osw(100)
+    s.write(A_CTRL, 0b0011, s.osw())
     s.run("L" * 10)
     s.write(A_CTRL, 0b0001, "L")
-    s.run("L" * 450)
-    s.write(A_CTRL, 0b0000, "L")
-    s.run("L" * 600)
-    s.write(A_CTRL, 0b0001, "L")
+    s.run_osw(450)
+    s.write(A_CTRL, 0b0000, s.osw())
+    s.run_osw(600)
+    s.write(A_CTRL, 0b0001, s.osw())
+    s.write(A_START, 15)
     # A vote that starts in a watchdog clr: the fourth slip at the last edge of band 14's bias
     # wait (band 15's wait starts in the start-up clear's two ignored edges, DR-28).
     s.release()
@@ -440,13 +510,13 @@ def build_stimulus(rng, params=None):
     s.reset(2)
     s.run("L" * 20)
 
-    # ---- Preload (the host's fast start): taken at reset's start-up, a restart, a wake, a lol and
-    # a no-lock restart; disarmed when taken; re-armed at the taking edge; cancelled.
+    # ---- Preload (the host's fast start): taken at reset's start-up, a restart, a wake, a no-lock
+    # restart and a rail search; disarmed when taken; re-armed at the taking edge; cancelled.
     s.istar = band_istar(8, 6.5)
     s.release_pre(8, 0x640)
     s.plant(300, stop_at_lock=True)
     s.plant(20)
-    s.istar = band_istar(5, 3.0)          # the lock point moves: lol, a full search (disarmed)
+    s.istar = band_istar(5, 3.0)          # the lock point moves: lol, tracking on from band 8
     s.plant(700)
     s.preload(5, 0x300, "P")
     s.write(A_CTRL, 0b0101, "L")          # a restart takes the preload
@@ -494,23 +564,28 @@ def build_stimulus(rng, params=None):
     s.write(A_CTRL, 0b0101)
     s.plant(400, stop_at_lock=True)
     s.plant(20)
-    # The lol restart takes a preload armed while locked.
+    # The no-lock restart after a loss takes a preload armed while locked.
+    assert s.c.lock, "set-up: not locked"
     s.preload(5, 0x2C0, "P")
-    s.run("L" * 32)
-    while not s.c.lol:
+    for _ in range(64):
+        if s.c.lol:
+            break
         s.run("L")
-    s.run("L" * 64)
+    assert s.c.lol, "set-up: no loss of lock"
+    s.run(nolock_pat(c, c.nolock_cyc, s.c.gear))
     s.plant(300, stop_at_lock=True)
-    # The no-lock restart takes a preload written during the search; and standby at that edge
-    # (the logic stops in the preloaded start's bias wait: the wake then tracks at gear 4).
+    # The no-lock restart from a start takes a preload written during the search; and standby at
+    # that edge (the logic stops in the preloaded start's bias wait: the wake then tracks at gear 4).
+    p = nolock_search(c, c.nolock_cyc)
     s.release()
-    s.preload(3, 0x100, "L")
-    s.run("L" * (c.nolock_cyc - 3))
-    s.write(A_CTRL, 0b0011, "L")
+    s.preload(3, 0x100, "L")              # p[0] and p[1] are lates
+    s.run(p[2:-1])
+    s.write(A_CTRL, 0b0011, p[-1])
     s.run("L" * 5)
     s.write(A_CTRL, 0b0001, "L")
     s.run("L" * 60)
-    s.release()
+    # A rail search (band 15) takes a preload written during the search.
+    s.release(15)
     s.preload(12, 0xF00, "L")
     s.run("L" * 600)
 
@@ -549,14 +624,16 @@ def coverage(rows, seed=0x5A, params=None):
     """Counts of the cases the stimulus must reach, seen in a Ctrl's run over it."""
     c = ctrl.Ctrl(seed=seed, **(params or {}))
     cov = dict.fromkeys((
-        "lock", "lock_band_low", "lock_band_high", "lol", "lol_restart", "nolock_restart",
-        "hop_up", "hop_down", "no_hop_15", "no_hop_0", "vote_band0", "gear0", "gear_up",
+        "lock", "lock_band_low", "lock_band_high", "lol", "lol_relock", "nolock_restart",
+        "nolock_after_lol", "rail_search_top", "rail_search_bottom", "stby_at_nolock_search",
+        "stby_at_rail_search", "hop_up", "hop_down", "no_hop_15", "no_hop_0", "vote_band0",
+        "gear_min_step", "gear_up",
         "watchdog", "slip_cnt_63", "standby", "wake_short", "wake_long", "wake_search",
         "wake_lock", "stby_refused", "stby_in_wake", "restart_locked", "restart_in_stby",
         "scr_toggle_track", "scr_toggle_stby", "start_write", "reset_in_track", "reset_in_stby",
         "reset_in_vote", "reset_in_wake", "scr_gear_dn", "scr_lol", "wake_search_kept",
         "stby_at_wake_edge", "ignored_track", "ignored_vote", "ignored_slip", "filt_rise",
-        "filt_fall", "filt_stby", "pre_start", "pre_restart", "pre_wake", "pre_lol", "pre_nolock",
+        "filt_fall", "filt_stby", "pre_start", "pre_restart", "pre_wake", "pre_rail", "pre_nolock",
         "pre_wake_restart", "pre_rearm", "pre_cancel", "pre_track4", "pre_wake4",
         "pre_stopped_settle", "pre_wake_kept") + GEAR_UP_CASES
         + tuple(f"write_{a}" for a in range(8)), 0)
@@ -599,6 +676,13 @@ def coverage(rows, seed=0x5A, params=None):
         stopped_search = rst_n and c.wake_req and seq in (S_START, S_SETTLE, S_VOTE)
         pre_arm, rst_req, wake_req, filt = c.pre_arm, c.rst_req, c.wake_req, c.filt
         pre_entry = c.pre_entry
+        # This edge's decision counts in TRACK, and pushes past a rail with no band left to hop to
+        # for the second time in a row (DR-35's rail search, taken where no wake or restart wins).
+        tdec = (rst_n and not pdn and not wake_req and seq == S_TRACK
+                and not (clr_q or c.clr_h1 or c.clr_h2))
+        rail = bool(tdec and c.hop_cnt and not rst_req
+                    and ((integ == 0xFFF and late and band == 15)
+                         or (integ == 0 and not late and band == 0)))
         # An edge whose decision the clear history ignores (DR-28: no clr in the cycle, one in
         # the two before), in a running state that decides.
         ignored = rst_n and not pdn and not wake_req and not clr_q and (c.clr_h1 or c.clr_h2)
@@ -620,8 +704,8 @@ def coverage(rows, seed=0x5A, params=None):
                 cov["pre_start"] += 1
             elif rst_req:
                 cov["pre_restart"] += 1
-            elif lol:
-                cov["pre_lol"] += 1
+            elif rail:
+                cov["pre_rail"] += 1
             else:
                 cov["pre_nolock"] += 1
             cov["pre_rearm"] += bool(c.pre_arm)
@@ -645,15 +729,24 @@ def coverage(rows, seed=0x5A, params=None):
             cov["lock_band_high"] += c.band >= 13
             cov["wake_lock"] += wake_win
         cov["lol"] += bool(c.lol and not lol)
-        cov["lol_geared_up"] += bool(c.lol and not lol and gear > 0)   # locked at 0, then a gear-up
-        if seq == S_TRACK and c.seq == S_SETTLE and not (we and addr == A_CTRL and wdata & 4):
-            cov["lol_restart" if lol else "nolock_restart"] += 1
+        # Locked at GEAR_MIN, then a gear-up: the loss comes at a higher gear.
+        cov["lol_geared_up"] += bool(c.lol and not lol and gear > c.gear_min)
+        # A lock while lol is set: relocked after a loss with no search (a search clears lol).
+        cov["lol_relock"] += bool(c.lock and not lock and lol)
+        if seq == S_TRACK and c.seq == S_SETTLE and not rst_req:
+            if rail:
+                cov["rail_search_top" if band == 15 else "rail_search_bottom"] += 1
+                cov["stby_at_rail_search"] += bool(c.pdn and not pdn)
+            else:
+                cov["nolock_restart"] += 1
+                cov["nolock_after_lol"] += bool(lol)
+                cov["stby_at_nolock_search"] += bool(c.pdn and not pdn)
         if seq == S_TRACK and c.seq == S_TRACK:
             cov["hop_up"] += c.band == band + 1
             cov["hop_down"] += c.band == band - 1
             cov["no_hop_15"] += band == 15 and integ == 0xFFF and late and c.hop_cnt == 1
             cov["no_hop_0"] += band == 0 and integ == 0 and not late and c.hop_cnt == 1
-            cov["gear0"] += gear == 2 and c.gear == 0
+            cov["gear_min_step"] += gear == c.gear_min + 2 and c.gear == c.gear_min
             cov["gear_up"] += c.gear > gear and not c.lol and not scr_req   # a window's gear-up
         cov["vote_band0"] += seq == S_VOTE and band == 0 and c.seq == S_TRACK and not late
         cov["watchdog"] += not clr_q and c.clr_q and c.seq not in (S_START, S_WAKE)
@@ -675,9 +768,17 @@ def coverage(rows, seed=0x5A, params=None):
 # RTL and model traces
 # ---------------------------------------------------------------------------------------------
 
-def rtl_trace(rows, folder, seed=None, up_min=None):
-    """Run tests/rtl/tb_trace.sv on the rows in folder; the output lines. seed and up_min set the
-    logic's SEED and UP_MIN (tb_trace's parameters); None leaves the logic's default."""
+# The logic's parameters that tb_trace's log gives, by the mirror's attribute names.
+PARAMS = ("seed_nz", "down_max", "up_min", "lock_max", "lol_min", "settle_cyc", "vote_n",
+          "nolock_cyc", "gear_min", "lol_gear", "wake_wait", "wake_w", "wake_down_max", "wake_l",
+          "wake_lock_max")
+
+
+def rtl_trace(rows, folder, seed=None, up_min=None, gear_min=None, lol_gear=None):
+    """Run tests/rtl/tb_trace.sv on the rows in folder; the output lines. seed, up_min, gear_min and
+    lol_gear set the logic's SEED, UP_MIN, GEAR_MIN and LOL_GEAR (tb_trace's parameters); None
+    leaves the logic's default. Every parameter the logic runs with (tb_trace's log) must be the
+    mirror's with the same arguments: the RTL's defaults are the mirror's."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH: the RTL trace cannot run")
@@ -692,6 +793,10 @@ def rtl_trace(rows, folder, seed=None, up_min=None):
         cmd.append(f"-Ptb_trace.SEED={seed}")
     if up_min is not None:
         cmd.append(f"-Ptb_trace.UP_MIN={up_min}")
+    if gear_min is not None:
+        cmd.append(f"-Ptb_trace.GEAR_MIN={gear_min}")
+    if lol_gear is not None:
+        cmd.append(f"-Ptb_trace.LOL_GEAR={lol_gear}")
     p = subprocess.run(cmd + RTL, cwd=ROOT, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(p.stdout + p.stderr)
     assert p.returncode == 0, f"iverilog failed:\n{p.stdout}{p.stderr}"
@@ -700,6 +805,14 @@ def rtl_trace(rows, folder, seed=None, up_min=None):
     (folder / "vvp.log").write_text(p.stdout + p.stderr)
     assert p.returncode == 0 and f"tb_trace: {len(rows)} cycles" in p.stdout \
         and "WARNING" not in p.stdout + p.stderr, f"vvp failed:\n{p.stdout}{p.stderr}"
+    args = {k: v for k, v in (("seed", seed), ("up_min", up_min), ("gear_min", gear_min),
+                              ("lol_gear", lol_gear)) if v is not None}
+    ref = ctrl.Ctrl(**args)
+    words = next(ln for ln in p.stdout.splitlines() if ln.startswith("tb_trace: params")).split()[2:]
+    rtl_params = {("seed_nz" if k == "seed" else k): int(v) for k, v in zip(words[::2], words[1::2])}
+    assert set(rtl_params) == set(PARAMS), f"tb_trace's parameter line: {sorted(rtl_params)}"
+    bad = {k: (v, getattr(ref, k)) for k, v in rtl_params.items() if v != getattr(ref, k)}
+    assert not bad, f"the logic's parameters differ from the mirror's (rtl, mirror): {bad}"
     lines = out.read_text().splitlines()
     assert len(lines) == len(rows), f"trace has {len(lines)} lines for {len(rows)} cycles"
     return lines
@@ -742,7 +855,7 @@ def first_difference(rows, rtl, model):
 
 def test_trace_matches_rtl():
     rows = build_stimulus(np.random.default_rng(RNG_SEED))
-    assert rows[0][0] == 0 and 20000 <= len(rows) <= 40000, f"{len(rows)} cycles"
+    assert rows[0][0] == 0 and 20000 <= len(rows) <= 45000, f"{len(rows)} cycles"
     cov = coverage(rows)
     missing = [k for k, v in cov.items() if v == 0 and k not in GEAR_UP_CASES]
     assert not missing, f"the stimulus does not reach: {missing}\n{cov}"
@@ -750,6 +863,21 @@ def test_trace_matches_rtl():
     assert not up, f"with the defaults (UP_MIN = 17) no window gears up: {up}"
     rtl = rtl_trace(rows, TRACE_DIR / "main")
     model = model_trace(rows)
+    diff = first_difference(rows, rtl, model)
+    assert diff is None, diff
+
+
+@pytest.mark.parametrize("gear_min", [0, 2])
+def test_trace_gear_min(gear_min):
+    """GEAR_MIN set (0 or 2, either may be the default) with LOL_GEAR = 4, in the RTL (tb_trace's
+    parameters) and in the mirror: the main stimulus, its windows read from that mirror."""
+    params = {"gear_min": gear_min, "lol_gear": 4}
+    rows = build_stimulus(np.random.default_rng(RNG_SEED), params)
+    cov = coverage(rows, params=params)
+    missing = [k for k, v in cov.items() if v == 0 and k not in GEAR_UP_CASES]
+    assert not missing, f"the stimulus does not reach: {missing}\n{cov}"
+    rtl = rtl_trace(rows, TRACE_DIR / f"gear_min_{gear_min}", gear_min=gear_min, lol_gear=4)
+    model = model_trace(rows, params=params)
     diff = first_difference(rows, rtl, model)
     assert diff is None, diff
 

@@ -97,7 +97,7 @@ module tb_mdll_ctrl;
 
 
     // dut's parameters, read at the start of the run (a constant expression cannot name them).
-    int down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, lol_restart, nolock_cyc;
+    int down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, nolock_cyc, gear_min, lol_gear;
     int wake_wait, wake_w, wake_down_max, wake_l, wake_lock_max, up_g;
 
     // A band hop (the band moves between two TRACK edges) closes the bypass for SETTLE_CYC edges.
@@ -224,6 +224,24 @@ module tb_mdll_ctrl;
         end
     endtask
 
+    // From the edge that set lol, the line model until a lock or a band search, for at most n
+    // cycles: m_srch = cycles from the loss to the search's edge (0: none), m_lock = to the lock's
+    // edge with no search before it (0: none); loss_ok = 1 while every cycle before either tracks
+    // with lol held (DR-35).
+    int m_srch, m_lock;
+    bit loss_ok;
+    task automatic after_loss(input int n);
+        m_srch = 0;
+        m_lock = 0;
+        loss_ok = 1'b1;
+        for (int i = 1; i <= n; i++) begin
+            plant(1, 1'b0);
+            if (state == S_SETTLE) begin m_srch = i; break; end
+            if (lock) begin m_lock = i; break; end
+            if (state != S_TRACK || !lol) loss_ok = 1'b0;
+        end
+    endtask
+
     // Reset and release; edges 1 and 2 after release hold clr, edge 3 starts the band search. With
     // sb >= 0 the start-band register is written at edge 1.
     task automatic reset_release(input int sb = -1);
@@ -234,28 +252,61 @@ module tb_mdll_ctrl;
         run("LL");
     endtask
 
-    // Reset, start-up, the bias wait at band 15 and one late vote: tracking at integ 0x800, gear 8.
-    task automatic reset_and_start();
-        reset_release();
+    // Reset, start-up, the bias wait at the start band (15, or sb) and one late vote: tracking at
+    // integ 0x800, gear 8.
+    task automatic reset_and_start(input int sb = -1);
+        reset_release(sb);
         run(rep("L", settle_cyc));
         run("L");
     endtask
 
-    // From reset to gear 0 with integ = 0x9A0 (integ[7:4] = 10); each window's |sum| is at most
-    // DOWN_MAX (12), so each steps down.
-    task automatic to_gear0_at_9a0();
+    // The gear after a loss of lock at gear g (DR-35): max(LOL_GEAR, g).
+    function automatic int lol_to(input int g);
+        return (g > lol_gear) ? g : lol_gear;
+    endfunction
+
+    // Balanced 16-decision windows from gear g (windows just restarted) down to GEAR_MIN.
+    function automatic string descend(input int g);
+        return rep(BAL16, (g - gear_min) / 2);
+    endfunction
+
+    // From reset to GEAR_MIN with integ = 0x9A0 (integ[7:4] = 10); each window's |sum| is at most
+    // DOWN_MAX (12), so each steps down (GEAR_MIN = 2: the last window keeps gear 2 and 0x9A0).
+    task automatic to_gear_min_at_9a0();
         reset_and_start();
         run(BAL16);                                   // gear 8, sum 0   -> gear 6, integ 0x800
         run(win(16, 4));                              // gear 6, sum +4  -> gear 4, integ 0x900
         run(win(16, 10));                             // gear 4, sum +10 -> gear 2, integ 0x9A0
-        run(BAL16);                                   // gear 2, sum 0   -> gear 0
+        run(BAL16);                                   // gear 2, sum 0   -> gear 0 (GEAR_MIN 0)
     endtask
 
-    // From reset to lock at gear 0, integ 0x800 (alternating decisions).
+    // From reset to lock at GEAR_MIN, integ 0x800 (alternating decisions): the descent, then one
+    // 32-decision lock window; both windows restart at the lock's edge.
     task automatic to_lock();
         reset_and_start();
-        run({BAL16, BAL16, BAL16, BAL16, BAL16, BAL16});
+        run({descend(8), BAL16, BAL16});
     endtask
+
+    // Decisions that neither lock nor reach a rail (the no-lock cases), in TRACK from gear g with
+    // both windows just restarted: balanced windows down to gear 4 (from 8 or 6), then 16-decision
+    // windows of |sum| = nl_d (the least even value above DOWN_MAX) in pairs of one sign, ++--.
+    // Above GEAR_MIN (gear 4) no lock is judged and no window steps down; at GEAR_MIN (a loss of
+    // lock with LOL_GEAR = GEAR_MIN <= 2) each 32-decision lock window has |sum| = 2 nl_d, above
+    // LOCK_MAX. The integrator swings by at most 2 nl_d steps of 2^gear (448 LSB at gear 4).
+    int nl_d;
+    function automatic string nolock_pat(input int n, input int g);
+        string p = "";
+        for (int k = g; k > 4; k -= 2) p = {p, BAL16};
+        while (p.len() < n) p = {p, win(16, nl_d), win(16, nl_d), win(16, -nl_d), win(16, -nl_d)};
+        return p.substr(0, n - 1);
+    endfunction
+
+    // The same from the edge that starts a band search (no preload): the bias wait and a late vote
+    // (tracking at 0x800, gear 8), then as above.
+    function automatic string nolock_search(input int n);
+        string p = {rep("L", settle_cyc + 1), nolock_pat(n, 8)};
+        return p.substr(0, n - 1);
+    endfunction
 
     int   ones, lock_cyc, n, m;
     logic [7:0] l0;
@@ -266,21 +317,31 @@ module tb_mdll_ctrl;
     logic d0;
     logic [3:0] a0;
     int   counts [10];
-    bit   ok, all_onehot, never_zero, one_sided_ok;
+    bit   ok, ok_g, all_onehot, never_zero, one_sided_ok;
+    int   n_relock, n_relock_g, lock_at, lock_at_g;
+    string pat;
     int   period;
 
     initial begin
         BAL16 = rep("LE", 8);
         down_max = dut.DOWN_MAX;       up_min = dut.UP_MIN;         lock_max = dut.LOCK_MAX;
         lol_min = dut.LOL_MIN;         settle_cyc = dut.SETTLE_CYC; vote_n = dut.VOTE_N;
-        lol_restart = dut.LOL_RESTART; nolock_cyc = dut.NOLOCK_CYC; wake_wait = dut.WAKE_WAIT;
-        wake_w = dut.WAKE_W;           wake_down_max = dut.WAKE_DOWN_MAX;
+        nolock_cyc = dut.NOLOCK_CYC;   gear_min = dut.GEAR_MIN;     lol_gear = dut.LOL_GEAR;
+        wake_wait = dut.WAKE_WAIT;     wake_w = dut.WAKE_W;         wake_down_max = dut.WAKE_DOWN_MAX;
         wake_l = dut.WAKE_L;           wake_lock_max = dut.WAKE_LOCK_MAX;
         up_g = dut_g.UP_MIN;
-        $display("note: dut's parameters: DOWN_MAX %0d, UP_MIN %0d, LOCK_MAX %0d, LOL_MIN %0d, SETTLE_CYC %0d, VOTE_N %0d, LOL_RESTART %0d, NOLOCK_CYC %0d",
-                 down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, lol_restart, nolock_cyc);
+        nl_d = down_max + 1 + (down_max + 1) % 2;
+        $display("note: dut's parameters: DOWN_MAX %0d, UP_MIN %0d, LOCK_MAX %0d, LOL_MIN %0d, SETTLE_CYC %0d, VOTE_N %0d, NOLOCK_CYC %0d, GEAR_MIN %0d, LOL_GEAR %0d",
+                 down_max, up_min, lock_max, lol_min, settle_cyc, vote_n, nolock_cyc, gear_min, lol_gear);
         $display("note: dut's wake parameters: WAKE_WAIT %0d, WAKE_W %0d, WAKE_DOWN_MAX %0d, WAKE_L %0d, WAKE_LOCK_MAX %0d; dut_g: UP_MIN %0d",
                  wake_wait, wake_w, wake_down_max, wake_l, wake_lock_max, up_g);
+        check(gear_min == 0 || gear_min == 2, $sformatf("GEAR_MIN = %0d is 0 or 2", gear_min));
+        check(lol_gear >= gear_min && lol_gear <= 8 && lol_gear % 2 == 0,
+              $sformatf("LOL_GEAR = %0d is a gear at or above GEAR_MIN", lol_gear));
+        check(dut_g.GEAR_MIN == gear_min && dut_g.LOL_GEAR == lol_gear,
+              "dut_g's GEAR_MIN and LOL_GEAR are dut's (the defaults)");
+        check(nl_d <= 16 && 2 * nl_d > lock_max,
+              $sformatf("the no-lock windows' |sum16| = %0d: above DOWN_MAX, at most 16, twice it above LOCK_MAX", nl_d));
 
         // ==== Reset values, register defaults and the start-up clear.
         #1;
@@ -399,13 +460,14 @@ module tb_mdll_ctrl;
         run(BAL16);
         check(gear == 4'd2, "balanced window at gear 4 steps down to 2");
         run(BAL16);
-        check(gear == 4'd0, "balanced window at gear 2 steps down to 0");
+        check(gear == 4'(gear_min),
+              $sformatf("balanced window at gear 2: gear %0d (GEAR_MIN = %0d, the lowest gear)", gear, gear_min));
         run(BAL16);
-        check(gear == 4'd0, "balanced window at gear 0 stays at 0");
+        check(gear == 4'(gear_min), $sformatf("balanced window at GEAR_MIN (%0d) stays there", gear_min));
 
         // Thresholds: dut (the defaults) steps down at |sum16| <= DOWN_MAX and never up (UP_MIN lies
         // above 16); dut_g, the same stimulus, also steps up at |sum16| >= UP_G.
-        reset_and_start();
+        reset_and_start(8);                           // band 8: a rail hops (band 15 would search)
         run(win(16, 16));
         check(gear == 4'd8 && gear_g == 4'd8, "one-sided window (all late) keeps gear 8");
         run(win(16, -16));
@@ -426,18 +488,21 @@ module tb_mdll_ctrl;
         check(gear_g == 4'd6, "dut_g: one-sided window at gear 4 raises to 6");
         check(gear == 4'd2, "dut: a one-sided window at gear 2 keeps it");
 
-        // ==== Lock at gear 0, loss of lock, and the 64-cycle loss-of-lock restart.
-        reset_and_start();
+        // ==== Lock at the lowest gear (GEAR_MIN), loss of lock, and what follows a loss (DR-35): band
+        // and codes kept, the gear descent re-entered at max(LOL_GEAR, gear) with both windows
+        // restarted, lol held until a lock clears it, and a band search only after NOLOCK_CYC cycles
+        // without lock.
+        reset_and_start(8);                           // band 8: the rails hop, no rail search
         run(rep("L", 40));
-        check(!lol && !lock, "no lol from a one-sided run before any lock");
+        check(!lol && !lock && state == S_TRACK, "no lol from a one-sided run before any lock");
         reset_and_start();
-        run({BAL16, BAL16, BAL16, BAL16});
-        check(gear == 4'd0 && !lock, "gear 0 reached, lock not yet");
+        run(descend(8));
+        check(gear == 4'(gear_min) && !lock, $sformatf("GEAR_MIN (%0d) reached, lock not yet", gear_min));
         run(rep("LE", 15));
-        run("L");                                     // 31 decisions at gear 0
-        check(!lock, "no lock before 32 decisions at gear 0");
+        run("L");                                     // 31 decisions at GEAR_MIN
+        check(!lock, "no lock before 32 decisions at GEAR_MIN");
         run("E");
-        check(lock && !lol, "lock after a 32-decision window at gear 0 with |sum| = 0");
+        check(lock && !lol, "lock after a 32-decision window at GEAR_MIN with |sum| = 0");
         rdt(A_STATUS);
         check(rv[0] == 1'b1 && rv[4:2] == S_TRACK, "STATUS reads lock = 1, state TRACK");
         run(rep("LE", 16));
@@ -448,100 +513,205 @@ module tb_mdll_ctrl;
             if (!lock) one_sided_ok = 1'b0;
         end
         check(one_sided_ok, "lock holds until the one-sided lock window ends");
-        check(gear == 4'd0, "dut: a one-sided run at gear 0 keeps gear 0 (no gear-up)");
-        check(gear_g == 4'd2 && lock_g, "dut_g: a one-sided run at gear 0 raises the gear after 16 decisions, lock kept");
+        check(gear == 4'(gear_min), "dut: a one-sided run at GEAR_MIN keeps it (no gear-up)");
+        check(gear_g == 4'(gear_min + 2) && lock_g, "dut_g: a one-sided run at GEAR_MIN raises the gear after 16 decisions, lock kept");
+        i0 = integ;
+        b0 = bandn();
         run("L");
         check(lol && !lock, "32 one-sided decisions while locked: lol set, lock cleared");
-        check(gear == 4'd8, "loss of lock returns to gear 8");
-        check(lol_g && !lock_g && gear_g == 4'd8,
-              "dut_g: the lock window runs on through a gear-up: the one-sided run that raised the gear is a loss of lock");
+        // (a) The loss keeps band and integrator (only the 32nd decision's own step) and re-enters
+        // the descent with both windows and the no-lock count restarted.
+        check(state == S_TRACK && bandn() == b0 && integ == i0 + 12'(1 << gear_min),
+              $sformatf("loss of lock keeps the band (%0d) and the integrator (%h, its own step from %h) (DR-35)", bandn(), integ, i0));
+        check(gear == 4'(lol_to(gear_min)),
+              $sformatf("loss of lock at gear %0d: gear %0d, max(LOL_GEAR = %0d, gear) (DR-35)", gear_min, gear, lol_gear));
+        check(dut.n16 == 4'd0 && dut.s16 == 6'sd0 && dut.n32 == 5'd0 && dut.s32 == 7'sd0 && dut.nolock_cnt == 9'd0,
+              "loss of lock restarts both windows and the no-lock count");
+        check(lol_g && !lock_g && gear_g == 4'(lol_to(gear_min + 2)) && $countones(band_g) == b0,
+              $sformatf("dut_g: the lock window runs on through a gear-up: the one-sided run that raised the gear to %0d is a loss of lock (gear %0d, band kept)",
+                        gear_min + 2, gear_g));
         rdt(A_STATUS);
         check(rv[1:0] == 2'b10, "STATUS reads lol = 1, lock = 0");
-        run(rep("L", lol_restart - 1));
-        check(lol && state == S_TRACK, $sformatf("%0d cycles of lol: still tracking", lol_restart - 1));
-        run("L");
-        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && !lol && !lock && gear == 4'd8,
-              $sformatf("%0d cycles of lol (LOL_RESTART): a new band search from the start band (lol cleared)", lol_restart));
+        // (b) A lock still within reach: balanced decisions after the loss relock in the same band
+        // with no band search, after the descent from the re-entry gear and one lock window; lol
+        // holds until that lock, which clears it.
+        n_relock = 8 * (lol_to(gear_min) - gear_min) + 32;
+        n_relock_g = 8 * (lol_to(gear_min + 2) - gear_min) + 32;
+        lock_at = 0;
+        lock_at_g = 0;
+        ok = 1'b1;
+        ok_g = 1'b1;
+        for (int i = 1; i <= n_relock_g; i++) begin
+            run((i % 2) ? "L" : "E");
+            if (state != S_TRACK || bandn() != b0) ok = 1'b0;
+            if (lock_at == 0 && lock) lock_at = i;
+            if ((lock_at == 0) != lol) ok = 1'b0;     // lol until the lock, not after it
+            if (dut_g.seq != S_TRACK || $countones(band_g) != b0) ok_g = 1'b0;
+            if (lock_at_g == 0 && lock_g) lock_at_g = i;
+            if ((lock_at_g == 0) != lol_g) ok_g = 1'b0;
+        end
+        check(ok, "after a loss, balanced decisions: tracking in the same band every cycle (no band search), lol held until the lock and cleared by it");
+        check(lock_at == n_relock && lock && gear == 4'(gear_min) && bandn() == b0,
+              $sformatf("relock in the same band %0d decisions after the loss (the descent from gear %0d and a lock window: %0d)",
+                        lock_at, lol_to(gear_min), n_relock));
+        check(ok_g && lock_at_g == n_relock_g && lock_g,
+              $sformatf("dut_g: the same, relock %0d decisions after its loss (from gear %0d: %0d)", lock_at_g, lol_to(gear_min + 2), n_relock_g));
+        // (c) No lock within reach: after a second loss, decisions that neither lock nor reach a
+        // rail (nolock_pat): tracking in the same band with lol held, and a band search from the
+        // start band NOLOCK_CYC cycles after the loss.
+        while (dut.n32 != 5'd0 || dut.n16 != 4'd0) run("LE");
+        check(lock, "set-up: locked at the start of a lock window");
+        run(rep("E", 31));
+        i0 = integ;
+        run("E");
+        check(lol && !lock && state == S_TRACK && bandn() == b0 && integ == i0 - 12'(1 << gear_min)
+              && gear == 4'(lol_to(gear_min)), "a second loss (32 earlies): band and integrator kept, the re-entry gear");
+        pat = nolock_pat(nolock_cyc, lol_to(gear_min));
+        ok = 1'b1;
+        for (int i = 0; i < nolock_cyc - 1; i++) begin
+            run(pat.substr(i, i));
+            if (state != S_TRACK || bandn() != b0 || lock || !lol) ok = 1'b0;
+        end
+        check(ok, $sformatf("%0d cycles after the loss without lock: tracking in the same band, lol held", nolock_cyc - 1));
+        run(pat.substr(nolock_cyc - 1, nolock_cyc - 1));
+        check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && gear == 4'd8 && !lol && !lock,
+              $sformatf("%0d cycles after a loss without lock (NOLOCK_CYC): a band search from the start band, lol cleared", nolock_cyc));
+        run(rep("L", settle_cyc));
+        check(state == S_VOTE, "and it votes after the bias wait (a full search)");
+        // Thresholds of lock and loss of lock.
         reset_and_start();
-        run({BAL16, BAL16, BAL16, BAL16});
+        run(descend(8));
         run(win(32, lock_max));
         check(lock, $sformatf("lock at |sum32| = %0d (LOCK_MAX)", lock_max));
         reset_and_start();
-        run({BAL16, BAL16, BAL16, BAL16});
+        run(descend(8));
         run(win(32, -(lock_max + 2)));
         check(!lock, $sformatf("no lock at |sum32| = %0d (LOCK_MAX + 2)", lock_max + 2));
         to_lock();
         run(win(32, lol_min - 2));
         check(lock && !lol, $sformatf("while locked, a lock window with |sum32| = %0d (LOL_MIN - 2) keeps lock", lol_min - 2));
         run(win(32, -lol_min));
-        check(lol && !lock && gear == 4'd8, $sformatf("while locked, |sum32| = %0d (LOL_MIN): loss of lock, gear 8", lol_min));
+        check(lol && !lock && gear == 4'(lol_to(gear_min)),
+              $sformatf("while locked, |sum32| = %0d (LOL_MIN): loss of lock, gear %0d", lol_min, gear));
 
-        // ==== The 512-cycle no-lock restart: saturated at band 15 (no band to hop to) from a start.
+        // ==== NOLOCK_CYC cycles without lock from a start: a new band search (decisions that
+        // neither lock nor reach a rail, nolock_search).
+        pat = nolock_search(nolock_cyc);
         reset_release();                              // the search starts at this edge
-        run(rep("L", nolock_cyc - 1));
-        check(state == S_TRACK && bandn() == 15 && integ == 12'hFFF,
-              $sformatf("%0d cycles without lock: still tracking at the rail", nolock_cyc - 1));
-        run("L");
+        run(pat.substr(0, nolock_cyc - 2));
+        check(state == S_TRACK && gear == 4'd4 && bandn() == 15 && !lock,
+              $sformatf("%0d cycles without lock: still tracking (gear 4, band 15)", nolock_cyc - 1));
+        run(pat.substr(nolock_cyc - 1, nolock_cyc - 1));
         check(state == S_SETTLE && bandn() == 15 && integ == 12'h000,
               $sformatf("%0d cycles without lock (NOLOCK_CYC): a new band search", nolock_cyc));
-        run(rep("L", nolock_cyc - 1));
+        run(pat.substr(0, nolock_cyc - 2));
         check(state == S_TRACK, "the no-lock count restarts at the new search (NOLOCK_CYC - 1 cycles later: tracking)");
-        run("L");
+        run(pat.substr(nolock_cyc - 1, nolock_cyc - 1));
         check(state == S_SETTLE, "and NOLOCK_CYC cycles after it, the next search");
 
-        // ==== Saturation at the top rail of band 15 (no hop) and band hops.
-        reset_and_start();
-        run(rep("L", 7));
-        check(integ == 12'hF00, "seven lates at gear 8: 0xF00");
-        run("L");
-        check(integ == 12'hFFF, "eighth late saturates at 0xFFF");
-        run(rep("L", 8));
-        check(integ == 12'hFFF && fine == 4'hF && bandn() == 15, "band 15: the integrator stays at 0xFFF, no hop");
+        // ==== Rails: saturation, band hops where a band is left, and the rail search where none is
+        // (DR-35: the integrator at 0xFFF in band 15 or at 0 in band 0 and a second decision past
+        // it start a band search from the start band).
+        reset_and_start();                            // band 15
+        check(down_max >= 8, "set-up: a window of sum 8 steps down (DOWN_MAX >= 8)");
+        pat = win(16, 8);                             // LE x 4, then L x 8
+        wr(A_START, 4'd10, pat.substr(0, 0));         // the start band of the next search
+        run(pat.substr(1, 14));
+        check(integ == 12'hF00, "seven lates at gear 8 from 0x800: 0xF00");
+        run(pat.substr(15, 15));
+        check(integ == 12'hFFF && gear == 4'd6 && state == S_TRACK,
+              "the eighth saturates at 0xFFF (not past it); the window's sum 8 steps the gear to 6");
+        // Down to GEAR_MIN at the rail: alternating (E, L, ...) never pushes past it twice in a row.
+        run(rep(rep("EL", 8), (6 - gear_min) / 2));
+        check(integ == 12'hFFF && gear == 4'(gear_min) && state == S_TRACK && bandn() == 15,
+              "balanced windows at the top rail of band 15 step down to GEAR_MIN: no search");
         ones = 0;
         ok = 1'b1;
-        for (int i = 0; i < 16; i++) begin run("L"); ones += dut.dith; if (fine != 4'hF) ok = 1'b0; end
+        for (int i = 0; i < 16; i++) begin
+            run((i % 2) ? "L" : "E");                 // 0xFFF - 2^GEAR_MIN, 0xFFF: integ[11:4] = 0xFF
+            ones += dut.dith;
+            if (fine != 4'hF || state != S_TRACK || bandn() != 15) ok = 1'b0;
+        end
         check(ones == 15, $sformatf("delta-sigma duty at integ[7:4] = 15: %0d/16", ones));
-        check(ok, "fine = min(15 + dith, 15) holds at 15 at the top rail (DR-30)");
-        run(rep("E", 15));
-        check(integ == 12'h0FF, "fifteen earlies from 0xFFF: 0x0FF");
-        run("E");
-        check(integ == 12'h000 && bandn() == 15, "sixteenth early saturates at 0x000");
+        check(ok && integ == 12'hFFF, "fine = min(15 + dith, 15) holds at 15 at the top rail (DR-30), no search");
+        run("L");
+        check(state == S_TRACK && integ == 12'hFFF && bandn() == 15, "one late past the top rail of band 15: no search yet");
+        run("L");
+        check(state == S_SETTLE && bandn() == 10 && integ == 12'h000 && gear == 4'd8,
+              "a second late past the top rail of band 15 (no band left): a band search from the start band (10) (DR-35)");
+        // The bottom rail of band 15 hops (a band is left), and so does the top rail of band 14.
+        reset_and_start();
+        run(rep("E", 8));
+        check(integ == 12'h000 && bandn() == 15, "eight earlies at gear 8 from 0x800: 0x000");
         run("E");
         check(integ == 12'h000 && bandn() == 15, "one more early at the rail: no hop yet");
         run("E");
-        check(integ == 12'hC00 && bandn() == 14, "two more earlies at the rail: hop to band 14, F recentred by +12");
+        check(integ == 12'hC00 && bandn() == 14 && state == S_TRACK,
+              "two more earlies at the rail: hop to band 14, F recentred by +12");
         run(rep("L", 4));                             // 0xC00 + 4 x 0x100 -> 0xFFF (saturated at the 4th)
         check(integ == 12'hFFF && bandn() == 14, "back to the top rail in band 14");
         run("L");
         check(bandn() == 14, "one late at the top rail: no hop yet");
         run("L");
-        check(integ == 12'h3FF && bandn() == 15, "two lates at the top rail: hop to band 15, F recentred by -12");
-        reset_release(0);                             // band 0: no band below
-        run(rep("E", 6));
-        run("L");
-        run(rep("E", 12));
-        check(integ == 12'h000 && fine == 4'h0 && bandn() == 0, "band 0: the integrator stays at 0x000, no hop");
+        check(integ == 12'h3FF && bandn() == 15 && state == S_TRACK,
+              "two lates at the top rail of band 14: hop to band 15, F recentred by -12 (no search)");
+        // Band 0: the bottom rail, no band below.
+        reset_release(0);
+        run(rep("E", settle_cyc));
+        run("L");                                     // tracking in band 0 at 0x800
+        pat = win(16, -8);                            // EL x 4, then E x 8
+        wr(A_START, 4'd5, pat.substr(0, 0));          // the start band of the next search
+        run(pat.substr(1, 15));
+        check(integ == 12'h000 && fine == 4'h0 && bandn() == 0 && gear == 4'd6 && state == S_TRACK,
+              "band 0: eight earlies reach 0x000 (not past it); the window steps the gear to 6");
+        run(rep(rep("LE", 8), (6 - gear_min) / 2));
+        check(integ == 12'h000 && gear == 4'(gear_min) && state == S_TRACK && bandn() == 0,
+              "balanced windows at the bottom rail of band 0 step down to GEAR_MIN: no search");
         ones = 0;
-        for (int i = 0; i < 16; i++) begin run("E"); ones += dut.dith; end
+        ok = 1'b1;
+        for (int i = 0; i < 16; i++) begin
+            run((i % 2) ? "E" : "L");                 // 2^GEAR_MIN, 0x000: integ[11:4] = 0
+            ones += dut.dith;
+            if (fine != 4'h0 || state != S_TRACK || bandn() != 0) ok = 1'b0;
+        end
         check(ones == 0, $sformatf("delta-sigma duty at integ[7:4] = 0: %0d/16", ones));
-        // A forced hop at gear 0 (DR-24): locked just above F = 0 of band 9, a drift of 0.1 LSB
-        // walks the integrator to the rail at gear 0; the hop keeps the gear and the lock flag.
+        check(ok && integ == 12'h000, "band 0: fine 0 at the bottom rail, no search");
+        run("E");
+        check(state == S_TRACK && integ == 12'h000 && bandn() == 0, "one early past the bottom rail of band 0: no search yet");
+        run("E");
+        check(state == S_SETTLE && bandn() == 5 && integ == 12'h000 && gear == 4'd8,
+              "a second early past the bottom rail of band 0 (no band left): a band search from the start band (5) (DR-35)");
+        // A rail search takes an armed preload (a start of any kind does).
+        reset_and_start();                            // band 15
+        wr(A_INTEG, 12'h6A0, "L");
+        wr(A_BAND, 12'd7, "L");
+        run(rep("L", 6));
+        run("L");
+        check(state == S_TRACK && integ == 12'hFFF && bandn() == 15, "set-up: one late past the top rail of band 15, a preload armed");
+        run("L");
+        rdt(A_PRE);
+        check(state == S_SETTLE && bandn() == 7 && integ == 12'h6A0 && rv == 12'h007,
+              "the rail search takes the armed preload (band 7, integ 0x6A0) and disarms it");
+        run(rep("L", settle_cyc));
+        check(state == S_TRACK && gear == 4'd4 && bandn() == 7, "and tracks at gear 4 after the bias wait (a preloaded start)");
+        // A forced hop at GEAR_MIN (DR-24): locked just above F = 0 of band 9, a drift of 0.1 LSB
+        // walks the integrator to the rail at GEAR_MIN; the hop keeps the gear and the lock flag.
         istar = 24.0 + 12.0 * 9 + 0.03;
         reset_release(11);
         plant(600, 1'b1);
         plant(20, 1'b0);
-        check(lock && gear == 4'd0 && bandn() == 9 && integ < 12'h020, "set-up: locked at gear 0 in band 9 just above F = 0");
+        check(lock && gear == 4'(gear_min) && bandn() == 9 && integ < 12'h020, "set-up: locked at GEAR_MIN in band 9 just above F = 0");
         istar = istar - 0.1;
         n = 0;
         while (bandn() == 9 && n < 100) begin plant(1, 1'b0); n++; end
-        check(bandn() == 8 && integ == 12'hC00 && gear == 4'd0 && lock,
-              $sformatf("hop at gear 0 after %0d cycles: band 8, F recentred to 12, gear 0 and lock kept", n));
+        check(bandn() == 8 && integ == 12'hC00 && gear == 4'(gear_min) && lock,
+              $sformatf("hop at GEAR_MIN after %0d cycles: band 8, F recentred to 12, the gear and lock kept", n));
         // DR-24: the hop closes the fine filter's bypass (filt 0) for SETTLE_CYC edges, then
-        // reopens it at gear 0.
+        // reopens it at GEAR_MIN (0 or 2: filt 1).
         n = 1;                             // the hop's own edge: filt 0
         while (!filt && n < 20) begin plant(1, 1'b0); n++; end
         check(n - 1 == settle_cyc && filt,
-              $sformatf("the hop holds filt 0 for %0d edges (SETTLE_CYC = %0d, DR-24), then filt 1 at gear 0", n - 1, settle_cyc));
+              $sformatf("the hop holds filt 0 for %0d edges (SETTLE_CYC = %0d, DR-24), then filt 1 at GEAR_MIN", n - 1, settle_cyc));
         plant(200, 1'b0);
         check(bandn() == 8 && lock, "still locked in band 8 after the hop");
 
@@ -559,9 +729,9 @@ module tb_mdll_ctrl;
         check(rv[11:6] == 6'd0, "a STATUS write clears the slip count");
 
         // ==== Delta-sigma duty = integ[7:4] / 16 over 16 cycles.
-        to_gear0_at_9a0();
-        check(gear == 4'd0 && integ == 12'h9A0, "set-up: gear 0 at integ 0x9A0");
-        run(rep("LE", 8));                            // integ alternates 0x9A1 / 0x9A0
+        to_gear_min_at_9a0();
+        check(gear == 4'(gear_min) && integ == 12'h9A0, "set-up: GEAR_MIN at integ 0x9A0");
+        run(rep("LE", 8));                            // integ alternates 0x9A1 / 0x9A0 (0x9A4 at gear 2)
         ones = 0;
         m = 0;
         ok = 1'b1;
@@ -598,9 +768,9 @@ module tb_mdll_ctrl;
                   $sformatf("quantiser: k = %0d comes %0d times in a period (25 or 26)", k, counts[k]));
 
         // ==== scramble_en (CTRL[0]): 0 holds k; a change drops lock and re-enters at gear 4.
-        check(lock && gear == 4'd0, "set-up: locked at gear 0");
+        check(lock && gear == 4'(gear_min), "set-up: locked at GEAR_MIN");
         wr(A_CTRL, 4'b0001, "L");
-        check(lock && gear == 4'd0, "a CTRL write that keeps scramble_en leaves lock and gear");
+        check(lock && gear == 4'(gear_min), "a CTRL write that keeps scramble_en leaves lock and gear");
         wr(A_CTRL, 4'b0000, "L");
         rdall();
         check(r[A_CTRL] == 12'h000, "CTRL reads scramble_en = 0");
@@ -615,7 +785,7 @@ module tb_mdll_ctrl;
         end
         check(all_onehot, "scramble_en = 0 holds k for 20 cycles");
         run({BAL16, BAL16, BAL16, BAL16});
-        check(lock && gear == 4'd0, "relocked with scrambling off");
+        check(lock && gear == 4'(gear_min), "relocked with scrambling off");
         wr(A_CTRL, 4'b0001, "L");
         run("L");
         check(!lock && gear == 4'd4, "scramble_en 0 -> 1 while locked: lock dropped, gear 4");
@@ -642,12 +812,14 @@ module tb_mdll_ctrl;
         check(gear == 4'd4, "dut: scramble_en change at a one-sided window's end at gear 4 (no gear-up): gear 4");
         to_lock();                                    // locked, both windows just restarted
         run(rep("L", 30));
-        check(lock && gear == 4'd0, "set-up: locked at gear 0 through a one-sided run (no gear-up)");
-        check(lock_g && gear_g == 4'd2, "set-up: dut_g locked, the gear raised to 2 by the one-sided run");
+        check(lock && gear == 4'(gear_min), "set-up: locked at GEAR_MIN through a one-sided run (no gear-up)");
+        check(lock_g && gear_g == 4'(gear_min + 2), "set-up: dut_g locked, the gear raised one step by the one-sided run");
         wr(A_CTRL, 4'b0000, "L");                     // the lock window's 31st decision
         run("L");                                     // 32nd, one-sided: loss of lock
-        check(lol && !lock && gear == 4'd8, "scramble_en change at a loss of lock at gear 0: gear 8");
-        check(lol_g && !lock_g && gear_g == 4'd8, "dut_g: scramble_en change at a loss of lock at gear 2: gear 8");
+        check(lol && !lock && gear == 4'(lol_to(gear_min) > 4 ? lol_to(gear_min) : 4),
+              $sformatf("scramble_en change at a loss of lock at GEAR_MIN: gear %0d, max(4, max(LOL_GEAR, GEAR_MIN))", gear));
+        check(lol_g && !lock_g && gear_g == 4'(lol_to(gear_min + 2) > 4 ? lol_to(gear_min + 2) : 4),
+              $sformatf("dut_g: scramble_en change at a loss of lock at GEAR_MIN + 2: gear %0d, max(4, max(LOL_GEAR, that gear))", gear_g));
 
         // ==== DR-16: slip is presented after the REF edge it belongs to and held until sampled.
         reset_and_start();
@@ -666,8 +838,9 @@ module tb_mdll_ctrl;
         run("E");
         check(dut.lfsr != l0 && sel_nxt == 10'(1) << k_of(dut.lfsr), "slip dropped: sel_nxt moves again");
 
-        // ==== Watchdog clr after four slips in a row.
-        reset_and_start();
+        // ==== Watchdog clr after four slips in a row (band 8: the slips' steps reach the top rail,
+        // where band 15 would start a search).
+        reset_and_start(8);
         run("LE");
         s0 = sel_nxt;
         l0 = dut.lfsr;
@@ -807,12 +980,13 @@ module tb_mdll_ctrl;
         while (clr && n < 20) begin run("L"); n++; end
         check(n == wake_wait && state == S_TRACK && !lol,
               "wake after a standby in a wake wait (no search due): tracking after the wait");
-        // The logic stopped inside a band search (standby at the edge of the 512-cycle no-lock
+        // The logic stopped inside a band search (standby at the edge of the NOLOCK_CYC no-lock
         // restart, which starts the search), then standby again in the wake wait: the next wake
         // still starts the band search anew.
+        pat = nolock_search(nolock_cyc);
         reset_release();
-        run(rep("L", 511));
-        wr(A_CTRL, 4'b0011, "L");
+        run(pat.substr(0, nolock_cyc - 2));
+        wr(A_CTRL, 4'b0011, pat.substr(nolock_cyc - 1, nolock_cyc - 1));
         check(pdn && dut.seq == S_SETTLE, "set-up: standby at the edge that starts a band search");
         run(rep("L", 5));
         wr(A_CTRL, 4'b0001, "L");
@@ -828,9 +1002,10 @@ module tb_mdll_ctrl;
               "standby in the wake wait of a stopped search: the next wake starts the band search anew");
         // The same with standby written at the edge after the wake write (state reads WAKE there,
         // so it is accepted).
+        pat = nolock_search(nolock_cyc);
         reset_release();
-        run(rep("L", 511));
-        wr(A_CTRL, 4'b0011, "L");
+        run(pat.substr(0, nolock_cyc - 2));
+        wr(A_CTRL, 4'b0011, pat.substr(nolock_cyc - 1, nolock_cyc - 1));
         run(rep("L", 5));
         wr(A_CTRL, 4'b0001, "L");
         check(state == S_WAKE, "wake of a stopped search: state reads WAKE from the wake write's edge");
@@ -861,7 +1036,8 @@ module tb_mdll_ctrl;
         plant(100, 1'b0);
         check(lock && bandn() == 8, "REF back, same line: lock holds");
         // Back at another frequency: the detector reads late for good (a slower reference's line is
-        // 30 % fast); loss of lock, 64 cycles of lol, a new search finds the new band.
+        // 30 % fast); loss of lock, then tracking from the kept band (DR-35): a lock, or a band
+        // search NOLOCK_CYC cycles after the loss; relock in the new band.
         clk_run = 1'b0;
         #(100 * T_REF);
         clk_run = 1'b1;
@@ -870,31 +1046,42 @@ module tb_mdll_ctrl;
         istar = 24.0 + 12.0 * 12 + 6.5;
         n = 0;
         while (!lol && n < 100) begin plant(1, 1'b0); n++; end
-        check(lol && !lock, $sformatf("REF back at another frequency: lol after %0d cycles", n));
-        n = 0;
-        while (state != S_SETTLE && n < 100) begin plant(1, 1'b0); n++; end
-        check(n == 64, $sformatf("lol for 64 cycles restarts the band search (after %0d)", n));
+        check(lol && !lock && bandn() == 8, $sformatf("REF back at another frequency: lol after %0d cycles, band 8 kept", n));
+        after_loss(nolock_cyc + 10);
+        check(loss_ok && (m_srch == nolock_cyc || (m_srch == 0 && m_lock > 0 && !lol)),
+              $sformatf("after the loss: tracking with lol held, then a lock (after %0d cycles) or a band search NOLOCK_CYC cycles after the loss (after %0d)",
+                        m_lock, m_srch));
         plant(600, 1'b1);
-        check(lock && bandn() == 12, $sformatf("relocked in band %0d (lock band 12) %0d cycles after the restart",
-                                                bandn(), ncyc));
+        check(lock && bandn() == 12, $sformatf("relocked in band %0d (lock band 12)", bandn()));
+        if (m_srch) $display("note: REF back at another frequency (lock band 8 -> 12): a band search %0d cycles after the loss, lock in band %0d %0d cycles after the search",
+                             m_srch, bandn(), ncyc);
+        else $display("note: REF back at another frequency (lock band 8 -> 12): a lock without search %0d cycles after the loss, in band %0d",
+                      m_lock, bandn());
 
         // ==== Reference steps (DR-8): 75 -> 50 MHz and back, as a step of the line model's lock point
-        // (lock band 12 -> 4 -> 12) with REF running; start band 15.
+        // (lock band 12 -> 4 -> 12) with REF running; start band 15. After the loss the logic tracks
+        // from the kept band (DR-35) and relocks, or searches NOLOCK_CYC cycles after the loss.
         wr(A_START, 4'd15);
         foreach (counts[i]) counts[i] = 0;
         for (int k = 0; k < 2; k++) begin
             istar = 24.0 + 12.0 * (k == 0 ? 4 : 12) + 6.5;
             n = 0;
             while (!lol && n < 200) begin plant(1, 1'b0); n++; end
-            m = 0;
-            while (state != S_SETTLE && m < 200) begin plant(1, 1'b0); m++; end
-            n = n + m;
+            check(lol, $sformatf("reference step to lock band %0d: lol after %0d cycles", k == 0 ? 4 : 12, n));
+            after_loss(nolock_cyc + 10);
+            check(loss_ok && (m_srch == nolock_cyc || (m_srch == 0 && m_lock > 0 && !lol)),
+                  $sformatf("reference step: tracking with lol held, then a lock (after %0d cycles) or a band search NOLOCK_CYC cycles after the loss (after %0d)",
+                            m_lock, m_srch));
             plant(600, 1'b1);
             check(lock && bandn() == (k == 0 ? 4 : 12),
                   $sformatf("reference step to lock band %0d: relocked in band %0d", k == 0 ? 4 : 12, bandn()));
-            check(ncyc <= 400, $sformatf("reference step: lock %0d cycles after the new search (cold-lock limit 400)", ncyc));
-            $display("note: reference step to lock band %0d: lol and restart after %0d cycles, lock %0d cycles after the restart",
-                     k == 0 ? 4 : 12, n, ncyc);
+            if (m_srch) begin
+                check(ncyc <= 400, $sformatf("reference step: lock %0d cycles after the new search (cold-lock limit 400)", ncyc));
+                $display("note: reference step to lock band %0d: lol after %0d cycles, a band search %0d cycles after the loss, lock in band %0d %0d cycles after the search",
+                         k == 0 ? 4 : 12, n, m_srch, bandn(), ncyc);
+            end else
+                $display("note: reference step to lock band %0d: lol after %0d cycles, a lock without search %0d cycles after the loss, in band %0d (integ %h)",
+                         k == 0 ? 4 : 12, n, m_lock, bandn(), integ);
             plant(40, 1'b0);
         end
 
@@ -977,17 +1164,19 @@ module tb_mdll_ctrl;
         run(BAL16);
         check(gear == 4'd2 && filt, "filt = 1 from the edge that steps the gear to 2");
         run(BAL16);
-        check(gear == 4'd0 && filt, "filt = 1 at gear 0");
+        check(gear == 4'(gear_min) && filt, "filt = 1 at GEAR_MIN");
         run(rep("L", 16));
-        check(gear == 4'd0 && filt, "dut: a one-sided window at gear 0 keeps gear 0 and filt (no gear-up)");
-        check(gear_g == 4'd2 && filt_g, "dut_g: a one-sided window at gear 0: gear 2, filt stays 1");
+        check(gear == 4'(gear_min) && filt, "dut: a one-sided window at GEAR_MIN keeps the gear and filt (no gear-up)");
+        check(gear_g == 4'(gear_min + 2) && filt_g == (gear_min + 2 <= 2),
+              $sformatf("dut_g: a one-sided window at GEAR_MIN: gear %0d, filt %0d (1 at gear 2 or below)", gear_g, filt_g));
         run(rep("L", 16));
-        check(gear_g == 4'd4 && !filt_g, "dut_g: a one-sided window at gear 2: gear 4, filt = 0 from that edge");
+        check(gear_g == 4'(gear_min + 4) && !filt_g,
+              $sformatf("dut_g: a one-sided window at gear %0d: gear %0d, filt = 0 (from the edge that steps above gear 2)", gear_min + 2, gear_g));
         to_lock();
-        check(filt, "set-up: locked at gear 0, filt = 1");
+        check(filt, "set-up: locked at GEAR_MIN, filt = 1");
         wr(A_CTRL, 12'b0000, "L");
         run("L");
-        check(gear == 4'd4 && !filt, "a scramble_en change at gear 0: gear 4, filt = 0");
+        check(gear == 4'd4 && !filt, "a scramble_en change at GEAR_MIN: gear 4, filt = 0");
         wr(A_CTRL, 12'b0001, "L");
         to_lock();
         wr(A_CTRL, 12'b0011);
@@ -1032,12 +1221,12 @@ module tb_mdll_ctrl;
         check(gear == 4'd2, "preloaded start: a balanced 16-decision window steps 4 -> 2");
         run({BAL16, BAL16, BAL16});
         check(lock && bandn() == 6, "preloaded start: locked");
-        run(rep("L", 32));
-        check(lol, "set-up: loss of lock");
         n = 0;
-        while (state != S_SETTLE && n < 100) begin run("L"); n++; end
+        while (!lol && n < 64) begin run("L"); n++; end
+        check(lol && bandn() == 6, "set-up: loss of lock");
+        run(nolock_pat(nolock_cyc, gear));
         check(state == S_SETTLE && bandn() == 15 && integ == 12'h000 && !dut.pre_entry,
-              "a later lol restart (the preload disarmed): the band search from the start band");
+              "a later no-lock restart after a loss (the preload disarmed): the band search from the start band");
         run(rep("L", settle_cyc));
         check(state == S_VOTE, "and it votes after the bias wait (a full search)");
         // At a restart: armed while locked (nothing moves), taken by the restart.
@@ -1084,18 +1273,20 @@ module tb_mdll_ctrl;
               $sformatf("preloaded wake: the wake wait (%0d cycles from pdn falling), then tracking at gear 4 with the wake windows", n));
         run("LL");                                    // the two edges after the clear (DR-28)
         check(integ == 12'h456, "preloaded wake: the two edges after the clear are ignored");
-        // The wake windows at their thresholds: gear windows of WAKE_W decisions, then at gear 0 lock
-        // windows of WAKE_L (the lock window restarts at the step down to gear 0).
+        // The wake windows at their thresholds: gear windows of WAKE_W decisions, then at GEAR_MIN
+        // lock windows of WAKE_L (the lock window restarts at the step down to GEAR_MIN).
         run(win(wake_w, wake_down_max + 2));
         check(gear == 4'd4 && dut.wake_win,
               $sformatf("preloaded wake: a %0d-decision wake window with |sum| = %0d (WAKE_DOWN_MAX + 2) keeps gear 4", wake_w, wake_down_max + 2));
         run(win(wake_w, -wake_down_max));
         check(gear == 4'd2 && filt,
               $sformatf("preloaded wake: a %0d-decision wake window with |sum| = %0d (WAKE_DOWN_MAX) steps 4 -> 2", wake_w, wake_down_max));
-        run(win(wake_w, 0));
-        check(gear == 4'd0 && !lock, "preloaded wake: a balanced wake window steps 2 -> 0");
+        if (gear_min == 0) begin
+            run(win(wake_w, 0));
+            check(gear == 4'd0 && !lock, "preloaded wake: a balanced wake window steps 2 -> 0");
+        end
         run(win(wake_l, wake_lock_max + 2));
-        check(gear == 4'd0 && !lock && dut.wake_win,
+        check(gear == 4'(gear_min) && !lock && dut.wake_win,
               $sformatf("wake: no lock at |sum| = %0d (WAKE_LOCK_MAX + 2) over a %0d-decision wake lock window", wake_lock_max + 2, wake_l));
         run(win(wake_l, -wake_lock_max));
         check(lock && !dut.wake_win,

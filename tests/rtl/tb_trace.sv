@@ -5,8 +5,10 @@
 //
 //   iverilog -g2012 -Wall -o tb_trace.vvp rtl/mdll_cg.sv rtl/mdll_ctrl.sv tests/rtl/tb_trace.sv
 //   vvp -n tb_trace.vvp +stim=STIM.hex +cycles=N +out=TRACE.txt
-// Parameters (iverilog -Ptb_trace.NAME=N): SEED, and UP_MIN for the gear-up rule that the logic's
-// defaults switch off (0, the default here, keeps the logic's own UP_MIN).
+// Parameters (iverilog -Ptb_trace.NAME=N): SEED; UP_MIN for the gear-up rule that the logic's
+// defaults switch off (0, the default here, keeps the logic's own UP_MIN); GEAR_MIN and LOL_GEAR
+// (-1, the default here, keeps the logic's own). The first line of the log gives the parameters
+// the logic runs with (its defaults where not set).
 //
 // Stimulus ($readmemh): N lines, one per REF cycle (N <= MAX_CYCLES), five hex digits
 //   digit 4: {rst_n, early, slip, we}   digit 3: {0, addr[2:0]}   digits 2..0: wdata[11:0]
@@ -23,8 +25,10 @@
 `timescale 1ns / 1ps
 
 module tb_trace #(
-    parameter logic [7:0]  SEED   = 8'h5A,  // the LFSR seed of the logic (iverilog -Ptb_trace.SEED=N)
-    parameter int unsigned UP_MIN = 0       // the logic's UP_MIN; 0: the logic's default
+    parameter logic [7:0]  SEED     = 8'h5A,  // the LFSR seed of the logic (iverilog -Ptb_trace.SEED=N)
+    parameter int unsigned UP_MIN   = 0,      // the logic's UP_MIN; 0: the logic's default
+    parameter int          GEAR_MIN = -1,     // the logic's GEAR_MIN; -1: the logic's default
+    parameter int          LOL_GEAR = -1      // the logic's LOL_GEAR; -1: the logic's default
 );
 
     localparam real T_REF      = 16.0;
@@ -41,17 +45,23 @@ module tb_trace #(
     logic [9:0]  sel_nxt;
     logic [11:0] integ;
 
-    if (UP_MIN == 0) begin : g_dut
-        mdll_ctrl #(.SEED(SEED)) dut (
-            .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
-            .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
-        );
-    end else begin : g_dut_up
-        mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_MIN)) dut (
-            .clk, .rst_n, .early, .slip, .we, .addr, .wdata, .rdata,
-            .band, .fine, .filt, .sel_nxt, .clr, .pdn, .lock, .lol, .state, .gear, .integ
-        );
-    end
+    // One instance; each parameter set here overrides the logic's default, the others keep it
+    // (an override list is fixed per instance, hence one branch per combination).
+    localparam bit SET_UP = UP_MIN != 0, SET_GM = GEAR_MIN >= 0, SET_LG = LOL_GEAR >= 0;
+    case ({SET_UP, SET_GM, SET_LG})
+        3'b000: begin : g_dut mdll_ctrl #(.SEED(SEED)) dut (.*); end
+        3'b001: begin : g_dut mdll_ctrl #(.SEED(SEED), .LOL_GEAR(LOL_GEAR)) dut (.*); end
+        3'b010: begin : g_dut mdll_ctrl #(.SEED(SEED), .GEAR_MIN(GEAR_MIN)) dut (.*); end
+        3'b011: begin : g_dut
+            mdll_ctrl #(.SEED(SEED), .GEAR_MIN(GEAR_MIN), .LOL_GEAR(LOL_GEAR)) dut (.*);
+        end
+        3'b100: begin : g_dut mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_MIN)) dut (.*); end
+        3'b101: begin : g_dut mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_MIN), .LOL_GEAR(LOL_GEAR)) dut (.*); end
+        3'b110: begin : g_dut mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_MIN), .GEAR_MIN(GEAR_MIN)) dut (.*); end
+        default: begin : g_dut
+            mdll_ctrl #(.SEED(SEED), .UP_MIN(UP_MIN), .GEAR_MIN(GEAR_MIN), .LOL_GEAR(LOL_GEAR)) dut (.*);
+        end
+    endcase
 
     always #(T_REF / 2) clk = ~clk;
 
@@ -69,6 +79,11 @@ module tb_trace #(
             if ($isunknown(stim[i]))
                 $fatal(1, "stimulus %s: line %0d missing or not hex", stim_file, i + 1);
         if (stim[0][19]) $fatal(1, "stimulus %s: the first line must hold rst_n low", stim_file);
+        $display("tb_trace: params seed %0d down_max %0d up_min %0d lock_max %0d lol_min %0d settle_cyc %0d vote_n %0d nolock_cyc %0d gear_min %0d lol_gear %0d wake_wait %0d wake_w %0d wake_down_max %0d wake_l %0d wake_lock_max %0d",
+                 g_dut.dut.SEED_NZ, g_dut.dut.DOWN_MAX, g_dut.dut.UP_MIN, g_dut.dut.LOCK_MAX, g_dut.dut.LOL_MIN,
+                 g_dut.dut.SETTLE_CYC, g_dut.dut.VOTE_N, g_dut.dut.NOLOCK_CYC, g_dut.dut.GEAR_MIN,
+                 g_dut.dut.LOL_GEAR, g_dut.dut.WAKE_WAIT, g_dut.dut.WAKE_W, g_dut.dut.WAKE_DOWN_MAX,
+                 g_dut.dut.WAKE_L, g_dut.dut.WAKE_LOCK_MAX);
         fd = $fopen(out_file, "w");
         if (fd == 0) $fatal(1, "cannot open %s", out_file);
         @(posedge clk);                               // edge 0

@@ -44,6 +44,16 @@ six-cycle bias wait and a four-decision vote. Cold lock and the lock sweep over 
 their rows in the model; relock (78 to 110 cycles against 48) and the spur on one mismatch sample at
 ff_cold do not.
 
+The fifth build (the issue "A lock that holds", DR-35) makes a loss of lock keep its band: the logic
+re-enters the gear descent at gear 4 with the band and integrator kept, a lock clears lol, and a band
+search starts only after 512 cycles without lock or at a rail with no band left (the lol restart
+from the start band is gone). The lowest gear is 2, chosen in the model over its noise draws and the
+DAC's mismatch samples, which the model bench now draws itself (30 a corner) for its cold lock,
+relock and lock sweep. Its long runs (three of 10^5 locked cycles a corner, device noise, a DAC
+sample each) count losses of lock and band searches and give the closed-loop jitter (project rows
+hold_losses, hold_searches, rj_loop). Relock's third attempt (gear 2 and 48 wake sets) did not meet
+48 cycles; the cause is traced in `docs/bringup.md`.
+
 ## Block diagram
 
 ```

@@ -693,3 +693,61 @@ After 3e04185, one commit changed the loop bench's code without a `.ci/run`: the
 settling part print through one function (`report`); checked by printing CI 3e04185's tt window from
 its loop.txt (the same figures as its command.log) and the settling part's measure on build/lead/S1's
 transient (the same lock, step and slips), and pytest (29 passed).
+
+## A lock that holds (issue "A lock that holds", DR-35)
+
+### The logic
+`rtl/mdll_ctrl.sv` and its mirror `model/ctrl.py`: a loss of lock (|sum32| >= LOL_MIN while locked)
+keeps band and integrator, sets the gear to max(LOL_GEAR, gear) with both windows restarted and the
+no-lock count restarted; a lock clears lol. The lol restart (64 cycles of lol, then a search from
+the start band) and its counter are gone. A band search starts after NOLOCK_CYC (512) cycles without
+lock after any start or loss, or when the integrator pushes past a rail with no band left to hop to
+(`rail_end`: 0xFFF in band 15 with a late decision, 0 in band 0 with an early one, one decision past
+the rail already seen, as a hop needs). New parameters GEAR_MIN (the lowest gear, where lock is
+judged; default 2) and LOL_GEAR (default 4). The RTL bench and the trace test carry the loss-of-lock
+cases (below, "Tests").
+
+### The model: DAC samples and long runs
+The model bench draws its own DAC mismatch samples: the idac's .op at every code (deck 1 of the fit)
+with the corner's header set to mismatch on and `.option seed` 1 to 30 (`model/fit.py dac_samples`,
+about 2.5 CPU seconds a sample). Cold lock (three frequencies) and relock (hot and cold) run on each
+of the 30 samples, sample s with noise draw s mod 10; the lock sweep's i-th frequency on sample
+i mod 30. The long runs (`model/loop.py hold_run`): lock at 62.5 MHz, then 10^5 cycles with device
+noise synthesised for 131,072 cycles (no repeat), the measured pattern and DAC sample r + 1, draws
+r = 0, 1, 2; each counts losses of lock, band searches, hops and unlocked cycles after the first lock,
+and the output's rms time error 10 kHz - 31.25 MHz with the loop running (rj_loop_ps, the worst of
+the three; it replaces the earlier 16,384-cycle run on the ideal pattern). The gear-up count of the
+earlier bench (gearup_per_1e4) is gone with it.
+
+### Choosing the lowest gear (lead's runs on the fits of `signoff sim signoff/mdll.toml model --corner C`, build/lead/M_C; scripts build/lead/explore.py, relock.py, relock_grid.py)
+Ten long runs a corner (draw d, DAC sample d of ten), then cold lock and relock over ten draws:
+
+| lowest gear, rule | losses in 10 x 10^5 cycles (tt / ss_hot / ff_cold) | searches | rj_loop worst, ps | cold lock worst | relock worst |
+|---|---|---|---|---|---|
+| 0 (the fourth build's) | 7 / 4 / 1 | 0 | 6.4 / 6.4 / 6.9 | 354 / 386 / **431** | 102 / 142 / 154 |
+| 2 | 1 / 8 / 0 | 0 | 6.9 / 7.2 / 7.4 | 318 / 309 / 254 | 90 / 86 / 82 |
+| 2, gear-up at a one-sided 16-window (UP_MIN 16) | 0 / 0 / 0 | 0 | 8.7 / 11.5 / 9.3 | **754 / 1301 / 766** | 78 / 90 / 82 |
+| 2, the same gear-up only while locked | 0 / 0 / 0 | 0 | 8.7 / **11.4** / 9.3 | 318 / 309 / 254 | 86 / 86 / 82 |
+| 0, gear-up only while locked | 3 / 4 / 0 | 0 | 6.4 / 6.5 / 6.9 | 354 / 386 / **431** | 102 / 142 / 154 |
+| 4 (filter bypassed) | 0 / 0 / 0 | 0 | 19.5 / 15.2 / 27.8 | - | - |
+
+Chosen: gear 2 without gear-up. The long runs' losses are in band (no search; 48 to 192 cycles
+unlocked each) but stay a miss (pending hold_losses). With the chosen logic and the bench's 30 DAC
+samples (build/lead/F_C, `python3 benches/loop.py --model --from build/lead/F_C --corner C --only
+hold,lock,relock,sweep`): cold lock 318 / 309 / 284 cycles, relock 98 / 86 / 98, the lock sweep 0
+fails (slowest 286 / 267 / 319), hold_losses 1 / 5 / 0, hold_searches 0, rj_loop 6.9 / 7.0 / 7.4 ps.
+
+### Relock, the third attempt
+Recorded attempts: the first build's wake (DR-6), the fourth build's wake set chosen in the model
+(110 / 86 / 78, CI bc599e1), and this one: gear 2 with a grid of 48 wake sets (wait 6 or 8, windows
+4, 6 or 8, gear-down threshold 0 or 2, lock window 4 or 8, lock threshold 0 or 2) over the ten draws
+and DAC samples. The best set is the present one with a wait of 6 (76 / 76 / 84 cycles); the
+present set gives 90 / 86 / 82; longer windows left relocks unfinished within 400 cycles; a gear-up
+in the wake windows (a one-sided window of four) cycled gears (218 to 262). The wait stays 8 (the
+idac wakes in 127 to 178 ns, pending idac_wake). Traced (build/lead/trace_relock.py, tt, draw 3,
+cold): after the wake at gear 8 the error is about 420 ps; at gears above 2 the fine filter is
+bypassed and the delta-sigma bit moves PH9 - PH1 by a whole fine LSB from cycle to cycle (118 ps at
+band 5), and the two decisions in flight after a gear step (DR-29) are the previous gear's, so the
+windows of four step down with 90 ps left at gear 2, which moves about 1.5 ps a cycle. The levers
+not tried: the filter in circuit from gear 4 on during a wake, or a descent that skips the decisions
+in flight after a gear step.

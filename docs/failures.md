@@ -577,3 +577,54 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   does at tt (3.8 against 3.5 iterations a point), and no node of half_cell 1 or pulse_gen 1 spends
   longer between 20 and 80 % of VDD at ff_cold than at tt in the slice (ff_nodes, tt_nodes). Not
   fixed: the ff_cold loop stays capped (pending loop_locks).
+
+## A lock that holds (DR-35)
+- **Gear 0 does not follow the bias.** With the DAC's mismatch samples in the model (drawn by the
+  model bench itself), the lowest gear 0 lost lock in 10^5 locked cycles on six of ten runs at tt,
+  three at ss_hot and one at ff_cold (1 or 2 each), and the cold lock took 431 cycles at ff_cold on
+  one sample (limit 400; lead's scripts build/lead/explore.py and relock.py on the fits of
+  build/lead/M_C). Fix: GEAR_MIN = 2 (cold lock 318 / 309 / 284 cycles over 30 DAC samples, no band
+  search in any long run). Gear 2 still loses lock 1 / 5 / 0 times in 3 x 10^5 cycles (pending
+  hold_losses): a loss traced at ss_hot (build/lead/trace_loss.py) had td rise 0.25 % in ten cycles
+  (the bias noise), 40 ps on PH9 - PH1, while gear 2 moves about 1 ps a cycle through the fine
+  filter's delay; 32 one-sided decisions followed.
+- **A gear-up cycles between gears 2 and 4.** With UP_MIN = 16 (a one-sided 16-decision window
+  raises the gear) no long run lost lock, but the cold lock took 754 to 1301 cycles (gears cycled in
+  the acquisition), and with the gear-up allowed only while locked one DAC sample at ss_hot geared up
+  731 times in 10^5 cycles (rj_loop 11.4 ps against 10): at gear 2 the fine filter's 15 to 19
+  cycles of delay make a limit cycle whose half periods are long one-sided runs. Not used: UP_MIN
+  stays 17.
+- **Gear 4 as the lowest gear.** No loss in 30 runs, but rj_loop 11 to 28 ps: at gear 4 the filter
+  is bypassed and the delta-sigma bit reaches the line unfiltered. Not used.
+- **Relock, third attempt.** Gear 2 and 48 wake sets (wait 6 and 8, windows 4 to 8, thresholds 0
+  and 2) over ten draws and DAC samples: the best, the present set with wait 6, read 76 / 76 / 84
+  cycles (tt / ss_hot / ff_cold) against 48; longer windows lost relocks within 400 cycles. A slow
+  relock traced at tt (build/lead/trace_relock.py): the descent 8 -> 6 -> 4 -> 2 in windows of four
+  reached gear 2 with 90 ps of error left, since at gears above 2 the filter is bypassed and the
+  delta-sigma bit moves PH9 - PH1 by about one fine LSB a cycle (118 ps at band 5), and the two
+  decisions in flight after a gear step (DR-29) are the old gear's. The wake's gear-up (a one-sided
+  window of four) cycled gears and made relock 218 to 262 cycles. Not met: pending relock.
+- **An edit that moved a line into the wrong block.** Removing the lol counter from the mirror with a
+  text replacement also hit a deeper-indented line and left it mis-indented (Python stopped at import);
+  caught by the first model run and put back by hand.
+- **A reference step relocks on the harmonic in the RTL bench.** With the loss of lock keeping its
+  band, the RTL bench's step from lock band 4 to lock band 12 (REF faster) tracked in band 4 and
+  locked at I = istar / 2, where 8 td = 2 T_ref: the bench's line model reads late within half a
+  period and wraps its sign beyond, so that point holds. The fourth build searched from band 15 after
+  64 cycles of lol and found band 12. The check stays as a listed miss (pending logic_bench). In the
+  circuit a line more than the reset margin late is held by inj_latch and read as slip, that is late
+  (DR-5; the loop model does the same), which would push such a line on toward the fundamental; the
+  cycle bench covers lines only to "just late", so the circuit's reading of a line a whole period late
+  is not shown. Not fixed.
+- **The model's DAC samples differ between signoff and a plain ngspice call.** The same deck and seed
+  gave other mismatch currents under `signoff sim` than from the lead's scripts (band 8, F = 0 of
+  sample 1: 40.51 against 39.63 uA): signoff runs ngspice with its own .spiceinit (ngbehavior=hsa),
+  which draws the kit's mismatch differently. The figures of the model in the documents come from
+  `signoff sim` runs where they name one (build/lead/SP, N_C); the lead's scripts' figures (explore.py,
+  relock.py, F_C) served the choice of the lowest gear only.
+- **A DAC sample whose fine step 7 -> 8 is negative at ff_cold.** Under signoff, DAC sample 27 at
+  ff_cold steps -0.028 uA from F = 7 to F = 8 in every band (about -0.1 LSB: carry DNL -1.1 LSB), and
+  the fit, which required every sample to rise with F, stopped the model bench
+  (build/lead/N_ff_cold's first run). The nominal table is still checked; a sample now runs as it is
+  and the bench prints how many samples have such a step (dac_samples_nonmono). The idac_mm rows
+  sample mismatch at tt only, where none of 30 steps is negative.

@@ -1,7 +1,7 @@
 # Review table: design-review findings and second-review cases
 
 Each finding of the design review of the plan (DR-1 to DR-14), of the review of the first build
-(DR-15 to DR-26) and each case of the second review,
+(DR-15 to DR-26), of the second and third reviews (DR-27 to DR-39) and each case of the second review,
 with the test or run that covers it and its last result. A test that fails stays in: it is a listed
 miss on `signoff/pending`, not a CI failure. "pending" names the work that owns an untested finding.
 Results below come from the clean-clone `.ci/run` at commit c669f07 (the third build, "CI c669f07",
@@ -19,7 +19,7 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); the planted fault is caught by the logic bench in signoff's faults check |
 | DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 8 cycles of clear, then gear 8 with windows of 4 and a lock window of 4, chosen with the loop model); the model's relock row, worst of ten noise draws, the wake replaying the idac's own transient (DR-29) | **missed** in the model: 110 cycles at tt, 86 at ss_hot, 78 at ff_cold against 48 (CI bc599e1): the fine filter's handover after the wake (the capacitor takes the code with its delta-sigma bit) and gear 0's slow correction. Pending `mdll:spec:relock` |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on, over ten noise draws and over 50 to 75 MHz (row `lock_sweep`) | RTL bench: 292 passed, 0 failed; model: cold lock 352 / 340 / 332 cycles worst of ten draws at 50, 62.5 and 75 MHz, the lock sweep 0 fails at every corner (CI bc599e1); the transistor loop locked at tt and ss_hot (CI bc599e1) |
-| DR-8 no gear-up, loss of lock only at a rail | lol on \|sum32\| >= 32 (all 32 decisions one way) with a return to gear 8, a new band search after 64 cycles of lol or 512 without lock (RTL bench, exact edges); the gear-up rule stays in the logic but is off (UP_MIN 17): with the fine filter's delay every threshold up to 16 cycled gears 2 and 4 in the model; its checks run on a second RTL instance at UP_MIN 14 | RTL bench: 292 passed, 0 failed (`make rtl-test`), including the 64- and 512-cycle restarts, a reference gone for 100 cycles, reference steps and the gear-up on the second instance; the model: 0.2 / 0.1 / 0.1 losses of lock in 10^4 cycles at gear 0 (lead's runs on build/lead/M3_C's fits) |
+| DR-8 no gear-up, loss of lock only at a rail | lol on \|sum32\| >= 32 (all 32 decisions one way); since DR-35 a loss keeps band and codes and re-enters the gear descent at gear 4, and a band search starts after 512 cycles without lock or at a rail with no band left (RTL bench, exact edges); the gear-up rule stays in the logic but is off (UP_MIN 17): with the fine filter's delay a threshold of 16 cycled gears 2 and 4 in the model (issue "A lock that holds", `docs/failures.md`); its checks run on a second RTL instance | RTL bench (`make rtl-test`) with the DR-35 cases: see DR-35 below; the model: losses of lock 1 / 5 / 0 in 3 x 10^5 locked cycles at gear 2, no band search (lead's runs, third review's table) |
 | DR-9 power-up dead state | the pre-bank register and both banks are transparent while `clr` (reset and two cycles after it); the loop bench starts from an operating point with every pre-bank and bank bit at zero (`.ic`) | met: from banks at zero the ring starts on the first REF edge after `clr` falls (cycle 5), in the first build's runs dr9 and F1, and in the second build's loop at tt, which starts from banks at zero and locks (run L1 of docs/bringup.md) |
 | DR-10 starve devices at 2 x L_min | starve devices L = 2 um in dly_cell and half_cell; bench `cell` (see the DR-10 row below); the model draws no sigma: its interval run is simulated on each mismatch sample (model/fit.py), so a sample's pattern holds its cells' own delays | see the DR-10 row below (0.619 %, missed); the model's samples give spur -34.7 to -37.2 dBc (four of five; pending `mdll:spec:spur`) |
 | DR-11 spur budget adds in amplitude | the model bench's spur on each of five mismatch samples, device noise on | met: -44.99 dBc worst of five (-50.74, -45.18, -44.99, -45.68, -45.30; nominal -55.49), spur_gain 6.43 dB worst (CI c669f07): the fixed PH6 -> PH9 pattern is gone with DR-3 |
@@ -81,3 +81,18 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 | DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 14 + 12 / 11 + 10 / 25 + 21 CPU minutes (tt / ss_hot / ff_cold, CI bc599e1; 18 + 15 / 15 + 14 / 32 + 27 in CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
 | DR-33 the bias's slow tail after a band step | no slow node on VBN's path: the fine filter's output is a mirror into VBN whose gate alone holds the filter capacitor (`xschem/fine_lpf`), shorted to the fast path while `filt` is 0 (every band step comes at a gear above 2 or in the search); the band search waits six cycles (SETTLE_CYC, kept at six for this row when the model chose four); the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 49.9 / 68.5 / 34.9 ns (CI bc599e1; 52.4 / 71.5 / 37.9 ns with the dither finger, CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
 | DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
+
+## Third review (DR-35 to DR-39)
+
+DR-35 is built in the issue "A lock that holds"; its figures below are the lead's model runs on the
+fits of `signoff sim signoff/mdll.toml model --corner C` (folders build/lead/M_C, with the bench's 30
+DAC samples added in build/lead/F_C; `python3 benches/loop.py --model --from build/lead/F_C --corner
+C --only hold,lock,relock,sweep`) until a CI run is named. DR-36 to DR-39 are the next issues' work.
+
+| finding | covered by | last result |
+|---|---|---|
+| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **1 / 5 / 0** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.9 / 7.0 / 7.4 ps; cold lock 318 / 309 / 284 cycles; lock sweep 0 fails; relock **98 / 86 / 98** (pending `hold_losses`, `relock`) |
+| DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
+| DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
+| DR-38 the locked window is read through the deck's own error | pending: the issue "The locked window at accurate settings" (a window part from the preload at trtol 1, a 50 ps bound, reltol 1e-3) | not built (pending window_accuracy, window_scatter) |
+| DR-39 no room for the drawn ring | pending: the issue "Equal PH loads and room for the drawn ring" (the line's top at 750 MHz, the reset width toward 0.3 ns, the model's D from the core) | not built; f_high 655.9 MHz at the worst point, margins 0.31 / 0.36 ns at ss_hot (CI bc599e1) |
