@@ -74,28 +74,30 @@ hold_losses, hold_searches, rj_loop). Relock's third attempt (gear 2 and 48 wake
 
 ## Results
 
-Each figure names its run. "CI bc599e1" is the `signoff run` inside `.ci/run` on a clean clone at
-commit bc599e1 (the fourth build; 59.6 minutes on 8 cores; folders `build/signoff/mdll/spec/BENCH/CORNER`
-of that clone, the cycle bench's `CORNER_part_1` and `_part_2`). Its one failed check was a pending
-row for a figure that signoff's spur row does not judge (it samples mismatch at tt only); that row is
-now a project row, and every other failed item is on `signoff/pending` with its reason; the commit
-after it changed only `signoff/pending` and documents, and its own clean-clone `.ci/run` (7de67fb,
-59.4 minutes) ended SIGNOFF OPEN with the same figures.
+Each figure names its run. "CI 18ffc1c" is the `signoff run` inside `.ci/run` on a clean clone at
+commit 18ffc1c (the fifth build, the issue "A lock that holds"; every row but the settling part had
+its figure 85 minutes in; the settling part at tt was still running at 113 minutes, see
+`docs/bringup.md`; folders `build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1`
+and `_part_2`). "CI bc599e1" is the clean-clone run of the fourth build; the block benches (line,
+idac, pd, cell, combiner, cycle) did not change since, and CI 18ffc1c read the same figures there.
+Every failed item that the run reached is on `signoff/pending` with its reason.
 
 | row | limit | result | run |
 |---|---|---|---|
 | range_low / range_high | <= 400 / >= 600 MHz | f_low 214.2 to 323.6 MHz; f_high 655.9 (ss_hot, -40 C, 1.71 V) to 969.5 MHz: met at all twelve points, 5.9 MHz over the 650 aimed at for the drawn ring | CI bc599e1 |
 | band_overlap | >= 10 % | 13.7 to 21.5 % at the twelve points | CI bc599e1 |
-| loop_locks_tt / loop_locks: the transistor loop locks and holds its 32-cycle window | 1 | **locked at tt** (cycle 158, band 5, from band 7) **and ss_hot** (cycle 127, band 5, from band 8), no slip, no lost edge; **ff_cold not run to lock** (capped at 35 cycles: 93 CPU minutes per 100 cycles) | CI bc599e1 |
-| spe_loop: static phase error in the window | <= 40 ps | 13.1 ps at tt, 2.9 ps at ss_hot (standard errors 6.6, 4.9 ps); window scatter 37.1 and 27.6 ps rms (the model's, without device noise: 2.1 and 1.3 ps, CI 3e04185) | CI bc599e1 |
-| duty_low / duty_high in the window | >= 45 / <= 55 % | **41.0** / 52.3 % at tt, **39.1** / 45.4 % at ss_hot | CI bc599e1 |
-| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.06 mW; 1.10 ns at tt, 0.94 ns at ss_hot; 0 | CI bc599e1 |
-| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.5, -36.1, -42.3, -47.5, -46.0; nominal -59.2); at ff_cold, outside the row, -34.25 on sample 2 (lead's runs) | CI bc599e1 |
-| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.1** dB on sample 2 (15.2, 2.1, 7.1, 11.5, 4.5): on that sample the spur is the ring-to-branch pattern common to every cell | CI bc599e1 |
-| random_jitter: device noise, 10 kHz - 31.25 MHz | <= 10 ps | 6.16 ps at tt, 6.13 at ss_hot, 6.61 at ff_cold | CI bc599e1 |
-| cold_lock (model), worst of ten noise draws at 50 / 62.5 / 75 MHz | <= 400 cycles | 352 at tt, 340 at ss_hot, 332 at ff_cold (medians 273, 260, 267) | CI bc599e1 |
-| lock_sweep (model): 26 frequencies 50-75 MHz and the 15 fine carries, no lock within 400 | 0 | 0 at every corner (slowest 382, 360, 332 cycles) | CI bc599e1 |
-| relock (model), 20 C drift either way, worst of ten draws | <= 48 cycles | **110** at tt, **86** at ss_hot, **78** at ff_cold (medians 62, 50, 58) | CI bc599e1 |
+| loop_locks_tt / loop_locks: the transistor loop locks and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 111, band 5, from band 8), no slip, no lost edge; **ff_cold not run to lock** (capped at 35 cycles: 124 CPU minutes per 100 cycles) | CI 18ffc1c |
+| spe_loop: static phase error in the window (acquisition settings, DR-38 open) | <= 40 ps | 11.7 ps at tt, 17.8 ps at ss_hot (standard errors 6.6, 5.4 ps); window scatter 37.2 and 30.7 ps rms (the model's, without device noise: 4.3 and 2.8 ps) | CI 18ffc1c |
+| duty_low / duty_high in the window | >= 45 / <= 55 % | **40.5** / 49.5 % at tt, **39.5** / 44.5 % at ss_hot | CI 18ffc1c |
+| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.06 mW; 1.14 ns at tt, 0.95 ns at ss_hot; 0 | CI 18ffc1c |
+| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.6, -36.1, -42.6, -47.7, -46.0; nominal -59.5); at ff_cold, outside the row, -34.25 on sample 2 (lead's runs of the fourth build) | CI 18ffc1c |
+| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.3, 2.0, 7.3, 11.8, 4.4): on that sample the spur is the ring-to-branch pattern common to every cell | CI 18ffc1c |
+| random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.20 ps at tt, 6.14 at ss_hot, 6.62 at ff_cold | CI 18ffc1c |
+| cold_lock (model), worst at 50 / 62.5 / 75 MHz over 30 DAC mismatch samples with ten noise draws | <= 400 cycles | 348 at tt, 370 at ss_hot, 306 at ff_cold (medians 210, 210, 211) | CI 18ffc1c |
+| lock_sweep (model): 26 frequencies 50-75 MHz and the 15 fine carries, each on a DAC sample, no lock within 400 | 0 | 0 at every corner (slowest 318, 288, 284 cycles) | CI 18ffc1c |
+| relock (model), 20 C drift either way, worst of 30 DAC samples with ten draws | <= 48 cycles | **102** at tt, **98** at ss_hot, **86** at ff_cold (medians 54, 50, 54), after three recorded attempts | CI 18ffc1c |
+| hold_losses / hold_searches (model, DR-35): after the first lock, three runs of 10^5 cycles at 62.5 MHz, device noise, a DAC sample each | 0 / 0 | losses **0 / 2 / 3** (tt / ss_hot / ff_cold), each relocked in its band; searches 0 at every corner | CI 18ffc1c |
+| rj_loop (model): the same runs' output jitter with the loop running, 10 kHz - 31.25 MHz | <= 10 ps | 6.91 / 6.87 / 7.38 ps | CI 18ffc1c |
 | carry (DR-19, DR-30): PH9's move at 0x7F0 -> 0x800 beyond its step; the bypass switch's move | <= 2 ps; <= 2 ps | 0 / 0.001 / 0 ps (idac bench; the model 0 ps); 1.15 / 1.55 / 1.38 ps (tt / ss_hot / ff_cold) | CI bc599e1 |
 | fine filter tau (DR-30); with the bypass closed; bias tau (DR-25); largest band step to 0.25 % (DR-33) | >= 128 ns; <= 13.3 ns; <= 13.3 ns; <= 80 ns | 231.9 / 296.1 / 173.9 ns; 9.67 / 12.69 / 7.24 ns; 8.26 / 10.82 / 6.24 ns; 49.9 / 68.5 / 34.9 ns | CI bc599e1 |
 | idac: power at the top code (tt); no negative fine step over 30 samples; carry DNL (stretch) | <= 1000 uW; 0; <= 0.5 LSB | **1064** uW; 0; **1.22** LSB worst (11 of 30 over) | CI bc599e1 |
@@ -110,14 +112,14 @@ after it changed only `signoff/pending` and documents, and its own clean-clone `
 | cycle: VBN ripple a cycle (DR-27, DR-34) | <= 0.1 mV | **0.71** / **1.18** / **0.50** mV (tt / ss_hot / ff_cold) | CI bc599e1 |
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
-| logic_bench: failed RTL bench checks | 0 | 0 (292 checks) | CI bc599e1 |
-| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | 7.7 % (transistor 194 cycles, model 179, both from the preload at the tt lock codes); not run at ss_hot, ff_cold | CI 3e04185 |
+| logic_bench: failed RTL bench checks | 0 | **1** of 315 (the harmonic after a 2.2x reference step in the bench's line model, `docs/failures.md`); the planted fault fails 6 | CI 18ffc1c |
+| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | not read in CI 18ffc1c (300 cycles ran past 78 CPU minutes with gear 2; now 210 cycles, not yet run through `.ci/run`); the model from the tt preload settles in 99 cycles (lead's run on CI's fit); 7.7 % in CI 3e04185 with the fourth build's logic | CI 18ffc1c |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
-Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI bc599e1's tt
+Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI 18ffc1c's tt
 loop, folder build/signoff/mdll/spec/loop/tt of that clone); phase noise of the output by source at
 tt, `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI c669f07; `docs/noise.md`;
-not redrawn for the fourth build); tuning curves at tt, `docs/tuning_tt.png` (the first build's line
+not redrawn since the fourth build); tuning curves at tt, `docs/tuning_tt.png` (the first build's line
 run, before the second build's cell; not redrawn).
 
 ## Commands

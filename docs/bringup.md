@@ -751,3 +751,35 @@ band 5), and the two decisions in flight after a gear step (DR-29) are the previ
 windows of four step down with 90 ps left at gear 2, which moves about 1.5 ps a cycle. The levers
 not tried: the filter in circuit from gear 4 on during a wake, or a descent that skips the decisions
 in flight after a gear step.
+
+### CI on a clean clone (fifth build)
+`.ci/run` on a clean clone at commit 18ffc1c (HOME empty, CI=true, 8 cores): started 21:28:32 by the
+machine's clock; at 23:22 (**113 minutes**) it was still running its last job, the settling part at
+tt, 78 CPU minutes into its 300 cycles, so the run does not fit CI's 120 minutes and was not seen to
+end. The model's figures equal the
+lead's `signoff sim` runs above (build/lead/SP, N_C) and the loop's the lead's build/lead/L_C. Every other row had its figure by 22:54 (85 minutes in;
+the cycle bench's ff_cold part 1 last). The settling part (300 cycles of the whole loop at tt) started 34 minutes
+in (19 in CI 3e04185), behind the line bench's twelve points, and with gear 2 a cycle of the whole
+loop costs about 0.32 CPU minutes against 0.24 (the lock part: 34.1 CPU minutes per 100 cycles
+against 25.7 in CI bc599e1; the lead's own settling run build/lead/S_tt also passed 88 CPU minutes
+unfinished). The commit after 18ffc1c cuts the settling part to 210 cycles (from the preload the
+lock takes some 60 cycles, and a settling of up to about 130 cycles after the step, which covers
+every count the row passes with the model's 99, ends 16 cycles before the run); that change was not
+run through `.ci/run`.
+
+Minutes each bench's runs took (one ngspice thread a run, under CI's load; from the run folders' file
+times, the sum of its runs and its longest run):
+
+| bench | runs | minutes, sum | longest |
+|---|---|---|---|
+| cell | 30 | 3.3 | 0.1 (tt_sample_1) |
+| combiner | 3 | 6.8 | 2.4 (tt) |
+| cycle | 6 | 115.7 | 31.0 (ff_cold_part_1) |
+| idac | 3 | 1.4 | 0.5 (ss_hot) |
+| idac_mm | 30 | 0.3 | 0.0 (tt_sample_9) |
+| line | 12 | 160.6 | 18.8 (ff_cold_temp_-40_vdd_1.71) |
+| line_taps | 1 | 13.3 | 13.3 (tt) |
+| logic | 1 | 0.0 | 0.0 (tt) |
+| model | 8 | 68.4 | 9.7 (ff_cold) |
+| pd | 30 | 5.8 | 0.3 (tt_sample_4) |
+| loop | 4 | - | lock parts 50.7 (tt), 45.1 (ss_hot), 44.9 (ff_cold, 35 cycles); the settling part unfinished at 78 CPU minutes |

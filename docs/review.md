@@ -17,9 +17,9 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy; its off leg is now a hold TG, the same element a ring input carries, and branch inputs 2 and 3 carry real off tgs; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | met: 0.087 % (CI c669f07; 1.04 % in CI a6dd2d5): the branch entry (+1.56 -> +0.16 ps) and the line bench's ideal banks, which stopped at 95 % of the rails and put 26 ps on PH7..PH9 |
 | DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
 | DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); the planted fault is caught by the logic bench in signoff's faults check |
-| DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 8 cycles of clear, then gear 8 with windows of 4 and a lock window of 4, chosen with the loop model); the model's relock row, worst of ten noise draws, the wake replaying the idac's own transient (DR-29) | **missed** in the model: 110 cycles at tt, 86 at ss_hot, 78 at ff_cold against 48 (CI bc599e1): the fine filter's handover after the wake (the capacitor takes the code with its delta-sigma bit) and gear 0's slow correction. Pending `mdll:spec:relock` |
+| DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 8 cycles of clear, then gear 8 with windows of 4 and a lock window of 4 down to gear 2, chosen with the loop model); the model's relock row, worst of 30 DAC mismatch samples with ten noise draws, the wake replaying the idac's own transient (DR-29) | **missed** in the model after three recorded attempts: 102 cycles at tt, 98 at ss_hot, 86 at ff_cold against 48 (CI 18ffc1c): the descent in windows of four reaches gear 2 with up to about 100 ps left (the delta-sigma bit unfiltered above gear 2, the decisions in flight after a gear step; `docs/bringup.md`). Pending `mdll:spec:relock` |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on, over ten noise draws and over 50 to 75 MHz (row `lock_sweep`) | RTL bench: 292 passed, 0 failed; model: cold lock 352 / 340 / 332 cycles worst of ten draws at 50, 62.5 and 75 MHz, the lock sweep 0 fails at every corner (CI bc599e1); the transistor loop locked at tt and ss_hot (CI bc599e1) |
-| DR-8 no gear-up, loss of lock only at a rail | lol on \|sum32\| >= 32 (all 32 decisions one way); since DR-35 a loss keeps band and codes and re-enters the gear descent at gear 4, and a band search starts after 512 cycles without lock or at a rail with no band left (RTL bench, exact edges); the gear-up rule stays in the logic but is off (UP_MIN 17): with the fine filter's delay a threshold of 16 cycled gears 2 and 4 in the model (issue "A lock that holds", `docs/failures.md`); its checks run on a second RTL instance | RTL bench (`make rtl-test`) with the DR-35 cases: see DR-35 below; the model: losses of lock 1 / 5 / 0 in 3 x 10^5 locked cycles at gear 2, no band search (lead's runs, third review's table) |
+| DR-8 no gear-up, loss of lock only at a rail | lol on \|sum32\| >= 32 (all 32 decisions one way); since DR-35 a loss keeps band and codes and re-enters the gear descent at gear 4, and a band search starts after 512 cycles without lock or at a rail with no band left (RTL bench, exact edges); the gear-up rule stays in the logic but is off (UP_MIN 17): with the fine filter's delay a threshold of 16 cycled gears 2 and 4 in the model (issue "A lock that holds", `docs/failures.md`); its checks run on a second RTL instance | RTL bench (`make rtl-test`) with the DR-35 cases: see DR-35 below; the model: losses of lock 0 / 2 / 3 in 3 x 10^5 locked cycles at gear 2, no band search (CI 18ffc1c) |
 | DR-9 power-up dead state | the pre-bank register and both banks are transparent while `clr` (reset and two cycles after it); the loop bench starts from an operating point with every pre-bank and bank bit at zero (`.ic`) | met: from banks at zero the ring starts on the first REF edge after `clr` falls (cycle 5), in the first build's runs dr9 and F1, and in the second build's loop at tt, which starts from banks at zero and locks (run L1 of docs/bringup.md) |
 | DR-10 starve devices at 2 x L_min | starve devices L = 2 um in dly_cell and half_cell; bench `cell` (see the DR-10 row below); the model draws no sigma: its interval run is simulated on each mismatch sample (model/fit.py), so a sample's pattern holds its cells' own delays | see the DR-10 row below (0.619 %, missed); the model's samples give spur -34.7 to -37.2 dBc (four of five; pending `mdll:spec:spur`) |
 | DR-11 spur budget adds in amplitude | the model bench's spur on each of five mismatch samples, device noise on | met: -44.99 dBc worst of five (-50.74, -45.18, -44.99, -45.68, -45.30; nominal -55.49), spur_gain 6.43 dB worst (CI c669f07): the fixed PH6 -> PH9 pattern is gone with DR-3 |
@@ -84,14 +84,13 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 
 ## Third review (DR-35 to DR-39)
 
-DR-35 is built in the issue "A lock that holds"; its figures below are the lead's model runs on the
-fits of `signoff sim signoff/mdll.toml model --corner C` (folders build/lead/M_C, with the bench's 30
-DAC samples added in build/lead/F_C; `python3 benches/loop.py --model --from build/lead/F_C --corner
-C --only hold,lock,relock,sweep`) until a CI run is named. DR-36 to DR-39 are the next issues' work.
+DR-35 is built in the issue "A lock that holds"; "CI 18ffc1c" is the clean-clone `.ci/run` at commit
+18ffc1c (folders `build/signoff/mdll/spec/BENCH/CORNER` of that clone). DR-36 to DR-39 are the next
+issues' work.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **1 / 5 / 0** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.9 / 7.0 / 7.4 ps; cold lock 318 / 309 / 284 cycles; lock sweep 0 fails; relock **98 / 86 / 98** (pending `hold_losses`, `relock`) |
+| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 314 passed, **1 failed** (a 2.2x reference step relocks on the harmonic in the bench's line model) (CI 18ffc1c; pending `hold_losses`, `relock`, `logic_bench`) |
 | DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
 | DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
 | DR-38 the locked window is read through the deck's own error | pending: the issue "The locked window at accurate settings" (a window part from the preload at trtol 1, a 50 ps bound, reltol 1e-3) | not built (pending window_accuracy, window_scatter) |
