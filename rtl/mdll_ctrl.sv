@@ -120,7 +120,7 @@
 // docs/bringup.md): with GEAR_MIN = 2 the model's cold lock took at worst 318, 309 and 284 cycles
 // at tt, ss_hot and ff_cold over 30 DAC samples (limit 400), every point of the lock sweep locked,
 // and three runs of 10^5 locked cycles with device noise lost lock 1, 5 and 0 times with no band
-// search (lead's runs, `python3 benches/loop.py --model --from build/lead/F_C --corner C`).
+// search (runs `python3 benches/loop.py --model --from build/lead/F_C --corner C`).
 //   DOWN_MAX      = 12   loop model: down one gear unless 15 or 16 of the 16 decisions agree
 //   UP_MIN        = 17   loop model: no gear-up (above any |sum16|); with any threshold up to
 //                        16 the model's gears cycled between 2 and 4 through the fine filter's
@@ -154,7 +154,7 @@
 // 8 + 2 + 4 + 4 = 18. Once locked the cold-start windows apply again. Of the wake sets the
 // model tried (wait 6 to 10, windows 2 to 8, thresholds 0 and 2) this
 // one had the least worst case, but relock is not met: worst of 30 DAC samples 98 / 86 / 98 cycles
-// at tt / ss_hot / ff_cold (limit 48; lead's runs above). The gear descent in windows of four leaves
+// at tt / ss_hot / ff_cold (limit 48; runs above). The gear descent in windows of four leaves
 // an error of up to about 100 ps at the lowest gear: the two decisions in flight (DR-29) and the
 // delta-sigma bit unfiltered at gears above 2 (about one fine LSB a cycle at PH9) make a window
 // mixed before the line is near lock (docs/bringup.md).

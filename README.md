@@ -90,7 +90,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | spe_loop: static phase error in the window (acquisition settings, DR-38 open) | <= 40 ps | 11.7 ps at tt, 17.8 ps at ss_hot (standard errors 6.6, 5.4 ps); window scatter 37.2 and 30.7 ps rms (the model's, without device noise: 4.3 and 2.8 ps) | CI 18ffc1c |
 | duty_low / duty_high in the window | >= 45 / <= 55 % | **40.5** / 49.5 % at tt, **39.5** / 44.5 % at ss_hot | CI 18ffc1c |
 | active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.06 mW; 1.14 ns at tt, 0.95 ns at ss_hot; 0 | CI 18ffc1c |
-| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.6, -36.1, -42.6, -47.7, -46.0; nominal -59.5); at ff_cold, outside the row, -34.25 on sample 2 (lead's runs of the fourth build) | CI 18ffc1c |
+| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.6, -36.1, -42.6, -47.7, -46.0; nominal -59.5); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build, `signoff sim signoff/mdll.toml model --corner ff_cold`) | CI 18ffc1c |
 | spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.3, 2.0, 7.3, 11.8, 4.4): on that sample the spur is the ring-to-branch pattern common to every cell | CI 18ffc1c |
 | random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.20 ps at tt, 6.14 at ss_hot, 6.62 at ff_cold | CI 18ffc1c |
 | cold_lock (model), worst at 50 / 62.5 / 75 MHz over 30 DAC mismatch samples with ten noise draws | <= 400 cycles | 348 at tt, 370 at ss_hot, 306 at ff_cold (medians 210, 210, 211) | CI 18ffc1c |
@@ -113,7 +113,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
 | logic_bench: failed RTL bench checks | 0 | **1** of 315 (the harmonic after a 2.2x reference step in the bench's line model, `docs/failures.md`); the planted fault fails 6 | CI 18ffc1c |
-| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | not read in CI 18ffc1c (300 cycles ran past 78 CPU minutes with gear 2; now 210 cycles, not yet run through `.ci/run`); the model from the tt preload settles in 99 cycles (lead's run on CI's fit); 7.7 % in CI 3e04185 with the fourth build's logic | CI 18ffc1c |
+| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | not read in CI 18ffc1c (300 cycles ran past 78 CPU minutes with gear 2; now 210 cycles, not yet run through `.ci/run`); the model from the tt preload settles in 99 cycles (model/loop.py settle_preloaded on the fit in CI 18ffc1c's folder model/tt); 7.7 % in CI 3e04185 with the fourth build's logic | CI 18ffc1c |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI 18ffc1c's tt

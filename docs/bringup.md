@@ -139,7 +139,7 @@ logic in d_cosim. Each kit transistor is a heavy subcircuit: parsing and expansi
 minutes. At tt the transient took 28 CPU minutes per 100 reference cycles in F1 (xtrtol = 7,
 100 ps); F2, with reltol = 2e-3, took 20.4 CPU minutes per 100 cycles (the bench's own
 `cpu_min_per_100_cycles`). That is over the architecture's budget of 45 minutes for 500 cycles. The
-10-cycle runs that set the options (lead's folders dr9, opt_c to opt_f): trtol 1 and 50 ps, 270 s of
+10-cycle runs that set the options (folders dr9, opt_c to opt_f): trtol 1 and 50 ps, 270 s of
 transient; xtrtol 7 and 50 ps, 144 s; xtrtol 7 and 100 ps, 107 s; with reltol 2e-3, 74 s (100 ps) and
 61 s (200 ps). The bench stops as soon as its window is in (lock + 67 cycles), or when the integrator
 has sat at a rail for 32 cycles (with the band held the loop cannot lock then), and at 200 cycles at
@@ -200,11 +200,11 @@ What the traces show:
   helper runs h_fit/final), at reltol 3e-4 (1.2 ps at most from 1e-4, helper run h_fit/t9).
 
 The range change studied on a copy (line met at all twelve points, see `signoff/pending`
-range_high) did not hold lock in the whole transistor loop at tt (lead's folder build/lead/fixloop:
+range_high) did not hold lock in the whole transistor loop at tt (folder build/lead/fixloop:
 lock flag at cycle 115 in band 7, then 60 slips; 21.5 CPU minutes per 100 cycles). Its model runs on
 that copy gave spur -38.1, -36.6, -35.2 and -30.5 dBc on samples 2 to 5 (sample 1's interval run
 failed its DC start: "True gmin stepping failed"), cold lock 850 cycles and relock 126 at ss_hot
-(lead's folders build/lead/fixloop/fsN and its `signoff sim` log).
+(folders build/lead/fixloop/fsN and its `signoff sim` log).
 
 ## The cycle at every corner (third build)
 Each block was changed by one worker in its own copy of the tree (helper folders `build/h_NAME/`,
@@ -225,7 +225,7 @@ signoff/mdll.toml BENCH --corner C -j 1` in that copy.
 
 Put together, the interval run of the model bench stopped on "timestep too small" at a branch input
 107 ns in (lead's `sim model` at tt); `rshunt=1e12` in the line and loop decks let it through
-(lead's run build/lead/ts). The loop deck no longer uses device bypass (the cycle bench found its DC
+(run build/lead/ts). The loop deck no longer uses device bypass (the cycle bench found its DC
 start at ff_cold not physical, `docs/failures.md`), its window is 32 cycles with spe's standard
 error printed, and its start band is two above the model's band at every corner.
 Not done in this build: the copy's tt failure of the range change was not rerun in the cycle bench
@@ -541,7 +541,7 @@ on PH8 -> PH9 at 2 ns. With the first cut's mismatch draw the worst sample was -
 f2); the added devices of the bypass switch changed every sample's draw.
 
 ### The cost of the ff_cold loop
-A 12-cycle slice of CI 969e309's loop deck (`.options acct`, lead's runs build/lead/ffprof and
+A 12-cycle slice of CI 969e309's loop deck (`.options acct`, runs build/lead/ffprof and
 build/lead/ttprof): ff_cold 35 s of analysis a cycle, 14 Newton iterations a time point, 3660 time
 points; tt 8.4 s a cycle, 6 iterations a point. Eight-cycle slices of ff_cold with other settings:
 trap at reltol 2e-3 (the deck's) 178 s; abstol 1e-10 and vntol 1e-5 188 s; gear 151 s; reltol 1e-3
@@ -566,7 +566,7 @@ had a window between 10 and 12 before its lock.
 | power / latch margin | 6.06 mW / 1.10 ns | 5.51 mW / 0.94 ns |
 | cycles run, CPU minutes per 100 cycles | 194, 25.7 | 163, 22.5 |
 
-The first tt run of this pass (lead's folder build/lead/L1_tt, the model's first windows: gear-up at
+The first tt run of this pass (folder build/lead/L1_tt, the model's first windows: gear-up at
 12, lock at 6, wait 6, vote 8) was stopped after about 50 CPU minutes in favour of the windows above; it
 printed nothing. At ff_cold the run stops at cycle 35 (93 CPU minutes per 100 cycles in CI).
 
@@ -662,7 +662,7 @@ through `resume` (a toy deck with reltol and trtol changed before the resume too
 points as without).
 
 ### The ff_cold loop's cost
-Slices of 15 cycles of CI 7de67fb's ff_cold deck (`.options acct`, lead's folders build/lead/ffc/*,
+Slices of 15 cycles of CI 7de67fb's ff_cold deck (`.options acct`, folders build/lead/ffc/*,
 one thread each, other runs beside them):
 
 | variant | wall time |
@@ -685,7 +685,7 @@ further; the ff_cold loop keeps its cap of 70 cycles (stop at 35 unless locked).
 11:18:30, **85.9 minutes**, exit 0, **SIGNOFF OPEN**: 38 of 58 spec items passed, every failed item on
 the pending list, the planted fault caught. The settling part at tt (`build/signoff/mdll/spec/loop/tt_part_2`
 of the clone): transistor 194 cycles, model 179 on CI's own fit, settle_err_pct **7.7 %** (met; the
-lead's run above, whose model side ran on another fit of the same corner, 8.8 %). The model bench's
+run above, whose model side ran on another fit of the same corner, 8.8 %). The model bench's
 scatter_ps 2.075 / 1.346 / 2.703 ps at tt / ss_hot / ff_cold. The settling part ran last of the loop's
 runs (its folder from 10:11 to 11:18), so it set CI's length.
 
@@ -719,7 +719,7 @@ and the output's rms time error 10 kHz - 31.25 MHz with the loop running (rj_loo
 the three; it replaces the earlier 16,384-cycle run on the ideal pattern). The gear-up count of the
 earlier bench (gearup_per_1e4) is gone with it.
 
-### Choosing the lowest gear (lead's runs on the fits of `signoff sim signoff/mdll.toml model --corner C`, build/lead/M_C; scripts build/lead/explore.py, relock.py, relock_grid.py)
+### Choosing the lowest gear (runs on the fits of `signoff sim signoff/mdll.toml model --corner C`, build/lead/M_C; scripts build/lead/explore.py, relock.py, relock_grid.py)
 Ten long runs a corner (draw d, DAC sample d of ten), then cold lock and relock over ten draws:
 
 | lowest gear, rule | losses in 10 x 10^5 cycles (tt / ss_hot / ff_cold) | searches | rj_loop worst, ps | cold lock worst | relock worst |
@@ -761,7 +761,7 @@ lead's `signoff sim` runs above (build/lead/SP, N_C) and the loop's the lead's b
 the cycle bench's ff_cold part 1 last). The settling part (300 cycles of the whole loop at tt) started 34 minutes
 in (19 in CI 3e04185), behind the line bench's twelve points, and with gear 2 a cycle of the whole
 loop costs about 0.32 CPU minutes against 0.24 (the lock part: 34.1 CPU minutes per 100 cycles
-against 25.7 in CI bc599e1; the lead's own settling run build/lead/S_tt also passed 88 CPU minutes
+against 25.7 in CI bc599e1; the settling run build/lead/S_tt also passed 88 CPU minutes
 unfinished). The commit after 18ffc1c cuts the settling part to 210 cycles (from the preload the
 lock takes some 60 cycles, and a settling of up to about 130 cycles after the step, which covers
 every count the row passes with the model's 99, ends 16 cycles before the run); that change was not

@@ -149,7 +149,7 @@ Each entry: what failed, why, and what changed. Newest blocks last.
   devices are present (the d_cosim logic and its bridges), so the whole transistor circuit ran with a
   seven times tighter truncation error. Fix: `.options xtrtol=7` (the analog default) and a 100 ps step
   bound: 10 cycles of the whole transistor loop went from about 270 s to 107 s of transient analysis
-  (runs in the lead's folders dr9 and opt_d).
+  (runs in the folders dr9 and opt_d).
 - **An integrator node with only a current source and a capacitor** (the count of cycles at a rail)
   left the operating point singular. Fix: 1 Tohm to ground and `.ic` 0.
 
@@ -368,7 +368,7 @@ checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`
   range_high and band_overlap at all twelve points of the line bench on a copy, but the whole
   transistor loop at tt lost the ring's edge after PH1 in many cycles while it ran early in band 7
   (60 slips, the band search misled into band 7; helper folders build/h_fix/runs and build/h_fix/diag,
-  lead's folder build/lead/fixloop). A 33-cycle run from start band 5 had no slip. Cause not traced;
+  folder build/lead/fixloop). A 33-cycle run from start band 5 had no slip. Cause not traced;
   not applied (pending range_high).
 - **The larger DAC unit sped up the dither filter.** DR-14 fell to 125.9 ns at ff_cold; the filter's
   capacitor at 450 um2 (from 400) restored it on the copy.
@@ -435,14 +435,14 @@ machine that ran it, not in the repository).
   bench uses idac_copy.
 - **The combiner's replica no longer tracked the cell.** The rebuilt half_cell copies the second
   build's dly_cell; after the third build's cell change (range change and idle leg) it ran slower
-  than td/2: duty 58.2-60.5 % and a width offset of +205 ps at tt (lead's run `signoff sim
+  than td/2: duty 58.2-60.5 % and a width offset of +205 ps at tt (run `signoff sim
   signoff/mdll.toml combiner --corner tt`). Fix: half_cell is now the third build's dly_cell with
   its discharge path doubled (so a half_cell delays td/2 at the same VBNC) and its X capacitor trimmed,
   and pulse_gen's start delay retrimmed (MNE1 L 0.52); combiner duty 48.8-52.5 % at the three corners
   (CI c669f07, bench `combiner`).
 
 ## CI time and numerical accuracy (third build, second pass)
-The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run folders,
+The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run folders,
 140 ns of the cycle bench's first part at tt or ff_cold unless named otherwise).
 - **CI c669f07 did not land: the ff_cold loop's DC start never ended.** The co-simulated logic takes
   its reset only at rst_n's falling edge (1 ns), so at the DC start CLR was not the reset's 1; at
@@ -552,7 +552,7 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   windows at gear 0 read 11 and 12 for a while. Fix: lock at 12 (352 / 340 / 332; 22 of 32 decisions
   on one side at most, a mean error within about half the per-cycle scatter).
 - **The spur row misses at ff_cold on one mismatch sample.** -34.25 dBc on sample 2 (limit -35;
-  spur_gain 2.2 dB on that sample; lead's runs on the M3 fits): the window is clean (locked at gear 0,
+  spur_gain 2.2 dB on that sample; runs on the M3 fits): the window is clean (locked at gear 0,
   one band, the integrator within 44 counts), and the spur is at +-1 f_ref, the sawtooth of one
   interval a cycle that scrambling does not spread: the branch about 1 % slow against the ring
   (row ring_branch_match). Not fixed: pending `mdll:spec:spur`; the ring-to-branch match is the lever.
@@ -582,7 +582,7 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
 - **Gear 0 does not follow the bias.** With the DAC's mismatch samples in the model (drawn by the
   model bench itself), the lowest gear 0 lost lock in 10^5 locked cycles on six of ten runs at tt,
   three at ss_hot and one at ff_cold (1 or 2 each), and the cold lock took 431 cycles at ff_cold on
-  one sample (limit 400; lead's scripts build/lead/explore.py and relock.py on the fits of
+  one sample (limit 400; scripts build/lead/explore.py and relock.py on the fits of
   build/lead/M_C). Fix: GEAR_MIN = 2 (cold lock 318 / 309 / 284 cycles over 30 DAC samples, no band
   search in any long run). Gear 2 still loses lock 1 / 5 / 0 times in 3 x 10^5 cycles (pending
   hold_losses): a loss traced at ss_hot (build/lead/trace_loss.py) had td rise 0.25 % in ten cycles
@@ -617,7 +617,7 @@ The lead's runs below are in `build/lead/prof/NAME` (decks copied from CI c669f0
   cycle bench covers lines only to "just late", so the circuit's reading of a line a whole period late
   is not shown. Not fixed.
 - **The model's DAC samples differ between signoff and a plain ngspice call.** The same deck and seed
-  gave other mismatch currents under `signoff sim` than from the lead's scripts (band 8, F = 0 of
+  gave other mismatch currents under `signoff sim` than from the scripts (band 8, F = 0 of
   sample 1: 40.51 against 39.63 uA): signoff runs ngspice with its own .spiceinit (ngbehavior=hsa),
   which draws the kit's mismatch differently. The figures of the model in the documents come from
   `signoff sim` runs where they name one (build/lead/SP, N_C); the lead's scripts' figures (explore.py,
