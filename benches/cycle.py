@@ -41,6 +41,31 @@ at tt and did not finish within 60 at ff_cold under CI's load (CI c669f07).
   E, F   75 MHz, 15 % early (three), then just late (five; the last, cut by the standby, is not judged);
   wake   standby (pdn and clr high) for two cycles at code A, pdn low, clr held WAKE_WAIT (8)
          cycles more (the logic's WAKE_WAIT), then four cycles.
+Bring-up parts 3 and 4 (lines much longer than REF: does the detector's sign wrap, as the logic's
+RTL bench's line model assumes?). No row runs them and CI does not: `signoff sim signoff/mdll.toml
+cycle --corner tt --at part=3` (or 4). Each is one transient: a DC start in its first case's code
+with CLR high (REF 0 in the clear, REF 1 its last edge), then each case for N_LONG (8) cycles at its
+code and REF period, then two REF edges at the last case's code and period, so that the last
+cycle's decision is read. The codes are picked as for A..F (`line_table`, `pick`) for 8 td = ratio
+T_ref by the chain's td; k pseudo-random (K_SEQ). Cases (LONG; REF, 8 td / T_ref by the chain):
+  part 3 H125 62.5 MHz, 1.25; H150 62.5 MHz, 1.5; H175 66.7 MHz, 1.75
+  part 4 H200 75 MHz, 2.0;    H225 80 MHz, 2.25 (the tt line's slowest code does not reach 2.25
+         T_ref at 75 MHz)
+  Per REF cycle n (a line of cycle_table.txt, also on stderr): INJ high as REF n arrives (INJhi);
+  the first INJ rise in [REF n, REF n+1) less REF n (held: over 1 ns, or no INJ rise there); the
+  rises of PH1, PH9 and RST_RING in [REF n, REF n+1); the largest number of separate runs of high
+  ring nodes while RST_RING is low (arcs: two or more for over 0.2 ns, the ring carries two edges);
+  whether INJ fired its ring cell; PH9 - PH1 of the run that INJ(n) started (8 td; PH1 the first
+  after INJ(n) within 1.5 td + 1 ns, PH9 the first 6 to 10 td after that PH1, td by the chain at
+  the case's code); PH9(n) less PH1 of the next run (the next INJ's, which rises in a later REF's
+  window when a REF found the ring busy: the pair the detector compares); EARLY and SLIP as the
+  logic samples them at REF n+2, 20 ps before (the decision on PH9(n); late = SLIP or not EARLY).
+  Figures: long_{case}_ratio (mean measured 8 td / T_ref over the case's cycles but the first two,
+  runs whose PH9 comes after the next case's codes left out), long_{case}_period_ns,
+  long_{case}_band, _fine, long_{case}_late_reads and _early_reads (decisions on the case's
+  cycles), long_{case}_held (REF edges held or without an INJ rise), long_{case}_two_edge_cycles,
+  long_{case}_injections (INJ rises), long_{case}_ref_at_inj_high (REF edges that found INJ still
+  high), long_{case}_pos_pct (mean PH9(n) less the next run's PH1, in % of T_ref).
 
 Per cycle (a line of cycle_table.txt, also on stderr) and as figures (`name = number`):
   reset_margin_cell_min_ns   least over running cycles whose line runs at 600 MHz or slower (8 td >=
@@ -136,6 +161,16 @@ N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, c
                         # a case's first cycle and its last two judged (N_JUDGE)
 N_JUDGE = 2             # a case's side of REF is judged on its last two judged cycles
 PARTS = (1, 2)          # SIGNOFF_PART: the cases of each are in the docstring and script()
+# Bring-up parts 3 and 4 (no row in signoff/mdll.toml; CI does not run them): lines much longer than
+# REF, open loop. A case: (REF frequency, 8 td / T_ref aimed at by the chain's td). 62.5 MHz where
+# the tt line reaches the target, else the fastest REF that leaves the slowest code (8 td 29.8 ns by
+# the chain at tt, band 0, F = 0) a few per cent to spare: 66.7 and 75 MHz, and 80 MHz for 2.25 T
+# (outside the 50-75 MHz range: the ratio is what the study needs).
+LONG = {"H125": (62.5e6, 1.25), "H150": (62.5e6, 1.50), "H175": (66.667e6, 1.75),
+        "H200": (75e6, 2.00), "H225": (80e6, 2.25)}
+LONG_PARTS = {3: ("H125", "H150", "H175"), 4: ("H200", "H225")}
+N_LONG = 8              # cycles a long case, at its code and REF period
+LONG_SETTLE = 2         # a long case's ratio is the mean over its cycles but the first two
 
 
 # ---------------------------------------------------------------------------------------------
@@ -171,7 +206,8 @@ def pick(t8, target):
 
 def script(codes, t8, part):
     """One entry a REF edge: dict(case, period to the next REF, band, fine, k, clr, pdn). Part 1:
-    seq, clear, A0, S, A, A+; part 2: start, B..F, standby and wake."""
+    seq, clear, A0, S, A, A+; part 2: start, B..F, standby and wake; parts 3 and 4 (bring-up):
+    start, the long cases of LONG_PARTS."""
     cyc = []
     kq = itertools.cycle(K_SEQ)
     T = 1 / F_NOM
@@ -205,7 +241,7 @@ def script(codes, t8, part):
         # this cycle's PH8, PH9
         add("A+", T, codes["A"])
         add("end", T, codes["B"])              # the last REF: decides the cycle before
-    else:
+    elif part == 2:
         # start: DC in case B's code with CLR high, REF 0 in the clear, REF 1 its last edge
         add("start", T, codes["B"], clr=1)
         add("start", T, codes["B"], clr=0)     # clr falls C2Q after REF 1: REF 2 is B's first injection
@@ -222,6 +258,17 @@ def script(codes, t8, part):
         for _ in range(4):
             add("wake", T, codes["A"])
         add("end", T, codes["A"])                   # the last REF: decides the cycle before
+    else:
+        # bring-up parts 3 and 4: a DC start in the first case's code with CLR high, then each long
+        # case for N_LONG cycles; two more REF edges read the last cycle's decision (at REF n+2)
+        first, last = LONG_PARTS[part][0], LONG_PARTS[part][-1]
+        add("start", 1 / LONG[first][0], codes[first], clr=1)
+        add("start", 1 / LONG[first][0], codes[first], clr=0)
+        for case in LONG_PARTS[part]:
+            for _ in range(N_LONG):
+                add(case, 1 / LONG[case][0], codes[case])
+        add("end", 1 / LONG[last][0], codes[last])
+        add("end", 1 / LONG[last][0], codes[last])
     # The logic's PRNG does not advance at a REF edge while its clear was set before that edge
     # (rtl/mdll_ctrl.sv: advance needs !clr_q), so SEL_NXT holds through a clear and over the edge
     # that ends it: the first cycle after a clear runs from the k shown during it. The DC start is
@@ -698,6 +745,105 @@ def measure(t, d, cyc, refs, vdd, codes):
     return out, fails, lines
 
 
+def measure_long(t, d, cyc, refs, vdd, codes, t8, part):
+    """Bring-up parts 3 and 4: per REF cycle, what the core does with a line much longer than REF
+    (the docstring). Returns (figures, failures, table lines)."""
+    out, fails, lines = {}, [], []
+    N = len(cyc)
+    R = {name: rises(t, d[name], vdd) for name in
+         ["ref", "inj", "rst_ring", "ph1", "ph9"] + [f"r{i}" for i in range(10)]}
+    ref = R["ref"]
+    if len(ref) != N:
+        raise ValueError(f"{len(ref)} REF edges, {N} in the script")
+    tend = t[-1]
+    out["dc_supply_ma"] = -d["i_vdd"][0] * 1e3
+    if (d["rst_ring"][0] < 0.9 * vdd or min(d[f"xr{i}.x"][0] for i in range(10)) < 0.9 * vdd
+            or abs(out["dc_supply_ma"]) > 10):
+        fails.append("the DC solution at t = 0 is not the cleared state (RST_RING %.3f V, supply %.1f mA)"
+                     % (d["rst_ring"][0], out["dc_supply_ma"]))
+    # separate runs of high ring nodes (circular), counted while RST_RING is low
+    hi = np.array([d[f"r{i}"] > vdd / 2 for i in range(10)])
+    arcs = np.sum(hi & ~np.roll(hi, 1, axis=0), axis=0)
+    arcs[(arcs == 0) & hi.all(axis=0)] = 1
+    arcs[d["rst_ring"] > vdd / 2] = 0
+    dt = np.diff(t, append=t[-1])
+    cy = []
+    for n in range(N):
+        c = dict(cyc[n])
+        c["ref"] = ref[n]
+        c["nxt"] = ref[n + 1] if n + 1 < N else tend
+        inj = within(R["inj"], c["ref"], c["nxt"])
+        c["inj"] = inj[0] if len(inj) else np.nan
+        c["cnt"] = {x: len(within(R[x], c["ref"], c["nxt"])) for x in ("ph1", "ph9", "rst_ring")}
+        m = (t >= c["ref"]) & (t < c["nxt"])
+        c["arcs"] = int(max((a for a in range(2, 11) if np.sum(dt[m][arcs[m] >= a]) > 0.2e-9), default=1))
+        c["vbn"] = float(np.mean(d["vbn"][m])) if np.any(m) else np.nan
+        c["inj_at_ref"] = int(np.interp(c["ref"] + 50e-12, t, d["inj"]) > vdd / 2)
+        td = t8[c["band"], c["fine"]] / 8
+        c["ph1"] = c["ph9"] = np.nan
+        c["fired"] = "-"
+        if np.isfinite(c["inj"]):
+            a = [np.interp(c["inj"], t, d[f"a{i}"]) > vdd / 2 for i in range(10)]
+            ks = [i for i in range(10) if a[i]]
+            if len(ks) == 1:
+                rk = R[f"r{ks[0]}"]
+                c["fired"] = "y" if len(within(rk, c["inj"], c["inj"] + td + 1e-9)) else "n"
+            else:
+                c["fired"] = "A" + "".join(map(str, ks))     # bank A not one-hot at INJ
+            p1 = within(R["ph1"], c["inj"], c["inj"] + 1.5 * td + 1e-9)
+            if len(p1):
+                c["ph1"] = p1[0]
+                p9 = within(R["ph9"], p1[0] + 6 * td, p1[0] + 10 * td)
+                if len(p9):
+                    c["ph9"] = p9[0]
+        cy.append(c)
+    for n, c in enumerate(cy):
+        c["t8"] = c["ph9"] - c["ph1"]
+        # PH1 of the next run, the one the detector compares with this PH9 (when a REF finds the
+        # latch busy, that run's INJ rises in a later REF's window)
+        nxt1 = [x["ph1"] for x in cy[n + 1:] if np.isfinite(x["ph1"])]
+        c["pos"] = c["ph9"] - nxt1[0] if nxt1 else np.nan
+        c["held"] = int(not np.isfinite(c["inj"]) or c["inj"] - c["ref"] > 1e-9)
+        if n + 2 < N:
+            c["early"] = int(np.interp(ref[n + 2] - 20e-12, t, d["early"]) > vdd / 2)
+            c["slip"] = int(np.interp(ref[n + 2] - 20e-12, t, d["slip"]) > vdd / 2)
+            c["read"] = "late" if c["slip"] or not c["early"] else "early"
+    for case in LONG_PARTS[part]:
+        cc = [c for c in cy if c["case"] == case]
+        T = 1 / LONG[case][0]
+        # runs whose PH9 comes after the next case's codes (C2Q after its first REF) are left out
+        t_next = cc[-1]["nxt"] + C2Q
+        r = [c["t8"] / T for c in cc[LONG_SETTLE:] if np.isfinite(c["t8"]) and c["ph9"] < t_next]
+        if r:
+            out[f"long_{case}_ratio"] = float(np.mean(r))
+        else:
+            fails.append(f"case {case}: no run with both PH1 and PH9")
+        out[f"long_{case}_period_ns"] = T * 1e9
+        out[f"long_{case}_band"] = codes[case][0]
+        out[f"long_{case}_fine"] = codes[case][1]
+        out[f"long_{case}_late_reads"] = sum(1 for c in cc if c.get("read") == "late")
+        out[f"long_{case}_early_reads"] = sum(1 for c in cc if c.get("read") == "early")
+        out[f"long_{case}_held"] = sum(c["held"] for c in cc)
+        out[f"long_{case}_two_edge_cycles"] = sum(1 for c in cc if c["arcs"] >= 2)
+        out[f"long_{case}_injections"] = sum(1 for c in cc if np.isfinite(c["inj"]))
+        out[f"long_{case}_ref_at_inj_high"] = sum(c["inj_at_ref"] for c in cc)
+        pos = [c["pos"] / T * 100 for c in cc if np.isfinite(c["pos"])]
+        if pos:
+            out[f"long_{case}_pos_pct"] = float(np.mean(pos))
+    lines.append("  n case   T_ns band  F k clr INJhi  INJ-REF_ps fired held PH1 PH9 RST arcs  8td_ns 8td/T "
+                 " PH9-PH1n_ns  pos/T  EARLY SLIP read  vbn_mV")
+    f = lambda x, s=1e9, fmt="%.3f": (fmt % (x * s)) if np.isfinite(x) else "-"
+    for n, c in enumerate(cy):
+        T = c["period"]
+        lines.append("%3d %-6s %5.2f %4d %2d %d %3d %5d %11s %5s %4d %3d %3d %3d %4d %7s %5s %12s %6s %5s %4s %5s %7s" % (
+            n, c["case"], T * 1e9, c["band"], c["fine"], c["k"], c["clr"], c["inj_at_ref"],
+            f(c["inj"] - c["ref"], 1e12, "%.0f") if np.isfinite(c["inj"]) else "none", c["fired"],
+            c["held"], c["cnt"]["ph1"], c["cnt"]["ph9"], c["cnt"]["rst_ring"], c["arcs"],
+            f(c["t8"]), f(c["t8"] / T, 1, "%.3f"), f(c["pos"]), f(c["pos"] / T, 1, "%.3f"),
+            c.get("early", "-"), c.get("slip", "-"), c.get("read", "-"), f(c["vbn"], 1e3, "%.2f")))
+    return out, fails, lines
+
+
 def main():
     env = os.environ
     try:
@@ -715,8 +861,9 @@ def main():
         part = float(part_s)
     except ValueError:
         part = None
-    if part not in PARTS:
-        print(f"cycle.py: SIGNOFF_PART = {part_s}: the parts are {sorted(PARTS)}", file=sys.stderr)
+    if part not in PARTS and part not in LONG_PARTS:
+        print(f"cycle.py: SIGNOFF_PART = {part_s}: the parts are {sorted(PARTS)} (bring-up: "
+              f"{sorted(LONG_PARTS)})", file=sys.stderr)
         return 2
     part = int(part)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -749,9 +896,18 @@ def main():
         except (RuntimeError, ValueError) as e:
             print(f"cycle.py: calibration: {e}", file=sys.stderr)
             return 1
-        codes = {case: pick(t8, (1 + x) / f) for case, (f, x) in TARGETS.items()}
+        if part in LONG_PARTS:
+            codes = {case: pick(t8, LONG[case][1] / LONG[case][0]) for case in LONG_PARTS[part]}
+        else:
+            codes = {case: pick(t8, (1 + x) / f) for case, (f, x) in TARGETS.items()}
         cyc, refs = script(codes, t8, part)
     for case, (n, f) in codes.items():
+        if part in LONG_PARTS:
+            fr, x = LONG[case]
+            print(f"cycle.py: case {case}: REF {fr / 1e6:.2f} MHz ({1e9 / fr:.3f} ns), band {n}, F = {f}, "
+                  f"chain 8 td {t8[n, f] * 1e9:.3f} ns = {t8[n, f] * fr:.3f} T_ref for a target "
+                  f"{x:.2f} T_ref", file=sys.stderr)
+            continue
         print(f"cycle.py: case {case}: band {n}, F = {f}, chain 8 td {t8[n, f] * 1e9:.3f} ns "
               f"for a target {(1 + TARGETS[case][1]) / TARGETS[case][0] * 1e9:.3f} ns", file=sys.stderr)
     if "--remeasure" not in args:
@@ -775,7 +931,10 @@ def main():
         print(f"cycle.py: smoke run: {len(t)} points, {len(d)} vectors, {cpu:.0f} CPU s", file=sys.stderr)
         return 0
     try:
-        out, fails, lines = measure(t, d, cyc, refs, vdd, codes)
+        if part in LONG_PARTS:
+            out, fails, lines = measure_long(t, d, cyc, refs, vdd, codes, t8, part)
+        else:
+            out, fails, lines = measure(t, d, cyc, refs, vdd, codes)
     except ValueError as e:
         print(f"cycle.py: measurement: {e}", file=sys.stderr)
         return 1

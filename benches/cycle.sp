@@ -63,7 +63,7 @@ Cload CLKOUT 0 250f
 
 * No XSPICE device here, so the analog trtol (7) holds. reltol 1e-3 and a 100 ps step bound (the loop
 * bench's): against a reference run (reltol 1e-4, trtol 1, 25 ps) over six cycles at tt, PH1 within
-* 21 ps and PH9 - PH1 within 30 ps, VBN within 0.006 mV (lead's runs build/lead/prof/tt_b100,
+* 21 ps and PH9 - PH1 within 30 ps, VBN within 0.006 mV (runs build/lead/prof/tt_b100,
 * tt_ref). trtol 1 with a 50 ps bound comes within 3.4 ps but costs 2.0 to 2.1 times the CPU, too much
 * for CI's time at ff_cold (`docs/failures.md`). rshunt (1 Tohm, at most 1.9 pA a node) as in the
 * steps bench, which stopped without it on a bank latch output at band 13.

@@ -225,7 +225,7 @@ def circuit(header, netlist):
               f"BBBB{b} BBB{b} 0 V = {{vdd}} - v(bh{b})"]
     # rshunt 1e12 (1.8 pA a node at most): with the third build's dly_cell (its idle leg's NAND on
     # A) the interval run stopped on "timestep too small" at a branch input 107 ns in (the model
-    # bench's fit_line at tt); with it the same deck runs through (lead's run build/lead/ts, a.sp)
+    # bench's fit_line at tt); with it the same deck runs through (run build/lead/ts, a.sp)
     s += ["", ".options method=trap trtol=1 klu rshunt=1e12"]
     return s
 

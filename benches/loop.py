@@ -24,9 +24,11 @@ Figures that need lock are printed only when the loop locked: a missing figure i
 
 The settling part (SIGNOFF_PART = 2; part 1, the default, is all of the above) starts from the
 preload `--settle-preload` (the codes where this corner's lock part locked), tracks from gear 4 to
-the lock flag, and one cycle later REF's period lengthens by 500 ps for good (the run stops 2.5
-cycles after the lock flag rises, restarts REF's pulse with its next edge 500 ps late and the longer
-period, and resumes; architecture section 4, the specification's settle_agreement). It prints:
+the lock flag, and from the REF edge right after the lock flag's REF's period lengthens by 500 ps
+for good (the run stops 0.6 cycle after the lock flag rises, restarts REF's pulse with its next edge
+500 ps late and the longer period, and resumes; architecture section 4, the specification's
+settle_agreement). The lock window that follows the lock flag thus holds only decisions from after
+the step, in the transient as in the model. It prints:
   lock_cycles, band, integ_at_lock   the lock from the preload
   step_cycle    the REF cycle (from reset release) that is the first longer one
   settle_cycles the cycles from the step until the 8-cycle mean of PH9 (cycle n) - PH1 (n+1)
@@ -75,7 +77,10 @@ STEP = 500e-12       # the settling part's step of REF's period (specification, 
 LOCK_CAP_SETTLE = 150  # the settling part: cycles from reset release by which the lock flag must rise
 LOCK_CAP_SETTLE_MODEL = 600  # the same for the model, whose line sits some 7 fine codes from the
                      # core's at tt (pending model_line_offset): from the tt preload it locks at 265
-SETTLE_AFTER = 1     # the settling part: cycles at the old period after the lock flag's cycle
+SETTLE_AFTER = 0     # the settling part: cycles at the old period after the lock flag's cycle (0:
+                     # the REF edge right after the lock flag's is the first late one, in the model
+                     # as in the transient, so that the lock window after the lock flag holds no
+                     # decision from before the step; see docs/failures.md, the settling part)
 # The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
 COSIM_IN = (["wd%d" % i for i in range(11, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
             + ["we", "slip", "early", "rstn", "ref"])
@@ -171,7 +176,7 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # outputs are not yet the reset's, and at ff_cold that start (CLR low, every latch of the
         # detector and inj_latch free) failed every homotopy and, with the detector's outputs
         # changing between solutions, repeated the operating point for over an hour (CI c669f07;
-        # lead's runs build/lead/prof/loop_ff and loop_ff2). From 2 ns CLR is the logic's own.
+        # runs build/lead/prof/loop_ff and loop_ff2). From 2 ns CLR is the logic's own.
         "BCLR CLR 0 V = max(v(CLR_D), time < 2n ? {vdd} : 0)",
         # Tracking (after the band search; the search itself holds the integrator at 0), an
         # integrator that sits at a rail for SAT_STOP cycles in a row has no band left to hop to and
@@ -199,13 +204,13 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # time); xtrtol=7 restores the analog default for the transistor loop. The behavioural
         # views' steep B-source edges stopped a run at 7 ("timestep too small"), so they keep 1.
         # Steps are bounded at 100 ps.
-        # reltol 2e-3 (twice the default) took a further 31 % off (runs opt_d against opt_e, lead's
-        # folders): the run must fit CI's time at three corners. No device bypass: with bypass=1 the
+        # reltol 2e-3 (twice the default) took a further 31 % off (runs opt_d against opt_e,
+        # under build/lead): the run must fit CI's time at three corners. No device bypass: with bypass=1 the
         # DC start at ff_cold was not physical (every node near 0.8 V, VBN at 1.69 V, 0.8 A from the
         # supply), and the ring lost its PH7 from it (the cycle bench's runs, helper folder
         # build/h_cycle/runs/t_c and op).
         # rshunt 1e12 (1.8 pA a node at most) as the cycle and line decks: the third build's
-        # dly_cell stopped a line deck on "timestep too small" without it (lead's run build/lead/ts).
+        # dly_cell stopped a line deck on "timestep too small" without it (run build/lead/ts).
         ".options method=trap klu xtrtol=%d reltol=2e-3 rshunt=1e12" % (1 if beh else 7),
         # The combiner's output latch starts reset (CLKOUT low): its DC start otherwise falls back
         # to a slow homotopy (about 100 s against 31 s, helper run build/h_comb/runs/L_ic).
@@ -219,11 +224,12 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # window within the run: stop there (locked = 0).
         "stop when time > %g when v(held) < 0.5" % (tstop - (WINDOW + 3) * T_REF),
         ] if not args.settle else [
-        # The settling part: 2.5 cycles after the lock flag rises (REF low, its next rising edge
-        # 0.5 cycle away) the run stops; REF's period then lengthens by STEP from that edge on
-        # (the pulse restarted with its first edge there and the longer period), the stops are
-        # deleted and the run resumes to its end. No lock by LOCK_CAP_SETTLE cycles: it stops.
-        "stop when v(held) > 2.5",
+        # The settling part: 0.6 cycle after the lock flag rises (REF low, its next rising edge
+        # about 0.4 cycle away) the run stops; that edge comes STEP late and REF's period is
+        # STEP longer from it on (the pulse restarted with its first edge there and the longer
+        # period), the stops are deleted and the run resumes to its end. No lock by
+        # LOCK_CAP_SETTLE cycles: it stops.
+        "stop when v(held) > 0.6",
         "stop when time > %g when v(held) < 0.5" % ((RESET_CYCLES + LOCK_CAP_SETTLE + 0.5) * T_REF),
         ]) + [
         # Only what wrdata writes and the stop conditions read is kept: with every node kept a run
@@ -232,11 +238,12 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         "tran 100p %g" % tstop,
         ] + ([] if not args.settle else [
         "let held_at = v(held)[length(v(held)) - 1]",
-        "if held_at > 2.4",
+        "if held_at > 0.55",
         "let t_stop = time[length(time) - 1]",
         "let t_next = ceil((t_stop - %g) / %g) * %g + %g" % (T_REF / 2, T_REF, T_REF, T_REF / 2),
         "let pw = %g" % ((T_REF + STEP) / 2 - 50e-12),
-        "alter @vref[pulse] = [ 0 %g $&t_next 50p 50p $&pw %g ]" % (args.vdd, T_REF + STEP),
+        "let t_late = t_next + %g" % STEP,
+        "alter @vref[pulse] = [ 0 %g $&t_late 50p 50p $&pw %g ]" % (args.vdd, T_REF + STEP),
         "delete 1 2 3",
         "resume",
         "end",

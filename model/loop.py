@@ -439,12 +439,17 @@ def settle_cycles(es, band_s=50e-12, mean_n=8):
     return int(bad[-1] + 1)
 
 
-def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8):
-    """Architecture, section 4: the reference period lengthens by `step_s` from the next cycle on;
-    settle_cycles of the errors from that cycle on (None: not within cap), and the errors."""
+def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8, now=False):
+    """Architecture, section 4: the reference period lengthens by `step_s` from the next cycle on
+    (`now`: from the cycle the last call ran, whose closing REF edge comes `step_s` late, as the
+    loop bench's settling part steps the edge right after the lock flag); settle_cycles of the
+    errors from the first longer period on (None: not within cap), and the errors."""
     T = lp.t_ref + step_s
     i0 = len(lp.log)                                 # the first cycle with the longer period
-    for _ in range(cap + 1):
+    if now:
+        lp.t += step_s                               # the cycle under way ends step_s late
+        i0 -= 1
+    for _ in range(cap + 1 - (1 if now else 0)):
         lp.cycle(t_ref=T)
     es = np.array([r.get("e", np.nan) for r in lp.log[i0:-1]])
     return settle_cycles(es, band_s, mean_n), es
@@ -455,7 +460,8 @@ def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, p
     """The settling test from the transistor loop's own state (the loop bench's settle part): from
     reset, the preload (integrator at the first edge after reset, band at the second, the start
     band at the third, as the bench writes them), tracking from gear 4 to the lock flag, `after`
-    more cycles, then the step. Returns (cycles from reset release to the lock flag, settling
+    more cycles, then the step (after = 0: the REF edge right after the lock flag's is the first
+    late one). Returns (cycles from reset release to the lock flag, settling
     cycles, the errors after the step); None where it did not lock or settle."""
     lp = Loop(line, corner, 1.0 / f_ref, noise=noise, params=params)
     lp.cycle(rst_n=0)
@@ -472,7 +478,7 @@ def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, p
         return None, None, None
     for _ in range(after):
         lp.cycle()
-    n_set, es = settle_test(lp, step_s=step_s, cap=cap)
+    n_set, es = settle_test(lp, step_s=step_s, cap=cap, now=(after == 0))
     return n_lock, n_set, es
 
 

@@ -102,13 +102,17 @@ class Stim:
             else:
                 self.write(a, d, dec)
 
-    def plant_late(self):
+    X_SLIP = 0.043   # 8 td / T_ref - 1 past which REF finds the ring busy (tb_mdll_ctrl.sv's header)
+
+    def plant_x(self):
+        """The line model's 8 td / T_ref - 1 (tb_mdll_ctrl.sv's header)."""
         c = self.c
         i_now = 24.0 + 12.0 * c.band + c.integ / 256.0
-        x = self.istar / i_now - 1.0
-        if x <= 0.0:
-            return False
-        return x - np.floor(x + 0.5) > 0.0
+        return self.istar / i_now - 1.0
+
+    def plant_late(self):
+        """Late when the line is slow, at any distance: the core's sign does not wrap."""
+        return self.plant_x() > 0.0
 
     def plant(self, n, stop_at_lock=False, flip=0.0, p_slip=0.0):
         """Closed loop for up to n cycles; each decision flipped with probability flip, a slip
@@ -119,6 +123,8 @@ class Stim:
                 late = not late
             if p_slip and self.rng.random() < p_slip:
                 self.run("S")
+            elif late and self.plant_x() > self.X_SLIP:
+                self.run("S")                   # REF held by inj_latch: slip (counted late)
             else:
                 self.run("L" if late else "E")
             if stop_at_lock and self.c.lock:
@@ -195,7 +201,7 @@ def build_stimulus(rng, params=None):
                         (11, 6.5, None), (13, 3.0, 14), (15, 6.5, None), (15, 11.7, None),
                         (5, 11.5, 7), (1, 9.0, 3)):
         s.lock(band_istar(band, f), sb=sb)
-    # A start below the lock band holds a harmonic (the line model's wrapped detector).
+    # A start below the lock band: slips end the search's vote there, tracking climbs to the lock band.
     s.istar = band_istar(15, 6.5)
     s.release(7)
     s.plant(500)

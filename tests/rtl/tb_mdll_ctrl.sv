@@ -16,8 +16,13 @@
 //
 // The band-search cases drive a line model: I = 24 + 12 band + integ/256 in fine LSB (one band unit
 // is 12 fine LSB, the base current two units), 8 td proportional to 1/I, lock at I = istar. The
-// detector reads early when the line is fast (any amount) and late within half a period of slow;
-// further out its sign wraps, so 8 td = 2 T_ref (I = istar/2) is a harmonic the loop could hold.
+// core reads early when the line is fast (any amount) and late when it is slow; a line more than
+// X_SLIP slow finds the ring busy at REF (the ring takes its next injection about 7 td + 1.4 ns after
+// the last, so at 62.5 MHz from 8 td = 1.043 T_ref on), and inj_latch holds REF and flags slip. The
+// sign never wraps: the cycle bench's long-line parts read late (slip, or early low) on 39 of 40
+// cycles from 8 td = 1.21 to 2.17 T_ref at tt, with one edge in the ring at a time (`signoff sim
+// signoff/mdll.toml cycle --corner tt --at part=3` and part=4, runs build/h_harm/p3 and p4; the one
+// early read, at 1.21, followed a REF that the held INJ swallowed). So the model has no harmonic.
 
 `timescale 1ns / 1ps
 
@@ -203,13 +208,14 @@ module tb_mdll_ctrl;
 
     // ---- The line model (header).
     real istar = 100.0;
-    function automatic bit plant_late();
-        real i_now, x, xw;
+    localparam real X_SLIP = 0.043;  // 8 td / T_ref - 1 past which REF finds the ring busy (header)
+    // The line model's decision: "E" early, "L" late, "S" slip (REF held: counted late).
+    function automatic string plant_dec();
+        real i_now, x;
         i_now = 24.0 + 12.0 * bandn() + real'(integ) / 256.0;
-        x = istar / i_now - 1.0;
-        if (x <= 0.0) return 1'b0;
-        xw = x - $floor(x + 0.5);
-        return xw > 0.0;
+        x = istar / i_now - 1.0;                  // 8 td / T_ref - 1
+        if (x <= 0.0) return "E";
+        return (x > X_SLIP) ? "S" : "L";
     endfunction
 
     // Run the line model for up to n cycles; stops at the lock flag when stop_at_lock. Returns the
@@ -218,7 +224,7 @@ module tb_mdll_ctrl;
     task automatic plant(input int n, input bit stop_at_lock);
         ncyc = 0;
         for (int i = 0; i < n; i++) begin
-            if (plant_late()) run("L"); else run("E");
+            run(plant_dec());
             ncyc++;
             if (stop_at_lock && lock) break;
         end
@@ -441,12 +447,14 @@ module tb_mdll_ctrl;
         reset_release(7);
         plant(600, 1'b1);
         check(lock && bandn() == 5 && integ > 12'hB00, "lock at F = 11.5 of band 5");
-        // Started below the lock band, the search would take the harmonic (8 td = 2 T_ref): the line
-        // model does hold one there, so the start band must lie above the lock band.
+        // Started below the lock band (the line slow by 8 td = 1.8 T_ref): the search's first vote
+        // reads slip and ends in band 7, and tracking climbs band by band to the lock band; the line
+        // model, like the core (header), holds no harmonic there.
         istar = 24.0 + 12.0 * 15 + 6.5;
         reset_release(7);
-        plant(600, 1'b1);
-        check(lock && bandn() <= 7, "the line model holds a harmonic below the lock band (a start below it locks there)");
+        plant(3000, 1'b1);
+        check(lock && bandn() == 15, $sformatf("a start below the lock band climbs to it (band %0d, lock = %b)", bandn(), lock));
+        $display("note: start band 7, lock band 15: %0d cycles from reset release", ncyc + 3);
 
         // ==== Gear: down on balanced windows, never on one-sided ones; thresholds at their edges.
         reset_and_start();

@@ -6,7 +6,7 @@ fast view), then the blocks were swapped for their transistor designs. Every run
 reset, the logic (`rtl/mdll_ctrl.sv`) in ngspice's d_cosim through Verilator, scrambling on, one
 ngspice thread. "Lock" is the logic's flag (gear 0 and |sum of 32 decisions| <= 6); the measured
 window is the 64 reference cycles after it, and from run F1 on the bench also checks that no cycle
-of the window lost its PH1 or PH9. Folders named `lead/...` were the first build's lead's working folders (not in the repository);
+of the window lost its PH1 or PH9. Folders named `lead/...` were the first build's working folders (not in the repository);
 F1 and F2 are signoff runs.
 
 | run | blocks in transistors | band | cycles run | lock at cycle | window | spe_ps | duty % | CPU time | folder |
@@ -176,7 +176,7 @@ Runs: M1 `signoff sim signoff/mdll.toml model --corner tt --samples 0`; M2 the s
 the clean-clone CI run at commit a6dd2d5, ff_cold (its tt and ss_hot figures equal M1 and M2). Spur
 at tt on the CI run's mismatch samples: -37.22, no value (sample 2: its interval run's DC start
 failed), -36.03, -34.72, -35.94 dBc; the nominal line -36.81 dBc. The same bench run directly with
-the cell bench's sample headers gave other draws (-34.09 to -38.13 dBc, lead's folders
+the cell bench's sample headers gave other draws (-34.09 to -38.13 dBc, folders
 build/lead/msim/s1 to s5), and at ff_cold with a noise measurement that differed in the fifth digit
 874 cycles of cold lock and 154 of relock (build/lead/msim/ffc): the lock figures come from one noise
 draw and move with it.
@@ -221,10 +221,10 @@ signoff/mdll.toml BENCH --corner C -j 1` in that copy.
 | retimer (DR-31) | BRST its own pulse (brst_pulse); RST_RING ends after a copy of bank A (sel_copy) | BRST 0.215 / 0.347 / 0.152 -> 0.79 / 1.04 / 0.60 ns; slack from bank A's 90 % to RST_RINGB 0.054 / 0.098 / 0.048 -> 0.221 / 0.269 / 0.173 ns; highest branch Y at BRST's end 381 / 193 / 452 -> 0.2 mV; margins at lock (cell) 1.02 / 1.18 / 0.95 -> 0.90 / 1.07 / 0.86 ns (build/h_ret/runs) | about 60 min |
 | rotor (DR-3) | br_steer's shunts replaced by a hold TG; real off tgs on branch inputs 2 and 3 | entry R[b] -> B1 +1.56 -> +0.16 ps with VBN held; line_taps at tt 1.04 -> 0.97 % (`sim line_taps`, build/h_dr3/tree); with the line bench's banks driven to the rails (ron 10) and VBN held 0.019 % (build/h_dr3/runs/r6_held_ron10_new) | 16 + 17 + about 30 min |
 | line bench (part 7) | one transient a point stepping its codes, tried | 1.46-1.48x the CPU of today's form at equal figures (tt 15.1 against 10.2 min; ss_hot -40 C 1.71 V 18.7 against 12.8 min; build/h_line/tree, runs/newtree2): not applied | about 60 min |
-| half_cell | the third build's dly_cell with its discharge path doubled, X capacitor at L 0.5, pulse_gen's start delay at L 0.52 | with the third build's cell, the rebuild's half_cell gave duty 58.2-60.5 % at tt (lead's `sim combiner`); now 48.8-52.5 % at the three corners, power 2.37 / 2.59 / 2.81 mW (build/h_half/runs/comb_*_b) | about 30 min |
+| half_cell | the third build's dly_cell with its discharge path doubled, X capacitor at L 0.5, pulse_gen's start delay at L 0.52 | with the third build's cell, the rebuild's half_cell gave duty 58.2-60.5 % at tt (`signoff sim signoff/mdll.toml combiner`); now 48.8-52.5 % at the three corners, power 2.37 / 2.59 / 2.81 mW (build/h_half/runs/comb_*_b) | about 30 min |
 
 Put together, the interval run of the model bench stopped on "timestep too small" at a branch input
-107 ns in (lead's `sim model` at tt); `rshunt=1e12` in the line and loop decks let it through
+107 ns in (`signoff sim signoff/mdll.toml model` at tt); `rshunt=1e12` in the line and loop decks let it through
 (run build/lead/ts). The loop deck no longer uses device bypass (the cycle bench found its DC
 start at ff_cold not physical, `docs/failures.md`), its window is 32 cycles with spe's standard
 error printed, and its start band is two above the model's band at every corner.
@@ -238,7 +238,7 @@ rule for leaf schematics does not allow: it was retyped by hand in the second pa
 ## CI on a clean clone (third build)
 `.ci/run` on a clean clone at commit c669f07 (HOME empty, CI=true, 8 cores; started 15:57 by the
 machine's clock). A first start at commit 27ea0d6 was stopped after a few minutes to check the loop
-deck's DC start without device bypass (a 40-cycle slice at tt from start band 8, lead's folder
+deck's DC start without device bypass (a 40-cycle slice at tt from start band 8, folder
 build/lead/ldbg/s40: the DC start needs source stepping, about 10 minutes under load, then the loop
 runs; a 6-cycle slice had stopped at once only because its stop time for a missing window was
 negative). Read at 110 minutes: the loops started about 20 minutes in (behind the pd samples and the
@@ -483,7 +483,7 @@ What the traces show (scratch scripts in build/h_model/runs/scratch, not part of
   scratch on m1's tt fit with the wake from zero at the bias tau (decisions held for 16 cycles after
   filt rises; the filter at gear 0 only) did not help: 128 / 74 and 213 / 60 against 116 / 54.
 
-Chosen (passed then from the model bench; now the defaults of the logic and its mirror, with the lead's changes in the next section): up_min 17 (no
+Chosen (passed then from the model bench; now the defaults of the logic and its mirror, with the changes in the next section): up_min 17 (no
 gear-up), down_max 12, lock_max 10, lol_min 32, settle_cyc 4, vote_n 6, wake_wait 8, wake_w 4,
 wake_down_max 2, wake_l 4, wake_lock_max 2. Runs f1 (the same with lol_min 30) and f2 (the chosen
 values): `signoff sim signoff/mdll.toml model --corner C -j 1 --out build/h_model/runs/fN_C`, the
@@ -508,7 +508,7 @@ its band), the closed-loop run on the ideal pattern still met a restart; not tra
 stretch row spur_gain missed at ss_hot, sample 2, in both: 5.99 dB against 6 (spur -41.6 dBc,
 fixed line -35.6).
 
-## The loop closed again (issue 14, the lead's part of the first pass)
+## The loop closed again (issue 14, the logic's windows on the product, first pass)
 The logic's windows are the loop model's (helper run f2, above), with three changes made by the lead
 on the model's own runs (`python3 benches/loop.py --model --from build/lead/M3_C/spec/model/C
 --corner C --only lock,relock,sweep,gear --params ...`, about 5 s each, on the fits of the model
@@ -551,7 +551,7 @@ iterations, not time points, and no option halves it; the loop at ff_cold keeps 
 
 ### The transistor loop, tt and ss_hot
 Runs: `signoff sim signoff/mdll.toml loop --corner C` at a cap of 260 cycles in a scratch tree of
-commit 000d6ae (lock at |sum of 32| <= 10, loss at 30, no hop bypass; lead's folders
+commit 000d6ae (lock at |sum of 32| <= 10, loss at 30, no hop bypass; folders
 build/lead/L2_C), then CI bc599e1 with this logic (lock at 12, loss at 32, the hop bypass): the same
 decisions and the same figures at both corners, since neither run hopped at a gear of 2 or less nor
 had a window between 10 and 12 before its lock.
@@ -581,7 +581,7 @@ ended 04:21:49 by the machine's clock, **59.6 minutes**, exit 2, SIGNOFF FAIL: 3
 passed, and the one failed check that was not on the pending list was the pending row
 `mdll:spec:spur` itself ("nothing fails under the pending row"): signoff's spur row samples mismatch
 at tt only, where the worst is -36.1 dBc, and the ff_cold sample the row was written for is the
-lead's own run. The row is now the project row `spur_ff_cold_sample`; the next commit changed only
+own run. The row is now the project row `spur_ff_cold_sample`; the next commit changed only
 `signoff/pending` and documents, and its failing items equal the pending list's keys (checked against
 CI bc599e1's report.json). The planted fault was caught. Memory: eight whole-core runs at once (three
 loops, five cycle-bench parts) held 20 GB of 23.
@@ -754,10 +754,10 @@ in flight after a gear step.
 
 ### CI on a clean clone (fifth build)
 `.ci/run` on a clean clone at commit 18ffc1c (HOME empty, CI=true, 8 cores): started 21:28:32 by the
-machine's clock; at 23:22 (**113 minutes**) it was still running its last job, the settling part at
-tt, 78 CPU minutes into its 300 cycles, so the run does not fit CI's 120 minutes and was not seen to
-end. The model's figures equal the
-lead's `signoff sim` runs above (build/lead/SP, N_C) and the loop's the lead's build/lead/L_C. Every other row had its figure by 22:54 (85 minutes in;
+machine's clock and ended at 23:39:36 (**131 minutes**, exit 2: SIGNOFF FAIL), beyond CI's 120; its
+last job, the settling part at tt (300 cycles, 91 CPU minutes), gave 20.8 % (125 transistor cycles
+against the model's 99, at most 20), the one failed row not on the pending list. The model's figures equal the
+`signoff sim` runs above (build/lead/SP, N_C) and the loop's build/lead/L_C. Every other row had its figure by 22:54 (85 minutes in;
 the cycle bench's ff_cold part 1 last). The settling part (300 cycles of the whole loop at tt) started 34 minutes
 in (19 in CI 3e04185), behind the line bench's twelve points, and with gear 2 a cycle of the whole
 loop costs about 0.32 CPU minutes against 0.24 (the lock part: 34.1 CPU minutes per 100 cycles
@@ -783,3 +783,26 @@ times, the sum of its runs and its longest run):
 | model | 8 | 68.4 | 9.7 (ff_cold) |
 | pd | 30 | 5.8 | 0.3 (tt_sample_4) |
 | loop | 4 | - | lock parts 50.7 (tt), 45.1 (ss_hot), 44.9 (ff_cold, 35 cycles); the settling part unfinished at 78 CPU minutes |
+
+The project's CI on the next submission (commit 1683563, the settling part at 210 cycles) failed
+after 6041 s (**100.7 minutes**, exit 2); what it printed of the spec check was cut, and by the
+same settling part's figures it failed on settle_agreement_tt as above.
+
+### The settling part and the harmonic (fifth build, second pass)
+- **The settling part's step.** Decoded from CI 18ffc1c's tt_part_2 (build/lead/settle/cmp.py):
+  the transient stepped REF four edges after the lock flag's edge and the model two; the lock window
+  after the flag held three decisions of mixed sign before the step, so with LOL_MIN = 32 the
+  transient's lol came at 64 cycles and the model's at 32. Both now step the first REF edge after
+  the lock flag's (benches/loop.py SETTLE_AFTER 0, model/loop.py settle_test `now`); the model on
+  that CI's fit reads 101 cycles. Run: `signoff sim signoff/mdll.toml loop --corner tt --at part=2
+  -j 1 --out build/lead/S2` (190 cycles, 29.4 CPU minutes per 100 cycles, 56 CPU minutes): lock 57
+  cycles from reset release, lol 32 cycles after the step, 8-cycle mean within 50 ps 104 cycles
+  after the step, out again 13 cycles later (53 to 86 ps slow) after the handover to gear 2: no
+  settling count (pending settle_agreement_tt). The part now runs 190 cycles (210 before) for CI's
+  time.
+- **The harmonic.** The cycle bench's bring-up parts 3 and 4 (`signoff sim signoff/mdll.toml cycle
+  --corner tt --at part=3` and part=4, runs build/h_harm/p3, p4; 28 and 20 REF edges, 11.8 and 7.2
+  CPU minutes) held the line at 8 td = 1.21 to 2.17 T_ref (REF 62.5 to 80 MHz): 39 of 40 decisions
+  late, the ring never with two edges. The RTL bench's and the trace test's line model now follow
+  the core (late at any distance slow, slip past 8 td = 1.043 T_ref); `make rtl-test`: 316 passed,
+  0 failed; the planted slip fault fails 52 checks on its copy.

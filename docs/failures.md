@@ -268,7 +268,7 @@ h1/vf, tt and ss_hot).
 - **The steps bench's locked runs at band 13 stopped with "timestep too small"** on a bank latch output
   (A7, or BB4 with reltol 1e-3 and trtol 7) about 6 ns after the first REF edge; gear integration
   stopped there too. Cause: numerical, not the circuit: a run saving every node up to 11.70 ns showed
-  every node of that latch, its input and its enables moving smoothly at the failure time (lead's
+  every node of that latch, its input and its enables moving smoothly at the failure time (
   folder m600, run c). Fix: `rshunt=1e12` (1 Tohm from every node to ground, at most 1.8 pA): the same
   deck ran through all seven cycles (run e), and the margins runs (bench `margins`) use it at every
   corner; so does the steps bench's main run.
@@ -484,7 +484,7 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   cases keep their lengths (B 4, D 4, F 5, wake 4); the split into two parts gave the time back
   instead: 0.60 ns at tt (build/signoff/mdll.sim.cyc2_tt).
 - **The cycle bench at trtol 1 and a 50 ps bound was too slow for CI.** Tried at commit 933c874 in a
-  clean-clone `.ci/run`, stopped after its tt and ss_hot parts (lead's clone, folders
+  clean-clone `.ci/run`, stopped after its tt and ss_hot parts (clone, folders
   build/signoff/mdll/spec/cycle/CORNER_part_N): 2205 + 1936 CPU s at tt and 1897 + 1689 at ss_hot,
   2.0 to 2.1 times the committed deck's, so ff_cold's part 1 would take about 67 minutes against its
   75-minute bound and CI about 100. Its figures show which misses are the deck's own error: DR-4's
@@ -523,7 +523,7 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   and 4 until the no-lock restart: cold lock 1478 cycles at tt and no lock in 4 of 10 draws at
   ss_hot, 50 MHz; 12 to 21 of the sweep's 41 frequencies failed (`signoff sim signoff/mdll.toml model
   --corner C -j 1 --samples 0`, build/h_model/runs/m1_C and m2_C, defaults). Fix (the model bench's
-  choice, now the logic's defaults with the lead's changes below): no gear-up (up_min 17), a gear-down unless 15 of 16 decisions agree (down_max 12),
+  choice, now the logic's defaults with the changes below): no gear-up (up_min 17), a gear-down unless 15 of 16 decisions agree (down_max 12),
   lock at |sum of 32| <= 10, loss at 30, band search wait 4 and vote 6: 336, 378, 364 cycles worst of
   ten draws, sweep 0 at every corner (m2 fits).
 - **Relock does not meet 48 cycles.** Cause: the filter's handover (the capacitor takes the present
@@ -540,13 +540,13 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   both streams going to one log, and the fit read a value as missing (build/h_model/runs/m2_ss_hot,
   first try). Fix: model/fit.py and model/noise.py write stderr to its own file and check both.
 
-## The logic's windows on the product (issue 14, the lead's part)
+## The logic's windows on the product (issue 14, second part)
 - **A four-cycle bias wait left the band search voting on a moving line.** The model chose a wait of
   4 cycles, 53 ns at 75 MHz, while the slowest large band step (the start band's write, 15 -> 8 and
   the like) takes 68.5 ns to 0.25 % at ss_hot (idac bench, row bias_large_step, built on the search's
   six-cycle wait). Fix: SETTLE_CYC 6 and a vote of 4 decisions (the model: cold lock 352 / 354 / 396
   on the helper's f2 fits, the sweep 0).
-- **One draw in ten missed its lock window.** On this tree's fits (lead's model run build/lead/M3_C,
+- **One draw in ten missed its lock window.** On this tree's fits (model run build/lead/M3_C,
   the bypass switch's new dummies having changed every mismatch draw and the filter's charge) lock at
   |sum of 32| <= 10 gave cold lock 430 cycles at tt and 428 at ff_cold (limit 400): one draw's
   windows at gear 0 read 11 and 12 for a while. Fix: lock at 12 (352 / 340 / 332; 22 of 32 decisions
@@ -556,7 +556,7 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   one band, the integrator within 44 counts), and the spur is at +-1 f_ref, the sawtooth of one
   interval a cycle that scrambling does not spread: the branch about 1 % slow against the ring
   (row ring_branch_match). Not fixed: pending `mdll:spec:spur`; the ring-to-branch match is the lever.
-- **A run in a tree with an edit not yet in it.** The lead's first loop runs of the new logic were
+- **A run in a tree with an edit not yet in it.** The first loop runs of the new logic were
   started in a scratch tree whose checkout had failed (a local edit in signoff/mdll.toml), so they ran
   the old logic; caught from the command line the run printed, stopped, and run again (build/lead/L2_C).
 
@@ -572,7 +572,7 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
 - **The ff_cold loop's cost is the combiner's half_cell and pulse_gen.** A 15-cycle slice of CI's
   ff_cold deck took 668 s with the combiner and 263 s without it (tt's with the combiner: 262 s);
   with half_cell and pulse_gen alone (no edge pulses, trees or output latch) 535 s. Tried without
-  effect: 100 pF on VBNC, half_cell without its idle leg, rshunt 1e10, gmin 1e-10 (lead's runs
+  effect: 100 pF on VBNC, half_cell without its idle leg, rshunt 1e10, gmin 1e-10 (runs
   build/lead/ffc/ff_*). The combiner bench alone at ff_cold (ideal PH edges and bias) costs what it
   does at tt (3.8 against 3.5 iterations a point), and no node of half_cell 1 or pulse_gen 1 spends
   longer between 20 and 80 % of VDD at ff_cold than at tt in the slice (ff_nodes, tt_nodes). Not
@@ -614,13 +614,24 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   64 cycles of lol and found band 12. The check stays as a listed miss (pending logic_bench). In the
   circuit a line more than the reset margin late is held by inj_latch and read as slip, that is late
   (DR-5; the loop model does the same), which would push such a line on toward the fundamental; the
-  cycle bench covers lines only to "just late", so the circuit's reading of a line a whole period late
-  is not shown. Not fixed.
+  cycle bench covered lines only to "just late". Fixed in the bench, with the circuit's answer: the
+  cycle bench's bring-up parts 3 and 4 (`signoff sim signoff/mdll.toml cycle --corner tt --at
+  part=3` and part=4, runs build/h_harm/p3 and p4, about 20 CPU minutes) held the line at 8 td =
+  1.21, 1.44, 1.70, 1.94 and 2.17 T_ref for eight cycles each: 39 of 40 decisions read late (SLIP,
+  or EARLY low), one edge in the ring at a time, REF held while the ring is busy (one early read at
+  1.21, after a REF that the held INJ swallowed). The core's sign does not wrap, so the RTL bench's
+  line model (and the trace test's) now reads early when fast, late when slow and slip beyond
+  8 td = 1.043 T_ref (the ring takes its next injection about 7 td + 1.4 ns after the last). The
+  step to lock band 12 then relocks in band 12 (a band search 512 cycles after the loss, as a climb
+  of eight bands at gear 4 takes longer), and the bench passes (316 checks). The check that asserted
+  the old line model's harmonic (a start below the lock band locks there) now asserts what the core
+  does: the climb to the lock band (280 cycles). The planted fault (slip ignored) fails 52 checks
+  on its copy.
 - **The model's DAC samples differ between signoff and a plain ngspice call.** The same deck and seed
   gave other mismatch currents under `signoff sim` than from the scripts (band 8, F = 0 of
   sample 1: 40.51 against 39.63 uA): signoff runs ngspice with its own .spiceinit (ngbehavior=hsa),
   which draws the kit's mismatch differently. The figures of the model in the documents come from
-  `signoff sim` runs where they name one (build/lead/SP, N_C); the lead's scripts' figures (explore.py,
+  `signoff sim` runs where they name one (build/lead/SP, N_C); the scripts' figures (explore.py,
   relock.py, F_C) served the choice of the lowest gear only.
 - **A DAC sample whose fine step 7 -> 8 is negative at ff_cold.** Under signoff, DAC sample 27 at
   ff_cold steps -0.028 uA from F = 7 to F = 8 in every band (about -0.1 LSB: carry DNL -1.1 LSB), and
@@ -628,3 +639,21 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   (build/lead/N_ff_cold's first run). The nominal table is still checked; a sample now runs as it is
   and the bench prints how many samples have such a step (dac_samples_nonmono). The idac_mm rows
   sample mismatch at tt only, where none of 30 steps is negative.
+- **The settling part missed its agreement after the loss-of-lock rule changed.** CI 18ffc1c's
+  settling part at tt (the step from the preload's lock) gave 125 cycles against the model's 99,
+  20.8 % (row at most 20). Traced by decoding the transient's integrator and lock flag each cycle
+  (build/lead/settle/cmp.py on that CI's folder loop/tt_part_2): the transient stepped REF four
+  edges after the lock flag's edge, the model two, and the lock window that followed the flag held
+  three decisions from before the step. Near lock those decisions scatter in sign (the scrambled
+  line), and a loss needs all 32 decisions of a window one-sided (LOL_MIN = 32), so the transient
+  declared lol one window later (64 cycles after the lock flag, against the model's 32, whose
+  noiseless decisions before the step were one-sided by chance); the rest of the settling agreed
+  within about 6 cycles. Fix: the bench steps the first REF edge after the lock flag's, in the
+  transient and in the model alike (SETTLE_AFTER 0), so the window after the flag holds only
+  decisions from after the step; the model from CI 18ffc1c's tt fit then reads 101 cycles. The
+  transient with that step (build/lead/S2) declared lol 32 cycles after the step, as the model,
+  and its 8-cycle mean came within 50 ps 104 cycles after the step, but left that band 13 cycles
+  later, at the handover from gear 4 to gear 2 with the fine filter, and ran 53 to 86 ps slow to
+  the run's end: no settling count within its 126 cycles (pending settle_agreement_tt). What stays
+  true of the design: a step that lands within a lock window, after decisions of both signs, is
+  flagged one window later (32 to 64 cycles after it).

@@ -16,7 +16,7 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-2 old branch gate open into the next cycle | br_steer switches from bank A inside RST_RING; bench `cycle`, row `dr2_one_edge_per_cycle` (exactly one INJ, PH1, PH7, RST_RING a cycle) | met: 0 at every corner, both parts (CI 969e309) |
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy; its off leg is now a hold TG, the same element a ring input carries, and branch inputs 2 and 3 carry real off tgs; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | met: 0.087 % (CI c669f07; 1.04 % in CI a6dd2d5): the branch entry (+1.56 -> +0.16 ps) and the line bench's ideal banks, which stopped at 95 % of the rails and put 26 ps on PH7..PH9 |
 | DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
-| DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); the planted fault is caught by the logic bench in signoff's faults check |
+| DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench; lines far slower than REF: the cycle bench's bring-up parts 3 and 4 (8 td = 1.21 to 2.17 T_ref at tt, runs build/h_harm/p3, p4), whose reading the RTL bench's line model follows | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); long lines: 39 of 40 decisions late, no wrap of the sign, one edge in the ring at a time; the planted fault fails 52 RTL bench checks on its copy |
 | DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 8 cycles of clear, then gear 8 with windows of 4 and a lock window of 4 down to gear 2, chosen with the loop model); the model's relock row, worst of 30 DAC mismatch samples with ten noise draws, the wake replaying the idac's own transient (DR-29) | **missed** in the model after three recorded attempts: 102 cycles at tt, 98 at ss_hot, 86 at ff_cold against 48 (CI 18ffc1c): the descent in windows of four reaches gear 2 with up to about 100 ps left (the delta-sigma bit unfiltered above gear 2, the decisions in flight after a gear step; `docs/bringup.md`). Pending `mdll:spec:relock` |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on, over ten noise draws and over 50 to 75 MHz (row `lock_sweep`) | RTL bench: 292 passed, 0 failed; model: cold lock 352 / 340 / 332 cycles worst of ten draws at 50, 62.5 and 75 MHz, the lock sweep 0 fails at every corner (CI bc599e1); the transistor loop locked at tt and ss_hot (CI bc599e1) |
 | DR-8 no gear-up, loss of lock only at a rail | lol on \|sum32\| >= 32 (all 32 decisions one way); since DR-35 a loss keeps band and codes and re-enters the gear descent at gear 4, and a band search starts after 512 cycles without lock or at a rail with no band left (RTL bench, exact edges); the gear-up rule stays in the logic but is off (UP_MIN 17): with the fine filter's delay a threshold of 16 cycled gears 2 and 4 in the model (issue "A lock that holds", `docs/failures.md`); its checks run on a second RTL instance | RTL bench (`make rtl-test`) with the DR-35 cases: see DR-35 below; the model: losses of lock 0 / 2 / 3 in 3 x 10^5 locked cycles at gear 2, no band search (CI 18ffc1c) |
@@ -90,7 +90,7 @@ issues' work.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 314 passed, **1 failed** (a 2.2x reference step relocks on the harmonic in the bench's line model) (CI 18ffc1c; pending `hold_losses`, `relock`, `logic_bench`) |
+| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (run build/lead/S2) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
 | DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
 | DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
 | DR-38 the locked window is read through the deck's own error | pending: the issue "The locked window at accurate settings" (a window part from the preload at trtol 1, a 50 ps bound, reltol 1e-3) | not built (pending window_accuracy, window_scatter) |
