@@ -52,7 +52,10 @@ DAC's mismatch samples, which the model bench now draws itself (30 a corner) for
 relock and lock sweep. Its long runs (three of 10^5 locked cycles a corner, device noise, a DAC
 sample each) count losses of lock and band searches and give the closed-loop jitter (project rows
 hold_losses, hold_searches, rj_loop). Relock's third attempt (gear 2 and 48 wake sets) did not meet
-48 cycles; the cause is traced in `docs/bringup.md`.
+48 cycles; the cause is traced in `docs/bringup.md`. Its second pass ran the cycle bench with lines far
+slower than REF (8 td = 1.21 to 2.17 T_ref at tt): the core reads them late, never with a wrapped
+sign, so the RTL bench's line model now has no harmonic and the bench passes; and the settling
+part steps REF at the edge right after the lock flag in the transistor loop and the model alike.
 
 ## Block diagram
 
@@ -74,12 +77,13 @@ hold_losses, hold_searches, rj_loop). Relock's third attempt (gear 2 and 48 wake
 
 ## Results
 
-Each figure names its run. "CI 18ffc1c" is the `signoff run` inside `.ci/run` on a clean clone at
-commit 18ffc1c (the fifth build, the issue "A lock that holds"; every row but the settling part had
-its figure 85 minutes in; the settling part at tt was still running at 113 minutes, see
-`docs/bringup.md`; folders `build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1`
-and `_part_2`). "CI bc599e1" is the clean-clone run of the fourth build; the block benches (line,
-idac, pd, cell, combiner, cycle) did not change since, and CI 18ffc1c read the same figures there.
+Each figure names its run. "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
+commit 9d34b5a (the fifth build's second pass; 97.2 minutes on 8 cores, exit 0, SIGNOFF OPEN; folders
+`build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1` and `_part_2`,
+the loop's settling part `tt_part_2`). "CI 18ffc1c" is the same at commit 18ffc1c (the fifth build,
+131 minutes, its settling part failed), and "CI bc599e1" the clean-clone run of the fourth build; CI
+9d34b5a read the same figures as those runs in every row that names them (the loop, the model and
+the block benches did not change but for the settling part and the RTL bench's line model).
 Every failed item that the run reached is on `signoff/pending` with its reason.
 
 | row | limit | result | run |
@@ -112,8 +116,8 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | cycle: VBN ripple a cycle (DR-27, DR-34) | <= 0.1 mV | **0.71** / **1.18** / **0.50** mV (tt / ss_hot / ff_cold) | CI bc599e1 |
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
-| logic_bench: failed RTL bench checks | 0 | **1** of 315 (the harmonic after a 2.2x reference step in the bench's line model, `docs/failures.md`); the planted fault fails 6 | CI 18ffc1c |
-| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | not read in CI 18ffc1c (300 cycles ran past 78 CPU minutes with gear 2; now 210 cycles, not yet run through `.ci/run`); the model from the tt preload settles in 99 cycles (model/loop.py settle_preloaded on the fit in CI 18ffc1c's folder model/tt); 7.7 % in CI 3e04185 with the fourth build's logic | CI 18ffc1c |
+| logic_bench: failed RTL bench checks | 0 | 0 of 316, with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
+| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | **no settling count** within the 126 cycles after the step (model 101): lol 32 cycles after the step as in the model, the 8-cycle mean within 50 ps 104 cycles after it, out again 13 cycles later (53 to 86 ps slow) at the handover to gear 2 with the fine filter; **20.8 %** (125 against 99) in CI 18ffc1c, whose step came three edges later | CI 9d34b5a |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI 18ffc1c's tt

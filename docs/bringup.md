@@ -806,3 +806,30 @@ same settling part's figures it failed on settle_agreement_tt as above.
   late, the ring never with two edges. The RTL bench's and the trace test's line model now follow
   the core (late at any distance slow, slip past 8 td = 1.043 T_ref); `make rtl-test`: 316 passed,
   0 failed; the planted slip fault fails 52 checks on its copy.
+
+### CI on a clean clone (fifth build, second pass)
+`.ci/run` on a clean clone at commit 9d34b5a (HOME empty, CI=true, 8 cores): 02:52:18 to 04:29:31 by
+the machine's clock, **97.2 minutes**, exit 0, SIGNOFF OPEN (spec 39 of 61 items, faults 1 of 1:
+the planted slip fault now turns the passing logic_bench into a failing one). Every failed item is on
+`signoff/pending`. The loop's lock parts and the model read the figures of CI 18ffc1c; the RTL bench
+316 passed, 0 failed; the settling part as build/lead/S2 (lock 57 cycles from the preload, step at
+the next edge, no settling count within 126 cycles, model 101). The settling part started 27 minutes
+in and ended last, at 97 (its transient at 32.9 CPU minutes per 100 cycles under CI's load, then
+the model's fits); the cycle bench's ff_cold part 1 ended at 83.
+
+Minutes each bench's runs took (one ngspice thread a run, under CI's load; from the run folders' file
+times, the sum of its runs and its longest run):
+
+| bench | runs | minutes, sum | longest |
+|---|---|---|---|
+| cell | 30 | 4.2 | 0.2 (tt_sample_17) |
+| combiner | 3 | 7.2 | 2.5 (ff_cold) |
+| cycle | 6 | 125.0 | 36.2 (ff_cold_part_1); ff_cold_part_2 30.4, tt 16.7 + 14.8, ss_hot 14.2 + 12.8 |
+| idac | 3 | 1.5 | 0.5 (ff_cold) |
+| idac_mm | 30 | 0.5 | 0.0 |
+| line | 12 | 123.9 | 14.7 (ff_cold_temp_-40_vdd_1.71) |
+| line_taps | 1 | 17.4 | 17.4 (tt) |
+| logic | 1 | 0.0 | 0.0 (tt) |
+| model | 8 | 61.0 | 9.2 (ff_cold) |
+| pd | 30 | 5.2 | 0.2 (tt_sample_14) |
+| loop | 4 | 200.6 | 69.8 (tt_part_2, the settling part, 190 cycles); lock parts 47.4 (tt), 41.2 (ss_hot), 42.1 (ff_cold, 35 cycles) |

@@ -90,7 +90,7 @@ issues' work.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (run build/lead/S2) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
+| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed (CI 9d34b5a) with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (CI 9d34b5a) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
 | DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
 | DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
 | DR-38 the locked window is read through the deck's own error | pending: the issue "The locked window at accurate settings" (a window part from the preload at trtol 1, a 50 ps bound, reltol 1e-3) | not built (pending window_accuracy, window_scatter) |
