@@ -56,7 +56,7 @@ or TMAX_SLEW and TMAX_SEQ (`line_taps`): see the comment at TMAX_TUNE. KLU. `lin
 code's DC solution with ngspice's direct Newton, then ten spice3 gmin steps (gminsteps=10) where it
 fails, then source stepping where those fail. ngspice's default (dynamic, then true gmin stepping)
 failed at tt, -40 C, 1.71 V for every code tried and fell to source stepping: 3500 to 6000 Newton
-iterations a code against 160 to 175 (helper runs h_line/exp/op1 and op2). The two end at points
+iterations a code against 160 to 175 (runs h_line/exp/op1 and op2). The two end at points
 that differ within the Newton tolerance (IBIAS, 0.22 V above vdd there, by up to 1 mV): against a
 reltol = 1e-6 solution, source stepping left VBN up to 7e-5 V off, ten gmin steps 6e-7 V.
 `line_taps` (tt only) keeps the default DC start and reltol 1e-3: not re-checked with these.
@@ -93,7 +93,7 @@ W_RST = 0.3e-9          # its fixed width (architecture 2: w)
 # of band_overlap need the f of neighbouring points to agree within 0.01 to 0.05 %: what counts is
 # the error that differs from point to point. At reltol 1e-3 the Newton tolerance scatters f: the
 # old sweep (50 ps, reltol 1e-3, default DC start) put f -0.05 to +0.10 % off a 10 ps, reltol 1e-4
-# reference over bands 0 to 5 and the overlaps -0.8 to +0.6 points (tt, -40 C, 1.71 V, helper runs
+# reference over bands 0 to 5 and the overlaps -0.8 to +0.6 points (tt, -40 C, 1.71 V, runs
 # h_line/base_tt_m40 against h_line/ref_tt_m40), and 100 ps moved f by up to +0.25 % against 50 ps
 # (h_line/exp/t1; earlier, h5/new_line: the overlaps by up to 13 points). At reltol 1e-4 the step
 # error moves neighbouring points alike: 100 ps put f +0.004 to +0.036 % off that reference over

@@ -207,13 +207,13 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # reltol 2e-3 (twice the default) took a further 31 % off (runs opt_d against opt_e,
         # under build/lead): the run must fit CI's time at three corners. No device bypass: with bypass=1 the
         # DC start at ff_cold was not physical (every node near 0.8 V, VBN at 1.69 V, 0.8 A from the
-        # supply), and the ring lost its PH7 from it (the cycle bench's runs, helper folder
+        # supply), and the ring lost its PH7 from it (the cycle bench's runs, folder
         # build/h_cycle/runs/t_c and op).
         # rshunt 1e12 (1.8 pA a node at most) as the cycle and line decks: the third build's
         # dly_cell stopped a line deck on "timestep too small" without it (run build/lead/ts).
         ".options method=trap klu xtrtol=%d reltol=2e-3 rshunt=1e12" % (1 if beh else 7),
         # The combiner's output latch starts reset (CLKOUT low): its DC start otherwise falls back
-        # to a slow homotopy (about 100 s against 31 s, helper run build/h_comb/runs/L_ic).
+        # to a slow homotopy (about 100 s against 31 s, run build/h_comb/runs/L_ic).
         "" if "combiner" in beh else ".ic v(x1.xcmb.xbuf.Q)={vdd}",
         ".control",
         "set num_threads=1",

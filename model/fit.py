@@ -49,20 +49,20 @@ leaf cells of `netlist` and the SPICE blocks idac, rotor and matrix of the proje
                    (A ratio within one deck: in a sampled run the chain's own mismatch draw, which
                    differs from deck 2's, cancels.) At tt, `option temp=T` in .control gave the
                    same .op and td, to every printed digit, as a header with `.temp T` (5 and 45 C,
-                   helper run h_fit/t4).
+                   run h_fit/t4).
 
 The table the model reads: td_of_i = {"i_ua": I_m, "td_ns": line_scale * td_m}, td falling strictly
 with I; between points ln td is linear in ln I:
     td(I) = td_m * (I / I_m) ** (ln(td_m+1 / td_m) / ln(I_m+1 / I_m)),   I_m <= I <= I_m+1.
 
 What the table does not hold. The chain's VBN is a source; the line's is the idac's node, which its
-own cells kick: in the line bench's circuit after a DC start (one injection, tt, helper run
+own cells kick: in the line bench's circuit after a DC start (one injection, tt, run
 h_fit/t5) VBN swings by -9 to +8 mV and sits 1.4 mV (band 0, F = 0) to 1.9 mV (band 15, F = 15)
 above its .op value between PH1 and PH9, and the line runs 0.88 % and 0.43 % faster than with VBN
 held by 1 uF. The chain's td also bends differently from the held line's (chain against held line:
 +0.66 % at band 0, F = 0, +1.74 % at band 15, F = 15). line_scale is exact at the interval code
 only; against the line bench's one-injection sweep the scaled table runs from -1.6 % (band 0, F = 0)
-to 0.0 % (band 15, F = 15) in f at tt (helper run h5/new_taps) and from -2.4 % to -0.2 % at ss_hot
+to 0.0 % (band 15, F = 15) in f at tt (run h5/new_taps) and from -2.4 % to -0.2 % at ss_hot
 (h_line/new_ss_105; fit runs h_fit/final/tt and ss_hot).
 The interval pattern's first and last rows are not like the other eight (fit runs h_fit/final, nominal
 corners, where every k should give the same row): k = 0 (cycle 1) comes one cycle after the DC start,
@@ -105,7 +105,7 @@ CHECK_INTERVALS = (0, 8, 14)   # table intervals whose midpoint code is run as a
 CHECK_MAX = 0.05          # % : the interpolation error allowed at a check point
 DT_DRIFT = 20.0           # C either side of the corner's temperature
 # cell chain (decks 2 and 4): step bound and reltol as the cell bench's order (2 ps there): at tt,
-# band 8, F = 8, 5 ps moved td by +0.004 % against 2 ps (helper run h_fit/t2)
+# band 8, F = 8, 5 ps moved td by +0.004 % against 2 ps (run h_fit/t2)
 TMAX_CELL, RELTOL_CELL = "5p", 1e-4
 T_STEP = 10e-9            # idac transients: the step's time
 TSTOP_TAU = 150e-9        # band step: the 63 % point is about 12 to 21 ns after the step
@@ -483,12 +483,12 @@ def td_interp(i_tab, td_tab, i):
 # ---------------------------------------------------------------------------------------------
 
 # The interval run's injection cells: two cycles first (the bias settles from its DC start: the
-# first cycle read PH1 32 to 39 ps early in the helper runs h_fit/final), then k = 0..9, then one
+# first cycle read PH1 32 to 39 ps early in the runs h_fit/final), then k = 0..9, then one
 # more (so k = 9 also has an injection after it, as every cycle of a running loop has); cycles 2..11
 # are measured.
 K_FIT = [0, 5] + list(range(10)) + [0]
 # reltol 3e-4: 1.2 ps at most from 1e-4 on every interval, 378 against 425 to 530 CPU s (tt,
-# helper run h_fit/t9).
+# run h_fit/t9).
 RELTOL_FIT = 3e-4
 
 
@@ -574,7 +574,7 @@ def table_points(i_ua, vbn, top):
     Why sqrt(I): ln td bends faster against ln I at high current (the slope d ln td / d ln I runs
     from -0.80 to -0.50 over the range at tt, -0.75 to -0.30 at ss_hot, -0.83 to -0.65 at ff_cold),
     so the points are put closer there, but less so than even steps of I. From 31 points of this
-    chain at each corner (helper runs h_fit/t3, t6, t7, a polynomial through them), 16 points at
+    chain at each corner (runs h_fit/t3, t6, t7, a polynomial through them), 16 points at
     even steps of sqrt(I) interpolate within 0.024 % (tt), 0.036 % (ss_hot, largest near the middle
     of the range) and 0.013 % (ff_cold); 14 at even steps of ln I within 0.052, 0.056, 0.029 %.
     The check intervals are the two ends and the middle."""

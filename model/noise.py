@@ -82,7 +82,7 @@ What is in, and what is left out:
   The per-cycle bias term of `synth` is VBN's fractional delay averaged over one reference cycle
   (the eight cells of a cycle fire one after the other across it), sampled once a cycle.
 
-Checked (helper script build/h_noise/check_synth.py on the results of `measure` at tt, ss_hot and
+Checked (script build/h_noise/check_synth.py on the results of `measure` at tt, ss_hot and
 ff_cold, band 8, F = 8, runs build/h_noise/run_<corner>; 32768 cycles, 40 cells): the
 periodograms of synth's white, flicker and bias series against the PSDs above, in log-spaced
 bands, agree within their statistical scatter; jitter_estimate against the same measure
@@ -113,8 +113,8 @@ IDAC = ROOT / "spice" / "idac.spice"
 # Kick charges: each moves td by about 5 to 25 ps at its node's largest Gamma (X: 1 fC on about
 # 50 fF is 20 mV of a 1.5 V ramp; XB and YB are a few fF, so their charges are small). Step bound:
 # at tt, unkicked firings scattered by 0.04 ps rms at TMAX = 5 ps and 2 ps and by 0.12 ps at 10 ps,
-# and a 4 fC kick on Y 20 ps before its crossing moved it by -12.58, -12.60 and -12.97 ps (helper
-# scripts build/h_noise/dbg2.py and dbg2b.py); 5 ps costs about 2 CPU s a firing at tt.
+# and a 4 fC kick on Y 20 ps before its crossing moved it by -12.58, -12.60 and -12.97 ps
+# (scripts build/h_noise/dbg2.py and dbg2b.py); 5 ps costs about 2 CPU s a firing at tt.
 Q_KICK = {"x": 1e-15, "xb": 0.5e-15, "yb": 1e-15, "y": 2e-15, "n": 1e-15}   # C
 N_KICK = {"x": 14, "xb": 8, "yb": 5, "y": 5, "n": 3}                       # kicks per node
 LIN = (("x", 0.1), ("x", 0.5), ("x", 0.75), ("xb", 0.5), ("yb", 0.75), ("y", 0.75))
@@ -125,7 +125,7 @@ DV_BIAS = 3e-3                          # VBN step for d(ln td)/dV
 DV_DRIVER = 0.25                        # the driver's VBN above the DUT's: a shorter firing; the
 #                                         DUT's td moved by < 0.3 ps at tt (2017.1 to 2017.2 ps with
 #                                         the driver on VBN, 2017.2 to 2017.4 on VBN + 0.25 V;
-#                                         helper runs build/h_noise/t2 and run_tt)
+#                                         runs build/h_noise/t2 and run_tt)
 T_LEAD = 0.2e-9                         # end of a reset to the driver's input edge
 T_TAIL = 0.25e-9                        # DUT output crossing to the next reset
 W_RST = 0.5e-9                          # reset width: longer than the retimer's 0.23 to 0.41 ns

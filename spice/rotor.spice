@@ -20,7 +20,7 @@
 * cell, the inj_mux's off INJ leg; at branch cell 1, br_steer's hold TG; at branch cells 2 and 3 and
 * at B[b][3]'s dummy next cell, a real off tg). These off legs are real devices, not capacitors: as a
 * W=0.42 shunt drain and a 1.36 fF cap the branch entry R[b] -> B[b][1] ran 1.56 ps (0.077 %) longer
-* than a ring hop, 0.16 ps as the same element (line circuit, VBN held, banks at the rails; helper
+* than a ring hop, 0.16 ps as the same element (line circuit, VBN held, banks at the rails;
 * runs h_dr3/r3_held_ron10 and h_dr3/r6_held_ron10_new).
 * Every cell input is dly_cell's own A, so a new input switch or stack in dly_cell moves ring and
 * branch hops alike. The TG element is the same devices in inj_mux, br_steer and tg (lvt nfet
@@ -35,7 +35,7 @@
 .subckt rotor INJ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 AB0 AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 RST RSTB BRST BRSTB VBN
 + R0 R1 R2 R3 R4 R5 R6 R7 R8 R9
 + B0_1 B0_2 B0_3 B1_1 B1_2 B1_3 B2_1 B2_2 B2_3 B3_1 B3_2 B3_3 B4_1 B4_2 B4_3 B5_1 B5_2 B5_3 B6_1 B6_2 B6_3 B7_1 B7_2 B7_3 B8_1 B8_2 B8_3 B9_1 B9_2 B9_3 VDD VSS
-.param cin_dum = 5.41f   ; a dummy cell input: dly_cell's input (nfet 2/0.15, NAND nfet 0.84/0.3 and pfet 2/0.3) draws 12.0 fC on a rising A at rest against 2.26 fC for the first cut's nfet 1/0.15 (lead's run build/lead/cin, tt), so the first cut's matched 1.02f scaled by 5.3
+.param cin_dum = 5.41f   ; a dummy cell input: dly_cell's input (nfet 2/0.15, NAND nfet 0.84/0.3 and pfet 2/0.3) draws 12.0 fC on a rising A at rest against 2.26 fC for the first cut's nfet 1/0.15 (run build/lead/cin, tt), so the first cut's matched 1.02f scaled by 5.3
 * ring slice 0: R9 or INJ -> cell 0 -> R0; tap 0 -> branch 0 when A5
 XIM0 R9 INJ A0 AB0 RI0 VDD VSS inj_mux
 XR0 RI0 R0 RST RSTB VBN VDD VSS dly_cell

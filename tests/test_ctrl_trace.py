@@ -98,7 +98,7 @@ class Stim:
         """Arm a preload (two writes, each with decision dec, or the line model's with "P")."""
         for a, d in ((A_INTEG, integ), (A_BAND, band)):
             if dec == "P":
-                self.write(a, d, "L" if self.plant_late() else "E")
+                self.write(a, d, self.plant_dec())
             else:
                 self.write(a, d, dec)
 
@@ -110,23 +110,23 @@ class Stim:
         i_now = 24.0 + 12.0 * c.band + c.integ / 256.0
         return self.istar / i_now - 1.0
 
-    def plant_late(self):
-        """Late when the line is slow, at any distance: the core's sign does not wrap."""
-        return self.plant_x() > 0.0
+    def plant_dec(self, flip=False):
+        """The line model's decision: "E" when the line is fast, "L" when slow, "S" (REF held,
+        counted late) past X_SLIP; the core's sign does not wrap. flip inverts early and late
+        (a flipped decision is never a slip)."""
+        x = self.plant_x()
+        if (x > 0.0) == flip:
+            return "E"
+        return "S" if x > self.X_SLIP and not flip else "L"
 
     def plant(self, n, stop_at_lock=False, flip=0.0, p_slip=0.0):
         """Closed loop for up to n cycles; each decision flipped with probability flip, a slip
         with probability p_slip. Returns the cycles run."""
         for i in range(n):
-            late = self.plant_late()
-            if flip and self.rng.random() < flip:
-                late = not late
+            dec = self.plant_dec(flip=bool(flip) and self.rng.random() < flip)
             if p_slip and self.rng.random() < p_slip:
-                self.run("S")
-            elif late and self.plant_x() > self.X_SLIP:
-                self.run("S")                   # REF held by inj_latch: slip (counted late)
-            else:
-                self.run("L" if late else "E")
+                dec = "S"
+            self.run(dec)
             if stop_at_lock and self.c.lock:
                 return i + 1
         return n
@@ -609,8 +609,7 @@ def build_stimulus(rng, params=None):
                 d = int(rng.integers(4096))
                 if a == A_CTRL and rng.random() < 0.7:
                     d &= 0b1011 if rng.random() < 0.5 else 0b0111   # fewer standby or restarts
-                late = s.plant_late()
-                s.write(a, d, "L" if late else "E")
+                s.write(a, d, s.plant_dec())
             else:
                 s.plant(1, flip=0.05, p_slip=0.01)
     return s.rows

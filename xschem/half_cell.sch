@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=X}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
-T {X capacitor: the trim, with pulse_gen's MNE1 at L=0.52 (helper runs comb_*_b: duty 48.8-52.5 % at ss_hot, tt, ff_cold); L=0.5 takes about 5 fF off X. History: minimum W as dly_cell, L=1 against its 2 (about 3.5 fF, 6 % of X, off): with L=2 the doubled path gave a high time of td/2 + 0.089 td - 99 ps at tt (combiner bench: +123 ps at 400 MHz, +49 ps at 600), as X also carries M13's doubled drain and the pulse_gen start trim was set for the old cell; L=1 takes the slope to about 0.05 td, centring the duty at 400 and 600 MHz} 60 590 0 0 0.2 0.2 {}
+T {X capacitor: the trim, with pulse_gen's MNE1 at L=0.52 (runs comb_*_b: duty 48.8-52.5 % at ss_hot, tt, ff_cold); L=0.5 takes about 5 fF off X. History: minimum W as dly_cell, L=1 against its 2 (about 3.5 fF, 6 % of X, off): with L=2 the doubled path gave a high time of td/2 + 0.089 td - 99 ps at tt (combiner bench: +123 ps at 400 MHz, +49 ps at 600), as X also carries M13's doubled drain and the pulse_gen start trim was set for the old cell; L=1 takes the slope to about 0.05 td, centring the duty at 400 and 600 MHz} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=X}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=Y}

@@ -126,7 +126,7 @@ C {lab_pin.sym} 20 3570 0 1 {name=l73 lab=PE1}
 C {lab_pin.sym} -20 3600 0 0 {name=l74 lab=PH}
 C {lab_pin.sym} 20 3630 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 3600 0 1 {name=l76 lab=VSS}
-T {start delay n: the timed (falling) edge of PE1; L TRIM (0.52 with the half_cell of the new dly_cell, its M4 at L=0.5: the new restore chain's fixed delay is shorter; helper runs comb_*_b: width minus td/2 -5/-19 ps ss_hot, +49/+20 tt, +63/+26 ff_cold at 400/600 MHz; 0.82 was for the old cell): the start edge is delayed by the half_cell's fixed delay beyond td/2, so the width is td/2 at 400 and 600 MHz (combiner bench, width minus td/2 at 400 and 600 MHz: L 0.32 gave +97 to +112 ps and 0.7 gave +26 to +40 ps at tt; 0.82 gives +6 to +21 ps at tt, -16 to -6 ps at ss_hot, +6 to +38 ps at ff_cold)} 60 3590 0 0 0.2 0.2 {}
+T {start delay n: the timed (falling) edge of PE1; L TRIM (0.52 with the half_cell of the new dly_cell, its M4 at L=0.5: the new restore chain's fixed delay is shorter; runs comb_*_b: width minus td/2 -5/-19 ps ss_hot, +49/+20 tt, +63/+26 ff_cold at 400/600 MHz; 0.82 was for the old cell): the start edge is delayed by the half_cell's fixed delay beyond td/2, so the width is td/2 at 400 and 600 MHz (combiner bench, width minus td/2 at 400 and 600 MHz: L 0.32 gave +97 to +112 ps and 0.7 gave +26 to +40 ps at tt; 0.82 gives +6 to +21 ps at tt, -16 to -6 ps at ss_hot, +6 to +38 ps at ff_cold)} 60 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MPE1 L=0.32 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} -20 3800 0 0 {name=l78 lab=PH}

@@ -54,15 +54,15 @@ tt, from reset, scrambling on, one ngspice thread:
 
 | run | blocks in transistors | start band | cycles run | lock at cycle | band at lock | window | slips | spe_ps | rms scatter ps | duty % | power mW | CPU min / 100 cycles | command, folder |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| B3 | none (all behavioural) | 15 (the full search) | 320 | 252 | 7 | held 64 | 0 | 3.3 | 29.4 | 48.8-52.2 | (behavioural) | 2.46 | `python3 benches/loop.py --start-band 15 --beh idac,inj_latch,rotor,matrix,retimer,bbpd,combiner` with signoff's tt header, helper folder `build/h_logic/beh15` |
-| L2 | all, the first build's combiner | 10 | 225 | 157 | 8 (band 9 read late at its sixth vote; the integrator ran to its low rail and hopped to 8) | **held 64**, no cycle lost | 0 | 1.5 | 61.6 | 48.9-**57.1** | 1.84 | 27.3 | `signoff sim signoff/mdll.toml loop --corner tt` in a copy of the tree at commit 104bd03 with the new logic (helper folder `build/h_logic/tree`) |
+| B3 | none (all behavioural) | 15 (the full search) | 320 | 252 | 7 | held 64 | 0 | 3.3 | 29.4 | 48.8-52.2 | (behavioural) | 2.46 | `python3 benches/loop.py --start-band 15 --beh idac,inj_latch,rotor,matrix,retimer,bbpd,combiner` with signoff's tt header, folder `build/h_logic/beh15` |
+| L2 | all, the first build's combiner | 10 | 225 | 157 | 8 (band 9 read late at its sixth vote; the integrator ran to its low rail and hopped to 8) | **held 64**, no cycle lost | 0 | 1.5 | 61.6 | 48.9-**57.1** | 1.84 | 27.3 | `signoff sim signoff/mdll.toml loop --corner tt` in a copy of the tree at commit 104bd03 with the new logic (folder `build/h_logic/tree`) |
 | L3 | all, the rebuilt combiner | 10 | 16 (a CPU check, stopped) | - | - | - | - | - | - | - | - | about 33 (DC 4 minutes: dynamic gmin stepping fails, true gmin stepping completes) | `python3 benches/loop.py --cycles 85 --start-band tt=10` with signoff's tt header and the leaf netlists, `build/lead/loopchk` |
 | L4 | all, the rebuilt combiner | 9 | 163 (the cap: no whole window could follow) | none: band 9 voted early, band 8 from cycle 20, the fine search from cycle 26, still at gear 2 at cycle 160 (integrator 0x920) | - | - | 0 | - | - | - | - | 40.7 under CI's load | `.ci/run` on a clean clone at commit 465f289, `build/signoff/mdll/spec/loop/tt` of that clone |
 | L5 | all, the first build's combiner (L2 at the committed tree) | 10 | 225 | 157 | 8 | **held 64**, no cycle lost | 0 | 1.5 | 61.6 | 48.9-**57.1** | 1.84 | 29.9 | `signoff sim signoff/mdll.toml loop --corner tt` at commit f3a72d6, `build/signoff/mdll.sim.loop/spec/loop/tt`: every figure as in L2; its lock plot is `docs/lock_tt.png` |
 
 In L2 the least time from RST_RING rising to the next REF in the window is 0.99 ns. With the band
 search the loop's window scatter fell from L1's 110 ps rms to 61.6 ps; not traced further. The full
-search from band 15 in transistors was started (helper folder `build/h_logic/tt15`) and stopped at
+search from band 15 in transistors was started (folder `build/h_logic/tt15`) and stopped at
 cycle 21 for time: it needs about 300 cycles with the window, some 100 CPU minutes. L4 shows that the
 lock time is not fixed: the search and the gear descent depend on the decisions, and from band 9 the
 gears came down more slowly than in L2. With the rebuilt combiner the loop also ran about 20 % slower
@@ -103,7 +103,7 @@ in `build/lead/steps_tt2.out`).
 
 Line bench CPU: with the gmin-step DC start no code needs source stepping at tt, -40 C, 1.71 V (each
 had needed 3500 to 6000 Newton iterations; now 160 to 175 for the DC). At reltol 1e-4 its f is within
-0.04 % of 10 to 25 ps references and its overlaps within 0.12 points (helper folders
+0.04 % of 10 to 25 ps references and its overlaps within 0.12 points (folders
 `build/h_line/new_tt_m40`, `new_ss_105` against `ref_tt_m40`, `refh_ss_105_b5`), but a point then
 takes 24 to 25 CPU minutes under load; the bench keeps reltol 1e-3 (f about +-0.1 %, overlaps about
 +-0.8 points) for CI's time.
@@ -197,7 +197,7 @@ What the traces show:
   decisions push the integrator the wrong way by up to 3 LSB.
 - **Interval run.** The bench's interval run now has two lead-in cycles and a trailing one (the first
   cycle after the DC start read PH1 32 to 39 ps early, and the last had no injection after it,
-  helper runs h_fit/final), at reltol 3e-4 (1.2 ps at most from 1e-4, helper run h_fit/t9).
+  runs h_fit/final), at reltol 3e-4 (1.2 ps at most from 1e-4, run h_fit/t9).
 
 The range change studied on a copy (line met at all twelve points, see `signoff/pending`
 range_high) did not hold lock in the whole transistor loop at tt (folder build/lead/fixloop:
@@ -207,7 +207,7 @@ failed its DC start: "True gmin stepping failed"), cold lock 850 cycles and relo
 (folders build/lead/fixloop/fsN and its `signoff sim` log).
 
 ## The cycle at every corner (third build)
-Each block was changed by one worker in its own copy of the tree (helper folders `build/h_NAME/`,
+Each block was changed in its own copy of the tree (folders `build/h_NAME/`,
 kept on the machine that ran them, not in the repository), then the blocks were put together in
 the product (commits ab13293 and 27ea0d6). Runs named `sim BENCH` are `signoff sim
 signoff/mdll.toml BENCH --corner C -j 1` in that copy.
@@ -231,7 +231,7 @@ error printed, and its start band is two above the model's band at every corner.
 Not done in this build: the copy's tt failure of the range change was not rerun in the cycle bench
 (the change is now in the product, and the loop at tt is its test); the cycle bench runs over its
 15-minute aim (about 30 CPU minutes at tt with the third build's cell); the sel_copy schematic's
-text lines were laid out from a hand-typed device list by a one-off script of the worker's (its
+text lines were laid out from a hand-typed device list by a one-off script (its
 devices, sizes and comments were typed by hand; the placement lines were not), which the house
 rule for leaf schematics does not allow: it was retyped by hand in the second pass (below).
 
@@ -509,16 +509,16 @@ stretch row spur_gain missed at ss_hot, sample 2, in both: 5.99 dB against 6 (sp
 fixed line -35.6).
 
 ## The loop closed again (issue 14, the logic's windows on the product, first pass)
-The logic's windows are the loop model's (helper run f2, above), with three changes made by the lead
+The logic's windows are the loop model's (run f2, above), with three changes chosen
 on the model's own runs (`python3 benches/loop.py --model --from build/lead/M3_C/spec/model/C
 --corner C --only lock,relock,sweep,gear --params ...`, about 5 s each, on the fits of the model
 bench run at this tree, `signoff sim signoff/mdll.toml model --corner C -j 1 --out build/lead/M3_C`):
 
 | change | why | cold lock, worst of ten draws (tt / ss_hot / ff_cold) | relock, worst | sweep fails |
 |---|---|---|---|---|
-| the model's choice: wait 4, vote 6, lock 10, lol 30 | - | 336 / 378 / 364 (helper's f2 fits) | 82 / 94 / 70 | 0 |
+| the model's choice: wait 4, vote 6, lock 10, lol 30 | - | 336 / 378 / 364 (f2 fits) | 82 / 94 / 70 | 0 |
 | wait 6, vote 4 | the band search's first wait follows a large band step (the start band's write): six cycles are 80 ns at 75 MHz, over the slowest large step's 68.5 ns at ss_hot (idac bench, DR-33); four (53 ns) left ss_hot's first votes on a moving line | 352 / 354 / 396 (f2 fits) | 86 / 90 / 82 | 0 |
-| lol at 32 (the helper's last run) | a loss of lock costs a band search 64 cycles later: only when all 32 decisions agree | 352 / 354 / 396 (f2 fits) | 86 / 90 / 82 | 0 |
+| lol at 32 (the model's last run) | a loss of lock costs a band search 64 cycles later: only when all 32 decisions agree | 352 / 354 / 396 (f2 fits) | 86 / 90 / 82 | 0 |
 | the same, on this tree's fits (M3: the bypass switch's dummies changed the mismatch draw and the fine filter's charge) | - | 430 / 340 / 428 | 82 / 86 / 78 | 0 |
 | lock at \|sum of 32\| <= 12 (kept) | at 10 one draw in ten at tt and at ff_cold missed a lock window by a decision or two | 352 / 340 / 332 | 110 / 86 / 78 | 0 |
 
@@ -526,7 +526,7 @@ Also tried on the M3 fits (worst cold lock tt / ss_hot / ff_cold): vote 3: 358 /
 430 / 382 / 360; down 10 or 11 at lock 10: 352 / 348 / 428; lock 8: 430 / 428 / 428 with the sweep
 failing at 1 and 2 points.
 
-A band hop now closes the fine filter's bypass for SETTLE_CYC edges (the model helper's finding,
+A band hop now closes the fine filter's bypass for SETTLE_CYC edges (found in the model,
 DR-24): the band moves on the fast path and F's 12-LSB recentre would have followed through the
 15-to-19-cycle filter, a kick of about a band. The RTL bench checks the forced hop at gear 0 holds
 filt low six edges; the model's figures above did not move with it.
@@ -537,7 +537,7 @@ window of that run is clean (band 4, gear 0, locked throughout, integrator withi
 the spur is at +-1 f_ref, the sawtooth of one short interval a cycle, and scrambling takes only
 2.2 dB off it, so it is the part of the pattern common to every injection cell: the branch running
 about 1 % slow against the ring (row ring_branch_match, -1.1 % at tt in the cycle bench), some 20 ps
-on PH8 -> PH9 at 2 ns. With the first cut's mismatch draw the worst sample was -40.3 (helper run
+on PH8 -> PH9 at 2 ns. With the first cut's mismatch draw the worst sample was -40.3 (run
 f2); the added devices of the bypass switch changed every sample's draw.
 
 ### The cost of the ff_cold loop

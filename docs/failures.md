@@ -282,7 +282,7 @@ h1/vf, tt and ss_hot).
 
 ## Combiner rebuild (DR-20)
 Runs: `signoff sim signoff/mdll.toml combiner --corner tt` (and ss_hot, ff_cold) at commit 673f25a;
-trials in the helper folder build/h_comb.
+trials in the folder build/h_comb.
 - **The rebuild made the loop too slow for CI.** It is about 660 devices against 180: the whole loop
   ran at 40.7 CPU minutes per 100 cycles under CI's load (about 33 before) and 113.9 at ff_cold (48 before),
   and from start band 9 it had not locked by cycle 163, where the bench's cap stopped it (the CI run at
@@ -311,11 +311,11 @@ trials in the helper folder build/h_comb.
   cold thresholds: the IBIAS pin climbs to 2.50 V, above the 1.71 V supply, and every DAC current
   runs 22 % low (13.4 to 40.6 uA against 17.1 to 52.0). This is most of range_high's 433.7 MHz there.
   Fix found (not applied yet): a pfet (W = 2, L = 0.15, gate PDN) beside it keeps the pin at or
-  below 1.14 V with the currents right at every point (helper folder build/h_range, run r_idac_iref).
+  below 1.14 V with the currents right at every point (folder build/h_range, run r_idac_iref).
 
 ## Cell mismatch and bias (DR-10, DR-25)
 Runs: `signoff sim signoff/mdll.toml cell --corner C` and `... idac --corner C`; studies on copies in
-the helper folder build/h_cell.
+the folder build/h_cell.
 - **The starve device was taken to set sigma(td).** DR-10's hand estimate and the architecture's
   budget assume it; in the one-shot dly_cell the starve nfet carries about half of the variance at
   tt and less at ss_hot (one-sigma Vt shifts device by device, checked against 60 Monte Carlo seeds:
@@ -367,14 +367,14 @@ checks fail on the old RTL (9 of 211) and pass on the fixed one (`make rtl-test`
   restore inverter L 0.5, a pfet beside the IBIAS switch, a 1.25x DAC unit) met range_low,
   range_high and band_overlap at all twelve points of the line bench on a copy, but the whole
   transistor loop at tt lost the ring's edge after PH1 in many cycles while it ran early in band 7
-  (60 slips, the band search misled into band 7; helper folders build/h_fix/runs and build/h_fix/diag,
+  (60 slips, the band search misled into band 7; folders build/h_fix/runs and build/h_fix/diag,
   folder build/lead/fixloop). A 33-cycle run from start band 5 had no slip. Cause not traced;
   not applied (pending range_high).
 - **The larger DAC unit sped up the dither filter.** DR-14 fell to 125.9 ns at ff_cold; the filter's
   capacitor at 450 um2 (from 400) restored it on the copy.
 
 ## The cycle at every corner (third build: cycle bench, own combiner bias, still bias, reset timing)
-Each note names the helper folder of the run that showed it (`build/h_NAME/runs/...`, kept on the
+Each note names the folder of the run that showed it (`build/h_NAME/runs/...`, kept on the
 machine that ran it, not in the repository).
 - **The loop deck's DC start at ff_cold was not physical.** With `.options bypass=1` (the loop
   deck's setting) the DC solution had every node near 0.8 V, VBN at 1.69 V and 0.8 A from the
@@ -545,7 +545,7 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   4 cycles, 53 ns at 75 MHz, while the slowest large band step (the start band's write, 15 -> 8 and
   the like) takes 68.5 ns to 0.25 % at ss_hot (idac bench, row bias_large_step, built on the search's
   six-cycle wait). Fix: SETTLE_CYC 6 and a vote of 4 decisions (the model: cold lock 352 / 354 / 396
-  on the helper's f2 fits, the sweep 0).
+  on the f2 fits, the sweep 0).
 - **One draw in ten missed its lock window.** On this tree's fits (model run build/lead/M3_C,
   the bypass switch's new dummies having changed every mismatch draw and the filter's charge) lock at
   |sum of 32| <= 10 gave cold lock 430 cycles at tt and 428 at ff_cold (limit 400): one draw's

@@ -15,7 +15,7 @@ test` remakes them under `build/signoff/mdll/`.
 | DR-1 branch select one cycle ahead | bank B loads from bank A on the BRST pulse (PH4 of the next cycle), never from sel_nxt (`spice/retimer.spice`); bench `cycle` (the whole core open loop, every k' - k, every corner), row `dr1_branch_select` | met: 0 at every corner, both parts (CI 969e309); the 3 cycles of CI c669f07 (the first after each clear) were the bench script moving SEL_NXT as CLR fell, which the logic does not do (`docs/failures.md`) |
 | DR-2 old branch gate open into the next cycle | br_steer switches from bank A inside RST_RING; bench `cycle`, row `dr2_one_edge_per_cycle` (exactly one INJ, PH1, PH7, RST_RING a cycle) | met: 0 at every corner, both parts (CI 969e309) |
 | DR-3 open branch gate loads PH6's node | br_steer sends each tap into its branch or a dummy; its off leg is now a hold TG, the same element a ring input carries, and branch inputs 2 and 3 carry real off tgs; bench `line_taps` prints the eight intervals for every injection cell; row `dr3_intervals` (0.1 % of td) | met: 0.087 % (CI c669f07; 1.04 % in CI a6dd2d5): the branch entry (+1.56 -> +0.16 ps) and the line bench's ideal banks, which stopped at 95 % of the rails and put 26 ps on PH7..PH9 |
-| DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (helper run of the old rotor bench, build/h_dr3/tree) |
+| DR-4 reset leaves internal nodes history-dependent | reset pulls every ring cell's internal node high (one-shot `dly_cell`); bench `cycle` prints INJ -> PH1 for every k' - k with the real bias, its drift over the ten cycles removed, row `dr4_reset_history` (2 ps) | **missed** in CI: 27.6 / 23.1 / 41.2 ps (tt / ss_hot / ff_cold, CI 969e309), but that is the deck's own integration error: the same cases at trtol 1 and a 50 ps bound give 0.51 ps at tt and 1.82 ps at ss_hot (933c874's CI run, stopped for time; `docs/failures.md`); the rotor with VBN held gave 0.05 ps (run of the old rotor bench, build/h_dr3/tree) |
 | DR-5 a late line swallows REF | inj_latch holds a REF edge that finds the ring busy and flags `slip`; the logic counts slip as late; bench `cycle` (lines from 15 % early to just late at 50, 62.5 and 75 MHz), row `dr5_late_line`; planted fault `tests/faults/slip_ignored.patch` against the RTL bench; lines far slower than REF: the cycle bench's bring-up parts 3 and 4 (8 td = 1.21 to 2.17 T_ref at tt, runs build/h_harm/p3, p4), whose reading the RTL bench's line model follows | met: 0 wrong of 43 to 46 decisions at every corner (CI 969e309); long lines: 39 of 40 decisions late, no wrap of the sign, one edge in the ring at a time; the planted fault fails 52 RTL bench checks on its copy |
 | DR-6 relock within 48 cycles | the logic's standby and wake (codes, gear, delta-sigma and PRNG state kept; 8 cycles of clear, then gear 8 with windows of 4 and a lock window of 4 down to gear 2, chosen with the loop model); the model's relock row, worst of 30 DAC mismatch samples with ten noise draws, the wake replaying the idac's own transient (DR-29) | **missed** in the model after three recorded attempts: 102 cycles at tt, 98 at ss_hot, 86 at ff_cold against 48 (CI 18ffc1c): the descent in windows of four reaches gear 2 with up to about 100 ps left (the delta-sigma bit unfiltered above gear 2, the decisions in flight after a gear step; `docs/bringup.md`). Pending `mdll:spec:relock` |
 | DR-7 scrambling makes decisions random near lock | the logic's gear and lock rules count sums, never alternations (`rtl/mdll_ctrl.sv`); the RTL bench checks gear steps on balanced and one-sided sequences and lock on sums; the loop model (with model/ctrl.py, the RTL's mirror, compared cycle by cycle by tests/test_ctrl_trace.py) locks with scrambling on, over ten noise draws and over 50 to 75 MHz (row `lock_sweep`) | RTL bench: 292 passed, 0 failed; model: cold lock 352 / 340 / 332 cycles worst of ten draws at 50, 62.5 and 75 MHz, the lock sweep 0 fails at every corner (CI bc599e1); the transistor loop locked at tt and ss_hot (CI bc599e1) |
@@ -37,7 +37,7 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 |---|---|---|
 | DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` (tt and ss_hot) | met at every corner: least 0.31 / 0.36 ns (cell / latch) at ss_hot, 0.59 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time; the loop's windows: latch margin 1.10 ns at tt and 0.94 ns at ss_hot, no slip (CI bc599e1) |
 | DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI bc599e1); RTL bench 292 passed |
-| DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; helper runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
+| DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (runs build/lead/prof/tt_*, `docs/failures.md`); not yet applied to the window |
 | DR-19 a carry kicks the delay | one path for every fine step (DR-30); the idac bench's `carry_ps` (row `carry_kick_idac`, 0x7F0 -> 0x800 with the delta-sigma pattern at 62.5 MHz, PH9's move beyond the step) and the model's `carry_kick_ps` | met: 0 / 0.001 / 0 ps in the idac bench, 0 ps in the model at every corner (CI bc599e1; 73.0 / 60.4 / 88.3 ps of kick before) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
@@ -47,7 +47,7 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 | DR-24 a band hop at a low gear passes the carry-kick filter | the fine filter's bypass closes at gears above 2 and for SETTLE_CYC edges after a band hop (the logic's `filt`); the capacitor always holds the present value, so opening or closing it moves only the switch's charge (idac bench row `filt_toggle`, <= 2 ps); RTL bench: a forced hop at gear 0 holds filt low six edges, and filt's invariant every cycle | met: filt_toggle 1.15 / 1.55 / 1.38 ps (CI bc599e1); RTL bench 292 passed, 0 failed |
 | DR-25 bias time constant of one reference period | the VBN diode carries four times the cell current (four fingers, 6 pF); the idac bench prints tau at every corner, row `dr25_bias_tau` (<= 13.3 ns) | met: 8.53 / 11.19 / 6.45 ns at tt / ss_hot / ff_cold (CI c669f07; 16.2 / 20.9 / 12.5 before) |
 | DR-26 the loop bench's band search does not fit CI | the logic's start-band register; the loop bench starts two bands above the band that the model's td table predicts at every corner (`--start-band model`); caps 230 / 200 / 70 cycles (tt / ss_hot / ff_cold); the model runs the full search from band 15 at every corner | start bands 7 / 8 / 6; the loop locked at tt (cycle 158) and ss_hot (cycle 127) and ran its window; ff_cold stopped at cycle 35 for CI's time (93 CPU minutes per 100 cycles) (CI bc599e1); pending `mdll:spec:loop_locks` |
-| DR-10 (still standing) starve mismatch | bench `cell`: one dly_cell with its rotor load and the combiner's inputs on its PH net, signoff's 30 mismatch samples at tt; row `cell_td_sigma` (<= 0.4 %) | **missed**: 0.696 % at tt (CI c669f07; 0.619 % in CI a6dd2d5; 0.535 % in the cell helper's run with the second build's combiner on the PH net, build/h_cell/runs/mE/sig, not traced) |
+| DR-10 (still standing) starve mismatch | bench `cell`: one dly_cell with its rotor load and the combiner's inputs on its PH net, signoff's 30 mismatch samples at tt; row `cell_td_sigma` (<= 0.4 %) | **missed**: 0.696 % at tt (CI c669f07; 0.619 % in CI a6dd2d5; 0.535 % in run build/h_cell/runs/mE/sig with the second build's combiner on the PH net, not traced) |
 
 ## Second review of the plan (cases 1 to 5)
 
@@ -73,14 +73,14 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-27 the combiner shares the line's bias and kicks it | the combiner on its own bias VBNC from `idac_copy` (a copy device whose drain a low-Vt diode holds still, into its own diode and 1.7 pF); the combiner bench (`benches/combiner.py`, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power`) at 400 and 600 MHz at every corner; the cycle bench's VBN ripple (row `vbn_ripple`) with the combiner running | the combiner's own switching on VBN: 1.7e-6 mV p-p at tt, 2.3e-6 at ff_cold (idac + idac_copy + combiner on ideal PH edges, helper run build/h_comb/runs/ripple); combiner bench at 400 and 600 MHz: duty 51.2-52.0 / 48.8-49.8 / 51.6-52.5 % (tt / ss_hot / ff_cold), power 2.59 / 2.37 / 2.81 mW (CI c669f07); the cycle bench's VBN ripple with the combiner running: 0.73 / 1.23 / 0.51 mV against 0.1 (sim cycle), most of it the ring's own (DR-34) |
+| DR-27 the combiner shares the line's bias and kicks it | the combiner on its own bias VBNC from `idac_copy` (a copy device whose drain a low-Vt diode holds still, into its own diode and 1.7 pF); the combiner bench (`benches/combiner.py`, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power`) at 400 and 600 MHz at every corner; the cycle bench's VBN ripple (row `vbn_ripple`) with the combiner running | the combiner's own switching on VBN: 1.7e-6 mV p-p at tt, 2.3e-6 at ff_cold (idac + idac_copy + combiner on ideal PH edges, run build/h_comb/runs/ripple); combiner bench at 400 and 600 MHz: duty 51.2-52.0 / 48.8-49.8 / 51.6-52.5 % (tt / ss_hot / ff_cold), power 2.59 / 2.37 / 2.81 mW (CI c669f07); the cycle bench's VBN ripple with the combiner running: 0.73 / 1.23 / 0.51 mV against 0.1 (sim cycle), most of it the ring's own (DR-34) |
 | DR-28 two false "late" decisions after every clear | the logic ignores the two edges after any clear (two flops of clear history; no integrator step, window, vote or slip count), the mirror the same (`model/ctrl.py`, the trace test) | RTL bench: the integrator and windows stay put on those two edges after reset's start-up, a watchdog clear and a wake, and move on the third (292 passed, 0 failed, CI bc599e1) |
 | DR-29 the model acts one cycle late | one decision-queue entry in `model/loop.py` (PH9(n) against PH1(n+1) acts at REF(n+2)); the wake replays the fit's own idac wake transient; the DAC's currents from the fit (with the sample's mismatch in sampled runs) | unit test `test_latency_one_decision_queue` (a step of the error moves the code at REF(m+2)): passes; the settling test in transistors at tt: 194 cycles against the model's 179 from the same state (7.7 %, CI 3e04185) |
 | DR-30 the separate dither finger leaves a gap at every carry | fine = min(integ[11:8] + dith, 15) in the logic; no dither finger; the four binary fine units and a standing unit through one low-pass (`xschem/fine_lpf`: an lvt diode, a 440 um poly resistor shorted by a switch while `filt` is 0, a 25 um2 MIM capacitor, a pfet mirror into VBN); the idac bench over 30 mismatch samples (`idac_mm`: rows `idac_carry_nonmono`, stretch `idac_carry_dnl`) | no negative fine step in any of 30 samples; carry DNL 0.08 to 1.22 LSB (stretch aim 0.5, missed: the LSB fingers' mismatch; with the delta-sigma on the binary code no gap follows); tau_filt 231.9 / 296.1 / 173.9 ns; carry 0 to 0.001 ps (CI bc599e1) |
-| DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (helper runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
-| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 14 + 12 / 11 + 10 / 25 + 21 CPU minutes (tt / ss_hot / ff_cold, CI bc599e1; 18 + 15 / 15 + 14 / 32 + 27 in CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (helper runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
+| DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
+| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 14 + 12 / 11 + 10 / 25 + 21 CPU minutes (tt / ss_hot / ff_cold, CI bc599e1; 18 + 15 / 15 + 14 / 32 + 27 in CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
 | DR-33 the bias's slow tail after a band step | no slow node on VBN's path: the fine filter's output is a mirror into VBN whose gate alone holds the filter capacitor (`xschem/fine_lpf`), shorted to the fast path while `filt` is 0 (every band step comes at a gear above 2 or in the search); the band search waits six cycles (SETTLE_CYC, kept at six for this row when the model chose four); the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 49.9 / 68.5 / 34.9 ns (CI bc599e1; 52.4 / 71.5 / 37.9 ns with the dither finger, CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
-| DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (helper deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
+| DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
 
 ## Third review (DR-35 to DR-39)
 
