@@ -1,35 +1,41 @@
 #!/usr/bin/env python3
 """The whole-loop bench: the analog core (spice/mdll_top.spice) with the logic (rtl/mdll_ctrl.sv)
 co-simulated in ngspice's d_cosim, from reset, scrambling on, for a fixed number of reference cycles.
+Two parts a corner, each a run of its own (ngspice keeps a run's options through `resume`, so the
+settings cannot change between a lock and its window; architecture section 5, DR-18, DR-38).
 
-Prints, as `name = number`:
-  locked        1 when the logic's lock flag rises and stays high through the measured window
+The lock part (SIGNOFF_PART = 1): the band search from the start-band register, at the acquisition
+settings (xtrtol 7, reltol 2e-3, steps bounded at 100 ps), stopped LOCK_HOLD cycles after the lock
+flag rises. It judges only the lock:
+  locked        1 when the lock flag rises and stays high for LOCK_HOLD cycles, each with one PH1
+                and one PH9
   lock_cycles   reference cycles from reset release to the lock flag
+  band, integ_at_lock   the codes at the lock flag (the window part's preload is a named lock-part
+                run's codes, written in signoff/mdll.toml)
+  slips         REF edges that inj_latch held in the run
+  start_band    the start-band register the bench wrote (the search starts there)
+
+The window part (the default, no part): from the preload at this corner's lock codes
+(`--preload`), written in the start-up cycles, the logic waits the bias and tracks from gear 4 to
+the lock flag; the 32 locked cycles after it are the window. The whole run is at the accurate
+settings (xtrtol 1, reltol 1e-3, steps bounded at 50 ps). It prints:
+  locked        1 when the lock flag rises and stays high through the window (every window cycle
+                with one PH1 and one PH9)
+  lock_cycles, band, integ_at_lock, preload_band, preload_integ, start_band   as above
   spe_ps        |mean of t(PH1 of cycle n+1) - t(PH9 of cycle n)| over the window (detector inputs)
-  duty_min_pct, duty_max_pct   least and largest high time / period of any CLKOUT cycle in the window
-  power_mw      mean supply power of the analog core over the window (250 fF on CLKOUT)
-  window_cycles the reference cycles in the window (32: architecture section 5 allows 32 where CI's
-                time needs it, with the standard error of spe_ps printed beside it)
-  spe_se_ps     the standard error of spe_ps: the scatter of the window's errors over sqrt(window)
+  spe_se_ps     its standard error: the scatter of the window's errors over sqrt(window)
   err_rms_ps    the window's scatter of t(PH1 of n+1) - t(PH9 of n), ps rms (the loop's own scatter)
+  window_cycles the reference cycles in the window (32: architecture section 5)
+  duty_min_pct, duty_max_pct   least and largest high time / period of any CLKOUT cycle in the
+                window, at 250 fF
+  power_mw      mean supply power of the analog core over the window, the combiner's included
   slips, window_slips   REF edges that inj_latch held (SLIP read by the logic at the next REF edge),
                 in the whole run and in the window (a line on time holds none)
   reset_margin_latch_min_ns   least time in the window from RST_RING rising (where the latch stops
                 holding a REF edge) to the next REF rising (architecture section 2, DR-22)
-  band          the band number at the lock flag (the band search's result, after any hop)
-  start_band    the start-band register the bench wrote (the search starts there)
-  preload_band, preload_integ   the preload the bench wrote (with --preload for this corner: the
-                start takes it instead of the search and tracks from gear 4)
-Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
-
-The settling part (SIGNOFF_PART = 2; part 1, the default, is all of the above) starts from the
-preload `--settle-preload` (the codes where this corner's lock part locked), tracks from gear 4 to
-the lock flag, and from the REF edge right after the lock flag's REF's period lengthens by 500 ps
-for good (the run stops 0.6 cycle after the lock flag rises, restarts REF's pulse with its next edge
-500 ps late and the longer period, and resumes; architecture section 4, the specification's
-settle_agreement). The lock window that follows the lock flag thus holds only decisions from after
-the step, in the transient as in the model. It prints:
-  lock_cycles, band, integ_at_lock   the lock from the preload
+With `--settle-cycles` for the corner the run goes on: the REF edge after the window's last one
+(STEP_AFTER + 1 edges after the lock flag's) comes 500 ps late and REF's period stays 500 ps longer
+(architecture section 4; the specification's settle_agreement), up to that many cycles:
   step_cycle    the REF cycle (from reset release) that is the first longer one
   settle_cycles the cycles from the step until the 8-cycle mean of PH9 (cycle n) - PH1 (n+1)
                 stays within +-50 ps (a window with a cycle that lacks either edge is not
@@ -39,8 +45,19 @@ the step, in the transient as in the model. It prints:
                 the run's folder model/), without device noise, as the transient
   settle_err_pct  |settle_model_cycles - settle_cycles| / settle_cycles
   slips_after_step  REF edges held by inj_latch from the step on
+Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
 
-Under signoff this runs once per corner, with SIGNOFF_HEADER (models, temperature, seed),
+The combiner (`--comb`): `whole` simulates spice/combiner.spice inside the core. `load` (signoff's
+runs) puts in its place on each of PH1..PH8 the combiner's input load (the leaf comb_load: the
+gates that PH and VBNC drive in one half_cell and one pulse_gen) and takes CLKOUT out: CLKOUT is not
+in the loop, and the combiner's back-action on the line is its PH load and its pull on VBNC's copy.
+The window part then runs the combiner alone (replay.sp: the block, idac_copy and the VBNC wire as
+in the core, on a supply of its own) on the core's own PH1..PH8 and VBN as the core's run recorded
+them over the window and the two cycles before it (an XSPICE filesource, linear between the run's
+points), at the same settings: the duty is that run's CLKOUT at 250 fF, and power_mw adds its
+combiner supply to the core's. The comparison of the two at tt is in docs/bringup.md.
+
+Under signoff this runs once per corner and part, with SIGNOFF_HEADER (models, temperature, seed),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_IBIAS_UA.
 The SPICE blocks above the leaves come from spice/. `--beh rotor,matrix,...` swaps blocks for their
 behavioural views (spice/beh/) for bring-up; the signoff bench uses none.
@@ -50,10 +67,10 @@ start-up cycles after reset (architecture, section 5: the full search from band 
 allows, two bands above the predicted band elsewhere, DR-26). `--start-band` takes one band for every
 corner or a list `corner=band,...` read with SIGNOFF_CORNER (a corner not listed starts at 15).
 `--preload corner=BAND:INTEG,...` (or one `BAND:INTEG` for every corner; INTEG decimal or 0x hex)
-writes the logic's preload in the two start-up cycles instead (the integrator at the first edge
-after reset release, the band, which arms it, at the second; the start band then at the third, for
-any later search): the start loads those codes, waits the bias and tracks from gear 4 (the host's
-fast start from stored codes, architecture section 4). A corner not listed searches as above.
+writes the logic's preload in the two start-up cycles (the integrator at the first edge after reset
+release, the band, which arms it, at the second; the start band then at the third, for any later
+search): the start loads those codes, waits the bias and tracks from gear 4 (the host's fast start
+from stored codes, architecture section 4).
 """
 import argparse
 import json
@@ -73,14 +90,14 @@ WINDOW = 32          # locked cycles measured (architecture, section 5: 32 where
 T_REF = 16e-9        # 62.5 MHz
 RESET_CYCLES = 2     # rst_n low for the first two reference cycles
 SAT_STOP = 32        # cycles tracking with the integrator at a rail after which the run stops
-STEP = 500e-12       # the settling part's step of REF's period (specification, settle_agreement)
-LOCK_CAP_SETTLE = 150  # the settling part: cycles from reset release by which the lock flag must rise
-LOCK_CAP_SETTLE_MODEL = 600  # the same for the model, whose line sits some 7 fine codes from the
-                     # core's at tt (pending model_line_offset): from the tt preload it locks at 265
-SETTLE_AFTER = 0     # the settling part: cycles at the old period after the lock flag's cycle (0:
-                     # the REF edge right after the lock flag's is the first late one, in the model
-                     # as in the transient, so that the lock window after the lock flag holds no
-                     # decision from before the step; see docs/failures.md, the settling part)
+STEP = 500e-12       # the settling test's step of REF's period (specification, settle_agreement)
+LOCK_HOLD = 8        # the lock part: cycles of the lock flag after which it stops (locked = 1)
+LOCK_CAP_WINDOW = 120  # the window part: cycles from reset release by which the lock flag must rise
+                     # (from the preload at the corner's lock codes it rose at 57 at tt)
+STEP_AFTER = WINDOW + 2  # the window part: cycles after the lock flag's REF edge at the old period;
+                     # the window's last edge is the 34th, and the 35th comes STEP late
+LOCK_CAP_SETTLE_MODEL = 600  # the model's lock cap from the same preload: its line sits some 7 fine
+                     # codes from the core's at tt (pending model_line_offset)
 # The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
 COSIM_IN = (["wd%d" % i for i in range(11, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
             + ["we", "slip", "early", "rstn", "ref"])
@@ -100,6 +117,14 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     top = open(os.path.join(ROOT, "spice", "mdll_top.spice")).read()
     for b in beh:
         top = top.replace(" %s\n" % b, " %s_beh\n" % b)
+    comb_line = "Xcmb PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 VBNC VDD VSS CLKOUT combiner\n"
+    if args.comb == "load":
+        # the combiner's input load on each PH net (leaf comb_load) in its place; CLKOUT is left
+        # to the deck's own load
+        if comb_line not in top:
+            sys.exit("loop: spice/mdll_top.spice has no line %r" % comb_line.strip())
+        top = top.replace(comb_line, "".join("Xcld%d PH%d VBNC VDD VSS comb_load\n" % (j, j)
+                                             for j in range(1, 9)))
     inc = [".include %s" % header, ".include %s" % netlist]
     for b in ["idac", "retimer", "rotor", "matrix", "combiner"]:
         path = os.path.join(ROOT, "spice", b + ".spice")
@@ -114,6 +139,7 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
     sel = ["SEL_NXT%d" % i for i in range(10)]
     n = args.cycles
     tstop = (n + 0.5) * T_REF
+    hold = WINDOW if args.search else LOCK_HOLD
     # The digital outputs that the analog core reads go through dac bridges with 50 ps edges; the
     # rest (lock, integrator, state, register readback) are brought out the same way so that wrdata
     # can record them.
@@ -149,7 +175,8 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         return "pwl(%s)" % " ".join(pts)
     port = ["V%s %s_A 0 %s" % (b, b.upper(), wr_pwl(ts) if ts else "0") for b, ts in sorted(high.items())]
     # the vectors that loop.txt holds (wrdata), also the ones the run keeps (save)
-    written = ("v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd) "
+    replay = (" " + " ".join("v(x1.PH%d)" % j for j in range(2, 9)) + " v(x1.VBN)") if (args.window or args.search) else ""
+    written = ("v(REF) v(x1.PH1) v(x1.PH9) v(CLKOUT) v(a_lock) v(EARLY) v(SLIP) v(x1.RST_RING) i(Vdd)" + replay + " "
                + " ".join("v(a_integ%d)" % i for i in range(12)) + " "
                + " ".join("v(a_state%d)" % i for i in range(3)) + " "
                + " ".join("v(band%d)" % i for i in range(15)))
@@ -211,34 +238,43 @@ def deck(args, header, netlist, vdd, ibias_ua, cosim):
         # build/h_cycle/runs/t_c and op).
         # rshunt 1e12 (1.8 pA a node at most) as the cycle and line decks: the third build's
         # dly_cell stopped a line deck on "timestep too small" without it (run build/lead/ts).
-        ".options method=trap klu xtrtol=%d reltol=2e-3 rshunt=1e12" % (1 if beh else 7),
+        # The window part runs at the accurate settings (DR-18, DR-38): trtol 1, reltol 1e-3 and
+        # steps bounded at 50 ps, from its start, since ngspice keeps the options through resume.
+        ".options method=trap klu xtrtol=%d reltol=%s rshunt=1e12" % (
+            1 if (beh or args.accurate) else 7, "1e-3" if args.accurate else "2e-3"),
         # The combiner's output latch starts reset (CLKOUT low): its DC start otherwise falls back
         # to a slow homotopy (about 100 s against 31 s, run build/h_comb/runs/L_ic).
-        "" if "combiner" in beh else ".ic v(x1.xcmb.xbuf.Q)={vdd}",
+        "" if ("combiner" in beh or args.comb == "load") else ".ic v(x1.xcmb.xbuf.Q)={vdd}",
         ".control",
         "set num_threads=1",
         "stop when v(cnt) > %d" % SAT_STOP,
         ] + ([
+        # The lock part: LOCK_HOLD cycles of the lock flag (with --default search, the window's
+        # WINDOW) and it stops; a flag that has not risen (or has fallen) so late that they cannot
+        # fit stops it too (locked = 0).
+        "stop when v(held) > %d" % (hold + 3),
+        "stop when time > %g when v(held) < 0.5" % (tstop - (hold + 3) * T_REF),
+        ] if not args.window else [
+        # The window part without the step: the window and one more cycle, then it stops; no lock
+        # flag by LOCK_CAP_WINDOW cycles from reset release stops it (locked = 0).
         "stop when v(held) > %d" % (WINDOW + 3),
-        # A lock flag that has not risen (or has fallen) by this time leaves no room for a whole
-        # window within the run: stop there (locked = 0).
-        "stop when time > %g when v(held) < 0.5" % (tstop - (WINDOW + 3) * T_REF),
+        "stop when time > %g when v(held) < 0.5" % ((RESET_CYCLES + LOCK_CAP_WINDOW + 0.5) * T_REF),
         ] if not args.settle else [
-        # The settling part: 0.6 cycle after the lock flag rises (REF low, its next rising edge
-        # about 0.4 cycle away) the run stops; that edge comes STEP late and REF's period is
-        # STEP longer from it on (the pulse restarted with its first edge there and the longer
-        # period), the stops are deleted and the run resumes to its end. No lock by
-        # LOCK_CAP_SETTLE cycles: it stops.
-        "stop when v(held) > 0.6",
-        "stop when time > %g when v(held) < 0.5" % ((RESET_CYCLES + LOCK_CAP_SETTLE + 0.5) * T_REF),
+        # The window part with the step: 0.6 cycle after the window's last REF edge (STEP_AFTER
+        # cycles after the lock flag rose: REF low, its next rising edge about 0.4 cycle away) the
+        # run stops; that edge comes STEP late and REF's period is STEP longer from it on (the
+        # pulse restarted with its first edge there and the longer period), the stops are deleted
+        # and the run resumes to its end.
+        "stop when v(held) > %g" % (STEP_AFTER + 0.6),
+        "stop when time > %g when v(held) < 0.5" % ((RESET_CYCLES + LOCK_CAP_WINDOW + 0.5) * T_REF),
         ]) + [
         # Only what wrdata writes and the stop conditions read is kept: with every node kept a run
         # held 3.23 GB (ff_cold), with this 2.48 GB (tt), and CI runs eight at once in 23 GB.
         "save %s v(cnt) v(held) v(sat)" % written,
-        "tran 100p %g" % tstop,
+        "tran %s %g" % ("50p" if args.accurate else "100p", tstop),
         ] + ([] if not args.settle else [
         "let held_at = v(held)[length(v(held)) - 1]",
-        "if held_at > 0.55",
+        "if held_at > %g" % (STEP_AFTER + 0.55),
         "let t_stop = time[length(time) - 1]",
         "let t_next = ceil((t_stop - %g) / %g) * %g + %g" % (T_REF / 2, T_REF, T_REF, T_REF / 2),
         "let pw = %g" % ((T_REF + STEP) / 2 - 50e-12),
@@ -311,7 +347,10 @@ def code_at(d, prefix, nbits, idx, vdd):
     return sum((1 << b) for b in range(nbits) if d["v(a_%s%d)" % (prefix, b)][idx] > vdd / 2)
 
 
-def measure(d, vdd, plot=None):
+def measure(d, vdd, window=WINDOW):
+    """The lock and its window of `window` locked cycles: the figures the docstring lists (the lock
+    part reads only the lock's). Returns (figures, REF edges after reset release, window (t0, t1)
+    or None)."""
     t = d["time"]
     ref = edges.rising_edges(t, d["v(ref)"], vdd)
     lock_v = d["v(a_lock)"]
@@ -325,13 +364,16 @@ def measure(d, vdd, plot=None):
     out["slips"] = int(slip_at.sum())
     if len(lock_on) == 0:
         out["locked"] = 0
-        return out, ref_run
+        return out, ref_run, None
     t_lock = lock_on[0]
     out["lock_cycles"] = int((ref_run < t_lock).sum())
-    out["band"] = int(sum(np.interp(t_lock, t, d["v(band%d)" % i]) > vdd / 2 for i in range(15)))
-    win = ref_run[ref_run >= t_lock][: WINDOW + 2]
+    # the codes 1 ns after the flag's crossing: the logic's outputs of that REF edge have all settled
+    out["band"] = int(sum(np.interp(t_lock + 1e-9, t, d["v(band%d)" % i]) > vdd / 2 for i in range(15)))
+    out["integ_at_lock"] = int(sum((1 << b) for b in range(12)
+                                   if np.interp(t_lock + 1e-9, t, d["v(a_integ%d)" % b]) > vdd / 2))
+    win = ref_run[ref_run >= t_lock][: window + 2]
     lock_off = edges.crossings(t, lock_v, vdd / 2, "fall", required=False)
-    held = len(win) == WINDOW + 2 and not any((lock_off > t_lock) & (lock_off < win[-1]))
+    held = len(win) == window + 2 and not any((lock_off > t_lock) & (lock_off < win[-1]))
     ph1 = edges.rising_edges(t, d["v(x1.ph1)"], vdd)
     ph9 = edges.rising_edges(t, d["v(x1.ph9)"], vdd)
     if held:
@@ -345,7 +387,7 @@ def measure(d, vdd, plot=None):
         held = miss == 0
     out["locked"] = 1 if held else 0
     if not held:
-        return out, ref_run
+        return out, ref_run, None
     t0, t1 = win[0], win[-1]
     in_win = (ref_run > t0) & (ref_run <= t1)
     out["window_slips"] = int(slip_at[in_win].sum())
@@ -358,38 +400,82 @@ def measure(d, vdd, plot=None):
     out["spe_ps"] = abs(err.mean()) * 1e12
     out["err_rms_ps"] = err.std() * 1e12
     out["spe_se_ps"] = err.std() / np.sqrt(len(err)) * 1e12
-    m = (t >= t0) & (t <= t1)
-    duty = edges.duty_cycles(t[m], d["v(clkout)"][m], vdd)
-    out["duty_min_pct"] = duty.min()
-    out["duty_max_pct"] = duty.max()
-    out["power_mw"] = edges.mean_power(t, -d["i(vdd)"], vdd, t0, t1) * 1e3
+    out["power_core_mw"] = edges.mean_power(t, -d["i(vdd)"], vdd, t0, t1) * 1e3
     out["window_cycles"] = len(win) - 2
-    return out, ref_run
+    return out, ref_run, (t0, t1)
+
+
+def clkout_duty(t, v, vdd, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    duty = edges.duty_cycles(t[m], v[m], vdd)
+    return duty.min(), duty.max()
+
+
+def replay_combiner(d, vdd, t0, t1, header, netlist, accurate=True):
+    """The combiner alone on the core's own PH1..PH8 and VBN over [t0 - 2 T_REF, t1 + T_REF/2]
+    (module docstring): its CLKOUT's duty over [t0, t1] and its own supply's mean power there (W)."""
+    t = d["time"]
+    ta, tb = t0 - 2 * T_REF, t1 + T_REF / 2
+    m = (t >= ta) & (t <= tb)
+    ta = t[m][0]                        # the file's time starts at a point of the run
+    cols = [d["v(x1.ph%d)" % j][m] for j in range(1, 9)] + [d["v(x1.vbn)"][m]]
+    np.savetxt("replay.txt", np.column_stack([t[m] - ta] + cols), fmt="%.9e")
+    n = len(cols)
+    span = tb - ta
+    lines = [
+        "* loop: the combiner on the core's recorded PH1..PH8 and VBN (benches/loop.py, window part)",
+        ".include %s" % header, ".include %s" % netlist,
+        ".include %s" % os.path.join(ROOT, "spice", "combiner.spice"),
+        "Vdd VDDA 0 {vdd}",
+        "Vdc VDDC 0 {vdd}",
+        ".model rec filesource (file=\"replay.txt\" amploffset=[%s] amplscale=[%s] timeoffset=0"
+        " timescale=1 timerelative=false amplstep=false)" % (" ".join(["0"] * n), " ".join(["1"] * n)),
+        "Arec %%vd([%s]) rec" % " ".join("%s 0" % p for p in
+                                        ["PH%d" % j for j in range(1, 9)] + ["VBN"]),
+        # the combiner's bias as in spice/mdll_top.spice: idac_copy from VBN (on the core's
+        # supply, which the window part's power already holds), the VBNC wire
+        "Xcopy VBN VBNC VDDA 0 idac_copy",
+        "Cvbnc VBNC 0 45f",
+        "Xcmb PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 VBNC VDDC 0 CLKOUT combiner",
+        "Cload CLKOUT 0 250f",
+        ".ic v(xcmb.xbuf.Q)={vdd}",
+        # the window part's settings (the filesource, an XSPICE device, sets trtol 1 unless xtrtol)
+        ".options method=trap klu xtrtol=%d reltol=%s rshunt=1e12" % ((1, "1e-3") if accurate else (7, "2e-3")),
+        ".control",
+        "set num_threads=1",
+        "save v(CLKOUT) i(Vdc)",
+        "tran %s %g" % ("50p" if accurate else "100p", span),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata replay_out.txt v(CLKOUT) i(Vdc)",
+        ".endc",
+        ".end",
+    ]
+    open("replay.sp", "w").write("\n".join(lines) + "\n")
+    r = subprocess.run(["ngspice", "-b", "replay.sp"], stdout=open("replay.log", "w"), stderr=subprocess.STDOUT)
+    if r.returncode != 0 or not os.path.exists("replay_out.txt"):
+        raise SystemExit("loop: the combiner's replay failed (see replay.log)")
+    q = {k.lower(): v for k, v in edges.load_wrdata("replay_out.txt", repeated_time="keep_last").items()}
+    if q["time"][-1] < span - T_REF:
+        raise SystemExit("loop: the combiner's replay stopped at %g s of %g" % (q["time"][-1], span))
+    dmin, dmax = clkout_duty(q["time"], q["v(clkout)"], vdd, t0 - ta, t1 - ta)
+    p = edges.mean_power(q["time"], -q["i(vdc)"], vdd, t0 - ta, t1 - ta)
+    return dmin, dmax, p
 
 
 def measure_settle(d, vdd):
-    """The settling part: the lock from the preload, the step (the first REF period STEP longer)
-    and the errors of every cycle from it (PH9 of the cycle less PH1 of the next, the model's sign;
-    NaN for a cycle without exactly one PH1 and one PH9 in the window where the detector compares
-    them)."""
+    """The step (the first REF period STEP longer) and the errors of every cycle from it (PH9 of
+    the cycle less PH1 of the next, the model's sign; NaN for a cycle without exactly one PH1 and
+    one PH9 in the window where the detector compares them). None where there is no step."""
     t = d["time"]
     ref = edges.rising_edges(t, d["v(ref)"], vdd)
     rst_release = RESET_CYCLES * T_REF + 2e-9
     ref_run = ref[ref > rst_release]
-    lock_on = edges.crossings(t, d["v(a_lock)"], vdd / 2, "rise", required=False)
     out = {}
-    if len(lock_on) == 0:
-        out["locked"] = 0
-        return out, None
-    out["lock_cycles"] = int((ref_run < lock_on[0]).sum())
-    out["band"] = int(sum(np.interp(lock_on[0], t, d["v(band%d)" % i]) > vdd / 2 for i in range(15)))
-    out["integ_at_lock"] = int(sum((1 << b) for b in range(12)
-                                   if np.interp(lock_on[0], t, d["v(a_integ%d)" % b]) > vdd / 2))
     per = np.diff(ref_run)
     long_ = np.nonzero(per > T_REF + STEP / 2)[0]
     if long_.size == 0:
-        out["locked"] = 0                       # locked too late for the step
-        return out, None
+        return out, None                        # no step: not locked in time
     i_step = long_[0]                           # ref_run[i_step] starts the first longer period
     out["step_cycle"] = int(i_step)
     if not (np.abs(per[i_step:] - (T_REF + STEP)) < 5e-12).all() or \
@@ -406,13 +492,13 @@ def measure_settle(d, vdd):
         es.append(b[0] - a[0] if a.size == 1 and b.size == 1 else np.nan)
     slip_at = np.interp(ref_run - 20e-12, t, d["v(slip)"]) > vdd / 2
     out["slips_after_step"] = int(slip_at[i_step + 1:].sum())
-    out["locked"] = 1
     return out, np.asarray(es)
 
 
 def settle_model(args, header, netlist, vdd, temp, corner, run, cap):
     """The model from the same state: the fit at this corner (model/fit.py, in run/model), the
-    same preload, start band and step, no device noise (the transient has none); its settling
+    same preload, start band and step (STEP_AFTER cycles after the lock flag's cycle, whose REF
+    edge comes late as the transient's), no device noise (the transient has none); its settling
     cycles over `cap` cycles from the step, as many as the transient's (None: none)."""
     from model import fit as fit_mod
     from model import loop as lm
@@ -423,32 +509,69 @@ def settle_model(args, header, netlist, vdd, temp, corner, run, cap):
         json.dump(fit, fh, indent=1)
     n_lock, n_set, es = lm.settle_preloaded(lm.Line(fit), corner, 1 / T_REF, args.preload[0],
                                             args.preload[1], args.start_band, noise=None,
-                                            lock_cap=LOCK_CAP_SETTLE_MODEL, after=SETTLE_AFTER,
-                                            step_s=STEP, cap=cap)
+                                            lock_cap=LOCK_CAP_SETTLE_MODEL, after=STEP_AFTER,
+                                            step_s=STEP, cap=cap, now=True)
     return n_lock, n_set
 
 
-def settle_part(args, d, vdd, cpu, header, netlist, corner, run):
-    """The settling part's figures: the transient's, then the model's from the same state."""
-    from model import loop as lm
-    out, es = measure_settle(d, vdd)
+def window_part(args, d, vdd, cpu, header, netlist, corner, run):
+    """The window part's figures: the window (with the combiner's replay under --comb load), then,
+    with a step, the settling of the transient and of the model from the same state."""
+    out, _, win = measure(d, vdd)
     out["start_band"] = args.start_band
-    out["preload_band"], out["preload_integ"] = args.preload
-    if es is not None:
-        n_tr = lm.settle_cycles(es)
-        out["settle_steps_measured"] = len(es)
-        if n_tr is not None:
-            out["settle_cycles"] = n_tr
+    if args.preload is not None:
+        out["preload_band"], out["preload_integ"] = args.preload
+    if win is not None:
+        t0, t1 = win
+        if args.comb == "load":
+            out["duty_min_pct"], out["duty_max_pct"], p_cmb = replay_combiner(d, vdd, t0, t1, header, netlist,
+                                                                                args.accurate)
+            out["power_combiner_mw"] = p_cmb * 1e3
+            out["power_mw"] = out["power_core_mw"] + out["power_combiner_mw"]
+        else:
+            out["duty_min_pct"], out["duty_max_pct"] = clkout_duty(d["time"], d["v(clkout)"], vdd, t0, t1)
+            out["power_mw"] = out["power_core_mw"]
+    if args.settle and win is not None:
+        try:
+            settle_figures(args, d, vdd, header, netlist, corner, run, out)
+        except Exception as exc:                # the window's figures stand; the settling's are missing
+            print("note: the settling test failed: %r (no settle figure is printed)" % (exc,))
+    out["window_accurate"] = 1 if args.accurate else 0
+    report(out, d, vdd, cpu, args.plot, "loop bench, %s%s, corner %s, run %s"
+           % ("band search and window" if args.search else "window part",
+              " and 500 ps step" if args.settle else "", corner or "?", os.path.relpath(run, ROOT)))
+    return 0
+
+
+def settle_figures(args, d, vdd, header, netlist, corner, run, out):
+    """The settling test after the window: the transient's settling and the model's from the same
+    state, into `out`."""
+    from model import loop as lm
+    so, es = measure_settle(d, vdd)
+    out.update(so)
+    if es is None:
+        return
+    n_tr = lm.settle_cycles(es)
+    out["settle_steps_measured"] = len(es)
+    if n_tr is not None:
+        out["settle_cycles"] = n_tr
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    if es is not None:
-        n_lock_m, n_m = settle_model(args, header, netlist, vdd, temp, corner, run, len(es))
-        if n_lock_m is not None:
-            out["settle_model_lock_cycles"] = n_lock_m
-        if n_m is not None:
-            out["settle_model_cycles"] = n_m
-        if n_m is not None and "settle_cycles" in out:
-            out["settle_err_pct"] = abs(n_m - out["settle_cycles"]) / out["settle_cycles"] * 100
-    report(out, d, vdd, cpu, args.plot, "loop bench, settling part (500 ps step), corner %s, run %s"
+    n_lock_m, n_m = settle_model(args, header, netlist, vdd, temp, corner, run, len(es))
+    if n_lock_m is not None:
+        out["settle_model_lock_cycles"] = n_lock_m
+    if n_m is not None:
+        out["settle_model_cycles"] = n_m
+    if n_m is not None and "settle_cycles" in out:
+        out["settle_err_pct"] = abs(n_m - out["settle_cycles"]) / out["settle_cycles"] * 100
+
+
+def lock_part(args, d, vdd, cpu, corner, run):
+    """The lock part's figures: the lock only."""
+    full, _, _ = measure(d, vdd, window=LOCK_HOLD)
+    out = {k: full[k] for k in ("locked", "lock_cycles", "band", "integ_at_lock", "slips",
+                                "window_missing_cycles") if k in full}
+    out["start_band"] = args.start_band
+    report(out, d, vdd, cpu, args.plot, "loop bench, lock part, corner %s, run %s"
            % (corner or "?", os.path.relpath(run, ROOT)))
     return 0
 
@@ -468,21 +591,29 @@ def main():
         return model_bench()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cycles", default="280",
-                    help="most reference cycles simulated (at most 500), one number or corner=N,... "
-                         "(SIGNOFF_CORNER picks; a corner not listed gets 280); the run stops earlier once the "
-                         "locked window is in, when the integrator has sat at a rail for %d cycles, or when "
-                         "the lock flag is down so late that no whole window fits" % SAT_STOP)
+                    help="the lock part: most reference cycles simulated (at most 500), one number or "
+                         "corner=N,... (SIGNOFF_CORNER picks; a corner not listed gets 280); the run stops "
+                         "earlier %d cycles after the lock flag, when the integrator has sat at a rail for %d "
+                         "cycles, or when the lock flag is down so late that they cannot fit" % (LOCK_HOLD, SAT_STOP))
     ap.add_argument("--beh", default="", help="blocks to simulate in their behavioural view, comma separated")
+    ap.add_argument("--comb", default="whole", choices=("whole", "load"),
+                    help="the combiner in the core (whole), or its input load in the core and the combiner "
+                         "replayed on the window's PH edges (load)")
     ap.add_argument("--start-band", default="15",
                     help="the band search's start band: one band for every corner, or corner=band,... "
                          "(SIGNOFF_CORNER picks; a corner not listed starts at 15)")
     ap.add_argument("--preload", default="",
-                    help="the logic's preload written in the start-up cycles: BAND:INTEG for every corner, or "
-                         "corner=BAND:INTEG,... (SIGNOFF_CORNER picks; a corner not listed searches)")
-    ap.add_argument("--settle-preload", default="",
-                    help="the settling part (SIGNOFF_PART=2): the preload it starts from, as --preload")
-    ap.add_argument("--settle-cycles", default="300",
-                    help="the settling part: most reference cycles simulated, as --cycles")
+                    help="the window part's preload, written in the start-up cycles: BAND:INTEG for every "
+                         "corner, or corner=BAND:INTEG,... (SIGNOFF_CORNER picks)")
+    ap.add_argument("--settle-cycles", default="",
+                    help="the window part: with the 500 ps step after the window, the most reference cycles "
+                         "simulated, as --cycles (a corner not listed: no step, the run stops after its window)")
+    ap.add_argument("--window-settings", default="accurate",
+                    help="the window part's settings, accurate or acquisition, for every corner or "
+                         "corner=SETTINGS,... (a corner not listed: accurate)")
+    ap.add_argument("--default", default="window", choices=("window", "search"),
+                    help="what the default run (no part) is: the window part from the preload (window), or "
+                         "the band search with its 32-cycle window at the acquisition settings (search)")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
     args = ap.parse_args()
     args.beh = [b for b in args.beh.split(",") if b]
@@ -490,14 +621,23 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     part = os.environ.get("SIGNOFF_PART", "")
     part = "%g" % float(part) if part.replace(".", "", 1).isdigit() else part
-    if part not in ("", "1", "2"):
-        sys.exit("loop: part %r is not 1 (lock, the default) or 2 (settling)" % part)
-    args.settle = part == "2"
-    if args.settle:
-        args.cycles, args.preload = args.settle_cycles, args.settle_preload
+    if part not in ("", "1"):
+        sys.exit("loop: part %r is not 1 (the lock part) or none (the window part)" % part)
+    args.search = part == "" and args.default == "search"
+    args.window = part == "" and not args.search
+    args.settle = False
+    ws = for_corner(args.window_settings, corner, "accurate", "window-settings")
+    if ws not in ("accurate", "acquisition"):
+        sys.exit("loop: --window-settings %r is not accurate or acquisition" % ws)
+    args.accurate = args.window and ws == "accurate"
+    if args.window:
         if preload(args.preload, corner) is None:
-            sys.exit("loop: the settling part needs --settle-preload for corner %r" % corner)
-    args.cycles = per_corner(args.cycles, corner, "280", "cycles")
+            sys.exit("loop: the window part needs --preload for corner %r" % corner)
+        n_settle = per_corner(args.settle_cycles, corner, "0", "settle-cycles") if args.settle_cycles else 0
+        args.settle = n_settle > 0
+        args.cycles = n_settle if args.settle else LOCK_CAP_WINDOW + WINDOW + 4
+    else:
+        args.cycles = per_corner(args.cycles, corner, "280", "cycles")
     if bad or args.cycles > 500:
         sys.exit("loop: unknown block %s or more than 500 cycles" % sorted(bad))
     run = os.environ.get("SIGNOFF_DIR") or sys.exit("loop: SIGNOFF_DIR is not set")
@@ -507,9 +647,8 @@ def main():
     args.vdd = vdd
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     os.chdir(run)
-    args.start_band = start_band(args.start_band, os.environ.get("SIGNOFF_CORNER", ""),
-                                 header, netlist, vdd)
-    args.preload = preload(args.preload, os.environ.get("SIGNOFF_CORNER", ""))
+    args.start_band = start_band(args.start_band, corner, header, netlist, vdd)
+    args.preload = preload(args.preload, corner) if args.window else None
     cosim = os.path.join(ROOT, "build", "cosim", "mdll_cosim.so")
     if not os.path.exists(cosim):
         sys.exit("loop: %s is missing (make cosim)" % cosim)
@@ -522,14 +661,9 @@ def main():
     if r.returncode != 0 or not os.path.exists("loop.txt"):
         sys.exit("loop: ngspice failed (see %s/loop.log)" % run)
     d = {k.lower(): v for k, v in edges.load_wrdata("loop.txt", repeated_time="keep_last").items()}
-    if args.settle:
-        return settle_part(args, d, vdd, cpu, header, netlist, corner, run)
-    out, _ = measure(d, vdd)
-    out["start_band"] = args.start_band
-    if args.preload is not None:
-        out["preload_band"], out["preload_integ"] = args.preload
-    report(out, d, vdd, cpu, args.plot, "loop bench (benches/loop.py), corner %s, run %s"
-           % (corner or "?", os.path.relpath(run, ROOT)))
+    if args.window or args.search:
+        return window_part(args, d, vdd, cpu, header, netlist, corner, run)
+    return lock_part(args, d, vdd, cpu, corner, run)
 
 
 def plot_lock(d, vdd, path, title=""):

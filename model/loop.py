@@ -456,13 +456,15 @@ def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8, now=False)
 
 
 def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, params=None,
-                     lock_cap=400, after=2, step_s=500e-12, cap=400):
-    """The settling test from the transistor loop's own state (the loop bench's settle part): from
+                     lock_cap=400, after=2, step_s=500e-12, cap=400, now=None):
+    """The settling test from the transistor loop's own state (the loop bench's window part): from
     reset, the preload (integrator at the first edge after reset, band at the second, the start
     band at the third, as the bench writes them), tracking from gear 4 to the lock flag, `after`
-    more cycles, then the step (after = 0: the REF edge right after the lock flag's is the first
-    late one). Returns (cycles from reset release to the lock flag, settling
-    cycles, the errors after the step); None where it did not lock or settle."""
+    more cycles, then the step: with `now` (the default for after = 0) the cycle under way ends
+    late, so the (after + 1)-th REF edge after the lock flag's is the first late one, as in the
+    loop bench's transient; without it the period lengthens from the next cycle on. Returns
+    (cycles from reset release to the lock flag, settling cycles, the errors after the step); None
+    where it did not lock or settle."""
     lp = Loop(line, corner, 1.0 / f_ref, noise=noise, params=params)
     lp.cycle(rst_n=0)
     lp.cycle(rst_n=0)
@@ -478,7 +480,7 @@ def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, p
         return None, None, None
     for _ in range(after):
         lp.cycle()
-    n_set, es = settle_test(lp, step_s=step_s, cap=cap, now=(after == 0))
+    n_set, es = settle_test(lp, step_s=step_s, cap=cap, now=(after == 0) if now is None else now)
     return n_lock, n_set, es
 
 

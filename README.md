@@ -57,6 +57,18 @@ slower than REF (8 td = 1.21 to 2.17 T_ref at tt): the core reads them late, nev
 sign, so the RTL bench's line model now has no harmonic and the bench passes; and the settling
 part steps REF at the edge right after the lock flag in the transistor loop and the model alike.
 
+The issue "The locked window at accurate settings" (first pass) builds the loop bench's two parts
+(DR-38): a lock part that judges only the band search's lock, and a window part from the preload at
+the corner's lock codes, with the 500 ps settling step after its window, at the accurate settings
+(trtol 1, reltol 1e-3, 50 ps bound) or the acquisition ones. The combiner's input load
+(`xschem/comb_load`) takes its place inside the loop, and the combiner runs alone on the core's own
+recorded PH edges for the duty and its power. The window part did not serve yet: at the accurate
+settings it costs 73 to 80 CPU minutes per 100 cycles, and from its own lock codes the loop at gear
+2 hunts in a limit cycle of about 60 cycles and +-20 ps that never lets the lock window sum to a
+lock (at tt and ss_hot; at the acquisition settings the deck's own error hides it, and at tt from
+the preload it did not lock within 120 cycles either). CI's loop therefore still runs the band
+search with its window at the acquisition settings, now with the combiner's load in the loop.
+
 ## Block diagram
 
 ```
@@ -128,8 +140,8 @@ run, before the second build's cell; not redrawn).
 
 ## Commands
 
-- Main job, the whole loop at tt (transistors, logic in d_cosim, scrambling on), writing the lock
-  plot `docs/lock_tt.png`: `make loop`
+- Main job, the whole loop at tt (transistors, logic in d_cosim, scrambling on), its lock part and
+  its window part, writing the lock plot `docs/lock_tt.png` from the lock part: `make loop`
 - Tests (pytest, the RTL bench, and `signoff run signoff/mdll.toml`): `make test`
 
 `signoff` is a tool the project needs (on PATH; `signoff help`). Its last line is the verdict, and

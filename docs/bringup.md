@@ -833,3 +833,49 @@ times, the sum of its runs and its longest run):
 | model | 8 | 61.0 | 9.2 (ff_cold) |
 | pd | 30 | 5.2 | 0.2 (tt_sample_14) |
 | loop | 4 | 200.6 | 69.8 (tt_part_2, the settling part, 190 cycles); lock parts 47.4 (tt), 41.2 (ss_hot), 42.1 (ff_cold, 35 cycles) |
+
+## The locked window at accurate settings (issue "The locked window at accurate settings")
+
+### The two parts and the combiner's load
+The loop bench now runs two parts a corner (benches/loop.py, architecture section 5, DR-38): the
+lock part (part 1: the band search at the acquisition settings, stopped 8 cycles after the lock flag;
+project row lock_search) and the window part (the default run, which the locked rows read: from the
+preload at the corner's lock codes, tracking from gear 4, the 32-cycle window; with
+`--settle-cycles` the REF edge after the window comes 500 ps late and the run goes on, and the model
+runs the same step from the same preload, so the locked row settle_agreement reads this run). In
+both, the combiner's place on each PH net holds its input load (the leaf `xschem/comb_load`: the
+gates PH and VBNC drive in one half_cell and one pulse_gen, as MOS capacitors on their rails), and
+the window part then runs the combiner alone (replay.sp in the run folder) on the core's recorded
+PH1..PH8 and VBN over the window (an XSPICE filesource) for the duty and the combiner's power.
+
+### Bring-up runs (one ngspice thread each, seven to eight runs at once on 8 cores)
+
+| run | what | result | CPU |
+|---|---|---|---|
+| build/lead/L2_tt (`signoff sim signoff/mdll.toml loop --corner tt --at part=1 -j 1 --out build/lead/L2_tt`) | lock part, tt, start band 7 | locked at cycle 110, band 5, integrator 0x3B0, no slip | 28.9 CPU minutes per 100 cycles (122 cycles) |
+| build/lead/L2_ss_hot (the same at ss_hot) | lock part, ss_hot, start band 8 | locked at cycle 187, band 5, integrator 0xAA0 (tracking in band 5 from cycle 42; gear 2 took the integrator from 0xB2C to 0xAA0), 4 slips in the search | 25.5 per 100 (199 cycles) |
+| build/lead/L_ff_cold (the same at ff_cold, the first bench) | lock part, ff_cold, start band 6 | not ended within the bench's 100 minutes (230 cycles at most): no figure | above 43 per 100 |
+| build/lead/Wh_tt (`--comb whole`, the window part at the accurate settings from 5:0x37D, 156 cycles at most) | the whole combiner in the deck | not ended within 100 minutes: no figure | above 64 per 100 |
+| build/lead/W_ss_hot (`signoff sim signoff/mdll.toml loop --corner ss_hot -j 1 --out build/lead/W_ss_hot`, the window part at the accurate settings from 5:0xAA0, L2_ss_hot's lock codes) | comb_load, accurate | **no lock flag** within its 122 cycles: tracking in band 5 from cycle 8, the integrator hunts between 0xAE4 and 0xB64 (a quarter of a fine code) with a period of about 70 cycles, PH1(n+1) - PH9(n) swings between about -15 and +25 ps, and the decisions stay one-sided for some 36 cycles at a time, so no 32-cycle window sums within the lock threshold | 72.7 per 100 (122 cycles) |
+| build/lead/W3_tt (the window part at the accurate settings, tt, from 5:0x37D as Wh_tt) | comb_load, accurate | **no lock flag** within 122 cycles: the same limit cycle, the integrator between 0x339 and 0x3A1 with a period of about 60 cycles, PH1(n+1) - PH9(n) between about -10 and +26 ps, decisions one-sided for some 30 cycles at a time | 80.3 per 100 (122 cycles) |
+| build/lead/L_tt, L_ss_hot | the first lock-part runs | the same locks as L2_tt, L2_ss_hot; locked = 0 from the bench's stop (docs/failures.md) | 29.7, 27.5 per 100 |
+
+The window part at the accurate settings (trtol 1, reltol 1e-3, 50 ps bound) from the tt preload
+needs the lock from the preload (57 cycles from reset release in CI 9d34b5a's settling part) and the
+window (34 edges), about 92 cycles; Wh_tt (with the combiner in the deck) had not ended after 100
+minutes. Its run stops at the window's end, or at 122 cycles without a lock flag: so the accurate
+settings cost more than 0.82 CPU minutes a cycle of the whole loop (more than 1.09 if it locked as
+CI 9d34b5a's settling part did), three to four times the acquisition settings' 0.29. That is beyond
+the bench's 100 minutes a run, and so beyond CI at any corner: the window part runs at the
+acquisition settings at every corner (`--window-settings acquisition`), and DR-38 stays open
+(pending window_accuracy).
+
+W_ss_hot and W3_tt show what the acquisition settings hide: there the deck's own error (tens of ps a cycle,
+DR-38) scatters the detector's decisions, so a 32-cycle window sums near zero and the lock flag
+rises; at the accurate settings the loop at gear 2 with the fine filter hunts in a slow limit cycle
+(about 70 cycles, +-20 ps) whose decisions come in runs longer than the lock window, and the flag
+never rises. The model without device noise locks from the same kind of start (its settling test
+from the tt preload: lock at cycle 153, build/lead/smodel), with a scatter of 1.3 to 2.7 ps: the
+model does not show the transistor loop's limit cycle. Not traced yet: the fine filter's and the
+bias's time constants in the model against the core's, and the decision latency, are the
+candidates (pending window_accuracy).

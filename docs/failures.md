@@ -657,3 +657,34 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   the run's end: no settling count within its 126 cycles (pending settle_agreement_tt). What stays
   true of the design: a step that lands within a lock window, after decisions of both signs, is
   flagged one window later (32 to 64 cycles after it).
+- **The lock part's first runs failed their own hold check.** The loop bench's lock part (the band
+  search, issue "The locked window at accurate settings") stopped at LOCK_HOLD + 1 cycles of the lock
+  flag, but its check counts LOCK_HOLD + 2 REF edges after the flag, so runs build/lead/L_tt and
+  L_ss_hot printed locked = 0 with the flag high to the end. Fix: the run stops at LOCK_HOLD + 3, as
+  the window part stops at WINDOW + 3; the same decks read again with a 6-cycle hold gave locked = 1,
+  and build/lead/L2_tt (the fixed bench) locked = 1 at cycle 110 as L_tt.
+- **The codes at the lock flag were read while they changed.** integ_at_lock was sampled at the lock
+  flag's crossing, where the logic's outputs of the same REF edge are still moving (the d_cosim delay
+  and the 50 ps bridges): L_ss_hot read 0xA9C there and 0xAA0 1 ns later. Fix: the codes are read
+  1 ns after the flag's crossing; the preloads in signoff/mdll.toml are those codes.
+- **The window part at the accurate settings does not fit a run's time.** The issue's window part
+  at trtol 1, reltol 1e-3 and a 50 ps bound (DR-38) from the tt preload, with the whole combiner in
+  the deck (build/lead/Wh_tt), had not reached its window's end after the bench's 100 minutes, and
+  the lock part at ff_cold (the band search, at the acquisition settings, build/lead/L_ff_cold) had
+  not ended its 230 cycles either; both were stopped by signoff with no figure. Cause: every time
+  point of the whole core (about 3000 devices) at the tighter truncation error; no device was the
+  cause. Fix, for now: the window part runs at the acquisition settings at every corner (its figures
+  carry the deck's own error, pending window_accuracy); the ff_cold preload comes from the model's
+  code corrected by the core's offset at tt and ss_hot. Lesson: a bring-up run of the whole loop gets
+  a cycle cap that ends it well inside the bench's minutes, or its time is lost with no figure.
+- **At the accurate settings the loop does not lock from its own lock codes.** The window part at
+  ss_hot at trtol 1, reltol 1e-3 and a 50 ps bound, from the preload at the codes where the lock part
+  locked (band 5, 0xAA0; run build/lead/W_ss_hot), tracked from cycle 8 but raised no lock flag in 122
+  cycles: the integrator hunts a quarter of a fine code (0xAE4 to 0xB64) with a period of about 70
+  cycles and PH1(n+1) - PH9(n) swings about -15 to +25 ps, so the decisions come in runs of some 36
+  one-sided cycles, longer than the 32-cycle lock window. At the acquisition settings the deck's own
+  timing error scatters the decisions and the same window sums near zero. Cause: a limit cycle of
+  gear 2 through the fine filter that the model without device noise does not show; not traced. Not
+  fixed: the lock window and the lowest gear were chosen in the model (issue "A lock that holds"),
+  and the window figures at every corner are read at the acquisition settings (pending
+  window_accuracy).
