@@ -89,7 +89,7 @@ search with its window at the acquisition settings, now with the combiner's load
 
 ## Results
 
-Each figure names its run. "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
+Each figure names its run. "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
 commit 9d34b5a (the fifth build's second pass; 97.2 minutes on 8 cores, exit 0, SIGNOFF OPEN; folders
 `build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1` and `_part_2`,
 the loop's settling part `tt_part_2`). "CI 18ffc1c" is the same at commit 18ffc1c (the fifth build,
@@ -102,10 +102,10 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 |---|---|---|---|
 | range_low / range_high | <= 400 / >= 600 MHz | f_low 214.2 to 323.6 MHz; f_high 655.9 (ss_hot, -40 C, 1.71 V) to 969.5 MHz: met at all twelve points, 5.9 MHz over the 650 aimed at for the drawn ring | CI bc599e1 |
 | band_overlap | >= 10 % | 13.7 to 21.5 % at the twelve points | CI bc599e1 |
-| loop_locks_tt / loop_locks: the transistor loop locks and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 111, band 5, from band 8), no slip, no lost edge; **ff_cold not run to lock** (capped at 35 cycles: 124 CPU minutes per 100 cycles) | CI 18ffc1c |
-| spe_loop: static phase error in the window (acquisition settings, DR-38 open) | <= 40 ps | 11.7 ps at tt, 17.8 ps at ss_hot (standard errors 6.6, 5.4 ps); window scatter 37.2 and 30.7 ps rms (the model's, without device noise: 4.3 and 2.8 ps) | CI 18ffc1c |
-| duty_low / duty_high in the window | >= 45 / <= 55 % | **40.5** / 49.5 % at tt, **39.5** / 44.5 % at ss_hot | CI 18ffc1c |
-| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.06 mW; 1.14 ns at tt, 0.95 ns at ss_hot; 0 | CI 18ffc1c |
+| loop_locks: the transistor loop (the combiner's input load in its place) locks by the band search and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 187, band 5, from band 8), no slip in the window; **ff_cold not run to lock** (capped at 35 cycles: 86.8 CPU minutes per 100 cycles) | CI 478b0ac |
+| spe_loop / window_scatter: static phase error and scatter in the window (acquisition settings, DR-38 open) | <= 40 ps / <= 10 ps | **37.3** ps at tt, **50.9** ps at ss_hot (standard errors 7.3, 4.8 ps); scatter **41.3** and **27.2** ps rms; at the accurate settings the window part did not lock (runs build/lead/W3_tt, W_ss_hot) | CI 478b0ac |
+| duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.0** / 51.0 % at tt, **38.8** / 46.8 % at ss_hot | CI 478b0ac |
+| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.07 mW (core 3.93, combiner 2.15); 1.11 ns at tt, 0.88 ns at ss_hot; 0 | CI 478b0ac |
 | spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.6, -36.1, -42.6, -47.7, -46.0; nominal -59.5); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build, `signoff sim signoff/mdll.toml model --corner ff_cold`) | CI 18ffc1c |
 | spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.3, 2.0, 7.3, 11.8, 4.4): on that sample the spur is the ring-to-branch pattern common to every cell | CI 18ffc1c |
 | random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.20 ps at tt, 6.14 at ss_hot, 6.62 at ff_cold | CI 18ffc1c |
@@ -129,7 +129,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
 | logic_bench: failed RTL bench checks | 0 | 0 of 316, with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
-| settle_agreement_tt: settling after a 500 ps step of REF's period, model against transistor, tt | <= 20 % | **no settling count** within the 126 cycles after the step (model 101): lol 32 cycles after the step as in the model, the 8-cycle mean within 50 ps 104 cycles after it, out again 13 cycles later (53 to 86 ps slow) at the handover to gear 2 with the fine filter; **20.8 %** (125 against 99) in CI 18ffc1c, whose step came three edges later | CI 9d34b5a |
+| settle_agreement: settling after a 500 ps step of REF's period, model against transistor | <= 20 % | **not run in CI** (the step rides on the window part, which does not lock from its preload yet); CI 9d34b5a at tt: no settling count within 126 cycles (model 101) | CI 478b0ac |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI 18ffc1c's tt

@@ -879,3 +879,21 @@ from the tt preload: lock at cycle 153, build/lead/smodel), with a scatter of 1.
 model does not show the transistor loop's limit cycle. Not traced yet: the fine filter's and the
 bias's time constants in the model against the core's, and the decision latency, are the
 candidates (pending window_accuracy).
+
+### CI on a clean clone (the locked window, first pass)
+`.ci/run` on a clean clone at commit 478b0ac (HOME empty, CI=true, 8 cores), started 08:06 by the
+machine's clock (its end and verdict in the next section or the closing note). The loop's default
+run is the band search with its window at the acquisition settings, the combiner's load in the loop
+and the combiner replayed (folders `build/signoff/mdll/spec/loop/CORNER` of the clone):
+
+| corner | lock | spe | scatter | duty | power (core + combiner) | latch margin | CPU per 100 cycles |
+|---|---|---|---|---|---|---|---|
+| tt | cycle 110, band 5, 0x3B0 | 37.3 ps (se 7.3) | 41.3 ps | 39.0 - 51.0 % | 3.93 + 2.15 = 6.07 mW | 1.11 ns | 29.3 |
+| ss_hot | cycle 187, band 5, 0xAA0 | 50.9 ps (se 4.8) | 27.2 ps | 38.8 - 46.8 % | 3.54 + 1.94 = 5.49 mW | 0.88 ns | 26.6 |
+| ff_cold | capped at 35 cycles, no lock | - | - | - | - | - | 86.8 |
+
+With the whole combiner in the loop (CI 18ffc1c) spe was 11.7 and 17.8 ps and ss_hot locked at 111;
+the combiner's load changes the search's path (ss_hot now tracks in band 5 for 145 cycles at gear 2
+before its window sums within the threshold) and the window's reading, both at the acquisition
+settings whose error is tens of ps a cycle. ff_cold with the load costs 86.8 CPU minutes per 100
+cycles in its search (124 with the whole combiner in CI 18ffc1c).
