@@ -897,3 +897,9 @@ the combiner's load changes the search's path (ss_hot now tracks in band 5 for 1
 before its window sums within the threshold) and the window's reading, both at the acquisition
 settings whose error is tens of ps a cycle. ff_cold with the load costs 86.8 CPU minutes per 100
 cycles in its search (124 with the whole combiner in CI 18ffc1c).
+
+At 09:57 by the machine's clock (111 minutes in) CI 478b0ac was still running, its last jobs the
+cycle bench's ff_cold parts (41 minutes each so far, 36 in CI 9d34b5a) and line_taps (29 minutes so
+far, 17 before): beyond the 100 minutes aimed at, and its verdict was not read in this session. Its
+loop figures above come from the clone's run folders. The next step for CI's time is the cycle
+bench at ff_cold and the model's cost, not the loop (the loop's three runs ended by about 96 minutes).
