@@ -15,7 +15,12 @@ flag rises. It judges only the lock:
   slips         REF edges that inj_latch held in the run
   start_band    the start-band register the bench wrote (the search starts there)
 
-The window part (the default, no part): from the preload at this corner's lock codes
+Which run is the default (no part) is `--default`: `window` (the window part below) or `search`
+(the band search run to its 32-cycle window at the acquisition settings, with the window part's
+figures and no preload: signoff's CI runs this while the window part does not lock from its
+preload; docs/bringup.md).
+
+The window part (the default with --default window): from the preload at this corner's lock codes
 (`--preload`), written in the start-up cycles, the logic waits the bias and tracks from gear 4 to
 the lock flag; the 32 locked cycles after it are the window. The whole run is at the accurate
 settings (xtrtol 1, reltol 1e-3, steps bounded at 50 ps). It prints:
