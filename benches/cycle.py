@@ -66,6 +66,11 @@ T_ref by the chain's td; k pseudo-random (K_SEQ). Cases (LONG; REF, 8 td / T_ref
   cycles), long_{case}_held (REF edges held or without an INJ rise), long_{case}_two_edge_cycles,
   long_{case}_injections (INJ rises), long_{case}_ref_at_inj_high (REF edges that found INJ still
   high), long_{case}_pos_pct (mean PH9(n) less the next run's PH1, in % of T_ref).
+Bring-up part 5 (`signoff sim signoff/mdll.toml cycle --corner tt --at part=5`; no row, not in CI):
+the fine low-pass's lag inside the whole core. At 62.5 MHz, the code whose chain 8 td is nearest
+T_ref, FILT high and k held: 6 cycles at F, then 44 at F + 1. Figures: lag_step_ps (8 td's step),
+lag_tau_cycles and lag_tau_ns (fitted), and the bang-bang estimates at gear 2 without a
+proportional term (lag_lc_period_est_cycles, lag_lc_pp_est_ps; measure_lag's docstring).
 
 Per cycle (a line of cycle_table.txt, also on stderr) and as figures (`name = number`):
   reset_margin_cell_min_ns   least over running cycles whose line runs at 600 MHz or slower (8 td >=
@@ -171,6 +176,15 @@ LONG = {"H125": (62.5e6, 1.25), "H150": (62.5e6, 1.50), "H175": (66.667e6, 1.75)
 LONG_PARTS = {3: ("H125", "H150", "H175"), 4: ("H200", "H225")}
 N_LONG = 8              # cycles a long case, at its code and REF period
 LONG_SETTLE = 2         # a long case's ratio is the mean over its cycles but the first two
+# Bring-up part 5 (no row; CI does not run it): the fine low-pass's lag inside the whole core, the
+# ingredient of the gear-2 limit cycle that the loop bench met at the accurate settings. At 62.5 MHz
+# and the code nearest lock (8 td = T_ref by the chain), FILT high, k held (scrambling off, so the
+# per-k shape of the line does not enter): LAG_PRE cycles at F, then F + 1 for LAG_N cycles.
+LAG_PART = 5
+LAG_PRE = 6
+LAG_N = 44
+LAG_K = 0
+LAG_LATENCY = 2         # the decision on PH9(n) acts on the code at REF n+2 (DR-29)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -212,9 +226,9 @@ def script(codes, t8, part):
     kq = itertools.cycle(K_SEQ)
     T = 1 / F_NOM
 
-    def add(case, period, code, k=None, clr=0, pdn=0):
+    def add(case, period, code, k=None, clr=0, pdn=0, filt=0):
         cyc.append(dict(case=case, period=period, band=code[0], fine=code[1],
-                        k=next(kq) if k is None else k, clr=clr, pdn=pdn))
+                        k=next(kq) if k is None else k, clr=clr, pdn=pdn, filt=filt))
 
     if part == 1:
         # seq: REF 0 in the start-up clear (band 15 before it, 8 after it), REF 1 the last cleared edge
@@ -258,6 +272,17 @@ def script(codes, t8, part):
         for _ in range(4):
             add("wake", T, codes["A"])
         add("end", T, codes["A"])                   # the last REF: decides the cycle before
+    elif part == LAG_PART:
+        # bring-up part 5: a DC start at the lock code with CLR and FILT high, LAG_PRE cycles at F,
+        # the fine step (C2Q after REF LAG_PRE + 2), LAG_N cycles at F + 1, two edges to end
+        n, f = codes["L"]
+        add("start", T, (n, f), k=LAG_K, clr=1, filt=1)
+        add("start", T, (n, f), k=LAG_K, clr=0, filt=1)
+        for _ in range(LAG_PRE):
+            add("pre", T, (n, f), k=LAG_K, filt=1)
+        for _ in range(LAG_N):
+            add("step", T, (n, f + 1), k=LAG_K, filt=1)
+        add("end", T, (n, f + 1), k=LAG_K, filt=1)
     else:
         # bring-up parts 3 and 4: a DC start in the first case's code with CLR high, then each long
         # case for N_LONG cycles; two more REF edges read the last cycle's decision (at REF n+2)
@@ -312,7 +337,8 @@ def drives(cyc, refs, tstop):
 
     wave("CLR", lambda c: c["clr"], 1)
     wave("PDN", lambda c: c["pdn"], 0)
-    s.append("Vfilt_l FILT_L 0 0")                  # FILT = 0: the fine filter shorted (tau of the band path)
+    # FILT = 0 (the fine filter shorted: the band path's tau) but in bring-up part 5
+    wave("FILT", lambda c: c.get("filt", 0), cyc[0].get("filt", 0))
     # the DC start's code: seq's start band (F = 0) in part 1, the first case's code in part 2
     dc_band, dc_fine = (SEQ[0], 0) if cyc[0]["case"] == "seq" else (cyc[0]["band"], cyc[0]["fine"])
     for i in range(15):
@@ -844,6 +870,67 @@ def measure_long(t, d, cyc, refs, vdd, codes, t8, part):
     return out, fails, lines
 
 
+def measure_lag(t, d, cyc, refs, vdd, codes, t8):
+    """Bring-up part 5: 8 td of every run (PH9 - PH1, k held) against the time from the fine step,
+    the step's size and the low-pass's time constant fitted to it (y = y0 + dy (1 - e^(-x / tau)),
+    x in REF cycles from the step to the run's middle), and what a bang-bang loop through that lag
+    does at gear 2 without a proportional term (4 of the integrator's 256 a fine LSB a decision,
+    and LAG_LATENCY cycles more): a limit cycle of about 4 (tau + latency) cycles and a peak-to-
+    peak swing of PH9 of about 2 K (tau + latency). Returns (figures, failures, table lines)."""
+    out, fails, lines = {}, [], []
+    N = len(cyc)
+    R = {name: rises(t, d[name], vdd) for name in ("ref", "inj", "ph1", "ph9")}
+    ref = R["ref"]
+    if len(ref) != N:
+        raise ValueError(f"{len(ref)} REF edges, {N} in the script")
+    T = 1 / F_NOM
+    i_step = next(i for i, c in enumerate(cyc) if c["case"] == "step")
+    t_step = refs[i_step] + C2Q
+    rows = []
+    for n in range(N - 1):
+        td = t8[cyc[n]["band"], cyc[n]["fine"]] / 8
+        inj = within(R["inj"], ref[n], ref[n + 1])
+        if not len(inj):
+            continue
+        p1 = within(R["ph1"], inj[0], inj[0] + 1.5 * td + 1e-9)
+        if not len(p1):
+            continue
+        p9 = within(R["ph9"], p1[0] + 6 * td, p1[0] + 10 * td)
+        if not len(p9):
+            continue
+        rows.append((n, cyc[n]["case"], (0.5 * (p1[0] + p9[0]) - t_step) / T, p9[0] - p1[0]))
+    pre = [r[3] for r in rows if r[1] == "pre"][2:]
+    post = [r for r in rows if r[1] == "step"]
+    if len(pre) < 2 or len(post) < 10:
+        fails.append(f"runs measured: {len(pre)} before the step (2 at least), {len(post)} after (10 at least)")
+        return out, fails, lines
+    y0 = float(np.mean(pre))
+    x = np.array([r[2] for r in post])
+    y = np.array([r[3] for r in post]) - y0
+    best = None
+    for tau in np.arange(0.5, 60.0, 0.05):
+        g = 1 - np.exp(-np.clip(x, 0, None) / tau)
+        dy = float(np.dot(g, y) / np.dot(g, g))
+        err = float(np.sum((y - dy * g) ** 2))
+        if best is None or err < best[0]:
+            best = (err, tau, dy)
+    _, tau, dy = best
+    out["lag_band"], out["lag_fine"] = codes["L"]
+    out["lag_t8_before_ns"] = y0 * 1e9
+    out["lag_step_ps"] = dy * 1e12
+    out["lag_tau_cycles"] = tau
+    out["lag_tau_ns"] = tau * T * 1e9
+    out["lag_fit_rms_ps"] = float(np.sqrt(best[0] / len(y))) * 1e12
+    k = dy * 4 / 256
+    out["lag_gear2_ps_per_decision"] = k * 1e12
+    out["lag_lc_period_est_cycles"] = 4 * (tau + LAG_LATENCY)
+    out["lag_lc_pp_est_ps"] = 2 * k * (tau + LAG_LATENCY) * 1e12
+    lines.append("  n case  x_cycles  8td_ns  8td-before_ps")
+    for n, case, xx, tt in rows:
+        lines.append("%3d %-5s %8.2f %8.4f %8.2f" % (n, case, xx, tt * 1e9, (tt - y0) * 1e12))
+    return out, fails, lines
+
+
 def main():
     env = os.environ
     try:
@@ -861,9 +948,9 @@ def main():
         part = float(part_s)
     except ValueError:
         part = None
-    if part not in PARTS and part not in LONG_PARTS:
+    if part not in PARTS and part not in LONG_PARTS and part != LAG_PART:
         print(f"cycle.py: SIGNOFF_PART = {part_s}: the parts are {sorted(PARTS)} (bring-up: "
-              f"{sorted(LONG_PARTS)})", file=sys.stderr)
+              f"{sorted(LONG_PARTS) + [LAG_PART]})", file=sys.stderr)
         return 2
     part = int(part)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -898,10 +985,16 @@ def main():
             return 1
         if part in LONG_PARTS:
             codes = {case: pick(t8, LONG[case][1] / LONG[case][0]) for case in LONG_PARTS[part]}
+        elif part == LAG_PART:
+            codes = {"L": pick(t8, 1 / F_NOM)}   # F near 8, so F + 1 is a code
         else:
             codes = {case: pick(t8, (1 + x) / f) for case, (f, x) in TARGETS.items()}
         cyc, refs = script(codes, t8, part)
     for case, (n, f) in codes.items():
+        if part == LAG_PART:
+            print(f"cycle.py: lag part: band {n}, F = {f} -> {f + 1}, chain 8 td {t8[n, f] * 1e9:.3f} -> "
+                  f"{t8[n, f + 1] * 1e9:.3f} ns at REF {F_NOM / 1e6:.1f} MHz", file=sys.stderr)
+            continue
         if part in LONG_PARTS:
             fr, x = LONG[case]
             print(f"cycle.py: case {case}: REF {fr / 1e6:.2f} MHz ({1e9 / fr:.3f} ns), band {n}, F = {f}, "
@@ -933,6 +1026,8 @@ def main():
     try:
         if part in LONG_PARTS:
             out, fails, lines = measure_long(t, d, cyc, refs, vdd, codes, t8, part)
+        elif part == LAG_PART:
+            out, fails, lines = measure_lag(t, d, cyc, refs, vdd, codes, t8)
         else:
             out, fails, lines = measure(t, d, cyc, refs, vdd, codes)
     except ValueError as e:

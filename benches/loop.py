@@ -616,9 +616,10 @@ def main():
     ap.add_argument("--window-settings", default="accurate",
                     help="the window part's settings, accurate or acquisition, for every corner or "
                          "corner=SETTINGS,... (a corner not listed: accurate)")
-    ap.add_argument("--default", default="window", choices=("window", "search"),
-                    help="what the default run (no part) is: the window part from the preload (window), or "
-                         "the band search with its 32-cycle window at the acquisition settings (search)")
+    ap.add_argument("--default", default="window",
+                    help="what the default run (no part) is, for every corner or corner=KIND,... (a corner "
+                         "not listed: window): the window part from the preload (window), or the band "
+                         "search with its 32-cycle window at the acquisition settings (search)")
     ap.add_argument("--plot", default="lock.png", help="the lock transient PNG, in the run folder")
     args = ap.parse_args()
     args.beh = [b for b in args.beh.split(",") if b]
@@ -628,7 +629,10 @@ def main():
     part = "%g" % float(part) if part.replace(".", "", 1).isdigit() else part
     if part not in ("", "1"):
         sys.exit("loop: part %r is not 1 (the lock part) or none (the window part)" % part)
-    args.search = part == "" and args.default == "search"
+    kind = for_corner(args.default, corner, "window", "default")
+    if kind not in ("window", "search"):
+        sys.exit("loop: --default %r is not window or search" % kind)
+    args.search = part == "" and kind == "search"
     args.window = part == "" and not args.search
     args.settle = False
     ws = for_corner(args.window_settings, corner, "accurate", "window-settings")
@@ -703,6 +707,7 @@ def plot_lock(d, vdd, path, title=""):
 F_REF = 62.5e6
 LOCK_FREFS = (50e6, 62.5e6, 75e6)     # cold_lock: worst of the three (specification)
 LOCK_CAP = 2000                       # cycles from reset release; four no-lock restarts
+HUNT_N = 300                          # locked cycles without noise read for the hunt (scatter part)
 N_SPUR = 4096                         # reference cycles in a spur window (a multiple of 16)
 N_RJ = 16384                          # reference cycles in the jitter window: bins of 3.8 kHz
 N_DSM = 4096
@@ -788,6 +793,12 @@ def model_bench():
                         62.5 MHz without device noise (the loop bench's err_rms_ps window: lock, 200
                         cycles, 32 cycles; issue 14, part 5): the scrambling pattern and the
                         delta-sigma alone
+      hunt_run_max, hunt_windows_over_pct, hunt_scatter_ps, hunt_integ_pp   over the 300 locked
+                        cycles after that window, without device noise: the longest run of
+                        one-sided decisions, the 32-decision windows (sliding) whose |sum| lies
+                        above the logic's LOCK_MAX, the scatter of PH9(n) - PH1(n+1), the
+                        integrator's peak-to-peak (the loop's hunt through the fine low-pass;
+                        `--params prop=0` shows it without the proportional term)
     In a mismatch-sampled run (header with MC_MM_SWITCH=1) only the spur figures are computed: the
     pattern then carries that sample's mismatch; the other rows are judged on the nominal runs.
     """
@@ -1028,12 +1039,33 @@ def model_bench():
         say("carry_kick_ps", kick * 1e12)
         say("carry_step_ps", step * 1e12)
 
-    # The window's deterministic scatter: the loop bench's window without device noise.
+    # The window's deterministic scatter: the loop bench's window without device noise; then the
+    # hunt through the fine low-pass over HUNT_N more locked cycles (the decisions' one-sided runs
+    # and the 32-decision windows whose sum lies above the logic's lock threshold).
     if part("scatter"):
-        win, _ = lm.locked_window(line, corner, F_REF, 32, noise=None, cap=LOCK_CAP, params=prm)
+        win, lp = lm.locked_window(line, corner, F_REF, 32, noise=None, cap=LOCK_CAP, params=prm)
         if win is not None:
             es = np.array([r["e"] for r in win if "e" in r])
             say("scatter_ps", es.std() * 1e12)
+            i0 = len(lp.log)
+            for _ in range(HUNT_N):
+                lp.cycle()
+            log = lp.log[i0:]
+            late = np.array([1 if (r["slip_in"] or not r["early_in"]) else -1 for r in log])
+            runs, n = [], 1
+            for a, b in zip(late[:-1], late[1:]):
+                if a == b:
+                    n += 1
+                else:
+                    runs.append(n)
+                    n = 1
+            runs.append(n)
+            s32 = np.abs(np.convolve(late, np.ones(32), mode="valid"))
+            es = np.array([r["e"] for r in log if "e" in r])
+            say("hunt_run_max", max(runs), "%d")
+            say("hunt_windows_over_pct", 100.0 * np.mean(s32 > lp.ctrl.lock_max), "%.1f")
+            say("hunt_scatter_ps", es.std() * 1e12)
+            say("hunt_integ_pp", max(r["integ"] for r in log) - min(r["integ"] for r in log), "%d")
 
     # The settling test from lock at 62.5 MHz (noise on).
     if part("settle"):

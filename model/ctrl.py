@@ -15,13 +15,16 @@ The names and the order of the code follow the RTL's:
                   lock and lol by window sums (a loss keeps band and codes and re-enters the gear
                   descent at lol_gear, DR-35), restarts (NOLOCK_CYC cycles without lock, a push
                   past a rail with no band left), watchdog clr, the clear history (the two edges after a clear decide
-                  nothing, DR-28), wake windows, first-order delta-sigma, the 8-bit LFSR and its
+                  nothing, DR-28), wake windows, the proportional term, first-order delta-sigma on
+                  the DAC code, the 8-bit LFSR and its
                   one-hot select
 Every value read in one edge is the value before that edge (the RTL's non-blocking assignments);
 where the RTL assigns one register twice in an edge, the later assignment wins here too.
 
 Outputs after `step`: band (number 0..15; `band_therm` is the RTL's 15-bit thermometer port), fine
-(the DAC code, dither included: min(integ[11:8] + dith, 15), DR-30), filt (1: the fine DAC's
+(the DAC code, dither included: min(code[11:8] + dith, 15), DR-30, where code is the integrator plus
+prop after a late decision or less prop after an early one while the low-pass is in circuit, the
+proportional term; saturating), filt (1: the fine DAC's
 low-pass in circuit, in TRACK at gear 0 or 2), k and sel_nxt (the one-hot 1 << k), clr, pdn, lock,
 lol, state, gear, integ; `rdata(addr)` is the register port's read data for an address. The RTL
 holds fine and filt in registers loaded with their next values; here they are computed from the
@@ -52,7 +55,7 @@ class Ctrl:
     # up_min = 17 lies above any |sum16|: no gear-up (the rule stays; up_min <= 16 brings it back).
     def __init__(self, seed=0x5A, down_max=12, up_min=17, lock_max=12, lol_min=32, settle_cyc=6,
                  vote_n=4, nolock_cyc=512, gear_min=2, lol_gear=4, wake_wait=8, wake_w=4,
-                 wake_down_max=2, wake_l=4, wake_lock_max=2):
+                 wake_down_max=2, wake_l=4, wake_lock_max=2, prop=64):
         # Each parameter must fit where the RTL casts it (a value the cast would wrap is refused).
         for name, v, lo, hi in (("seed", seed, 0, 255), ("down_max", down_max, 0, 63),
                                 ("up_min", up_min, 0, 63), ("lock_max", lock_max, 0, 127),
@@ -61,7 +64,8 @@ class Ctrl:
                                 ("wake_wait", wake_wait, 2, 17),
                                 ("wake_w", wake_w, 1, 16), ("wake_down_max", wake_down_max, 0, 63),
                                 ("wake_l", wake_l, 1, 32),
-                                ("wake_lock_max", wake_lock_max, 0, 127)):
+                                ("wake_lock_max", wake_lock_max, 0, 127),
+                                ("prop", prop, 0, 255)):
             if not isinstance(v, int) or not lo <= v <= hi:
                 raise ValueError(f"{name} = {v!r}: must be an int in {lo}..{hi}")
         for name, v in (("gear_min", gear_min), ("lol_gear", lol_gear)):
@@ -77,6 +81,7 @@ class Ctrl:
         self.gear_min, self.lol_gear = gear_min, lol_gear
         self.wake_wait, self.wake_w, self.wake_down_max = wake_wait, wake_w, wake_down_max
         self.wake_l, self.wake_lock_max = wake_l, wake_lock_max
+        self.prop = prop
         self.reset()
 
     # ---- Asynchronous reset ------------------------------------------------------------------
@@ -121,6 +126,7 @@ class Ctrl:
         self.pre_take = 0
         self.dith = 0
         self.acc = 0
+        self.prop_s = 0                  # the proportional term's sign: +1 late, -1 early, 0 none
         self.lfsr = self.seed_nz
         self.k = K_OF[self.seed_nz]
         self._outputs()
@@ -129,8 +135,10 @@ class Ctrl:
         """The RTL's combinational outputs from the registers."""
         # stopped: standby, or the wake written and not yet taken by the loop logic.
         stopped = self.pdn | self.wake_req
-        self.fine = min((self.integ >> 8) + self.dith, 15)
         self.filt = 1 if (self.seq == S_TRACK and self.gear <= 2 and self.byp == 0) else 0
+        c = self.integ + self.prop_s * self.prop
+        self.code = 0 if c < 0 else 0xFFF if c > 0xFFF else c
+        self.fine = min((self.code >> 8) + self.dith, 15)
         self.sel_nxt = 1 << self.k
         self.clr = self.clr_q | stopped
         self.lock = self.lock_q & (stopped ^ 1)
@@ -181,6 +189,7 @@ class Ctrl:
         wake_win, start_band, scramble_en = self.wake_win, self.start_band, self.scramble_en
         pre_arm, pre_band, pre_integ = self.pre_arm, self.pre_band, self.pre_integ
         pre_entry = self.pre_entry
+        code = self.code
 
         run = not pdn
         searching = seq <= S_VOTE                          # START, SETTLE or VOTE
@@ -441,8 +450,16 @@ class Ctrl:
             elif self.byp:
                 self.byp -= 1
 
-            # First-order delta-sigma on integ[7:4]: dith is the carry of acc + integ[7:4].
-            a = self.acc + ((integ >> 4) & 15)
+            # The proportional term (filter's lead): with the low-pass in circuit after this edge,
+            # the sign of this edge's decision; held on an edge without one; none without the filter.
+            filt_nx = self.seq == S_TRACK and self.gear <= 2 and self.byp == 0
+            if not filt_nx:
+                self.prop_s = 0
+            elif tdec:
+                self.prop_s = 1 if late else -1
+
+            # First-order delta-sigma on code[7:4]: dith is the carry of acc + code[7:4].
+            a = self.acc + ((code >> 4) & 15)
             self.dith = a >> 4
             self.acc = a & 15
 

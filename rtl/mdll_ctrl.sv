@@ -31,12 +31,15 @@
 //               NOLOCK_CYC cycles without lock after any start (search, restart, wake) or loss, or
 //               when the integrator pushes past a rail with no band left to hop to (0xFFF in band
 //               15, 0 in band 0, a second decision past it as a hop would need)
-//   delta-sigma first order on integ[7:4] at the reference rate (acc += integ[7:4], dith = its
+//   code        the DAC code: integ, plus PROP after a late decision or less PROP after an early
+//               one while the low-pass is in circuit (the sign of the last decision taken with filt
+//               high; cleared with filt low; saturating): the filter's lead (below)
+//   delta-sigma first order on code[7:4] at the reference rate (acc += code[7:4], dith = its
 //               carry); dith adds to the binary code itself (design review, DR-30):
-//               fine = min(integ[11:8] + dith, 15), so the mean current lies between the real I(F)
+//               fine = min(code[11:8] + dith, 15), so the mean current lies between the real I(F)
 //               and I(F+1) whatever the units' mismatch; there is no separate dither unit. fine is a
 //               register loaded with that sum of the integrator's and dith's next values (no adder
-//               glitch reaches the DAC): after every edge fine == min(integ[11:8] + dith, 15).
+//               glitch reaches the DAC): after every edge fine == min(code[11:8] + dith, 15).
 //   filt        the fine DAC's low-pass: 1 puts it in circuit (TRACK at gear 0 or 2), 0 shorts its
 //               resistor (TRACK at gear 8, 6 or 4, for SETTLE_CYC edges from a band hop (DR-24),
 //               and every other state: START, SETTLE, VOTE, WAKE). A register loaded with the next
@@ -145,6 +148,14 @@
 //   WAKE_L        = 4    loop model
 //   WAKE_LOCK_MAX = 2    loop model
 //   NOLOCK_CYC    = 512  architecture, section 4 (the model left it unchanged)
+//   PROP          = 64   loop model, tt fit, 50 to 75 MHz: at 0 the loop at gear 2 hunts through
+//                        the low-pass (without noise the integrator swings 92 to 116 LSB, one-sided
+//                        runs of up to 29 decisions, 14 to 52 % of 32-decision windows above
+//                        LOCK_MAX); at 32 none without noise, but with device noise 1.9, 7.4 and
+//                        12.7 % of windows above it when tau_filt is 235, 338 (the whole core's, the
+//                        cycle bench's part 5) and 530 ns; at 64 (a quarter of a fine LSB) 0, 0.9
+//                        and 2.1 %, relock 74 / 90 / 66 cycles (82 / 90 / 102 at 32), the window's
+//                        scatter without noise 4.9 / 2.2 / 6.2 ps (2.5 / 1.5 / 3.7 at 32)
 //
 // Wake windows (DR-6; loop model, above): clr for WAKE_WAIT = 8 cycles from pdn falling (the bias
 // settles), then gear windows of WAKE_W = 4 decisions (down at |sum4| <= 2, that is unless
@@ -181,7 +192,9 @@ module mdll_ctrl #(
     parameter int unsigned WAKE_DOWN_MAX = 2,      // wake: |sum| <= this steps one gear down
                                                    // (loop model)
     parameter int unsigned WAKE_L        = 4,      // wake: lock window (decisions, <= 32; loop model)
-    parameter int unsigned WAKE_LOCK_MAX = 2       // wake: at GEAR_MIN, |sum| <= this: lock (loop model)
+    parameter int unsigned WAKE_LOCK_MAX = 2,      // wake: at GEAR_MIN, |sum| <= this: lock (loop model)
+    parameter int unsigned PROP          = 64      // the low-pass's lead: +-PROP on the DAC code after
+                                                   // a decision with filt high (< 256; loop model)
 ) (
     input  logic        clk,          // REF
     input  logic        rst_n,        // asynchronous reset, active low
@@ -192,7 +205,7 @@ module mdll_ctrl #(
     input  logic [11:0] wdata,
     output logic [11:0] rdata,        // combinational from addr
     output logic [14:0] band,         // thermometer: band[i] = (i < band number)
-    output logic [3:0]  fine,         // fine DAC code: min(integ[11:8] + dith, 15), a register
+    output logic [3:0]  fine,         // fine DAC code: min(code[11:8] + dith, 15), a register
     output logic        filt,         // 1: the fine DAC's low-pass in circuit; 0: its resistor shorted
     output logic [9:0]  sel_nxt,      // one-hot injection cell for the next cycle
     output logic        clr,          // ring, INJ and detector clear; select banks transparent
@@ -616,19 +629,33 @@ module mdll_ctrl #(
     end
 
     // ---- Integrator, clear history, delta-sigma, the fine code and filt (clock REF gated by run).
-    // First-order delta-sigma on integ[7:4] at the reference rate: acc += integ[7:4] and dith is
-    // the carry, so over 16 cycles of a steady input dith is 1 for integ[7:4] of them. fine and
-    // filt are registers loaded with their next values (header: fine == min(integ[11:8] + dith,
+    // The DAC code is the integrator plus the proportional term: code = integ + PROP after a late
+    // decision, integ - PROP after an early one, saturating at 0 and 0xFFF, while the low-pass is
+    // in circuit (prop holds the sign of the last decision taken with filt high; an edge without a
+    // decision keeps it; filt low clears it). Through the low-pass alone the integrator's steps
+    // reach PH9 some tau_filt + 2 cycles late, and the loop at gear 2 hunts in a limit cycle of
+    // about 4 (tau_filt + 2) cycles and +-20 ps (docs/failures.md); the proportional step reverses
+    // the filter's output at the decision that turns, as a PI loop filter's zero does.
+    // First-order delta-sigma on code[7:4] at the reference rate: acc += code[7:4] and dith is
+    // the carry, so over 16 cycles of a steady input dith is 1 for code[7:4] of them. fine and
+    // filt are registers loaded with their next values (header: fine == min(code[11:8] + dith,
     // 15), filt == (TRACK and gear <= 2 and byp == 0) after every edge). In TRACK the next gear
     // is gear_trk.
     logic [3:0] acc, acc_nxt;
     logic       dith_nxt;
+    logic       filt_nxt;
+    logic [1:0] prop, prop_nxt;      // {valid, late}
+    // the DAC code before and after this edge: the delta-sigma reads code[7:4] and fine reads
+    // code_nxt[11:8]; synthesis removes the other bits
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [11:0] code, code_nxt;
+    /* verilator lint_on UNUSEDSIGNAL */
     // dith, the delta-sigma bit that fine holds, is kept as a register for the benches (fine at 15
     // hides it); nothing reads it, synthesis removes it.
     /* verilator lint_off UNUSEDSIGNAL */
     logic       dith;
     /* verilator lint_on UNUSEDSIGNAL */
-    assign {dith_nxt, acc_nxt} = {1'b0, acc} + {1'b0, integ[7:4]};
+    assign {dith_nxt, acc_nxt} = {1'b0, acc} + {1'b0, code[7:4]};
     // DR-24: a band hop moves the band on the fast path and recentres F by 12 LSB; with the
     // low-pass in circuit the fine part would follow some 15 cycles later, a kick of about a band.
     // The bypass closes at the hop for SETTLE_CYC edges, so both settle with the band path's tau;
@@ -637,6 +664,15 @@ module mdll_ctrl #(
     assign byp_nxt = (wake_req || search_go) ? 4'd0
                    : (hop_up || hop_dn) ? 4'(SETTLE_CYC)
                    : (byp != 4'd0) ? byp - 4'd1 : 4'd0;
+    assign filt_nxt = !wake_req && !search_go && seq == S_TRACK && gear_trk <= 4'd2 && byp_nxt == 4'd0;
+    assign prop_nxt = !filt_nxt ? 2'b00 : tdec ? {1'b1, late} : prop;
+    function automatic logic [11:0] dac_code(input logic [11:0] i, input logic [1:0] p);
+        logic signed [13:0] c;
+        c = $signed({2'b00, i}) + (!p[1] ? 14'sd0 : p[0] ? 14'(PROP) : -14'(PROP));
+        return (c < 0) ? 12'h000 : (c > 14'sd4095) ? 12'hFFF : c[11:0];
+    endfunction
+    assign code     = dac_code(integ, prop);
+    assign code_nxt = dac_code(integ_nxt, prop_nxt);
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             integ <= 12'h000;
@@ -645,13 +681,15 @@ module mdll_ctrl #(
             fine  <= 4'd0;
             filt  <= 1'b0;
             byp   <= 4'd0;
+            prop  <= 2'b00;
         end else begin
             integ <= integ_nxt;
             clr_h <= {clr_h[0], clr_q};
             {dith, acc} <= {dith_nxt, acc_nxt};
-            fine  <= (integ_nxt[11:8] == 4'hF) ? 4'hF : integ_nxt[11:8] + {3'd0, dith_nxt};
+            fine  <= (code_nxt[11:8] == 4'hF) ? 4'hF : code_nxt[11:8] + {3'd0, dith_nxt};
             byp   <= byp_nxt;
-            filt  <= !wake_req && !search_go && seq == S_TRACK && gear_trk <= 4'd2 && byp_nxt == 4'd0;
+            filt  <= filt_nxt;
+            prop  <= prop_nxt;
         end
     end
 

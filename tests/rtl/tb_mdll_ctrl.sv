@@ -91,10 +91,18 @@ module tb_mdll_ctrl;
 
     // ---- Bookkeeping.
     int passed = 0, failed = 0, cycles = 0;
-    // Every cycle: fine == min(integ[11:8] + dith, 15) and filt == (TRACK and gear <= 2 and no
-    // hop in the last SETTLE_CYC edges), the registers' invariants (header); counted here,
-    // checked at the end.
-    int inv_fine_bad = 0, inv_filt_bad = 0, inv_filt_g_bad = 0;
+    // Every cycle: fine == min(code[11:8] + dith, 15), with code the integrator plus or less PROP by
+    // the proportional term's sign (saturating), the term cleared while filt is low, and filt ==
+    // (TRACK and gear <= 2 and no hop in the last SETTLE_CYC edges), the registers' invariants
+    // (header); counted here, checked at the end.
+    int inv_fine_bad = 0, inv_prop_bad = 0, inv_filt_bad = 0, inv_filt_g_bad = 0;
+    // The DAC code from the integrator and the proportional term's register ({valid, late}).
+    function automatic logic [11:0] code_of(input logic [11:0] i, input logic [1:0] p);
+        int c;
+        c = int'(i) + (!p[1] ? 0 : p[0] ? int'(dut.PROP) : -int'(dut.PROP));
+        return (c < 0) ? 12'h000 : (c > 4095) ? 12'hFFF : 12'(c);
+    endfunction
+    logic [11:0] code_b;
     // Per instance (0: dut, 1: dut_g): edges left with the bypass closed after a band hop (DR-24),
     // counted by the bench from the band and state it reads.
     int hop_left[2] = '{0, 0}, prev_bandn[2] = '{15, 15};
@@ -145,7 +153,9 @@ module tb_mdll_ctrl;
         #1;
         cycles++;
         if (cycles > MAX_CYCLES) $fatal(1, "bench ran past %0d cycles", MAX_CYCLES);
-        if (fine != ((integ[11:8] == 4'hF) ? 4'hF : integ[11:8] + 4'(dut.dith))) inv_fine_bad++;
+        code_b = code_of(integ, dut.prop);
+        if (fine != ((code_b[11:8] == 4'hF) ? 4'hF : code_b[11:8] + 4'(dut.dith))) inv_fine_bad++;
+        if (!filt && dut.prop != 2'b00) inv_prop_bad++;
         count_hop(0, dut.seq, $countones(band));
         count_hop(1, dut_g.seq, $countones(band_g));
         if (filt != (dut.seq == S_TRACK && gear <= 4'd2 && hop_left[0] == 0)) inv_filt_bad++;
@@ -634,13 +644,15 @@ module tb_mdll_ctrl;
         check(integ == 12'hFFF && gear == 4'(gear_min) && state == S_TRACK && bandn() == 15,
               "balanced windows at the top rail of band 15 step down to GEAR_MIN: no search");
         ones = 0;
+        m = 0;
         ok = 1'b1;
         for (int i = 0; i < 16; i++) begin
-            run((i % 2) ? "L" : "E");                 // 0xFFF - 2^GEAR_MIN, 0xFFF: integ[11:4] = 0xFF
+            m += int'(code_of(integ, dut.prop) >> 4) & 15;   // the delta-sigma's input at this edge
+            run((i % 2) ? "L" : "E");                 // 0xFFF - 2^GEAR_MIN, 0xFFF; the code less or plus PROP
             ones += dut.dith;
             if (fine != 4'hF || state != S_TRACK || bandn() != 15) ok = 1'b0;
         end
-        check(ones == 15, $sformatf("delta-sigma duty at integ[7:4] = 15: %0d/16", ones));
+        check(m % 16 == 0 && ones == m / 16, $sformatf("delta-sigma duty at the top rail: %0d/16, the mean of code[7:4] %0d/16", ones, m / 16));
         check(ok && integ == 12'hFFF, "fine = min(15 + dith, 15) holds at 15 at the top rail (DR-30), no search");
         run("L");
         check(state == S_TRACK && integ == 12'hFFF && bandn() == 15, "one late past the top rail of band 15: no search yet");
@@ -676,14 +688,16 @@ module tb_mdll_ctrl;
         check(integ == 12'h000 && gear == 4'(gear_min) && state == S_TRACK && bandn() == 0,
               "balanced windows at the bottom rail of band 0 step down to GEAR_MIN: no search");
         ones = 0;
+        m = 0;
         ok = 1'b1;
         for (int i = 0; i < 16; i++) begin
-            run((i % 2) ? "E" : "L");                 // 2^GEAR_MIN, 0x000: integ[11:4] = 0
+            m += int'(code_of(integ, dut.prop) >> 4) & 15;
+            run((i % 2) ? "E" : "L");                 // 2^GEAR_MIN, 0x000; the code plus PROP, or 0
             ones += dut.dith;
-            if (fine != 4'h0 || state != S_TRACK || bandn() != 0) ok = 1'b0;
+            if (fine != 4'(dut.dith) || state != S_TRACK || bandn() != 0) ok = 1'b0;
         end
-        check(ones == 0, $sformatf("delta-sigma duty at integ[7:4] = 0: %0d/16", ones));
-        check(ok && integ == 12'h000, "band 0: fine 0 at the bottom rail, no search");
+        check(m % 16 == 0 && ones == m / 16, $sformatf("delta-sigma duty at the bottom rail: %0d/16, the mean of code[7:4] %0d/16", ones, m / 16));
+        check(ok && integ == 12'h000, "band 0: fine = dith (code[11:8] = 0) at the bottom rail, no search");
         run("E");
         check(state == S_TRACK && integ == 12'h000 && bandn() == 0, "one early past the bottom rail of band 0: no search yet");
         run("E");
@@ -742,16 +756,27 @@ module tb_mdll_ctrl;
         run(rep("LE", 8));                            // integ alternates 0x9A1 / 0x9A0 (0x9A4 at gear 2)
         ones = 0;
         m = 0;
+        n = 0;
         ok = 1'b1;
         for (int i = 0; i < 16; i++) begin
+            n += int'(code_of(integ, dut.prop) >> 4) & 15;
             run((i % 2) ? "E" : "L");
             ones += dut.dith;
             if (fine == 4'd10) m++;
             if (fine != 4'd9 + 4'(dut.dith)) ok = 1'b0;
         end
-        check(integ[7:4] == 4'hA, "set-up: integ[7:4] held at 10");
-        check(ones == 10, $sformatf("delta-sigma duty at integ[7:4] = 10: %0d/16", ones));
-        check(ok && m == 10, $sformatf("the dither joins the binary code: fine is 10 in %0d of 16 cycles, 9 in the rest (DR-30)", m));
+        check(integ[7:4] == 4'hA && code_of(integ, 2'b11) >> 8 == 12'h9 && code_of(integ, 2'b10) >> 8 == 12'h9,
+              "set-up: integ[7:4] held at 10, the code plus or less PROP within F = 9");
+        check(n % 16 == 0 && ones == n / 16, $sformatf("delta-sigma duty: %0d/16, the mean of code[7:4] %0d/16 (integ[7:4] = 10, PROP %0d)", ones, n / 16, dut.PROP));
+        check(ok && m == ones, $sformatf("the dither joins the binary code: fine is 10 in %0d of 16 cycles, 9 in the rest (DR-30)", m));
+        // The proportional term: with filt high a late decision puts the code PROP above the
+        // integrator, an early one PROP below; the next edge's fine and delta-sigma read it.
+        run("L");
+        check(filt && dut.prop == 2'b11 && code_of(integ, dut.prop) == integ + 12'(dut.PROP),
+              "filt high, a late decision: the DAC code is integ + PROP");
+        run("E");
+        check(filt && dut.prop == 2'b10 && code_of(integ, dut.prop) == integ - 12'(dut.PROP),
+              "filt high, an early decision: the DAC code is integ - PROP");
 
         // ==== PRNG: period 255, never zero; quantiser near-uniform; sel_nxt one-hot.
         reset_and_start();
@@ -1331,7 +1356,8 @@ module tb_mdll_ctrl;
         $display("note: preloaded start (band 8, integ 0x640, lock at F = 6.5): lock %0d cycles from reset release", ncyc + 3);
 
         // ==== The registers' invariants, every cycle of the bench.
-        check(inv_fine_bad == 0, $sformatf("fine == min(integ[11:8] + dith, 15) after every edge (%0d of %0d cycles differ)", inv_fine_bad, cycles));
+        check(inv_fine_bad == 0, $sformatf("fine == min(code[11:8] + dith, 15) after every edge (%0d of %0d cycles differ)", inv_fine_bad, cycles));
+        check(inv_prop_bad == 0, $sformatf("no proportional term while filt is low (%0d of %0d cycles)", inv_prop_bad, cycles));
         check(inv_filt_bad == 0, $sformatf("filt == (TRACK and gear <= 2 and no hop in the last SETTLE_CYC edges) after every edge (%0d of %0d cycles differ)", inv_filt_bad, cycles));
         check(inv_filt_g_bad == 0, $sformatf("dut_g: filt == (TRACK and gear <= 2 and no hop in the last SETTLE_CYC edges) after every edge (%0d of %0d cycles differ)", inv_filt_g_bad, cycles));
 

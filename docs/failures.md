@@ -680,11 +680,30 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
 - **At the accurate settings the loop does not lock from its own lock codes.** The window part at
   ss_hot at trtol 1, reltol 1e-3 and a 50 ps bound, from the preload at the codes where the lock part
   locked (band 5, 0xAA0; run build/lead/W_ss_hot), tracked from cycle 8 but raised no lock flag in 122
-  cycles: the integrator hunts a quarter of a fine code (0xAE4 to 0xB64) with a period of about 70
-  cycles and PH1(n+1) - PH9(n) swings about -15 to +25 ps, so the decisions come in runs of some 36
-  one-sided cycles, longer than the 32-cycle lock window. At the acquisition settings the deck's own
-  timing error scatters the decisions and the same window sums near zero. Cause: a limit cycle of
-  gear 2 through the fine filter that the model without device noise does not show; not traced. Not
-  fixed: the lock window and the lowest gear were chosen in the model (issue "A lock that holds"),
-  and the window figures at every corner are read at the acquisition settings (pending
-  window_accuracy).
+  cycles: the integrator hunts between 0xAE4 and 0xB64 with a period of about 70 cycles and
+  PH1(n+1) - PH9(n) swings about -15 to +25 ps, so the decisions come in runs of some 36 one-sided
+  cycles, longer than the 32-cycle lock window (tt the same, build/lead/W3_tt). At the acquisition
+  settings the deck's own timing error scatters the decisions and the same windows sum near zero.
+  Cause (traced in the model): a bang-bang loop whose integrator reaches PH9 through
+  the fine low-pass (tau_filt 235 ns, 14.7 cycles at 62.5 MHz, from the idac's own transient) and two
+  cycles of decision latency hunts in a limit cycle of about 4 (tau + 2) = 67 cycles and 2 K (tau + 2)
+  peak to peak, K = 4/256 of a fine LSB a decision at gear 2: the loop model without device noise shows
+  it too: the model bench's scatter part without the term (`python3 benches/loop.py --model --from
+  build/lead/PM_tt/spec/model/tt --corner tt --only scatter --params prop=0`) prints
+  hunt_windows_over_pct 20.4 (32-decision windows above LOCK_MAX), hunt_run_max 26 and
+  hunt_integ_pp 104; a script over the same fit (build/lead/trace/tr5.py, not committed) gives 14.5
+  and 52.4 % at 50 and 75 MHz. An earlier reading here, that
+  the model did not show it, came from one run from the tt preload whose lock flag rose at the first
+  window after the gear step, before the hunt had grown. Fix: a proportional term in the logic
+  (PROP): with the low-pass in circuit the DAC code is the integrator plus PROP after a late decision
+  and less PROP after an early one, so the filter's output turns at the decision that turns (a PI
+  filter's zero against the low-pass's pole; rtl/mdll_ctrl.sv, the model's mirror and the RTL bench's
+  checks). PROP = 32 (an eighth of a fine LSB) ended the hunt in the model without noise (no
+  32-decision window above LOCK_MAX, runs of 13 at most), but the whole core's low-pass is slower than
+  the idac's fit: the cycle bench's bring-up part 5 (F 9 -> 10 at band 5, FILT high, k held; run
+  `signoff sim signoff/mdll.toml cycle --corner tt --at part=5`, build/lead/lag_tt) reads a step of
+  99 ps with a time constant of 21 cycles (338 ns) against the fit's 235 ns, and the window part at
+  the acquisition settings with PROP = 32 still ramped one-sided for some 70 cycles after the gear
+  step (build/lead/PS_tt, no lock flag in 122 cycles, as W5_tt without it). With device noise in the
+  model and tau_filt 338 or 530 ns (build/lead/trace/tr6.py on the same fit), PROP = 32 left 7.4 and 12.7 % of windows above LOCK_MAX, PROP = 64
+  0.9 and 2.1 %: the product has PROP = 64 (a quarter of a fine LSB).
