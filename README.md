@@ -69,6 +69,15 @@ lock (at tt and ss_hot; at the acquisition settings the deck's own error hides i
 the preload it did not lock within 120 cycles either). CI's loop therefore still runs the band
 search with its window at the acquisition settings, now with the combiner's load in the loop.
 
+Its second pass traced that hunt: a bang-bang integrator at gear 2 reaching PH9 through the fine
+low-pass (338 ns in the whole core, the cycle bench's bring-up part 5) and two cycles of latency. The
+logic now adds a proportional term to the DAC code while the low-pass is in circuit (PROP = 64, a
+quarter of a fine LSB, after the last decision's sign), so the filter turns at the decision that
+turns: in the model no lock window sums past the threshold without noise, no loss of lock in the
+long runs at any corner (2 and 3 before at ss_hot and ff_cold), and cold lock and relock are
+shorter. In transistors (PROP = 32) the window part locked from the ss_hot preload and settled from
+the 500 ps step in 96 cycles, but not yet from the tt preload; CI's loop is still the band search.
+
 ## Block diagram
 
 ```
@@ -80,7 +89,7 @@ search with its window at the acquisition settings, now with the combiner's load
  mdll_ctrl (SystemVerilog, clk = REF) ◄── EARLY ── bbpd (PH9 vs PH1 of the next cycle, PH5 clears) ◄─┘
    band search, integrator 12 b + gears, band hops, delta-sigma, LFSR -> one-hot sel_nxt,
    lock/lol and restarts, watchdog, registers (scramble, standby, restart, start band, status,
-   preload), clear history (DR-28); fine = integrator + delta-sigma bit (DR-30)
+   preload), clear history (DR-28); fine = (integrator +- PROP after a decision while filt) + delta-sigma bit
            │ band (15), fine (4), filt, sel_nxt (10), clr, pdn
            ▼
  IBIAS 10 uA ─► idac: band units ─────────────► VBN (starve bias of every line cell) ─► idac_copy ─► VBNC (the combiner's own bias)
@@ -89,7 +98,7 @@ search with its window at the acquisition settings, now with the combiner's load
 
 ## Results
 
-Each figure names its run. "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
+Each figure names its run. "CI 2f89a92" is the `signoff run` inside `.ci/run` on a clean clone at commit 2f89a92 (this build's second pass: the proportional term; its loop and model rows). "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
 commit 9d34b5a (the fifth build's second pass; 97.2 minutes on 8 cores, exit 0, SIGNOFF OPEN; folders
 `build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1` and `_part_2`,
 the loop's settling part `tt_part_2`). "CI 18ffc1c" is the same at commit 18ffc1c (the fifth build,
@@ -102,18 +111,19 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 |---|---|---|---|
 | range_low / range_high | <= 400 / >= 600 MHz | f_low 214.2 to 323.6 MHz; f_high 655.9 (ss_hot, -40 C, 1.71 V) to 969.5 MHz: met at all twelve points, 5.9 MHz over the 650 aimed at for the drawn ring | CI bc599e1 |
 | band_overlap | >= 10 % | 13.7 to 21.5 % at the twelve points | CI bc599e1 |
-| loop_locks: the transistor loop (the combiner's input load in its place) locks by the band search and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 187, band 5, from band 8), no slip in the window; **ff_cold not run to lock** (capped at 35 cycles: 86.8 CPU minutes per 100 cycles) | CI 478b0ac |
-| spe_loop / window_scatter: static phase error and scatter in the window (acquisition settings, DR-38 open) | <= 40 ps / <= 10 ps | **37.3** ps at tt, **50.9** ps at ss_hot (standard errors 7.3, 4.8 ps); scatter **41.3** and **27.2** ps rms; at the accurate settings the window part did not lock (runs build/lead/W3_tt, W_ss_hot) | CI 478b0ac |
-| duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.0** / 51.0 % at tt, **38.8** / 46.8 % at ss_hot | CI 478b0ac |
-| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.07 mW (core 3.93, combiner 2.15); 1.11 ns at tt, 0.88 ns at ss_hot; 0 | CI 478b0ac |
-| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-49.6, -36.1, -42.6, -47.7, -46.0; nominal -59.5); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build, `signoff sim signoff/mdll.toml model --corner ff_cold`) | CI 18ffc1c |
-| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.3, 2.0, 7.3, 11.8, 4.4): on that sample the spur is the ring-to-branch pattern common to every cell | CI 18ffc1c |
-| random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.20 ps at tt, 6.14 at ss_hot, 6.62 at ff_cold | CI 18ffc1c |
-| cold_lock (model), worst at 50 / 62.5 / 75 MHz over 30 DAC mismatch samples with ten noise draws | <= 400 cycles | 348 at tt, 370 at ss_hot, 306 at ff_cold (medians 210, 210, 211) | CI 18ffc1c |
-| lock_sweep (model): 26 frequencies 50-75 MHz and the 15 fine carries, each on a DAC sample, no lock within 400 | 0 | 0 at every corner (slowest 318, 288, 284 cycles) | CI 18ffc1c |
-| relock (model), 20 C drift either way, worst of 30 DAC samples with ten draws | <= 48 cycles | **102** at tt, **98** at ss_hot, **86** at ff_cold (medians 54, 50, 54), after three recorded attempts | CI 18ffc1c |
-| hold_losses / hold_searches (model, DR-35): after the first lock, three runs of 10^5 cycles at 62.5 MHz, device noise, a DAC sample each | 0 / 0 | losses **0 / 2 / 3** (tt / ss_hot / ff_cold), each relocked in its band; searches 0 at every corner | CI 18ffc1c |
-| rj_loop (model): the same runs' output jitter with the loop running, 10 kHz - 31.25 MHz | <= 10 ps | 6.91 / 6.87 / 7.38 ps | CI 18ffc1c |
+| loop_locks: the transistor loop (the combiner's input load in its place) locks by the band search and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 123, band 5, from band 8; 187 before the proportional term), no slip in the window; **ff_cold capped at 35 cycles, no lock** (93.3 CPU minutes per 100 cycles) | CI 2f89a92 |
+| spe_loop / window_scatter: static phase error and scatter in the window (acquisition settings, DR-38 open) | <= 40 ps / <= 10 ps | 28.2 ps at tt, 21.5 ps at ss_hot (standard errors 6.2 ps); scatter **35.3** and **35.3** ps rms (the deck's own error is that size); the model without noise 4.9 / 2.2 / 6.2 ps | CI 2f89a92 |
+| duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.2** / 49.3 % at tt, **38.5** / 46.0 % at ss_hot | CI 2f89a92 |
+| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.08 mW (core 3.93, combiner 2.15); 1.11 ns at tt, 0.89 ns at ss_hot; 0 | CI 2f89a92 |
+| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-50.0, -36.1, -42.2, -48.1, -45.9; nominal -58.0); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build; spur_ff_cold_sample) | CI 2f89a92 |
+| spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.7, 2.0, 6.9, 12.1, 4.3): on that sample the spur is the ring-to-branch pattern common to every cell | CI 2f89a92 |
+| random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.18 ps at tt, 6.16 at ss_hot, 6.58 at ff_cold | CI 2f89a92 |
+| cold_lock (model), worst at 50 / 62.5 / 75 MHz over 30 DAC mismatch samples with ten noise draws | <= 400 cycles | 255 at tt, 245 at ss_hot, 252 at ff_cold (medians 192, 202, 200) | CI 2f89a92 |
+| lock_sweep (model): 26 frequencies 50-75 MHz and the 15 fine carries, each on a DAC sample, no lock within 400 | 0 | 0 at every corner | CI 2f89a92 |
+| relock (model), 20 C drift either way, worst of 30 DAC samples with ten draws | <= 48 cycles | **74** at tt, **90** at ss_hot, **66** at ff_cold (medians 46, 52, 42), after three recorded attempts | CI 2f89a92 |
+| hold_losses / hold_searches (model, DR-35): after the first lock, three runs of 10^5 cycles at 62.5 MHz, device noise, a DAC sample each | 0 / 0 | 0 / 0 / 0 (tt / ss_hot / ff_cold; 0 / 2 / 3 before the proportional term); searches 0 | CI 2f89a92 |
+| rj_loop (model): the same runs' output jitter with the loop running, 10 kHz - 31.25 MHz | <= 10 ps | 6.60 / 6.48 / 7.15 ps | CI 2f89a92 |
+| lock_window_hunt (model): 32-decision windows above the lock threshold, 300 locked cycles without noise | 0 % | 0 / 0 / 0 % (20.4 % at tt without the proportional term) | CI 2f89a92 |
 | carry (DR-19, DR-30): PH9's move at 0x7F0 -> 0x800 beyond its step; the bypass switch's move | <= 2 ps; <= 2 ps | 0 / 0.001 / 0 ps (idac bench; the model 0 ps); 1.15 / 1.55 / 1.38 ps (tt / ss_hot / ff_cold) | CI bc599e1 |
 | fine filter tau (DR-30); with the bypass closed; bias tau (DR-25); largest band step to 0.25 % (DR-33) | >= 128 ns; <= 13.3 ns; <= 13.3 ns; <= 80 ns | 231.9 / 296.1 / 173.9 ns; 9.67 / 12.69 / 7.24 ns; 8.26 / 10.82 / 6.24 ns; 49.9 / 68.5 / 34.9 ns | CI bc599e1 |
 | idac: power at the top code (tt); no negative fine step over 30 samples; carry DNL (stretch) | <= 1000 uW; 0; <= 0.5 LSB | **1064** uW; 0; **1.22** LSB worst (11 of 30 over) | CI bc599e1 |
@@ -129,7 +139,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
 | logic_bench: failed RTL bench checks | 0 | 0 of 316, with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
-| settle_agreement: settling after a 500 ps step of REF's period, model against transistor | <= 20 % | **not run in CI** (the step rides on the window part, which does not lock from its preload yet); CI 9d34b5a at tt: no settling count within 126 cycles (model 101) | CI 478b0ac |
+| settle_agreement: settling after a 500 ps step of REF's period, model against transistor | <= 20 % | **not run in CI** (CI's loop is still the band search); from the ss_hot preload the transistor loop (PROP 32) settled in 96 cycles, but the model from that preload gave no count (its line's offset; run build/lead/PS_ss_hot); the model from its own lock 118 / 128 / 116 cycles (CI 2f89a92) | - |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI 18ffc1c's tt

@@ -903,3 +903,86 @@ cycle bench's ff_cold parts (41 minutes each so far, 36 in CI 9d34b5a) and line_
 far, 17 before): beyond the 100 minutes aimed at, and its verdict was not read in this session. Its
 loop figures above come from the clone's run folders. The next step for CI's time is the cycle
 bench at ff_cold and the model's cost, not the loop (the loop's three runs ended by about 96 minutes).
+
+## The locked window, second pass: the hunt through the fine low-pass and the proportional term
+
+### The hunt, traced
+The window part's failure to lock at the accurate settings (first pass, runs build/lead/W3_tt,
+W_ss_hot) is a bang-bang limit cycle: the integrator at gear 2 (4 of 256 a fine LSB a decision)
+reaches PH9 only through the fine low-pass (tau_filt) and two cycles of decision latency, so it
+overshoots by about 2 K (tau + 2) and turns with a period of about 4 (tau + 2) cycles, whose
+one-sided runs of decisions outlast the 32-decision lock window. The model shows it without device
+noise (`python3 benches/loop.py --model --from build/lead/PM_tt/spec/model/tt --corner tt --only
+scatter --params prop=0`: hunt_windows_over_pct 20.4, hunt_run_max 26, hunt_integ_pp 104). The
+first pass's reading that the model did not show it came from one run whose lock flag rose at the
+first window after the gear step.
+
+The cycle bench's new bring-up part 5 (`signoff sim signoff/mdll.toml cycle --corner tt --at
+part=5 -j 1 --out build/lead/lag_tt`, 51 CPU minutes) steps F 9 -> 10 at band 5 with FILT high and
+k held, open loop, in the whole core: 8 td moves 98.9 ps with a fitted time constant of 21.2 cycles
+(338 ns; fit residue 9.8 ps rms, the deck's own error), against the idac fit's 235 ns at band 8. Its
+estimate for a gear-2 loop without a proportional term: a period of about 93 cycles and 72 ps peak
+to peak.
+
+### The proportional term (rtl/mdll_ctrl.sv PROP, model/ctrl.py prop)
+With the low-pass in circuit the DAC code is the integrator plus PROP after a late decision and less
+PROP after an early one (saturating; cleared with filt low); the delta-sigma and fine read that code.
+The RTL bench checks the code against the integrator and the term's register every cycle, the
+term's absence while filt is low, the delta-sigma's duty at both rails and at 0x9A0 as the mean of
+code[7:4], and the term's sign after a late and an early decision (319 passed, 0 failed).
+
+Model runs on the fits of `signoff sim signoff/mdll.toml model --corner C --samples 0 -j 1 --out
+build/lead/PM_C` (PROP = 32 there) and `python3 benches/loop.py --model --from
+build/lead/PM_C/spec/model/C --corner C --params prop=64`:
+
+| figure | PROP 0 (CI 18ffc1c) | PROP 32 (PM_C) | PROP 64 (the product) |
+|---|---|---|---|
+| hunt_windows_over_pct (no noise), tt / ss_hot / ff_cold | 20.4 at tt | 0 / 0 / 0 | 0 / 0 / 0 |
+| hold_losses in 3 x 10^5 locked cycles | 0 / 2 / 3 | 0 / 0 / 0 | 0 / 0 / 0 |
+| cold_lock, worst | 348 / 370 / 306 | 276 / 277 / 252 | 255 / 245 / 252 |
+| relock, worst | 102 / 98 / 86 | 82 / 90 / 102 | 74 / 90 / 66 |
+| rj_loop | 6.91 / 6.87 / 7.38 ps | 6.48 / 6.50 / 7.04 ps | 6.60 / 6.48 / 7.15 ps |
+| scatter without noise (one window) | - | 2.52 / 1.53 / 3.65 ps | 4.94 / 2.15 / 6.18 ps |
+
+Against tau_filt (a script over PM_tt's fit, build/lead/trace/tr6.py, not committed; 600 locked
+cycles at 62.5 MHz with one draw of device noise): the share of 32-decision windows above LOCK_MAX
+was 16.0 / 30.2 / 36.2 % without the term at tau_filt 235 / 338 / 530 ns, 1.9 / 7.4 / 12.7 % with
+PROP = 32 and 0 / 0.9 / 2.1 % with PROP = 64. The core's low-pass is the slower one (part 5 above),
+so the product has PROP = 64.
+
+### The transistor loop with the term (PROP = 32; one ngspice thread each, eight runs at once)
+
+| run | what | result | CPU per 100 cycles |
+|---|---|---|---|
+| build/lead/P_s_tt (`signoff sim signoff/mdll.toml loop --corner tt -j 1 --out build/lead/P_s_tt`) | CI's default: band search and window, acquisition | lock at cycle 110 (band 5); spe 44.2 ps, scatter 40.7 ps, duty 39.7-52.2 %, 6.07 mW, latch margin 1.10 ns | 32.5 |
+| build/lead/P_s_ss_hot (the same at ss_hot) | as above | lock at cycle **123** (187 without the term: the gear-2 hunt had held it 145 cycles); spe 11.1 ps, scatter 26.4 ps, duty 39.0-45.3 %, 5.49 mW, 0.91 ns | 29.0 |
+| build/lead/PS_tt (`build/lead/ws.toml`: window part from 5:0x3B0, acquisition, the 500 ps step after the window, 230 cycles at most) | window part and step | **no lock flag** in 122 cycles: after the gear step (cycle 27) the integrator ramped one-sided (about 70 % late) from 0x394 to 0x408 over 70 cycles and back, as W5_tt did without the term | 31.7 |
+| build/lead/PS_ss_hot (the same at ss_hot, from 5:0xAA0) | window part and step | **locked at cycle 57** from the preload; spe 32.1 ps, scatter 32.6 ps, duty 38.7-45.6 %, 5.49 mW; the step at cycle 90, **settled in 96 cycles**, no slip; the model from the same preload locked only at cycle 233 (its line is offset from the core's, model_line_offset) and gave no settling count within the transient's 132 cycles, so no settle_err_pct | 30.7 |
+| build/lead/PS_ff_cold (the same at ff_cold, from 4:0x5B0, no step) | window part | stopped at 80 minutes for CI's run, no figure | - |
+| build/lead/P_wa_tt, P_wa_ss_hot (`build/lead/wa.toml`: the window part at the accurate settings) | window part, accurate | not ended within the bench's 100 minutes (122 cycles at most at about 0.8 CPU minutes a cycle, eight runs at once): no figure | above 80 |
+
+PROP = 64 (the product's value, chosen after these runs) has not been run in the transistor loop
+outside CI. The ramp of PS_tt after the gear step is slower than the model's hunt: the core's
+low-pass is slower than the fit's, and the deck's own error at the acquisition settings (tens of
+ps a cycle) makes the decisions noisy, which weakens the term's lead.
+
+### CI on a clean clone (the locked window, second pass)
+`.ci/run` on a clean clone at commit 2f89a92 (HOME empty, CI=true, 8 cores), started 14:13:44 by
+the machine's clock, ended about 16:24: **131 minutes, exit 1, SIGNOFF FAIL**. The one cause: the
+cycle bench's ff_cold part 1 did not end within its bench's 60 minutes (its rows at ff_cold got no
+value); every other failed item is a row of `signoff/pending`, and the loop and model figures are
+those in the README (CI 2f89a92). Under the same load the ff_cold parts of the cycle bench took 36
+minutes in CI 9d34b5a and 41 or more in CI 478b0ac; here they started about 70 minutes in, behind the
+line, loop and model jobs, and ran beside a bring-up loop run (build/lead/W64_tt, one thread, its
+last 35 minutes; stopped at 16:14 with no figure) and, for the first minutes of CI, the end of
+build/lead/PS_ss_hot. Job times from the run folders (minutes, under CI's load): the line's twelve
+points about 20 to 26 each; loop tt, ss_hot, ff_cold 45, 44 and 33 (146, 159 and 35 cycles at 30.9,
+28.0 and 93.3 CPU minutes per 100); the model's three corners and five samples about 14 to 20 each;
+line_taps about 25; the cycle bench's ff_cold parts over 60.
+
+Changed after this CI, not run through CI in this session: the cycle bench's time-out 60 -> 75
+minutes, and the ff_cold loop's cap 70 -> 50 cycles (the run stops at cycle 15 instead of 35; it
+locks at neither, and it saves about 19 CPU minutes). CI's time is over the 100 minutes aimed at
+and near the 120 of its bound: the next cut is the model's and the line's CPU under load (each runs
+about twice its quiet time when eight whole-core jobs share the machine's memory), not a corner or
+a row.
