@@ -975,10 +975,11 @@ those in the README (CI 2f89a92). Under the same load the ff_cold parts of the c
 minutes in CI 9d34b5a and 41 or more in CI 478b0ac; here they started about 70 minutes in, behind the
 line, loop and model jobs, and ran beside a bring-up loop run (build/lead/W64_tt, one thread, its
 last 35 minutes; stopped at 16:14 with no figure) and, for the first minutes of CI, the end of
-build/lead/PS_ss_hot. Job times from the run folders (minutes, under CI's load): the line's twelve
-points about 20 to 26 each; loop tt, ss_hot, ff_cold 45, 44 and 33 (146, 159 and 35 cycles at 30.9,
-28.0 and 93.3 CPU minutes per 100); the model's three corners and five samples about 14 to 20 each;
-line_taps about 25; the cycle bench's ff_cold parts over 60.
+build/lead/PS_ss_hot. Job times from the run folders' file times (minutes of wall time, under
+CI's load): the line's points up to 29 (ff_cold, -40 C, 1.71 V); loop tt, ss_hot, ff_cold 49, 49 and
+35 (146, 159 and 35 cycles at 30.9, 28.0 and 93.3 CPU minutes per 100); model tt, ss_hot, ff_cold
+18, 18, 19 and its samples about 14 each; line_taps 32; cycle tt 33 + 28, ss_hot 29 + 26, ff_cold
+part 2 51 and part 1 over 60.
 
 Changed after this CI, not run through CI in this session: the cycle bench's time-out 60 -> 75
 minutes, and the ff_cold loop's cap 70 -> 50 cycles (the run stops at cycle 15 instead of 35; it
