@@ -921,7 +921,7 @@ def measure_lag(t, d, cyc, refs, vdd, codes, t8):
     out["lag_tau_cycles"] = tau
     out["lag_tau_ns"] = tau * T * 1e9
     out["lag_fit_rms_ps"] = float(np.sqrt(best[0] / len(y))) * 1e12
-    k = dy * 4 / 256
+    k = abs(dy) * 4 / 256                # the size of a gear-2 step at PH9 (a longer code is faster)
     out["lag_gear2_ps_per_decision"] = k * 1e12
     out["lag_lc_period_est_cycles"] = 4 * (tau + LAG_LATENCY)
     out["lag_lc_pp_est_ps"] = 2 * k * (tau + LAG_LATENCY) * 1e12
