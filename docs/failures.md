@@ -707,3 +707,11 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   step (build/lead/PS_tt, no lock flag in 122 cycles, as W5_tt without it). With device noise in the
   model and tau_filt 338 or 530 ns (build/lead/trace/tr6.py on the same fit), PROP = 32 left 7.4 and 12.7 % of windows above LOCK_MAX, PROP = 64
   0.9 and 2.1 %: the product has PROP = 64 (a quarter of a fine LSB).
+- **CI 2f89a92 passed its time.** The clean-clone run took 131 minutes and failed on one item: the
+  cycle bench's ff_cold part 1 did not end within its 60-minute time-out. It had started about 70
+  minutes in, behind the line, loop and model jobs, and ran beside a bring-up loop run for its last
+  35 minutes; the same part took 36 minutes in CI 9d34b5a. Cause: CI's CPU under load (eight
+  whole-core jobs at once run each bench about twice its quiet time), and a bring-up run beside CI.
+  Fix so far, not yet run through CI: the cycle bench's time-out is 75 minutes and the ff_cold
+  loop's capped run stops at cycle 15; no bring-up run beside CI. Lesson: nothing else runs on the
+  machine while CI does.
