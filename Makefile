@@ -78,14 +78,15 @@ rtl-test: rtl-lint build/rtl/tb_mdll_ctrl.vvp
 # ---- Main job and tests -------------------------------------------------------------------------
 LOOP_RUN   := build/loop_tt
 .PHONY: loop test pytest signoff
-# The whole loop at tt (every block in transistors, logic in d_cosim, scrambling on): its two parts,
-# the lock by the band search (part 1) and the window from the preload at the accurate settings;
-# writes the lock plot docs/lock_tt.png from the lock part. The models come from the same header
-# signoff writes for tt.
+# The whole loop at tt (every block in transistors, logic in d_cosim, scrambling on), as CI runs it:
+# the band search from the model's start band with its 32-cycle window (signoff/mdll.toml, the loop
+# bench's --default); writes the lock plot docs/lock_tt.png from that run. The models come from the
+# same header signoff writes for tt. The lock part alone is `signoff sim signoff/mdll.toml loop
+# --corner tt --at part=1`.
 loop: netlist
 	$(MAKE) -s cosim
 	signoff sim signoff/mdll.toml loop --corner tt
-	cp build/signoff/mdll.sim.loop/spec/loop/tt_part_1/lock.png docs/lock_tt.png
+	cp build/signoff/mdll.sim.loop/spec/loop/tt/lock.png docs/lock_tt.png
 
 pytest:
 	python3 -m pytest -q tests

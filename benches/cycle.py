@@ -19,28 +19,35 @@ The chain's td differs from the running line's by 1 to 2 %, so every case's real
 measured and printed; a case whose line is not on its side of REF (the line cannot reach it at this
 corner) is counted as failing in `cases_off_target`, never skipped.
 
-Cases, in two parts (SIGNOFF_PART, from the rows' at = {part = [1, 2]}: signoff runs each part as
-its own job at each corner, so the two run side by side; the rows that need one part's cases name
-that part alone). Part 1 (34 REF edges, one transient): seq, clear, A0, S, A, A+; part 2 (35 REF
-edges, one transient): start, B..F, standby and wake. A whole-core run of 66 edges took 45 minutes
-at tt and did not finish within 60 at ff_cold under CI's load (CI c669f07).
-  seq    DR-33's ff_cold sequence at every corner: DC start in band 15 (F = 0), CLR high (the
-         start-up clear); band 8, F = 0 from REF 0 (the start-band write), CLR low from REF 1; REF 2
-         to 15 at band 8, F = 0 (62.5 MHz), k pseudo-random (`--seq=START:BAND:F` sets the codes).
-  clear  one cycle of CLR (the watchdog's clear) from REF 16, codes to case A's; the cycle that the
-         clear cuts short (15) is not judged.
-  A0     62.5 MHz, line about 7 % early (code A): two cycles, then
+Cases, in four parts (SIGNOFF_PART, from the rows' at = {part = [1, 6, 2, 7]}: signoff runs each
+part as its own job at each corner, so they run side by side; the rows that need one part's cases
+name that part alone). Each part is one transient from its own DC start with CLR high (REF 0 in the
+clear, CLR low from REF 1), and its last REF edge only decides the cycle before it. Part 1 (22 REF
+edges): seq, clear, A0, end; part 6 (19): start, A0, S, A, A+, end; part 2 (22): start, B..F, end;
+part 7 (20): start, A0, standby and wake, end. (Parts 3, 4 and 5 are bring-up parts, below.) Two
+parts of 34 and 35 edges took 36.5 CPU minutes (ff_cold part 1, run build/lead/C1_ff) and ran past
+the bench's 60 minutes under CI's load (CI 2f89a92); a whole-core run of 66 edges took 45 minutes
+at tt and did not finish within 60 at ff_cold (CI c669f07). The split costs each part its DC start
+and two cleared edges (83 edges against 69) and shortens the longest job to 22 edges.
+  seq    (part 1) DR-33's ff_cold sequence at every corner: DC start in band 15 (F = 0), CLR high
+         (the start-up clear); band 8, F = 0 from REF 0 (the start-band write), CLR low from REF 1;
+         REF 2 to 15 at band 8, F = 0 (62.5 MHz), k pseudo-random (`--seq=START:BAND:F` sets the codes).
+  clear  (part 1) one cycle of CLR (the watchdog's clear) from REF 16, codes to case A's; the cycle
+         that the clear cuts short (15) is not judged.
+  A0     62.5 MHz, line about 7 % early (code A): four cycles after the clear in part 1, two after
+         the DC start in parts 6 and 7, then in part 6
   S      an isolated slip: REF of its first cycle comes (T - 8 td) + 1.5 td early (into the busy
          ring), then two on the grid, at code A;
   A      62.5 MHz, code A, ten cycles: every k' - k = 0..9 once and every k once (DR-4, PH9 - PH1
-         by k), then one more (A+: the next code step, to case B's code at part 1's last REF,
+         by k), then one more (A+: the next code step, to case B's code at part 6's last REF,
          lands inside its PH8, PH9);
-  start  part 2's DC start in case B's code with CLR high; REF 0 in the clear, CLR low from REF 1;
-  B      62.5 MHz, just late (2.5 % by the chain's td): four cycles;
+  start  the DC start of parts 6, 2 and 7 in the first case's code (A, B, A) with CLR high;
+  B      (part 2) 62.5 MHz, just late (2.5 % by the chain's td): four cycles;
   C, D   50 MHz, 15 % early (three cycles), then just late (four);
-  E, F   75 MHz, 15 % early (three), then just late (five; the last, cut by the standby, is not judged);
-  wake   standby (pdn and clr high) for two cycles at code A, pdn low, clr held WAKE_WAIT (8)
-         cycles more (the logic's WAKE_WAIT), then four cycles.
+  E, F   75 MHz, 15 % early (three), then just late (five; the last, with no REF after the end's to
+         read its decision, is not judged);
+  wake   (part 7) standby (pdn and clr high) for two cycles at code A, pdn low, clr held WAKE_WAIT
+         (8) cycles more (the logic's WAKE_WAIT), then four cycles.
 Bring-up parts 3 and 4 (lines much longer than REF: does the detector's sign wrap, as the logic's
 RTL bench's line model assumes?). No row runs them and CI does not: `signoff sim signoff/mdll.toml
 cycle --corner tt --at part=3` (or 4). Each is one transient: a DC start in its first case's code
@@ -165,7 +172,7 @@ TARGETS = {"A": (62.5e6, -0.07), "B": (62.5e6, 0.025), "C": (50e6, -0.15), "D": 
 N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, cut by standby, not judged);
                         # a case's first cycle and its last two judged (N_JUDGE)
 N_JUDGE = 2             # a case's side of REF is judged on its last two judged cycles
-PARTS = (1, 2)          # SIGNOFF_PART: the cases of each are in the docstring and script()
+PARTS = (1, 6, 2, 7)    # SIGNOFF_PART: the cases of each are in the docstring and script()
 # Bring-up parts 3 and 4 (no row in signoff/mdll.toml; CI does not run them): lines much longer than
 # REF, open loop. A case: (REF frequency, 8 td / T_ref aimed at by the chain's td). 62.5 MHz where
 # the tt line reaches the target, else the fastest REF that leaves the slowest code (8 td 29.8 ns by
@@ -220,7 +227,8 @@ def pick(t8, target):
 
 def script(codes, t8, part):
     """One entry a REF edge: dict(case, period to the next REF, band, fine, k, clr, pdn). Part 1:
-    seq, clear, A0, S, A, A+; part 2: start, B..F, standby and wake; parts 3 and 4 (bring-up):
+    seq, clear, A0; part 6: start, A0, S, A, A+; part 2: start, B..F; part 7: start, A0, standby and
+    wake; parts 3 and 4 (bring-up):
     start, the long cases of LONG_PARTS."""
     cyc = []
     kq = itertools.cycle(K_SEQ)
@@ -238,6 +246,13 @@ def script(codes, t8, part):
         for _ in range(14):                    # 2..15; 15, cut by the clear, is not judged
             add("seq", T, sc)
         add("clear", T, codes["A"], clr=1)     # the watchdog's clear, one cycle
+        for _ in range(4):                     # the first has no INJ (the clear), the second no
+            add("A0", T, codes["A"])           # offset: the last two give the reset margins at a
+        add("end", T, codes["A"])              # line under 600 MHz (seq's band 8 is faster at ff_cold)
+    elif part == 6:
+        # start: DC in case A's code with CLR high, REF 0 in the clear, REF 1 its last edge
+        add("start", T, codes["A"], clr=1)
+        add("start", T, codes["A"], clr=0)     # clr falls C2Q after REF 1: REF 2 is A0's first injection
         add("A0", T, codes["A"])
         add("A0", T, codes["A"])
         # S: its first REF (cycle index s0) comes early: the period before it is shortened
@@ -263,6 +278,13 @@ def script(codes, t8, part):
             f = TARGETS[case][0]
             for _ in range(N_CASE[case]):
                 add(case, 1 / f, codes[case])
+        add("end", 1 / TARGETS["F"][0], codes["F"])   # the last REF: decides the cycle before
+    elif part == 7:
+        # start: DC in case A's code with CLR high; two running cycles, then standby and the wake
+        add("start", T, codes["A"], clr=1)
+        add("start", T, codes["A"], clr=0)
+        add("A0", T, codes["A"])
+        add("A0", T, codes["A"])
         add("stby", T, codes["A"], clr=1, pdn=1)
         add("stby", T, codes["A"], clr=1, pdn=1)
         add("stby", T, codes["A"], clr=1, pdn=0)    # pdn falls C2Q after this REF (the wake)
@@ -339,7 +361,7 @@ def drives(cyc, refs, tstop):
     wave("PDN", lambda c: c["pdn"], 0)
     # FILT = 0 (the fine filter shorted: the band path's tau) but in bring-up part 5
     wave("FILT", lambda c: c.get("filt", 0), cyc[0].get("filt", 0))
-    # the DC start's code: seq's start band (F = 0) in part 1, the first case's code in part 2
+    # the DC start's code: seq's start band (F = 0) in part 1, the first case's code in the others
     dc_band, dc_fine = (SEQ[0], 0) if cyc[0]["case"] == "seq" else (cyc[0]["band"], cyc[0]["fine"])
     for i in range(15):
         wave(f"BAND{i}", lambda c, i=i: int(i < c["band"]), int(i < dc_band))
@@ -669,7 +691,7 @@ def measure(t, d, cyc, refs, vdd, codes):
     else:
         fails.append("no output cycle for duty")
 
-    # drift: seq (running cycles 3..13), case A (both part 1)
+    # drift: seq (running cycles 3..13, part 1), case A (part 6)
     cases = {c["case"] for c in cy}
     seq = [c for c in run if c["case"] == "seq"]
     t8s = [c.get("t8", np.nan) for c in seq]
@@ -680,7 +702,7 @@ def measure(t, d, cyc, refs, vdd, codes):
             fails.append("seq: 8 td missing in cycle 3 or 13")
     ca = [c for c in run if c["case"] == "A"]
     if "A" not in cases:
-        pass            # part 2: no case A
+        pass            # parts 1, 2, 7: no case A
     elif len(ca) == 10 and all(np.isfinite(c.get("t8", np.nan)) for c in ca):
         # ca[0] is k' = k (DIFFS_A starts with 0); the drift and the spread by k are taken over the
         # nine others, and the repeat's own step is printed apart
@@ -706,7 +728,7 @@ def measure(t, d, cyc, refs, vdd, codes):
         else:
             fails.append("case A: ring or branch edges missing for ring_branch_pct")
 
-    # slip (part 1)
+    # slip (part 6)
     if "S0" in cases:
         s0 = [n for n, c in enumerate(cy) if c["case"] == "S0"][0]
         out["isolated_slip_seen"] = int(np.interp(ref[s0 + 1] - 20e-12, t, d["slip"]) > vdd / 2)
@@ -720,11 +742,13 @@ def measure(t, d, cyc, refs, vdd, codes):
             a = [np.interp(cy[n]["inj"], t, d[f"a{i}"]) > vdd / 2 for i in range(10)]
             bad_a += int(sum(a) != 1 or not a[cy[n]["k"]])
         out["bank_a_bad_after_slip"] = bad_a
-        on_time = [n for n, c in enumerate(cy) if c["case"] in ("A0", "S", "A") and n + 1 < N]
+    # slips on time: every REF of cases A0, S (but its early REF) and A (parts 1, 6 and 7)
+    on_time = [n for n, c in enumerate(cy) if c["case"] in ("A0", "S", "A") and n + 1 < N]
+    if on_time:
         out["slips_on_time"] = sum(int(np.interp(ref[n + 1] - 20e-12, t, d["slip"]) > vdd / 2)
-                                   for n in on_time if cy[n]["case"] != "S0")
+                                   for n in on_time)
 
-    # cases: line position (A in part 1, B..F in part 2)
+    # cases: line position (A in part 6, B..F in part 2)
     off_target = 0
     for case in [x for x in "ABCDEF" if x in cases]:
         pos = [c["pos"] / (1 / TARGETS[case][0]) * 100 for c in run if c["case"] == case
@@ -738,7 +762,7 @@ def measure(t, d, cyc, refs, vdd, codes):
         out[f"case_{case}_fine"] = codes[case][1]
     out["cases_off_target"] = off_target
 
-    # seq summary (part 1), wake (part 2)
+    # seq summary (part 1), wake (part 7)
     if "seq" in cases:
         after = [c["ph9"] - cy[n + 1]["ref"] for n, c in enumerate(cy) if c["case"] == "seq" and c["run"]
                  and n + 1 < N and np.isfinite(c.get("ph9", np.nan))]
@@ -940,8 +964,8 @@ def main():
         vdd = float(env["SIGNOFF_VDD"])
         part_s = env["SIGNOFF_PART"]
     except KeyError as e:
-        print(f"cycle.py: environment variable {e} is not set (the rows run the bench at part = 1 "
-              f"and 2: at = {{part = [1, 2]}})", file=sys.stderr)
+        print(f"cycle.py: environment variable {e} is not set (the rows run the bench at parts 1, "
+              f"6, 2 and 7: at = {{part = [1, 6, 2, 7]}})", file=sys.stderr)
         return 2
     # signoff writes the row's 1 as "1" and `signoff sim --at part=1` as "1.0"
     try:

@@ -150,8 +150,8 @@ run, before the second build's cell; not redrawn).
 
 ## Commands
 
-- Main job, the whole loop at tt (transistors, logic in d_cosim, scrambling on), its lock part and
-  its window part, writing the lock plot `docs/lock_tt.png` from the lock part: `make loop`
+- Main job, the whole loop at tt (transistors, logic in d_cosim, scrambling on) as CI runs it, the
+  band search with its 32-cycle window, writing the lock plot `docs/lock_tt.png`: `make loop`
 - Tests (pytest, the RTL bench, and `signoff run signoff/mdll.toml`): `make test`
 
 `signoff` is a tool the project needs (on PATH; `signoff help`). Its last line is the verdict, and

@@ -987,3 +987,33 @@ locks at neither, and it saves about 19 CPU minutes). CI's time is over the 100 
 and near the 120 of its bound: the next cut is the model's and the line's CPU under load (each runs
 about twice its quiet time when eight whole-core jobs share the machine's memory), not a corner or
 a row.
+
+### CI's time, third pass (the cycle bench in four parts)
+The project's own CI of commits 2f89a92 to 4868385 did not end within its 7200 s (stop 23; CI
+9d34b5a had taken 7061 s there against 97.2 minutes on a clean clone here, so a clean-clone run
+here has to end within about 95 minutes). Measured on this machine, one ngspice thread a run:
+
+| run | what | result |
+|---|---|---|
+| build/lead/C1_ff (`signoff sim signoff/mdll.toml cycle --corner ff_cold --at part=1 -j 1 --out build/lead/C1_ff`, the two-part bench) | ff_cold part 1, 34 REF edges, beside up to seven other runs | 2191 CPU s (36.5 minutes), 37 minutes of wall time |
+| build/lead/ffx/W, L, Wtt (the first 60 ns of C1_ff's deck, `rusage all`, outside signoff) | whole combiner / its input load (comb_load) / whole combiner at tt | analysis 137 / 77 / 87 s; 1417 / 1021 / 1196 time points at 7.0 / 6.4 / 4.5 Newton iterations each |
+| build/lead/ffx/Wt50, Wgear, Wabs, Witl | W with a 50 ps bound, gear, abstol 1e-10 and vntol 1e-5, itl4 30 | 139 / 144 / 153 / 143 s: none cuts the cost |
+| build/lead/ffx/par_1..7 | seven copies of L at once | analysis 87 to 97 s against 77 s alone |
+| build/lead/C4_ff (`signoff sim signoff/mdll.toml cycle --corner ff_cold -j 4 --out build/lead/C4_ff`, the four-part bench, first cut) | parts 1 / 6 / 2 / 7 | 1178 / 1201 / 1367 / 637 CPU s (20 / 19 / 22 / 20 edges); part 1 failed: with two A0 cycles after the clear no cycle of a line under 600 MHz gave a reset margin at ff_cold (seq's band 8 runs at 635 MHz there) |
+| build/lead/C1b_ff (part 1 with four A0 cycles) | ff_cold part 1, 22 edges | 1401 CPU s; margins 1.138 / 1.164 ns (cell / latch), drift 0.044 %, every other row of part 1 as in C1_ff |
+
+Each whole-core ngspice run holds about 2.5 GB (a loop run 2.0 GB), so eight at once hold about 20
+GB of the machine's 23.5. The split adds each part's DC start and two cleared edges (83 edges a
+corner against 69) and halves the longest job of CI's tail; the cycle bench and its rows now stand
+last in signoff/mdll.toml, so that its jobs start after line_taps (signoff starts the runs in the
+rows' order, the locked file's first).
+
+The window part with PROP = 64 (`signoff sim build/lead/ws64.toml loop --corner tt,ss_hot -j 2 --out
+build/lead/W64`; build/lead/ws64.toml is signoff/mdll.toml with the loop's `--default window
+--settle-cycles tt=230,ss_hot=230`; acquisition settings; not committed): **locked from the preload
+at tt at cycle 89** (band 5, integrator 0x3E8; PS_tt with PROP = 32 did not lock in 122 cycles) and
+at ss_hot at cycle 57; spe 25.4 / 25.9 ps, scatter 34.3 / 32.0 ps rms, duty 39.6-49.5 / 38.5-46.0 %,
+6.07 / 5.49 mW, no slip; the 500 ps step at cycles 122 and 90 gave no settling count within the 230
+cycles (101 and 132 cycles after the step), and the model from the same preloads locked only at
+185 and 201 (model_line_offset); 17.7 and 15.9 CPU minutes per 100 cycles beside four cycle-bench
+runs.

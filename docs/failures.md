@@ -712,6 +712,15 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   minutes in, behind the line, loop and model jobs, and ran beside a bring-up loop run for its last
   35 minutes; the same part took 36 minutes in CI 9d34b5a. Cause: CI's CPU under load (eight
   whole-core jobs at once run each bench about twice its quiet time), and a bring-up run beside CI.
-  Fix so far, not yet run through CI: the cycle bench's time-out is 75 minutes and the ff_cold
-  loop's capped run stops at cycle 15; no bring-up run beside CI. Lesson: nothing else runs on the
-  machine while CI does.
+  The project's own CI of the same commits did not end within its 7200 s (CI 9d34b5a had taken
+  7061 s there against 97.2 minutes on the clean clone here). Fix: the ff_cold loop's capped run
+  stops at cycle 15, and the cycle bench runs in four parts a corner, each from its own DC start
+  (part 1: the sequence and the clear; part 6: the slip and case A; part 2: cases B to F; part 7:
+  the standby and the wake; 19 to 22 REF edges each against 34 and 35), with the bench and its rows
+  last in signoff/mdll.toml, so that its jobs, the longest of the run's tail, are half as long and
+  start after line_taps (signoff starts the runs in the rows' order). The ff_cold part 1 alone
+  took 36.5 CPU minutes at 34 edges (build/lead/C1_ff), and at ff_cold the combiner in the whole
+  deck costs 1.8 times the analysis of the same 60 ns without it (137 s against 77 s, 7.0 against
+  6.4 Newton iterations a time point; tt with it 87 s, 4.5 iterations; trtol 1 at 50 ps, gear,
+  abstol 1e-10, itl4 30 change nothing: runs build/lead/ffx/W*, L). Lesson: nothing else runs on the
+  machine while CI does, and the tail's jobs must be short.
