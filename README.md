@@ -78,6 +78,13 @@ long runs at any corner (2 and 3 before at ss_hot and ff_cold), and cold lock an
 shorter. In transistors (PROP = 32) the window part locked from the ss_hot preload and settled from
 the 500 ps step in 96 cycles, but not yet from the tt preload; CI's loop is still the band search.
 
+Its third pass fits CI into its time again: the cycle bench runs in four parts a corner (the
+sequence and a clear; the slip and every k' - k; cases B to F; standby and the wake), each one
+transient from its own DC start, so that the jobs at the end of CI's run are half as long, and the
+ff_cold loop's capped run stops at cycle 15. With PROP = 64 the window part now locks from the
+preload at tt (cycle 89) as well as at ss_hot (cycle 57), at the acquisition settings (run
+build/lead/W64, outside CI).
+
 ## Block diagram
 
 ```
@@ -98,7 +105,7 @@ the 500 ps step in 96 cycles, but not yet from the tt preload; CI's loop is stil
 
 ## Results
 
-Each figure names its run. "CI 2f89a92" is the `signoff run` inside `.ci/run` on a clean clone at commit 2f89a92 (this build's second pass: the proportional term; its loop and model rows). "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
+Each figure names its run. "CI abc5399" is the `.ci/run` on a clean clone at commit abc5399 (this build's third pass: the cycle bench in four parts a corner; 77.5 minutes on 8 cores, exit 0, SIGNOFF OPEN; its loop and model figures equal CI 2f89a92's). "CI 2f89a92" is the `signoff run` inside `.ci/run` on a clean clone at commit 2f89a92 (this build's second pass: the proportional term; its loop and model rows). "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
 commit 9d34b5a (the fifth build's second pass; 97.2 minutes on 8 cores, exit 0, SIGNOFF OPEN; folders
 `build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1` and `_part_2`,
 the loop's settling part `tt_part_2`). "CI 18ffc1c" is the same at commit 18ffc1c (the fifth build,
@@ -111,7 +118,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 |---|---|---|---|
 | range_low / range_high | <= 400 / >= 600 MHz | f_low 214.2 to 323.6 MHz; f_high 655.9 (ss_hot, -40 C, 1.71 V) to 969.5 MHz: met at all twelve points, 5.9 MHz over the 650 aimed at for the drawn ring | CI bc599e1 |
 | band_overlap | >= 10 % | 13.7 to 21.5 % at the twelve points | CI bc599e1 |
-| loop_locks: the transistor loop (the combiner's input load in its place) locks by the band search and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 123, band 5, from band 8; 187 before the proportional term), no slip in the window; **ff_cold capped at 35 cycles, no lock** (93.3 CPU minutes per 100 cycles) | CI 2f89a92 |
+| loop_locks: the transistor loop (the combiner's input load in its place) locks by the band search and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 123, band 5, from band 8; 187 before the proportional term), no slip in the window; **ff_cold capped, no lock** (15 cycles, 47.3 CPU minutes per 100 cycles, CI abc5399) | CI 2f89a92 |
 | spe_loop / window_scatter: static phase error and scatter in the window (acquisition settings, DR-38 open) | <= 40 ps / <= 10 ps | 28.2 ps at tt, 21.5 ps at ss_hot (standard errors 6.2 ps); scatter **35.3** and **35.3** ps rms (the deck's own error is that size); the model without noise 4.9 / 2.2 / 6.2 ps | CI 2f89a92 |
 | duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.2** / 49.3 % at tt, **38.5** / 46.0 % at ss_hot | CI 2f89a92 |
 | active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.08 mW (core 3.93, combiner 2.15); 1.11 ns at tt, 0.89 ns at ss_hot; 0 | CI 2f89a92 |
@@ -132,13 +139,13 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | dr12_tap_slew (DR-12) | >= 10 mV/ps | **9.48** mV/ps | CI bc599e1 |
 | cell_td_sigma (DR-10), 30 mismatch samples | <= 0.4 % | **0.697 %** at tt | CI bc599e1 |
 | combiner (DR-20, DR-27): duty at 400 and 600 MHz; rearm; power | 47-53 %; >= 0; <= 2.5 mW | 51.2-52.0 / 48.8-49.8 / 51.6-52.5 %; >= 2.13 ns; **2.59** / 2.37 / **2.81** mW (tt / ss_hot / ff_cold) | CI bc599e1 |
-| cycle bench (DR-32), every corner, both parts: reset margins at cell, latch | >= 0.3 ns | least 0.31 ns (cell) and 0.36 ns (latch), both at ss_hot in part 2; 0.59 / 0.64 at tt, 0.90 / 0.92 at ff_cold | CI bc599e1 |
-| cycle: ring nodes restored, branch cells low at BRST's end (DR-31); INJ low at reset; bad edge runs; DR-1; DR-2 | 0 | 0 at every corner | CI bc599e1 |
-| cycle: EARLY against the line's sign; slips on time; isolated slip flagged; bank A after it; drift after 15 -> 8 (DR-33) | 0; 0; 1; 0; +-0.25 % | met at every corner; drift 0.10 / 0.03 / 0.04 % | CI bc599e1 |
-| cycle: VBN ripple a cycle (DR-27, DR-34) | <= 0.1 mV | **0.71** / **1.18** / **0.50** mV (tt / ss_hot / ff_cold) | CI bc599e1 |
-| cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **20.8** / **18.9** / **31.9** ps (the deck's own error, docs/failures.md); **-1.11** / **-1.09** / **-0.97 %** | CI bc599e1 |
-| cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI bc599e1 |
-| logic_bench: failed RTL bench checks | 0 | 0 of 316, with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
+| cycle bench (DR-32), every corner, all four parts: reset margins at cell, latch | >= 0.3 ns | least 0.42 ns (cell) and 0.46 ns (latch), both at ss_hot in part 2; 0.67 / 0.72 at tt, 0.96 / 0.99 at ff_cold | CI abc5399 |
+| cycle: ring nodes restored, branch cells low at BRST's end (DR-31); INJ low at reset; bad edge runs; DR-1; DR-2 | 0 | 0 at every corner | CI abc5399 |
+| cycle: EARLY against the line's sign; slips on time; isolated slip flagged; bank A after it; drift after 15 -> 8 (DR-33) | 0; 0; 1; 0; +-0.25 % | met at every corner; drift 0.10 / 0.03 / 0.04 % | CI abc5399 |
+| cycle: VBN ripple a cycle (DR-27, DR-34) | <= 0.1 mV | **0.71** / **1.18** / **0.50** mV (tt / ss_hot / ff_cold) | CI abc5399 |
+| cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **27.6** / **22.1** / **36.4** ps (the deck's own error, docs/failures.md); **-1.06** / **-1.25** / **-0.92 %** | CI abc5399 |
+| cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI abc5399 |
+| logic_bench: failed RTL bench checks | 0 | 0 of 319 (CI abc5399; 316 in CI 9d34b5a), with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
 | settle_agreement: settling after a 500 ps step of REF's period, model against transistor | <= 20 % | **not run in CI** (CI's loop is still the band search); from the ss_hot preload the transistor loop (PROP 32) settled in 96 cycles, but the model from that preload gave no count (its line's offset; run build/lead/PS_ss_hot); the model from its own lock 118 / 128 / 116 cycles (CI 2f89a92) | - |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 

@@ -1017,3 +1017,28 @@ at ss_hot at cycle 57; spe 25.4 / 25.9 ps, scatter 34.3 / 32.0 ps rms, duty 39.6
 cycles (101 and 132 cycles after the step), and the model from the same preloads locked only at
 185 and 201 (model_line_offset); 17.7 and 15.9 CPU minutes per 100 cycles beside four cycle-bench
 runs.
+
+CI on a clean clone at commit abc5399 (`HOME= CI=true bash .ci/run`, 8 cores, nothing else on the
+machine): **77.5 minutes (4647 s), exit 0, SIGNOFF OPEN**; the spec check 40 of 61 items passed,
+every failed item a row of `signoff/pending`; the planted fault caught (1 of 1); RTL bench 319
+passed, 0 failed. The loop and model figures equal CI 2f89a92's (the same decks). Job times from
+the run folders' file times (minutes of wall time, the sum of a bench's runs and its longest):
+
+| bench | runs | minutes, sum | longest |
+|---|---|---|---|
+| cycle | 12 | 180.7 | 26.5 (ff_cold part 2; 25.8 CPU minutes) |
+| line | 12 | 151.5 | 17.2 (ff_cold, -40 C, 1.71 V) |
+| model | 8 | 63.8 | 10.0 (ff_cold) |
+| loop | 3 | 63.5 | 27.8 (ss_hot, 159 cycles at 16.0 CPU minutes per 100; tt 146 at 17.5; ff_cold 15 at 47.3) |
+| line_taps | 1 | 19.6 | 19.6 |
+| combiner | 3 | 6.6 | 2.3 |
+| pd, cell, idac, idac_mm, logic | 94 | 10.5 | 0.5 |
+
+The cycle bench's parts started 36 (tt) to 51 (ff_cold) minutes in and ended last. Its CPU minutes
+(cpu_s) by part 1 / 6 / 2 / 7: tt 12.9 / 12.3 / 14.1 / 7.5, ss_hot 10.7 / 10.1 / 11.8 / 6.1, ff_cold
+24.4 / 23.0 / 25.8 / 11.9. Its figures: margins at least 0.42 ns (cell) and 0.46 ns (latch) at
+ss_hot part 2; VBN ripple 0.71 / 1.18 / 0.50 mV (part 2 the worst, 0.45 to 0.62 mV in the others);
+DR-4 spread 27.6 / 22.1 / 36.4 ps and ring against branch -1.06 / -1.25 / -0.92 % (part 6); duty of
+every output cycle 32.4-74.7 / 33.7-65.7 / 39.1-78.5 %; 3 of part 2's cases off target at every
+corner; the other thirteen rows met at every corner. The loop's per-cycle CPU was about half CI
+2f89a92's (17.5 against 30.9 at tt) with no bring-up run beside it.

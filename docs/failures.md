@@ -723,4 +723,5 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   deck costs 1.8 times the analysis of the same 60 ns without it (137 s against 77 s, 7.0 against
   6.4 Newton iterations a time point; tt with it 87 s, 4.5 iterations; trtol 1 at 50 ps, gear,
   abstol 1e-10, itl4 30 change nothing: runs build/lead/ffx/W*, L). Lesson: nothing else runs on the
-  machine while CI does, and the tail's jobs must be short.
+  machine while CI does, and the tail's jobs must be short. The clean-clone CI at abc5399 then took 77.5 minutes
+  (exit 0), the cycle bench's ff_cold parts 23 to 26 CPU minutes each.

@@ -78,7 +78,7 @@ part 1); its decks are the ones CI runs at that commit, so its figures are CI's.
 | DR-29 the model acts one cycle late | one decision-queue entry in `model/loop.py` (PH9(n) against PH1(n+1) acts at REF(n+2)); the wake replays the fit's own idac wake transient; the DAC's currents from the fit (with the sample's mismatch in sampled runs) | unit test `test_latency_one_decision_queue` (a step of the error moves the code at REF(m+2)): passes; the settling test in transistors at tt: 194 cycles against the model's 179 from the same state (7.7 %, CI 3e04185) |
 | DR-30 the separate dither finger leaves a gap at every carry | fine = min(integ[11:8] + dith, 15) in the logic; no dither finger; the four binary fine units and a standing unit through one low-pass (`xschem/fine_lpf`: an lvt diode, a 440 um poly resistor shorted by a switch while `filt` is 0, a 25 um2 MIM capacitor, a pfet mirror into VBN); the idac bench over 30 mismatch samples (`idac_mm`: rows `idac_carry_nonmono`, stretch `idac_carry_dnl`) | no negative fine step in any of 30 samples; carry DNL 0.08 to 1.22 LSB (stretch aim 0.5, missed: the LSB fingers' mismatch; with the delta-sigma on the binary code no gap follows); tau_filt 231.9 / 296.1 / 173.9 ns; carry 0 to 0.001 ps (CI bc599e1) |
 | DR-31 reset and select timing of tens of ps | BRST its own gate-delay pulse from PH4 (`xschem/brst_pulse`); RST_RING ends after a copy of bank A's latch and load has switched (`xschem/sel_copy`); the cycle bench checks every ring node within 50 mV of VDD at RSTB rising (row `ring_restore`), every branch cell low and restored at BRST's end (row `branch_low`) and one PH7 a cycle (row `rotor_edge_run`) at every corner | the retimer alone: BRST 0.79 / 1.04 / 0.60 ns (tt / ss_hot / ff_cold), bank A settled 0.22 / 0.27 / 0.17 ns before the ring inputs reopen, highest branch Y at BRST's end 0.2 mV (runs build/h_ret/runs/f_*); cycle bench: every ring node restored and every branch cell low at BRST's end in all 58 resets of the two parts at every corner (205 and 137 branch failures on the second build's core); no bad edge run and no DR-1 miss at any corner (sim cycle; the 3 of CI c669f07 were the script moving SEL_NXT as CLR fell, `docs/failures.md`) |
-| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, two transients a corner run as two jobs (part 1: the 15 -> 8 step, a clear, an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late, standby and a wake), at every corner in CI; it replaces the steps, margins and rotor benches | 14 + 12 / 11 + 10 / 25 + 21 CPU minutes (tt / ss_hot / ff_cold, CI bc599e1; 18 + 15 / 15 + 14 / 32 + 27 in CI 969e309), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
+| DR-32 the cycle shown only at lock, at tt | the cycle bench (`benches/cycle.sp`, `benches/cycle.py`): mdll_top open loop with the logic's drives, four transients a corner run as four jobs, each from its own DC start (part 1: the 15 -> 8 step and a clear; part 6: an isolated slip, every k' - k; part 2: 50 / 62.5 / 75 MHz from 15 % early to just late; part 7: standby and a wake; two parts of 34 and 35 edges until the third pass of the locked window's issue), at every corner in CI; it replaces the steps, margins and rotor benches | four parts: 46.8 / 38.7 / 85.1 CPU minutes a corner (tt / ss_hot / ff_cold, the longest part 25.8, CI abc5399, 77.5 minutes for the whole CI run); two parts: 14 + 12 / 11 + 10 / 25 + 21 (CI bc599e1), over the 15-minute aim; thirteen of its nineteen rows met at every corner; in CI c669f07 (one transient of 66 edges) ff_cold timed out at 60 minutes; its timing figures carry up to about 30 ps of the deck's own error against a reference run (`docs/failures.md`); it reproduced the second build's faults (branch cells left high, 10.5 to 12.5 mV of VBN ripple, duty up to 77 %) on that core (runs build/h_cycle/runs/c2_*), and showed the loop deck's DC start at ff_cold was not physical with device bypass (`docs/failures.md`) |
 | DR-33 the bias's slow tail after a band step | no slow node on VBN's path: the fine filter's output is a mirror into VBN whose gate alone holds the filter capacitor (`xschem/fine_lpf`), shorted to the fast path while `filt` is 0 (every band step comes at a gear above 2 or in the search); the band search waits six cycles (SETTLE_CYC, kept at six for this row when the model chose four); the idac bench steps 15 -> 8, 8 -> 15 and 0 -> 15 at every corner (row `bias_large_step`: within 0.25 % in 80 ns, the band search's six-cycle wait at 75 MHz); the cycle bench prints the line's drift after the 15 -> 8 step (row `bias_drift`) | idac: a step of any size to 0.25 % in 49.9 / 68.5 / 34.9 ns (CI bc599e1; 52.4 / 71.5 / 37.9 ns with the dither finger, CI c669f07; 94 / 226 / 72 ns before); cycle bench: the line's drift after 15 -> 8 -0.09 / 0.00 / 0.06 % (tt / ss_hot / ff_cold, sim cycle; 0.36 % at ss_hot in CI c669f07 with the clear's other k sequence), met, but within the deck's own error (about 0.2 % of 8 td) |
 | DR-34 the ring's firing ripples VBN | dly_cell's idle leg keeps the starve current constant, so its drain does not swing (the kick was the starve device's channel charge); the VBN diode carries four times the cell current with 6 pF; the cycle bench's VBN ripple (row `vbn_ripple`, 0.1 mV) at every corner | four cells on a 2.4 pF diode: 6.27 -> 0.29 mV p-p (tt), 6.06 -> 0.29 (ff_cold) (deck build/h_cell/runs/kick.sp); idac + rotor, ideal drives: 15.7 -> 4.0 mV with the new idac and the old cell (build/h_idac/runs/ripple); cycle bench, whole core: 0.73 / 1.23 / 0.51 mV (tt / ss_hot / ff_cold, sim cycle) against 0.1 mV (10.5 and 11.0 mV on the second build's core); VBN agrees within 0.006 mV with a reference run; pending `mdll:spec:vbn_ripple`, `vbn_ripple_cell` |
 
@@ -93,5 +93,5 @@ issues' work.
 | DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed (CI 9d34b5a) with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (CI 9d34b5a) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
 | DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
 | DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
-| DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter) |
+| DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter). Third pass: with PROP = 64 the window part locked from the preload at tt at cycle 89 and at ss_hot at 57 at the acquisition settings, scatter 34.3 / 32.0 ps rms, and the 500 ps step after it gave no settling count within the run's 230 cycles (build/lead/W64); not run at the accurate settings in this pass (CI's time came first) |
 | DR-39 no room for the drawn ring | pending: the issue "Equal PH loads and room for the drawn ring" (the line's top at 750 MHz, the reset width toward 0.3 ns, the model's D from the core) | not built; f_high 655.9 MHz at the worst point, margins 0.31 / 0.36 ns at ss_hot (CI bc599e1) |
