@@ -76,7 +76,6 @@ rtl-test: rtl-lint build/rtl/tb_mdll_ctrl.vvp
 	vvp -n build/rtl/tb_mdll_ctrl.vvp
 
 # ---- Main job and tests -------------------------------------------------------------------------
-LOOP_RUN   := build/loop_tt
 .PHONY: loop test pytest signoff
 # The whole loop at tt (every block in transistors, logic in d_cosim, scrambling on), as CI runs it:
 # the band search from the model's start band with its 32-cycle window (signoff/mdll.toml, the loop

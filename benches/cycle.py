@@ -24,9 +24,9 @@ part as its own job at each corner, so they run side by side; the rows that need
 name that part alone). Each part is one transient from its own DC start with CLR high (REF 0 in the
 clear, CLR low from REF 1), and its last REF edge only decides the cycle before it. Part 1 (22 REF
 edges): seq, clear, A0, end; part 6 (19): start, A0, S, A, A+, end; part 2 (22): start, B..F, end;
-part 7 (20): start, A0, standby and wake, end. (Parts 3, 4 and 5 are bring-up parts, below.) Two
-parts of 34 and 35 edges took 36.5 CPU minutes (ff_cold part 1, run build/lead/C1_ff) and ran past
-the bench's 60 minutes under CI's load (CI 2f89a92); a whole-core run of 66 edges took 45 minutes
+part 7 (20): start, A0, standby and wake, end. (Parts 3, 4 and 5 are bring-up parts, below.) With two
+parts of 34 and 35 edges, ff_cold's part 1 took 36.5 CPU minutes (run build/lead/C1_ff) and ran
+past the bench's 60 minutes under CI's load (CI 2f89a92); a whole-core run of 66 edges took 45 minutes
 at tt and did not finish within 60 at ff_cold (CI c669f07). The split costs each part its DC start
 and two cleared edges (83 edges against 69) and shortens the longest job to 22 edges.
   seq    (part 1) DR-33's ff_cold sequence at every corner: DC start in band 15 (F = 0), CLR high
@@ -169,7 +169,7 @@ WAKE_WAIT = 8           # the logic's clear from pdn falling (rtl/mdll_ctrl.sv, 
 # (DR-33) leaves it short for some cycles after a code step.
 TARGETS = {"A": (62.5e6, -0.07), "B": (62.5e6, 0.025), "C": (50e6, -0.15), "D": (50e6, 0.025),
            "E": (75e6, -0.15), "F": (75e6, 0.025)}
-N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, cut by standby, not judged);
+N_CASE = {"B": 4, "C": 3, "D": 4, "E": 3, "F": 5}   # cycles a case (F's last, its decision unread, not judged);
                         # a case's first cycle and its last two judged (N_JUDGE)
 N_JUDGE = 2             # a case's side of REF is judged on its last two judged cycles
 PARTS = (1, 6, 2, 7)    # SIGNOFF_PART: the cases of each are in the docstring and script()
@@ -238,6 +238,11 @@ def script(codes, t8, part):
         cyc.append(dict(case=case, period=period, band=code[0], fine=code[1],
                         k=next(kq) if k is None else k, clr=clr, pdn=pdn, filt=filt))
 
+    def start(period, code, **kw):
+        # the DC start in the clear: REF 0 in it, CLR falls C2Q after REF 1, REF 2 the first injection
+        add("start", period, code, clr=1, **kw)
+        add("start", period, code, clr=0, **kw)
+
     if part == 1:
         # seq: REF 0 in the start-up clear (band 15 before it, 8 after it), REF 1 the last cleared edge
         sc = SEQ[1:]
@@ -250,9 +255,7 @@ def script(codes, t8, part):
             add("A0", T, codes["A"])           # offset: the last two give the reset margins at a
         add("end", T, codes["A"])              # line under 600 MHz (seq's band 8 is faster at ff_cold)
     elif part == 6:
-        # start: DC in case A's code with CLR high, REF 0 in the clear, REF 1 its last edge
-        add("start", T, codes["A"], clr=1)
-        add("start", T, codes["A"], clr=0)     # clr falls C2Q after REF 1: REF 2 is A0's first injection
+        start(T, codes["A"])
         add("A0", T, codes["A"])
         add("A0", T, codes["A"])
         # S: its first REF (cycle index s0) comes early: the period before it is shortened
@@ -271,18 +274,14 @@ def script(codes, t8, part):
         add("A+", T, codes["A"])
         add("end", T, codes["B"])              # the last REF: decides the cycle before
     elif part == 2:
-        # start: DC in case B's code with CLR high, REF 0 in the clear, REF 1 its last edge
-        add("start", T, codes["B"], clr=1)
-        add("start", T, codes["B"], clr=0)     # clr falls C2Q after REF 1: REF 2 is B's first injection
+        start(T, codes["B"])
         for case in "BCDEF":
             f = TARGETS[case][0]
             for _ in range(N_CASE[case]):
                 add(case, 1 / f, codes[case])
         add("end", 1 / TARGETS["F"][0], codes["F"])   # the last REF: decides the cycle before
     elif part == 7:
-        # start: DC in case A's code with CLR high; two running cycles, then standby and the wake
-        add("start", T, codes["A"], clr=1)
-        add("start", T, codes["A"], clr=0)
+        start(T, codes["A"])                  # two running cycles, then standby and the wake
         add("A0", T, codes["A"])
         add("A0", T, codes["A"])
         add("stby", T, codes["A"], clr=1, pdn=1)
@@ -298,8 +297,7 @@ def script(codes, t8, part):
         # bring-up part 5: a DC start at the lock code with CLR and FILT high, LAG_PRE cycles at F,
         # the fine step (C2Q after REF LAG_PRE + 2), LAG_N cycles at F + 1, two edges to end
         n, f = codes["L"]
-        add("start", T, (n, f), k=LAG_K, clr=1, filt=1)
-        add("start", T, (n, f), k=LAG_K, clr=0, filt=1)
+        start(T, (n, f), k=LAG_K, filt=1)
         for _ in range(LAG_PRE):
             add("pre", T, (n, f), k=LAG_K, filt=1)
         for _ in range(LAG_N):
@@ -309,8 +307,7 @@ def script(codes, t8, part):
         # bring-up parts 3 and 4: a DC start in the first case's code with CLR high, then each long
         # case for N_LONG cycles; two more REF edges read the last cycle's decision (at REF n+2)
         first, last = LONG_PARTS[part][0], LONG_PARTS[part][-1]
-        add("start", 1 / LONG[first][0], codes[first], clr=1)
-        add("start", 1 / LONG[first][0], codes[first], clr=0)
+        start(1 / LONG[first][0], codes[first])
         for case in LONG_PARTS[part]:
             for _ in range(N_LONG):
                 add(case, 1 / LONG[case][0], codes[case])

@@ -996,7 +996,7 @@ here has to end within about 95 minutes). Measured on this machine, one ngspice 
 | run | what | result |
 |---|---|---|
 | build/lead/C1_ff (`signoff sim signoff/mdll.toml cycle --corner ff_cold --at part=1 -j 1 --out build/lead/C1_ff`, the two-part bench) | ff_cold part 1, 34 REF edges, beside up to seven other runs | 2191 CPU s (36.5 minutes), 37 minutes of wall time |
-| build/lead/ffx/W, L, Wtt (the first 60 ns of C1_ff's deck, `rusage all`, outside signoff) | whole combiner / its input load (comb_load) / whole combiner at tt | analysis 137 / 77 / 87 s; 1417 / 1021 / 1196 time points at 7.0 / 6.4 / 4.5 Newton iterations each |
+| build/lead/ffx/W, L, Wtt (the first 60 ns of C1_ff's deck, `rusage all`, run by hand outside signoff, so without its .spiceinit: analysis times only) | whole combiner / its input load (comb_load) / whole combiner at tt | analysis 137 / 77 / 87 s; 1417 / 1021 / 1196 time points at 7.0 / 6.4 / 4.5 Newton iterations each |
 | build/lead/ffx/Wt50, Wgear, Wabs, Witl | W with a 50 ps bound, gear, abstol 1e-10 and vntol 1e-5, itl4 30 | 139 / 144 / 153 / 143 s: none cuts the cost |
 | build/lead/ffx/par_1..7 | seven copies of L at once | analysis 87 to 97 s against 77 s alone |
 | build/lead/C4_ff (`signoff sim signoff/mdll.toml cycle --corner ff_cold -j 4 --out build/lead/C4_ff`, the four-part bench, first cut) | parts 1 / 6 / 2 / 7 | 1178 / 1201 / 1367 / 637 CPU s (20 / 19 / 22 / 20 edges); part 1 failed: with two A0 cycles after the clear no cycle of a line under 600 MHz gave a reset margin at ff_cold (seq's band 8 runs at 635 MHz there) |

@@ -721,7 +721,16 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   start after line_taps (signoff starts the runs in the rows' order). The ff_cold part 1 alone
   took 36.5 CPU minutes at 34 edges (build/lead/C1_ff), and at ff_cold the combiner in the whole
   deck costs 1.8 times the analysis of the same 60 ns without it (137 s against 77 s, 7.0 against
-  6.4 Newton iterations a time point; tt with it 87 s, 4.5 iterations; trtol 1 at 50 ps, gear,
+  6.4 Newton iterations a time point; tt with it 87 s, 4.5 iterations; a 50 ps bound, gear,
   abstol 1e-10, itl4 30 change nothing: runs build/lead/ffx/W*, L). Lesson: nothing else runs on the
   machine while CI does, and the tail's jobs must be short. The clean-clone CI at abc5399 then took 77.5 minutes
-  (exit 0), the cycle bench's ff_cold parts 23 to 26 CPU minutes each.
+  (exit 0), the cycle bench's ff_cold parts 1, 6 and 2 23 to 26 CPU minutes each
+  (part 7 12).
+- **The first four-part cut left part 1 without a reset margin at ff_cold.** With two A0 cycles after
+  the watchdog's clear (the first without INJ, the second without a lock offset) only seq's band-8
+  cycles were left, and at ff_cold they run at 635 MHz, above the 600 MHz the margin rows judge:
+  "no cycle for the latch reset margin" (build/lead/C4_ff). Fix: four A0 cycles after the clear
+  (build/lead/C1b_ff: 1.138 / 1.164 ns).
+- **`make loop` copied its plot from a folder the run does not write.** The main job still copied
+  `tt_part_1/lock.png`, but the loop bench's default run (no part) writes `tt/`. Fix: the target copies
+  from `tt/`, and the README's command line says what it runs.
