@@ -15,15 +15,15 @@ flag rises. It judges only the lock:
   slips         REF edges that inj_latch held in the run
   start_band    the start-band register the bench wrote (the search starts there)
 
-Which run is the default (no part) is `--default`: `window` (the window part below) or `search`
-(the band search run to its 32-cycle window at the acquisition settings, with the window part's
-figures and no preload: signoff's CI runs this while the window part does not lock from its
-preload; docs/bringup.md).
+Which run is the default (no part) is `--default`: `window` (the window part below; signoff's CI
+runs it at every corner) or `search` (the band search run to its 32-cycle window at the
+acquisition settings, with the window part's figures and no preload; docs/bringup.md).
 
 The window part (the default with --default window): from the preload at this corner's lock codes
 (`--preload`), written in the start-up cycles, the logic waits the bias and tracks from gear 4 to
 the lock flag; the 32 locked cycles after it are the window. The whole run is at the accurate
-settings (xtrtol 1, reltol 1e-3, steps bounded at 50 ps). It prints:
+settings (xtrtol 1, reltol 1e-3, steps bounded at 50 ps) or, with `--window-settings` for the
+corner, at the acquisition settings (window_accurate says which). It prints:
   locked        1 when the lock flag rises and stays high through the window (every window cycle
                 with one PH1 and one PH9)
   lock_cycles, band, integ_at_lock, preload_band, preload_integ, start_band   as above
@@ -38,6 +38,8 @@ settings (xtrtol 1, reltol 1e-3, steps bounded at 50 ps). It prints:
                 in the whole run and in the window (a line on time holds none)
   reset_margin_latch_min_ns   least time in the window from RST_RING rising (where the latch stops
                 holding a REF edge) to the next REF rising (architecture section 2, DR-22)
+  integ_window_mean   the integrator 1 ns after each window edge, averaged (the core's lock code)
+  window_accurate 1 at the accurate settings, 0 at the acquisition settings
 With `--settle-cycles` for the corner the run goes on: the REF edge after the window's last one
 (STEP_AFTER + 1 edges after the lock flag's) comes 500 ps late and REF's period stays 500 ps longer
 (architecture section 4; the specification's settle_agreement), up to that many cycles:
@@ -47,7 +49,9 @@ With `--settle-cycles` for the corner the run goes on: the REF edge after the wi
                 settled), counted as the model counts it (model/loop.py settle_cycles)
   settle_model_cycles, settle_model_lock_cycles   the model from the same preload, start band
                 and step, over as many cycles, on its own fit at this corner (model/fit.py, in
-                the run's folder model/), without device noise, as the transient
+                the run's folder model/), without device noise, as the transient; its line's td
+                scaled (settle_model_scale) so that it holds lock at the core's own code, the
+                window's band and mean integrator (integ_window_mean; model/loop.py scale_to)
   settle_err_pct  |settle_model_cycles - settle_cycles| / settle_cycles
   slips_after_step  REF edges held by inj_latch from the step on
 Figures that need lock are printed only when the loop locked: a missing figure is never a zero.
@@ -98,11 +102,12 @@ SAT_STOP = 32        # cycles tracking with the integrator at a rail after which
 STEP = 500e-12       # the settling test's step of REF's period (specification, settle_agreement)
 LOCK_HOLD = 8        # the lock part: cycles of the lock flag after which it stops (locked = 1)
 LOCK_CAP_WINDOW = 120  # the window part: cycles from reset release by which the lock flag must rise
-                     # (from the preload at the corner's lock codes it rose at 57 at tt)
+                     # (from the preloads it rose at cycle 89 at tt, 57 or 89 at ss_hot: runs
+                     # build/lead/acq, acc)
 STEP_AFTER = WINDOW + 2  # the window part: cycles after the lock flag's REF edge at the old period;
                      # the window's last edge is the 34th, and the 35th comes STEP late
-LOCK_CAP_SETTLE_MODEL = 600  # the model's lock cap from the same preload: its line sits some 7 fine
-                     # codes from the core's at tt (pending model_line_offset)
+LOCK_CAP_SETTLE_MODEL = 600  # the model's lock cap from the same preload (its line scaled to the
+                     # core's lock code locked at cycle 57 at tt and ss_hot, build/lead/acq)
 # The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
 COSIM_IN = (["wd%d" % i for i in range(11, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
             + ["we", "slip", "early", "rstn", "ref"])
@@ -405,6 +410,10 @@ def measure(d, vdd, window=WINDOW):
     out["spe_ps"] = abs(err.mean()) * 1e12
     out["err_rms_ps"] = err.std() * 1e12
     out["spe_se_ps"] = err.std() / np.sqrt(len(err)) * 1e12
+    # the integrator 1 ns after each window edge, averaged: the code at which the core holds lock
+    out["integ_window_mean"] = float(np.mean([
+        sum((1 << b) for b in range(12) if np.interp(r + 1e-9, t, d["v(a_integ%d)" % b]) > vdd / 2)
+        for r in win[:-1]]))
     out["power_core_mw"] = edges.mean_power(t, -d["i(vdd)"], vdd, t0, t1) * 1e3
     out["window_cycles"] = len(win) - 2
     return out, ref_run, (t0, t1)
@@ -500,11 +509,14 @@ def measure_settle(d, vdd):
     return out, np.asarray(es)
 
 
-def settle_model(args, header, netlist, vdd, temp, corner, run, cap):
-    """The model from the same state: the fit at this corner (model/fit.py, in run/model), the
-    same preload, start band and step (STEP_AFTER cycles after the lock flag's cycle, whose REF
-    edge comes late as the transient's), no device noise (the transient has none); its settling
-    cycles over `cap` cycles from the step, as many as the transient's (None: none)."""
+def settle_model(args, header, netlist, vdd, temp, corner, run, cap, band, integ):
+    """The model from the same state: the fit at this corner (model/fit.py, in run/model), its line
+    scaled so that it holds lock at the code where the core held it over the window (band, the
+    window's mean integrator `integ`; the fit's cell-chain line is a few per cent off the whole
+    core's, pending model_line_offset), the same preload, start band and step (STEP_AFTER cycles
+    after the lock flag's cycle, whose REF edge comes late as the transient's), no device noise
+    (the transient has none); its settling cycles over `cap` cycles from the step, as many as the
+    transient's (None: none), its lock cycles and the scale."""
     from model import fit as fit_mod
     from model import loop as lm
     sub = os.path.join(run, "model")
@@ -512,11 +524,13 @@ def settle_model(args, header, netlist, vdd, temp, corner, run, cap):
     fit = fit_mod.fit(header, netlist, sub, vdd, temp)
     with open(os.path.join(sub, "fit.json"), "w") as fh:
         json.dump(fit, fh, indent=1)
-    n_lock, n_set, es = lm.settle_preloaded(lm.Line(fit), corner, 1 / T_REF, args.preload[0],
+    line = lm.Line(fit)
+    scale = lm.scale_to(line, band, int(round(integ)), T_REF)
+    n_lock, n_set, es = lm.settle_preloaded(line, corner, 1 / T_REF, args.preload[0],
                                             args.preload[1], args.start_band, noise=None,
                                             lock_cap=LOCK_CAP_SETTLE_MODEL, after=STEP_AFTER,
-                                            step_s=STEP, cap=cap, now=True)
-    return n_lock, n_set
+                                            step_s=STEP, cap=cap, now=True, drift=scale)
+    return n_lock, n_set, scale
 
 
 def window_part(args, d, vdd, cpu, header, netlist, corner, run):
@@ -561,7 +575,9 @@ def settle_figures(args, d, vdd, header, netlist, corner, run, out):
     if n_tr is not None:
         out["settle_cycles"] = n_tr
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    n_lock_m, n_m = settle_model(args, header, netlist, vdd, temp, corner, run, len(es))
+    n_lock_m, n_m, scale = settle_model(args, header, netlist, vdd, temp, corner, run, len(es),
+                                        out["band"], out["integ_window_mean"])
+    out["settle_model_scale"] = scale
     if n_lock_m is not None:
         out["settle_model_lock_cycles"] = n_lock_m
     if n_m is not None:

@@ -455,8 +455,19 @@ def settle_test(lp, step_s=500e-12, cap=400, band_s=50e-12, mean_n=8, now=False)
     return settle_cycles(es, band_s, mean_n), es
 
 
+def scale_to(line, band, integ, t_ref):
+    """The td factor that puts this line's lock at (band, integ), the code at which another line
+    (the whole core's) holds 8 td = t_ref: the fine code the logic's first-order delta-sigma makes
+    of integ averages integ / 256 (F = integ[11:8] plus a bit with duty integ[7:4] / 16, at most
+    15), and its current I(n, F) interpolates between the two codes it dithers on."""
+    f0 = min(integ >> 8, 15)
+    p = ((integ >> 4) & 15) / 16.0 if f0 < 15 else 0.0
+    i_eff = line.i_code[band][f0] * (1 - p) + line.i_code[band][min(f0 + 1, 15)] * p
+    return t_ref / (8 * line.td(i_eff))
+
+
 def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, params=None,
-                     lock_cap=400, after=2, step_s=500e-12, cap=400, now=None):
+                     lock_cap=400, after=2, step_s=500e-12, cap=400, now=None, drift=1.0):
     """The settling test from the transistor loop's own state (the loop bench's window part): from
     reset, the preload (integrator at the first edge after reset, band at the second, the start
     band at the third, as the bench writes them), tracking from gear 4 to the lock flag, `after`
@@ -464,8 +475,9 @@ def settle_preloaded(line, corner, f_ref, band, integ, start_band, noise=None, p
     late, so the (after + 1)-th REF edge after the lock flag's is the first late one, as in the
     loop bench's transient; without it the period lengthens from the next cycle on. Returns
     (cycles from reset release to the lock flag, settling cycles, the errors after the step); None
-    where it did not lock or settle."""
-    lp = Loop(line, corner, 1.0 / f_ref, noise=noise, params=params)
+    where it did not lock or settle. `drift` scales every td (the line scaled to another's lock
+    code: scale_to)."""
+    lp = Loop(line, corner, 1.0 / f_ref, noise=noise, params=params, drift=drift)
     lp.cycle(rst_n=0)
     lp.cycle(rst_n=0)
     n0 = lp.n

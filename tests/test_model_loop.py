@@ -165,3 +165,17 @@ def test_settle_cycles_counts_reference_cycles():
     assert lm.settle_cycles(es) is None
     es = np.array([-40e-12, -60e-12] * 30)                 # a mean of -50 ps is within the band
     assert lm.settle_cycles(es) == 8
+
+
+def test_scale_to_puts_the_lock_at_the_given_code():
+    """The settling test's model runs on its line scaled to the core's lock code (model/loop.py
+    scale_to): on the made-up line, at band 7 and integrator 0x580 (F 5 and 6 dithered half and
+    half), the scaled line's 8 td equals T_ref at the filtered current of that code."""
+    line = lm.Line(made_up_fit())
+    t_ref = 16e-9
+    s = lm.scale_to(line, 7, 0x580, t_ref)
+    i_mid = 0.5 * (line.i_code[7][5] + line.i_code[7][6])
+    assert abs(8 * line.td(i_mid) * s / t_ref - 1) < 1e-12
+    # at F 15 the delta-sigma bit is held off: the code's current is I(n, 15)
+    s15 = lm.scale_to(line, 7, 0xFF0, t_ref)
+    assert abs(8 * line.td(line.i_code[7][15]) * s15 / t_ref - 1) < 1e-12

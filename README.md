@@ -157,8 +157,9 @@ run, before the second build's cell; not redrawn).
 
 ## Commands
 
-- Main job, the whole loop at tt (transistors, logic in d_cosim, scrambling on) as CI runs it, the
-  band search with its 32-cycle window, writing the lock plot `docs/lock_tt.png`: `make loop`
+- Main job, the whole loop at tt (transistors, logic in d_cosim, scrambling on) as CI runs it: from
+  reset with the preload at tt's lock codes, the lock, its 32-cycle window and the 500 ps settling
+  step, with the model run from the same state; it writes the lock plot `docs/lock_tt.png`: `make loop`
 - Tests (pytest, the RTL bench, and `signoff run signoff/mdll.toml`): `make test`
 
 `signoff` is a tool the project needs (on PATH; `signoff help`). Its last line is the verdict, and

@@ -1042,3 +1042,44 @@ DR-4 spread 27.6 / 22.1 / 36.4 ps and ring against branch -1.06 / -1.25 / -0.92 
 every output cycle 32.4-74.7 / 33.7-65.7 / 39.1-78.5 %; 3 of part 2's cases off target at every
 corner; the other thirteen rows met at every corner. The loop's per-cycle CPU was about half CI
 2f89a92's (17.5 against 30.9 at tt) with no bring-up run beside it.
+
+## The locked window, fourth pass: the window part in CI at every corner
+
+Runs of this pass, one ngspice thread each, six at once on 8 cores (build/lead/acq, acc and ffL are
+this bench from files that differ from `signoff/mdll.toml` only in the loop's command and its
+time-out: `signoff sim build/lead/X.toml loop --corner C -j N --out build/lead/X`; the files are
+not committed, the commands below say what differs):
+
+| run | what | result | CPU per 100 cycles |
+|---|---|---|---|
+| build/lead/acc, tt (`--default window --preload tt=5:0x3B0 --window-settings accurate`) | window part, **accurate settings**, from the lock part L2_tt's codes | **locked at cycle 89** (band 5); spe **1.18 ps**, scatter **6.07 ps rms**, duty **44.3-46.7 %**, 6.03 mW (core 3.91, combiner 2.12), latch margin 1.19 ns, no slip; the window's mean integrator 0x378 (0x3E9 at the acquisition settings) | 46.3 (125 cycles) |
+| build/lead/acc, ss_hot (the same from 5:0xAA0) | window part, accurate | **locked at cycle 89**; spe **7.59 ps**, scatter **4.13 ps rms**, duty **40.4-43.0 %**, 5.49 mW, latch margin 0.97 ns, no slip | 41.8 (125 cycles) |
+| build/lead/acq, tt (`--default window --settle-cycles tt=340 --window-settings acquisition`, same preload) | window part and the 500 ps step, acquisition | locked at cycle 89; spe 25.4 ps, scatter 34.3 ps; the step at cycle 122, **settled in 109 cycles**, no slip after it; the model from the same preload on its own fit's line locked at 185 and settled in 98 (10.1 %) | 16.2 (340 cycles) |
+| build/lead/acq, ss_hot (the same from 5:0xAA0) | as above | locked at cycle 57; spe 25.9 ps, scatter 32.0 ps; the step at cycle 90, **settled in 140 cycles**; the model on its own line locked at 201 and settled in 134 (4.3 %) | 14.8 (340 cycles) |
+| build/lead/ffL, ff_cold (`--default search --cycles ff_cold=420 --start-band ff_cold=model`) | the band search and its window, acquisition | **locked at cycle 110** (band 6 -> 5 -> 4, the model's band 4), integrator 0x720 at the flag; spe 7.6 ps, scatter 36.5 ps, duty 42.5-52.3 %, 6.60 mW, latch margin 1.29 ns | 50.6 (146 cycles) |
+
+The 500 ps step (REF 16 -> 16.5 ns) asks the line for 3 % more delay: at tt the integrator walked
+down at gear 2 (4 a cycle) for 64 cycles until the lock window saw the loss, then at gear 4 (16 a
+cycle) through the band's floor into band 4 (0xB80), where the 8-cycle mean came within 50 ps at
+cycle 109 after the step. The run of 230 cycles in the third pass (W64) had stopped 101 cycles after
+the step, before that; 300 cycles now carry it with some 70 to spare.
+
+The model's line (the cell-chain td table of model/fit.py) is 4.1 % slow against the core's at tt
+and 4.9 % at ss_hot at the core's lock codes (model_line_offset), so from the core's preload it
+first had to walk to its own lock code (185, 201 cycles). The settling test now scales the model's
+td so that it holds lock at the code where the core held it over the window (model/loop.py
+scale_to: the window's band and mean integrator, the delta-sigma's two codes interpolated; the
+unit test checks it on a made-up line). On the same runs' records
+(build/lead/trace/rescore.py, not committed) the scaled model locks at cycle 57 at tt and 57 at
+ss_hot and settles in **101** (tt, 7.3 % from 109) and **129** cycles (ss_hot, 7.9 % from 140).
+
+The window's scatter at the accurate settings against the model's without device noise (CI 2f89a92,
+PROP = 64: 4.94 / 2.15 / 6.18 ps one window, 4.63 / 2.21 / 4.79 ps over 300 locked cycles): tt 6.07
+against 4.94 (the model 19 % lower), ss_hot 4.13 against 2.15 (48 % lower). Traced on the windows'
+records (build/lead/trace/win.py, not committed): the error follows the integrator's hunt (0.32 ps
+a count at tt, 0.41 at ss_hot; the integrator moves 4 a decision at gear 2 plus PROP), which
+explains 3.4 ps rms of tt's 6.07 and 2.8 ps of ss_hot's 4.13, about the model's figure; the rest
+(5.0 and 3.1 ps rms) is not in the model: the reset history of the injection (DR-4's spread over k'
+- k, 0.51 ps at tt and 1.82 ps at ss_hot at trtol 1 on the third build) and the accurate deck's own
+error (within 1.1 and 3.4 ps of the reference on the cycle bench's deck, DR-18) are the candidates,
+not separated.

@@ -734,3 +734,20 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
 - **`make loop` copied its plot from a folder the run does not write.** The main job still copied
   `tt_part_1/lock.png`, but the loop bench's default run (no part) writes `tt/`. Fix: the target copies
   from `tt/`, and the README's command line says what it runs.
+
+## The locked window, fourth pass (the window part in CI)
+
+- **The settling test gave no count.** In the third pass's window parts (build/lead/W64) the 500 ps
+  step came at cycle 122 (tt) and 90 (ss_hot) of 230, and neither transient nor model had settled
+  by the end. Cause: the step asks the line for 3 % more delay; the loop walks at gear 2 until its
+  lock window sees the loss (64 cycles at tt), then at gear 4 through the band's floor into the band
+  below: 109 cycles at tt and 140 at ss_hot (build/lead/acq), and the count needs 16 settled cycles
+  after them. Fix: 300 cycles for tt's run in CI.
+- **The model from the core's preload locked 100 cycles late.** From the same preload the model
+  locked at cycle 185 (tt) and 201 (ss_hot) against the core's 89 and 57, so the two settling
+  figures started from different states. Cause: the model's line (the cell-chain td table) is 4.1 %
+  (tt) and 4.9 % (ss_hot) slow against the whole core at the core's lock code (model_line_offset),
+  so the model first walked some 1.5 fine LSB to its own lock code. Fix: the settling test scales
+  the model's td so that it holds lock where the core held it over the window (model/loop.py
+  scale_to); it then locks at cycle 57 at both corners and settles in 101 and 129 cycles against the
+  core's 109 and 140.

@@ -38,7 +38,7 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 | DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` (tt and ss_hot) | met at every corner: least 0.31 / 0.36 ns (cell / latch) at ss_hot, 0.59 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time; the loop's windows: latch margin 1.10 ns at tt and 0.94 ns at ss_hot, no slip (CI bc599e1) |
 | DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI bc599e1); RTL bench 292 passed |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
-| DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): the loop's window in CI still runs at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps); the window part at the accurate settings is built (DR-38 below) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (runs build/lead/prof/tt_*, `docs/failures.md`); in the whole loop the accurate settings cost 73 to 80 CPU minutes per 100 cycles against 26 to 29 (runs build/lead/W3_tt, W_ss_hot against L2_tt, L2_ss_hot) |
+| DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): CI's loop window runs at the accurate settings at ss_hot only, at tt and ff_cold at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) for CI's time; the accurate window at tt is a run outside CI (DR-38 below) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (runs build/lead/prof/tt_*, `docs/failures.md`); in the whole loop the accurate settings cost 73 to 80 CPU minutes per 100 cycles against 26 to 29 (runs build/lead/W3_tt, W_ss_hot against L2_tt, L2_ss_hot); with PROP = 64, 46.3 and 41.8 against 16.2 and 14.8 (build/lead/acc against acq), and the accurate window moves tt's lock code by 0.44 fine LSB (0x378 against 0x3E9) and its spe from 25.4 to 1.18 ps |
 | DR-19 a carry kicks the delay | one path for every fine step (DR-30); the idac bench's `carry_ps` (row `carry_kick_idac`, 0x7F0 -> 0x800 with the delta-sigma pattern at 62.5 MHz, PH9's move beyond the step) and the model's `carry_kick_ps` | met: 0 / 0.001 / 0 ps in the idac bench, 0 ps in the model at every corner (CI bc599e1; 73.0 / 60.4 / 88.3 ps of kick before) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
 | DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
@@ -93,5 +93,5 @@ issues' work.
 | DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed (CI 9d34b5a) with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (CI 9d34b5a) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
 | DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
 | DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
-| DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter). Third pass: with PROP = 64 the window part locked from the preload at tt at cycle 89 and at ss_hot at 57 at the acquisition settings, scatter 34.3 / 32.0 ps rms, and the 500 ps step after it gave no settling count within the run's 230 cycles (build/lead/W64); not run at the accurate settings in this pass (CI's time came first) |
+| DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter). Third pass: with PROP = 64 the window part locked from the preload at tt at cycle 89 and at ss_hot at 57 at the acquisition settings, scatter 34.3 / 32.0 ps rms, and the 500 ps step after it gave no settling count within the run's 230 cycles (build/lead/W64). Fourth pass: **at the accurate settings the window part locks from the preload at tt and ss_hot (cycle 89 each): spe 1.18 / 7.59 ps, scatter 6.07 / 4.13 ps rms (budget 10), duty 44.3-46.7 / 40.4-43.0 %** (build/lead/acc, 46.3 and 41.8 CPU minutes per 100 cycles); CI's default run is now the window part at every corner, at the accurate settings at ss_hot and at the acquisition settings at tt (with the settling step) and ff_cold, for CI's time (FOURTH_CI) (pending window_accuracy, window_scatter) |
 | DR-39 no room for the drawn ring | pending: the issue "Equal PH loads and room for the drawn ring" (the line's top at 750 MHz, the reset width toward 0.3 ns, the model's D from the core) | not built; f_high 655.9 MHz at the worst point, margins 0.31 / 0.36 ns at ss_hot (CI bc599e1) |
