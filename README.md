@@ -85,6 +85,14 @@ ff_cold loop's capped run stops at cycle 15. With PROP = 64 the window part now 
 preload at tt (cycle 89) as well as at ss_hot (cycle 57), at the acquisition settings (run
 build/lead/W64, outside CI).
 
+Its fourth pass puts the window part in CI at every corner: from reset, the preload at the corner's
+lock codes (tt and ss_hot from their band searches' lock parts, ff_cold from its band search to
+lock at cycle 110, build/lead/ffL), the lock and its 32-cycle window. At ss_hot and ff_cold the
+window runs at the accurate settings (xtrtol 1, reltol 1e-3, 50 ps bound; DR-38); at tt at the
+acquisition settings, because that run also carries the 500 ps settling step, whose model now runs
+on its line scaled to the core's lock code. The accurate window at tt is a run outside CI
+(build/lead/acc: spe 1.18 ps, scatter 6.07 ps rms, duty 44.3-46.7 %).
+
 ## Block diagram
 
 ```
@@ -105,7 +113,7 @@ build/lead/W64, outside CI).
 
 ## Results
 
-Each figure names its run. "CI abc5399" is the `.ci/run` on a clean clone at commit abc5399 (this build's third pass: the cycle bench in four parts a corner; 77.5 minutes on 8 cores, exit 0, SIGNOFF OPEN; its loop and model figures equal CI 2f89a92's). "CI 2f89a92" is the `signoff run` inside `.ci/run` on a clean clone at commit 2f89a92 (this build's second pass: the proportional term; its loop and model rows). "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
+Each figure names its run. "CI f24eb84" is the `.ci/run` on a clean clone at commit f24eb84 (this build's fourth pass: the window part in CI at every corner; 79.7 minutes on 8 cores, exit 0, SIGNOFF OPEN; its model, block and cycle figures equal CI abc5399's). "CI abc5399" is the `.ci/run` on a clean clone at commit abc5399 (this build's third pass: the cycle bench in four parts a corner; 77.5 minutes on 8 cores, exit 0, SIGNOFF OPEN; its loop and model figures equal CI 2f89a92's). "CI 2f89a92" is the `signoff run` inside `.ci/run` on a clean clone at commit 2f89a92 (this build's second pass: the proportional term; its loop and model rows). "CI 478b0ac" is the `signoff run` inside `.ci/run` on a clean clone at commit 478b0ac (this build; its loop rows). "CI 9d34b5a" is the `signoff run` inside `.ci/run` on a clean clone at
 commit 9d34b5a (the fifth build's second pass; 97.2 minutes on 8 cores, exit 0, SIGNOFF OPEN; folders
 `build/signoff/mdll/spec/BENCH/CORNER` of that clone, the cycle bench's `CORNER_part_1` and `_part_2`,
 the loop's settling part `tt_part_2`). "CI 18ffc1c" is the same at commit 18ffc1c (the fifth build,
@@ -118,10 +126,11 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 |---|---|---|---|
 | range_low / range_high | <= 400 / >= 600 MHz | f_low 214.2 to 323.6 MHz; f_high 655.9 (ss_hot, -40 C, 1.71 V) to 969.5 MHz: met at all twelve points, 5.9 MHz over the 650 aimed at for the drawn ring | CI bc599e1 |
 | band_overlap | >= 10 % | 13.7 to 21.5 % at the twelve points | CI bc599e1 |
-| loop_locks: the transistor loop (the combiner's input load in its place) locks by the band search and holds its 32-cycle window | 1 | **locked at tt** (cycle 110, band 5, from band 7) **and ss_hot** (cycle 123, band 5, from band 8; 187 before the proportional term), no slip in the window; **ff_cold capped, no lock** (15 cycles, 47.3 CPU minutes per 100 cycles, CI abc5399) | CI 2f89a92 |
-| spe_loop / window_scatter: static phase error and scatter in the window (acquisition settings, DR-38 open) | <= 40 ps / <= 10 ps | 28.2 ps at tt, 21.5 ps at ss_hot (standard errors 6.2 ps); scatter **35.3** and **35.3** ps rms (the deck's own error is that size); the model without noise 4.9 / 2.2 / 6.2 ps | CI 2f89a92 |
-| duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.2** / 49.3 % at tt, **38.5** / 46.0 % at ss_hot | CI 2f89a92 |
-| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.08 mW (core 3.93, combiner 2.15); 1.11 ns at tt, 0.89 ns at ss_hot; 0 | CI 2f89a92 |
+| loop_locks: the transistor loop (the combiner's input load in its place) locks from reset with the preload at the corner's lock codes and holds its 32-cycle window | 1 | **locked at tt, ss_hot and ff_cold** (cycles 89 / 89 / 57 from tt 5:0x3B0, ss_hot 5:0xAA0, ff_cold 4:0x720), no slip in the window; the band search to lock, outside CI: tt cycle 110, ss_hot 123 (CI 2f89a92), ff_cold 110 (build/lead/ffL) | CI f24eb84 |
+| spe_loop / window_scatter: static phase error and scatter in the window; ss_hot and ff_cold at the accurate settings, tt at the acquisition settings (DR-38) | <= 40 ps / <= 10 ps | spe 25.4 / 7.59 / 7.95 ps (tt / ss_hot / ff_cold); scatter **34.3** / 4.13 / **14.1** ps rms; at tt at the accurate settings, outside CI, spe 1.18 ps and scatter 6.07 ps (build/lead/acc); the model without noise 4.9 / 2.2 / 6.2 ps (CI 2f89a92) | CI f24eb84 |
+| static_phase_error (goal): spe_loop + 3 pd_sigma | <= 40 ps | 28.8 ps (25.4 at tt + 3 x 1.14) | CI f24eb84 |
+| duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.6** / 49.5 % at tt (acquisition; 44.3 / 46.7 at the accurate settings, build/lead/acc), **40.4** / 43.0 % at ss_hot, 46.8 / 49.1 % at ff_cold | CI f24eb84 |
+| active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.07 mW (core 3.93, combiner 2.15; 5.49 at ss_hot, 6.57 at ff_cold); 1.15 / 0.97 / 1.38 ns; 0 at every corner | CI f24eb84 |
 | spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-50.0, -36.1, -42.2, -48.1, -45.9; nominal -58.0); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build; spur_ff_cold_sample) | CI 2f89a92 |
 | spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.7, 2.0, 6.9, 12.1, 4.3): on that sample the spur is the ring-to-branch pattern common to every cell | CI 2f89a92 |
 | random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.18 ps at tt, 6.16 at ss_hot, 6.58 at ff_cold | CI 2f89a92 |
@@ -146,11 +155,12 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | cycle: INJ -> PH1 spread over k' - k (DR-4); ring against branch | <= 2 ps; +-0.1 % | **27.6** / **22.1** / **36.4** ps (the deck's own error, docs/failures.md); **-1.06** / **-1.25** / **-0.92 %** | CI abc5399 |
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI abc5399 |
 | logic_bench: failed RTL bench checks | 0 | 0 of 319 (CI abc5399; 316 in CI 9d34b5a), with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
-| settle_agreement: settling after a 500 ps step of REF's period, model against transistor | <= 20 % | **not run in CI** (CI's loop is still the band search); from the ss_hot preload the transistor loop (PROP 32) settled in 96 cycles, but the model from that preload gave no count (its line's offset; run build/lead/PS_ss_hot); the model from its own lock 118 / 128 / 116 cycles (CI 2f89a92) | - |
+| settle_agreement: settling after a 500 ps step of REF's period, model (its line scaled to the core's lock code) against transistor | <= 20 % | **7.3 %** at tt (109 cycles in transistors, 101 in the model); not run at ss_hot and ff_cold in CI (their runs carry the accurate window); outside CI at the acquisition settings 7.9 % at ss_hot and 17.0 % at ff_cold (build/lead/acq) | CI f24eb84 |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
-Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI 18ffc1c's tt
-loop, folder build/signoff/mdll/spec/loop/tt of that clone); phase noise of the output by source at
+Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI f24eb84's tt
+loop, folder build/signoff/mdll/spec/loop/tt of that clone: the window part from the preload and the
+500 ps step); phase noise of the output by source at
 tt, `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI c669f07; `docs/noise.md`;
 not redrawn since the fourth build); tuning curves at tt, `docs/tuning_tt.png` (the first build's line
 run, before the second build's cell; not redrawn).

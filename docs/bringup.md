@@ -1057,6 +1057,9 @@ not committed, the commands below say what differs):
 | build/lead/acq, tt (`--default window --settle-cycles tt=340 --window-settings acquisition`, same preload) | window part and the 500 ps step, acquisition | locked at cycle 89; spe 25.4 ps, scatter 34.3 ps; the step at cycle 122, **settled in 109 cycles**, no slip after it; the model from the same preload on its own fit's line locked at 185 and settled in 98 (10.1 %) | 16.2 (340 cycles) |
 | build/lead/acq, ss_hot (the same from 5:0xAA0) | as above | locked at cycle 57; spe 25.9 ps, scatter 32.0 ps; the step at cycle 90, **settled in 140 cycles**; the model on its own line locked at 201 and settled in 134 (4.3 %) | 14.8 (340 cycles) |
 | build/lead/ffL, ff_cold (`--default search --cycles ff_cold=420 --start-band ff_cold=model`) | the band search and its window, acquisition | **locked at cycle 110** (band 6 -> 5 -> 4, the model's band 4), integrator 0x720 at the flag; spe 7.6 ps, scatter 36.5 ps, duty 42.5-52.3 %, 6.60 mW, latch margin 1.29 ns | 50.6 (146 cycles) |
+| build/lead/acq, ff_cold (from 4:0x5B0, the model's code corrected by the core's offset at tt and ss_hot; `--settle-cycles ff_cold=300`) | window part and step, acquisition | **locked at cycle 73**; spe 2.3 ps, scatter 31.2 ps, duty 43.3-52.9 %, 6.59 mW; the step at cycle 106, **settled in 135 cycles**, no slip; the model on its own line locked at 169 and settled in 92 (31.9 %) | 49.3 (300 cycles) |
+| build/lead/ffW, ff_cold (`--default window --preload ff_cold=4:0x720 --window-settings acquisition`, ffL's codes) | window part, acquisition | **locked at cycle 57**; spe 5.7 ps, scatter 50.2 ps, duty 42.2-52.7 %, 6.60 mW | 49.6 (93 cycles) |
+| build/lead/ffA, ff_cold (the same at the accurate settings) | window part, **accurate** | **locked at cycle 57**; spe **7.95 ps**, scatter **14.1 ps rms**, duty **46.8-49.1 %**, 6.57 mW, latch margin 1.38 ns, no slip | 49.7 (93 cycles) |
 
 The 500 ps step (REF 16 -> 16.5 ns) asks the line for 3 % more delay: at tt the integrator walked
 down at gear 2 (4 a cycle) for 64 cycles until the lock window saw the loss, then at gear 4 (16 a
@@ -1071,7 +1074,16 @@ td so that it holds lock at the code where the core held it over the window (mod
 scale_to: the window's band and mean integrator, the delta-sigma's two codes interpolated; the
 unit test checks it on a made-up line). On the same runs' records
 (build/lead/trace/rescore.py, not committed) the scaled model locks at cycle 57 at tt and 57 at
-ss_hot and settles in **101** (tt, 7.3 % from 109) and **129** cycles (ss_hot, 7.9 % from 140).
+ss_hot and settles in **101** (tt, 7.3 % from 109) and **129** cycles (ss_hot, 7.9 % from 140); at
+ff_cold (acq's run from 4:0x5B0) it locks at cycle 73 as the core and settles in **112** against 135
+(17.0 %).
+
+At ff_cold the accurate settings cost no more than the acquisition ones (49.7 against 49.6 CPU
+minutes per 100 cycles; at tt 46.3 against 16.2): at the acquisition settings ff_cold's fast edges
+already set the step. CI therefore reads the window at the accurate settings at ss_hot and ff_cold,
+and at tt the acquisition window with the settling step (the step at the accurate settings would
+need some 170 cycles more at tt, about 80 CPU minutes, beyond a run's 100); the accurate window at
+tt stands outside CI (build/lead/acc).
 
 The window's scatter at the accurate settings against the model's without device noise (CI 2f89a92,
 PROP = 64: 4.94 / 2.15 / 6.18 ps one window, 4.63 / 2.21 / 4.79 ps over 300 locked cycles): tt 6.07
@@ -1083,3 +1095,35 @@ explains 3.4 ps rms of tt's 6.07 and 2.8 ps of ss_hot's 4.13, about the model's 
 - k, 0.51 ps at tt and 1.82 ps at ss_hot at trtol 1 on the third build) and the accurate deck's own
 error (within 1.1 and 3.4 ps of the reference on the cycle bench's deck, DR-18) are the candidates,
 not separated.
+
+### CI on a clean clone (the locked window, fourth pass)
+`.ci/run` on a clean clone at commit f24eb84 (`HOME= CI=true bash .ci/run`, 8 cores, nothing else
+on the machine), started 02:41 by the machine's clock: **79.7 minutes (4779 s), exit 0, SIGNOFF
+OPEN**; the spec check 43 of 61 items passed (40 in CI abc5399: loop_locks, spe_loop and duty_high
+now pass at every corner), the goals 1 of 2 (static_phase_error 28.8 ps; the other needs the flow's
+logic power), every failed item a row of `signoff/pending`; the planted fault caught (1 of 1);
+pytest 32 passed; RTL bench 319 passed, 0 failed.
+
+The loop's default runs: tt locked at cycle 89 (acquisition settings), the window spe 25.4 ps,
+scatter 34.3 ps, duty 39.6-49.5 %, 6.07 mW; the step at cycle 122 settled in 109 cycles, the model
+(scale 0.959) locked at 57 and settled in 101: settle_err_pct 7.34; ss_hot locked at 89 (accurate),
+spe 7.59 ps, scatter 4.13 ps, duty 40.4-43.0 %, 5.49 mW; ff_cold locked at 57 (accurate), spe 7.95
+ps, scatter 14.1 ps, duty 46.8-49.1 %, 6.57 mW; no slip in any window. These equal the runs
+build/lead/acq (tt, to its 300th cycle), acc (ss_hot) and ffA (ff_cold) figure for figure.
+
+Job times from the run folders' file times (minutes of wall time, the sum of a bench's runs and its
+longest):
+
+| bench | runs | minutes, sum | longest |
+|---|---|---|---|
+| loop | 3 | 181.7 | 62.1 (ss_hot, 125 cycles at 45.6 CPU minutes per 100; tt 61.7, 300 cycles at 18.0; ff_cold 57.9, 93 cycles at 55.7) |
+| cycle | 12 | 161.0 | 23.4 (ff_cold part 2) |
+| line | 12 | 132.1 | 15.3 (ff_cold, -40 C, 1.71 V) |
+| model | 8 | 62.1 | 9.6 (ff_cold) |
+| line_taps | 1 | 17.8 | 17.8 |
+| combiner | 3 | 6.3 | 2.2 |
+
+The loop's three runs started 11 minutes in and ended at 69 to 73 minutes; the cycle bench's parts
+started 36 (tt) to 58 (ff_cold part 7) minutes in and ended at 79.3 (ff_cold part 2). The cycle
+bench's CPU (cpu_s) by part 1 / 6 / 2 / 7: tt 11.8 / 10.8 / 12.2 / 6.6, ss_hot 9.9 / 9.4 / 10.6 /
+5.8, ff_cold 21.7 / 19.6 / 22.6 / 10.8 CPU minutes.

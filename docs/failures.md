@@ -750,4 +750,10 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   so the model first walked some 1.5 fine LSB to its own lock code. Fix: the settling test scales
   the model's td so that it holds lock where the core held it over the window (model/loop.py
   scale_to); it then locks at cycle 57 at both corners and settles in 101 and 129 cycles against the
-  core's 109 and 140.
+  core's 109 and 140 (at ff_cold 112 against 135; on its own line 92, 31.9 % off).
+- **The ff_cold loop never locked in CI.** Its band search ran 110 cycles to lock and 146 with its
+  window at 50.6 CPU minutes per 100 (build/lead/ffL), beyond what CI's time held beside the other
+  corners, so CI capped it at 15 cycles. Cause: at ff_cold every cycle costs about three times tt's
+  at the acquisition settings. Fix: CI's run at ff_cold starts from the preload at that search's
+  lock codes (4:0x720) and locks at cycle 57 (93 cycles, 46 CPU minutes, build/lead/ffA); the search
+  itself is the lock part, run outside CI.

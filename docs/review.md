@@ -90,8 +90,8 @@ issues' work.
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed (CI 9d34b5a) with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (CI 9d34b5a) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
+| DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed (CI 9d34b5a) with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (CI 9d34b5a); from the preload at tt the step settles in 109 cycles against the model's 101 (7.3 %, CI f24eb84) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
 | DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
 | DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
-| DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter). Third pass: with PROP = 64 the window part locked from the preload at tt at cycle 89 and at ss_hot at 57 at the acquisition settings, scatter 34.3 / 32.0 ps rms, and the 500 ps step after it gave no settling count within the run's 230 cycles (build/lead/W64). Fourth pass: **at the accurate settings the window part locks from the preload at tt and ss_hot (cycle 89 each): spe 1.18 / 7.59 ps, scatter 6.07 / 4.13 ps rms (budget 10), duty 44.3-46.7 / 40.4-43.0 %** (build/lead/acc, 46.3 and 41.8 CPU minutes per 100 cycles); CI's default run is now the window part at every corner, at the accurate settings at ss_hot and at the acquisition settings at tt (with the settling step) and ff_cold, for CI's time (FOURTH_CI) (pending window_accuracy, window_scatter) |
+| DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter). Third pass: with PROP = 64 the window part locked from the preload at tt at cycle 89 and at ss_hot at 57 at the acquisition settings, scatter 34.3 / 32.0 ps rms, and the 500 ps step after it gave no settling count within the run's 230 cycles (build/lead/W64). Fourth pass: **at the accurate settings the window part locks from the preload at tt and ss_hot (cycle 89 each): spe 1.18 / 7.59 ps, scatter 6.07 / 4.13 ps rms (budget 10), duty 44.3-46.7 / 40.4-43.0 %** (build/lead/acc, 46.3 and 41.8 CPU minutes per 100 cycles); CI's default run is now the window part at every corner, at the accurate settings at ss_hot and at the acquisition settings at tt (with the settling step) and ff_cold, for CI's time: in CI f24eb84 (clean clone, 79.7 minutes) locked at every corner (cycles 89 / 89 / 57), spe 25.4 / 7.59 / 7.95 ps, scatter 34.3 / 4.13 / 14.1 ps rms, duty 39.6-49.5 / 40.4-43.0 / 46.8-49.1 %, and the settling at tt 109 cycles against the model's 101 (7.3 %) (pending window_accuracy, window_scatter, duty_low, settle_agreement at ss_hot and ff_cold) |
 | DR-39 no room for the drawn ring | pending: the issue "Equal PH loads and room for the drawn ring" (the line's top at 750 MHz, the reset width toward 0.3 ns, the model's D from the core) | not built; f_high 655.9 MHz at the worst point, margins 0.31 / 0.36 ns at ss_hot (CI bc599e1) |
