@@ -161,8 +161,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI f24eb84's tt
 loop, folder build/signoff/mdll/spec/loop/tt of that clone: the window part from the preload and the
 500 ps step); phase noise of the output by source at
-tt, `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI c669f07; `docs/noise.md`;
-not redrawn since the fourth build); tuning curves at tt, `docs/tuning_tt.png` (the first build's line
+tt, `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI f24eb84; `docs/noise.md`); tuning curves at tt, `docs/tuning_tt.png` (the first build's line
 run, before the second build's cell; not redrawn).
 
 ## Commands

@@ -30,6 +30,26 @@ loop model on what it measured (architecture, section 6):
   holds the loop's own dither and the carry kicks (DR-19), which are deterministic and are reported
   apart (`dj_ps`, `dsm_tone_dbc`, `carry_kick_ps`).
 
+## Figures now (CI f24eb84)
+Runs: the clean-clone `.ci/run` at commit f24eb84, bench `model` (folders
+`build/signoff/mdll/spec/model/CORNER` of that clone; its figures equal CI 2f89a92's, the model and
+its fits having not changed since). The loop locks at 500 MHz in band 5 at tt and ss_hot and band 4
+at ff_cold (the transistor loop's windows in the same CI run).
+
+| source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cell white (thermal) | 3.37 ps | 3.65 ps | 3.23 ps |
+| cell flicker | 0.86 ps | 0.71 ps | 1.03 ps |
+| bias (VBN) | 5.09 ps | 4.91 ps | 5.70 ps |
+| all sources, the loop's codes held (rj_ps) | **6.18 ps** | **6.16 ps** | **6.58 ps** (limit 10) |
+| the loop running, worst of three long runs (rj_loop_ps) | **6.60 ps** | **6.48 ps** | **7.15 ps** (project row, 10) |
+
+The bias is still the largest term and over its 3 ps budget. With the fine filter and the
+delta-sigma on the binary code (DR-30) and the proportional term, the closed loop adds 0.3 to 0.6 ps
+to the held codes' figure (411.5 ps at tt in the third build below, through the carry kick). The
+plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI f24eb84, tt) shows L(f) of
+the output by source, averaged in 60 log-spaced bins.
+
 ## Figures in the third build (CI c669f07)
 Runs: the clean-clone `.ci/run` at commit c669f07, bench `model` (folders
 `build/signoff/mdll/spec/model/CORNER` of that clone). The third build's line reaches 500 MHz at every
@@ -53,8 +73,7 @@ ff_cold: the carry kick (73.0 / 60.4 / 88.3 ps, `carry_kick_ps`, budget 2 ps, DR
 1.25x DAC unit, and at tt the lock code's loop does not settle near a carry (`dsm_tone_dbc` -15.6 dBc,
 `dj_ps` 725 ps). The fine filter and the delta-sigma on the binary code (DR-30) are the next issue's.
 
-The plot `docs/noise_tt.png` (written by `benches/loop.py --model --plot` in CI c669f07, tt) shows
-L(f) of the output by source, averaged in 60 log-spaced bins.
+The plot of that build (CI c669f07) has been replaced by the one above.
 
 ## Figures at tt in the second build (for comparison; band 9, F = 1, td 2.027 ns)
 Runs: `signoff sim signoff/mdll.toml model --corner tt --samples 0` (folder
