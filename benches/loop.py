@@ -102,12 +102,12 @@ SAT_STOP = 32        # cycles tracking with the integrator at a rail after which
 STEP = 500e-12       # the settling test's step of REF's period (specification, settle_agreement)
 LOCK_HOLD = 8        # the lock part: cycles of the lock flag after which it stops (locked = 1)
 LOCK_CAP_WINDOW = 120  # the window part: cycles from reset release by which the lock flag must rise
-                     # (from the preloads it rose at cycle 89 at tt, 57 or 89 at ss_hot: runs
-                     # build/lead/acq, acc)
+                     # (from CI's preloads it rose at cycle 89 at tt and ss_hot and 57 at
+                     # ff_cold: runs build/lead/acq, acc, ffA)
 STEP_AFTER = WINDOW + 2  # the window part: cycles after the lock flag's REF edge at the old period;
                      # the window's last edge is the 34th, and the 35th comes STEP late
-LOCK_CAP_SETTLE_MODEL = 600  # the model's lock cap from the same preload (its line scaled to the
-                     # core's lock code locked at cycle 57 at tt and ss_hot, build/lead/acq)
+LOCK_CAP_SETTLE_MODEL = 600  # the model's lock cap from the same preload (on its line scaled to
+                     # the core's lock code it locked at cycle 57 at tt and ss_hot, build/lead/acq)
 # The d_cosim vectors, most significant bit first (rtl/mdll_cosim.sv's header).
 COSIM_IN = (["wd%d" % i for i in range(11, -1, -1)] + ["ad%d" % i for i in range(2, -1, -1)]
             + ["we", "slip", "early", "rstn", "ref"])

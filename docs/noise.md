@@ -32,7 +32,7 @@ loop model on what it measured (architecture, section 6):
 
 ## Figures now (CI f24eb84)
 Runs: the clean-clone `.ci/run` at commit f24eb84, bench `model` (folders
-`build/signoff/mdll/spec/model/CORNER` of that clone; its figures equal CI 2f89a92's, the model and
+`build/signoff/mdll/spec/model/CORNER` of that clone; the figures in this table equal CI 2f89a92's, the model and
 its fits having not changed since). The loop locks at 500 MHz in band 5 at tt and ss_hot and band 4
 at ff_cold (the transistor loop's windows in the same CI run).
 

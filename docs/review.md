@@ -35,10 +35,10 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 
 | finding | covered by | last result |
 |---|---|---|
-| DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` (tt and ss_hot) | met at every corner: least 0.31 / 0.36 ns (cell / latch) at ss_hot, 0.59 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time; the loop's windows: latch margin 1.10 ns at tt and 0.94 ns at ss_hot, no slip (CI bc599e1) |
+| DR-15 ring reset ends too close to the next injection | RST_RING from PH7, ended after bank A's copy (DR-31): 0.38 ns at tt, 0.47 at ss_hot, 0.29 at ff_cold; bench `cycle`, rows `reset_margin_cell_lock`, `reset_margin_latch_lock` (cycles at 600 MHz or slower), `slips_on_time`; the loop bench's window, rows `window_slips`, `reset_margin_latch` (every corner since CI f24eb84) | met at every corner: least 0.31 / 0.36 ns (cell / latch) at ss_hot, 0.59 / 0.64 at tt, 0.90 / 0.92 at ff_cold; no slip on time; the loop's windows: latch margin 1.10 ns at tt and 0.94 ns at ss_hot, no slip (CI bc599e1); 1.15 / 0.97 / 1.38 ns at tt / ss_hot / ff_cold, no slip (CI f24eb84) |
 | DR-16 the select moves while bank A is open | pre-bank register loaded by a fixed-width pulse from PH3; bank A takes it in RST_RING; bench `cycle` runs an isolated slip, rows `isolated_slip_flagged` and `bank_a_after_slip`; the RTL bench checks sel_nxt freezes only at the next edge | met at every corner: the early REF held and flagged, bank A one-hot of the right k after it (CI bc599e1); RTL bench 292 passed |
 | DR-17 the ring reset kicks VBN | dly_cell's discharge path is cut in reset (lower cut now driven by NOR(RST, Y)), and the idle leg keeps the starve current constant through the reset and the firing (DR-34); `benches/dly_cell.sp` prints the change of the starve current in reset; the cycle bench prints VBN's ripple a cycle | the reset changes the starve current by -0.002 uA (0.45 uA in the second build, 40 uA in the first; runs build/h_cell/runs/vfin); VBN ripple 0.75 mV (tt) and 1.22 mV (ss_hot) in the cycle bench, over the 0.1 mV budget (CI c669f07, pending `mdll:spec:vbn_ripple`) |
-| DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): CI's loop window runs at the accurate settings at ss_hot only, at tt and ff_cold at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps) for CI's time; the accurate window at tt is a run outside CI (DR-38 below) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (runs build/lead/prof/tt_*, `docs/failures.md`); in the whole loop the accurate settings cost 73 to 80 CPU minutes per 100 cycles against 26 to 29 (runs build/lead/W3_tt, W_ss_hot against L2_tt, L2_ss_hot); with PROP = 64, 46.3 and 41.8 against 16.2 and 14.8 (build/lead/acc against acq), and the accurate window moves tt's lock code by 0.44 fine LSB (0x378 against 0x3E9) and its spe from 25.4 to 1.18 ps |
+| DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): CI's loop window runs at the accurate settings at ss_hot and ff_cold, at tt at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps), whose run also carries the settling step, for CI's time; the accurate window at tt is a run outside CI (DR-38 below) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (runs build/lead/prof/tt_*, `docs/failures.md`); in the whole loop the accurate settings cost 73 to 80 CPU minutes per 100 cycles against 26 to 29 (runs build/lead/W3_tt, W_ss_hot against L2_tt, L2_ss_hot); with PROP = 64, 46.3 and 41.8 against 16.2 and 14.8 (build/lead/acc against acq), and the accurate window moves tt's lock code by 0.44 fine LSB (0x378 against 0x3E9) and its spe from 25.4 to 1.18 ps |
 | DR-19 a carry kicks the delay | one path for every fine step (DR-30); the idac bench's `carry_ps` (row `carry_kick_idac`, 0x7F0 -> 0x800 with the delta-sigma pattern at 62.5 MHz, PH9's move beyond the step) and the model's `carry_kick_ps` | met: 0 / 0.001 / 0 ps in the idac bench, 0 ps in the model at every corner (CI bc599e1; 73.0 / 60.4 / 88.3 ps of kick before) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
 | DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
