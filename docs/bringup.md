@@ -1,5 +1,95 @@
 # Bring-up of the whole loop at tt
 
+## The builds in short
+
+The history that the README's opening carried until the issue "The output's fixed pattern and
+room for the drawn ring" (the README now opens with what the IP is, its diagram and its results).
+
+The second build followed the revised architecture section 2 (a fixed-width ring reset from PH7, a
+one-shot cell whose input path is cut in reset, an injection latch that flags `slip` only for an edge
+it really held, a pre-bank register), and its logic, loop model and corner benches followed. The third
+build (the issue "The cycle at every corner") makes the reference cycle work in a bench that traces it
+in minutes: the cycle bench (`benches/cycle.py`, DR-32) runs the whole analog core open loop at every
+corner with the logic's drives, in place of the steps, margins and rotor benches. The combiner is the
+self-resetting rebuild on its own bias VBNC from `idac_copy` (DR-27); the idac settles a band step of
+any size with its one-unit time constant, now 6.5 to 11.2 ns (DR-33, DR-25), and carries the range
+change (a 1.25x unit on a five-unit base, IBIAS passed whole at ss, -40 C, 1.71 V); dly_cell has the
+range change and an idle leg that keeps its starve current constant, so its firing no longer kicks VBN
+(DR-34); BRST is its own 0.6 to 1.0 ns pulse and the ring reset ends after bank A has switched
+(DR-31); the branch entry is the ring hop's element (DR-3). Layout, standby in transistors and the
+flow are not built yet. Misses are listed in `signoff/pending`.
+
+The third build's second pass made CI fit its time: the loop deck starts with CLR at its reset value
+(at ff_cold its DC start had repeated until CI ran out of time), the cycle bench runs as two jobs a
+corner and now holds SEL_NXT through a clear as the logic does, and the loops are capped so that
+they end before the cycle bench starts. It also measured how far the decks' timing is from a
+reference run (`docs/failures.md`): tens of picoseconds at the cycle bench's and the loop's settings;
+at trtol 1 and a 50 ps bound the cycle bench's DR-4 spread falls from 27.6 to 0.51 ps at tt, but the
+bench then costs twice the CPU, more than CI's time allows at ff_cold, so it is not applied.
+
+The fourth build (the issue "The loop: clean clears, the model's latency, the fine filter", its
+first pass) closes the transistor loop again, now at tt and at ss_hot. The logic ignores the two
+decisions after any clear (DR-28), puts the delta-sigma bit on the binary fine code and drives
+`filt`, and has a preload register for a start from stored codes. The idac's fine DAC reaches VBN
+through one switched low-pass of 174 to 296 ns (`xschem/fine_lpf`, DR-30), shorted at gears above 2
+and for six cycles after a band hop, so a carry moves PH9 by about 0.001 ps beyond its step (73 ps
+of kick before) and the switch by at most 1.55 ps. The model acts on each decision at REF(n+2) as the
+logic does (DR-29), takes the DAC and filter as built, and chose the logic's windows: no gear-up,
+down unless 15 of 16 decisions agree, lock at |sum of 32| <= 12, loss only when all 32 agree, a
+six-cycle bias wait and a four-decision vote. Cold lock and the lock sweep over 50 to 75 MHz now meet
+their rows in the model; relock (78 to 110 cycles against 48) and the spur on one mismatch sample at
+ff_cold do not.
+
+The fifth build (the issue "A lock that holds", DR-35) makes a loss of lock keep its band: the logic
+re-enters the gear descent at gear 4 with the band and integrator kept, a lock clears lol, and a band
+search starts only after 512 cycles without lock or at a rail with no band left (the lol restart
+from the start band is gone). The lowest gear is 2, chosen in the model over its noise draws and the
+DAC's mismatch samples, which the model bench now draws itself (30 a corner) for its cold lock,
+relock and lock sweep. Its long runs (three of 10^5 locked cycles a corner, device noise, a DAC
+sample each) count losses of lock and band searches and give the closed-loop jitter (project rows
+hold_losses, hold_searches, rj_loop). Relock's third attempt (gear 2 and 48 wake sets) did not meet
+48 cycles; the cause is traced in `docs/bringup.md`. Its second pass ran the cycle bench with lines far
+slower than REF (8 td = 1.21 to 2.17 T_ref at tt): the core reads them late, never with a wrapped
+sign, so the RTL bench's line model now has no harmonic and the bench passes; and the settling
+part steps REF at the edge right after the lock flag in the transistor loop and the model alike.
+
+The issue "The locked window at accurate settings" (first pass) builds the loop bench's two parts
+(DR-38): a lock part that judges only the band search's lock, and a window part from the preload at
+the corner's lock codes, with the 500 ps settling step after its window, at the accurate settings
+(trtol 1, reltol 1e-3, 50 ps bound) or the acquisition ones. The combiner's input load
+(`xschem/comb_load`) takes its place inside the loop, and the combiner runs alone on the core's own
+recorded PH edges for the duty and its power. The window part did not serve yet: at the accurate
+settings it costs 73 to 80 CPU minutes per 100 cycles, and from its own lock codes the loop at gear
+2 hunts in a limit cycle of about 60 cycles and +-20 ps that never lets the lock window sum to a
+lock (at tt and ss_hot; at the acquisition settings the deck's own error hides it, and at tt from
+the preload it did not lock within 120 cycles either). CI's loop therefore still runs the band
+search with its window at the acquisition settings, now with the combiner's load in the loop.
+
+Its second pass traced that hunt: a bang-bang integrator at gear 2 reaching PH9 through the fine
+low-pass (338 ns in the whole core, the cycle bench's bring-up part 5) and two cycles of latency. The
+logic now adds a proportional term to the DAC code while the low-pass is in circuit (PROP = 64, a
+quarter of a fine LSB, after the last decision's sign), so the filter turns at the decision that
+turns: in the model no lock window sums past the threshold without noise, no loss of lock in the
+long runs at any corner (2 and 3 before at ss_hot and ff_cold), and cold lock and relock are
+shorter. In transistors (PROP = 32) the window part locked from the ss_hot preload and settled from
+the 500 ps step in 96 cycles, but not yet from the tt preload; CI's loop is still the band search.
+
+Its third pass fits CI into its time again: the cycle bench runs in four parts a corner (the
+sequence and a clear; the slip and every k' - k; cases B to F; standby and the wake), each one
+transient from its own DC start, so that the jobs at the end of CI's run are half as long, and the
+ff_cold loop's capped run stops at cycle 15. With PROP = 64 the window part now locks from the
+preload at tt (cycle 89) as well as at ss_hot (cycle 57), at the acquisition settings (run
+build/lead/W64, outside CI).
+
+Its fourth pass puts the window part in CI at every corner: from reset, the preload at the corner's
+lock codes (tt and ss_hot from their band searches' lock parts, ff_cold from its band search to
+lock at cycle 110, build/lead/ffL), the lock and its 32-cycle window. At ss_hot and ff_cold the
+window runs at the accurate settings (xtrtol 1, reltol 1e-3, 50 ps bound; DR-38); at tt at the
+acquisition settings, because that run also carries the 500 ps settling step, whose model now runs
+on its line scaled to the core's lock code. The accurate window at tt is a run outside CI
+(build/lead/acc: spe 1.18 ps, scatter 6.07 ps rms, duty 44.3-46.7 %).
+
+
 The loop was first closed with every analog block in its behavioural view (`spice/beh/`, the IP's
 fast view), then the blocks were swapped for their transistor designs. Every run is
 `benches/loop.py` at tt (the header signoff writes for tt: SKY130 tt, 25 C, 1.8 V, IBIAS 10 uA), from
