@@ -109,6 +109,19 @@ Per cycle (a line of cycle_table.txt, also on stderr) and as figures (`name = nu
   drift_a_pct      the same over case A's nine k' != k cycles (codes held five cycles before them)
   ring_branch_pct  mean branch interval (B[b][3] - R[b]) / 3 against the mean ring interval
         (R[k+5] - R[k]) / 5 over case A (architecture budget 0.1 %)
+  the output's fixed pattern by position over case A's ten cycles (DR-44; model/edges.py
+        fixed_pattern, which defines each; the cycles' intervals and CLKOUT's offsets also in the table):
+        ph_interval_err_ps_1 .. _8   mean over the cycles of (PH(j+1) - PHj) - (PH9 - PH1) / 8
+        ph_interval_spread_ps_1 .. _8   its spread over the cycles (max - min)
+        ph_interval_err_max_ps, ph_interval_err_max_pct   the largest |mean|, in ps and % of td
+        (architecture budget 0.1 %, DR-3); ph_interval_spread_max_ps
+        ph_pattern_ps_1 .. _8, ph_pattern_rms_ps   PHj's mean offset from its cycle's even grid
+        (PH1 = 0, PH9 closing the cycle: period 8 td), its rms over the positions
+        clkout_pattern_ps_1 .. _8, clkout_pattern_rms_ps, clkout_pattern_spread_max_ps   the same
+        for CLKOUT's rising edges (position j: the one rise in [PHj, PH(j+1)))
+        ph_pattern_spur_dbc, clkout_pattern_spur_dbc (and _k)   the spur that the pattern alone
+        makes: the line spectrum of the strictly periodic train, worst of f_out +- k f_ref, k = 1..7
+        (model/loop.py spurs()); pattern_cycles, pattern_td_ns
   duty_min_pct, duty_max_pct   least and largest duty of every output cycle: CLKOUT rising to
         rising within 25 % of that REF cycle's mean PH interval (8 td / 8) inside a line run, and
         the cycle from PH8 of one run to PH1 of the next where it is within 5 % of it (near lock)
@@ -725,6 +738,32 @@ def measure(t, d, cyc, refs, vdd, codes):
         else:
             fails.append("case A: ring or branch edges missing for ring_branch_pct")
 
+    pat_lines = []
+    # the output's fixed pattern by position over case A (DR-44; model/edges.py fixed_pattern): the
+    # cycles' PH1 and PH9 as found above, PH2..PH8 the one edge of each between them, CLKOUT's rise
+    # of position j the one in [PHj, PH(j+1))
+    if "A" in cases:
+        try:
+            ph = edges.by_position([c.get("ph1", np.nan) for c in ca], [c.get("ph9", np.nan) for c in ca],
+                                   [R[f"ph{j}"] for j in range(2, 9)], names=[f"PH{j}" for j in range(2, 9)])
+            ck = edges.clkout_by_position(ph, R["clkout"])
+            pat = edges.fixed_pattern(ph, ck)
+            out.update(pat)
+            err = edges.interval_errors(ph)
+            x = edges.edge_pattern(ck, ph[:, 8] - ph[:, 0])
+            pat_lines += ["case A: the PH interval error by position, (PH(j+1) - PHj) - (PH9 - PH1)/8 "
+                          "(e_j, ps), and CLKOUT's rise j against its cycle's even grid (c_j, ps)",
+                          "  n k" + "".join("%7s" % f"e{j}" for j in range(1, 9)) + "  |"
+                          + "".join("%7s" % f"c{j}" for j in range(1, 9))]
+            idx = {id(y): i for i, y in enumerate(cy)}
+            for c, e, xc in zip(ca, err, x):
+                pat_lines.append("%3d %d" % (idx[id(c)], c["k"]) + "".join("%7.1f" % (v * 1e12) for v in e)
+                                 + "  |" + "".join("%7.1f" % (v * 1e12) for v in xc))
+            pat_lines.append("mean " + "".join("%7.1f" % pat[f"ph_interval_err_ps_{j}"] for j in range(1, 9))
+                             + "  |" + "".join("%7.1f" % pat[f"clkout_pattern_ps_{j}"] for j in range(1, 9)))
+        except ValueError as e:
+            fails.append(f"case A: the fixed pattern: {e}")
+
     # slip (part 6)
     if "S0" in cases:
         s0 = [n for n, c in enumerate(cy) if c["case"] == "S0"][0]
@@ -789,6 +828,7 @@ def measure(t, d, cyc, refs, vdd, codes):
             ("%.1f-%.1f" % (min(du), max(du))) if du else "-",
             "; ".join(c.get("bad", [])) + (" EARLY wrong" if c.get("ewrong") else "")
             + (" DR-1" if c.get("dr1") and c["run"] else "")))
+    lines += pat_lines
     return out, fails, lines
 
 

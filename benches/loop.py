@@ -40,6 +40,16 @@ corner, at the acquisition settings (window_accurate says which). It prints:
                 holding a REF edge) to the next REF rising (architecture section 2, DR-22)
   integ_window_mean   the integrator 1 ns after each window edge, averaged (the core's lock code)
   window_accurate 1 at the accurate settings, 0 at the acquisition settings
+  the output's fixed pattern by position over the window's 32 cycles (DR-44; model/edges.py
+                fixed_pattern defines each; window_pattern below finds the edges):
+                ph_interval_err_ps_1 .. _8 and ph_interval_spread_ps_1 .. _8 (the mean over the
+                cycles of (PH(j+1) - PHj) - (PH9 - PH1) / 8 and its max - min), ph_interval_err_max_ps
+                and _pct (the largest |mean|, in % of td: the architecture's 0.1 %, DR-3),
+                ph_pattern_ps_1 .. _8 and ph_pattern_rms_ps (PHj's offset from its cycle's even
+                grid), clkout_pattern_ps_1 .. _8, clkout_pattern_rms_ps (CLKOUT's rises, the
+                combiner's replay under --comb load), ph_pattern_spur_dbc and clkout_pattern_spur_dbc
+                (and _k: the spur that the pattern alone makes, worst of f_out +- k f_ref, k = 1..7,
+                model/loop.py spurs() on the strictly periodic train), pattern_cycles, pattern_td_ns
 With `--settle-cycles` for the corner the run goes on: the REF edge after the window's last one
 (STEP_AFTER + 1 edges after the lock flag's) comes 500 ps late and REF's period stays 500 ps longer
 (architecture section 4; the specification's settle_agreement), up to that many cycles:
@@ -474,7 +484,30 @@ def replay_combiner(d, vdd, t0, t1, header, netlist, accurate=True):
         raise SystemExit("loop: the combiner's replay stopped at %g s of %g" % (q["time"][-1], span))
     dmin, dmax = clkout_duty(q["time"], q["v(clkout)"], vdd, t0 - ta, t1 - ta)
     p = edges.mean_power(q["time"], -q["i(vdc)"], vdd, t0 - ta, t1 - ta)
-    return dmin, dmax, p
+    rises = edges.crossings(q["time"], q["v(clkout)"], vdd / 2, "rise", required=False) + ta
+    return dmin, dmax, p, rises
+
+
+def window_pattern(d, vdd, t0, t1, clk_rises):
+    """The output's fixed pattern by position over the window [t0, t1] (its REF edges; DR-44): the
+    window's cycles n = 0..WINDOW-1, PH1 of cycle n the one in [REF_n, REF_n+1) and PH9 of n the one
+    in the next REF window (as measure() and phase_errors() pair them), PH2..PH8 the one edge of each
+    between them, CLKOUT's rise of position j the one in [PHj, PH(j+1)) (`clk_rises`, in the run's
+    time). model/edges.py fixed_pattern's figures; the CLKOUT ones are left out (a note says why)
+    when its rises do not fall one a position."""
+    t = d["time"]
+    ref = edges.rising_edges(t, d["v(ref)"], vdd)
+    win = ref[(ref >= t0 - 1e-12) & (ref <= t1 + 1e-12)]
+    rise = {j: edges.rising_edges(t, d["v(x1.ph%d)" % j], vdd) for j in range(1, 10)}
+    ph1 = edges.cycle_edges(win, rise[1], "PH1 edges")[:-1]
+    ph9 = edges.cycle_edges(win, rise[9], "PH9 edges (PH9 of cycle m-1)", first=1)
+    ph = edges.by_position(ph1, ph9, [rise[j] for j in range(2, 9)], names=["PH%d" % j for j in range(2, 9)])
+    try:
+        ck = edges.clkout_by_position(ph, clk_rises)
+    except ValueError as exc:
+        print("note: CLKOUT's fixed pattern is not measured: %s" % exc)
+        ck = None
+    return edges.fixed_pattern(ph, ck)
 
 
 def measure_settle(d, vdd):
@@ -543,13 +576,18 @@ def window_part(args, d, vdd, cpu, header, netlist, corner, run):
     if win is not None:
         t0, t1 = win
         if args.comb == "load":
-            out["duty_min_pct"], out["duty_max_pct"], p_cmb = replay_combiner(d, vdd, t0, t1, header, netlist,
-                                                                                args.accurate)
+            out["duty_min_pct"], out["duty_max_pct"], p_cmb, clk = replay_combiner(
+                d, vdd, t0, t1, header, netlist, args.accurate)
             out["power_combiner_mw"] = p_cmb * 1e3
             out["power_mw"] = out["power_core_mw"] + out["power_combiner_mw"]
         else:
             out["duty_min_pct"], out["duty_max_pct"] = clkout_duty(d["time"], d["v(clkout)"], vdd, t0, t1)
             out["power_mw"] = out["power_core_mw"]
+            clk = edges.crossings(d["time"], d["v(clkout)"], vdd / 2, "rise", required=False)
+        try:
+            out.update(window_pattern(d, vdd, t0, t1, clk))
+        except ValueError as exc:               # the window's other figures stand; these are missing
+            print("note: the window's fixed pattern is not measured: %s" % exc)
     if args.settle and win is not None:
         try:
             settle_figures(args, d, vdd, header, netlist, corner, run, out)

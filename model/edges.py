@@ -1,4 +1,5 @@
-"""Edge measurement on ngspice transient data: crossings, periods, duty, PH9-PH1 phase error, power.
+"""Edge measurement on ngspice transient data: crossings, periods, duty, PH9-PH1 phase error, power,
+and the output's fixed pattern by position (PH intervals, PH and CLKOUT edge patterns, their spur).
 
 Every function checks its input and raises ValueError with the reason (missing or malformed file,
 NaN, a time axis that is not strictly increasing, too few points, no crossing where one is needed,
@@ -7,9 +8,16 @@ a window outside the axis). None returns 0 or an empty array in place of a figur
 Units are those of the data: seconds, volts, amperes, watts.
 """
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from model import loop as _loop  # noqa: E402  (its spur formula, spurs(), is the one used here)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -316,3 +324,187 @@ def mean_power(t, i_supply, vdd, t0, t1):
     pw = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
     energy = np.sum(0.5 * (pw[1:] + pw[:-1]) * np.diff(tw))
     return energy / (t1 - t0)
+
+
+# ---------------------------------------------------------------------------------------------
+# The output's fixed pattern by position (DR-3, DR-36, DR-44)
+# ---------------------------------------------------------------------------------------------
+#
+# A cycle is one run of the line: PH1..PH9 (PH9 closes the cycle: at lock it meets PH1 of the
+# next, so the cycle's period is 8 td = PH9 - PH1), and the output's eight rising edges, one for
+# each of PH1..PH8. Cycles are rows, positions columns; times in seconds.
+#
+#   interval error   e_j = (PH(j+1) - PHj) - (PH9 - PH1) / 8,  j = 1..8 (they sum to zero)
+#   edge pattern     x_j = (t_j - t_1) - (j - 1) (PH9 - PH1) / 8,  j = 1..8 (x_1 = 0): an edge's
+#                    offset from the even grid of its own cycle; for PH, x_j = e_1 + .. + e_(j-1)
+#   pattern rms      the rms over the eight positions of the mean pattern (mean over cycles), the
+#                    mean over positions removed (a common offset is no pattern)
+#   pattern spur     the line spectrum of the strictly periodic train with the eight mean offsets
+#                    in every period T = mean(PH9 - PH1): model/loop.py's spurs() on one period
+#                    (a whole number of periods, so its sums are the lines themselves, no window).
+#                    spurs() takes the output's fundamental, phase phi_m = -2 pi f0 x_m at edge m,
+#                    and its line at f0 + k/T against the carrier's:
+#                      S_k = sum_m exp(j phi_m) exp(-j 2 pi k m / 8),  spur_k = 20 log10 |S_k / S_0|
+#                    worst of k = +-1..+-7 (offsets k and k - 8 read alike, its docstring).
+#                    These are the fundamental's lines, as the spur row's: the sidebands of the
+#                    output's harmonics (DC's and 2 f0's, which reach f0 -+ k f_ref at large k and
+#                    depend on the pulse's shape) are not in them. On case A's pattern at tt a 50 %
+#                    square wave whose pulses carry the offsets gives the same worst line within
+#                    0.2 dB (k = -1); a train of impulses, whose 2 f0 is as strong as f0, 5.5 dB more
+#                    at k = +7 (run build/pattern/c6_tt).
+#
+# Known answers (tests/test_edges.py):
+#   - an even grid: S_k = 0 for every k != 0, no spur;
+#   - one edge moved by d (x = d at one position, 0 elsewhere): S_k = exp(-j theta) - 1 (times a
+#     phase), S_0 = 7 + exp(-j theta), theta = 2 pi d / T_out, so at every k
+#       spur = 20 log10( 2 |sin(pi d / T_out)| / sqrt(50 + 14 cos(2 pi d / T_out)) )
+#            ~ 20 log10( pi d / (4 T_out) )            (-48.1 dBc for 10 ps at 500 MHz)
+#     flat in k. Its intervals are +d, -d: their own transform is 2 sin(pi k / 8) d, and the edges
+#     are the running sum of the intervals, which divides by |1 - exp(-j 2 pi k / 8)| = 2 sin(pi k/8),
+#     so the factor 2 sin(pi k / 8) belongs to the interval pattern, not to the spur;
+#   - one interval d longer, the cycle still closing (e = 7d/8 there, -d/8 at the seven others):
+#     x is a step less a ramp, |sum_m x_m exp(-j 2 pi k m / 8)| = d / (2 sin(pi k / 8)), so
+#       spur_k ~ 20 log10( pi d / (8 T_out sin(pi k / 8)) ),   the worst at k = +-1 (and +-7,
+#     the same offsets to spurs()).
+
+
+def _rows(a, name, cols):
+    a = np.asarray(a, dtype=float)
+    if a.ndim != 2 or a.shape[1] != cols:
+        raise ValueError(f"{name} must be cycles x {cols}, got shape {a.shape}")
+    if a.shape[0] < 1:
+        raise ValueError(f"{name} holds no cycle")
+    if not np.all(np.isfinite(a)):
+        n = int(np.argwhere(~np.isfinite(a))[0][0])
+        raise ValueError(f"{name}: cycle {n} has NaN or inf (an edge missing)")
+    if np.any(np.diff(a, axis=1) <= 0):
+        n, j = (int(v) for v in np.argwhere(np.diff(a, axis=1) <= 0)[0])
+        raise ValueError(f"{name}: cycle {n}: position {j + 2} is not after position {j + 1}")
+    return a
+
+
+def by_position(first, last, middle, names=None):
+    """Each cycle's edges by position: row n = [first[n], the one edge of each list of `middle`
+    inside (first[n], last[n]), last[n]] (for PH: first = PH1, last = PH9 of each cycle, middle
+    the rising edges of PH2..PH8 over the record). A list with other than one edge inside a
+    cycle, or a row out of order, raises ValueError naming the cycle and the list."""
+    first = np.asarray(first, dtype=float)
+    last = np.asarray(last, dtype=float)
+    if first.ndim != 1 or first.shape != last.shape or first.size < 1:
+        raise ValueError(f"first and last must be 1-D of one length (>= 1), got {first.shape}, "
+                         f"{last.shape}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(last))):
+        n = int(np.flatnonzero(~(np.isfinite(first) & np.isfinite(last)))[0])
+        raise ValueError(f"cycle {n}: its first or last edge is missing (NaN)")
+    if np.any(last <= first):
+        n = int(np.flatnonzero(last <= first)[0])
+        raise ValueError(f"cycle {n}: the last edge is not after the first")
+    names = names or [f"edge list {i + 2}" for i in range(len(middle))]
+    rows = [first]
+    for e, nm in zip(middle, names):
+        e = _edge_list(e, nm, at_least=1)
+        lo = np.searchsorted(e, first, side="right")     # first edge > first[n]
+        hi = np.searchsorted(e, last, side="left")       # first edge >= last[n]
+        if np.any(hi - lo != 1):
+            n = int(np.flatnonzero(hi - lo != 1)[0])
+            raise ValueError(f"{nm}: cycle {n} [{first[n]:.6g}, {last[n]:.6g}] s holds "
+                             f"{hi[n] - lo[n]} edges, one expected")
+        rows.append(e[lo])
+    rows.append(last)
+    return _rows(np.column_stack(rows), "edges by position", len(rows))
+
+
+def clkout_by_position(ph, rises, name="CLKOUT"):
+    """The output's rising edge of position j in each cycle: the one rise in [PHj, PH(j+1)),
+    j = 1..8 (ph: cycles x 9, PH1..PH9). Returns cycles x 8. Other than one rise in such an
+    interval raises ValueError naming the cycle and the position."""
+    ph = _rows(ph, "PH edges", 9)
+    r = _edge_list(rises, f"{name} rises", at_least=1)
+    lo = np.searchsorted(r, ph[:, :8], side="left")
+    hi = np.searchsorted(r, ph[:, 1:], side="left")
+    if np.any(hi - lo != 1):
+        n, j = (int(v) for v in np.argwhere(hi - lo != 1)[0])
+        raise ValueError(f"{name}: cycle {n}: {hi[n, j] - lo[n, j]} rises in [PH{j + 1}, PH{j + 2}), "
+                         "one expected")
+    return r[lo]
+
+
+def interval_errors(ph):
+    """e[n, j-1] = (PH(j+1) - PHj) - (PH9 - PH1) / 8 of each cycle n, j = 1..8 (ph: cycles x 9)."""
+    ph = _rows(ph, "PH edges", 9)
+    return np.diff(ph, axis=1) - (ph[:, 8:] - ph[:, :1]) / 8
+
+
+def edge_pattern(rises, period):
+    """x[n, j-1] = (t_j - t_1) - (j - 1) period[n] / 8 of each cycle n, j = 1..8: the eight edges'
+    offsets from the even grid of their cycle (rises: cycles x 8; period: each cycle's 8 td)."""
+    r = _rows(rises, "rises", 8)
+    p = np.asarray(period, dtype=float).reshape(-1)
+    if p.shape != (r.shape[0],) or not np.all(np.isfinite(p)) or np.any(p <= 0):
+        raise ValueError(f"period must hold one positive number a cycle ({r.shape[0]}), got {p}")
+    return (r - r[:, :1]) - np.arange(8) * p[:, None] / 8
+
+
+def pattern_spurs(x, period):
+    """The spur that a fixed pattern alone makes: {k: dBc} at f0 + k / period, k = +-1..+-7, of
+    the strictly periodic train with eight edges a period at offsets x (s) from its even grid
+    (model/loop.py spurs(), the header above)."""
+    x = np.asarray(x, dtype=float)
+    period = float(period)
+    if x.shape != (8,) or not np.all(np.isfinite(x)):
+        raise ValueError(f"a pattern is eight finite offsets, got {x}")
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive, got {period}")
+    if np.any(np.abs(x) >= period / 16):
+        raise ValueError(f"an offset of the pattern is half an output period or more: {x}")
+    return _loop.spurs(np.arange(8) * period / 8 + x, 1.0 / period)
+
+
+def _rms(x):
+    x = np.asarray(x, dtype=float)
+    return float(np.sqrt(np.mean((x - x.mean()) ** 2)))
+
+
+def fixed_pattern(ph, clk=None):
+    """The fixed-pattern figures of cycles of PH1..PH9 (cycles x 9) and, when given, the output's
+    rising edges by position (cycles x 8, clkout_by_position), as {name: number} in the units of
+    their names:
+      pattern_cycles, pattern_td_ns       cycles measured; td = mean(PH9 - PH1) / 8
+      ph_interval_err_ps_J                mean over the cycles of e_J (PHJ -> PH(J+1)), J = 1..8
+      ph_interval_spread_ps_J             its spread over the cycles, max - min
+      ph_interval_err_max_ps, _pct        the largest |mean e_J|, in ps and in % of td
+      ph_interval_spread_max_ps           the largest spread
+      ph_pattern_ps_J                     the mean edge pattern x_J of PHJ, J = 1..8 (x_1 = 0)
+      ph_pattern_rms_ps                   its rms over the eight positions (mean removed)
+      ph_pattern_spur_dbc, _k             the worst spur of that pattern alone, and its offset k
+      clkout_pattern_ps_J, clkout_pattern_spread_max_ps, clkout_pattern_rms_ps,
+      clkout_pattern_spur_dbc, _k         the same for the output's edges (grid of PH9 - PH1)
+    The spur's period is mean(PH9 - PH1): at lock the reference period."""
+    ph = _rows(ph, "PH edges", 9)
+    per = ph[:, 8] - ph[:, 0]
+    td = per.mean() / 8
+    e = interval_errors(ph)
+    em = e.mean(axis=0)
+    sp = e.max(axis=0) - e.min(axis=0)
+    out = {"pattern_cycles": int(ph.shape[0]), "pattern_td_ns": float(td) * 1e9}
+    for j in range(8):
+        out[f"ph_interval_err_ps_{j + 1}"] = float(em[j]) * 1e12
+    for j in range(8):
+        out[f"ph_interval_spread_ps_{j + 1}"] = float(sp[j]) * 1e12
+    out["ph_interval_err_max_ps"] = float(np.abs(em).max()) * 1e12
+    out["ph_interval_err_max_pct"] = float(np.abs(em).max() / td) * 100
+    out["ph_interval_spread_max_ps"] = float(sp.max()) * 1e12
+    groups = [("ph", ph[:, :8])] + ([("clkout", clk)] if clk is not None else [])
+    for name, rises in groups:
+        x = edge_pattern(rises, per)
+        xm = x.mean(axis=0)
+        for j in range(8):
+            out[f"{name}_pattern_ps_{j + 1}"] = float(xm[j]) * 1e12
+        if name == "clkout":
+            out["clkout_pattern_spread_max_ps"] = float((x.max(axis=0) - x.min(axis=0)).max()) * 1e12
+        out[f"{name}_pattern_rms_ps"] = _rms(xm) * 1e12
+        s = pattern_spurs(xm, per.mean())
+        k = max(s, key=lambda q: (round(s[q], 6), -abs(q), q))     # a tie: the least |k|
+        out[f"{name}_pattern_spur_dbc"] = float(s[k])
+        out[f"{name}_pattern_spur_k"] = int(k)
+    return out

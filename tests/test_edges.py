@@ -359,3 +359,187 @@ def test_crossings_not_required():
     with pytest.raises(ValueError, match="no fall crossing"):
         edges.crossings(t, v, 0.9, "fall")
     assert edges.crossings(t, v, 0.9, "rise", required=False).size == 1
+
+
+# ---------------------------------------------------------------------------------------------
+# The output's fixed pattern by position (DR-44; the closed forms are in model/edges.py)
+# ---------------------------------------------------------------------------------------------
+
+def pattern_cycles(e, n=12, seed=11, td_jitter=2e-12, clk_delay=None):
+    """PH1..PH9 of n cycles whose intervals are td_n + e_j (e sums to zero), td_n moving a little
+    from cycle to cycle, cycles 16 ns apart with a random offset; the output's rises PHj + d_j."""
+    rng = np.random.default_rng(seed)
+    e = np.asarray(e, float)
+    td = TD * 0.93 + td_jitter * rng.standard_normal(n)
+    start = 1e-9 + np.arange(n) * T_REF + 20e-12 * rng.standard_normal(n)
+    ph = start[:, None] + np.concatenate(([0.0], np.arange(1, 9))) * td[:, None] \
+        + np.concatenate(([0.0], np.cumsum(e)))[None, :]
+    clk = None if clk_delay is None else ph[:, :8] + np.asarray(clk_delay, float)[None, :]
+    return ph, clk
+
+
+def one_edge_spur(d, t_out):
+    th = 2 * np.pi * d / t_out
+    return 20 * np.log10(2 * abs(np.sin(th / 2)) / np.sqrt(50 + 14 * np.cos(th)))
+
+
+def test_pattern_even_grid_has_no_spur():
+    s = edges.pattern_spurs(np.zeros(8), T_REF)
+    assert sorted(s) == [-7, -6, -5, -4, -3, -2, -1, 1, 2, 3, 4, 5, 6, 7]
+    assert max(s.values()) < -250
+    ph, clk = pattern_cycles(np.zeros(8), clk_delay=np.full(8, 310e-12))
+    f = edges.fixed_pattern(ph, clk)
+    assert f["ph_interval_err_max_ps"] < 1e-6 and f["ph_pattern_rms_ps"] < 1e-6
+    assert f["ph_pattern_spur_dbc"] < -200 and f["clkout_pattern_spur_dbc"] < -200
+
+
+@pytest.mark.parametrize("d", [1e-12, 10e-12, 40e-12, 200e-12])
+@pytest.mark.parametrize("pos", [1, 4, 7])
+def test_pattern_one_edge_moved(d, pos):
+    # exact in spurs()'s terms at any d: 2 |sin(pi d/T_out)| / sqrt(50 + 14 cos(2 pi d/T_out)), every k
+    x = np.zeros(8)
+    x[pos] = d
+    s = edges.pattern_spurs(x, T_REF)
+    want = one_edge_spur(d, T_OUT)
+    assert all(abs(v - want) < 1e-6 for v in s.values())
+    # the small-d form pi d / (4 T_out): -48.1 dBc for 10 ps at 500 MHz
+    if d <= 10e-12:
+        assert abs(want - 20 * np.log10(np.pi * d / (4 * T_OUT))) < 0.01
+    # the same from whole cycles: PH edge pos+1 late by d means intervals +d, -d
+    e = np.zeros(8)
+    e[pos - 1], e[pos] = d, -d
+    ph, _ = pattern_cycles(e)
+    f = edges.fixed_pattern(ph)
+    t_out = np.mean(ph[:, 8] - ph[:, 0]) / 8                    # the cycles' own output period
+    assert abs(f["ph_pattern_spur_dbc"] - one_edge_spur(d, t_out)) < 1e-6
+    assert abs(f[f"ph_pattern_ps_{pos + 1}"] - d * 1e12) < 1e-3
+    assert abs(f["ph_pattern_rms_ps"] - d * 1e12 * np.sqrt(7) / 8) < 1e-3
+
+
+@pytest.mark.parametrize("j", [0, 3, 7])
+def test_pattern_one_interval_longer(j):
+    # one interval d longer, the cycle closing: spur_k ~ pi d / (8 T_out sin(pi k / 8)), worst at
+    # k = +-1 and +-7 alike (spurs() reads k = 7 as k = -1)
+    d = 2e-12
+    e = np.full(8, -d / 8)
+    e[j] += d
+    ph, _ = pattern_cycles(e)
+    err = edges.interval_errors(ph)
+    assert np.allclose(err, e[None, :], rtol=0, atol=1e-17)
+    per = ph[:, 8] - ph[:, 0]
+    x = edges.edge_pattern(ph[:, :8], per).mean(axis=0)
+    s = edges.pattern_spurs(x, per.mean())
+    for k in range(1, 8):
+        want = 20 * np.log10(np.pi * d / (per.mean() * np.sin(np.pi * k / 8)))
+        assert abs(s[k] - want) < 0.01 and abs(s[-k] - want) < 0.01
+    f = edges.fixed_pattern(ph)
+    assert abs(f["ph_pattern_spur_dbc"] - s[1]) < 1e-9 and abs(f["ph_pattern_spur_k"]) == 1   # ties: least |k|
+
+
+def test_pattern_interval_errors_mean_and_spread():
+    # intervals by position: a known fixed pattern plus a known per-cycle wobble at position 3
+    e = np.array([0.0, 40, 20, -8, 9, 20, -35, -46]) * 1e-12
+    e -= e.mean()
+    ph, _ = pattern_cycles(e, n=10)
+    wob = np.array([-3, 1, 0, 2, 3, 0, -1, 0, 0, -2]) * 1e-12     # sums to zero
+    ph[:, 3:] += wob[:, None]                                    # PH4..PH9 move: interval 3 only
+    f = edges.fixed_pattern(ph)
+    td = np.mean(ph[:, 8] - ph[:, 0]) / 8
+    for j in range(8):
+        assert abs(f[f"ph_interval_err_ps_{j + 1}"] - e[j] * 1e12) < 1e-3
+    # the wobble also moves each cycle's grid (PH9 - PH1) by wob/8 at every position
+    assert abs(f["ph_interval_spread_ps_3"] - 6.0 * 7 / 8) < 1e-3
+    assert abs(f["ph_interval_spread_ps_1"] - 6.0 / 8) < 1e-3
+    assert abs(f["ph_interval_err_max_ps"] - np.abs(e).max() * 1e12) < 1e-3
+    assert abs(f["ph_interval_err_max_pct"] - np.abs(e).max() / td * 100) < 1e-6
+    assert f["pattern_cycles"] == 10 and abs(f["pattern_td_ns"] - td * 1e9) < 1e-9
+    # the pattern is the running sum of the interval errors
+    xs = np.concatenate(([0.0], np.cumsum(e)[:-1]))
+    assert all(abs(f[f"ph_pattern_ps_{j + 1}"] - xs[j] * 1e12) < 1e-3 for j in range(8))
+    assert abs(f["ph_pattern_rms_ps"] - np.std(xs) * 1e12) < 1e-3
+
+
+def test_pattern_clkout_by_position():
+    # the output's rises: PHj plus a delay by position; its pattern is PH's plus the delays' own
+    e = np.array([0.0, 30, 12, -8, 9, 15, -26, -32]) * 1e-12
+    e -= e.mean()
+    dly = np.array([300, 305, 298, 310, 300, 302, 296, 300.0]) * 1e-12
+    ph, clk = pattern_cycles(e, clk_delay=dly)
+    stray = np.sort(np.concatenate((clk.ravel(), [ph[0, 0] - 1e-9, ph[-1, 8] + 1e-9])))
+    got = edges.clkout_by_position(ph, stray)
+    assert np.array_equal(got, clk)
+    f = edges.fixed_pattern(ph, got)
+    xs = np.concatenate(([0.0], np.cumsum(e)[:-1])) + dly - dly[0]
+    assert all(abs(f[f"clkout_pattern_ps_{j + 1}"] - xs[j] * 1e12) < 1e-3 for j in range(8))
+    assert abs(f["clkout_pattern_spur_dbc"] - max(edges.pattern_spurs(xs, T_REF * 0.93).values())) < 0.02
+    assert f["clkout_pattern_spread_max_ps"] < 1e-3
+    with pytest.raises(ValueError, match=r"cycle 2: 0 rises in \[PH4, PH5\)"):
+        edges.clkout_by_position(ph, np.delete(clk.ravel(), 2 * 8 + 3))
+    with pytest.raises(ValueError, match=r"cycle 5: 2 rises in \[PH8, PH9\)"):
+        edges.clkout_by_position(ph, np.sort(np.append(clk.ravel(), ph[5, 7] + 900e-12)))
+
+
+def test_pattern_by_position_from_waveforms():
+    # PH1..PH9 as trapezoids on a sampled axis: rising_edges, then by_position, recover the pattern
+    e = np.array([0.0, 40, 20, -8, 9, 20, -35, -46]) * 1e-12
+    e -= e.mean()
+    ph, clk = pattern_cycles(e, n=6, clk_delay=np.full(8, 350e-12))
+    t = np.arange(0, ph[-1, 8] + 3e-9, 5e-12)
+    wave = {}
+    for j in range(9):
+        r = ph[:, j]
+        wave[j + 1] = sample(*trapezoid_breakpoints(r, r + 0.9e-9, 80e-12, 80e-12), t)
+    r = {j: edges.rising_edges(t, wave[j], VDD) for j in wave}
+    got = edges.by_position(r[1], r[9], [r[j] for j in range(2, 9)],
+                            names=[f"PH{j}" for j in range(2, 9)])
+    assert np.allclose(got, ph, rtol=0, atol=1e-15)
+    f = edges.fixed_pattern(got)
+    assert all(abs(f[f"ph_interval_err_ps_{j + 1}"] - e[j] * 1e12) < 1e-3 for j in range(8))
+    with pytest.raises(ValueError, match=r"PH5: cycle 3 .* holds 0 edges"):
+        edges.by_position(r[1], r[9], [r[j] if j != 5 else np.delete(r[5], 3) for j in range(2, 9)],
+                          names=[f"PH{j}" for j in range(2, 9)])
+    with pytest.raises(ValueError, match=r"cycle 1: its first or last edge is missing"):
+        edges.by_position(np.where(np.arange(6) == 1, np.nan, r[1]), r[9], [])
+
+
+def test_pattern_refusals():
+    with pytest.raises(ValueError, match="cycles x 9"):
+        edges.interval_errors(np.zeros((4, 8)))
+    with pytest.raises(ValueError, match="position 3 is not after position 2"):
+        edges.interval_errors(np.array([[0, 1, 1, 2, 3, 4, 5, 6, 7.0]]))
+    with pytest.raises(ValueError, match="NaN"):
+        edges.fixed_pattern(np.array([[0, 1, 2, 3, np.nan, 5, 6, 7, 8.0]]))
+    with pytest.raises(ValueError, match="eight finite offsets"):
+        edges.pattern_spurs(np.zeros(9), T_REF)
+    with pytest.raises(ValueError, match="half an output period"):
+        edges.pattern_spurs(np.array([0, 1.2e-9, 0, 0, 0, 0, 0, 0]), T_REF)
+    with pytest.raises(ValueError, match="one positive number a cycle"):
+        edges.edge_pattern(np.tile(np.arange(8.0), (3, 1)), [8.0, 8.0])
+
+
+def test_pattern_spur_agrees_with_the_loop_model():
+    """model/loop.py's spur of a locked model run (spurs() on its output edges, as the spur row)
+    against this file's pattern spur of the same run's PH edges, cycle by cycle: the model's line
+    carries a fixed interval pattern (the same for every injection cell), no device noise."""
+    from model import loop as lm
+    e = np.array([0.0, 30, 12, -8, 9, 15, -26, -32])
+    e -= e.mean()
+    i_tab = np.geomspace(10.0, 120.0, 16)
+    fit = {"td_of_i": {"i_ua": i_tab.tolist(), "td_ns": (2.0 * (41.0 / i_tab) ** 0.7).tolist()},
+           "i_ua": [[20 + 3 * n + 0.25 * f for f in range(16)] for n in range(16)],
+           "tau_ns": 8.0, "tau_filt_ns": 200.0, "wake": None,
+           "intervals_ps": [(2000.0 + e).tolist() for _ in range(10)], "ph1_ps": None,
+           "interval_code": [7, 0], "drift": {"td_ns": 2.0, "td_hot_ns": 2.04, "td_cold_ns": 1.96}}
+    win, _ = lm.locked_window(lm.Line(fit), "tt", 1 / T_REF, 64, noise=None)
+    assert win is not None
+    model = max(lm.spurs(lm.edges_out(win), 1 / T_REF).values())
+    ph = np.array([r["ph"] for r in win if r["fired"]])
+    f = edges.fixed_pattern(ph, ph[:, :8])
+    assert f["pattern_cycles"] == 64
+    assert abs(f["ph_pattern_spur_dbc"] - model) < 0.05
+    assert abs(f["clkout_pattern_spur_dbc"] - model) < 0.05
+    # and the two formulas on one strictly periodic record, of a pattern from DR-44's size
+    x = np.concatenate(([0.0], np.cumsum(e)[:-1])) * 1e-12
+    t = (np.arange(8 * 32) / 8) * T_REF + np.tile(x, 32)
+    assert max(lm.spurs(t, 1 / T_REF).values()) == pytest.approx(
+        max(edges.pattern_spurs(x, T_REF).values()), abs=1e-9)
