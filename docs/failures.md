@@ -757,3 +757,41 @@ The runs below are in `build/lead/prof/NAME` (decks copied from CI c669f07's run
   at the acquisition settings. Fix: CI's run at ff_cold starts from the preload at that search's
   lock codes (4:0x720) and locks at cycle 57 (93 cycles, 46 CPU minutes, build/lead/ffA); the search
   itself is the lock part, run outside CI.
+
+## The output's fixed pattern and room for the drawn ring (DR-36, DR-37, DR-39, DR-44)
+
+Runs named below are `signoff sim signoff/mdll.toml BENCH --corner C [--at part=N] --out FOLDER` in
+work trees of this project at the commits that carried each change (folders build/pattern,
+build/phbuf, build/branch, build/comb, build/retimer, build/range of those trees).
+
+- **The branch ran 1.0 to 1.25 % faster than the ring (ring_branch_match).** Cause, traced in the
+  cycle bench by taking causes away (build/branch/x/*, a 7-cycle copy of part 6): not VBN (VBN held
+  by 1 uF: -1.12 %), not the PH readers (every reader behind an ideal buffer: -1.09 %), not the deck
+  (trtol 1, reltol 1e-4, 20 ps: -1.20 %). The end of a reset leaves a cell's node X where the RSTB
+  edge's kick through the precharge device and the charge into the discharge stack put it, and that
+  depends on the edge's rate: RST_RINGB rises in 141 ps (20-80 %), BRSTB, which drives 30 cells, in
+  332 ps, so branch cells rested at 1.784 to 1.789 V against 1.800 to 1.807 V in the ring and fired
+  about 16 ps early a hop. Fix: an X rest keeper in dly_cell (two small pfets in series, gated by A
+  and by Y) holds X at VDD while the cell is armed: -0.237 % at tt, -0.151 % at ss_hot (c6_tt_fix,
+  c6_ss_fix). A keeper on A alone would fight the weak X keeper in a fired branch cell 1 whose input
+  falls when bank A moves in RST_RING; the Y cut avoids it. Wider keepers (W = 1) slowed every cell
+  1.7 % (x/keep1).
+- **A whole-core run was killed by the kernel.** Three cycle-bench runs beside other runs: one
+  ngspice reached 2.5 GB and ended on the out-of-memory killer (exit -9, build/phbuf/c6_tt). Fix:
+  fewer whole-core runs at once; it ran through alone (c6_tt2).
+- **The combiner's trims on the buffered edges failed.** With the buffers its bench gives 52.75 to
+  53.54 % at ff_cold (limit 53). A longer start-trim device (MNE1 L 0.52 -> 0.58) moves ss_hot 2.2
+  times as far as ff_cold (the start path is gate delays, slowest at ss_hot), the wrong way; a starved
+  start stage (the half_cell's starve kind on VBNC) cut the corner spread of the width from about
+  107 to 31 ps but put every point 40 to 70 ps too wide, and narrowing its starve device is steep
+  (W 3: -53 ps, W 2: -293 ps at ff_cold, 400 MHz). Not applied (build/comb/trim, build/comb/sv).
+- **The reset path: lighter copies and wider drivers gave nothing.** Halving sel_copy's loads
+  shortened w by 15 to 20 ps (its own latch stages set its time); wider pulse drivers loaded the
+  shared node x as much as they sped the end (build/retimer/deck runs ss_v3 to ss_v6). What shortened
+  it: the injection latch driving INJ from its latch node (REF to the edge at the ring cell 0.444 ->
+  0.300 ns at ss_hot) and low-Vt n devices with wider drivers in rst_pulse and sel_latch (w 0.489 ->
+  0.365 ns at ss_hot).
+- **A wider starve device alone does not raise the line's top.** W 4 -> 8 (L 2) freed 0.14 V of VBN
+  at the top code but left f_high at 657.7 MHz (build/range/q): the cell's speed is its current. A
+  1.4 times larger DAC unit on top of it gave 787.7 MHz at the worst point (build/range/a2; not
+  applied, docs/bringup.md).
