@@ -1,5 +1,4 @@
-"""combiner: the edge combiner on the buffered PH nets at 400 and 600 MHz output (architecture
-sections 3 and 5, DR-20, DR-37).
+"""combiner: the edge combiner alone at 400 and 600 MHz output (architecture sections 3 and 5, DR-20).
 
 A command bench (signoff/mdll.toml, bench `combiner`). signoff runs it from the project root with
 SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the leaf cells) and
@@ -14,16 +13,8 @@ reads the edges with model/edges.py.
    the cell cannot reach td = 1/f within CAL_UA (600 MHz at ss_hot: the line's range_high), the
    bench runs at the top current and at the cell's td there, and says so (f{f}_reached = 0).
 2. Combiner (decks comb{f}.sp). The combiner runs on its own bias VBNC (DR-27), made from that VBN
-   by the idac's copy (idac_copy) as in spice/mdll_top.spice. It reads the buffered PH nets as in
-   the core (DR-21, DR-36, DR-37): each matrix output PHAj is an ideal edge at the slew of a matrix
-   output, 4 mV/ps (taken, not measured here: the low end of DR-37's 4 to 5.5 mV/ps and just below
-   the matrix row net PMj's 5.5 mV/ps at tt and 4.3 at ss_hot in ph_buf's sizing runs; 5.5 mV/ps
-   moved the duty by 0.03 points at tt, 600 MHz, run build/comb/slew55_tt), into one ph_buf (the
-   matrix's PH buffer, on its own supply VDDP so its current stays out of the combiner's power). The buffered net PHj
-   carries the load every buffered PH net carries in the core: the 150 um wire (22.5 fF), the
-   combiner's own input (the real one here) and one input of each other reader kind, as the dummy
-   leaves of mdll_top (ph_load_inj, ph_load_pd, ph_load_clr, ph_load_rst, ph_load_brst; on VDDP). PHAj rises
-   (50 %) at j*td once per reference period 8 td; the ring PHs (1..6) fall at 7 td + 0.2 ns
+   by the idac's copy (idac_copy) as in spice/mdll_top.spice. Ideal PH1..PH8 edges, 10 mV/ps, PHj
+   rising (50 %) at j*td once per reference period 8 td; the ring PHs (1..6) fall at 7 td + 0.2 ns
    (RST_RING), the branch PHs (7, 8) at 12 td + 0.2 ns (BRST of the next cycle), as the rotor
    drives them. CLKOUT drives 250 fF. Three reference periods; the figures are taken over the last
    two (16 output cycles); the first lets every latch and half_cell pass its first pulse.
@@ -45,8 +36,6 @@ Figures (f = 400 and 600):
                                          over the last two reference periods
   f{f}_pulses                            CLKOUT pulses counted in the last two periods (16)
   f{f}_latency_ps                        PH1 rising to CLKOUT rising (50 %)
-  f{f}_ph_slew_min_mvps, _max_mvps      the buffered PH nets' rising slew (20-80 %) over PH1..PH8
-  f{f}_ph_buf_delay_ps                  PHA1 to PH1 rising (50 %), the PH buffer's delay in this load
   duty_min_pct, duty_max_pct, rearm_margin_min_ns, power_max_mw   over both frequencies
 
 Exits non-zero when a simulation fails or a figure cannot be measured; never prints a stand-in.
@@ -67,10 +56,7 @@ import edges  # noqa: E402
 FREQS_MHZ = [400, 600]
 CAL_UA = [20, 25, 30, 35, 40, 50, 60, 75, 90, 110]   # cell td at these bias currents
 TFD = 0.2e-9        # PH falls this long after 7 td (ring) or 12 td (branch): the resets' latency
-SLEW = 4e-3 / 1e-12   # matrix outputs (the PH buffers' inputs): 4 mV/ps, taken (DR-37's low end), not measured here
-C_WIRE = 22.5e-15     # wire load of each PH net: 150 um at 0.15 fF/um (architecture section 3)
-# the other readers of a buffered PH net, one input of each kind (real or dummy in the core, DR-36)
-PH_READERS = ["ph_load_inj", "ph_load_pd", "ph_load_clr", "ph_load_rst"]
+SLEW = 10e-3 / 1e-12  # PH edges: 10 mV/ps
 CLOAD = 250e-15
 N_REF = 3           # reference periods simulated; the last two are measured
 
@@ -165,15 +151,13 @@ def comb_deck(rundir, header, netlist, f, iu, td, vdd):
     tr = vdd / SLEW
     tstop = N_REF * T + 3 * td   # PH8 of the last period rises at N_REF * T; PH1 after it at + td
     lines = [
-        f"combiner bench, {f} MHz: PH1..PH8 through the PH buffers at td = {td * 1e12:.2f} ps, bias {iu:.3f} uA",
+        f"combiner bench, {f} MHz: ideal PH1..PH8 at td = {td * 1e12:.2f} ps, bias {iu:.3f} uA",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches/fixtures/bias_ideal.spice'}",
         f".include {ROOT / 'spice/combiner.spice'}",
         "Vdd VDD 0 {vdd}",
         "Vdb VDDB 0 {vdd}",
-        "* the PH buffers and the other readers' inputs on their own supply (the core's, not the combiner's)",
-        "Vdp VDDP 0 {vdd}",
         f"Xb VBN VBP VDDB 0 bias_ideal i={iu:.4f}u",
         "* the combiner's own bias VBNC: the idac's static copy of VBN (idac_copy, DR-27), on the",
         "* bias stand-in's supply, with the 300 um bias wire of the top level",
@@ -184,12 +168,8 @@ def comb_deck(rundir, header, netlist, f, iu, td, vdd):
         tf = (7 * td if j <= 6 else 12 * td) + TFD
         rise = j * td - tr / 2
         width = tf - j * td - tr
-        lines.append(f"V{j} PHA{j} 0 PULSE(0 {{vdd}} {rise:.6e} {tr:.6e} {tr:.6e} {width:.6e} {T:.6e})")
-        lines.append(f"Xpb{j} PHA{j} PH{j} VDDP 0 ph_buf")
-        lines.append(f"Cw{j} PH{j} 0 {C_WIRE:.4e}")
-        for r in PH_READERS:
-            lines.append(f"X{r[8:]}{j} PH{j} VDDP 0 {r}")
-    saves = ["v(CLKOUT)"] + [f"v(PH{j})" for j in range(1, 9)] + ["v(PHA1)"]
+        lines.append(f"V{j} PH{j} 0 PULSE(0 {{vdd}} {rise:.6e} {tr:.6e} {tr:.6e} {width:.6e} {T:.6e})")
+    saves = ["v(CLKOUT)"] + [f"v(PH{j})" for j in range(1, 9)]
     saves += [f"v(xc.HRB{j})" for j in range(1, 9)] + [f"v(xc.xh{j}.x)" for j in range(1, 9)]
     saves += ["i(Vdd)"]
     lines += [
@@ -293,25 +273,6 @@ def measure(rundir, f, td, vdd, out):
     out[f"f{f}_power_mw"] = float(p * 1e3)
     out[f"f{f}_pulses"] = int(r.size)
     out[f"f{f}_latency_ps"] = float(lat * 1e12)
-    slews = []
-    for j in range(1, 9):
-        v = d[f"v(ph{j})"]
-        r20 = edges.crossings(t, v, 0.2 * vdd, "rise")
-        r80 = edges.crossings(t, v, 0.8 * vdd, "rise")
-        r20 = r20[(r20 > T + 0.5 * td) & (r20 < N_REF * T + 0.5 * td)]
-        if r20.size == 0:
-            raise ValueError(f"{f} MHz: PH{j} does not rise in the last two periods")
-        for a in r20:
-            b = r80[r80 > a]
-            if b.size == 0:
-                raise ValueError(f"{f} MHz: PH{j} does not reach 80 % after {a:.4e}")
-            slews.append(0.6 * vdd / (b[0] - a) * 1e-9)     # V/s -> mV/ps
-    out[f"f{f}_ph_slew_min_mvps"] = float(min(slews))
-    out[f"f{f}_ph_slew_max_mvps"] = float(max(slews))
-    a1 = edges.crossings(t, d["v(pha1)"], vdd / 2, "rise")
-    a1 = a1[(a1 > T + 0.5 * td) & (a1 < 2 * T)][0]
-    p1 = ph_rise[1][ph_rise[1] > a1][0]
-    out[f"f{f}_ph_buf_delay_ps"] = float((p1 - a1) * 1e12)
 
 
 def main():

@@ -35,8 +35,7 @@ The figures:
                          budget 0.1 %); interval_pos_err_max_pct: the same for the mean over k at each
                          position j (the part that scrambling cannot spread); interval_k_spread_max_ps.
 
-Stimulus, all ideal (the retimer and inj_latch are not in this bench; every PH net carries the core's
-reader load as dummy inputs, the leaves comb_load and ph_load_*):
+Stimulus, all ideal (the retimer and inj_latch are not in this bench):
   - INJ, the REF edge: 100 ps rise, 5 ns wide (longer than any td, shorter than 7 td).
   - RST (RST_RING) starts about 0.15 ns after PH7 rising and is a fixed 0.3 ns wide; BRST likewise
     from PH4 rising (architecture section 2); both also high for the first 1.5 ns (the DC start:
@@ -79,9 +78,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import edges  # noqa: E402
 
 BLOCKS = ["spice/idac.spice", "spice/rotor.spice", "spice/matrix.spice"]
-# The reader kinds on every PH net (spice/mdll_top.spice): the combiner's input, bbpd's data and
-# clear inputs, inj_latch's, rst_pulse's and brst_pulse's, each as its dummy leaf.
-READERS = [("c", "comb"), ("d", "pd"), ("k", "clr"), ("j", "inj"), ("r", "rst"), ("b", "brst")]
 
 T_INJ = 3e-9            # first REF edge (INJ rising)
 W_INJ = 5e-9            # INJ width
@@ -175,11 +171,6 @@ def circuit(header, netlist):
           instance("Xrot", "rotor", ROOT / BLOCKS[1], nets),
           "Cinj INJ VSS 30f                               ; INJ wire, 200 um (undrawn)",
           instance("Xmat", "matrix", ROOT / BLOCKS[2], nets),
-          "* every buffered PH net's load in the core (spice/mdll_top.spice, DR-21, DR-36): one input of",
-          "* each reader kind; here all dummies (the combiner's input as comb_load, its VBNC pin on VSS)"]
-    s += [f"Xrd{k}{j} PH{j} {'VSS VDD VSS comb_load' if k == 'c' else 'VDD VSS ph_load_' + kind}"
-          for j in range(1, 10) for k, kind in READERS]
-    s += [
           "VFILT FILT 0 0                                 ; FILT = 0: the fine filter shorted",
           "VPDN PDN 0 0",
           "* codes: BAND thermometer, FINE binary; vdd * (0 or 1), the 0/1 set by alter"]

@@ -68,8 +68,8 @@ Figures that need lock are printed only when the loop locked: a missing figure i
 
 The combiner (`--comb`): `whole` simulates spice/combiner.spice inside the core. `load` (signoff's
 runs) puts in its place on each of PH1..PH8 the combiner's input load (the leaf comb_load: the
-gates that PH and VBNC drive in one half_cell and one pulse_gen; PH9 carries one in spice/mdll_top.spice
-itself, as the equal PH load of DR-36) and takes CLKOUT out: CLKOUT is not in the loop, and the combiner's back-action on the line is its PH load and its pull on VBNC's copy.
+gates that PH and VBNC drive in one half_cell and one pulse_gen) and takes CLKOUT out: CLKOUT is not
+in the loop, and the combiner's back-action on the line is its PH load and its pull on VBNC's copy.
 The window part then runs the combiner alone (replay.sp: the block, idac_copy and the VBNC wire as
 in the core, on a supply of its own) on the core's own PH1..PH8 and VBN as the core's run recorded
 them over the window and the two cycles before it (an XSPICE filesource, linear between the run's

@@ -5,9 +5,8 @@
 *     enabled by A[(i-j+1) mod 10], so PHj = R[(k+j-1) mod 10].
 *   Rows 7..9 (bank B, one-hot branch b = k+5): the tg of column b joins B[b][m] to PH(6+m) and is
 *     enabled by BB[b], so PH7..PH9 = B[b][1..3].
-* Load symmetry (PH path skew sigma <= 2 ps, DR-3): every row's internal net PMj has exactly ten tg
-* outputs and one ph_buf input on it, one tg on, whatever k is, so its load does not depend on the
-* selection; the buffer (ph_buf) drives the port PHj (DR-21, DR-36). Every R node sees six tg
+* Load symmetry (PH path skew sigma <= 2 ps, DR-3): every PH net has exactly ten tg outputs on it, one
+* of them on, whatever k is, so its load does not depend on the selection. Every R node sees six tg
 * inputs (one per row 1..6) and every B node one; the rotor pads the B nodes with five dummies so
 * ring and branch taps carry the same load.
 * Bank signals are rail to rail: A/AB, BB/BBB true and complement from the retimer's latches.
@@ -17,127 +16,105 @@
 + BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BBB0 BBB1 BBB2 BBB3 BBB4 BBB5 BBB6 BBB7 BBB8 BBB9
 + PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 VDD VSS
 * row 1: PH1 = R[k+0]; column i enabled by A[(i-0) mod 10]
-Xr1c0 R0 PM1 A0 AB0 VDD VSS tg
-Xr1c1 R1 PM1 A1 AB1 VDD VSS tg
-Xr1c2 R2 PM1 A2 AB2 VDD VSS tg
-Xr1c3 R3 PM1 A3 AB3 VDD VSS tg
-Xr1c4 R4 PM1 A4 AB4 VDD VSS tg
-Xr1c5 R5 PM1 A5 AB5 VDD VSS tg
-Xr1c6 R6 PM1 A6 AB6 VDD VSS tg
-Xr1c7 R7 PM1 A7 AB7 VDD VSS tg
-Xr1c8 R8 PM1 A8 AB8 VDD VSS tg
-Xr1c9 R9 PM1 A9 AB9 VDD VSS tg
+Xr1c0 R0 PH1 A0 AB0 VDD VSS tg
+Xr1c1 R1 PH1 A1 AB1 VDD VSS tg
+Xr1c2 R2 PH1 A2 AB2 VDD VSS tg
+Xr1c3 R3 PH1 A3 AB3 VDD VSS tg
+Xr1c4 R4 PH1 A4 AB4 VDD VSS tg
+Xr1c5 R5 PH1 A5 AB5 VDD VSS tg
+Xr1c6 R6 PH1 A6 AB6 VDD VSS tg
+Xr1c7 R7 PH1 A7 AB7 VDD VSS tg
+Xr1c8 R8 PH1 A8 AB8 VDD VSS tg
+Xr1c9 R9 PH1 A9 AB9 VDD VSS tg
 * row 2: PH2 = R[k+1]; column i enabled by A[(i-1) mod 10]
-Xr2c0 R0 PM2 A9 AB9 VDD VSS tg
-Xr2c1 R1 PM2 A0 AB0 VDD VSS tg
-Xr2c2 R2 PM2 A1 AB1 VDD VSS tg
-Xr2c3 R3 PM2 A2 AB2 VDD VSS tg
-Xr2c4 R4 PM2 A3 AB3 VDD VSS tg
-Xr2c5 R5 PM2 A4 AB4 VDD VSS tg
-Xr2c6 R6 PM2 A5 AB5 VDD VSS tg
-Xr2c7 R7 PM2 A6 AB6 VDD VSS tg
-Xr2c8 R8 PM2 A7 AB7 VDD VSS tg
-Xr2c9 R9 PM2 A8 AB8 VDD VSS tg
+Xr2c0 R0 PH2 A9 AB9 VDD VSS tg
+Xr2c1 R1 PH2 A0 AB0 VDD VSS tg
+Xr2c2 R2 PH2 A1 AB1 VDD VSS tg
+Xr2c3 R3 PH2 A2 AB2 VDD VSS tg
+Xr2c4 R4 PH2 A3 AB3 VDD VSS tg
+Xr2c5 R5 PH2 A4 AB4 VDD VSS tg
+Xr2c6 R6 PH2 A5 AB5 VDD VSS tg
+Xr2c7 R7 PH2 A6 AB6 VDD VSS tg
+Xr2c8 R8 PH2 A7 AB7 VDD VSS tg
+Xr2c9 R9 PH2 A8 AB8 VDD VSS tg
 * row 3: PH3 = R[k+2]; column i enabled by A[(i-2) mod 10]
-Xr3c0 R0 PM3 A8 AB8 VDD VSS tg
-Xr3c1 R1 PM3 A9 AB9 VDD VSS tg
-Xr3c2 R2 PM3 A0 AB0 VDD VSS tg
-Xr3c3 R3 PM3 A1 AB1 VDD VSS tg
-Xr3c4 R4 PM3 A2 AB2 VDD VSS tg
-Xr3c5 R5 PM3 A3 AB3 VDD VSS tg
-Xr3c6 R6 PM3 A4 AB4 VDD VSS tg
-Xr3c7 R7 PM3 A5 AB5 VDD VSS tg
-Xr3c8 R8 PM3 A6 AB6 VDD VSS tg
-Xr3c9 R9 PM3 A7 AB7 VDD VSS tg
+Xr3c0 R0 PH3 A8 AB8 VDD VSS tg
+Xr3c1 R1 PH3 A9 AB9 VDD VSS tg
+Xr3c2 R2 PH3 A0 AB0 VDD VSS tg
+Xr3c3 R3 PH3 A1 AB1 VDD VSS tg
+Xr3c4 R4 PH3 A2 AB2 VDD VSS tg
+Xr3c5 R5 PH3 A3 AB3 VDD VSS tg
+Xr3c6 R6 PH3 A4 AB4 VDD VSS tg
+Xr3c7 R7 PH3 A5 AB5 VDD VSS tg
+Xr3c8 R8 PH3 A6 AB6 VDD VSS tg
+Xr3c9 R9 PH3 A7 AB7 VDD VSS tg
 * row 4: PH4 = R[k+3]; column i enabled by A[(i-3) mod 10]
-Xr4c0 R0 PM4 A7 AB7 VDD VSS tg
-Xr4c1 R1 PM4 A8 AB8 VDD VSS tg
-Xr4c2 R2 PM4 A9 AB9 VDD VSS tg
-Xr4c3 R3 PM4 A0 AB0 VDD VSS tg
-Xr4c4 R4 PM4 A1 AB1 VDD VSS tg
-Xr4c5 R5 PM4 A2 AB2 VDD VSS tg
-Xr4c6 R6 PM4 A3 AB3 VDD VSS tg
-Xr4c7 R7 PM4 A4 AB4 VDD VSS tg
-Xr4c8 R8 PM4 A5 AB5 VDD VSS tg
-Xr4c9 R9 PM4 A6 AB6 VDD VSS tg
+Xr4c0 R0 PH4 A7 AB7 VDD VSS tg
+Xr4c1 R1 PH4 A8 AB8 VDD VSS tg
+Xr4c2 R2 PH4 A9 AB9 VDD VSS tg
+Xr4c3 R3 PH4 A0 AB0 VDD VSS tg
+Xr4c4 R4 PH4 A1 AB1 VDD VSS tg
+Xr4c5 R5 PH4 A2 AB2 VDD VSS tg
+Xr4c6 R6 PH4 A3 AB3 VDD VSS tg
+Xr4c7 R7 PH4 A4 AB4 VDD VSS tg
+Xr4c8 R8 PH4 A5 AB5 VDD VSS tg
+Xr4c9 R9 PH4 A6 AB6 VDD VSS tg
 * row 5: PH5 = R[k+4]; column i enabled by A[(i-4) mod 10]
-Xr5c0 R0 PM5 A6 AB6 VDD VSS tg
-Xr5c1 R1 PM5 A7 AB7 VDD VSS tg
-Xr5c2 R2 PM5 A8 AB8 VDD VSS tg
-Xr5c3 R3 PM5 A9 AB9 VDD VSS tg
-Xr5c4 R4 PM5 A0 AB0 VDD VSS tg
-Xr5c5 R5 PM5 A1 AB1 VDD VSS tg
-Xr5c6 R6 PM5 A2 AB2 VDD VSS tg
-Xr5c7 R7 PM5 A3 AB3 VDD VSS tg
-Xr5c8 R8 PM5 A4 AB4 VDD VSS tg
-Xr5c9 R9 PM5 A5 AB5 VDD VSS tg
+Xr5c0 R0 PH5 A6 AB6 VDD VSS tg
+Xr5c1 R1 PH5 A7 AB7 VDD VSS tg
+Xr5c2 R2 PH5 A8 AB8 VDD VSS tg
+Xr5c3 R3 PH5 A9 AB9 VDD VSS tg
+Xr5c4 R4 PH5 A0 AB0 VDD VSS tg
+Xr5c5 R5 PH5 A1 AB1 VDD VSS tg
+Xr5c6 R6 PH5 A2 AB2 VDD VSS tg
+Xr5c7 R7 PH5 A3 AB3 VDD VSS tg
+Xr5c8 R8 PH5 A4 AB4 VDD VSS tg
+Xr5c9 R9 PH5 A5 AB5 VDD VSS tg
 * row 6: PH6 = R[k+5]; column i enabled by A[(i-5) mod 10]
-Xr6c0 R0 PM6 A5 AB5 VDD VSS tg
-Xr6c1 R1 PM6 A6 AB6 VDD VSS tg
-Xr6c2 R2 PM6 A7 AB7 VDD VSS tg
-Xr6c3 R3 PM6 A8 AB8 VDD VSS tg
-Xr6c4 R4 PM6 A9 AB9 VDD VSS tg
-Xr6c5 R5 PM6 A0 AB0 VDD VSS tg
-Xr6c6 R6 PM6 A1 AB1 VDD VSS tg
-Xr6c7 R7 PM6 A2 AB2 VDD VSS tg
-Xr6c8 R8 PM6 A3 AB3 VDD VSS tg
-Xr6c9 R9 PM6 A4 AB4 VDD VSS tg
+Xr6c0 R0 PH6 A5 AB5 VDD VSS tg
+Xr6c1 R1 PH6 A6 AB6 VDD VSS tg
+Xr6c2 R2 PH6 A7 AB7 VDD VSS tg
+Xr6c3 R3 PH6 A8 AB8 VDD VSS tg
+Xr6c4 R4 PH6 A9 AB9 VDD VSS tg
+Xr6c5 R5 PH6 A0 AB0 VDD VSS tg
+Xr6c6 R6 PH6 A1 AB1 VDD VSS tg
+Xr6c7 R7 PH6 A2 AB2 VDD VSS tg
+Xr6c8 R8 PH6 A3 AB3 VDD VSS tg
+Xr6c9 R9 PH6 A4 AB4 VDD VSS tg
 * row 7: PH7 = B[b][1]; column b enabled by BB[b]
-Xr7c0 B0_1 PM7 BB0 BBB0 VDD VSS tg
-Xr7c1 B1_1 PM7 BB1 BBB1 VDD VSS tg
-Xr7c2 B2_1 PM7 BB2 BBB2 VDD VSS tg
-Xr7c3 B3_1 PM7 BB3 BBB3 VDD VSS tg
-Xr7c4 B4_1 PM7 BB4 BBB4 VDD VSS tg
-Xr7c5 B5_1 PM7 BB5 BBB5 VDD VSS tg
-Xr7c6 B6_1 PM7 BB6 BBB6 VDD VSS tg
-Xr7c7 B7_1 PM7 BB7 BBB7 VDD VSS tg
-Xr7c8 B8_1 PM7 BB8 BBB8 VDD VSS tg
-Xr7c9 B9_1 PM7 BB9 BBB9 VDD VSS tg
+Xr7c0 B0_1 PH7 BB0 BBB0 VDD VSS tg
+Xr7c1 B1_1 PH7 BB1 BBB1 VDD VSS tg
+Xr7c2 B2_1 PH7 BB2 BBB2 VDD VSS tg
+Xr7c3 B3_1 PH7 BB3 BBB3 VDD VSS tg
+Xr7c4 B4_1 PH7 BB4 BBB4 VDD VSS tg
+Xr7c5 B5_1 PH7 BB5 BBB5 VDD VSS tg
+Xr7c6 B6_1 PH7 BB6 BBB6 VDD VSS tg
+Xr7c7 B7_1 PH7 BB7 BBB7 VDD VSS tg
+Xr7c8 B8_1 PH7 BB8 BBB8 VDD VSS tg
+Xr7c9 B9_1 PH7 BB9 BBB9 VDD VSS tg
 * row 8: PH8 = B[b][2]; column b enabled by BB[b]
-Xr8c0 B0_2 PM8 BB0 BBB0 VDD VSS tg
-Xr8c1 B1_2 PM8 BB1 BBB1 VDD VSS tg
-Xr8c2 B2_2 PM8 BB2 BBB2 VDD VSS tg
-Xr8c3 B3_2 PM8 BB3 BBB3 VDD VSS tg
-Xr8c4 B4_2 PM8 BB4 BBB4 VDD VSS tg
-Xr8c5 B5_2 PM8 BB5 BBB5 VDD VSS tg
-Xr8c6 B6_2 PM8 BB6 BBB6 VDD VSS tg
-Xr8c7 B7_2 PM8 BB7 BBB7 VDD VSS tg
-Xr8c8 B8_2 PM8 BB8 BBB8 VDD VSS tg
-Xr8c9 B9_2 PM8 BB9 BBB9 VDD VSS tg
+Xr8c0 B0_2 PH8 BB0 BBB0 VDD VSS tg
+Xr8c1 B1_2 PH8 BB1 BBB1 VDD VSS tg
+Xr8c2 B2_2 PH8 BB2 BBB2 VDD VSS tg
+Xr8c3 B3_2 PH8 BB3 BBB3 VDD VSS tg
+Xr8c4 B4_2 PH8 BB4 BBB4 VDD VSS tg
+Xr8c5 B5_2 PH8 BB5 BBB5 VDD VSS tg
+Xr8c6 B6_2 PH8 BB6 BBB6 VDD VSS tg
+Xr8c7 B7_2 PH8 BB7 BBB7 VDD VSS tg
+Xr8c8 B8_2 PH8 BB8 BBB8 VDD VSS tg
+Xr8c9 B9_2 PH8 BB9 BBB9 VDD VSS tg
 * row 9: PH9 = B[b][3]; column b enabled by BB[b]
-Xr9c0 B0_3 PM9 BB0 BBB0 VDD VSS tg
-Xr9c1 B1_3 PM9 BB1 BBB1 VDD VSS tg
-Xr9c2 B2_3 PM9 BB2 BBB2 VDD VSS tg
-Xr9c3 B3_3 PM9 BB3 BBB3 VDD VSS tg
-Xr9c4 B4_3 PM9 BB4 BBB4 VDD VSS tg
-Xr9c5 B5_3 PM9 BB5 BBB5 VDD VSS tg
-Xr9c6 B6_3 PM9 BB6 BBB6 VDD VSS tg
-Xr9c7 B7_3 PM9 BB7 BBB7 VDD VSS tg
-Xr9c8 B8_3 PM9 BB8 BBB8 VDD VSS tg
-Xr9c9 B9_3 PM9 BB9 BBB9 VDD VSS tg
-* PH buffers (DR-21, DR-36): the same buffer after every row; each row's ten tg outputs meet on a short
-* internal net PMj at the buffer's input, and the buffer drives the port PHj, which carries the PH
-* wire and, in mdll_top, the same set of reader inputs on every net (real or dummy).
-Xbuf1 PM1 PH1 VDD VSS ph_buf
-Xbuf2 PM2 PH2 VDD VSS ph_buf
-Xbuf3 PM3 PH3 VDD VSS ph_buf
-Xbuf4 PM4 PH4 VDD VSS ph_buf
-Xbuf5 PM5 PH5 VDD VSS ph_buf
-Xbuf6 PM6 PH6 VDD VSS ph_buf
-Xbuf7 PM7 PH7 VDD VSS ph_buf
-Xbuf8 PM8 PH8 VDD VSS ph_buf
-Xbuf9 PM9 PH9 VDD VSS ph_buf
-* local wire of each row's output to its buffer: 20 um at 0.15 fF/um (undrawn; the buffer sits at the row)
-Cm1 PM1 VSS 3f
-Cm2 PM2 VSS 3f
-Cm3 PM3 VSS 3f
-Cm4 PM4 VSS 3f
-Cm5 PM5 VSS 3f
-Cm6 PM6 VSS 3f
-Cm7 PM7 VSS 3f
-Cm8 PM8 VSS 3f
-Cm9 PM9 VSS 3f
-* wire load of each undrawn buffered PH net: 150 um at 0.15 fF/um (architecture section 3)
+Xr9c0 B0_3 PH9 BB0 BBB0 VDD VSS tg
+Xr9c1 B1_3 PH9 BB1 BBB1 VDD VSS tg
+Xr9c2 B2_3 PH9 BB2 BBB2 VDD VSS tg
+Xr9c3 B3_3 PH9 BB3 BBB3 VDD VSS tg
+Xr9c4 B4_3 PH9 BB4 BBB4 VDD VSS tg
+Xr9c5 B5_3 PH9 BB5 BBB5 VDD VSS tg
+Xr9c6 B6_3 PH9 BB6 BBB6 VDD VSS tg
+Xr9c7 B7_3 PH9 BB7 BBB7 VDD VSS tg
+Xr9c8 B8_3 PH9 BB8 BBB8 VDD VSS tg
+Xr9c9 B9_3 PH9 BB9 BBB9 VDD VSS tg
+* wire load of each undrawn PH net: 150 um at 0.15 fF/um (architecture section 3)
 Cw1 PH1 VSS 22.5f
 Cw2 PH2 VSS 22.5f
 Cw3 PH3 VSS 22.5f

@@ -1,8 +1,7 @@
 * mdll_top: the analog core of the x8 rotational MDLL, every block in transistors (architecture,
 * sections 1 and 3). The logic (rtl/mdll_ctrl.sv) sits outside: it drives BAND, FINE, FILT, SEL_NXT,
 * CLR and PDN, and reads EARLY and SLIP at REF rising. Undrawn nets carry wire loads at 0.15 fF/um:
-* INJ 200 um, bias 300 um (taps and PH nets carry theirs inside rotor and matrix). PH1..PH9 are the
-* matrix's buffered outputs (ph_buf, DR-21); every one carries the same reader inputs (below).
+* INJ 200 um, bias 300 um (taps and PH nets carry theirs inside rotor and matrix).
 .subckt mdll_top REF IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14
 + FINE0 FINE1 FINE2 FINE3 FILT PDN SEL_NXT0 SEL_NXT1 SEL_NXT2 SEL_NXT3 SEL_NXT4 SEL_NXT5 SEL_NXT6 SEL_NXT7 SEL_NXT8 SEL_NXT9
 + CLR CLKOUT EARLY SLIP VDD VSS
@@ -23,51 +22,4 @@ Xpd PH9 PH1 PH5 CLR EARLY VDD VSS bbpd
 Xcopy VBN VBNC VDD VSS idac_copy
 Cvbnc VBNC VSS 45f               ; bias wire to the combiner, 300 um
 Xcmb PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 VBNC VDD VSS CLKOUT combiner
-* Equal PH loads (DR-21, DR-36): every buffered PH net carries one input of each reader kind, real or
-* dummy (leaves with the reader's PH gates, same type, W, L, m, drain and source on their rail):
-*   C  combiner input (half_cell + pulse_gen; PH1..PH8 real, PH9 the leaf comb_load)
-*   D  bbpd data input (PH9, PH1 real; ph_load_pd)     K  bbpd clear input (PH5 real; ph_load_clr)
-*   J  inj_latch input (PH2 real; ph_load_inj)         R  rst_pulse input (PH3, PH7 real; ph_load_rst)
-*   B  brst_pulse input (PH4 real; ph_load_brst: the faster reset path's rst_pulse has other PH devices)
-* so each net has C + D + K + J + R + B whatever reads it, and its edge the same delay and slew.
-* comb_load's VBNC pin (its starve-gate copy) is tied to VSS: PH9's dummy must not load the bias VBNC.
-Xcl9 PH9 VSS VDD VSS comb_load  ; C on PH9: the combiner reads PH1..PH8 only
-Xld1 PH1 VDD VSS ph_load_clr    ; K on PH1
-Xlj1 PH1 VDD VSS ph_load_inj    ; J on PH1
-Xlr1 PH1 VDD VSS ph_load_rst    ; R on PH1
-Xld2 PH2 VDD VSS ph_load_pd     ; D on PH2
-Xlk2 PH2 VDD VSS ph_load_clr    ; K on PH2
-Xlr2 PH2 VDD VSS ph_load_rst    ; R on PH2
-Xld3 PH3 VDD VSS ph_load_pd     ; D on PH3
-Xlk3 PH3 VDD VSS ph_load_clr    ; K on PH3
-Xlj3 PH3 VDD VSS ph_load_inj    ; J on PH3
-Xld4 PH4 VDD VSS ph_load_pd     ; D on PH4
-Xlk4 PH4 VDD VSS ph_load_clr    ; K on PH4
-Xlj4 PH4 VDD VSS ph_load_inj    ; J on PH4
-Xld5 PH5 VDD VSS ph_load_pd     ; D on PH5
-Xlj5 PH5 VDD VSS ph_load_inj    ; J on PH5
-Xlr5 PH5 VDD VSS ph_load_rst    ; R on PH5
-Xld6 PH6 VDD VSS ph_load_pd     ; D on PH6
-Xlk6 PH6 VDD VSS ph_load_clr    ; K on PH6
-Xlj6 PH6 VDD VSS ph_load_inj    ; J on PH6
-Xlr6 PH6 VDD VSS ph_load_rst    ; R on PH6
-Xld7 PH7 VDD VSS ph_load_pd     ; D on PH7
-Xlk7 PH7 VDD VSS ph_load_clr    ; K on PH7
-Xlj7 PH7 VDD VSS ph_load_inj    ; J on PH7
-Xld8 PH8 VDD VSS ph_load_pd     ; D on PH8
-Xlk8 PH8 VDD VSS ph_load_clr    ; K on PH8
-Xlj8 PH8 VDD VSS ph_load_inj    ; J on PH8
-Xlr8 PH8 VDD VSS ph_load_rst    ; R on PH8
-Xlk9 PH9 VDD VSS ph_load_clr    ; K on PH9
-Xlj9 PH9 VDD VSS ph_load_inj    ; J on PH9
-Xlr9 PH9 VDD VSS ph_load_rst    ; R on PH9
-Xlr4 PH4 VDD VSS ph_load_rst    ; R on PH4 (brst_pulse reads it)
-Xlb1 PH1 VDD VSS ph_load_brst   ; B on PH1
-Xlb2 PH2 VDD VSS ph_load_brst   ; B on PH2
-Xlb3 PH3 VDD VSS ph_load_brst   ; B on PH3
-Xlb5 PH5 VDD VSS ph_load_brst   ; B on PH5
-Xlb6 PH6 VDD VSS ph_load_brst   ; B on PH6
-Xlb7 PH7 VDD VSS ph_load_brst   ; B on PH7
-Xlb8 PH8 VDD VSS ph_load_brst   ; B on PH8
-Xlb9 PH9 VDD VSS ph_load_brst   ; B on PH9
 .ends mdll_top

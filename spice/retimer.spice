@@ -5,12 +5,9 @@
 *     pre-bank register while every ring node is low. Its end waits for bank A (DR-31): it passes
 *     sel_copy, two copies of a bank A latch (sel_latch) with copies of an A and an AB net's gates and
 *     wire, enabled by RST_RING as bank A; rst_pulse's x rises when sel_copy's BUSY falls, so the
-*     injection muxes have switched before any ring input reopens (RST_RINGB rising). w = 0.28 ns at
-*     tt, 0.37 ss_hot, 0.22 ff_cold (was 0.38, 0.47, 0.29); d_rs (PH7 to RST_RING) 0.17, 0.23, 0.12 ns;
-*     RSTB rises 0.20, 0.25, 0.16 ns after bank A's last output crossing and 0.17, 0.21, 0.13 ns after
-*     its last output reached 90 % (600 MHz points, VBN held: runs build/retimer/deck/tt_fin, ss_v8,
-*     ff_fin). Faster by lvt n on the pulse's and the bank latches' rising paths and wider bank A
-*     drivers, not by a shorter wait: sel_copy still copies bank A's latch and loads.
+*     injection muxes have switched before any ring input reopens (RST_RINGB rising). w = 0.38 ns at
+*     tt, 0.47 ss_hot, 0.29 ff_cold; RSTB rises 0.26, 0.32, 0.21 ns after bank A's last output crossing
+*     (600 MHz points, runs f_tt, f_ss, f_ff).
 *   BRST from PH4 of the next cycle (12 td): its own pulse (brst_pulse) of gate delays, not td: 0.79 ns
 *     at tt, 1.04 ss_hot, 0.60 ff_cold. Branch cells cleared: every branch node back before it ends, at
 *     every corner (DR-31); it need only end before the next edge reaches the branch, two td after PH4.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dly_cell: one-shot starved rotor cell. RSTB precharges X; A discharges X at the starve current I through X - M13 - M2 - M17 - N - starve; three inverters restore the edge (Y rises td after A). Y rises only; RST clears it. The starve nfet carries I at all times (DR-34): while the cell is not discharging X (A low, Y risen, or reset) the idle leg M21 carries it from VDD, so the starve drain N never leaves saturation and the starve gate's channel charge (7.5 fC at 40 uA between a drain at 0 V and a saturated one) is never moved into VBN; the reset adds no current to it (DR-17). In reset the discharge path is cut on both sides of the input switch (M13; M17 by EN) and the nodes between are held at VSS (M16, M19), so every cell leaves the reset in the same state (DR-4); XB and YB are forced at once, so Y falls within 0.1 ns. Out of reset, armed (A and Y low), M34 and M35 hold X at VDD, so X's rest level does not depend on how fast RSTB rose (ring and branch resets have different edges). Cost: I from VDD in every cell, fired or not.} 0 -400 0 0 0.3 0.3 {}
+T {dly_cell: one-shot starved rotor cell. RSTB precharges X; A discharges X at the starve current I through X - M13 - M2 - M17 - N - starve; three inverters restore the edge (Y rises td after A). Y rises only; RST clears it. The starve nfet carries I at all times (DR-34): while the cell is not discharging X (A low, Y risen, or reset) the idle leg M21 carries it from VDD, so the starve drain N never leaves saturation and the starve gate's channel charge (7.5 fC at 40 uA between a drain at 0 V and a saturated one) is never moved into VBN; the reset adds no current to it (DR-17). In reset the discharge path is cut on both sides of the input switch (M13; M17 by EN) and the nodes between are held at VSS (M16, M19), so every cell leaves the reset in the same state (DR-4); XB and YB are forced at once, so Y falls within 0.1 ns. Cost: I from VDD in every cell, fired or not.} 0 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -280 0 0 {name=p2 lab=Y}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=RST}
@@ -204,15 +204,3 @@ C {lab_pin.sym} -20 6400 0 0 {name=l130 lab=VDD}
 C {lab_pin.sym} 20 6430 0 1 {name=l131 lab=N}
 C {lab_pin.sym} 20 6400 0 1 {name=l132 lab=VSS}
 T {idle leg copy of the lower cut M17 (on): its drop at I} 60 6390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6600 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 6570 0 1 {name=l133 lab=XK}
-C {lab_pin.sym} -20 6600 0 0 {name=l134 lab=A}
-C {lab_pin.sym} 20 6630 0 1 {name=l135 lab=X}
-C {lab_pin.sym} 20 6600 0 1 {name=l136 lab=VDD}
-T {X rest keeper (ring_branch_match), with M35: on while A and Y are low (armed, not fired), so X rests at VDD whatever the reset's end did to it. Without it X was left where the RSTB edge's kick through M1 and D1's charge through M13 put it: 1.801-1.807 V after RST_RINGB (20-80 % 141 ps) but 1.784-1.789 V after BRSTB (332 ps, 30 cells), so branch cells fired 1.0-1.2 % faster than ring cells (build/branch/x/nodes, x/acc). Minimum size: two in series, about 10 kohm into X's ~45 fF, restore X within a td; off before A reaches VDD - |Vtp|, so it meets the discharge only in A's edge, the same in every cell} 60 6590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6800 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 6770 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} -20 6800 0 0 {name=l138 lab=Y}
-C {lab_pin.sym} 20 6830 0 1 {name=l139 lab=XK}
-C {lab_pin.sym} 20 6800 0 1 {name=l140 lab=VDD}
-T {X rest keeper's Y cut: off once the cell has fired, so a fired cell whose input falls before its reset (branch cell 1 when bank A moves in RST_RING) keeps X at 0 through M5 and its edge} 60 6790 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {inj_latch (architecture section 2, DR-15, DR-22, DR-23). REF rising (a pulse of three inverter delays, refp_b) sets the request latch pend. INJ is a set/clear latch whose node drives the INJ wire directly (no buffer on the REF -> INJ path): set when pend and not busy and PH2 low, cleared by PH2 rising (INJ falls at PH2, long before RST_RING) or CLR. busy is set while INJ is high and cleared while RST_RING is high (clear wins), so the ring is busy from its injection until RST_RING rises; busy set again when RST_RING falls if a released INJ is still high. A REF that finds the ring busy is held in pend and injects when busy ends (RST_RING rising) and PH2 is low. INJ clears pend. SLIP is a flop on REF sampling busy: a REF that found the ring busy, held until the next REF rising; CLR clears pend, INJ, busy and SLIP.} -400 -400 0 0 0.3 0.3 {}
+T {inj_latch (architecture section 2, DR-15, DR-22, DR-23). REF rising (a pulse of three inverter delays, refp_b) sets the request latch pend. INJ is a set/clear latch: set when pend and not busy and PH2 low, cleared by PH2 rising (INJ falls at PH2, long before RST_RING) or CLR. busy is set while INJ is high and cleared while RST_RING is high (clear wins), so the ring is busy from its injection until RST_RING rises; busy set again when RST_RING falls if a released INJ is still high. A REF that finds the ring busy is held in pend and injects when busy ends (RST_RING rising) and PH2 is low. INJ clears pend. SLIP is a flop on REF sampling busy: a REF that found the ring busy, held until the next REF rising; CLR clears pend, INJ, busy and SLIP.} -400 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=REF}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=PH2}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=RST_RING}
@@ -73,18 +73,18 @@ C {lab_pin.sym} -20 480 0 0 {name=k10b lab=r2}
 C {lab_pin.sym} 20 510 0 1 {name=k10c lab=r3}
 C {lab_pin.sym} 20 480 0 1 {name=k10d lab=VDD}
 T {REF pulse delay 3, minimum (p)} 120 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MNE1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MNE1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=k11a lab=refp_b}
 C {lab_pin.sym} 880 480 0 0 {name=k11b lab=REF}
 C {lab_pin.sym} 920 510 0 1 {name=k11c lab=ne}
 C {lab_pin.sym} 920 480 0 1 {name=k11d lab=VSS}
 T {refp_b = NAND2(REF, r3): low for three inverter delays after REF rising; REF on top, it arrives last} 1020 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=MNE2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=MNE2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 1 {name=k12a lab=ne}
 C {lab_pin.sym} 1780 480 0 0 {name=k12b lab=r3}
 C {lab_pin.sym} 1820 510 0 1 {name=k12c lab=VSS}
 C {lab_pin.sym} 1820 480 0 1 {name=k12d lab=VSS}
-T {refp_b NAND2 n: 2 in series, W=1.5 each (was 1): pend's set leg is twice as wide} 1920 470 0 0 0.2 0.2 {}
+T {refp_b NAND2 n: 2 in series, W=1 each} 1920 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=k13a lab=VDD}
 C {lab_pin.sym} -20 640 0 0 {name=k13b lab=REF}
@@ -109,12 +109,12 @@ C {lab_pin.sym} -20 800 0 0 {name=k16b lab=pendb}
 C {lab_pin.sym} 20 830 0 1 {name=k16c lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=k16d lab=VSS}
 T {request latch pend NAND2 n: series pair} 120 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MPQ1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MPQ1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=k17a lab=VDD}
 C {lab_pin.sym} 880 800 0 0 {name=k17b lab=refp_b}
 C {lab_pin.sym} 920 830 0 1 {name=k17c lab=pend}
 C {lab_pin.sym} 920 800 0 1 {name=k17d lab=VDD}
-T {pend NAND2 p, set leg: on the REF -> INJ path; W=3 (was 1.5) for set_b's wider n stack} 1020 790 0 0 0.2 0.2 {}
+T {pend NAND2 p, set leg: on the REF -> INJ path, W=1.5 raises pend fast} 1020 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=MPQ2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=k18a lab=VDD}
 C {lab_pin.sym} 1780 800 0 0 {name=k18b lab=pendb}
@@ -157,19 +157,19 @@ C {lab_pin.sym} 1780 1120 0 0 {name=k24b lab=clrb}
 C {lab_pin.sym} 1820 1150 0 1 {name=k24c lab=pendb}
 C {lab_pin.sym} 1820 1120 0 1 {name=k24d lab=VDD}
 T {pendb NAND3 p, minimum} 1920 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MNS1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MNS1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=k25a lab=set_b}
 C {lab_pin.sym} -20 1280 0 0 {name=k25b lab=pend}
 C {lab_pin.sym} 20 1310 0 1 {name=k25c lab=ns1}
 C {lab_pin.sym} 20 1280 0 1 {name=k25d lab=VSS}
-T {set_b = NAND3(pend, bq, ph2b): a request that finds the ring not busy and PH2 low; pend on top (arrives last); 3 in series, W=3 (was 1.5): set_b now drives INJ's driver gates (MPL1 8 um, MNL1 2 um)} 120 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1280 0 0 {name=MNS2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {set_b = NAND3(pend, bq, ph2b): a request that finds the ring not busy and PH2 low; pend on top (arrives last); 3 in series, W=1.5} 120 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1280 0 0 {name=MNS2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1250 0 1 {name=k26a lab=ns1}
 C {lab_pin.sym} 880 1280 0 0 {name=k26b lab=bq}
 C {lab_pin.sym} 920 1310 0 1 {name=k26c lab=ns2}
 C {lab_pin.sym} 920 1280 0 1 {name=k26d lab=VSS}
 T {set_b NAND3 n, not-busy leg} 1020 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1280 0 0 {name=MNS3 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1280 0 0 {name=MNS3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1250 0 1 {name=k27a lab=ns2}
 C {lab_pin.sym} 1780 1280 0 0 {name=k27b lab=ph2b}
 C {lab_pin.sym} 1820 1310 0 1 {name=k27c lab=VSS}
@@ -193,36 +193,36 @@ C {lab_pin.sym} 1780 1440 0 0 {name=k30b lab=ph2b}
 C {lab_pin.sym} 1820 1470 0 1 {name=k30c lab=set_b}
 C {lab_pin.sym} 1820 1440 0 1 {name=k30d lab=VDD}
 T {set_b NAND3 p, minimum} 1920 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNL1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=k31a lab=INJ}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNL1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=k31a lab=inj_i}
 C {lab_pin.sym} -20 1600 0 0 {name=k31b lab=set_b}
 C {lab_pin.sym} 20 1630 0 1 {name=k31c lab=nl1}
 C {lab_pin.sym} 20 1600 0 1 {name=k31d lab=VSS}
-T {INJ latch: INJ = NAND2(set_b, injr_b), the latch node itself drives the INJ wire (the first build's predriver and driver, two inverters, are gone: REF to the injected edge 0.444 -> 0.300 ns at ss_hot, runs build/retimer/deck/ss_base, ss_v1) (n); its fall (INJ clear at PH2) is not timed} 120 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MNL2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {INJ latch: inj_i = NAND2(set_b, injr_b) (n); its fall (INJ clear) is not timed} 120 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MNL2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=k32a lab=nl1}
 C {lab_pin.sym} 880 1600 0 0 {name=k32b lab=injr_b}
 C {lab_pin.sym} 920 1630 0 1 {name=k32c lab=VSS}
 C {lab_pin.sym} 920 1600 0 1 {name=k32d lab=VSS}
-T {INJ NAND2 n: series pair; W=2 (was 0.84) clears INJ's 60 fF at PH2, about 5 td before the reset (DR-23)} 1020 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MPL1 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inj_i NAND2 n: series pair} 1020 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MPL1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 1 {name=k33a lab=VDD}
 C {lab_pin.sym} 1780 1600 0 0 {name=k33b lab=set_b}
-C {lab_pin.sym} 1820 1630 0 1 {name=k33c lab=INJ}
+C {lab_pin.sym} 1820 1630 0 1 {name=k33c lab=inj_i}
 C {lab_pin.sym} 1820 1600 0 1 {name=k33d lab=VDD}
-T {INJ NAND2 p, set leg: on the REF -> INJ path; W=8 drives the 30 fF wire and 10 inj_mux legs (about 60 fF), as the old W=6 driver did} 1920 1590 0 0 0.2 0.2 {}
+T {inj_i NAND2 p, set leg: on the REF -> INJ path; W=2 for about 8 fF} 1920 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MPL2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=k34a lab=VDD}
 C {lab_pin.sym} -20 1760 0 0 {name=k34b lab=injr_b}
-C {lab_pin.sym} 20 1790 0 1 {name=k34c lab=INJ}
+C {lab_pin.sym} 20 1790 0 1 {name=k34c lab=inj_i}
 C {lab_pin.sym} 20 1760 0 1 {name=k34d lab=VDD}
-T {INJ NAND2 p, hold leg: minimum (holds INJ high until PH2)} 120 1750 0 0 0.2 0.2 {}
+T {inj_i NAND2 p, hold leg: minimum} 120 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1760 0 0 {name=MNL3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1730 0 1 {name=k35a lab=injr_b}
-C {lab_pin.sym} 880 1760 0 0 {name=k35b lab=INJ}
+C {lab_pin.sym} 880 1760 0 0 {name=k35b lab=inj_i}
 C {lab_pin.sym} 920 1790 0 1 {name=k35c lab=nl3}
 C {lab_pin.sym} 920 1760 0 1 {name=k35d lab=VSS}
-T {injr_b = NAND3(INJ, ph2b, clrb): PH2 rising or CLR clears INJ; 3 in series} 1020 1750 0 0 0.2 0.2 {}
+T {injr_b = NAND3(inj_i, ph2b, clrb): PH2 rising or CLR clears INJ; 3 in series} 1020 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1760 0 0 {name=MNL4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1730 0 1 {name=k36a lab=nl3}
 C {lab_pin.sym} 1780 1760 0 0 {name=k36b lab=ph2b}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 20 1920 0 1 {name=k37d lab=VSS}
 T {injr_b NAND3 n, CLR leg} 120 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1920 0 0 {name=MPL3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1890 0 1 {name=k38a lab=VDD}
-C {lab_pin.sym} 880 1920 0 0 {name=k38b lab=INJ}
+C {lab_pin.sym} 880 1920 0 0 {name=k38b lab=inj_i}
 C {lab_pin.sym} 920 1950 0 1 {name=k38c lab=injr_b}
 C {lab_pin.sym} 920 1920 0 1 {name=k38d lab=VDD}
 T {injr_b NAND3 p} 1020 1910 0 0 0.2 0.2 {}
@@ -253,6 +253,30 @@ C {lab_pin.sym} -20 2080 0 0 {name=k40b lab=clrb}
 C {lab_pin.sym} 20 2110 0 1 {name=k40c lab=injr_b}
 C {lab_pin.sym} 20 2080 0 1 {name=k40d lab=VDD}
 T {injr_b NAND3 p, CLR leg} 120 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2080 0 0 {name=MNI1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2050 0 1 {name=k41a lab=inj_m}
+C {lab_pin.sym} 880 2080 0 0 {name=k41b lab=inj_i}
+C {lab_pin.sym} 920 2110 0 1 {name=k41c lab=VSS}
+C {lab_pin.sym} 920 2080 0 1 {name=k41d lab=VSS}
+T {INJ predriver n: drives the 8 um driver gates in about 30 ps} 1020 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2080 0 0 {name=MPI1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2050 0 1 {name=k42a lab=VDD}
+C {lab_pin.sym} 1780 2080 0 0 {name=k42b lab=inj_i}
+C {lab_pin.sym} 1820 2110 0 1 {name=k42c lab=inj_m}
+C {lab_pin.sym} 1820 2080 0 1 {name=k42d lab=VDD}
+T {INJ predriver p: twice n} 1920 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2240 0 0 {name=MNI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 1 {name=k43a lab=INJ}
+C {lab_pin.sym} -20 2240 0 0 {name=k43b lab=inj_m}
+C {lab_pin.sym} 20 2270 0 1 {name=k43c lab=VSS}
+C {lab_pin.sym} 20 2240 0 1 {name=k43d lab=VSS}
+T {INJ driver n (first build's): clears 60 fF at PH2, about 5 td before the reset} 120 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2240 0 0 {name=MPI L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2210 0 1 {name=k44a lab=VDD}
+C {lab_pin.sym} 880 2240 0 0 {name=k44b lab=inj_m}
+C {lab_pin.sym} 920 2270 0 1 {name=k44c lab=INJ}
+C {lab_pin.sym} 920 2240 0 1 {name=k44d lab=VDD}
+T {INJ driver p (first build's): 30 fF wire + 10 inj_mux legs; 0.10 ns 10-90 %} 1020 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2240 0 0 {name=MNY1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2210 0 1 {name=k45a lab=busy}
 C {lab_pin.sym} 1780 2240 0 0 {name=k45b lab=RST_RING}
@@ -291,10 +315,10 @@ C {lab_pin.sym} 920 2560 0 1 {name=k50d lab=VDD}
 T {busy NOR3 p, RST_RING leg} 1020 2550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2560 0 0 {name=MNY4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2530 0 1 {name=k51a lab=bq}
-C {lab_pin.sym} 1780 2560 0 0 {name=k51b lab=INJ}
+C {lab_pin.sym} 1780 2560 0 0 {name=k51b lab=inj_i}
 C {lab_pin.sym} 1820 2590 0 1 {name=k51c lab=VSS}
 C {lab_pin.sym} 1820 2560 0 1 {name=k51d lab=VSS}
-T {bq = NOR3(INJ, busy, CLR): INJ sets busy, and bq low blocks a second set at once; 2 x min} 1920 2550 0 0 0.2 0.2 {}
+T {bq = NOR3(inj_i, busy, CLR): INJ sets busy, and bq low blocks a second set at once; 2 x min} 1920 2550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MNY5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2690 0 1 {name=k52a lab=bq}
 C {lab_pin.sym} -20 2720 0 0 {name=k52b lab=busy}
@@ -309,7 +333,7 @@ C {lab_pin.sym} 920 2720 0 1 {name=k53d lab=VSS}
 T {bq NOR3 n, CLR leg: CLR blocks every set (INJ gated)} 1020 2710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2720 0 0 {name=MPY4 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2690 0 1 {name=k54a lab=VDD}
-C {lab_pin.sym} 1780 2720 0 0 {name=k54b lab=INJ}
+C {lab_pin.sym} 1780 2720 0 0 {name=k54b lab=inj_i}
 C {lab_pin.sym} 1820 2750 0 1 {name=k54c lab=py4}
 C {lab_pin.sym} 1820 2720 0 1 {name=k54d lab=VDD}
 T {bq NOR3 p: 3 in series, 4 x min; bq rising releases a held request} 1920 2710 0 0 0.2 0.2 {}

@@ -14,25 +14,25 @@ C {opin.sym} -400 -220 0 0 {name=p5 lab=QA}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=QBA}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1A L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1A L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {copy 1 input TG n: sel_latch's MN1 with D at VDD, so X1 rises in the pulse as the new select bit's X} 120 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1A L=0.15 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1A L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ENB}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=X1}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
 T {copy 1 input TG p: sel_latch's MP1} 120 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN2A L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN2A L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=XB1}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=X1}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
 T {copy 1 storage inverter n: sel_latch's MN2} 120 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP2A L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP2A L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=X1}
 C {lab_pin.sym} 20 510 0 1 {name=l15 lab=XB1}
@@ -62,30 +62,30 @@ C {lab_pin.sym} -20 1120 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 20 1150 0 1 {name=l31 lab=f2a}
 C {lab_pin.sym} 20 1120 0 1 {name=l32 lab=VDD}
 T {copy 1 feedback clock p: sel_latch's MP4} 120 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MN5A L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MN5A L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l33 lab=qb1}
 C {lab_pin.sym} -20 1280 0 0 {name=l34 lab=X1}
 C {lab_pin.sym} 20 1310 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 1280 0 1 {name=l36 lab=VSS}
 T {copy 1 QB driver n: sel_latch's MN5 (on X1's load; its output is not watched)} 120 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MP5A L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MP5A L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -20 1440 0 0 {name=l38 lab=X1}
 C {lab_pin.sym} 20 1470 0 1 {name=l39 lab=qb1}
 C {lab_pin.sym} 20 1440 0 1 {name=l40 lab=VDD}
 T {copy 1 QB driver p: sel_latch's MP5} 120 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MN6A L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MN6A L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l41 lab=QA}
 C {lab_pin.sym} -20 1600 0 0 {name=l42 lab=XB1}
 C {lab_pin.sym} 20 1630 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 1600 0 1 {name=l44 lab=VSS}
 T {copy 1 Q driver n: sel_latch's MN6} 120 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MP6A L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MP6A L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} -20 1760 0 0 {name=l46 lab=XB1}
 C {lab_pin.sym} 20 1790 0 1 {name=l47 lab=QA}
 C {lab_pin.sym} 20 1760 0 1 {name=l48 lab=VDD}
-T {copy 1 Q driver p: sel_latch's MP6; QA rises into a copy of an A net, as A[k'] does: bank A's slowest edge (its lvt n gates turn on); at ss_hot QA crosses VDD/2 5 ps before A[k'], BUSY falls 34 ps after it (run build/retimer/deck/ss_v8)} 120 1750 0 0 0.2 0.2 {}
+T {copy 1 Q driver p: sel_latch's MP6; QA rises into a copy of an A net, as A[k'] does: bank A's slowest edge (its lvt n gates turn on); at tt QA crosses VDD/2 5 ps before A[k'], BUSY falls 33 ps after it (run f_tt)} 120 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MNC1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l49 lab=X1}
 C {lab_pin.sym} -20 1920 0 0 {name=l50 lab=ARM}
@@ -98,25 +98,25 @@ C {lab_pin.sym} -20 2080 0 0 {name=l54 lab=ENB}
 C {lab_pin.sym} 20 2110 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 2080 0 1 {name=l56 lab=VSS}
 T {copy 1 clear, EN leg: off in the pulse and in CLR, so it never fights the input TG} 120 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MN1B L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1B L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l57 lab=X2}
 C {lab_pin.sym} 980 0 0 0 {name=l58 lab=EN}
 C {lab_pin.sym} 1020 30 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l60 lab=VSS}
 T {copy 2 input TG n: D at VSS, so X2 falls in the pulse as the outgoing select bit's X} 1120 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MP1B L=0.15 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MP1B L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 130 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 980 160 0 0 {name=l62 lab=ENB}
 C {lab_pin.sym} 1020 190 0 1 {name=l63 lab=X2}
 C {lab_pin.sym} 1020 160 0 1 {name=l64 lab=VDD}
 T {copy 2 input TG p} 1120 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 320 0 0 {name=MN2B L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MN2B L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l65 lab=XB2}
 C {lab_pin.sym} 980 320 0 0 {name=l66 lab=X2}
 C {lab_pin.sym} 1020 350 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1020 320 0 1 {name=l68 lab=VSS}
 T {copy 2 storage inverter n} 1120 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MP2B L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MP2B L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 450 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 980 480 0 0 {name=l70 lab=X2}
 C {lab_pin.sym} 1020 510 0 1 {name=l71 lab=XB2}
@@ -146,25 +146,25 @@ C {lab_pin.sym} 980 1120 0 0 {name=l86 lab=EN}
 C {lab_pin.sym} 1020 1150 0 1 {name=l87 lab=f2b}
 C {lab_pin.sym} 1020 1120 0 1 {name=l88 lab=VDD}
 T {copy 2 feedback clock p} 1120 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1280 0 0 {name=MN5B L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1280 0 0 {name=MN5B L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1250 0 1 {name=l89 lab=QBA}
 C {lab_pin.sym} 980 1280 0 0 {name=l90 lab=X2}
 C {lab_pin.sym} 1020 1310 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1020 1280 0 1 {name=l92 lab=VSS}
 T {copy 2 QB driver n} 1120 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=MP5B L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=MP5B L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1410 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 980 1440 0 0 {name=l94 lab=X2}
 C {lab_pin.sym} 1020 1470 0 1 {name=l95 lab=QBA}
 C {lab_pin.sym} 1020 1440 0 1 {name=l96 lab=VDD}
 T {copy 2 QB driver p: QBA rises into a copy of an AB net, as AB[k] does} 1120 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MN6B L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MN6B L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 1 {name=l97 lab=q2}
 C {lab_pin.sym} 980 1600 0 0 {name=l98 lab=XB2}
 C {lab_pin.sym} 1020 1630 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1020 1600 0 1 {name=l100 lab=VSS}
 T {copy 2 Q driver n (on XB2's load; its output is not watched)} 1120 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1760 0 0 {name=MP6B L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1760 0 0 {name=MP6B L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1730 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 980 1760 0 0 {name=l102 lab=XB2}
 C {lab_pin.sym} 1020 1790 0 1 {name=l103 lab=q2}
@@ -194,18 +194,18 @@ C {lab_pin.sym} 1980 160 0 0 {name=l118 lab=ARM}
 C {lab_pin.sym} 2020 190 0 1 {name=l119 lab=armb}
 C {lab_pin.sym} 2020 160 0 1 {name=l120 lab=VDD}
 T {arm inverter p: twice n} 2120 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 320 0 0 {name=MNN1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MNN1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 1 {name=l121 lab=BUSY}
 C {lab_pin.sym} 1980 320 0 0 {name=l122 lab=QA}
 C {lab_pin.sym} 2020 350 0 1 {name=l123 lab=nb}
 C {lab_pin.sym} 2020 320 0 1 {name=l124 lab=VSS}
-T {BUSY = not(QA and QBA), n QA leg: lvt W=8 (was standard W=5); the series pair trips above VDD/2, so the copy is judged settled late, never early: BUSY falls 34 ps after QA crosses VDD/2 at ss_hot (run build/retimer/deck/ss_v8)} 2120 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 480 0 0 {name=MNN2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {BUSY = not(QA and QBA), n QA leg: the series pair trips above VDD/2, so the copy is judged settled late, never early} 2120 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 480 0 0 {name=MNN2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 450 0 1 {name=l125 lab=nb}
 C {lab_pin.sym} 1980 480 0 0 {name=l126 lab=QBA}
 C {lab_pin.sym} 2020 510 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2020 480 0 1 {name=l128 lab=VSS}
-T {BUSY NAND n, QBA leg; lvt W=8 pulls rst_pulse's HOLD gates (28 um) low} 2120 470 0 0 0.2 0.2 {}
+T {BUSY NAND n, QBA leg; W=5 pulls rst_pulse's HOLD gates (16 um) low in about 35 ps} 2120 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 640 0 0 {name=MPN1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 610 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 1980 640 0 0 {name=l130 lab=QA}

@@ -12,25 +12,25 @@ C {opin.sym} -400 -240 0 0 {name=p4 lab=Q}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=QB}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=D}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input TG n: lvt W=3.5 (was standard W=2.5): passes a rising D higher before ENB opens MP1, so a new select's X rises sooner; with MN2 lvt and the wider drivers bank A's last output crosses VDD/2 0.211 ns after RST_RING rises at ss_hot, was 0.275 (runs build/retimer/deck/ss_base, ss_v8)} 120 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP1 L=0.15 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input TG n: W=2.5 (was 1.5) for the larger storage and QB driver gates on X (about 18 fF)} 120 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP1 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=D}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=ENB}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=VDD}
-T {input TG p: passes a full high to X; W=3.5 as n; ENB falls a gate after EN, so this leg finishes a rising X} 1020 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MN2 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {input TG p: passes a full high to X; W=2.5 as n; ENB falls a gate after EN, so this leg finishes a rising X} 1020 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=XB}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=VSS}
-T {storage inverter n: XB carries the feedback and the Q driver gates (18 um); lvt W=2.5 (was standard W=1.5): XB falls as soon as X rises (bank A's slowest edge is A rising, through XB)} 1920 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP2 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {storage inverter n: XB carries the feedback and the Q driver gates (9 um); W=1.5} 1920 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l14 lab=X}
 C {lab_pin.sym} 20 190 0 1 {name=l15 lab=XB}
@@ -60,27 +60,27 @@ C {lab_pin.sym} 880 320 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 920 350 0 1 {name=l31 lab=f2}
 C {lab_pin.sym} 920 320 0 1 {name=l32 lab=VDD}
 T {feedback clock p: on while EN is low} 1020 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MN5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MN5 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 290 0 1 {name=l33 lab=QB}
 C {lab_pin.sym} 1780 320 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 1820 350 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1820 320 0 1 {name=l36 lab=VSS}
-T {QB driver n: bank A's AB load is 9 p TG gates (W=1.68), 2 lvt n, 3 shunt n and 15 fF wire, about 50 fF; W=4 (was 3): bank A's settling sets RST_RING's width (DR-31)} 1920 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP5 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {QB driver n: bank A's AB load is 9 p TG gates (W=1.68), 2 lvt n, 3 shunt n and 15 fF wire, about 50 fF; W=3 (was 1): bank A's settling sets RST_RING's width (DR-31); at W=2 A rose 0.24 ns after RST_RING at tt (run n1)} 1920 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP5 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l38 lab=X}
 C {lab_pin.sym} 20 510 0 1 {name=l39 lab=QB}
 C {lab_pin.sym} 20 480 0 1 {name=l40 lab=VDD}
 T {QB driver p: twice n: the rising edge, slower than the fall, is the one sel_copy watches} 120 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MN6 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=l41 lab=Q}
 C {lab_pin.sym} 880 480 0 0 {name=l42 lab=XB}
 C {lab_pin.sym} 920 510 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 920 480 0 1 {name=l44 lab=VSS}
-T {Q driver n: bank A's A load is 9 lvt n TG gates, 2 p and 15 fF wire, about 35 fF, but its n gates turn on as A rises (full channel charge), so A rising is bank A's slowest edge; W=6 (was 4)} 1020 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=MP6 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Q driver n: bank A's A load is 9 lvt n TG gates, 2 p and 15 fF wire, about 35 fF, but its n gates turn on as A rises (full channel charge), so A rising is bank A's slowest edge: W=4 (at W=3 A rose 53 ps after the last AB edge at tt, run n3)} 1020 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=MP6 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1780 480 0 0 {name=l46 lab=XB}
 C {lab_pin.sym} 1820 510 0 1 {name=l47 lab=Q}
 C {lab_pin.sym} 1820 480 0 1 {name=l48 lab=VDD}
-T {Q driver p: twice n, as QB; A rising crosses VDD/2 0.211 ns after RST_RING rises at ss_hot (run ss_v8); W=8 with the standard TG and storage n: 0.237 (run ss_v1)} 1920 470 0 0 0.2 0.2 {}
+T {Q driver p: twice n, as QB} 1920 470 0 0 0.2 0.2 {}
