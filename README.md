@@ -72,6 +72,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | cycle: duty of every output cycle of the run; sweep cases on their side of REF | 47-53 %; 0 off | **32.4-74.7** / **33.7-65.7** / **39.1-78.5 %**; **3** of part 2's five at every corner | CI abc5399 |
 | logic_bench: failed RTL bench checks | 0 | 0 of 319 (CI abc5399; 316 in CI 9d34b5a), with the line model that follows the core's long-line reading (the cycle bench's bring-up parts 3 and 4: late, never wrapped, from 8 td = 1.21 to 2.17 T_ref, runs build/h_harm/p3, p4); the planted slip fault fails 52 on its copy | CI 9d34b5a |
 | settle_agreement: settling after a 500 ps step of REF's period, model (its line scaled to the core's lock code) against transistor | <= 20 % | **7.3 %** at tt (109 cycles in transistors, 101 in the model); not run at ss_hot and ff_cold in CI (their runs carry the accurate window); outside CI at the acquisition settings 7.9 % at ss_hot and 17.0 % at ff_cold (build/lead/acq) | CI f24eb84 |
+| interval_error_near_lock / pattern_spur_near_lock (DR-44): the cycle bench's part 6, the PH interval error by position and CLKOUT's fixed pattern alone | <= 0.1 % of td / <= -35 dBc | **2.18 / 2.81 / 1.79 %**; **-27.0 / -26.2 / -28.9 dBc** (tt / ss_hot / ff_cold); with the PH buffers, the cell's rest keeper and the faster reset path, not in the product yet: 0.44 / 0.74 / 0.21 %, -34.2 / -30.7 / -42.6 dBc (build/runs/cycle at commit e3c58b1) | build/pattern/c6_C at commit a591c58 |
 | logic_power, flow_setup/hold/drc, standby, layout | see the specification | not built | - |
 
 Plots: the lock transient at tt, `docs/lock_tt.png` (written by `benches/loop.py` in CI f24eb84's tt

@@ -1217,3 +1217,110 @@ The loop's three runs started 11 minutes in and ended at 69 to 73 minutes; the c
 started 36 (tt) to 58 (ff_cold part 7) minutes in and ended at 79.3 (ff_cold part 2). The cycle
 bench's CPU (cpu_s) by part 1 / 6 / 2 / 7: tt 11.8 / 10.8 / 12.2 / 6.6, ss_hot 9.9 / 9.4 / 10.6 /
 5.8, ff_cold 21.7 / 19.6 / 22.6 / 10.8 CPU minutes.
+
+## The output's fixed pattern and room for the drawn ring (first pass)
+
+The issue's work ran in six work trees of the project, one block each, one ngspice thread a run; a
+run is named by its command and its folder under that tree's `build/`. The circuit changes (commits
+f108e3c and e3c58b1, kept on branch `ph-buffers-attempt`) were taken back out of main before CI
+(commit b9977cd): with them the loop did not lock from its old preloads within the cap at ss_hot
+and ff_cold (below), and there was no time left in the session for lock runs that set new ones.
+Main keeps the pattern's measurement and its rows.
+
+### The pattern as a figure (commit a591c58)
+
+`model/edges.py` (`fixed_pattern`) takes per-cycle PH1..PH9 and CLKOUT edges; the interval error by
+position e_j = (PH(j+1) - PHj) - (PH9 - PH1)/8 (mean over the cycles, spread max - min), the edge
+pattern x_j from each cycle's even grid, and the spur of the strictly periodic train with those mean
+offsets through model/loop.py's own `spurs()` (a test shows the two agree within 0.003 dB on a locked
+model run; known-answer tests: an even grid, one moved edge, one longer interval). The cycle bench's
+part 6 (case A, ten cycles at held code A, every k' - k) and the loop bench's window print them.
+`signoff sim signoff/mdll.toml cycle --corner C --at part=6 --out build/pattern/c6_C`, circuit of
+CI f24eb84 (612 / 454 / 1104 CPU s):
+
+| corner | mean e_1 .. e_8 (ps) | worst | PH rms / spur | CLKOUT rms / spur |
+|---|---|---|---|---|
+| tt | -6.2, 39.3, 14.9, -11.0, 9.9, 23.3, -34.5, -35.8 | 2.18 % of td | 23.6 ps / -26.5 dBc | 23.6 ps / -27.0 dBc |
+| ss_hot | -2.1, 50.8, 12.8, -19.7, 12.2, 21.5, -36.8, -38.7 | 2.81 % | 25.9 / -26.3 | 30.2 / -26.2 |
+| ff_cold | -8.8, 32.4, 13.2, -6.0, 9.7, 16.9, -29.5, -27.8 | 1.79 % | 20.1 / -27.5 | 19.4 / -28.9 |
+
+The loop's window code was run on a synthetic record and on the cycle run's waveforms with the
+combiner's replay (build/pattern/fake_loop, build/pattern/replay), not in a loop run: the replayed
+CLKOUT's pattern differed from the in-core CLKOUT's by up to 22 ps at some positions there.
+
+### Equal PH paths and loads (branch ph-buffers-attempt, f108e3c)
+
+Leaf `ph_buf` (two inverters; stage 1 n and p W 4 L 0.15, stage 2 n 4, p 11) after every matrix
+output, the TG rows on internal nets with 3 fF; every buffered PH net carries one input of each
+reader kind (the combiner's, bbpd's data and clear, inj_latch's, rst_pulse's, brst_pulse's), real or
+as a dummy leaf (`ph_load_*`, comb_load). Its one-path bench (build/phbuf/size/buf_cell.sp): PH
+20-80 % slew 19.9 / 16.2 / 24.4 mV/ps (tt / ss_hot / ff_cold), matrix net to PH 101 / 131 / 72 ps,
+sigma of that delay 1.35 ps over 30 mismatch seeds at tt. Cycle bench part 6, the buffers alone
+(build/phbuf/c6_tt_base, c6_tt2, c6_ss_base, c6_ss, c6_ff): PH pattern 24.6 -> 12.7 ps rms at tt,
+27.4 -> 12.7 at ss_hot, 13.7 at ff_cold; what was left was a ramp turning at PH6 -> PH7, the branch
+against the ring. Reset margins rose (tt 0.93 / 0.97 -> 1.04 / 1.07 ns, ss_hot 0.74 / 0.78 -> 0.87 /
+0.91); case A's duty moved from 43.1-46.7 to 50.5-54.9 % at tt.
+
+### The branch at the ring's delay (e3c58b1)
+
+Traced on a 7-cycle copy of part 6 (build/branch/x/*): VBN held by 1 uF -1.12 %, every reader
+behind an ideal buffer -1.09 %, trtol 1 with reltol 1e-4 -1.20 %: none of them. The cause is X's rest
+level after the reset's end, which follows the RSTB edge's rate (RST_RINGB 141 ps, BRSTB 332 ps, 20 to
+80 %): branch cells rested 16 mV low (docs/failures.md). A rest keeper in dly_cell (two pfets W 0.42
+in series, on A and on Y) gave -0.237 % at tt and -0.151 % at ss_hot in part 6 (build/branch/c6_tt_fix,
+c6_ss_fix; -1.062 before), the cell-chain 8 td 1 to 1.8 % shorter.
+
+### The reset path (f108e3c)
+
+The injection latch drives INJ from its latch node; rst_pulse, sel_latch and sel_copy take low-Vt n
+devices and wider drivers. Own deck build/retimer/deck/rs.sp (VBN held, accurate settings): w 0.489 ->
+0.365 ns at ss_hot (0.284 tt, 0.215 ff_cold), d_rs 0.285 -> 0.234, REF to the edge at the ring cell
+0.444 -> 0.300 ns. Cycle bench part 2 at ss_hot: 0.418 / 0.458 -> 0.595 / 0.661 ns (build/retimer/
+c2_ss_base, c2_ss_new). The figure subtracts the case's median lock offset while case F's line still
+settles, so it reads the margin low (cycle 20: 44 ps own offset against 236 ps subtracted); not
+changed.
+
+### All together (f108e3c + e3c58b1), the cycle bench at every corner
+
+`signoff sim signoff/mdll.toml cycle --corner tt,ss_hot,ff_cold -j 3 --out build/runs/cycle`:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| interval error, worst by position (part 6) | 0.436 % | 0.739 % | 0.205 % |
+| PH / CLKOUT pattern rms | 3.81 / 10.4 ps | 5.27 / 13.1 ps | 1.59 / 4.38 ps |
+| CLKOUT pattern's spur | -34.2 dBc | -30.7 dBc | -42.6 dBc |
+| ring against branch | -0.118 % | -0.466 % | -0.015 % |
+| reset margins, least of the parts (cell / latch) | 1.00 / 1.05 ns | 0.73 / 0.79 ns | 1.38 / 1.42 ns (parts 6, 1) |
+| duty, case A | 50.5-54.9 % (part 6: 32.4 least over the run) | 44.5-49.7 % | 50.3-54.7 % |
+| DR-4 spread | 16.1 ps | 34.6 ps | 17.3 ps |
+
+At tt CLKOUT carries a pattern of its own beyond the PH edges' (-26, -27 and -20 ps at positions 3,
+4 and 7, the positions whose nets the retimer reads): not traced. ff_cold's part 1 stopped on the
+bench's own check of its DC start: 10.31 mA in the cleared state against its 10 mA guard (8.4 before
+at tt in part 1, 6.2 -> 6.9 mA at tt in part 6; the faster reset path adds 0.6 to 0.9 mA in the clear,
+not traced). The combiner bench through ph_buf (build/runs/combiner): 52.6-53.5 % at tt, 53.8-54.6 %
+at ff_cold (budget 47-53); at ss_hot it stopped on "X of half_cell 1 not back within 2 mV before PH1"
+(the half_cell's X sags from 1.71 to 1.63 V over about 4 ns after release, build/comb). The keeper of
+dly_cell in half_cell too (build/runs/combiner2) ended the stop but gave 51.7-55.9 % and a re-arm
+margin of 4 to 12 ps; not kept. line_taps at tt with the reader loads as dummies on the PH nets
+(build/runs/line_taps): dr3_intervals 0.219 %, tap slew 9.86 mV/ps, f 273.9 to 831.2 MHz.
+
+### The loop with them (build/runs/loop_C, `signoff sim signoff/mdll.toml loop --corner C`)
+
+From the old preloads (tt 5:0x3B0, ss_hot 5:0xAA0, ff_cold 4:0x720) the integrator walked a long way
+at gear 4: at tt to about 0x6A0 and locked at about cycle 90 (the window held), but the settling part
+stopped on its own check of REF's periods; at ss_hot to 0xEC0 and at ff_cold to 0x840, no lock flag
+by the deck's cap at cycle 122 (57.7 CPU minutes per 100 cycles at ss_hot). Cause: the line moved
+(the keeper shortens the cells, the buffers change the taps' load), so the constant preloads were
+stale, as DR-42 warned. Next: preloads from lock runs of this circuit (5:0x6A0, 5:0xEC0, 4:0x840 as a
+start), then the window's figures.
+
+### Room for the drawn ring, attempt 1 (work tree of build/range, not applied)
+
+Starve W 4 -> 8 (L 2) in dly_cell and every copy, the DAC unit 1.4 times larger (3.125 -> 4.375 uA at
+10 uA), the base 5 -> 4 units: `signoff sim signoff/mdll.toml line --corner C --at temp=T --at vdd=V`
+at ss, -40 C, 1.71 V: f_high 655.9 -> 787.7 MHz, overlap 14.45 % (build/range/base, a2); at ff, 105 C,
+1.71 V (where f_low is highest): f_low 354.9 MHz, overlap 13.05 % (a2_ff105); the other ten points not
+run. The idac (own copy with W 8 loads): tau 8.11 / 4.91 ns at ss_hot / ff_cold, power 1201 / 1653 uW;
+sigma(td)/td 0.621 % against 0.601 % at W 4 (30 seeds, own copy of the cell deck). Every lock code
+moves with it, so it waits for the preloads from the model (DR-42).

@@ -41,7 +41,7 @@ corners still to come are "pending" with the work that owns them (`signoff/pendi
 | DR-18 ps figures from a coarse time grid | pending (`window_accuracy`): CI's loop window runs at the accurate settings at ss_hot and ff_cold, at tt at the acquisition settings (xtrtol 7, reltol 2e-3, 100 ps), whose run also carries the settling step, for CI's time; the accurate window at tt is a run outside CI (DR-38 below) | compared on the cycle bench's deck, six cycles at tt, against a reference (reltol 1e-4, trtol 1, 25 ps bound): at the loop's reltol 2e-3 PH1 sits 31 to 39 ps late and PH9 - PH1 is up to 125 ps off; at the cycle bench's settings 14 to 21 ps and -4 to +30 ps; with trtol 1 and a 50 ps bound within 1.1 and 3.4 ps at 1.44 times the CPU (runs build/lead/prof/tt_*, `docs/failures.md`); in the whole loop the accurate settings cost 73 to 80 CPU minutes per 100 cycles against 26 to 29 (runs build/lead/W3_tt, W_ss_hot against L2_tt, L2_ss_hot); with PROP = 64, 46.3 and 41.8 against 16.2 and 14.8 (build/lead/acc against acq), and the accurate window moves tt's lock code by 0.44 fine LSB (0x378 against 0x3E9) and its spe from 25.4 to 1.18 ps |
 | DR-19 a carry kicks the delay | one path for every fine step (DR-30); the idac bench's `carry_ps` (row `carry_kick_idac`, 0x7F0 -> 0x800 with the delta-sigma pattern at 62.5 MHz, PH9's move beyond the step) and the model's `carry_kick_ps` | met: 0 / 0.001 / 0 ps in the idac bench, 0 ps in the model at every corner (CI bc599e1; 73.0 / 60.4 / 88.3 ps of kick before) |
 | DR-20 combiner half_cells and width offset | the rebuild (one-shot half_cell replicas of dly_cell reset by their own pulse, both edges through trees of the same kind) on its own bias VBNC, its half_cell the third build's dly_cell with its path doubled; bench `combiner` at 400 and 600 MHz at every corner, rows `combiner_duty_low/high`, `combiner_rearm`, `combiner_power` | duty 51.2-52.0 % (tt), 48.8-49.8 % (ss_hot), 51.6-52.5 % (ff_cold), re-armed at least 2.13 ns early; **power 2.59 and 2.81 mW** at tt and ff_cold against 2.5 (CI c669f07) |
-| DR-21 PH nets carry different loads | pending (`ph_buffers`): PH2, PH3, PH4, PH7 now also drive the injection latch and retimer inputs (one small gate each) | not rebuilt |
+| DR-21 PH nets carry different loads | the same buffer (leaf `ph_buf`) after every matrix output and one input of each reader kind on every buffered PH net, built on branch `ph-buffers-attempt` (commit f108e3c), not in main (docs/bringup.md); pending `ph_buffers` | with the buffers the PH pattern in the cycle bench's part 6 fell from 24.6 to 12.7 ps rms at tt and from 27.4 to 12.7 at ss_hot (build/phbuf/c6_*); PH slew 16.2 to 24.4 mV/ps in the buffer's own bench; the loop then did not lock from its old preloads at ss_hot and ff_cold (build/runs/loop_*) |
 | DR-22 reset margin counted at the latch | the latch is busy from its injection until RST_RING rises; bench `cycle` prints the margin at the latch, the loop bench `reset_margin_latch_min_ns` | met: at least 0.64 ns (tt), 0.36 ns (ss_hot), 0.92 ns (ff_cold) at the latch in the cycle bench; 1.10 and 0.94 ns in the locked loops at tt and ss_hot (CI bc599e1) |
 | DR-23 INJ cleared untimed inside a short reset | INJ falls at PH2 rising (`xschem/inj_latch.sch`); bench `cycle` counts resets with INJ at or above 0.1 V, row `inj_low_at_reset` (0) | met: 0 of 56 resets at every corner (CI 969e309) |
 | DR-24 a band hop at a low gear passes the carry-kick filter | the fine filter's bypass closes at gears above 2 and for SETTLE_CYC edges after a band hop (the logic's `filt`); the capacitor always holds the present value, so opening or closing it moves only the switch's charge (idac bench row `filt_toggle`, <= 2 ps); RTL bench: a forced hop at gear 0 holds filt low six edges, and filt's invariant every cycle | met: filt_toggle 1.15 / 1.55 / 1.38 ps (CI bc599e1); RTL bench 292 passed, 0 failed |
@@ -91,7 +91,17 @@ issues' work.
 | finding | covered by | last result |
 |---|---|---|
 | DR-35 a loss of lock throws the band away | the logic and its mirror: a loss keeps band and integrator and re-enters the gear descent at LOL_GEAR = 4 with both windows restarted, a lock clears lol, a band search starts only after NOLOCK_CYC cycles without lock or at a rail with no band left (the lol restart is gone); the lowest gear GEAR_MIN = 2, chosen in the model; the RTL bench's loss-of-lock cases and the trace test; the model bench's long runs (three of 10^5 locked cycles at 62.5 MHz, device noise, a DAC mismatch sample each), project rows `hold_losses`, `hold_searches`, `rj_loop`; cold lock, relock and the lock sweep on the bench's own 30 DAC mismatch samples | band searches after the first lock: 0 at every corner; losses of lock **0 / 2 / 3** (tt / ss_hot / ff_cold) against 0, each relocked in its band; rj_loop 6.91 / 6.87 / 7.38 ps; cold lock 348 / 370 / 306 cycles; lock sweep 0 fails; relock **102 / 98 / 86**; RTL bench 316 passed, 0 failed (CI 9d34b5a) with the line model that follows the core (the cycle bench's long-line parts: the sign does not wrap, so the harmonic the old line model held is not the core's; `make rtl-test`); settling after the 500 ps step at tt: lol 32 cycles after the step as in the model, no settling count within 126 cycles (CI 9d34b5a); from the preload at tt the step settles in 109 cycles against the model's 101 (7.3 %, CI f24eb84) (CI 18ffc1c unless named; pending `hold_losses`, `relock`, `settle_agreement_tt`) |
-| DR-36 the PH nets carry unequal loads | pending: the issue "Equal PH loads and room for the drawn ring" (PH buffers, equal loads, the spur with the real loads) | not built (pending ph_buffers) |
-| DR-37 the combiner is trimmed on edges the core never gives it | pending: the same issue (the combiner on the buffered PH nets, its bench through the same buffer) | not built; duty_low 41.0 / 39.1 % in the loop (CI bc599e1) |
+| DR-36 the PH nets carry unequal loads | as DR-21; the cycle bench's part 6 prints the interval error by position and CLKOUT's pattern with its spur (row `interval_error_near_lock`, `pattern_spur_near_lock`), the loop's window the same (`window_interval_error`, `window_pattern_spur`); the line bench's PH nets with the reader loads as dummies (on the branch) | **missed** on main's circuit: 2.18 / 2.81 / 1.79 % of td, CLKOUT's pattern -27.0 / -26.2 / -28.9 dBc (build/pattern/c6_*); with the buffers, the keeper and the faster reset path 0.44 / 0.74 / 0.21 % and -34.2 / -30.7 / -42.6 dBc (build/runs/cycle); the window rows read in CI (this build's closing run) |
+| DR-37 the combiner is trimmed on edges the core never gives it | the combiner bench through `ph_buf` into the core's PH load (on the branch); duty in the cycle bench near lock and in the loop's window | on the branch: 52.6-53.5 % at tt, 53.8-54.6 % at ff_cold, a stop at ss_hot on the re-arm check (build/runs/combiner); case A's duty in the cycle bench 50.5-54.9 / 44.5-49.7 / 50.3-54.7 %; two trims failed (docs/failures.md); main's loop duty as in CI (pending `mdll:spec:duty_low`) |
 | DR-38 the locked window is read through the deck's own error | the loop bench's window part (`--default window`): from the preload at the corner's lock codes (a named lock-part run's, `--at part=1`), tracking from gear 4, the 32-cycle window at trtol 1, reltol 1e-3 and a 50 ps bound, with the combiner's input load in the loop and the combiner run alone on the recorded PH edges for the duty; runs `signoff sim signoff/mdll.toml loop --corner C -j 1` (the window part as the default run) | **not met**: at the accurate settings no lock flag within 120 cycles from the lock codes at tt and ss_hot (runs build/lead/W3_tt, W_ss_hot: a limit cycle of about 60 to 70 cycles and +-20 ps at gear 2 whose one-sided runs outlast the lock window), at 73 to 80 CPU minutes per 100 cycles, beyond a run's 100 minutes for a whole window; at the acquisition settings from the tt preload no lock within 120 cycles either (build/lead/W5_tt). Second pass: the limit cycle traced (the gear-2 integrator through the fine low-pass, whose lag in the whole core the cycle bench's bring-up part 5 reads as 338 ns, build/lead/lag_tt) and answered by the logic's proportional term (PROP = 64; the model's project row lock_window_hunt: no 32-decision window above the lock threshold without noise at any corner); with PROP = 32 the window part locked from the ss_hot preload at cycle 57 and settled from the 500 ps step in 96 cycles at the acquisition settings (build/lead/PS_ss_hot), but not from the tt preload (build/lead/PS_tt), and at the accurate settings did not end within 100 minutes (build/lead/P_wa_C); CI's window stays the band search's at the acquisition settings (pending window_accuracy, window_scatter). Third pass: with PROP = 64 the window part locked from the preload at tt at cycle 89 and at ss_hot at 57 at the acquisition settings, scatter 34.3 / 32.0 ps rms, and the 500 ps step after it gave no settling count within the run's 230 cycles (build/lead/W64). Fourth pass: **at the accurate settings the window part locks from the preload at tt and ss_hot (cycle 89 each): spe 1.18 / 7.59 ps, scatter 6.07 / 4.13 ps rms (budget 10), duty 44.3-46.7 / 40.4-43.0 %** (build/lead/acc, 46.3 and 41.8 CPU minutes per 100 cycles); CI's default run is now the window part at every corner, at the accurate settings at ss_hot and at the acquisition settings at tt (with the settling step) and ff_cold, for CI's time: in CI f24eb84 (clean clone, 79.7 minutes) locked at every corner (cycles 89 / 89 / 57), spe 25.4 / 7.59 / 7.95 ps, scatter 34.3 / 4.13 / 14.1 ps rms, duty 39.6-49.5 / 40.4-43.0 / 46.8-49.1 %, and the settling at tt 109 cycles against the model's 101 (7.3 %) (pending window_accuracy, window_scatter, duty_low, settle_agreement at ss_hot and ff_cold) |
-| DR-39 no room for the drawn ring | pending: the issue "Equal PH loads and room for the drawn ring" (the line's top at 750 MHz, the reset width toward 0.3 ns, the model's D from the core) | not built; f_high 655.9 MHz at the worst point, margins 0.31 / 0.36 ns at ss_hot (CI bc599e1) |
+| DR-39 no room for the drawn ring | the line bench at the twelve points; the cycle bench's margins; pending `line_top_drawn`, `reset_margin_045` | attempt 1 for the top (starve W 8, a 1.4 times larger unit): 787.7 MHz at the worst point, two of twelve points run (build/range/a2), not applied; the faster reset path: 0.73 / 0.79 ns at ss_hot, 600 MHz (build/runs/cycle), on the branch only (it draws 10.31 mA in ff_cold's cleared DC start, over the bench's 10 mA guard) |
+
+## Fourth review (DR-40 to DR-44)
+
+| finding | covered by | last result |
+|---|---|---|
+| DR-40 entering standby can leave CLKOUT high | pending: the issue "The logic's OpenROAD flow, standby in transistors with a clean CLKOUT, and the datasheet" (the standby bench) | not built (`standby`) |
+| DR-41 the drawn rotor breaks the combiner's replica | pending: the issue "The rotor drawn in Magic and back in the loop" | not built (`layout`) |
+| DR-42 the drawn rotor cannot reach the benches; stale preloads | pending: the same issue (`model_line_offset`, `corners`) | met the stale preloads in this build's loop runs (build/runs/loop_ss_hot, loop_ff_cold: no lock by cycle 122) |
+| DR-43 the locked loop hunts at ff_cold | pending: the same issue (`window_scatter`) | 14.1 ps rms at ff_cold (CI f24eb84) |
+| DR-44 a fixed pattern of 22 to 27 ps rms by position | `model/edges.py` `fixed_pattern` (known-answer tests in tests/test_edges.py); rows `interval_error_near_lock`, `pattern_spur_near_lock` (cycle bench part 6), `window_interval_error`, `window_pattern_spur` (loop window) at every corner | **missed**: see DR-36; the causes traced in the cycle bench: the readers and slow edges (buffers: 24.6 -> 12.7 ps rms), the branch's rest level (keeper: -1.06 -> -0.24 %), a CLKOUT pattern at positions 3, 4 and 7 not traced (docs/bringup.md); the spur row's model on the product's circuit not yet (pending `dr17_line_real_loads`) |
