@@ -164,8 +164,11 @@
 // = 26 cycles against the 36-cycle relock budget; a preloaded wake enters at gear 4:
 // 8 + 2 + 4 + 4 = 18. Once locked the cold-start windows apply again. Of the wake sets the
 // model tried (wait 6 to 10, windows 2 to 8, thresholds 0 and 2) this
-// one had the least worst case, but relock is not met: worst of 30 DAC samples 98 / 86 / 98 cycles
-// at tt / ss_hot / ff_cold (limit 48; runs above). The gear descent in windows of four leaves
+// one had the least worst case, but relock is not met: worst of 30 DAC samples 74 / 90 / 66 cycles
+// at tt / ss_hot / ff_cold with PROP = 64 (limit 48; CI 2f89a92), for wakes at the model's lock
+// codes that stay in their band; a wake whose drift carries the code across a band edge can hunt at
+// gear 8 with one-sided wake windows and relock only through the no-lock restart and a new band
+// search (seen failing, no project run). The gear descent in windows of four leaves
 // an error of up to about 100 ps at the lowest gear: the two decisions in flight (DR-29) and the
 // delta-sigma bit unfiltered at gears above 2 (about one fine LSB a cycle at PH9) make a window
 // mixed before the line is near lock (docs/bringup.md).

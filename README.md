@@ -47,12 +47,12 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | static_phase_error (goal): spe_loop + 3 pd_sigma | <= 40 ps | 28.8 ps (25.4 at tt + 3 x 1.14) | CI f24eb84 |
 | duty_low / duty_high in the window (the combiner alone on the core's recorded PH edges) | >= 45 / <= 55 % | **39.6** / 49.5 % at tt (acquisition; 44.3 / 46.7 at the accurate settings, build/lead/acc), **40.4** / 43.0 % at ss_hot, 46.8 / 49.1 % at ff_cold | CI f24eb84 |
 | active_power (tt) / reset_margin_latch / window_slips | <= 15 mW / >= 0.3 ns / 0 | 6.07 mW (core 3.93, combiner 2.15; 5.49 at ss_hot, 6.57 at ff_cold); 1.15 / 0.97 / 1.38 ns; 0 at every corner | CI f24eb84 |
-| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | -36.1 dBc worst (-50.0, -36.1, -42.2, -48.1, -45.9; nominal -58.0); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build; spur_ff_cold_sample) | CI 2f89a92 |
+| spur: worst of 500 MHz +- k 62.5 MHz, scrambling on, 5 mismatch samples at tt | <= -35 dBc | **unmet** on the circuit: CLKOUT's fixed PH pattern alone gives -27.0 dBc at tt (pattern_spur_near_lock, build/pattern/c6_tt at commit a591c58); the model, whose intervals come from the line bench without the PH readers, gives -36.1 dBc worst (-50.0, -36.1, -42.2, -48.1, -45.9; nominal -58.0); at ff_cold, outside the row, -34.25 on sample 2 (runs build/lead/M3_ff_cold of the fourth build; spur_ff_cold_sample) | build/pattern/c6_tt; the model CI 2f89a92 |
 | spur_gain (stretch): fixed line minus scrambled | >= 6 dB | **2.0** dB on sample 2 (15.7, 2.0, 6.9, 12.1, 4.3): on that sample the spur is the ring-to-branch pattern common to every cell | CI 2f89a92 |
 | random_jitter: device noise, 10 kHz - 31.25 MHz, the loop's codes held | <= 10 ps | 6.18 ps at tt, 6.16 at ss_hot, 6.58 at ff_cold | CI 2f89a92 |
 | cold_lock (model), worst at 50 / 62.5 / 75 MHz over 30 DAC mismatch samples with ten noise draws | <= 400 cycles | 255 at tt, 245 at ss_hot, 252 at ff_cold (medians 192, 202, 200) | CI 2f89a92 |
 | lock_sweep (model): 26 frequencies 50-75 MHz and the 15 fine carries, each on a DAC sample, no lock within 400 | 0 | 0 at every corner | CI 2f89a92 |
-| relock (model), 20 C drift either way, worst of 30 DAC samples with ten draws | <= 48 cycles | **74** at tt, **90** at ss_hot, **66** at ff_cold (medians 46, 52, 42), after three recorded attempts | CI 2f89a92 |
+| relock (model), 20 C drift either way, worst of 30 DAC samples with ten draws | <= 48 cycles | **74** at tt, **90** at ss_hot, **66** at ff_cold (medians 46, 52, 42), after three recorded attempts; these are wakes at the model's lock codes that stay in their band: a wake whose drift carries the code across a band edge can hunt at gear 8 with one-sided wake windows and relock only through the no-lock restart and a new band search (seen failing, no project run) | CI 2f89a92 |
 | hold_losses / hold_searches (model, DR-35): after the first lock, three runs of 10^5 cycles at 62.5 MHz, device noise, a DAC sample each | 0 / 0 | 0 / 0 / 0 (tt / ss_hot / ff_cold; 0 / 2 / 3 before the proportional term); searches 0 | CI 2f89a92 |
 | rj_loop (model): the same runs' output jitter with the loop running, 10 kHz - 31.25 MHz | <= 10 ps | 6.60 / 6.48 / 7.15 ps | CI 2f89a92 |
 | lock_window_hunt (model): 32-decision windows above the lock threshold, 300 locked cycles without noise | 0 % | 0 / 0 / 0 % (20.4 % at tt without the proportional term) | CI 2f89a92 |
@@ -60,7 +60,7 @@ Every failed item that the run reached is on `signoff/pending` with its reason.
 | fine filter tau (DR-30); with the bypass closed; bias tau (DR-25); largest band step to 0.25 % (DR-33) | >= 128 ns; <= 13.3 ns; <= 13.3 ns; <= 80 ns | 231.9 / 296.1 / 173.9 ns; 9.67 / 12.69 / 7.24 ns; 8.26 / 10.82 / 6.24 ns; 49.9 / 68.5 / 34.9 ns | CI bc599e1 |
 | idac: power at the top code (tt); no negative fine step over 30 samples; carry DNL (stretch) | <= 1000 uW; 0; <= 0.5 LSB | **1064** uW; 0; **1.22** LSB worst (11 of 30 over) | CI bc599e1 |
 | pd_sigma: detector offset sigma, 30 mismatch samples | <= 13.3 ps | 1.14 ps | CI bc599e1 |
-| dr3_intervals: PH interval error (DR-3) | <= 0.1 % of td | 0.088 % | CI bc599e1 |
+| dr3_intervals: PH interval error (DR-3) | <= 0.1 % of td | 0.088 % on the line bench (no PH readers, ideal reset and retimer); **2.18 %** at tt on the circuit (interval_error_near_lock, build/pattern/c6_tt at commit a591c58) | CI bc599e1; build/pattern/c6_tt |
 | dr12_tap_slew (DR-12) | >= 10 mV/ps | **9.48** mV/ps | CI bc599e1 |
 | cell_td_sigma (DR-10), 30 mismatch samples | <= 0.4 % | **0.697 %** at tt | CI bc599e1 |
 | combiner (DR-20, DR-27): duty at 400 and 600 MHz; rearm; power | 47-53 %; >= 0; <= 2.5 mW | 51.2-52.0 / 48.8-49.8 / 51.6-52.5 %; >= 2.13 ns; **2.59** / 2.37 / **2.81** mW (tt / ss_hot / ff_cold) | CI bc599e1 |

@@ -105,3 +105,4 @@ issues' work.
 | DR-42 the drawn rotor cannot reach the benches; stale preloads | pending: the same issue (`model_line_offset`, `corners`) | met the stale preloads in this build's loop runs (build/runs/loop_ss_hot, loop_ff_cold: no lock by cycle 122) |
 | DR-43 the locked loop hunts at ff_cold | pending: the same issue (`window_scatter`) | 14.1 ps rms at ff_cold (CI f24eb84) |
 | DR-44 a fixed pattern of 22 to 27 ps rms by position | `model/edges.py` `fixed_pattern` (known-answer tests in tests/test_edges.py); rows `interval_error_near_lock`, `pattern_spur_near_lock` (cycle bench part 6), `window_interval_error`, `window_pattern_spur` (loop window) at every corner | **missed**: see DR-36; the causes traced in the cycle bench: the readers and slow edges (buffers: 24.6 -> 12.7 ps rms), the branch's rest level (keeper: -1.06 -> -0.24 %), a CLKOUT pattern at positions 3, 4 and 7 not traced (docs/bringup.md); the spur row's model on the product's circuit not yet (pending `dr17_line_real_loads`) |
+| results' spur, interval and relock statements | results rows spur, dr3_intervals, relock; pending pattern_spur_near_lock, relock | spur row unmet on the circuit (-27.0 dBc at tt, build/pattern/c6_tt); 0.088 % is the line bench's, 2.18 % the circuit's; relock: in-band wakes only |
